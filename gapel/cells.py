@@ -1,0 +1,242 @@
+"""Cell logic and the events of combinational cells."""
+
+import itertools
+import re
+from dataclasses import dataclass
+
+
+class LogicError(Exception):
+    pass
+
+
+# Liberty function parser
+
+TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_]*)|(?P<const>[01])|(?P<op>[!'&*|+^()]))")
+
+
+def _tokens(text):
+    position = 0
+    out = []
+    text = text.strip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            raise LogicError(f"cannot parse function {text!r} at {text[position:]!r}")
+        position = match.end()
+        kind = match.lastgroup
+        out.append((kind, match.group(kind)))
+    return out
+
+
+class _Parser:
+    def __init__(self, text):
+        self.text = text
+        self.tokens = _tokens(text)
+        self.position = 0
+
+    def peek(self):
+        return self.tokens[self.position] if self.position < len(self.tokens) else (None, None)
+
+    def take(self):
+        token = self.peek()
+        self.position += 1
+        return token
+
+    def parse(self):
+        if not self.tokens:
+            raise LogicError("empty function")
+        tree = self.parse_or()
+        if self.position != len(self.tokens):
+            raise LogicError(f"trailing text in function {self.text!r}")
+        return tree
+
+    def parse_or(self):
+        left = self.parse_xor()
+        while self.peek() in (("op", "|"), ("op", "+")):
+            self.take()
+            left = ("or", left, self.parse_xor())
+        return left
+
+    def parse_xor(self):
+        left = self.parse_and()
+        while self.peek() == ("op", "^"):
+            self.take()
+            left = ("xor", left, self.parse_and())
+        return left
+
+    def parse_and(self):
+        left = self.parse_not()
+        while True:
+            kind, value = self.peek()
+            if (kind, value) in (("op", "&"), ("op", "*")):
+                self.take()
+            elif kind in ("name", "const") or (kind, value) in (("op", "("), ("op", "!")):
+                pass  # juxtaposition is AND in Liberty
+            else:
+                return left
+            left = ("and", left, self.parse_not())
+
+    def parse_not(self):
+        if self.peek() == ("op", "!"):
+            self.take()
+            return ("not", self.parse_not())
+        node = self.parse_atom()
+        while self.peek() == ("op", "'"):
+            self.take()
+            node = ("not", node)
+        return node
+
+    def parse_atom(self):
+        kind, value = self.take()
+        if kind == "name":
+            return ("pin", value)
+        if kind == "const":
+            return ("const", value == "1")
+        if (kind, value) == ("op", "("):
+            node = self.parse_or()
+            if self.take() != ("op", ")"):
+                raise LogicError(f"unbalanced parenthesis in {self.text!r}")
+            return node
+        raise LogicError(f"unexpected {value!r} in function {self.text!r}")
+
+
+def parse_function(text):
+    return _Parser(text).parse()
+
+
+def evaluate(tree, values):
+    kind = tree[0]
+    if kind == "pin":
+        if tree[1] not in values:
+            raise LogicError(f"function uses {tree[1]}, which has no value")
+        return bool(values[tree[1]])
+    if kind == "const":
+        return tree[1]
+    if kind == "not":
+        return not evaluate(tree[1], values)
+    left, right = evaluate(tree[1], values), evaluate(tree[2], values)
+    if kind == "and":
+        return left and right
+    if kind == "or":
+        return left or right
+    return left != right
+
+
+def pins_of(tree):
+    if tree[0] == "pin":
+        return {tree[1]}
+    if tree[0] == "const":
+        return set()
+    return set().union(*(pins_of(child) for child in tree[1:]))
+
+
+# Events
+
+@dataclass(frozen=True)
+class Event:
+    """One input pin with the other inputs held: an arc or a hidden event."""
+
+    pin: str
+    side: tuple            # ((pin, value), ...) in port order
+    outputs: tuple         # ((output, sense), ...) for outputs that switch
+    before: tuple = ()     # output levels with the pin low, in output order
+
+    @property
+    def kind(self):
+        return "arc" if self.outputs else "hidden"
+
+    def label(self):
+        state = "".join(f"{pin}{int(value)}" for pin, value in self.side)
+        return f"{self.pin}_{state}" if state else self.pin
+
+
+@dataclass
+class Cell:
+    name: str
+    full_name: str
+    inputs: list
+    outputs: list
+    functions: dict
+    area: float
+    combinational: bool
+
+    def output_values(self, values):
+        return {out: evaluate(self.functions[out], values) for out in self.outputs}
+
+
+def cell_from_spec(spec, name):
+    if name not in spec.cells:
+        raise LogicError(f"spec has no cell {name!r}")
+    entry = spec.cells[name]
+    functions = {}
+    for out in entry["outputs"]:
+        if out not in entry["function"]:
+            raise LogicError(f"cell {name}: output {out} has no function")
+        functions[out] = parse_function(entry["function"][out])
+    combinational = "ff" not in entry and "three_state" not in entry
+    if combinational:
+        for out, tree in functions.items():
+            unknown = pins_of(tree) - set(entry["inputs"])
+            if unknown:
+                raise LogicError(f"cell {name}: function of {out} uses unknown pins {sorted(unknown)}")
+    return Cell(name, spec.full_name(name), list(entry["inputs"]), list(entry["outputs"]),
+                functions, float(entry["area"]), combinational)
+
+
+def enumerate_events(cell):
+    """Every input pin under every assignment of the other inputs."""
+    if not cell.combinational:
+        raise LogicError(f"cell {cell.name}: event enumeration covers combinational cells only")
+    events = []
+    for pin in cell.inputs:
+        others = [other for other in cell.inputs if other != pin]
+        for bits in itertools.product((False, True), repeat=len(others)):
+            side = dict(zip(others, bits))
+            low = cell.output_values({**side, pin: False})
+            high = cell.output_values({**side, pin: True})
+            switching = []
+            for out in cell.outputs:
+                if low[out] != high[out]:
+                    switching.append((out, "positive_unate" if high[out] else "negative_unate"))
+            events.append(Event(pin, tuple(side.items()), tuple(switching),
+                                tuple(low[out] for out in cell.outputs)))
+    return events
+
+
+def condition(states, pins):
+    """Liberty `when` text for the OR of side states, or '' when they cover every state."""
+    states = [dict(state) for state in states]
+    if not states:
+        raise LogicError("no state to write a condition for")
+    if not pins:
+        return ""
+    if len({tuple(sorted(s.items())) for s in states}) == 2 ** len(pins):
+        return ""
+    terms = _minimise(states, pins)
+    return " | ".join("&".join(("" if value else "!") + pin for pin, value in term) for term in terms)
+
+
+def _minimise(states, pins):
+    """Merge minterms that differ in one pin, until none can be merged."""
+    terms = {tuple((pin, state[pin]) for pin in pins) for state in states}
+    while True:
+        merged = set()
+        used = set()
+        terms_list = sorted(terms)
+        for first, second in itertools.combinations(terms_list, 2):
+            if len(first) != len(second) or [p for p, _ in first] != [p for p, _ in second]:
+                continue
+            differ = [i for i, (a, b) in enumerate(zip(first, second)) if a[1] != b[1]]
+            if len(differ) == 1:
+                merged.add(tuple(item for i, item in enumerate(first) if i != differ[0]))
+                used.update((first, second))
+        if not merged:
+            return sorted(terms, key=lambda term: (len(term), term))
+        terms = (terms - used) | merged
+
+
+def covers(when, values):
+    """Whether a written `when` holds for the pin values."""
+    if when == "":
+        return True
+    return evaluate(parse_function(when), values)

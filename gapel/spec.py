@@ -1,0 +1,185 @@
+"""Spec file and kit header."""
+
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class SpecError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    kit_ships: bool
+    reason: str = ""
+
+
+@dataclass
+class Header:
+    """Conventions read from the kit's Liberty header."""
+
+    time_unit: float          # seconds
+    voltage_unit: float       # volts
+    cap_unit: float           # farads
+    leakage_unit: float       # watts
+    input_threshold: dict     # edge -> share of VDD
+    output_threshold: dict
+    slew_lower: dict
+    slew_upper: dict
+    slew_derate: float
+    split_model: bool
+    text: str = field(repr=False, default="")
+
+    @property
+    def energy_unit(self):
+        return self.cap_unit * self.voltage_unit ** 2
+
+
+@dataclass
+class Spec:
+    path: Path
+    models: Path
+    header_path: Path
+    kit_liberty: str
+    prefix: str
+    corners: dict
+    grids: dict
+    cells: dict
+    simulation: dict
+    header: Header
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise SpecError(f"{self.path}: no corner named {name!r}")
+        return self.corners[name]
+
+    def slew_index(self):
+        return self.grids["slew"]
+
+    def load_index(self, cell):
+        return self.grids[self.cells[cell]["load"]]
+
+    def full_name(self, cell):
+        return self.prefix + cell
+
+
+def expand(text):
+    out = os.path.expandvars(text)
+    if "$" in out:
+        raise SpecError(f"unset variable in {text!r}")
+    return Path(out)
+
+
+def geometric(first, last, points):
+    # rounded so that the written index reads back as the simulated value
+    return np.round(np.geomspace(first, last, points), 10)
+
+
+UNIT_SCALE = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12,
+              "v": 1.0, "mv": 1e-3, "w": 1.0, "mw": 1e-3, "uw": 1e-6, "nw": 1e-9, "pw": 1e-12,
+              "f": 1.0, "pf": 1e-12, "ff": 1e-15}
+
+
+def _unit(text, name):
+    match = re.search(rf'\b{name}\s*:\s*"?\s*([0-9.]+)\s*([a-zA-Z]+)\s*"?\s*;', text)
+    if not match:
+        raise SpecError(f"kit header has no {name}")
+    return float(match.group(1)) * UNIT_SCALE[match.group(2).lower()]
+
+
+def _number(text, name):
+    match = re.search(rf'\b{name}\s*:\s*([-+0-9.eE]+)\s*;', text)
+    if not match:
+        raise SpecError(f"kit header has no {name}")
+    return float(match.group(1))
+
+
+def read_header(path):
+    """Read units, thresholds and the split model from a Liberty header."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"kit Liberty {path} is missing")
+    with open(path, errors="replace") as handle:
+        text = handle.read(200_000)
+    cut = re.search(r'^\s*cell\s*\(', text, re.M)
+    if not cut:
+        raise SpecError(f"{path}: no cell group after the header, so the header cannot be delimited")
+    text = text[:cut.start()]
+    if not re.match(r'\s*library\s*\(', text):
+        raise SpecError(f"{path}: does not start with a library group")
+
+    cap = re.search(r'capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*"?(\w+)"?\s*\)', text)
+    if not cap:
+        raise SpecError(f"{path}: kit header has no capacitive_load_unit")
+    split = re.search(r'switching_power_split_model\s*:\s*"?(\w+)"?\s*;', text)
+    if not split:
+        raise SpecError(f"{path}: kit header has no switching_power_split_model")
+    edges = ("rise", "fall")
+    header = Header(
+        time_unit=_unit(text, "time_unit"),
+        voltage_unit=_unit(text, "voltage_unit"),
+        cap_unit=float(cap.group(1)) * UNIT_SCALE[cap.group(2).lower()],
+        leakage_unit=_unit(text, "leakage_power_unit"),
+        input_threshold={e: _number(text, f"input_threshold_pct_{e}") / 100 for e in edges},
+        output_threshold={e: _number(text, f"output_threshold_pct_{e}") / 100 for e in edges},
+        slew_lower={e: _number(text, f"slew_lower_threshold_pct_{e}") / 100 for e in edges},
+        slew_upper={e: _number(text, f"slew_upper_threshold_pct_{e}") / 100 for e in edges},
+        slew_derate=_number(text, "slew_derate_from_library"),
+        split_model=split.group(1).lower() == "true",
+        text=text,
+    )
+    for name, table in (("input", header.input_threshold), ("output", header.output_threshold),
+                        ("slew lower", header.slew_lower), ("slew upper", header.slew_upper)):
+        if not all(0 < share < 1 for share in table.values()):
+            raise SpecError(f"{path}: {name} threshold out of range: {table}")
+    return header
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"spec file {path} is missing")
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: {error}") from error
+
+    try:
+        kit = data["kit"]
+        corners = {}
+        for entry in data["corner"]:
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                            float(entry["temp"]), bool(entry["kit_ships"]), entry.get("reason", ""))
+            corners[corner.name] = corner
+        grids = {}
+        for name, grid in data["grid"].items():
+            if grid["points"] < 2 or not 0 < grid["first"] < grid["last"]:
+                raise SpecError(f"{path}: grid {name} is not increasing")
+            grids[name] = geometric(grid["first"], grid["last"], grid["points"])
+        cells = data["cell"]
+        for name, cell in cells.items():
+            for key in ("inputs", "outputs", "function", "load", "area", "drive_kohm"):
+                if key not in cell:
+                    raise SpecError(f"{path}: cell {name} has no {key}")
+            if cell["load"] not in grids:
+                raise SpecError(f"{path}: cell {name} names an unknown grid {cell['load']!r}")
+        simulation = data["simulation"]
+        if "slew" not in grids:
+            raise SpecError(f"{path}: no slew grid")
+    except KeyError as error:
+        raise SpecError(f"{path}: missing key {error}") from error
+
+    header_path = expand(kit["header"])
+    return Spec(path=path, models=expand(kit["models"]), header_path=header_path,
+                kit_liberty=kit["liberty"], prefix=kit["prefix"], corners=corners, grids=grids,
+                cells=cells, simulation=simulation, header=read_header(header_path))

@@ -1,0 +1,175 @@
+"""Validation of a written Liberty file against direct ngspice runs."""
+
+import csv
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import liberty
+from .characterise import off_grid_pairs
+
+ENERGY_PCT = 3.0
+ENERGY_FLOOR_J = 0.5e-15
+TIMING_PCT = 5.0
+TIMING_FLOOR_S = 2e-12
+
+
+class ValidationError(Exception):
+    pass
+
+
+def bound(direct, percent, floor):
+    return max(abs(direct) * percent / 100.0, floor)
+
+
+def within(table_value, direct, percent, floor):
+    """Whether a table value lies within the larger of percent of the direct value and floor."""
+    for value in (table_value, direct):
+        if value is None or not np.isfinite(value):
+            raise ValidationError(f"cannot compare a missing or non-finite value ({table_value}, {direct})")
+    return abs(table_value - direct) <= bound(direct, percent, floor)
+
+
+@dataclass
+class Record:
+    cell: str
+    pin: str
+    related: str
+    table: str
+    kind: str           # published or off_grid
+    slew: float
+    load: float
+    table_value: float
+    direct: float
+    bound: float
+
+    @property
+    def error(self):
+        return abs(self.table_value - self.direct)
+
+    @property
+    def ratio(self):
+        return self.error / self.bound
+
+    @property
+    def ok(self):
+        return self.error <= self.bound
+
+
+def limits(header, table):
+    if table.endswith("_power"):
+        return ENERGY_PCT, ENERGY_FLOOR_J / header.energy_unit
+    return TIMING_PCT, TIMING_FLOOR_S / header.time_unit
+
+
+def find_table(tables, cell, pin, related, kind, name):
+    matches = [table for key, table in tables.items() if key[:5] == (cell, pin, related, kind, name)]
+    if len(matches) != 1:
+        raise ValidationError(f"{cell} {pin} from {related}: expected one {name} table, found {len(matches)}")
+    return matches[0]
+
+
+def snap(values, axis, what):
+    """Map index values read back from the file onto the values that were simulated."""
+    out = []
+    for value in values:
+        close = [a for a in axis if np.isclose(a, value, rtol=1e-8, atol=0)]
+        if not close:
+            raise ValidationError(f"{what}: written index value {value:g} was never simulated")
+        out.append(float(close[0]))
+    return np.asarray(out)
+
+
+def validate_arc(tables, header, full_name, group, store, vdd):
+    records = []
+    for kind in ("timing", "internal_power"):
+        names = (("cell_rise", "cell_fall", "rise_transition", "fall_transition") if kind == "timing"
+                 else ("rise_power", "fall_power"))
+        for name in names:
+            table = find_table(tables, full_name, group.output, group.pin, kind, name)
+            what = f"{full_name} {group.pin}->{group.output} {name}"
+            table.index_1 = snap(table.index_1, group.slews, what)
+            table.index_2 = snap(table.index_2, group.loads, what)
+            percent, floor = limits(header, name)
+            try:
+                direct = group.direct_tables(store, vdd, table.index_1, table.index_2)[name]
+            except KeyError as error:
+                raise ValidationError(f"{full_name} {group.pin}->{group.output} {name}: no direct run "
+                                      f"at a point of the written index") from error
+            for i, slew in enumerate(table.index_1):
+                for j, load in enumerate(table.index_2):
+                    records.append(Record(full_name, group.output, group.pin, name, "published",
+                                          slew, load, table.values[i, j], direct[i, j],
+                                          bound(direct[i, j], percent, floor)))
+            if kind == "timing":
+                for slew, load in off_grid_pairs(table.index_1, table.index_2):
+                    try:
+                        direct = group.direct_tables(store, vdd, [slew], [load])[name][0, 0]
+                    except KeyError as error:
+                        raise ValidationError(f"{full_name} {group.pin}->{group.output}: no direct run "
+                                              f"at off-grid point {slew:g}, {load:g}") from error
+                    records.append(Record(full_name, group.output, group.pin, name, "off_grid", slew, load,
+                                          liberty.bilinear(table, slew, load), direct,
+                                          bound(direct, percent, floor)))
+    return records
+
+
+def validate_hidden(tables, header, full_name, group, store):
+    records = []
+    for name in ("rise_power", "fall_power"):
+        table = find_table(tables, full_name, group.pin, "", "internal_power", name)
+        table.index_1 = snap(table.index_1, group.slews, f"{full_name} {group.pin} hidden {name}")
+        percent, floor = limits(header, name)
+        try:
+            direct = group.direct_tables(store, table.index_1)[name]
+        except KeyError as error:
+            raise ValidationError(f"{full_name} {group.pin} hidden {name}: no direct run at a point "
+                                  f"of the written index") from error
+        for i, slew in enumerate(table.index_1):
+            records.append(Record(full_name, group.pin, "", name, "published", slew, float("nan"),
+                                  table.values[i], direct[i], bound(direct[i], percent, floor)))
+    return records
+
+
+def validate(path, header, models, store, vdd):
+    """Compare every table of the written file that the models describe with direct runs."""
+    library = liberty.read(path)
+    tables = liberty.tables(library)
+    records = []
+    for model in models:
+        for group in model.arc_groups:
+            records += validate_arc(tables, header, model.cell.full_name, group, store, vdd)
+        for group in model.hidden_groups:
+            records += validate_hidden(tables, header, model.cell.full_name, group, store)
+    if not records:
+        raise ValidationError(f"{path}: nothing was validated")
+    return records
+
+
+def write_records(records, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cell", "pin", "related_pin", "table", "point", "slew", "load",
+                         "table_value", "direct", "bound", "ratio", "ok"])
+        for r in records:
+            writer.writerow([r.cell, r.pin, r.related, r.table, r.kind, f"{r.slew:.6g}", f"{r.load:.6g}",
+                             f"{r.table_value:.6g}", f"{r.direct:.6g}", f"{r.bound:.6g}",
+                             f"{r.ratio:.3f}", "yes" if r.ok else "no"])
+
+
+def worst(records):
+    """Worst record per table kind and point set, by its share of the bound."""
+    out = {}
+    for record in records:
+        family = "energy" if record.table.endswith("_power") else (
+            "delay" if record.table.startswith("cell_") else "slew")
+        key = (family, record.kind)
+        if key not in out or record.ratio > out[key].ratio:
+            out[key] = record
+    return out
+
+
+__all__ = ["validate", "within", "bound", "Record", "worst", "write_records", "ValidationError"]

@@ -1,0 +1,116 @@
+# GAPEL input specification: corners, grids, cells and simulation settings
+
+[kit]
+models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
+header = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+prefix = "sky130_fd_sc_hd__"
+
+[[corner]]
+name = "tt_025C_1v80"
+process = "tt"
+vdd = 1.80
+temp = 25
+kit_ships = true
+
+[[corner]]
+name = "ss_100C_1v60"
+process = "ss"
+vdd = 1.60
+temp = 100
+kit_ships = true
+
+[[corner]]
+name = "tt_025C_1v20"
+process = "tt"
+vdd = 1.20
+temp = 25
+kit_ships = false
+reason = "below 1.28 V, the lowest supply of any shipped sky130_fd_sc_hd corner, so it is checked against ngspice only"
+
+# Published grids are geometric from first to last. The slew index is in ns,
+# the load index in pF, as in the kit's header.
+[grid.slew]
+first = 0.01
+last = 1.5
+points = 10
+
+[grid.load_unit]
+first = 0.0005
+last = 0.075
+points = 9
+
+[grid.load_x2]
+first = 0.0005
+last = 0.15
+points = 9
+
+[grid.load_x8]
+first = 0.0005
+last = 0.6
+points = 9
+
+[simulation]
+# maximum time step as a share of the full input ramp, bounded in ps
+step_share = 0.05
+step_min_ps = 0.5
+step_max_ps = 2.0
+# settle time after the input ramp: settle_factor * drive_kohm * load + settle_min_ns
+settle_factor = 8.0
+settle_min_ns = 0.6
+# output must be within this share of VDD of its rail when the window ends
+settle_share = 0.02
+capacitance_slew = 0.1
+refine_rounds = 3
+workers = 0
+
+[cell.inv_8]
+area = 11.2608
+load = "load_x8"
+drive_kohm = 0.6
+inputs = ["A"]
+outputs = ["Y"]
+function = { Y = "!A" }
+
+[cell.a21oi_1]
+area = 5.0048
+load = "load_unit"
+drive_kohm = 6.0
+inputs = ["A1", "A2", "B1"]
+outputs = ["Y"]
+function = { Y = "!((A1&A2) | B1)" }
+
+[cell.mux2i_1]
+area = 10.0096
+load = "load_unit"
+drive_kohm = 6.0
+inputs = ["A0", "A1", "S"]
+outputs = ["Y"]
+function = { Y = "!((A0&!S) | (A1&S))" }
+
+[cell.fa_1]
+area = 20.0192
+load = "load_x2"
+drive_kohm = 5.0
+inputs = ["A", "B", "CIN"]
+outputs = ["COUT", "SUM"]
+function = { COUT = "(A&B) | (A&CIN) | (B&CIN)", SUM = "A ^ B ^ CIN" }
+
+[cell.ebufn_2]
+area = 11.2608
+load = "load_x2"
+drive_kohm = 3.0
+inputs = ["A", "TE_B"]
+outputs = ["Z"]
+function = { Z = "A" }
+three_state = { Z = "TE_B" }
+
+[cell.sdfxtp_1]
+area = 26.2752
+load = "load_unit"
+drive_kohm = 6.0
+inputs = ["CLK", "D", "SCD", "SCE"]
+outputs = ["Q"]
+function = { Q = "IQ" }
+clock = "CLK"
+ff = { state = "IQ", state_inverted = "IQ_N", clocked_on = "CLK", next_state = "(D&!SCE) | (SCD&SCE)" }
