@@ -36,6 +36,18 @@ def fit_curve(train_slews, values, slews):
     return CubicSpline(np.log(train_slews), values)(np.log(np.asarray(slews)))
 
 
+def training_axis(published, extra):
+    """Staggered points and refinement lines, never on a published point and never doubled."""
+    out = []
+    for value in np.sort(np.concatenate([staggered(published), np.asarray(extra, dtype=float)])):
+        if np.any(np.isclose(published, value, rtol=1e-6, atol=0)):
+            continue
+        if out and np.isclose(out[-1], value, rtol=1e-6, atol=0):
+            continue
+        out.append(float(value))
+    return np.asarray(out)
+
+
 def output_edge(measure, edge):
     return "rise" if measure[f"rises_{edge}"] else "fall"
 
@@ -64,10 +76,10 @@ class ArcGroup:
         return senses.pop() if len(senses) == 1 else "non_unate"
 
     def train_slews(self):
-        return np.unique(np.concatenate([staggered(self.slews), self.extra_slews]))
+        return training_axis(self.slews, self.extra_slews)
 
     def train_loads(self):
-        return np.unique(np.concatenate([staggered(self.loads), self.extra_loads]))
+        return training_axis(self.loads, self.extra_loads)
 
     def point(self, event, slew, load):
         return Point("arc", self.cell, event, self.output, float(slew), float(load))
@@ -151,7 +163,7 @@ class HiddenGroup:
     extra_slews: list = field(default_factory=list)
 
     def train_slews(self):
-        return np.unique(np.concatenate([staggered(self.slews), self.extra_slews]))
+        return training_axis(self.slews, self.extra_slews)
 
     def point(self, event, slew):
         return Point("hidden", self.cell, event, "", float(slew), float(self.load))

@@ -73,12 +73,12 @@ def state_text(state):
 
 # negative entries
 
-def classify(entry, supply, load, vdd, output_rises, c_in):
+def classify(entry, supply, load, vdd, output_rises, c_in, output_pin=True):
     """Reason for a negative entry, from the measured supply energy (library units)."""
     if entry >= 0:
         return ""
     beyond_load = supply - (load * vdd ** 2 if output_rises else 0.0)
-    if not output_rises and beyond_load >= 0:
+    if output_pin and not output_rises and beyond_load >= 0:
         return "split"
     if beyond_load < 0 and beyond_load >= -c_in * vdd ** 2:
         return "gate return"
@@ -148,7 +148,8 @@ def cell_lines(model, store, writer, vdd, notes):
                 table = liberty.Table(group.slews, None, tables[name])
                 lines += writer.table(name, "power_inputs", table, 12)
                 for i, slew in enumerate(group.slews):
-                    reason = classify(tables[name][i], direct[name][i], 0.0, vdd, False, c_in)
+                    reason = classify(tables[name][i], direct[name][i], 0.0, vdd, False, c_in,
+                                      output_pin=False)
                     if reason:
                         notes.append(Note(cell.full_name, pin, "", name, slew, float("nan"),
                                           tables[name][i], direct[name][i], c_in, reason))
@@ -172,9 +173,12 @@ def cell_lines(model, store, writer, vdd, notes):
                 rises = name == "rise_power"
                 table = liberty.Table(group.slews, group.loads, tables[name])
                 lines += writer.table(name, "power_outputs", table, 12)
-                # the input edge that makes this output edge
-                input_rises = rises == (group.sense == "positive_unate")
-                c_in = caps[group.pin]["rise_capacitance" if input_rises else "fall_capacitance"]
+                # the input edge that makes this output edge; either edge for a non-unate arc
+                if group.sense == "non_unate":
+                    c_in = caps[group.pin]["capacitance"]
+                else:
+                    input_rises = rises == (group.sense == "positive_unate")
+                    c_in = caps[group.pin]["rise_capacitance" if input_rises else "fall_capacitance"]
                 supply = direct[f"{'rise' if rises else 'fall'}_supply"]
                 for i, slew in enumerate(group.slews):
                     for j, load in enumerate(group.loads):
@@ -205,8 +209,13 @@ def write_library(spec, corner, models, store, folder):
     path = folder / f"{name}.lib"
     notes_path = folder / f"{name}.notes.csv"
     text = writer.text()
-    path.write_text(text)
-    write_notes(notes, notes_path, spec.header.energy_unit, spec.header.cap_unit)
+    # write beside and rename, so a failure leaves the last whole file in place
+    partial = folder / f".{name}.lib.partial"
+    partial.write_text(text)
+    partial_notes = folder / f".{name}.notes.partial"
+    write_notes(notes, partial_notes, spec.header.energy_unit, spec.header.cap_unit)
+    partial.replace(path)
+    partial_notes.replace(notes_path)
     return path, notes_path, notes
 
 

@@ -64,8 +64,7 @@ def model_files(deck_text, base=Path(".")):
     return seen
 
 
-@lru_cache(maxsize=512)
-def _file_digest(path, size, mtime):
+def file_digest(path):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
         for block in iter(lambda: handle.read(1 << 20), b""):
@@ -73,14 +72,22 @@ def _file_digest(path, size, mtime):
     return digest.hexdigest()
 
 
-def cache_key(deck_text):
-    """SHA-256 of the deck, every model file that it reaches, and ngspice's version line."""
+def cache_key(deck_text, digests=None):
+    """SHA-256 of the deck, every model file that it reaches, and ngspice's version line.
+
+    digests may carry file hashes between the decks of one pool call, which read the same models.
+    """
+    digests = {} if digests is None else digests
+    includes = tuple(line for line in deck_text.splitlines() if INCLUDE.match(line))
+    if includes not in digests:
+        digests[includes] = model_files("\n".join(includes))
     digest = hashlib.sha256()
     digest.update(deck_text.encode())
-    for path in model_files(deck_text):
-        status = path.stat()
+    for path in digests[includes]:
+        if path not in digests:
+            digests[path] = file_digest(path)
         digest.update(str(path).encode())
-        digest.update(_file_digest(str(path), status.st_size, status.st_mtime_ns).encode())
+        digest.update(digests[path].encode())
     digest.update(version_line().encode())
     return digest.hexdigest()
 
@@ -124,8 +131,15 @@ def run(deck_text, folder, expected_keys):
     if result.returncode != 0:
         tail = "\n".join((result.stdout + result.stderr).splitlines()[-8:])
         raise SimulationError(f"ngspice exited with {result.returncode} in {folder}:\n{tail}")
-    fatal = [line for line in result.stdout.splitlines() + result.stderr.splitlines()
-             if re.search(r"\b(fatal|timestep too small|singular matrix|no such vector)\b", line, re.I)]
+    # ngspice reports a skipped command (a misspelt alterparam, say) and runs on, so any error fails the deck
+    fatal = [line.strip() for line in result.stdout.splitlines() + result.stderr.splitlines()
+             if re.match(r"\s*error\b", line, re.I)
+             or re.search(r"\b(fatal|timestep too small|singular matrix|no such vector)\b", line, re.I)]
+    try:
+        results = parse_results(result.stdout, len(expected_keys), expected_keys)
+    except SimulationError as error:
+        said = f"; ngspice said: {fatal[0]}" if fatal else ""
+        raise SimulationError(f"{error} in {folder}{said}") from None
     if fatal:
         raise SimulationError(f"ngspice reported in {folder}: {fatal[0]}")
-    return parse_results(result.stdout, len(expected_keys), expected_keys)
+    return results

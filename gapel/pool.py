@@ -29,13 +29,15 @@ def _simulate(deck, key, keys, runs_folder, name):
 class Pool:
     def __init__(self, build, workers=0, cache=True):
         self.build = Path(build)
-        self.workers = workers or os.cpu_count() or 1
+        # the cores this process may use, which taskset can narrow
+        self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.runs = self.build / "runs"
         self.memory = Memory(self.build / "cache" if cache else None, verbose=0)
         self.simulate = self.memory.cache(_simulate, ignore=["runs_folder", "name"])
 
     def run(self, jobs, label="decks"):
-        keys = [ngspice.cache_key(job.deck) for job in jobs]
+        digests = {}
+        keys = [ngspice.cache_key(job.deck, digests) for job in jobs]
         calls = (delayed(self.simulate)(job.deck, key, job.keys, str(self.runs), job.name)
                  for job, key in zip(jobs, keys))
         workers = min(self.workers, max(1, len(jobs)))

@@ -1,0 +1,37 @@
+# GAPEL: set-up, the main job and the tests
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+SPEC := tests/cases/spec.toml
+CI_CORNER := tt_025C_1v80
+LIB := build/lib/$(CI_CORNER)/gapel_$(CI_CORNER).lib
+NOTES := build/lib/$(CI_CORNER)/gapel_$(CI_CORNER).notes.csv
+
+.PHONY: setup run test clean
+
+$(BIN)/gapel: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e .
+	touch $@
+
+setup: $(BIN)/gapel
+
+# main job: every built cell at every built corner
+run: setup
+	$(BIN)/gapel run $(SPEC) --corner $(CI_CORNER)
+
+test: setup
+	@echo "== characterise the CI sample"
+	$(BIN)/gapel run $(SPEC) --corner $(CI_CORNER)
+	@echo "== validate the written library"
+	$(BIN)/gapel validate $(SPEC) $(LIB) --corner $(CI_CORNER)
+	@echo "== negative entries and their reasons"
+	$(BIN)/gapel negative-energy $(LIB) $(NOTES)
+	@echo "== tests"
+	$(BIN)/pytest -q -p no:cacheprovider
+	@echo "== sign-off"
+	signoff run signoff/ci.toml
+
+clean:
+	rm -rf build

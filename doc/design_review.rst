@@ -1,0 +1,105 @@
+Design review
+=============
+
+This table follows the findings of the design review of the architecture. Each of the twelve findings has one row, with its failing case, its severity, the fix that the architecture took and the test or run that checks the fix. A finding on a part that is not built yet names its row on ``signoff/pending`` instead, and when the part is built that row is replaced here by the test that comes with it. The figures in the failing cases are those of the design review. Equation numbers in findings 7 to 9 refer to *Inductance and Resistance Computations for Three-Dimensional Multiconductor Interconnection Structures*, Sections III and IV.
+
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 1
+     - With the same energies, an a21oi-like cell written one internal_power group per side state gave 9.1 uW in OpenSTA 3.1.0 against 20.0 uW written one group per related pin, and a group with only one edge is averaged with a zero for the other.
+     - serious
+     - One group per output and related pin with both edges, its ``when`` the OR of the sensitising states on input pins only, and its tables the mean over those states.
+     - ``tests/flow/test_report_power.py`` (OpenSTA report_power on a one-cell a21oi_1 design against the hand sum of the measured event energies, within 1 %)
+   * - 2
+     - The kit's internal_power groups of these cells mostly have no ``when``, so matching by ``when`` paired only inv_8 and the TE_B groups of ebufn_2, and the 40 % median would have rested on two cells.
+     - serious
+     - Match by cell, pin, related_pin and edge, and by ``when`` only where the kit's group has one, report a median for each cell and fail a cell with no match.
+     - ``plan:reference:power_median``
+   * - 3
+     - A fit trained on every other point of a 7 by 7 grid missed the kit's own inv_8 cell_fall by up to 21 ps (31.1 ps true at 1.5 ns and 22.8 fF).
+     - serious
+     - Train on the staggered grid, compare every published point with a direct run, and add training lines around a point that misses.
+     - ``tests/flow/test_fit.py`` (the fit at a published point against a direct run, and a sparse training set on inv_8's tables that misses), and the validation of every published point in ``gapel run``
+   * - 4
+     - Fitted directly in load, the kit's inv_8 fall energy at 1.5 ns (7.43 fJ down to −1688 fJ across the table) was missed by 81 fJ at 22.8 fF against a 1.1 fJ bound.
+     - serious
+     - Fit the residual (supply energy less C·VDD² for a rising output, supply energy as measured for a falling one) and add the exact load term back to the fitted table.
+     - ``tests/flow/test_fit.py`` (energy fitted with the load term left in misses more points)
+   * - 5
+     - inv_8's falling output at 10 ps and 0.5 fF takes −15.9 fJ from VPWR and VPB as the PMOS gate charge returns, which the first plan's rule for negative entries rejected, so QA failed a clean library.
+     - serious
+     - Three stated reasons (split, gate return bounded by −C_in·VDD², second output), written to the notes file with the measured supply energy and C_in and re-checked from those numbers.
+     - ``tests/flow/test_energy.py`` (inv_8 falling output at 10 ps and 0.5 fF carries gate return and the re-check passes), and the tests of ``qa.reason_holds`` in ``tests/unit/``
+   * - 6
+     - fa_1's second-output increment taken from a mid-grid reference load was about −13 fJ at 0.5 fF on a rising edge, a negative entry with no reason.
+     - moderate
+     - The reference is the smallest load of the second output's index, so increments start at zero, and a point with both loads raised checks the sum.
+     - ``plan:arcs:fa_1``
+   * - 7
+     - For two touching 2 um pieces of the met1 rail the exact mutual is 0.2564 pH and eq. 8 gives 2.3 % less, so the 1 % check failed a clean build and the S_km fault had no passing baseline.
+     - serious
+     - Collinear pieces use the exact sum of eq. 5 self inductances, and their quadrature and filament values are still reported.
+     - ``plan:supply:partial_inductance``
+   * - 8
+     - The two forms of eq. 4 differ by 0.43 % for a 1 mm wire of 12.5 um radius, which a 1 % check cannot tell apart.
+     - moderate
+     - The form is chosen by a 0.1 % agreement with the direct integral, and the direct integrals are cached by geometry and timed.
+     - ``plan:supply:partial_inductance``
+   * - 9
+     - One resistor per segment cannot match the assembly at DC and at 1 GHz at once (0.050 Ohm against 0.137 Ohm by eq. 12 for the gold wire), and writing R(f0) put the AC check 175 % off at DC.
+     - moderate
+     - The subcircuit uses the DC resistance, the AC check compares with a Z_eq built from the written resistances, and R(f) by eqs. 12 and 13 is reported and checked by hand at one point.
+     - ``plan:supply:resistance``
+   * - 10
+     - One inv_8 behind 0.87 nH drooped 11 to 13 % and rang, and R·i + L·di/dt on the raw current peaked anywhere from 7 mV to 674 mV depending on the step used for di/dt.
+     - serious
+     - The tap carries the bank's supply capacitance and a stated decap, the droop is predicted as the linear response of the assembled network to the measured current, and the bank is driven through an inverter twin.
+     - ``plan:bounce:playback``
+   * - 11
+     - The pushout of one a21oi_1 was 0.26 ps against 0.16 ps predicted from the whole-supply sensitivity (32.8 ps/V, while moving VPWR and VPB alone gives 51.8 ps/V), and 5 % of 0.3 ps is close to the 9 fs spread between time steps.
+     - serious
+     - The pushout is predicted by replaying the predicted tap waveform on VPWR and VPB only, and the bank is sized for a pushout of at least 1 ps with the same fixed maximum step in both runs.
+     - ``plan:bounce:playback``
+   * - 12
+     - CI at tt_025C_1v80 alone needed about 6,300 CPU seconds (53 minutes on 2 cores) before validation growth, model loads, sign-off's own runs and the fault copies.
+     - serious
+     - The CI sample is all six cells at tt_025C_1v80 in its own configuration, the slow corners go to the main job, the time step and window follow the slew and the delay, and the time of every CI stage on 2 cores is measured and recorded.
+     - The CI stage times measured on 8 and 2 cores in ``doc/results.rst``, and the CI sample fixed in ``signoff/ci.toml``
+
+
+Second review of the plan
+-------------------------
+
+Case 1 of the second review of the plan is given below. It concerns a part that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 29 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - 1
+     - The hidden clock-rise energy of sdfxtp_1 is counted twice whenever Q switches, because the CLK hidden group covers every input state and is charged on every clock rise, so report_power gives H + L + F for a cycle that uses F + L (H the hidden clock rise, L the clock fall, F the clock rise that flips Q).
+     - serious
+     - Subtract the hidden clock-rise energy at the same slew from the CLK-to-Q energy tables, and run report_power on sdfxtp_1 with Q idle and with Q toggling.
+     - The case holds for the architecture. It was found by reading and was not simulated here, because sdfxtp_1 is not characterised yet. It stands on ``plan:arcs:sdfxtp_1``.
+
+
+Review of the change for case 1
+-------------------------------
+
+The result of the review of the change for case 1 follows.

@@ -1,0 +1,165 @@
+import itertools
+
+import pytest
+
+from gapel import cells
+from gapel.cells import LogicError
+
+# truth tables written from each cell's logic
+TRUTH = {
+    ("inv_8", "Y"): (["A"], lambda v: not v["A"]),
+    ("a21oi_1", "Y"): (["A1", "A2", "B1"], lambda v: not ((v["A1"] and v["A2"]) or v["B1"])),
+    ("mux2i_1", "Y"): (["A0", "A1", "S"], lambda v: not (v["A1"] if v["S"] else v["A0"])),
+    ("fa_1", "COUT"): (["A", "B", "CIN"], lambda v: v["A"] + v["B"] + v["CIN"] >= 2),
+    ("fa_1", "SUM"): (["A", "B", "CIN"], lambda v: (v["A"] + v["B"] + v["CIN"]) % 2 == 1),
+    ("ebufn_2", "Z"): (["A"], lambda v: v["A"]),
+    ("sdfxtp_1", "Q"): (["IQ"], lambda v: v["IQ"]),
+}
+NEXT_STATE = (["D", "SCD", "SCE"], lambda v: v["SCD"] if v["SCE"] else v["D"])
+
+
+def assignments(pins):
+    for bits in itertools.product((False, True), repeat=len(pins)):
+        yield dict(zip(pins, bits))
+
+
+def check_truth(text, pins, expected):
+    tree = cells.parse_function(text)
+    assert cells.pins_of(tree) == set(pins)
+    for values in assignments(pins):
+        assert cells.evaluate(tree, values) == bool(expected(values)), (text, values)
+
+
+def test_spec_functions(kit_spec):
+    seen = set()
+    for name, cell in kit_spec.cells.items():
+        for output, text in cell["function"].items():
+            pins, expected = TRUTH[(name, output)]
+            check_truth(text, pins, expected)
+            seen.add((name, output))
+    assert seen == set(TRUTH)
+    check_truth(kit_spec.cells["sdfxtp_1"]["ff"]["next_state"], *NEXT_STATE)
+
+
+@pytest.mark.parametrize("text, expected", [
+    ("A B", lambda v: v["A"] and v["B"]),
+    ("A * B + C", lambda v: (v["A"] and v["B"]) or v["C"]),
+    ("A' | B", lambda v: not v["A"] or v["B"]),
+    ("!(A ^ B) & C", lambda v: v["A"] == v["B"] and v["C"]),
+    ("A | B & C", lambda v: v["A"] or (v["B"] and v["C"])),
+])
+def test_liberty_operators(text, expected):
+    tree = cells.parse_function(text)
+    for values in assignments(["A", "B", "C"]):
+        assert cells.evaluate(tree, values) == bool(expected(values)), (text, values)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("(A&B", "unbalanced parenthesis"),
+    ("!((A1&A2) | B1", "unbalanced parenthesis"),
+    ("A&B)", "trailing text"),
+    ("A # B", "cannot parse"),
+    ("A & $B", "cannot parse"),
+    ("", "empty function"),
+    ("   ", "empty function"),
+    ("A &", "unexpected"),
+])
+def test_garbled_functions(text, message):
+    with pytest.raises(LogicError, match=message):
+        cells.parse_function(text)
+
+
+def test_unknown_pin_value():
+    with pytest.raises(LogicError, match="no value"):
+        cells.evaluate(cells.parse_function("A & B"), {"A": True})
+
+
+# events
+
+@pytest.fixture(scope="module")
+def a21oi(kit_spec):
+    return cells.cell_from_spec(kit_spec, "a21oi_1")
+
+
+def test_a21oi_events(a21oi):
+    events = cells.enumerate_events(a21oi)
+    arcs = [event for event in events if event.kind == "arc"]
+    hidden = [event for event in events if event.kind == "hidden"]
+    assert len(arcs) == 5
+    assert len(hidden) == 7
+
+    states = {pin: [dict(event.side) for event in arcs if event.pin == pin] for pin in a21oi.inputs}
+    assert states["A1"] == [{"A2": True, "B1": False}]
+    assert states["A2"] == [{"A1": True, "B1": False}]
+    assert len(states["B1"]) == 3
+    assert {"A1": True, "A2": True} not in states["B1"]
+    for event in arcs:
+        assert event.outputs == (("Y", "negative_unate"),)
+
+    # a hidden event leaves the output where it was
+    for event in hidden:
+        side = dict(event.side)
+        low = a21oi.output_values({**side, event.pin: False})
+        high = a21oi.output_values({**side, event.pin: True})
+        assert low == high
+
+
+def test_sequential_cell_is_refused(kit_spec):
+    cell = cells.cell_from_spec(kit_spec, "sdfxtp_1")
+    with pytest.raises(LogicError, match="combinational"):
+        cells.enumerate_events(cell)
+
+
+# when conditions
+
+def check_condition(states, pins):
+    text = cells.condition(states, pins)
+    chosen = [dict(state) for state in states]
+    for values in assignments(pins):
+        assert cells.covers(text, values) == (values in chosen), (text, values)
+    return text
+
+
+def test_condition_all_states_is_empty():
+    pins = ["A", "B", "C"]
+    assert cells.condition(list(assignments(pins)), pins) == ""
+    assert cells.condition([(("A", True),), (("A", False),)], ["A"]) == ""
+
+
+def test_condition_of_a21oi_groups(a21oi):
+    events = cells.enumerate_events(a21oi)
+    for pin in a21oi.inputs:
+        others = [other for other in a21oi.inputs if other != pin]
+        for kind in ("arc", "hidden"):
+            states = [event.side for event in events if event.pin == pin and event.kind == kind]
+            check_condition(states, others)
+    b1_arcs = [event.side for event in events if event.pin == "B1" and event.kind == "arc"]
+    assert cells.condition(b1_arcs, ["A1", "A2"]) == "!A1 | !A2"
+    a1_arcs = [event.side for event in events if event.pin == "A1" and event.kind == "arc"]
+    assert cells.condition(a1_arcs, ["A2", "B1"]) == "A2&!B1"
+
+
+@pytest.mark.parametrize("chosen", [
+    ["000", "001", "011", "111"],
+    ["000", "011", "101", "110"],
+    ["001", "010", "011", "100", "101", "110"],
+    ["010"],
+    ["000", "001", "010", "011", "100", "101", "110"],
+])
+def test_condition_minimised(chosen):
+    pins = ["A", "B", "C"]
+    states = [dict(zip(pins, (bit == "1" for bit in bits))) for bits in chosen]
+    text = check_condition(states, pins)
+    # merged terms must never outnumber the states they stand for
+    assert len(text.split(" | ")) <= len(chosen)
+
+
+def test_condition_minimises_fully():
+    pins = ["A", "B", "C"]
+    everything_but_one = [values for values in assignments(pins) if values != {"A": True, "B": True, "C": True}]
+    assert cells.condition(everything_but_one, pins) == "!A | !B | !C"
+
+
+def test_condition_needs_a_state():
+    with pytest.raises(LogicError):
+        cells.condition([], ["A"])

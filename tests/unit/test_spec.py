@@ -1,0 +1,117 @@
+import numpy as np
+import pytest
+
+from gapel import spec
+from gapel.spec import SpecError
+
+
+def variant(unit_cases, tmp_path, old, new, name="spec.toml"):
+    text = (unit_cases / "spec_small.toml").read_text()
+    assert old in text
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def header_variant(unit_cases, tmp_path, old, new):
+    text = (unit_cases / "header_ns_pj.lib").read_text()
+    assert old in text
+    path = tmp_path / "header.lib"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_small_spec_loads(unit_cases):
+    loaded = spec.load(unit_cases / "spec_small.toml")
+    assert list(loaded.corners) == ["tt_025C_1v80"]
+    assert loaded.corner("tt_025C_1v80").vdd == 1.8
+    np.testing.assert_allclose(loaded.slew_index(), np.geomspace(0.01, 1.5, 4))
+    assert loaded.full_name("inv_1") == "unit__inv_1"
+    assert loaded.header.split_model
+
+
+def test_missing_spec_file(tmp_path):
+    with pytest.raises(SpecError, match="spec file .* is missing"):
+        spec.load(tmp_path / "absent.toml")
+
+
+def test_garbled_toml(unit_cases, tmp_path):
+    path = variant(unit_cases, tmp_path, "[grid.slew]", "[grid.slew\nfirst = = 0.01")
+    with pytest.raises(SpecError, match="spec.toml"):
+        spec.load(path)
+
+
+def test_missing_table(unit_cases, tmp_path):
+    path = variant(unit_cases, tmp_path, "[simulation]", "[simulation_settings]")
+    with pytest.raises(SpecError, match="missing key 'simulation'"):
+        spec.load(path)
+
+
+def test_cell_without_area(unit_cases, tmp_path):
+    path = variant(unit_cases, tmp_path, "area = 3.7536\n", "")
+    with pytest.raises(SpecError, match="cell inv_1 has no area"):
+        spec.load(path)
+
+
+def test_unknown_corner(unit_cases):
+    loaded = spec.load(unit_cases / "spec_small.toml")
+    with pytest.raises(SpecError, match="no corner named 'ss_100C_1v60'"):
+        loaded.corner("ss_100C_1v60")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("first = 0.01\nlast = 1.5", "first = 1.5\nlast = 0.01"),
+    ("first = 0.01\nlast = 1.5", "first = 0.01\nlast = 0.01"),
+    ("first = 0.01\nlast = 1.5", "first = 0.0\nlast = 1.5"),
+    ("last = 1.5\npoints = 4", "last = 1.5\npoints = 1"),
+])
+def test_grid_not_increasing(unit_cases, tmp_path, old, new):
+    path = variant(unit_cases, tmp_path, old, new)
+    with pytest.raises(SpecError, match="grid slew is not increasing"):
+        spec.load(path)
+
+
+def test_kit_header_missing(unit_cases, tmp_path):
+    absent = tmp_path / "nokit" / "libs.ref" / "nokit" / "lib" / "nokit__tt_025C_1v80.lib"
+    path = variant(unit_cases, tmp_path, 'header = "$UNIT_CASES/header_ns_pj.lib"', f'header = "{absent}"')
+    with pytest.raises(SpecError, match="kit Liberty .*nokit__tt_025C_1v80.lib is missing"):
+        spec.load(path)
+    with pytest.raises(SpecError, match="is missing"):
+        spec.read_header(absent)
+
+
+def test_unset_variable(unit_cases, tmp_path, monkeypatch):
+    monkeypatch.delenv("UNIT_CASES")
+    with pytest.raises(SpecError, match="unset variable"):
+        spec.load(unit_cases / "spec_small.toml")
+
+
+def test_header_without_load_unit(unit_cases, tmp_path):
+    path = header_variant(unit_cases, tmp_path, 'capacitive_load_unit(1.0000000000, "pf");', "")
+    with pytest.raises(SpecError, match="no capacitive_load_unit"):
+        spec.read_header(path)
+
+
+def test_header_without_split_model(unit_cases, tmp_path):
+    path = header_variant(unit_cases, tmp_path, 'switching_power_split_model : "true";', "")
+    with pytest.raises(SpecError, match="no switching_power_split_model"):
+        spec.read_header(path)
+
+
+def test_header_without_time_unit(unit_cases, tmp_path):
+    path = header_variant(unit_cases, tmp_path, 'time_unit : "1ns";', "")
+    with pytest.raises(SpecError, match="no time_unit"):
+        spec.read_header(path)
+
+
+def test_spec_with_broken_header(unit_cases, tmp_path):
+    broken = header_variant(unit_cases, tmp_path, 'switching_power_split_model : "true";', "")
+    path = variant(unit_cases, tmp_path, 'header = "$UNIT_CASES/header_ns_pj.lib"', f'header = "{broken}"')
+    with pytest.raises(SpecError, match="no switching_power_split_model"):
+        spec.load(path)
+
+
+def test_split_model_false_is_read(unit_cases, tmp_path):
+    path = header_variant(unit_cases, tmp_path, 'switching_power_split_model : "true";',
+                          'switching_power_split_model : "false";')
+    assert not spec.read_header(path).split_model
