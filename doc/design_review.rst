@@ -35,12 +35,12 @@ Findings of the design review
      - Fitted directly in load, the kit's inv_8 fall energy at 1.5 ns (7.43 fJ down to −1688 fJ across the table) was missed by 81 fJ at 22.8 fF against a 1.1 fJ bound.
      - serious
      - Fit the residual (supply energy less C·VDD² for a rising output, supply energy as measured for a falling one) and add the exact load term back to the fitted table.
-     - ``tests/flow/test_fit.py`` (energy fitted with the load term left in misses more points)
+     - ``tests/flow/test_fit.py``: on a sparse training set (every other published point of inv_8's tables) the falling energy fitted with the load term left in missed 37 left-out points against 2 with it taken off. On the full staggered 10 by 9 grid both ways met all 90 points, so the finding shows here only on the sparse set.
    * - 5
      - inv_8's falling output at 10 ps and 0.5 fF takes −15.9 fJ from VPWR and VPB as the PMOS gate charge returns, which the first plan's rule for negative entries rejected, so QA failed a clean library.
      - serious
      - Three stated reasons (split, gate return bounded by −C_in·VDD², second output), written to the notes file with the measured supply energy and C_in and re-checked from those numbers.
-     - ``tests/flow/test_energy.py`` (inv_8 falling output at 10 ps and 0.5 fF carries gate return and the re-check passes), and the tests of ``qa.reason_holds`` in ``tests/unit/``
+     - ``tests/flow/test_gate_return.py`` (inv_8 falling output at 10 ps and 0.5 fF carries gate return and the re-check passes), and the tests of ``qa.reason_holds`` in ``tests/unit/``
    * - 6
      - fa_1's second-output increment taken from a mid-grid reference load was about −13 fJ at 0.5 fF on a rising edge, a negative entry with no reason.
      - moderate
@@ -59,7 +59,7 @@ Findings of the design review
    * - 9
      - One resistor per segment cannot match the assembly at DC and at 1 GHz at once (0.050 Ohm against 0.137 Ohm by eq. 12 for the gold wire), and writing R(f0) put the AC check 175 % off at DC.
      - moderate
-     - The subcircuit uses the DC resistance, the AC check compares with a Z_eq built from the written resistances, and R(f) by eqs. 12 and 13 is reported and checked by hand at one point.
+     - The subcircuit uses the DC resistance, the AC check compares with a Z_eq built from the written resistances, and R(f) by eqs. 12 and 13 is reported and compared with a hand calculation at one point.
      - ``plan:supply:resistance``
    * - 10
      - One inv_8 behind 0.87 nH drooped 11 to 13 % and rang, and R·i + L·di/dt on the raw current peaked anywhere from 7 mV to 674 mV depending on the step used for di/dt.
@@ -102,4 +102,37 @@ Case 1 of the second review of the plan is given below. It concerns a part that 
 Review of the change for case 1
 -------------------------------
 
-The result of the review of the change for case 1 follows.
+The change (the CLK-to-Q tables of sdfxtp_1 hold F − H, with H the mean hidden clock-rise energy at the same slew) went to one reviewer who had no part in it and read only the architecture, the design review and the change. The reviewer ran small made-up cells through OpenSTA 3.1.0 and used the kit's sdfxtp_1 tables for sizes only (H about 17.9 fJ, L about 22.6 fJ). The cancellation holds: a `when` that is the OR of all input states counts as always true, so an idle cycle gives H + L and a toggling one gives F + L, and the clock-pin fault is still caught by missing_hidden_power. The findings below stand on ``plan:arcs:sdfxtp_1`` until sdfxtp_1 is built, and the rule in the method is to be taken with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 9 47
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+   * - 1
+     - The clock-fall table is a mean over 16 states, and in the 8 where the next value differs from Q the master latch flips at the fall. In a Q-idle report_power run the mean sits about 3 fJ (8 %) above the real fall, far past 1 % of H + L (about 0.4 fJ). F has the same problem for SCD and SCE states that a test never visits.
+     - serious
+     - One CLK group per combination of D, SCD and SCE, rise holding H(s) and fall the fall that keeps the value. The Q groups are split the same way (OpenSTA weights them by their `when` probability, because Q's function does not hold CLK), with entries F(s) plus the master-flip fall less the keeping fall, less H(s). The hand sum uses the states that the stimulus visits.
+   * - 2
+     - The sign-off energy check compares each pin's rise plus fall energy. If it books the whole clock-to-Q event, Q would read about 2H (36 fJ) low and a clean build would fail.
+     - serious
+     - Settle the convention from the sign-off command's own documentation before the change is built, and write a 'tool:' row if the command cannot serve it.
+   * - 3
+     - A table entry is no longer one run's energy. With F 0.8 fJ high (inside its 1.1 fJ bound) and the mean H 0.3 fJ low, the entry is 1.1 fJ (5.9 %) off against a 0.56 fJ bound.
+     - moderate
+     - Validate F and the mean H against their direct runs separately, check that the written entry is their difference, and fix the bound of the difference before the first run.
+   * - 4
+     - None of the three reasons for a negative entry says which supply number an F − H entry is re-checked against.
+     - moderate
+     - Re-check the increment (supply energy of F, less leakage, less the mean H). Split then covers Q falling, and a negative Q rise stays a finding.
+   * - 5
+     - OpenSTA reads the Q fall table at the clock's fall slew, so H is taken off at one slew and charged at another (the made-up cell went from 5.8 uW to 5.3 uW with clock slews of 0.01 ns and 1.0 ns).
+     - minor
+     - Keep the Q and clock tables on one slew index, and add a report_power case with unequal clock rise and fall slews.
+   * - 6
+     - A writer that forgets to subtract H is seen only by the toggling report_power test.
+     - minor
+     - Add it as a planted fault with sdfxtp_1.

@@ -49,7 +49,7 @@ The input edge is a straight ramp whose full length is
 
 where the derate is the header's ``slew_derate_from_library``. The time between the slew thresholds, derated as the library prescribes, then equals the index. The kit gives thresholds of 20 % and 80 % and a derate of 1, so the 20 % to 80 % time of the ramp is the index and the ramp lasts index / 0.6. This is the waveform that sign-off assumes when a library names no driver waveform. Thresholds, units and the split model are read from the header of the kit's tt_025C_1v80 Liberty file (``spec.read_header``), and every corner uses that header.
 
-The maximum time step is 5 % of the ramp, held between 0.5 ps and 2 ps. On the present grids the 2 ps cap applies from a 24 ps slew upwards, and the 0.5 ps floor is not reached. We cap the step at 2 ps because with a 20 ps cap the fall slew of inv_8 at small loads jittered by 1 to 2 ps between neighbouring slews, which is the size of the timing bound, and the fit through those points missed.
+The maximum time step is 5 % of the ramp, held between 0.5 ps and 2 ps. On the present grids the 2 ps cap applies from a 24 ps slew upwards, and the 0.5 ps floor is not reached. We cap the step at 2 ps because of a trial run of ``gapel run`` on inv_8 with ``step_max_ps = 20`` in the spec file and otherwise the code of commit 347f867. There the fall slew of inv_8 at small loads jittered by 1 to 2 ps between neighbouring slews, which is the size of the timing bound, and the fit through those points missed (1.54 of the bound at 0.28 ns and 0.5 fF).
 
 After each ramp the run waits for the output to settle. The wait is 8 × drive_kohm × load + 0.6 ns, where drive_kohm is a simulation setting of each cell in the spec file and not a measured value. For inv_8 at 0.6 pF the wait is 3.48 ns, and for a21oi_1 at 0.075 pF it is 4.2 ns. With t1 at 0.1 ns, t2 follows at t1 + ramp + wait.
 
@@ -387,6 +387,6 @@ Event enumeration accepts combinational cells only, so ``gapel run`` stops with 
    * - error histograms
      - ``plan:report:histograms``
    * - a committed case that grows a published grid
-     - ``plan:validation:grid_growth``
+     - ``plan:refinement:grid_growth``
 
 The supply path, the bounce playback, the Yosys mapping, the timed paths, SDF and the planted faults have their own rows on the same list.

@@ -44,7 +44,7 @@ def test_gate_return_note(build):
     assert bound <= supply < 0
 
 
-def test_gate_return_entry_by_hand(build):
+def test_gate_return_entry_hand_value(build):
     measure = build.run("arc", CELL, "A", "Y", SLEW, LOAD)
     assert measure is not None, f"no direct run of {CELL} at {SLEW} ns, {LOAD} pF"
     to_fj = build.energy_unit / 1e-15
@@ -53,7 +53,7 @@ def test_gate_return_entry_by_hand(build):
     # the falling output draws nothing for its load, and the split model books
     # half of C*VDD^2 to it
     load_term = LOAD * build.cap_unit * (build.vdd * build.voltage_unit) ** 2 / 2 / 1e-15
-    by_hand = supply - load_term
+    hand_value = supply - load_term
 
     table = build.table(CELL, "Y", "A", "internal_power", "fall_power")
     i = int(np.flatnonzero(np.isclose(table.index_1, SLEW))[0])
@@ -61,9 +61,9 @@ def test_gate_return_entry_by_hand(build):
     entry = table.values[i, j] * to_fj
 
     print(f"\n{CELL} fall at {SLEW * 1e3:g} ps, {LOAD * 1e3:g} fF: {supply:.4f} - {load_term:.4f} = "
-          f"{by_hand:.4f} fJ by hand, {entry:.4f} fJ in the table ({entry - by_hand:+.4f} fJ)")
-    assert abs(entry - by_hand) <= 0.1
-    assert abs(by_hand - QUOTED_ENTRY_FJ) <= QUOTED_DIGIT_FJ
+          f"{hand_value:.4f} fJ from the hand calculation, {entry:.4f} fJ in the table ({entry - hand_value:+.4f} fJ)")
+    assert abs(entry - hand_value) <= 0.1
+    assert abs(hand_value - QUOTED_ENTRY_FJ) <= QUOTED_DIGIT_FJ
 
 
 def test_negative_energy_recheck_passes(build):
