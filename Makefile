@@ -22,16 +22,17 @@ run: setup
 	$(BIN)/gapel run $(SPEC) --corner $(CI_CORNER)
 
 test: setup
-	@echo "== characterise the CI sample"
+	@echo "== characterise the CI sample ($$(date -u +%T))"
 	$(BIN)/gapel run $(SPEC) --corner $(CI_CORNER)
-	@echo "== validate the written library"
+	@echo "== validate the written library ($$(date -u +%T))"
 	$(BIN)/gapel validate $(SPEC) $(LIB) --corner $(CI_CORNER)
-	@echo "== negative entries and their reasons"
+	@echo "== negative entries and their reasons ($$(date -u +%T))"
 	$(BIN)/gapel negative-energy $(LIB) $(NOTES)
-	@echo "== tests"
+	@echo "== tests ($$(date -u +%T))"
 	$(BIN)/pytest -q -p no:cacheprovider
-	@echo "== sign-off"
+	@echo "== sign-off ($$(date -u +%T))"
 	signoff run signoff/ci.toml
+	@echo "== end of tests ($$(date -u +%T))"
 
 clean:
 	rm -rf build

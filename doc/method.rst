@@ -358,6 +358,8 @@ The CLK-to-Q energy tables must therefore hold the flip energy less the hidden c
 
 The report_power test will run on sdfxtp_1 with Q idle and with Q toggling every cycle, and both results must match the hand sum of the measured event energies within 1 %.
 
+The review of this change (see the design review document) found that a mean over states is not close enough for that test, so the rule is to be built per state. The clock pin gets one hidden group for each combination of D, SCD and SCE, whose rise table holds H for that combination and whose fall table holds the fall that keeps the stored value. The Q groups are split the same way, and each holds F less H of its own combination plus the extra fall energy when the master latch flips. Validation then compares F and H with their direct runs separately and checks that the written entry is their difference. A negative entry is re-checked against that difference. The Q and clock tables use one slew index, and the sign-off command's energy convention for a clock-to-Q arc is to be settled from its documentation before the tables are written.
+
 
 Not built yet
 -------------

@@ -38,14 +38,18 @@ def characterise(args):
 
 
 def check_left_out(summary, pending_path):
-    """A cell left out must stand on the pending list by name."""
+    """A cell left out must stand on the pending list by name, with its measured error."""
     if not summary["left_out"]:
         return 0
-    rows = Path(pending_path).read_text() if Path(pending_path).is_file() else ""
+    path = Path(pending_path)
+    rows = path.read_text().splitlines() if path.is_file() else []
     status = 0
     for cell in summary["left_out"]:
-        if f":liberty:{cell}/{summary['corner']}/present" not in rows:
-            print(f"error: {cell} at {summary['corner']} missed validation and has no pending row")
+        key = f":liberty:{cell}/{summary['corner']}/present"
+        error = f"{summary['left_out_ratio'][cell]:.2f} of the bound"
+        if not any(key in row and error in row for row in rows):
+            print(f"error: {cell} at {summary['corner']} missed validation ({error}) and has no pending "
+                  f"row NAME{key} giving that error")
             status = 1
     return status
 

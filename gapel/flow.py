@@ -338,7 +338,9 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
             out.writerow([cell, corner.name, f"{record.ratio:.3f}", record.table, f"{record.slew:.6g}",
                           f"{record.load:.6g}", f"{record.table_value:.6g}", f"{record.direct:.6g}"])
     save_store(store, report / "measurements.json")
+    worst_miss = {cell: max(r.ratio for r in misses if r.cell == cell) for cell in left_out}
     summary = {"corner": corner.name, "cells": [m.cell.full_name for m in models], "left_out": left_out,
+               "left_out_ratio": worst_miss,
                "rounds": history, "runs": len(store),
                "worst": {f"{family}/{kind}": {"ratio": r.ratio, "table": r.table, "cell": r.cell,
                                               "related_pin": r.related, "slew": r.slew, "load": r.load,

@@ -57,8 +57,9 @@ def negative_energy(liberty_path, notes_path):
     if not match:
         raise QAError(f"{liberty_path}: no nom_voltage")
     vdd = float(match.group(1))
-    if not re.search(r'capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"?pf"?\s*\)', text):
-        raise QAError(f"{liberty_path}: the re-check reads loads in pF and energies in pJ")
+    if not re.search(r'capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"?pf"?\s*\)', text) or \
+            not re.search(r'voltage_unit\s*:\s*"?1V"?\s*;', text):
+        raise QAError(f"{liberty_path}: the re-check reads loads in pF, volts in V and energies in pJ")
     notes = read_notes(notes_path)
     pins = liberty.pin_attributes(library)
     findings = []
