@@ -131,6 +131,8 @@ Measurements
 
 Note that the arc and hidden runs also print the input charge, and the capacitance runs the input current at the end of each window. These values are measured but not used yet.
 
+Leakage is taken at ngspice's default gmin of 1e-12 S, so it holds the current of the gmin conductances as well as the devices' own. For inv_8 that gives 27.7 pW with A low and 47.7 pW with A high, where the same states at a gmin of 1e-15 S give 1.8 pW and 21.8 pW (figures printed by the sign-off run of ``doc/results.rst``). Leakage by state at a small gmin is planned for a later release and stands on ``signoff/pending`` as ``plan:leakage:gmin``.
+
 Each run prints its measures on one line that starts with ``GAPEL`` and the run's index. A run that prints no line, or a measure that failed, is an error for its deck. No value is ever filled in by default.
 
 

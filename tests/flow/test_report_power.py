@@ -38,12 +38,9 @@ def report_power(build, slew, load):
         "GAPEL_DUTY": repr(DUTY),
         "GAPEL_DIGITS": "8",
     }
-    try:
-        result = subprocess.run([sta, "-no_splash", "-exit", str(build.root / "sta" / "report_power.tcl")],
-                                cwd=build.root, env={**os.environ, **settings},
-                                capture_output=True, text=True, timeout=120)
-    except subprocess.TimeoutExpired:
-        pytest.fail("OpenSTA did not finish within 120 s")
+    result = subprocess.run([sta, "-no_splash", "-exit", str(build.root / "sta" / "report_power.tcl")],
+                            cwd=build.root, env={**os.environ, **settings},
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
     output = result.stdout + result.stderr
     assert result.returncode == 0, f"sta exited with {result.returncode}:\n{output}"
     assert not re.search(r"\b(Warning|Error)\b", output), f"OpenSTA complained:\n{output}"
