@@ -139,7 +139,6 @@ class Event:
     pin: str
     side: tuple            # ((pin, value), ...) in port order
     outputs: tuple         # ((output, sense), ...) for outputs that switch
-    before: tuple = ()     # output levels with the pin low, in output order
 
     @property
     def kind(self):
@@ -198,8 +197,7 @@ def enumerate_events(cell):
             for out in cell.outputs:
                 if low[out] != high[out]:
                     switching.append((out, "positive_unate" if high[out] else "negative_unate"))
-            events.append(Event(pin, tuple(side.items()), tuple(switching),
-                                tuple(low[out] for out in cell.outputs)))
+            events.append(Event(pin, tuple(side.items()), tuple(switching)))
     return events
 
 

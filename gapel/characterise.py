@@ -9,7 +9,6 @@ from string import Template
 import numpy as np
 
 from . import cells as logic
-from .ngspice import SimulationError
 from .pool import Job
 
 DECKS = Path(__file__).parent / "decks"
@@ -342,5 +341,3 @@ def off_grid_pairs(slews, loads):
     pairs.add((len(slew_points) - 1, len(load_points) - 1))
     return sorted((float(slew_points[i]), float(load_points[j])) for i, j in pairs)
 
-
-__all__ = ["Characteriser", "Point", "LeakagePoint", "SimulationError", "MeasurementError"]

@@ -1,0 +1,69 @@
+"""Refinement: training lines around a published miss, a published point for an off-grid miss."""
+
+import numpy as np
+
+from gapel import cells, fit, flow, validate
+
+SLEWS = np.geomspace(0.01, 1.5, 5)
+LOADS = np.geomspace(0.0005, 0.075, 4)
+FULL = "sky130_fd_sc_hd__inv_8"
+
+
+class Model:
+    def __init__(self):
+        self.cell = cells.Cell("inv_8", FULL, ["A"], ["Y"], {"Y": cells.parse_function("!A")}, 1.0, True)
+        events = cells.enumerate_events(self.cell)
+        self.arc_groups = fit.arc_groups(self.cell, events, SLEWS, LOADS)
+        self.hidden_groups = []
+
+
+def record(kind, slew, load, ratio):
+    return validate.Record(FULL, "Y", "A", "cell_fall", kind, slew, load, ratio, 0.0, 1.0)
+
+
+def test_published_miss_adds_quarter_steps():
+    model = Model()
+    assert flow.refine([model], [record("published", SLEWS[2], LOADS[1], 1.2)])
+    group = model.arc_groups[0]
+    assert np.allclose(sorted(group.extra_slews), [SLEWS[2] * (SLEWS[1] / SLEWS[2]) ** 0.25,
+                                                   SLEWS[2] * (SLEWS[3] / SLEWS[2]) ** 0.25])
+    assert np.allclose(sorted(group.extra_loads), [LOADS[1] * (LOADS[0] / LOADS[1]) ** 0.25,
+                                                   LOADS[1] * (LOADS[2] / LOADS[1]) ** 0.25])
+    assert np.array_equal(group.slews, SLEWS) and np.array_equal(group.loads, LOADS)
+
+
+def test_training_never_on_a_published_point():
+    model = Model()
+    flow.refine([model], [record("published", SLEWS[2], LOADS[1], 1.2)])
+    group = model.arc_groups[0]
+    for train, published in ((group.train_slews(), group.slews), (group.train_loads(), group.loads)):
+        assert not any(np.isclose(published, value, rtol=1e-6).any() for value in train)
+        assert np.all(np.diff(train) > 0)
+
+
+def test_worst_off_grid_miss_adds_one_published_point():
+    model = Model()
+    low = record("off_grid", SLEWS[0] + (SLEWS[1] - SLEWS[0]) / 3, LOADS[0] + (LOADS[1] - LOADS[0]) / 3, 1.1)
+    high = record("off_grid", SLEWS[3] + (SLEWS[4] - SLEWS[3]) / 3, LOADS[2] + (LOADS[3] - LOADS[2]) / 3, 1.5)
+    for misses in ([low, high], [high, low]):
+        model = Model()
+        assert flow.refine([model], misses)
+        group = model.arc_groups[0]
+        assert len(group.slews) == len(SLEWS) + 1 and len(group.loads) == len(LOADS) + 1
+        assert np.isclose(group.slews, np.sqrt(SLEWS[3] * SLEWS[4]), rtol=1e-9).any()
+        assert np.isclose(group.loads, np.sqrt(LOADS[2] * LOADS[3]), rtol=1e-9).any()
+
+
+def test_misses_of_another_group_change_nothing():
+    model = Model()
+    other = validate.Record("sky130_fd_sc_hd__a21oi_1", "Y", "A1", "cell_fall", "published",
+                            SLEWS[2], LOADS[1], 1.2, 0.0, 1.0)
+    assert not flow.refine([model], [other])
+    assert model.arc_groups[0].extra_slews == [] and model.arc_groups[0].extra_loads == []
+
+
+def test_repeated_miss_adds_nothing_new():
+    model = Model()
+    miss = record("published", SLEWS[2], LOADS[1], 1.2)
+    assert flow.refine([model], [miss])
+    assert not flow.refine([model], [miss])
