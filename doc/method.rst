@@ -292,7 +292,7 @@ Validation reads the Liberty file that was written, through liberty-parser, and 
 
 The percentage is taken of the direct value. An off-grid point lies a third of the way into one slew interval and one load interval. The intervals are paired along the diagonal and the anti-diagonal, and the last slew interval is paired with the last load interval, so both axes and both last intervals are covered. A 10 by 9 table has 17 off-grid points per state.
 
-When a point misses, the groups are refined and the corner is fitted, written and validated again, for at most three rounds. A miss at a published point adds training lines a quarter step to either side of it on both axes (on the slew axis for a hidden table). The worst off-grid miss of a group adds the geometric midpoint of its interval to the published index of both axes, and the new published point is then validated like the others. No point missed in the run named above, so no round of refinement was needed, and no committed case exercises refinement yet.
+When a point misses, the groups are refined and the corner is fitted, written and validated again, for at most three rounds. A miss at a published point adds training lines a quarter step to either side of it on both axes (on the slew axis for a hidden table). The worst off-grid miss of a group adds the geometric midpoint of its interval to the published index of both axes, and the new published point is then validated like the others. No point missed in the run named above, so no round of refinement was needed there. The test ``tests/flow/test_refinement.py`` gives inv_8 a coarse 4 by 4 grid instead. In its run 19 off-grid points missed, one round grew the written index to 5 by 5, and every point of the grown index was read back and compared with a direct run (10 off-grid points still missed after that one round, which the test does not judge).
 
 A cell that still misses after the last round is left out of the library, and the library is written and validated again without it. Its worst miss goes to ``build/report/CORNER/left_out.csv``. ``gapel run`` then fails unless the cell stands on ``signoff/pending`` as ``ci:liberty:CELL/CORNER/present`` with its measured error. The validation bounds themselves are accuracy gates and never stand on that list.
 
@@ -390,7 +390,5 @@ Event enumeration accepts combinational cells only, so ``gapel run`` stops with 
      - ``plan:reference:power_median``
    * - error histograms
      - ``plan:report:histograms``
-   * - a committed case that grows a published grid
-     - ``plan:refinement:grid_growth``
 
 The supply path, the bounce playback, the Yosys mapping, the timed paths, SDF and the planted faults have their own rows on the same list.
