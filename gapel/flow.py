@@ -130,6 +130,7 @@ def cell_lines(model, store, writer, vdd, notes):
     for pin in cell.inputs:
         pin_caps = caps[pin]
         lines += [f'    pin ("{pin}") {{', '        direction : "input";',
+                  f"        max_transition : {liberty.number(float(model.characteriser.spec.slew_index()[-1]))};",
                   f"        capacitance : {liberty.number(pin_caps['capacitance'])};",
                   f"        rise_capacitance : {liberty.number(pin_caps['rise_capacitance'])};",
                   f"        fall_capacitance : {liberty.number(pin_caps['fall_capacitance'])};",
@@ -157,7 +158,10 @@ def cell_lines(model, store, writer, vdd, notes):
         lines.append("    }")
 
     for out in cell.outputs:
+        # the characterised range is the limit
+        largest = max(float(group.loads[-1]) for group in model.arc_groups if group.output == out)
         lines += [f'    pin ("{out}") {{', '        direction : "output";',
+                  f"        max_capacitance : {liberty.number(largest)};",
                   f'        function : "{liberty.liberty_function(model.characteriser.spec.cells[cell.name]["function"][out])}";',
                   '        related_ground_pin : "VGND";', '        related_power_pin : "VPWR";']
         for group in model.arc_groups:
