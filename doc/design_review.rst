@@ -75,7 +75,7 @@ Findings of the design review
      - CI at tt_025C_1v80 alone needed about 6,300 CPU seconds (53 minutes on 2 cores) before validation growth, model loads, sign-off's own runs and the fault copies.
      - serious
      - The CI sample is all six cells at tt_025C_1v80 in its own configuration, the slow corners go to the main job, the time step and window follow the slew and the delay, and the time of every CI stage on 2 cores is measured and recorded.
-     - The CI stage times measured on 8 and 2 cores in ``doc/results.rst`` (the two-cell sample took 113 s and 249 s), the CI sample fixed in ``signoff/ci.toml``, and the projected six-cell sample (102 minutes on 2 cores) on ``plan:budget:six_cell_ci``
+     - The CI stage times measured on 8 and 2 cores in ``doc/results.rst`` (the two-cell sample took 144 s and 275 s), the CI sample fixed in ``signoff/ci.toml``, and the projected six-cell sample (102 minutes on 2 cores) on ``plan:budget:six_cell_ci``
 
 
 Second review of the plan

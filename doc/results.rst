@@ -1,7 +1,7 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 508896d, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build that run left.
+These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit b0a7456, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build that run left.
 
 
 Validation against direct runs
@@ -151,28 +151,28 @@ Each stage was timed from the stamps that ``.ci/run`` and ``make test`` print. T
      - 8 cores (s)
      - 2 cores (s)
    * - install (virtual environment and packages)
-     - 26
-     - 27
+     - 24
+     - 30
    * - characterise the CI sample (1,472 runs, no cache)
-     - 69
-     - 201
+     - 72
+     - 195
    * - validate the written library
      - 1
      - 2
    * - negative entries and their reasons
      - 2
      - 1
-   * - pytest (227 cases)
-     - 12
-     - 15
+   * - pytest (234 cases, with the coarse refinement run)
+     - 42
+     - 45
    * - sign-off
-     - 3
+     - 2
      - 3
    * - whole run
-     - 113
-     - 249
+     - 144
+     - 275
 
-The whole run used 7 minutes 12 seconds of CPU on 2 cores.
+The whole run used 8 minutes 3 seconds of CPU on 2 cores.
 
 
 Projected time of the six-cell CI sample
