@@ -194,9 +194,6 @@ class HiddenGroup:
         per_state = [self.state_values(store, event, slews) for event in self.states]
         return {name: np.mean([s[name] for s in per_state], axis=0) for name in ("rise_power", "fall_power")}
 
-    def when(self, cell):
-        others = [pin for pin in cell.inputs if pin != self.pin]
-        return logic.condition([event.side for event in self.states], others)
 
 
 def arc_groups(cell, events, slews, loads):
@@ -217,6 +214,7 @@ def hidden_groups(cell, events, slews, load):
             for pin, states in groups.items()]
 
 
-def arc_when(cell, group):
+def when(cell, group):
+    """The `when` of an arc or hidden group: the OR of its side states."""
     others = [pin for pin in cell.inputs if pin != group.pin]
     return logic.condition([event.side for event in group.states], others)

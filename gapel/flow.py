@@ -141,7 +141,7 @@ def cell_lines(model, store, writer, vdd, notes):
             tables = group.tables(store)
             direct = group.direct_tables(store)
             lines.append("        internal_power () {")
-            when = group.when(cell)
+            when = fit.when(cell, group)
             if when:
                 lines.append(f'            when : "{when}";')
             for name, c_in, in_rises in (("rise_power", pin_caps["rise_capacitance"], True),
@@ -170,7 +170,7 @@ def cell_lines(model, store, writer, vdd, notes):
             tables = group.tables(store, vdd)
             direct = group.direct_tables(store, vdd)
             lines += ["        internal_power () {", f'            related_pin : "{group.pin}";']
-            when = fit.arc_when(cell, group)
+            when = fit.when(cell, group)
             if when:
                 lines.append(f'            when : "{when}";')
             for name in ("rise_power", "fall_power"):
@@ -242,6 +242,16 @@ def midpoint(index, value):
     return float(np.sqrt(index[position] * index[position + 1]))
 
 
+def add_lines(extra, index, value):
+    """Training lines a quarter step either side of value; whether any was new."""
+    added = False
+    for line in quarter_steps(index, value):
+        if not np.any(np.isclose(extra, line)):
+            extra.append(line)
+            added = True
+    return added
+
+
 def refine(models, misses):
     """Training points at quarter steps around a published miss; a published point for an off-grid one."""
     changed = False
@@ -249,16 +259,10 @@ def refine(models, misses):
         for group in model.arc_groups:
             mine = [r for r in misses if (r.cell, r.pin, r.related) == (model.cell.full_name, group.output, group.pin)]
             for record in mine:
-                if record.kind != "published":
-                    continue
-                for value in quarter_steps(group.slews, record.slew):
-                    if not np.any(np.isclose(group.extra_slews, value)):
-                        group.extra_slews.append(value)
-                        changed = True
-                for value in quarter_steps(group.loads, record.load):
-                    if not np.any(np.isclose(group.extra_loads, value)):
-                        group.extra_loads.append(value)
-                        changed = True
+                if record.kind == "published":
+                    changed |= add_lines(group.extra_slews, group.slews, record.slew)
+                    changed |= add_lines(group.extra_loads, group.loads, record.load)
+
             # one published point a round, in the interval of the worst off-grid miss
             off = [r for r in mine if r.kind == "off_grid"]
             if off:
@@ -268,12 +272,9 @@ def refine(models, misses):
                 group.loads = np.sort(np.append(group.loads, round(load, 10)))
                 changed = True
         for group in model.hidden_groups:
-            mine = [r for r in misses if (r.cell, r.pin, r.related) == (model.cell.full_name, group.pin, "")]
-            for record in mine:
-                for value in quarter_steps(group.slews, record.slew):
-                    if not np.any(np.isclose(group.extra_slews, value)):
-                        group.extra_slews.append(value)
-                        changed = True
+            for record in misses:
+                if (record.cell, record.pin, record.related) == (model.cell.full_name, group.pin, ""):
+                    changed |= add_lines(group.extra_slews, group.slews, record.slew)
     return changed
 
 

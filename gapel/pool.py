@@ -44,7 +44,7 @@ class Pool:
         parallel = Parallel(n_jobs=workers, backend="loky", return_as="generator")
         results = []
         bar = tqdm(total=len(jobs), desc=label, disable=len(jobs) < 4, leave=False)
-        for job, result in zip(jobs, parallel(calls)):
+        for result in parallel(calls):
             results.append(result)
             bar.update()
         bar.close()
