@@ -9,12 +9,16 @@ from string import Template
 import numpy as np
 
 from . import cells as logic
-from .pool import Job
+from .pool import Run
 
 DECKS = Path(__file__).parent / "decks"
 GUARD = 0.05e-9
 START = 0.1e-9
-RUNS_PER_DECK = 24
+
+# expected CPU seconds of a run, from tests/bench/cost.py on the CI sample: a small fixed
+# part, and a part for each device and each maximum time step of a transient
+RUN_FIXED_S = 0.02
+DEVICE_STEP_S = 12e-6
 
 ARC_KEYS = ["delay_a", "slew_a", "delay_b", "slew_b", "qpwr_a", "qpb_a", "qpwr_b", "qpb_b",
             "ipwr_a", "ipb_a", "ipwr_b", "ipb_b", "qin_a", "qin_b", "vend_a", "vend_b"]
@@ -84,6 +88,13 @@ def netlist_ports(path, full_name):
     return match.group(1).split()
 
 
+def netlist_devices(path, full_name):
+    """Number of device lines inside the cell's .subckt."""
+    text = Path(path).read_text()
+    body = re.search(rf"^\s*\.subckt\s+{re.escape(full_name)}\b.*?$(.*?)^\s*\.ends", text, re.M | re.I | re.S)
+    return len(re.findall(r"^\s*[XM]\S*\s", body.group(1), re.M | re.I)) if body else 0
+
+
 class Characteriser:
     """Builds decks for one cell at one corner and turns ngspice results into library units."""
 
@@ -94,6 +105,7 @@ class Characteriser:
         self.netlist = Path(netlist).resolve()
         self.header = spec.header
         self.ports = netlist_ports(self.netlist, cell.full_name)
+        self.devices = netlist_devices(self.netlist, cell.full_name)
         expected = set(cell.inputs) | set(cell.outputs) | {"VPWR", "VPB", "VGND", "VNB"}
         if set(self.ports) != expected:
             raise MeasurementError(f"{self.netlist}: ports {self.ports} differ from the spec's {sorted(expected)}")
@@ -124,54 +136,46 @@ class Characteriser:
 
     # deck text
 
-    def body(self, kind, count, runs):
+    def deck_header(self):
+        """The deck text before its runs: models, netlist, sources and loads."""
         nodes = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "vgnd", "VNB": "vnb"}
         ports = " ".join(nodes.get(port, port.lower()) for port in self.ports)
-        sources = []
-        params = []
-        for pin in self.cell.inputs:
-            node = pin.lower()
-            params.append(f"lo_{node}=0 hi_{node}=0")
-            sources.append(f"Vin_{node} {node} 0 pwl(0 {{lo_{node}}} {{t1}} {{lo_{node}}} {{t1+ramp}} "
-                           f"{{hi_{node}}} {{t2}} {{hi_{node}}} {{t2+ramp}} {{lo_{node}}})")
-        loads = []
-        for out in self.cell.outputs:
-            params.append(f"cl_{out.lower()}=1f")
-            loads.append(f"Cload_{out.lower()} {out.lower()} 0 {{cl_{out.lower()}}}")
+        # each run sets the waveforms and loads with alter, so the header holds placeholders
+        sources = [f"Vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0)" for pin in self.cell.inputs]
+        loads = [f"Cload_{out.lower()} {out.lower()} 0 1f" for out in self.cell.outputs]
         return template("cell").substitute(
-            kind=kind, cell=self.cell.full_name, corner=self.corner.name, count=count,
+            cell=self.cell.full_name, corner=self.corner.name,
             models=self.spec.models, process=self.corner.process, netlist=self.netlist,
             temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
-            level_params=" ".join(params), input_sources="\n".join(sources), ports=ports,
-            loads="\n".join(loads), runs="\n".join(runs))
+            input_sources="\n".join(sources), ports=ports, loads="\n".join(loads))
 
-    def levels(self, event, switching=True):
+    def stimulus(self, side, pin=None, times=None, load=None, output=None):
+        """alter lines for every input waveform and output load of one run.
+
+        pin switches up at t1 and down at t2; the other inputs hold their side levels.
+        """
         vdd = self.corner.vdd
         lines = []
-        side = dict(event.side)
-        for pin in self.cell.inputs:
-            node = pin.lower()
-            if pin == event.pin and switching:
-                low, high = 0.0, vdd
+        for name in self.cell.inputs:
+            if name == pin:
+                t1, t2, ramp = times["t1"], times["t2"], times["ramp"]
+                wave = [0, 0, t1, 0, t1 + ramp, vdd, t2, vdd, t2 + ramp, 0]
             else:
-                low = high = vdd if side[pin] else 0.0
-            lines.append(f"alterparam lo_{node}={low:g}")
-            lines.append(f"alterparam hi_{node}={high:g}")
-        return lines
-
-    def run_block(self, index, point):
-        vdd = self.corner.vdd
-        times = self.schedule(point.slew, point.load)
-        params = [f"alterparam ramp={times['ramp']:.6e}", f"alterparam t1={times['t1']:.6e}",
-                  f"alterparam t2={times['t2']:.6e}"]
-        params += self.levels(point.event)
+                level = vdd if side[name] else 0.0
+                wave = [0, level, 1e-9, level]
+            lines.append(f"alter @vin_{name.lower()}[pwl] = [ " + " ".join(f"{v:.6e}" for v in wave) + " ]")
         small = self.spec.load_index(self.cell.name)[0]
         for out in self.cell.outputs:
-            load = point.load if out == point.output else small
-            params.append(f"alterparam cl_{out.lower()}={load * self.header.cap_unit:.6e}")
+            value = load if out == output and load is not None else small
+            lines.append(f"alter cload_{out.lower()} = {value * self.header.cap_unit:.6e}")
+        return lines
+
+    def run_block(self, point):
+        vdd = self.corner.vdd
+        times = self.schedule(point.slew, point.load)
+        params = self.stimulus(dict(point.event.side), point.event.pin, times, point.load, point.output)
         fields = {name: f"{value:.6e}" for name, value in times.items()}
-        fields.update(index=index, label=point.event.label(), slew=f"{point.slew:g}",
-                      load=f"{point.load:g}", params="\n".join(params), pin=point.event.pin.lower(),
+        fields.update(params="\n".join(params), pin=point.event.pin.lower(),
                       out=(point.output or self.cell.outputs[0]).lower())
         if point.kind == "arc":
             sense = dict(point.event.outputs)[point.output]
@@ -189,38 +193,34 @@ class Characteriser:
                 fields[f"slew_to_{edge}"] = f"{end:.6g}"
         return template(f"{point.kind}_run").substitute(fields)
 
-    def leakage_block(self, index, point):
+    def leakage_block(self, point):
         vdd = self.corner.vdd
-        params = []
-        power = []
-        for pin, value in point.state:
-            level = vdd if value else 0.0
-            params.append(f"alterparam lo_{pin.lower()}={level:g}")
-            params.append(f"alterparam hi_{pin.lower()}={level:g}")
-            if value:
-                power.append(f" + {vdd:g}*i(vin_{pin.lower()})")
+        power = [f" + {vdd:g}*i(vin_{pin.lower()})" for pin, value in point.state if value]
         return template("leakage_run").substitute(
-            index=index, label=point.label(), params="\n".join(params), vdd=f"{vdd:g}",
-            input_power="".join(power))
+            params="\n".join(self.stimulus(dict(point.state))), vdd=f"{vdd:g}", input_power="".join(power))
 
-    def jobs(self, points):
-        """Decks of at most RUNS_PER_DECK runs each, one kind per deck, in a fixed order."""
-        jobs = []
-        by_kind = {}
+    def cost(self, point):
+        """Expected CPU seconds of one run."""
+        if point.kind == "leakage":
+            return RUN_FIXED_S
+        times = self.schedule(point.slew, point.load)
+        return RUN_FIXED_S + DEVICE_STEP_S * self.devices * times["tstop"] / times["tmax"]
+
+    def runs(self, points):
+        """One pool run for each point; every run of this cell and corner can share a deck."""
+        header = self.deck_header()
+        out = []
         for point in points:
-            by_kind.setdefault(point.kind, []).append(point)
-        for kind in sorted(by_kind):
-            group = sorted(by_kind[kind], key=lambda p: p.key())
-            for start in range(0, len(group), RUNS_PER_DECK):
-                chunk = group[start:start + RUNS_PER_DECK]
-                if kind == "leakage":
-                    blocks = [self.leakage_block(i, p) for i, p in enumerate(chunk)]
-                else:
-                    blocks = [self.run_block(i, p) for i, p in enumerate(chunk)]
-                deck = self.body(kind, len(chunk), blocks)
-                name = f"{self.cell.name}-{self.corner.name}-{kind}-{start // RUNS_PER_DECK}"
-                jobs.append((Job(name, deck, [KEYS[kind]] * len(chunk)), chunk))
-        return jobs
+            block = self.leakage_block(point) if point.kind == "leakage" else self.run_block(point)
+            out.append(Run(f"{self.cell.name}-{self.corner.name}", header, block, tuple(KEYS[point.kind]),
+                           self.describe(point), self.cost(point)))
+        return out
+
+    def describe(self, point):
+        if point.kind == "leakage":
+            return point.label()
+        load = f" load {point.load:g}" if point.kind == "arc" else ""
+        return f"{point.label()} slew {point.slew:g}{load}"
 
     # measurements in library units
 
@@ -296,21 +296,22 @@ def leakage_points(cell):
 
 
 def measure(pool, characterisers, points, store, label="decks"):
-    """Simulate the points not yet in store, and add their converted results."""
+    """Add the converted results of the points not yet in store, from the cache or new runs."""
     todo = {}
     for point in points:
         if point.key() not in store:
-            todo.setdefault(point.cell, {})[point.key()] = point
-    jobs = []
-    for cell_name, group in todo.items():
-        jobs.extend((characterisers[cell_name], job, chunk)
-                    for job, chunk in characterisers[cell_name].jobs(list(group.values())))
-    if not jobs:
+            todo[point.key()] = point
+    todo = list(todo.values())
+    if not todo:
         return store
-    results = pool.run([job for _, job, _ in jobs], label=label)
-    for (characteriser, job, chunk), result in zip(jobs, results):
-        for point, raw in zip(chunk, result):
-            store[point.key()] = characteriser.convert(point, raw)
+    by_cell = {}
+    for point in todo:
+        by_cell.setdefault(point.cell, []).append(point)
+    todo = [point for cell in by_cell for point in by_cell[cell]]
+    runs = [run for cell, group in by_cell.items() for run in characterisers[cell].runs(group)]
+    results = pool.run(runs, label=label)
+    for point, raw in zip(todo, results):
+        store[point.key()] = characterisers[point.cell].convert(point, raw)
     return store
 
 

@@ -18,16 +18,18 @@ ERRORS = (spec_module.SpecError, cells.LogicError, characterise_module.Measureme
 def characterise(args):
     spec = spec_module.load(args.spec)
     cells = args.cells.split(",") if args.cells else CI_CELLS
-    pool = Pool(args.build, workers=args.workers or int(spec.simulation.get("workers", 0)),
-                cache=not args.no_cache)
+    pool = Pool(args.build, workers=args.workers or int(spec.simulation.get("workers", 0)), fresh=args.fresh)
     corners = args.corner or [name for name in spec.corners]
     status = 0
     for corner in corners:
         start = time.monotonic()
+        hits, simulated, decks = pool.hits, pool.simulated, len(pool.stats)
         summary, _, _ = flow.run_corner(spec, corner, cells, args.build, pool, args.netlists)
         elapsed = time.monotonic() - start
-        print(f"{corner}: {len(summary['cells'])} cells, {summary['runs']} runs, "
-              f"{len(summary['rounds']) - 1} refinement rounds, {elapsed:.0f} s")
+        print(f"{corner}: {len(summary['cells'])} cells, {summary['runs']} runs "
+              f"({pool.simulated - simulated} simulated in {len(pool.stats) - decks} decks, "
+              f"{pool.hits - hits} from the cache), {len(summary['rounds']) - 1} refinement rounds, "
+              f"{elapsed:.0f} s")
         for name, worst in sorted(summary["worst"].items()):
             print(f"  worst {name}: {worst['ratio']:.2f} of the bound ({worst['cell']} "
                   f"{worst['related_pin']} {worst['table']} at {worst['slew']:.4g} ns, {worst['load']:.4g} pF)")
@@ -59,7 +61,9 @@ def run_validate(args):
     corner = spec.corner(args.corner)
     cells = args.cells.split(",") if args.cells else CI_CELLS
     models = flow.build_models(spec, corner, cells, args.netlists)
-    store = flow.load_store(Path(args.build) / "report" / corner.name / "measurements.json")
+    # the written index, which refinement may have grown, and direct runs from the cache only
+    flow.take_written_index(models, args.liberty)
+    store = flow.direct_runs(models, Pool(args.build, simulate=False))
     records = validate.validate(args.liberty, spec.header, models, store, corner.vdd)
     misses = [r for r in records if not r.ok]
     for record in misses:
@@ -90,7 +94,7 @@ def main(argv=None):
     run.add_argument("--netlists", default="tests/cases/netlists")
     run.add_argument("--pending", default="signoff/pending")
     run.add_argument("--workers", type=int, default=0)
-    run.add_argument("--no-cache", action="store_true")
+    run.add_argument("--fresh", action="store_true", help="simulate every run again; the cache is still written")
     run.set_defaults(handler=characterise)
 
     check = commands.add_parser("validate", help="validate a written Liberty file against the direct runs")

@@ -27,6 +27,15 @@ class CellModel:
     capacitance: list
     leakage: list
 
+    def direct_points(self):
+        """The points that validation compares the written tables with."""
+        out = []
+        for group in self.arc_groups:
+            out += group.published_points() + group.off_grid_points()
+        for group in self.hidden_groups:
+            out += group.published_points()
+        return out
+
     def points(self):
         out = []
         for group in self.arc_groups:
@@ -52,6 +61,27 @@ def build_models(spec, corner, names, netlists):
             capacitance_points(cell, events, spec.simulation["capacitance_slew"], loads[0]),
             leakage_points(cell)))
     return models
+
+
+def take_written_index(models, path):
+    """Give each group the index written in the file, which refinement may have grown."""
+    tables = liberty.tables(liberty.read(path))
+    for model in models:
+        name = model.cell.full_name
+        for group in model.arc_groups:
+            table = validate.find_table(tables, name, group.output, group.pin, "timing", "cell_rise")
+            group.slews = np.asarray(table.index_1, dtype=float)
+            group.loads = np.asarray(table.index_2, dtype=float)
+        for group in model.hidden_groups:
+            table = validate.find_table(tables, name, group.pin, "", "internal_power", "rise_power")
+            group.slews = np.asarray(table.index_1, dtype=float)
+
+
+def direct_runs(models, pool):
+    """Measurements at the points that validation needs, as the pool gives them."""
+    characterisers = {model.cell.name: model.characteriser for model in models}
+    points = [point for model in models for point in model.direct_points()]
+    return measure_module.measure(pool, characterisers, points, {}, label="direct runs")
 
 
 # pin capacitance and leakage

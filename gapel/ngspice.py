@@ -1,10 +1,12 @@
-"""Running ngspice on one deck and reading its results."""
+"""Running ngspice on one deck and reading its results run by run."""
 
 import hashlib
 import os
 import re
+import resource
 import shutil
 import subprocess
+from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
@@ -14,7 +16,13 @@ class SimulationError(Exception):
 
 
 RESULT = re.compile(r"^GAPEL (\d+) (.*)$")
+MARK = re.compile(r"^GAPEL_RUN (\d+)$")
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)")
 INCLUDE = re.compile(r'^\s*\.(lib|include|inc)\s+("[^"]+"|\S+)', re.I)
+FATAL = re.compile(r"^\s*error\b|\b(fatal|timestep too small|singular matrix|no such vector)\b", re.I)
+
+# raised when a cache key's recipe changes, so old entries are never read again
+KEY_VERSION = "gapel point 2"
 
 
 def executable():
@@ -36,6 +44,8 @@ def version_line():
             return line.strip(" *")
     raise SimulationError("ngspice --version printed no version line")
 
+
+# model files and cache keys
 
 def model_files(deck_text, base=Path(".")):
     """Every file that the deck's .lib and .include lines reach, followed recursively."""
@@ -72,74 +82,167 @@ def file_digest(path):
     return digest.hexdigest()
 
 
-def cache_key(deck_text, digests=None):
-    """SHA-256 of the deck, every model file that it reaches, and ngspice's version line.
+def without_paths(text):
+    """The text with each .lib and .include path cut to its file name."""
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            name = Path(match.group(2).strip('"\'')).name
+            line = line[:match.start(2)] + name + line[match.end(2):]
+        lines.append(line)
+    return "\n".join(lines)
 
-    digests may carry file hashes between the decks of one pool call, which read the same models.
+
+class Keys:
+    """Cache keys of runs; file digests are read once for all runs of one call."""
+
+    def __init__(self):
+        self.files = {}
+        self.digests = {}
+
+    def header(self, header):
+        """Digest of a deck header: its text without paths, every file it reaches, and ngspice."""
+        if header not in self.files:
+            includes = "\n".join(line for line in header.splitlines() if INCLUDE.match(line))
+            digest = hashlib.sha256()
+            digest.update(KEY_VERSION.encode())
+            digest.update(version_line().encode())
+            digest.update(without_paths(header).encode())
+            # file contents only, so that the same models and netlist in another folder give the same key
+            for path in model_files(includes):
+                if path not in self.digests:
+                    self.digests[path] = file_digest(path)
+                digest.update(self.digests[path].encode())
+            self.files[header] = digest.hexdigest()
+        return self.files[header]
+
+    def run(self, header, block, keys):
+        digest = hashlib.sha256()
+        for part in (self.header(header), block.strip(), " ".join(keys)):
+            digest.update(part.encode())
+            digest.update(b"\0")
+        return digest.hexdigest()
+
+
+# decks
+
+def deck(header, runs):
+    """A deck from its header and its runs, each (label, block, keys), in one .control loop."""
+    lines = [header.rstrip(), "", ".control", "set num_threads=1"]
+    for index, (label, block, keys) in enumerate(runs):
+        values = " ".join(f"{key}=$&{key}" for key in keys)
+        lines += ["", f"* run {index}: {label}", f'echo "GAPEL_RUN {index}"', block.strip(),
+                  "rusage time", f'echo "GAPEL {index} {values}"', "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class Outcome:
+    """What one deck gave: a result or an error for each run, and its costs."""
+
+    results: list                               # dict of measures per run, None where it failed
+    errors: dict = field(default_factory=dict)  # run index -> message
+    analysis: list = field(default_factory=list)  # seconds of analysis that ngspice reported, per run
+    cpu: float = 0.0                            # user and system seconds of the ngspice process
+
+    def values(self):
+        if self.errors:
+            index = min(self.errors)
+            more = f" (and {len(self.errors) - 1} more runs)" if len(self.errors) > 1 else ""
+            raise SimulationError(f"run {index}: {self.errors[index]}{more}")
+        return self.results
+
+
+def parse_result(line, keys):
+    values = {}
+    problems = []
+    for item in line.split():
+        key, _, text = item.partition("=")
+        try:
+            values[key] = float(text)
+        except ValueError:
+            problems.append(f"measure {key} failed (printed {text!r})")
+    absent = [key for key in keys if key not in values]
+    if absent:
+        problems.append(f"measures {absent} missing")
+    return values, problems
+
+
+def parse_log(text, expected_keys, returncode=0, stray=""):
+    """Split ngspice's log at the run marks and judge each run on its own lines.
+
+    stray is what ngspice printed outside its log; an error there fails every run.
     """
-    digests = {} if digests is None else digests
-    includes = tuple(line for line in deck_text.splitlines() if INCLUDE.match(line))
-    if includes not in digests:
-        digests[includes] = model_files("\n".join(includes))
-    digest = hashlib.sha256()
-    digest.update(deck_text.encode())
-    for path in digests[includes]:
-        if path not in digests:
-            digests[path] = file_digest(path)
-        digest.update(str(path).encode())
-        digest.update(digests[path].encode())
-    digest.update(version_line().encode())
-    return digest.hexdigest()
-
-
-def parse_results(output, expected_runs, expected_keys):
-    """Read the GAPEL lines; every run must give every key as a number."""
-    results = {}
-    for line in output.splitlines():
-        match = RESULT.match(line.strip())
-        if not match:
+    count = len(expected_keys)
+    preamble = []
+    sections = {}
+    current = preamble
+    for raw in text.splitlines():
+        line = raw.strip()
+        mark = MARK.match(line)
+        if mark:
+            current = sections.setdefault(int(mark.group(1)), [])
             continue
-        index = int(match.group(1))
-        values = {}
-        for item in match.group(2).split():
-            key, _, text = item.partition("=")
-            try:
-                values[key] = float(text)
-            except ValueError:
-                raise SimulationError(f"run {index}: measure {key} failed (printed {text!r})") from None
-        results[index] = values
-    missing_runs = sorted(set(range(expected_runs)) - set(results))
-    if missing_runs:
-        raise SimulationError(f"no results for runs {missing_runs[:5]} of {expected_runs}")
-    for index, values in results.items():
-        absent = [key for key in expected_keys[index] if key not in values]
-        if absent:
-            raise SimulationError(f"run {index}: measures {absent} missing")
-    return [results[index] for index in range(expected_runs)]
+        current.append(line)
+
+    outcome = Outcome(results=[None] * count, analysis=[None] * count)
+    early = [f"ngspice said before the first run: {line}" for line in preamble if FATAL.search(line)]
+    early += [f"ngspice printed outside its log: {line.strip()}" for line in stray.splitlines()
+              if FATAL.search(line)]
+    started = sorted(index for index in sections if index < count)
+    total = 0.0
+    ending = ""
+    if returncode != 0:
+        tail = [line.strip() for line in (text + "\n" + stray).splitlines() if line.strip()][-4:]
+        ending = f" (exit {returncode}: {' | '.join(tail)})"
+    last = started[-1] if started else None
+    for index in range(count):
+        if early:
+            outcome.errors[index] = early[0]
+            continue
+        if index not in sections:
+            outcome.errors[index] = f"ngspice stopped before this run started{ending}"
+            continue
+        lines = sections[index]
+        problems = []
+        results = [RESULT.match(line) for line in lines]
+        results = [match for match in results if match and int(match.group(1)) == index]
+        if len(results) != 1:
+            problems.append(f"{len(results)} result lines")
+        else:
+            values, problems = parse_result(results[0].group(2), expected_keys[index])
+        problems += [f"ngspice said: {line}" for line in lines if FATAL.search(line)][:1]
+        if returncode != 0 and index == last:
+            problems.append(f"ngspice exited with {returncode} during or after this run")
+        times = [float(match.group(1)) for match in map(ANALYSIS.match, lines) if match]
+        if times:
+            # the figure adds up over the runs of one circuit, and starts again after a reset
+            outcome.analysis[index] = times[-1] - total if times[-1] >= total else times[-1]
+            total = times[-1]
+        if problems:
+            outcome.errors[index] = "; ".join(problems)
+        else:
+            outcome.results[index] = values
+    return outcome
 
 
 def run(deck_text, folder, expected_keys):
-    """Run one deck in its own folder with one thread, and return one dict per run."""
+    """Run one deck in its own folder with one thread; every run is judged on its own."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "deck.sp"
-    deck.write_text(deck_text)
+    deck_path = folder / "deck.sp"
+    log = folder / "ngspice.log"
+    deck_path.write_text(deck_text)
+    log.unlink(missing_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run([executable(), "-b", str(deck.name)], cwd=folder, capture_output=True,
-                            text=True, env=environment, stdin=subprocess.DEVNULL)
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-8:])
-        raise SimulationError(f"ngspice exited with {result.returncode} in {folder}:\n{tail}")
-    # ngspice reports a skipped command (a misspelt alterparam, say) and runs on, so any error fails the deck
-    fatal = [line.strip() for line in result.stdout.splitlines() + result.stderr.splitlines()
-             if re.match(r"\s*error\b", line, re.I)
-             or re.search(r"\b(fatal|timestep too small|singular matrix|no such vector)\b", line, re.I)]
-    try:
-        results = parse_results(result.stdout, len(expected_keys), expected_keys)
-    except SimulationError as error:
-        said = f"; ngspice said: {fatal[0]}" if fatal else ""
-        raise SimulationError(f"{error} in {folder}{said}") from None
-    if fatal:
-        raise SimulationError(f"ngspice reported in {folder}: {fatal[0]}")
-    return results
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # the log keeps ngspice's output and its error lines in the order they happened
+    result = subprocess.run([executable(), "-b", "-o", log.name, deck_path.name], cwd=folder,
+                            capture_output=True, text=True, env=environment, stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    outcome = parse_log(text, expected_keys, result.returncode, result.stdout + "\n" + result.stderr)
+    outcome.cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return outcome

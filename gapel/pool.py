@@ -1,56 +1,191 @@
-"""Deck pool: joblib processes, one run folder a worker, and a cache keyed by deck and models."""
+"""Deck pool: a cache entry for every run, decks sized to the workers, joblib processes."""
 
+import json
 import os
+import resource
 from dataclasses import dataclass
 from pathlib import Path
 
-from joblib import Memory, Parallel, delayed
+from joblib import Parallel, delayed
 from tqdm import tqdm
 
 from . import ngspice
 
+# CPU seconds of one ngspice process loading the tt section of the kit's combined library
+MODEL_LOAD_S = 7.5
+
+
+@dataclass(frozen=True)
+class Run:
+    """One simulation: its own lines, and the deck header that it needs."""
+
+    group: str          # runs of one group share a header and may share a deck
+    header: str
+    block: str
+    keys: tuple         # measure names that the run prints
+    label: str
+    cost: float = 1.0   # expected CPU seconds
+
 
 @dataclass
-class Job:
+class Deck:
     name: str
-    deck: str
-    keys: list          # expected measure names, one list per run
+    header: str
+    runs: list          # (key, Run) in deck order
+    cost: float         # expected CPU seconds, model load included
 
 
-def _simulate(deck, key, keys, runs_folder, name):
-    # key is part of the cache's hash, not of the simulation
+@dataclass
+class DeckStat:
+    name: str
+    runs: int
+    failed: int
+    cpu: float          # ngspice's user and system seconds
+    worker_cpu: float   # the worker's own seconds, writing the deck and reading the log
+    analysis: float     # analysis seconds that ngspice reported for its runs
+    expected: float     # the plan's CPU seconds, model load included
+
+
+def plan_decks(pending, workers, load_cost=MODEL_LOAD_S):
+    """Split (key, Run) pairs into decks, at most one per worker for each group, balanced by cost.
+
+    A group gets fewer decks when its work would not pay for one model load a deck. Runs are
+    placed longest first on the lightest deck, with ties broken by key, so the split depends
+    only on the set of runs and the worker count.
+    """
+    groups = {}
+    for key, run in pending:
+        groups.setdefault(run.group, {})[key] = run
+    decks = []
+    for group in sorted(groups):
+        members = sorted(groups[group].items(), key=lambda item: (-item[1].cost, item[0]))
+        headers = {run.header for _, run in members}
+        if len(headers) != 1:
+            raise ngspice.SimulationError(f"runs of group {group} have {len(headers)} different deck headers")
+        header = headers.pop()
+        work = sum(run.cost for _, run in members)
+        count = max(1, min(workers, len(members), int(work // load_cost)))
+        bins = [[] for _ in range(count)]
+        totals = [0.0] * count
+        for item in members:
+            lightest = min(range(count), key=lambda number: (totals[number], number))
+            bins[lightest].append(item)
+            totals[lightest] += item[1].cost
+        for number in range(count):
+            decks.append(Deck(f"{group}-{number}", header, sorted(bins[number], key=lambda item: item[0]),
+                              load_cost + totals[number]))
+    # longest decks first, so that the last to finish are short
+    return sorted(decks, key=lambda deck: (-deck.cost, deck.name))
+
+
+class PointCache:
+    """One small JSON file for each run's measures, written whole or not at all."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self.path(key)
+        if not path.is_file():
+            return None
+        try:
+            entry = json.loads(path.read_text())
+            values = {name: float(value) for name, value in entry["values"].items()}
+        except (ValueError, KeyError, TypeError, AttributeError) as error:
+            raise ngspice.SimulationError(f"cache entry {path} is garbled ({error}); remove it to simulate "
+                                          f"the run again") from None
+        return values
+
+    def put(self, key, values, label):
+        path = self.path(key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_name(f".{path.name}.{os.getpid()}")
+        partial.write_text(json.dumps({"label": label, "values": values}))
+        partial.replace(path)
+
+
+def _simulate(deck, runs_folder, cache_folder):
+    start = resource.getrusage(resource.RUSAGE_SELF)
     folder = Path(runs_folder) / f"w{os.getpid()}"
-    try:
-        return ngspice.run(deck, folder, keys)
-    except ngspice.SimulationError as error:
-        raise ngspice.SimulationError(f"deck {name}: {error}") from None
+    text = ngspice.deck(deck.header, [(run.label, run.block, run.keys) for _, run in deck.runs])
+    outcome = ngspice.run(text, folder, [run.keys for _, run in deck.runs])
+    cache = PointCache(cache_folder)
+    for (key, run), result in zip(deck.runs, outcome.results):
+        if result is not None:
+            cache.put(key, result, run.label)
+    end = resource.getrusage(resource.RUSAGE_SELF)
+    worker_cpu = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
+    return outcome, worker_cpu
 
 
 class Pool:
-    def __init__(self, build, workers=0, cache=True):
+    def __init__(self, build, workers=0, fresh=False, simulate=True, load_cost=MODEL_LOAD_S):
         self.build = Path(build)
         # the cores this process may use, which taskset can narrow
         self.workers = workers or len(os.sched_getaffinity(0)) or 1
         self.runs = self.build / "runs"
-        self.memory = Memory(self.build / "cache" if cache else None, verbose=0)
-        self.simulate = self.memory.cache(_simulate, ignore=["runs_folder", "name"])
+        self.cache = PointCache(self.build / "cache" / "points")
+        self.fresh = fresh              # simulate every run again, and store the new results
+        self.simulate = simulate        # False: every run must come from the cache
+        self.load_cost = load_cost
+        self.stats = []                 # every deck this pool ran
+        self.hits = 0
+        self.simulated = 0
 
-    def run(self, jobs, label="decks"):
-        digests = {}
-        keys = [ngspice.cache_key(job.deck, digests) for job in jobs]
-        calls = (delayed(self.simulate)(job.deck, key, job.keys, str(self.runs), job.name)
-                 for job, key in zip(jobs, keys))
-        workers = min(self.workers, max(1, len(jobs)))
-        parallel = Parallel(n_jobs=workers, backend="loky", return_as="generator")
-        results = []
-        bar = tqdm(total=len(jobs), desc=label, disable=len(jobs) < 4, leave=False)
-        for result in parallel(calls):
-            results.append(result)
-            bar.update()
-        bar.close()
-        return results
+    def keys(self, runs):
+        keys = ngspice.Keys()
+        return [keys.run(run.header, run.block, run.keys) for run in runs]
 
-    def cached(self, job):
-        """Whether this job's result is already in the cache."""
-        key = ngspice.cache_key(job.deck)
-        return self.simulate.check_call_in_cache(job.deck, key, job.keys, str(self.runs), job.name)
+    def cached(self, run):
+        """Whether this run's result is already in the cache."""
+        [key] = self.keys([run])
+        return self.cache.get(key) is not None
+
+    def run(self, runs, label="decks"):
+        """Results of the runs in their order, from the cache or from new decks.
+
+        A run that fails fails alone: the finished runs of its deck are cached, and the error
+        raised at the end names the deck and the run.
+        """
+        keys = self.keys(runs)
+        unique = dict(zip(keys, runs))
+        results = {}
+        if not self.fresh:
+            for key in unique:
+                value = self.cache.get(key)
+                if value is not None:
+                    results[key] = value
+        self.hits += len(results)
+        pending = [(key, run) for key, run in unique.items() if key not in results]
+        if pending and not self.simulate:
+            first = pending[0][1].label
+            raise ngspice.SimulationError(f"{len(pending)} runs were never simulated (first: {first})")
+
+        failures = []
+        if pending:
+            decks = plan_decks(pending, self.workers, self.load_cost)
+            calls = (delayed(_simulate)(deck, str(self.runs), str(self.cache.folder)) for deck in decks)
+            parallel = Parallel(n_jobs=min(self.workers, len(decks)), backend="loky", batch_size=1,
+                                return_as="generator")
+            bar = tqdm(total=len(pending), desc=label, disable=len(decks) < 4, leave=False)
+            for deck, (outcome, worker_cpu) in zip(decks, parallel(calls)):
+                for index, ((key, run), result) in enumerate(zip(deck.runs, outcome.results)):
+                    if result is None:
+                        failures.append(f"deck {deck.name}, run {index} ({run.label}): {outcome.errors[index]}")
+                    else:
+                        results[key] = result
+                analysed = sum(time for time in outcome.analysis if time is not None)
+                self.stats.append(DeckStat(deck.name, len(deck.runs), len(outcome.errors), outcome.cpu,
+                                           worker_cpu, analysed, deck.cost))
+                self.simulated += len(deck.runs) - len(outcome.errors)
+                bar.update(len(deck.runs))
+            bar.close()
+        if failures:
+            shown = "\n  ".join(failures[:5])
+            more = f"\n  and {len(failures) - 5} more" if len(failures) > 5 else ""
+            raise ngspice.SimulationError(f"{len(failures)} of {len(pending)} runs failed; the other runs "
+                                          f"of their decks are cached:\n  {shown}{more}")
+        return [results[key] for key in keys]

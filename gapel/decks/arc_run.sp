@@ -1,6 +1,4 @@
-* run ${index}: ${label} slew ${slew} load ${load}
 ${params}
-reset
 tran ${tstep} ${tstop} 0 ${tmax}
 meas tran delay_a trig v(${pin}) val=${vin_a} td=${t1} rise=1 targ v(${out}) val=${vout_a} td=${t1} ${dir_a}=1
 meas tran slew_a trig v(${out}) val=${slew_from_a} td=${t1} ${dir_a}=1 targ v(${out}) val=${slew_to_a} td=${t1} ${dir_a}=1
@@ -18,5 +16,3 @@ meas tran qin_a integ i(vin_${pin}) from=${wa0} to=${wa1}
 meas tran qin_b integ i(vin_${pin}) from=${wb0} to=${wb1}
 meas tran vend_a find v(${out}) at=${wa1}
 meas tran vend_b find v(${out}) at=${wb1}
-echo "GAPEL ${index} delay_a=$$&delay_a slew_a=$$&slew_a delay_b=$$&delay_b slew_b=$$&slew_b qpwr_a=$$&qpwr_a qpb_a=$$&qpb_a qpwr_b=$$&qpwr_b qpb_b=$$&qpb_b ipwr_a=$$&ipwr_a ipb_a=$$&ipb_a ipwr_b=$$&ipwr_b ipb_b=$$&ipb_b qin_a=$$&qin_a qin_b=$$&qin_b vend_a=$$&vend_a vend_b=$$&vend_b"
-destroy all

@@ -1,9 +1,8 @@
-* GAPEL ${kind} deck: ${cell} at ${corner}, ${count} runs
+* GAPEL deck: ${cell} at ${corner}
 .lib "${models}" ${process}
 .include "${netlist}"
 .temp ${temp}
-.param vdd=${vdd} ramp=10p t1=0.1n t2=1n
-.param ${level_params}
+.param vdd=${vdd}
 
 Vpwr vpwr 0 {vdd}
 Vpb vpb 0 {vdd}
@@ -12,9 +11,3 @@ Vnb vnb 0 0
 ${input_sources}
 Xdut ${ports} ${cell}
 ${loads}
-
-.control
-set num_threads=1
-${runs}
-.endc
-.end

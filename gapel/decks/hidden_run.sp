@@ -1,6 +1,4 @@
-* run ${index}: ${label} slew ${slew} load ${load}
 ${params}
-reset
 tran ${tstep} ${tstop} 0 ${tmax}
 meas tran qpwr_a integ i(vpwr) from=${wa0} to=${wa1}
 meas tran qpb_a integ i(vpb) from=${wa0} to=${wa1}
@@ -14,5 +12,3 @@ meas tran qin_a integ i(vin_${pin}) from=${wa0} to=${wa1}
 meas tran qin_b integ i(vin_${pin}) from=${wb0} to=${wb1}
 meas tran vmax max v(${out}) from=${wa0} to=${wb1}
 meas tran vmin min v(${out}) from=${wa0} to=${wb1}
-echo "GAPEL ${index} qpwr_a=$$&qpwr_a qpb_a=$$&qpb_a qpwr_b=$$&qpwr_b qpb_b=$$&qpb_b ipwr_a=$$&ipwr_a ipb_a=$$&ipb_a ipwr_b=$$&ipwr_b ipb_b=$$&ipb_b qin_a=$$&qin_a qin_b=$$&qin_b vmax=$$&vmax vmin=$$&vmin"
-destroy all

@@ -1,7 +1,3 @@
-* run ${index}: ${label}
 ${params}
-reset
 op
 let leak = -(${vdd}*i(vpwr) + ${vdd}*i(vpb)${input_power})
-echo "GAPEL ${index} leak=$$&leak"
-destroy all

@@ -42,7 +42,7 @@ def broken_run(good, spec=None, netlists=None):
     folder, good_spec, good_netlists, library, before = good
     result = gapel("run", str(spec or good_spec), "--corner", "tt_025C_1v80", "--cells", "inv_8",
                    "--build", str(folder / "build"), "--netlists", str(netlists or good_netlists),
-                   "--no-cache", cwd=ROOT)
+                   "--fresh", cwd=ROOT)
     assert result.returncode != 0
     assert library.read_bytes() == before
     return result.stderr

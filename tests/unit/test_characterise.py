@@ -118,9 +118,31 @@ def test_deck_carries_the_ramp(a21oi, kit_spec):
     events = cells.enumerate_events(a21oi.cell)
     event = next(e for e in events if e.pin == "A1" and e.kind == "arc")
     point = characterise.Point("arc", "a21oi_1", event, "Y", 0.1, 0.005)
-    block = a21oi.run_block(0, point)
-    assert f"alterparam ramp={0.1e-9 / 0.6:.6e}" in block
-    assert "alterparam cl_y=5.000000e-15" in block
+    block = a21oi.run_block(point)
+    times = a21oi.schedule(0.1, 0.005)
+    t1, t2, ramp = times["t1"], times["t2"], 0.1e-9 / 0.6
+    wave = [0, 0, t1, 0, t1 + ramp, 1.8, t2, 1.8, t2 + ramp, 0]
+    assert "alter @vin_a1[pwl] = [ " + " ".join(f"{v:.6e}" for v in wave) + " ]" in block
+    side = dict(event.side)
+    for pin in ("A2", "B1"):
+        level = 1.8 if side[pin] else 0.0
+        assert f"alter @vin_{pin.lower()}[pwl] = [ 0.000000e+00 {level:.6e} 1.000000e-09 {level:.6e} ]" in block
+    assert "alter cload_y = 5.000000e-15" in block
+
+
+def test_deck_header_holds_no_run(a21oi):
+    header = a21oi.deck_header()
+    assert ".control" not in header and "tran" not in header
+    assert header.startswith("* GAPEL deck: sky130_fd_sc_hd__a21oi_1 at tt_025C_1v80\n")
+
+
+def test_run_cost_grows_with_steps(a21oi):
+    events = cells.enumerate_events(a21oi.cell)
+    event = next(e for e in events if e.pin == "A1" and e.kind == "arc")
+    short = a21oi.cost(characterise.Point("arc", "a21oi_1", event, "Y", 0.01, 0.0005))
+    long = a21oi.cost(characterise.Point("arc", "a21oi_1", event, "Y", 1.5, 0.075))
+    assert 0 < short < long
+    assert a21oi.devices == 6
 
 
 # netlist ports

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 
 import pytest
@@ -9,103 +10,169 @@ from gapel.ngspice import SimulationError
 from .conftest import UNIT_CASES
 
 
-def rc_deck(model, title="rc step", before="", extra=""):
+def rc_header(model, title="rc step"):
     return f"""* {title}
 .include "{model}"
-.param vstep=1
-V1 in 0 pwl(0 0 1n 0 1.01n {{vstep}})
+V1 in 0 pwl(0 0 1n 0)
 X1 in out rcnet
-.control
-{before}
-tran 10p 6n
-meas tran t50 when v(out)=0.5 rise=1
-meas tran vend find v(out) at=5n
-{extra}
-echo "GAPEL 0 t50=$&t50 vend=$&vend"
-.endc
-.end
 """
 
 
-# result lines
+def rc_block(step=1.0, extra=""):
+    return f"""alter @v1[pwl] = [ 0 0 1n 0 1.01n {step:g} ]
+tran 10p 6n
+meas tran t50 when v(out)={step / 2:g} rise=1
+meas tran vend find v(out) at=5n
+{extra}"""
 
-def test_parse_results():
-    output = "noise\nGAPEL 1 a=3 b=4e-9\n  GAPEL 0 a=1.5 b=-2  \nmore noise\n"
-    results = ngspice.parse_results(output, 2, [["a", "b"], ["a", "b"]])
-    assert results == [{"a": 1.5, "b": -2.0}, {"a": 3.0, "b": 4e-9}]
+
+def rc_deck(model, blocks=None, keys=("t50", "vend")):
+    blocks = blocks or [rc_block()]
+    return ngspice.deck(rc_header(model), [(f"rc {n}", block, keys) for n, block in enumerate(blocks)])
 
 
-def test_parse_missing_run():
-    with pytest.raises(SimulationError, match=r"no results for runs \[1\]"):
-        ngspice.parse_results("GAPEL 0 a=1\n", 2, [["a"], ["a"]])
+# the log of a deck, run by run
+
+LOG = """Circuit: * rc step
+GAPEL_RUN 0
+No. of Data Rows : 612
+Total analysis time (seconds) = 0.25
+GAPEL 0 a=1.5 b=-2
+GAPEL_RUN 1
+Total analysis time (seconds) = 0.75
+GAPEL 1 a=3 b=4e-9
+"""
+
+
+def test_parse_log():
+    outcome = ngspice.parse_log(LOG, [["a", "b"], ["a", "b"]])
+    assert outcome.results == [{"a": 1.5, "b": -2.0}, {"a": 3.0, "b": 4e-9}]
+    assert not outcome.errors
+    # analysis time adds up over the runs of one circuit
+    assert outcome.analysis == pytest.approx([0.25, 0.5])
+
+
+def test_parse_log_after_reset():
+    log = LOG.replace("= 0.75", "= 0.125")
+    assert ngspice.parse_log(log, [["a", "b"], ["a", "b"]]).analysis == pytest.approx([0.25, 0.125])
+
+
+def test_parse_run_that_never_started():
+    outcome = ngspice.parse_log(LOG, [["a", "b"]] * 3)
+    assert outcome.results[:2] == [{"a": 1.5, "b": -2.0}, {"a": 3.0, "b": 4e-9}]
+    assert outcome.results[2] is None
+    assert "before this run started" in outcome.errors[2]
+    with pytest.raises(SimulationError, match="run 2: ngspice stopped"):
+        outcome.values()
 
 
 def test_parse_missing_key():
-    with pytest.raises(SimulationError, match=r"run 0: measures \['b'\] missing"):
-        ngspice.parse_results("GAPEL 0 a=1\n", 1, [["a", "b"]])
+    outcome = ngspice.parse_log(LOG, [["a", "b"], ["a", "b", "c"]])
+    assert outcome.results[0] == {"a": 1.5, "b": -2.0}
+    assert re.search(r"measures \['c'\] missing", outcome.errors[1])
 
 
-def test_parse_failed_measure():
-    with pytest.raises(SimulationError, match="measure b failed"):
-        ngspice.parse_results("GAPEL 0 a=1 b=\n", 1, [["a", "b"]])
+def test_parse_failed_measure_fails_its_run_only():
+    log = LOG.replace("GAPEL 0 a=1.5 b=-2", "Error: measure b: no such vector\nGAPEL 0 a=1.5 b=")
+    outcome = ngspice.parse_log(log, [["a", "b"], ["a", "b"]])
+    assert outcome.results[0] is None and outcome.results[1] == {"a": 3.0, "b": 4e-9}
+    assert "measure b failed" in outcome.errors[0] and "no such vector" in outcome.errors[0]
 
 
-def test_parse_no_output():
-    with pytest.raises(SimulationError):
-        ngspice.parse_results("", 1, [["a"]])
+def test_parse_error_line_fails_its_run():
+    # ngspice skips a mistyped command with an error line and prints a full result
+    log = LOG.replace("GAPEL_RUN 1\n", "GAPEL_RUN 1\nError: no such device or model name vin_q\n")
+    outcome = ngspice.parse_log(log, [["a", "b"], ["a", "b"]])
+    assert outcome.results[0] == {"a": 1.5, "b": -2.0}
+    assert outcome.results[1] is None and "no such device" in outcome.errors[1]
+
+
+def test_parse_error_before_the_first_run_fails_every_run():
+    log = LOG.replace("Circuit: * rc step", "Error: unknown subckt: x1 in out nokit_rc")
+    outcome = ngspice.parse_log(log, [["a", "b"], ["a", "b"]])
+    assert outcome.results == [None, None]
+    assert all("before the first run" in message for message in outcome.errors.values())
+
+
+def test_parse_error_outside_the_log_fails_every_run():
+    outcome = ngspice.parse_log(LOG, [["a", "b"], ["a", "b"]], stray="Fatal error: out of memory")
+    assert outcome.results == [None, None]
+
+
+def test_parse_nonzero_exit_fails_the_last_run_started():
+    outcome = ngspice.parse_log(LOG, [["a", "b"], ["a", "b"]], returncode=1)
+    assert outcome.results[0] == {"a": 1.5, "b": -2.0}
+    assert outcome.results[1] is None and "exited with 1" in outcome.errors[1]
+
+
+def test_parse_duplicate_result_line():
+    log = LOG.replace("GAPEL 1 a=3 b=4e-9", "GAPEL 1 a=3 b=4e-9\nGAPEL 1 a=3 b=4e-9")
+    assert "2 result lines" in ngspice.parse_log(log, [["a", "b"], ["a", "b"]]).errors[1]
+
+
+def test_parse_empty_log():
+    outcome = ngspice.parse_log("", [["a"]])
+    assert outcome.results == [None] and 0 in outcome.errors
 
 
 # runs of a small deck
 
 def test_run_rc(tmp_path):
-    [result] = ngspice.run(rc_deck(UNIT_CASES / "rc_model.inc"), tmp_path / "run", [["t50", "vend"]])
+    outcome = ngspice.run(rc_deck(UNIT_CASES / "rc_model.inc"), tmp_path / "run", [["t50", "vend"]])
+    [result] = outcome.values()
     # 50 % of a step through 1 kOhm and 1 pF is ln 2 time constants after the step
     assert result["t50"] == pytest.approx(1.005e-9 + math.log(2) * 1e-9, rel=0.01)
     assert result["vend"] == pytest.approx(1 - math.exp(-4), rel=0.01)
+    assert outcome.analysis[0] > 0 and outcome.cpu > 0
     assert (tmp_path / "run" / "ngspice.log").is_file()
 
 
-def test_run_failed_measure(tmp_path):
-    deck = rc_deck(UNIT_CASES / "rc_model.inc", extra="meas tran late when v(out)=2 rise=1").replace(
-        "vend=$&vend", "vend=$&vend late=$&late")
-    with pytest.raises(SimulationError, match="measure late failed"):
-        ngspice.run(deck, tmp_path, [["t50", "vend", "late"]])
+def test_run_alter_is_honoured(tmp_path):
+    deck = rc_deck(UNIT_CASES / "rc_model.inc", [rc_block(1.0), rc_block(2.0), rc_block(1.0)])
+    first, second, third = ngspice.run(deck, tmp_path, [["t50", "vend"]] * 3).values()
+    assert second["vend"] == pytest.approx(2 * first["vend"], rel=1e-5)
+    # a run does not depend on the one before it
+    assert third == first
 
 
-def test_run_missing_include_exits_nonzero(tmp_path):
-    with pytest.raises(SimulationError, match="exited with"):
-        ngspice.run(rc_deck(tmp_path / "absent.inc"), tmp_path / "run", [["t50", "vend"]])
+def test_run_failed_measure_fails_its_run_only(tmp_path):
+    blocks = [rc_block(), rc_block(extra="meas tran late when v(out)=2 rise=1"), rc_block()]
+    keys = [["t50", "vend"], ["t50", "vend", "late"], ["t50", "vend"]]
+    deck = ngspice.deck(rc_header(UNIT_CASES / "rc_model.inc"),
+                        [(f"rc {n}", block, key) for n, (block, key) in enumerate(zip(blocks, keys))])
+    outcome = ngspice.run(deck, tmp_path, keys)
+    assert outcome.results[0] is not None and outcome.results[2] is not None
+    assert outcome.results[1] is None and "measure late failed" in outcome.errors[1]
+    with pytest.raises(SimulationError, match="run 1: measure late failed"):
+        outcome.values()
+
+
+def test_run_missing_include_fails_every_run(tmp_path):
+    outcome = ngspice.run(rc_deck(tmp_path / "absent.inc", [rc_block(), rc_block()]), tmp_path / "run",
+                          [["t50", "vend"]] * 2)
+    assert outcome.results == [None, None]
+    assert "absent.inc" in outcome.errors[0] or "exit" in outcome.errors[0]
 
 
 def test_run_singular_matrix(tmp_path):
     # ngspice warns of a singular matrix in the loop of source and inductors, then prints a result
-    deck = """* inductor loop
+    header = """* inductor loop
 V1 a 0 1
 L1 a b 1n
 L2 b 0 1n
 V2 b 0 1
-.control
-op
-let va = v(a)
-echo "GAPEL 0 va=$&va"
-.endc
-.end
 """
+    deck = ngspice.deck(header, [("loop", "op\nlet va = v(a)", ("va",))])
+    outcome = ngspice.run(deck, tmp_path, [["va"]])
     with pytest.raises(SimulationError, match="singular matrix"):
-        ngspice.run(deck, tmp_path, [["va"]])
-
-
-def test_run_alterparam_is_honoured(tmp_path):
-    deck = rc_deck(UNIT_CASES / "rc_model.inc", before="alterparam vstep=2\nreset")
-    [result] = ngspice.run(deck, tmp_path, [["t50", "vend"]])
-    assert result["vend"] == pytest.approx(2 * (1 - math.exp(-4)), rel=0.01)
+        outcome.values()
 
 
 def test_run_printed_error(tmp_path):
-    # ngspice skips a mistyped alterparam with an error line and still prints results
-    deck = rc_deck(UNIT_CASES / "rc_model.inc", before="alterparam vstpe=2\nreset")
-    with pytest.raises(SimulationError):
-        ngspice.run(deck, tmp_path, [["t50", "vend"]])
+    # ngspice skips an alter of a device that does not exist and still prints results
+    deck = rc_deck(UNIT_CASES / "rc_model.inc", [rc_block(extra="alter @v9[pwl] = [ 0 0 1n 1 ]")])
+    outcome = ngspice.run(deck, tmp_path, [["t50", "vend"]])
+    assert outcome.results == [None]
 
 
 # model files
@@ -141,9 +208,29 @@ def test_model_files_missing_library(tmp_path):
 
 def test_cache_key_follows_models(tmp_path):
     shutil.copytree(UNIT_CASES / "models", tmp_path / "models")
-    deck = f'.include "{tmp_path / "models" / "top.inc"}"\n'
-    before = ngspice.cache_key(deck)
-    assert ngspice.cache_key(deck) == before
+    header = f'.include "{tmp_path / "models" / "top.inc"}"\n'
+    before = ngspice.Keys().run(header, "op", ("a",))
+    assert ngspice.Keys().run(header, "op", ("a",)) == before
     nested = tmp_path / "models" / "nested" / "rc_nested.inc"
     nested.write_text(nested.read_text().replace("1p", "2p"))
-    assert ngspice.cache_key(deck) != before
+    assert ngspice.Keys().run(header, "op", ("a",)) != before
+
+
+def test_cache_key_holds_no_folder(tmp_path):
+    for name in ("one", "two"):
+        shutil.copytree(UNIT_CASES / "models", tmp_path / name / "models")
+    keys = [ngspice.Keys().run(f'.include "{tmp_path / name / "models" / "top.inc"}"\n', "op", ("a",))
+            for name in ("one", "two")]
+    assert keys[0] == keys[1]
+
+
+def test_cache_key_follows_block_and_measures(tmp_path):
+    header = f'.include "{UNIT_CASES / "rc_model.inc"}"\n'
+    keys = ngspice.Keys()
+    assert keys.run(header, "op", ("a",)) != keys.run(header, "op\nlet b = 1", ("a",))
+    assert keys.run(header, "op", ("a",)) != keys.run(header, "op", ("a", "b"))
+
+
+def test_without_paths():
+    text = '.lib "/somewhere/models/sky130.lib.spice" tt\n.include /else/cell.spice\nR1 a b 1k'
+    assert ngspice.without_paths(text) == '.lib sky130.lib.spice tt\n.include cell.spice\nR1 a b 1k'

@@ -1,14 +1,15 @@
+import json
 import shutil
 
 import pytest
 
 from gapel import ngspice
-from gapel.pool import Job, Pool
+from gapel.pool import Pool, PointCache, Run, plan_decks
 
 from .conftest import UNIT_CASES
-from .test_ngspice import rc_deck
+from .test_ngspice import rc_block, rc_header
 
-KEYS = [["t50", "vend"]]
+KEYS = ("t50", "vend")
 
 
 @pytest.fixture
@@ -24,76 +25,205 @@ def pool(tmp_path):
     return Pool(tmp_path / "build", workers=1)
 
 
-def run_once(pool, job):
-    """Result of one job, and whether ngspice ran (seen from the run folders)."""
-    shutil.rmtree(pool.runs, ignore_errors=True)
-    [[result]] = pool.run([job])
-    ran = pool.runs.is_dir() and any(pool.runs.glob("w*/ngspice.log"))
-    return result, ran
+def rc_run(model, step=1.0, extra="", keys=KEYS, group="rc"):
+    return Run(group, rc_header(model), rc_block(step, extra), keys, f"rc step {step:g}")
 
 
-def test_unchanged_deck_hits(pool, model):
-    job = Job("rc", rc_deck(model), KEYS)
-    assert not pool.cached(job)
-    first, ran = run_once(pool, job)
-    assert ran
-    assert pool.cached(job)
-    again, ran = run_once(pool, job)
-    assert not ran
-    assert again == first
+def simulated(pool, runs):
+    """Results of the runs, and how many ngspice ran."""
+    before = pool.simulated
+    results = pool.run(runs)
+    return results, pool.simulated - before
+
+
+# deck sizing
+
+def made_up(costs, group="cell-kind"):
+    return [(f"{group}-{n:02d}", Run(group, "* header", f"block {n}", ("a",), f"run {n}", cost))
+            for n, cost in enumerate(costs)]
+
+
+def split(decks):
+    return [[key for key, _ in deck.runs] for deck in decks]
+
+
+def test_unequal_costs_in_both_orders_give_one_split():
+    runs = made_up([8, 1, 1, 1, 1, 1, 1, 1, 1, 3, 5])
+    forward = plan_decks(runs, workers=3, load_cost=1)
+    backward = plan_decks(list(reversed(runs)), workers=3, load_cost=1)
+    assert split(forward) == split(backward)
+    assert [deck.name for deck in forward] == [deck.name for deck in backward]
+
+
+def test_split_is_balanced():
+    decks = plan_decks(made_up([8, 1, 1, 1, 1, 1, 1, 1, 1]), workers=2, load_cost=1)
+    assert sorted(deck.cost - 1 for deck in decks) == [8, 8]
+    decks = plan_decks(made_up([1, 1, 1, 1, 1, 1, 1, 1, 8]), workers=2, load_cost=1)
+    assert sorted(deck.cost - 1 for deck in decks) == [8, 8]
+
+
+def test_one_worker_gives_one_deck_for_each_cell_and_kind():
+    runs = (made_up([3, 2, 1], "inv_8-arc") + made_up([1, 1], "inv_8-leakage")
+            + made_up([5, 5, 5, 5], "a21oi_1-arc"))
+    decks = plan_decks(runs, workers=1, load_cost=0.1)
+    assert sorted(deck.name for deck in decks) == ["a21oi_1-arc-0", "inv_8-arc-0", "inv_8-leakage-0"]
+    assert sum(len(deck.runs) for deck in decks) == 9
+
+
+def test_many_workers_give_one_deck_a_worker_for_each_group():
+    decks = plan_decks(made_up([4] * 40, "inv_8-arc") + made_up([4] * 40, "a21oi_1-arc"), workers=8,
+                       load_cost=1)
+    assert len(decks) == 16
+    assert {deck.cost for deck in decks} == {21}
+
+
+def test_no_runs_give_no_deck():
+    assert plan_decks([], workers=4) == []
+
+
+def test_never_more_decks_than_runs():
+    assert len(plan_decks(made_up([50, 50, 50]), workers=8, load_cost=1)) == 3
+
+
+def test_small_work_is_not_split_below_one_model_load():
+    # nine runs of 0.5 s against a 2 s model load: two decks, not eight
+    assert len(plan_decks(made_up([0.5] * 9), workers=8, load_cost=2)) == 2
+    assert len(plan_decks(made_up([0.5] * 3), workers=8, load_cost=2)) == 1
+
+
+def test_largest_decks_come_first():
+    decks = plan_decks(made_up([1, 1], "small") + made_up([9, 9], "large"), workers=2, load_cost=1)
+    assert [deck.cost for deck in decks] == sorted((deck.cost for deck in decks), reverse=True)
+
+
+def test_group_with_two_headers_is_refused():
+    runs = made_up([1, 1])
+    runs[1] = (runs[1][0], Run("cell-kind", "* another header", "block", ("a",), "run", 1))
+    with pytest.raises(ngspice.SimulationError, match="2 different deck headers"):
+        plan_decks(runs, workers=2)
+
+
+# cache
+
+def test_unchanged_run_hits(pool, model):
+    run = rc_run(model)
+    assert not pool.cached(run)
+    first, count = simulated(pool, [run])
+    assert count == 1 and pool.cached(run)
+    again, count = simulated(pool, [run])
+    assert count == 0 and again == first
 
 
 def test_cache_survives_a_new_pool(tmp_path, pool, model):
-    job = Job("rc", rc_deck(model), KEYS)
-    first, _ = run_once(pool, job)
+    first, _ = simulated(pool, [rc_run(model)])
     fresh = Pool(tmp_path / "build", workers=1)
-    assert fresh.cached(job)
-    again, ran = run_once(fresh, job)
-    assert not ran and again == first
+    again, count = simulated(fresh, [rc_run(model)])
+    assert count == 0 and again == first and fresh.hits == 1
 
 
-def test_changed_deck_misses(pool, model):
-    run_once(pool, Job("rc", rc_deck(model), KEYS))
-    changed = Job("rc", rc_deck(model, title="rc step, second title"), KEYS)
-    assert not pool.cached(changed)
-    _, ran = run_once(pool, changed)
-    assert ran
+def test_only_new_runs_are_simulated(pool, model):
+    simulated(pool, [rc_run(model, 1.0), rc_run(model, 2.0)])
+    results, count = simulated(pool, [rc_run(model, 1.0), rc_run(model, 2.0), rc_run(model, 3.0)])
+    assert count == 1 and pool.hits == 2
+    assert results[2]["vend"] == pytest.approx(3 * results[0]["vend"], rel=1e-5)
 
 
-def test_job_name_is_not_part_of_the_key(pool, model):
-    run_once(pool, Job("rc", rc_deck(model), KEYS))
-    assert pool.cached(Job("renamed", rc_deck(model), KEYS))
+def test_models_in_another_folder_hit(tmp_path, pool, model):
+    simulated(pool, [rc_run(model)])
+    other = tmp_path / "elsewhere" / "models" / "rc_model.inc"
+    other.parent.mkdir(parents=True)
+    shutil.copy(model, other)
+    _, count = simulated(pool, [rc_run(other)])
+    assert count == 0
+
+
+def test_changed_block_misses(pool, model):
+    simulated(pool, [rc_run(model)])
+    assert not pool.cached(rc_run(model, extra="* another line"))
+
+
+def test_label_is_not_part_of_the_key(pool, model):
+    simulated(pool, [rc_run(model)])
+    run = rc_run(model)
+    assert pool.cached(Run("other", run.header, run.block, run.keys, "renamed", 99.0))
 
 
 def test_changed_model_byte_misses(pool, model):
-    job = Job("rc", rc_deck(model), KEYS)
-    first, _ = run_once(pool, job)
+    [first], _ = simulated(pool, [rc_run(model)])
     text = model.read_text()
     assert text.count("R1 in out 1k") == 1
     model.write_text(text.replace("R1 in out 1k", "R1 in out 2k"))
     assert len(model.read_text()) == len(text)
-    assert not pool.cached(job)
-    second, ran = run_once(pool, job)
-    assert ran
+    assert not pool.cached(rc_run(model))
+    [second], count = simulated(pool, [rc_run(model)])
+    assert count == 1
     # twice the resistance, twice the time constant after the step
     assert second["t50"] - 1.005e-9 == pytest.approx(2 * (first["t50"] - 1.005e-9), rel=0.02)
 
 
-def test_failed_run_is_not_cached(pool, model):
-    deck = rc_deck(model, extra="meas tran late when v(out)=2 rise=1").replace("vend=$&vend", "vend=$&vend late=$&late")
-    job = Job("rc-late", deck, [["t50", "vend", "late"]])
-    with pytest.raises(ngspice.SimulationError, match="deck rc-late: .*late failed"):
-        pool.run([job])
-    assert not pool.cached(job)
-    with pytest.raises(ngspice.SimulationError):
-        pool.run([job])
-    assert not pool.cached(job)
+def test_fresh_pool_simulates_again(tmp_path, pool, model):
+    simulated(pool, [rc_run(model)])
+    fresh = Pool(tmp_path / "build", workers=1, fresh=True)
+    _, count = simulated(fresh, [rc_run(model)])
+    assert count == 1
 
 
-def test_ngspice_exit_is_not_cached(pool, tmp_path):
-    job = Job("rc-absent", rc_deck(tmp_path / "models" / "absent.inc"), KEYS)
+def test_cache_only_pool_refuses_a_miss(tmp_path, model):
+    lookup = Pool(tmp_path / "build", workers=1, simulate=False)
+    with pytest.raises(ngspice.SimulationError, match="1 runs were never simulated"):
+        lookup.run([rc_run(model)])
+    assert lookup.simulated == 0
+
+
+def test_garbled_cache_entry_fails(pool, model):
+    run = rc_run(model)
+    simulated(pool, [run])
+    [key] = pool.keys([run])
+    pool.cache.path(key).write_text("{not json")
+    with pytest.raises(ngspice.SimulationError, match="garbled"):
+        pool.run([run])
+
+
+def test_cache_entry_holds_the_label(pool, model):
+    run = rc_run(model)
+    simulated(pool, [run])
+    [key] = pool.keys([run])
+    entry = json.loads(pool.cache.path(key).read_text())
+    assert entry["label"] == run.label and set(entry["values"]) == set(KEYS)
+
+
+def test_point_cache_writes_whole_files(tmp_path):
+    cache = PointCache(tmp_path)
+    cache.put("ab12", {"a": 1.5}, "one")
+    assert cache.get("ab12") == {"a": 1.5}
+    assert [path.name for path in tmp_path.rglob("*")] == ["ab", "ab12.json"]
+
+
+# a failed run
+
+def test_failed_run_fails_alone_and_the_rest_are_cached(pool, model):
+    good = [rc_run(model, 1.0), rc_run(model, 2.0)]
+    # a misspelt vector in one block, so that its measure finds nothing
+    bad = rc_run(model, 1.5, extra="meas tran late when v(outt)=0.5 rise=1", keys=KEYS + ("late",))
+    with pytest.raises(ngspice.SimulationError) as caught:
+        pool.run([good[0], bad, good[1]])
+    message = str(caught.value)
+    assert "1 of 3 runs failed" in message
+    assert "deck rc-0" in message and "rc step 1.5" in message and "late" in message
+    assert pool.cached(good[0]) and pool.cached(good[1])
+    assert not pool.cached(bad)
+    # the rerun simulates only the failed run, and fails again
+    before = pool.simulated
+    with pytest.raises(ngspice.SimulationError, match="rc step 1.5"):
+        pool.run([good[0], bad, good[1]])
+    assert pool.simulated == before and pool.hits == 2
+    assert pool.stats[-1].runs == 1 and pool.stats[-1].failed == 1
+
+
+def test_missing_model_is_refused_before_any_run(pool, tmp_path):
+    run = rc_run(tmp_path / "models" / "absent.inc")
     # the key cannot be formed without the model, so nothing can be stored under it
     with pytest.raises(ngspice.SimulationError, match="absent.inc"):
-        pool.run([job])
+        pool.run([run])
     with pytest.raises(ngspice.SimulationError, match="absent.inc"):
-        pool.cached(job)
+        pool.cached(run)
