@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the design review of the architecture. Each of the twelve findings has one row, with its failing case, its severity, the fix that the architecture took and the test or run that checks the fix. A finding on a part that is not built yet names its row on ``signoff/pending`` instead, and when the part is built that row is replaced here by the test that comes with it. The figures in the failing cases are those of the design review. Equation numbers in findings 7 to 9 refer to *Inductance and Resistance Computations for Three-Dimensional Multiconductor Interconnection Structures*, Sections III and IV.
+This table follows the findings of the design review of the architecture and of the review of the changed plan. Each finding has one row, with its failing case, its severity, the fix that the architecture took and the test or run that checks the fix. A finding on a part that is not built yet names its row on ``signoff/pending`` instead, and when the part is built that row is replaced here by the test that comes with it. The figures in the failing cases are those of the design review. Equation numbers in findings 7 to 9 refer to *Inductance and Resistance Computations for Three-Dimensional Multiconductor Interconnection Structures*, Sections III and IV.
 
 
 Findings of the design review
@@ -136,3 +136,49 @@ The change (the CLK-to-Q tables of sdfxtp_1 hold F − H, with H the mean hidden
      - A writer that forgets to subtract H is seen only by the toggling report_power test.
      - minor
      - Add it as a planted fault with sdfxtp_1.
+
+
+Review of the changed plan
+--------------------------
+
+The plan was changed after the first landing in its budgets, the clock pin of sdfxtp_1, the three-state decks and the lock of the limits files. One reviewer who had no part in it read the requirements and the changed plan, and finding 13 came from an independent deck written against the landed library. The failing cases below are those of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 13
+     - a21oi_1's rising output from A1 at 0.0927 ns and 75 fF was still at 1.785 V when the energy window closed, and its rise energy read 128.1 fJ against 130.2 fJ with a 30 ns window (1.6 %). Validation cannot see this, because its direct runs use the same decks.
+     - serious
+     - Close each window only when the output has settled, judged from the run, and choose the step and the settle time by a convergence run that halves every step and doubles every settle time.
+     - ``plan:method:convergence_run``
+   * - 14
+     - Scaled by device count from the first landing, six cells with a 2 ps step and 24-run decks come to about 10,100 CPU seconds, 84 minutes on 2 cores.
+     - serious
+     - Pay the model load about once per worker, choose the step and the window by the convergence run and measure the six-cell cost, with a smaller fixed CI grid if it does not fit 45 minutes on 2 cores.
+     - ``plan:budget:six_cell_ci``. The first half (model load once per worker for each cell, a cache entry for each run) is built, and ``tests/bench/cost.py`` measures its cost (``doc/results.rst``).
+   * - 15
+     - One failed run inside a large deck voided the whole deck and nothing was cached. A setup probe shorter than the real setup leaves Q unchanged, its measure finds no crossing, and the deterministic rerun fails at the same probe.
+     - serious
+     - Cache each run under its own key, build decks from the runs that miss, and let a failed run fail alone with an error that names its deck and point. A probe in which Q does not switch is a failed probe, judged from Q's final level, not a failed run.
+     - ``tests/unit/test_pool.py::test_failed_run_fails_alone_and_the_rest_are_cached`` (a misspelt vector in one block of an RC deck), the log tests in ``tests/unit/test_ngspice.py``, and ``tests/flow/test_refinement.py`` (after a refinement round only the new runs are simulated). The probe half stands on ``plan:arcs:sdfxtp_1``.
+   * - 16
+     - With one CLK-to-Q group per combination of D, SCD and SCE each group has one real edge, so OpenSTA, which averages a group's rise and fall tables, charges about half of the flip energy with Q toggling (8 % against the 1 % report_power test).
+     - serious
+     - One hidden CLK group per combination, and one CLK-to-Q group whose rise table is the mean over the combinations that store a 1 of the flip energy less that combination's hidden rise (the fall table likewise). What Liberty cannot express is listed with its measured number.
+     - ``plan:arcs:sdfxtp_1``
+   * - 17
+     - A disable delay timed to a share of VDD with a resistor pulling Z to the other rail cannot work. About 78 kOhm is needed to hold Z above 90 % of VDD at tt, and its R·C at 0.125 pF then sets the delay. At ss_100C_1v60 Z starts below the threshold.
+     - serious
+     - Hold Z at mid-rail by a source and time the disable delay to the moment the output stage's current into Z falls to 10 % of its value before the edge. Enable and disable energies come from runs with only the load capacitor on Z.
+     - ``plan:arcs:ebufn_2``
+   * - 18
+     - The plan keyed a missing cell's pending row as ``gapel:liberty:...`` while the CI configuration is named ``ci``, so sign-off would not have matched those rows in CI.
+     - moderate
+     - Key the rows ``NAME:liberty:CELL/CORNER/present`` with NAME the configuration's name.
+     - The four ``ci:liberty:...`` rows of ``signoff/pending``, which ``signoff run signoff/ci.toml`` in CI matches to the four cells not built (``doc/results.rst``). Rows for the main job's configuration will be keyed ``gapel:`` when ``signoff/gapel.toml`` is written.

@@ -6,6 +6,7 @@ import re
 import resource
 import shutil
 import subprocess
+from collections import deque
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -50,10 +51,10 @@ def version_line():
 def model_files(deck_text, base=Path(".")):
     """Every file that the deck's .lib and .include lines reach, followed recursively."""
     seen = []
-    pending = [(line, Path(base)) for line in deck_text.splitlines()]
+    pending = deque((line, Path(base)) for line in deck_text.splitlines())
     visited = set()
     while pending:
-        line, folder = pending.pop(0)
+        line, folder = pending.popleft()
         match = INCLUDE.match(line)
         if not match:
             continue

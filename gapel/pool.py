@@ -78,6 +78,11 @@ def plan_decks(pending, workers, load_cost=MODEL_LOAD_S):
     return sorted(decks, key=lambda deck: (-deck.cost, deck.name))
 
 
+def run_keys(runs):
+    keys = ngspice.Keys()
+    return [keys.run(run.header, run.block, run.keys) for run in runs]
+
+
 class PointCache:
     """One small JSON file for each run's measures, written whole or not at all."""
 
@@ -136,8 +141,7 @@ class Pool:
         self.simulated = 0
 
     def keys(self, runs):
-        keys = ngspice.Keys()
-        return [keys.run(run.header, run.block, run.keys) for run in runs]
+        return run_keys(runs)
 
     def cached(self, run):
         """Whether this run's result is already in the cache."""

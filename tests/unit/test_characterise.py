@@ -145,6 +145,42 @@ def test_run_cost_grows_with_steps(a21oi):
     assert a21oi.devices == 6
 
 
+# decks of the CI sample
+
+@pytest.fixture(scope="module")
+def sample(kit_spec):
+    from gapel import flow
+    corner = kit_spec.corner("tt_025C_1v80")
+    models = flow.build_models(kit_spec, corner, ["inv_8", "a21oi_1"], CASES / "netlists")
+    return [(model, model.characteriser.runs(model.points())) for model in models]
+
+
+def sample_decks(sample, workers):
+    from gapel.pool import plan_decks, run_keys
+    keys = run_keys([run for _, runs in sample for run in runs])
+    pairs = list(zip(keys, [run for _, runs in sample for run in runs]))
+    return pairs, plan_decks(pairs, workers)
+
+
+def test_one_worker_gives_one_deck_for_each_cell(sample):
+    # every kind of run of a cell shares the cell's deck header, so a cell needs only one model load
+    _, decks = sample_decks(sample, workers=1)
+    assert sorted(deck.name for deck in decks) == ["a21oi_1-tt_025C_1v80-0", "inv_8-tt_025C_1v80-0"]
+    for deck in decks:
+        kinds = {run.block.splitlines()[-1].split()[0] for _, run in deck.runs}
+        assert kinds == {"meas", "let"}
+
+
+@pytest.mark.parametrize("workers", [2, 8])
+def test_sample_gets_one_deck_a_worker_for_each_cell(sample, workers):
+    pairs, decks = sample_decks(sample, workers)
+    assert len(decks) == 2 * workers
+    assert sorted(key for deck in decks for key, _ in deck.runs) == sorted(key for key, _ in pairs)
+    for cell in ("inv_8", "a21oi_1"):
+        costs = [deck.cost for deck in decks if deck.name.startswith(cell)]
+        assert max(costs) - min(costs) < 0.05 * max(costs)
+
+
 # netlist ports
 
 SUBCKT = """* twin

@@ -62,7 +62,7 @@ def test_split_is_balanced():
     assert sorted(deck.cost - 1 for deck in decks) == [8, 8]
 
 
-def test_one_worker_gives_one_deck_for_each_cell_and_kind():
+def test_one_worker_gives_one_deck_for_each_group():
     runs = (made_up([3, 2, 1], "inv_8-arc") + made_up([1, 1], "inv_8-leakage")
             + made_up([5, 5, 5, 5], "a21oi_1-arc"))
     decks = plan_decks(runs, workers=1, load_cost=0.1)
