@@ -5,7 +5,7 @@ GAPEL simulates each cell twin in ngspice one input event at a time and writes w
 
 Today this covers the combinational cells inv_8 and a21oi_1 at tt_025C_1v80. What is still to come is listed under `Not built yet`_.
 
-The measured figures in this document (the inv_8 energies, the written conditions and the run count) come from ``gapel run tests/cases/spec.toml --corner tt_025C_1v80`` at commit 347f867.
+The measured figures in this document (the inv_8 energies, the written conditions and the run count) come from ``gapel run tests/cases/spec.toml --corner tt_025C_1v80`` at commit 347f867, and the costs of decks and runs from the benchmarks of commit 1fdc592 in ``doc/results.rst``.
 
 
 Decks
@@ -13,7 +13,7 @@ Decks
 
 Every deck starts with the header template ``gapel/decks/cell.sp``. It loads the kit models with a ``.lib`` line for the combined ``sky130.lib.spice`` at the corner's process section, which are the same files that sign-off simulates with. It then includes the cell's netlist from ``tests/cases/netlists/`` and sets the corner's temperature. VPWR and VPB are driven at the corner's VDD, and VGND and VNB at 0 V. Each input has one PWL source and each output one load capacitor, and the header gives them placeholder values only.
 
-The runs follow one another in the deck's ``.control`` section. A run sets every input waveform and every load with ``alter`` (``alter @vin_a[pwl] = [ ... ]`` and ``alter cload_y = ...``) and then simulates, so the models are loaded once per deck and the circuit is never parsed again. Loading the models takes about 7.5 s of CPU on this machine, while a run of a21oi_1 takes about 0.18 s and a run of inv_8 about 0.45 s. We use ``alter`` and not ``alterparam`` with ``reset``, because ``reset`` parses the whole deck again and cost about 0.09 s a run of a21oi_1, a third of its run. A run does not depend on the runs before it in its deck. In a deck of 40 a21oi_1 arc runs, shuffled into another order, every printed measure was the same to the last digit, and ``tests/unit/test_ngspice.py`` checks the same on a small RC deck. The results differ from those of ``alterparam`` and ``reset`` only in the sixth significant digit, where ngspice evaluates the waveform from numbers instead of expressions.
+The runs follow one another in the deck's ``.control`` section. A run sets every input waveform and every load with ``alter`` (``alter @vin_a[pwl] = [ ... ]`` and ``alter cload_y = ...``) and then simulates, so the models are loaded once per deck and the circuit is never parsed again. Loading the models takes about 7.5 s of CPU on this machine, while a run of a21oi_1 takes about 0.2 s and a run of inv_8 about 0.5 s (``tests/bench/cost.py``, ``doc/results.rst``). We use ``alter`` and not ``alterparam`` with ``reset``, because ``reset`` parses the whole deck again, which cost 124 ms a run of a21oi_1 in ``tests/bench/deck_order.py``. A run does not depend on the runs before it in its deck. In that trial 40 a21oi_1 arc runs gave the same 640 printed measures in the pool's order, shuffled, and with a reset before each run, and ``tests/unit/test_ngspice.py`` checks the same on a small RC deck. Every input waveform and every load is set again in every run (``tests/unit/test_characterise.py``), because an ``alter`` holds until the next one.
 
 The pool wraps each run in two lines of its own. A mark (``echo "GAPEL_RUN 3"``) opens the run, so that every line of the log belongs to one run, and after the analysis the run prints ngspice's analysis time (``rusage time``) and one line with its measures.
 
@@ -135,7 +135,7 @@ Note that the arc and hidden runs also print the input charge, and the capacitan
 
 Leakage is taken at ngspice's default gmin of 1e-12 S, so it holds the current of the gmin conductances as well as the devices' own. For inv_8 that gives 27.7 pW with A low and 47.7 pW with A high, where the same states at a gmin of 1e-15 S give 1.8 pW and 21.8 pW (figures printed by the sign-off run of ``doc/results.rst``). Leakage by state at a small gmin is planned for a later release and stands on ``signoff/pending`` as ``plan:leakage:gmin``.
 
-Each run prints its measures on one line that starts with ``GAPEL`` and the run's index. A run whose line is missing, whose measure failed, or whose part of the log holds an error line is a failed run. No value is ever filled in by default. An error line before the first run, such as a model that cannot be found, fails every run of the deck, and when ngspice exits with an error the last run it started fails as well.
+Each run prints its measures on one line that starts with ``GAPEL`` and the run's index. A run whose line is missing, whose measure failed or is not finite, or whose part of the log holds an error line (an error, a skipped command, a PWL with falling time points, a step too small, a singular matrix) is a failed run. No value is ever filled in by default. An error line before the first run, such as a model that cannot be found, fails every run of the deck, and so does a fatal line anywhere. ngspice checks the model parameters once, at the first analysis of the circuit, so a refused model prints its fatal line in the first run only while the later runs go on with it. When ngspice exits with an error the last run it started fails as well. ngspice runs with ``-n``, so that no user's ``.spiceinit`` changes a result that the cache key does not see.
 
 
 Energy convention
@@ -302,9 +302,9 @@ A cell that still misses after the last round is left out of the library, and th
 Pool and cache
 --------------
 
-The pool first forms a key for every run. The key is a SHA-256 of the deck header with each ``.lib`` and ``.include`` path cut to its file name, of the bytes of every file that those lines reach (followed recursively through the kit's library, and the netlist), of ngspice's version line, of the run's own lines and of the names of its measures. The key holds no folder, so a copy of the project and its build in another folder (as the sign-off command makes for each planted fault) finds every run in the cache. A changed model file, netlist or ngspice version gives new keys and fresh runs. Each run's measures are kept in ``build/cache/points/`` as one small JSON file, written beside its place and renamed, so that a file is there whole or not at all. A garbled file is an error and is never read as a miss.
+The pool first forms a key for every run. The key is a SHA-256 of the deck header with each ``.lib`` and ``.include`` path cut to its file name, of the bytes of every file that those lines reach (followed recursively through the kit's library, and the netlist), of ngspice's version line, and of the run's own lines as the deck wraps them, with the names of its measures. The key holds no folder, so a copy of the project and its build in another folder (as the sign-off command makes for each planted fault) finds every run in the cache. A changed model file, netlist or ngspice version gives new keys and fresh runs. Each run's measures are kept in ``build/cache/points/`` as one small JSON file, written beside its place and renamed, so that a file is there whole or not at all. A garbled file, or one that lacks a measure of its run or holds a value that is not finite, is an error and is never read as a miss.
 
-Decks are built from the runs that miss. The runs of one cell at one corner share a deck header, so a deck may mix arcs, hidden events, capacitance and leakage runs, and each cell gets at most one deck per worker. A cell whose work would not pay for the model load of each deck gets fewer decks, one for each 7.5 s of expected work. Runs go to decks longest first, each to the deck with the least expected work so far, with ties broken by the run's key, so the split depends only on the set of runs and the worker count. The expected CPU time of a transient run is 12 us for each device and each maximum time step, plus 0.02 s, which ``tests/bench/cost.py`` measured on the CI sample. The longest decks start first.
+Decks are built from the runs that miss. The runs of one cell at one corner share a deck header, so a deck may mix arcs, hidden events, capacitance and leakage runs, and each cell gets at most one deck per worker. A cell whose work would not pay for the model load of each deck gets fewer decks, one for each 7.5 s of expected work. Runs go to decks longest first, each to the deck with the least expected work so far, with ties broken by the run's key, so the split depends only on the set of runs and the worker count. The expected CPU time of a transient run is 12 us for each device and each maximum time step, plus 0.02 s, and a leakage run costs the 0.02 s alone. These constants come from ``tests/bench/cost.py`` on the CI sample, where they put a cell's decks within 10 % of their measured CPU time. The longest decks start first.
 
 Decks run under joblib's ``Parallel`` with the loky backend, with one worker per core unless the spec or ``--workers`` says otherwise. Each worker process runs its decks in its own folder, ``build/runs/wPID``, where the deck and ngspice's log are left. ngspice runs with one thread (``set num_threads=1`` and ``OMP_NUM_THREADS=1``) and writes its log with ``-o``, which keeps its error lines in place among the runs.
 

@@ -1,7 +1,7 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit b0a7456, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build that run left.
+These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 1fdc592, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build that run left. The commits after 1fdc592 change how failed runs are found and how cache keys are formed, and no simulated value.
 
 
 Validation against direct runs
@@ -98,7 +98,7 @@ Validation against direct runs
      - 3.328 fJ
      - 0.02
 
-There were 1,440 published timing points, 272 off-grid timing points and 780 published energy points. No refinement round was needed, so the tables were fitted once on the staggered grid.
+There were 1,440 published timing points, 272 off-grid timing points and 780 published energy points. No refinement round was needed, so the tables were fitted once on the staggered grid. Every worst point above is the same, to the digits shown, as in the run of commit b0a7456, although the runs now set their waveforms with ``alter`` and are grouped into other decks.
 
 
 Sign-off
@@ -119,9 +119,9 @@ Checks against a hand calculation
      - Hand calculation
      - Difference
    * - OpenSTA internal power of one a21oi_1 (0.0927 ns, 6.12 fF, activity 0.2 per 10 ns on every input, duty 0.5)
-     - 82.542 nW
+     - 82.529 nW
      - 82.479 nW
-     - +0.076 %
+     - +0.061 %
    * - inv_8 rise_power slope against load (0.0927 ns, 247 fF to 600 fF)
      - 1.6234 V²
      - +1.62 V² (VDD²/2)
@@ -141,7 +141,36 @@ The hand sum for OpenSTA adds, for each input and each side state (each a quarte
 CI time
 -------
 
-Each stage was timed from the stamps that ``.ci/run`` and ``make test`` print. The 2-core run is the same clone set-up run under ``taskset -c 0,1``, right after the 8-core run.
+The characterisation stage (``gapel run tests/cases/spec.toml --corner tt_025C_1v80`` on an empty build folder) was timed on this machine before the change, at commit 66a82c6, and after it, at commit 1fdc592. The 2-core runs are the same command under ``taskset -c 0,1``. The machine's speed varied by about 20 % over the session, so every run is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - Commit
+     - Cores
+     - Characterisation (s)
+     - CPU of the whole command (s), after the change of ``tests/bench/cost.py``
+   * - 66a82c6, before
+     - 8
+     - 129, 144, 157
+     - 960, 1,054, 1,096
+   * - 66a82c6, before
+     - 2
+     - 435, 541
+     - 866 and 1,060
+   * - 1fdc592, after
+     - 8
+     - 67 (``.ci/run``), 64 (``tests/bench/cost.py``)
+     - 480
+   * - 1fdc592, after
+     - 2
+     - 190 (``.ci/run``), 203 (``tests/bench/cost.py``)
+     - 394
+
+The first 2-core run before the change overlapped a few minutes of other work on cores 2 to 7. Before the change the 1,472 runs went into 67 decks of at most 24 runs. After it they went into 16 decks on 8 cores and 4 on 2 cores, one deck per worker for each cell.
+
+Each stage of ``.ci/run`` at commit 1fdc592 was timed from the stamps that ``.ci/run`` and ``make test`` print.
 
 .. list-table::
    :header-rows: 1
@@ -151,34 +180,73 @@ Each stage was timed from the stamps that ``.ci/run`` and ``make test`` print. T
      - 8 cores (s)
      - 2 cores (s)
    * - install (virtual environment and packages)
-     - 24
-     - 30
-   * - characterise the CI sample (1,472 runs, no cache)
-     - 72
-     - 195
-   * - validate the written library
-     - 1
-     - 2
+     - 61
+     - 66
+   * - characterise the CI sample (1,472 runs, empty cache)
+     - 67
+     - 190
+   * - validate the written library (direct runs from the cache)
+     - 4
+     - 4
    * - negative entries and their reasons
-     - 2
-     - 1
-   * - pytest (234 cases, with the coarse refinement run)
-     - 42
-     - 45
-   * - sign-off
-     - 2
      - 3
+     - 2
+   * - pytest (265 cases and one listed miss)
+     - 84
+     - 110
+   * - sign-off
+     - 5
+     - 8
    * - whole run
-     - 144
-     - 275
+     - 224
+     - 380
 
-The whole run used 8 minutes 3 seconds of CPU on 2 cores.
+pytest took longer than at commit b0a7456 (42 s on 8 cores), because the refinement test now simulates its coarse grid in a build folder of its own, so that it can count the runs that come from the cache, and because a copy of the project rebuilds the library from the cache.
+
+
+Cost of a characterisation
+--------------------------
+
+``tests/bench/cost.py`` characterises the CI sample in an empty build folder and adds up, over every deck, the CPU time of ngspice and of the worker, and the analysis time that ngspice reports for each run (``rusage time``). It was run by hand at commit 1fdc592, once on 2 workers under ``taskset -c 0,1`` and once on 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure
+     - 2 workers
+     - 8 workers
+   * - decks, each one model load
+     - 4
+     - 16
+   * - runs
+     - 1,472
+     - 1,472
+   * - ngspice CPU (s)
+     - 385.1
+     - 466.6
+   * - worker CPU (s)
+     - 1.0
+     - 1.0
+   * - ngspice analysis (s)
+     - 337.3
+     - 304.7
+   * - ratio of CPU to analysis
+     - 1.144
+     - 1.535
+   * - wall time (s)
+     - 203.4
+     - 64.0
+
+The goal for the ratio is at most 1.3. It is met on 2 workers, the CI machine's size, and missed on 8, where each of the 16 decks pays about 7.5 s of model load for about 20 s of runs. The 8-worker ratio stands on ``signoff/pending`` as ``plan:budget:cost_ratio``. As a second measurement of the CPU figure, ``/usr/bin/time`` gave 394.2 s of user and system time for the whole 2-worker benchmark, against 390.5 s that the benchmark added up (ngspice, the workers and 4.4 s of the main process), 0.9 % apart.
+
+``tests/bench/deck_order.py`` ran 40 a21oi_1 arc runs in one deck on one core, in the pool's order, shuffled with a fixed seed and with a ``reset`` before each run. At commit 1fdc592 all 640 printed measures were the same in the three decks, and the reset cost 124 ms a run.
 
 
 Projected time of the six-cell CI sample
 -----------------------------------------
 
-The projection counts the runs of each cell with today's grids (217 runs for an arc state, 21 for a hidden state) and multiplies them by a cost per run. The costs of inv_8, a21oi_1, mux2i_1 and fa_1 were measured on one core with one deck of 24 arc runs each, model load included. The cost of ebufn_2 is taken as that of a cell of its size, and the cost of sdfxtp_1 as ten times inv_8's transient, the ratio of the architecture's budget table. Constraints assume 10 bisection steps for each of the 114 points.
+This projection was made at commit b0a7456, before the model load was paid once per worker and cell, and it is kept until the six-cell cost is measured. It counts the runs of each cell with today's grids (217 runs for an arc state, 21 for a hidden state) and multiplies them by a cost per run. The costs of inv_8, a21oi_1, mux2i_1 and fa_1 were measured on one core with one deck of 24 arc runs each, model load included. The cost of ebufn_2 is taken as that of a cell of its size, and the cost of sdfxtp_1 as ten times inv_8's transient, the ratio of the architecture's budget table. Constraints assume 10 bisection steps for each of the 114 points.
 
 .. list-table::
    :header-rows: 1

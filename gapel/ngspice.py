@@ -1,6 +1,7 @@
 """Running ngspice on one deck and reading its results run by run."""
 
 import hashlib
+import math
 import os
 import re
 import resource
@@ -20,7 +21,10 @@ RESULT = re.compile(r"^GAPEL (\d+) (.*)$")
 MARK = re.compile(r"^GAPEL_RUN (\d+)$")
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)")
 INCLUDE = re.compile(r'^\s*\.(lib|include|inc)\s+("[^"]+"|\S+)', re.I)
-FATAL = re.compile(r"^\s*error\b|\b(fatal|timestep too small|singular matrix|no such vector)\b", re.I)
+FATAL = re.compile(r"^\s*error\b|\b(fatal|timestep too small|singular matrix|no such vector|no such command"
+                   r"|non-increasing)\b", re.I)
+# a model check fails once per circuit, in the first run only, and the later runs go on with the refused model
+DECK_FATAL = re.compile(r"\bfatal\b", re.I)
 
 # raised when a cache key's recipe changes, so old entries are never read again
 KEY_VERSION = "gapel point 2"
@@ -119,8 +123,10 @@ class Keys:
         return self.files[header]
 
     def run(self, header, block, keys):
+        # the run as the deck wraps it, so a change of the wrapper gives new keys
+        wrapped = deck("", [("", block, keys)])
         digest = hashlib.sha256()
-        for part in (self.header(header), block.strip(), " ".join(keys)):
+        for part in (self.header(header), wrapped):
             digest.update(part.encode())
             digest.update(b"\0")
         return digest.hexdigest()
@@ -165,6 +171,9 @@ def parse_result(line, keys):
             values[key] = float(text)
         except ValueError:
             problems.append(f"measure {key} failed (printed {text!r})")
+            continue
+        if not math.isfinite(values[key]):
+            problems.append(f"measure {key} is not finite (printed {text!r})")
     absent = [key for key in keys if key not in values]
     if absent:
         problems.append(f"measures {absent} missing")
@@ -189,7 +198,10 @@ def parse_log(text, expected_keys, returncode=0, stray=""):
         current.append(line)
 
     outcome = Outcome(results=[None] * count, analysis=[None] * count)
-    early = [f"ngspice said before the first run: {line}" for line in preamble if FATAL.search(line)]
+    early = [f"ngspice said before the first run: {line}" for line in preamble
+             if FATAL.search(line) and not line.startswith("Circuit:")]
+    early += [f"ngspice said in run {index}: {line}" for index, lines in sorted(sections.items())
+              for line in lines if DECK_FATAL.search(line)]
     early += [f"ngspice printed outside its log: {line.strip()}" for line in stray.splitlines()
               if FATAL.search(line)]
     started = sorted(index for index in sections if index < count)
@@ -217,10 +229,12 @@ def parse_log(text, expected_keys, returncode=0, stray=""):
         problems += [f"ngspice said: {line}" for line in lines if FATAL.search(line)][:1]
         if returncode != 0 and index == last:
             problems.append(f"ngspice exited with {returncode} during or after this run")
+        # the figure adds up over the runs of one circuit, and starts again when a reset loads it anew
+        if any(line.startswith("Reset re-loads circuit") for line in lines):
+            total = 0.0
         times = [float(match.group(1)) for match in map(ANALYSIS.match, lines) if match]
-        if times:
-            # the figure adds up over the runs of one circuit, and starts again after a reset
-            outcome.analysis[index] = times[-1] - total if times[-1] >= total else times[-1]
+        if times and times[-1] >= total:
+            outcome.analysis[index] = times[-1] - total
             total = times[-1]
         if problems:
             outcome.errors[index] = "; ".join(problems)
@@ -240,7 +254,8 @@ def run(deck_text, folder, expected_keys):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     # the log keeps ngspice's output and its error lines in the order they happened
-    result = subprocess.run([executable(), "-b", "-o", log.name, deck_path.name], cwd=folder,
+    # -n: a user's .spiceinit would change results that the cache key does not see
+    result = subprocess.run([executable(), "-b", "-n", "-o", log.name, deck_path.name], cwd=folder,
                             capture_output=True, text=True, env=environment, stdin=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = log.read_text(errors="replace") if log.is_file() else ""

@@ -1,6 +1,7 @@
 """Deck pool: a cache entry for every run, decks sized to the workers, joblib processes."""
 
 import json
+import math
 import os
 import resource
 from dataclasses import dataclass
@@ -43,6 +44,7 @@ class DeckStat:
     cpu: float          # ngspice's user and system seconds
     worker_cpu: float   # the worker's own seconds, writing the deck and reading the log
     analysis: float     # analysis seconds that ngspice reported for its runs
+    unreported: int     # runs whose analysis time could not be read
     expected: float     # the plan's CPU seconds, model load included
 
 
@@ -92,13 +94,19 @@ class PointCache:
     def path(self, key):
         return self.folder / key[:2] / f"{key}.json"
 
-    def get(self, key):
+    def get(self, key, names):
+        """The cached measures of a run, which must hold every one of names as a finite number."""
         path = self.path(key)
         if not path.is_file():
             return None
         try:
             entry = json.loads(path.read_text())
             values = {name: float(value) for name, value in entry["values"].items()}
+            absent = [name for name in names if name not in values]
+            if absent:
+                raise ValueError(f"no {', '.join(absent)}")
+            if not all(math.isfinite(value) for value in values.values()):
+                raise ValueError("a value is not finite")
         except (ValueError, KeyError, TypeError, AttributeError) as error:
             raise ngspice.SimulationError(f"cache entry {path} is garbled ({error}); remove it to simulate "
                                           f"the run again") from None
@@ -146,7 +154,7 @@ class Pool:
     def cached(self, run):
         """Whether this run's result is already in the cache."""
         [key] = self.keys([run])
-        return self.cache.get(key) is not None
+        return self.cache.get(key, run.keys) is not None
 
     def run(self, runs, label="decks"):
         """Results of the runs in their order, from the cache or from new decks.
@@ -158,8 +166,8 @@ class Pool:
         unique = dict(zip(keys, runs))
         results = {}
         if not self.fresh:
-            for key in unique:
-                value = self.cache.get(key)
+            for key, run in unique.items():
+                value = self.cache.get(key, run.keys)
                 if value is not None:
                     results[key] = value
         self.hits += len(results)
@@ -181,9 +189,10 @@ class Pool:
                         failures.append(f"deck {deck.name}, run {index} ({run.label}): {outcome.errors[index]}")
                     else:
                         results[key] = result
-                analysed = sum(time for time in outcome.analysis if time is not None)
+                analysed = [time for time in outcome.analysis if time is not None]
                 self.stats.append(DeckStat(deck.name, len(deck.runs), len(outcome.errors), outcome.cpu,
-                                           worker_cpu, analysed, deck.cost))
+                                           worker_cpu, sum(analysed), len(deck.runs) - len(analysed),
+                                           deck.cost))
                 self.simulated += len(deck.runs) - len(outcome.errors)
                 bar.update(len(deck.runs))
             bar.close()

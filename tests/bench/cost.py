@@ -42,12 +42,12 @@ def main(argv=None):
     if not stats or pool.hits:
         print("error: the characterisation must run every point afresh", file=sys.stderr)
         return 2
-    missing = sum(stat.runs - stat.failed for stat in stats) - pool.simulated
     ngspice_cpu = sum(stat.cpu for stat in stats)
     worker_cpu = sum(stat.worker_cpu for stat in stats)
     analysis = sum(stat.analysis for stat in stats)
-    if analysis <= 0 or missing:
-        print("error: ngspice reported no analysis time", file=sys.stderr)
+    unreported = sum(stat.unreported for stat in stats)
+    if analysis <= 0 or unreported:
+        print(f"error: ngspice reported no analysis time for {unreported} runs", file=sys.stderr)
         return 2
     runs = sum(stat.runs for stat in stats)
     ratio = (ngspice_cpu + worker_cpu) / analysis

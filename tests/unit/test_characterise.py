@@ -1,10 +1,12 @@
 import dataclasses
+import re
 
 import numpy as np
 import pytest
 
-from gapel import cells, characterise
+from gapel import cells, characterise, flow
 from gapel.characterise import Characteriser, MeasurementError
+from gapel.pool import plan_decks, run_keys
 
 from .conftest import CASES
 
@@ -149,14 +151,12 @@ def test_run_cost_grows_with_steps(a21oi):
 
 @pytest.fixture(scope="module")
 def sample(kit_spec):
-    from gapel import flow
     corner = kit_spec.corner("tt_025C_1v80")
     models = flow.build_models(kit_spec, corner, ["inv_8", "a21oi_1"], CASES / "netlists")
     return [(model, model.characteriser.runs(model.points())) for model in models]
 
 
 def sample_decks(sample, workers):
-    from gapel.pool import plan_decks, run_keys
     keys = run_keys([run for _, runs in sample for run in runs])
     pairs = list(zip(keys, [run for _, runs in sample for run in runs]))
     return pairs, plan_decks(pairs, workers)
@@ -179,6 +179,19 @@ def test_sample_gets_one_deck_a_worker_for_each_cell(sample, workers):
     for cell in ("inv_8", "a21oi_1"):
         costs = [deck.cost for deck in decks if deck.name.startswith(cell)]
         assert max(costs) - min(costs) < 0.05 * max(costs)
+
+
+@pytest.mark.parametrize("name", ["a21oi_1", "fa_1"])
+def test_every_run_sets_every_source_and_load(kit_spec, name):
+    # alter leaves a value in place until a later run sets it again, so no run may skip one
+    corner = kit_spec.corner("tt_025C_1v80")
+    [model] = flow.build_models(kit_spec, corner, [name], CASES / "netlists")
+    cell = model.cell
+    wanted = ({f"@vin_{pin.lower()}[pwl]" for pin in cell.inputs}
+              | {f"cload_{out.lower()}" for out in cell.outputs})
+    for run in model.characteriser.runs(model.points()):
+        altered = re.findall(r"^alter (\S+) =", run.block, re.M)
+        assert sorted(altered) == sorted(wanted), run.label
 
 
 # netlist ports

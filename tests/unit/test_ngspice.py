@@ -52,9 +52,26 @@ def test_parse_log():
     assert outcome.analysis == pytest.approx([0.25, 0.5])
 
 
-def test_parse_log_after_reset():
+@pytest.mark.parametrize("second", [0.125, 0.375])
+def test_parse_log_after_reset(second):
+    # a reset loads the circuit anew, so its figure is the run's own, whether or not it is the larger
+    log = LOG.replace("GAPEL_RUN 1\n", "GAPEL_RUN 1\nReset re-loads circuit * rc step\n").replace(
+        "= 0.75", f"= {second}")
+    assert ngspice.parse_log(log, [["a", "b"], ["a", "b"]]).analysis == pytest.approx([0.25, second])
+
+
+def test_parse_log_analysis_that_falls_is_not_read():
     log = LOG.replace("= 0.75", "= 0.125")
-    assert ngspice.parse_log(log, [["a", "b"], ["a", "b"]]).analysis == pytest.approx([0.25, 0.125])
+    assert ngspice.parse_log(log, [["a", "b"], ["a", "b"]]).analysis == [0.25, None]
+
+
+def test_run_analysis_time_is_each_runs_own(tmp_path):
+    # ten times the time points in the first run; a sum or a swap would put the larger figure second
+    fine = rc_block().replace("tran 10p 6n", "tran 1p 6n 0 1p")
+    coarse = rc_block().replace("tran 10p 6n", "tran 10p 6n 0 10p")
+    outcome = ngspice.run(rc_deck(UNIT_CASES / "rc_model.inc", [fine, coarse]), tmp_path, [["t50", "vend"]] * 2)
+    first, second = outcome.analysis
+    assert first > 3 * second > 0
 
 
 def test_parse_run_that_never_started():
@@ -173,6 +190,67 @@ def test_run_printed_error(tmp_path):
     deck = rc_deck(UNIT_CASES / "rc_model.inc", [rc_block(extra="alter @v9[pwl] = [ 0 0 1n 1 ]")])
     outcome = ngspice.run(deck, tmp_path, [["t50", "vend"]])
     assert outcome.results == [None]
+
+
+# lines that ngspice prints and that must fail their run
+
+@pytest.mark.parametrize("line", [
+    "altr: no such command available in ngspice",
+    "Warning : voltage source vin_a has non-increasing PWL time points.",
+])
+def test_parse_skipped_command_fails_its_run(line):
+    log = LOG.replace("GAPEL_RUN 1\n", f"GAPEL_RUN 1\n{line}\n")
+    outcome = ngspice.parse_log(log, [["a", "b"], ["a", "b"]])
+    assert outcome.results[0] == {"a": 1.5, "b": -2.0}
+    assert outcome.results[1] is None
+
+
+def test_parse_infinite_measure_fails_its_run():
+    log = LOG.replace("GAPEL 1 a=3 b=4e-9", "GAPEL 1 a=INF b=4e-9")
+    assert ngspice.parse_log(log, [["a", "b"], ["a", "b"]]).results[1] is None
+
+
+def test_run_misspelt_alter_fails_its_run(tmp_path):
+    # the misspelt line is skipped, so run 1 would simulate run 0's step of 2 V
+    blocks = [rc_block(2.0), rc_block(1.0).replace("alter", "altr")]
+    deck = ngspice.deck(rc_header(UNIT_CASES / "rc_model.inc"),
+                        [(f"rc {n}", block, ("t50", "vend")) for n, block in enumerate(blocks)])
+    outcome = ngspice.run(deck, tmp_path, [["t50", "vend"]] * 2)
+    assert outcome.results[0] is not None
+    assert outcome.results[1] is None
+
+
+# a model that ngspice refuses once, at the first analysis of the deck
+
+CHECKED = """* nmos against a pull-up
+.model nm nmos level=54 version=4.5 dvt1w=-0.01
+Vdd vdd 0 1.8
+Rl vdd out 10k
+M1 out in 0 0 nm w=1u l=0.15u
+V1 in 0 pwl(0 0 1n 0)
+"""
+
+
+def test_run_model_check_failure_fails_every_run(tmp_path):
+    # BSIM4 checks its parameters once per circuit; the check's Fatal lines land in run 0 only
+    block = "alter @v1[pwl] = [ 0 0 1n 0 1.01n 1.8 ]\ntran 10p 3n\nmeas tran vend find v(out) at=2.5n"
+    deck = ngspice.deck(CHECKED, [(f"nmos {n}", block, ("vend",)) for n in range(3)])
+    outcome = ngspice.run(deck, tmp_path, [["vend"]] * 3)
+    assert "Dvt1w" in outcome.errors[0]
+    assert outcome.results == [None, None, None]
+
+
+# ngspice's own start-up file
+
+def test_run_ignores_the_users_spiceinit(tmp_path, monkeypatch):
+    deck = ngspice.deck(rc_header(UNIT_CASES / "rc_model.inc"), [("rc", rc_block(), ("t50", "vend"))])
+    [plain] = ngspice.run(deck, tmp_path / "plain", [["t50", "vend"]]).values()
+    home = tmp_path / "home"
+    home.mkdir()
+    (home / ".spiceinit").write_text("option method=gear maxord=2\n")
+    monkeypatch.setenv("HOME", str(home))
+    [changed] = ngspice.run(deck, tmp_path / "changed", [["t50", "vend"]]).values()
+    assert changed == plain
 
 
 # model files

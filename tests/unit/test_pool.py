@@ -195,8 +195,18 @@ def test_cache_entry_holds_the_label(pool, model):
 def test_point_cache_writes_whole_files(tmp_path):
     cache = PointCache(tmp_path)
     cache.put("ab12", {"a": 1.5}, "one")
-    assert cache.get("ab12") == {"a": 1.5}
+    assert cache.get("ab12", ("a",)) == {"a": 1.5}
     assert [path.name for path in tmp_path.rglob("*")] == ["ab", "ab12.json"]
+
+
+@pytest.mark.parametrize("values", [{}, {"t50": 1.7e-9}, {"t50": 1.7e-9, "vend": float("inf")}])
+def test_cache_entry_short_of_a_measure_fails(pool, model, values):
+    run = rc_run(model)
+    simulated(pool, [run])
+    [key] = pool.keys([run])
+    pool.cache.path(key).write_text(json.dumps({"label": run.label, "values": values}))
+    with pytest.raises(ngspice.SimulationError, match="garbled"):
+        pool.run([run])
 
 
 # a failed run
