@@ -207,7 +207,7 @@ pytest took longer than at commit b0a7456 (42 s on 8 cores), because the refinem
 Cost of a characterisation
 --------------------------
 
-``tests/bench/cost.py`` characterises the CI sample in an empty build folder and adds up, over every deck, the CPU time of ngspice and of the worker, and the analysis time that ngspice reports for each run (``rusage time``). It was run by hand at commit 1fdc592, once on 2 workers under ``taskset -c 0,1`` and once on 8.
+``tests/bench/cost.py`` characterises the CI sample in an empty build folder and adds up, over every deck, the CPU time of ngspice and of the worker, and the analysis time that ngspice reports for each run (``rusage time``). It is run outside CI. At commit 1fdc592 it ran once on 2 workers under ``taskset -c 0,1`` and once on 8.
 
 .. list-table::
    :header-rows: 1
