@@ -111,6 +111,11 @@ def test_parse_error_before_the_first_run_fails_every_run():
     assert all("before the first run" in message for message in outcome.errors.values())
 
 
+def test_parse_title_is_not_an_error_line():
+    log = LOG.replace("Circuit: * rc step", "Circuit: * rc step, error and fatal cases")
+    assert not ngspice.parse_log(log, [["a", "b"], ["a", "b"]]).errors
+
+
 def test_parse_error_outside_the_log_fails_every_run():
     outcome = ngspice.parse_log(LOG, [["a", "b"], ["a", "b"]], stray="Fatal error: out of memory")
     assert outcome.results == [None, None]
