@@ -297,18 +297,14 @@ def leakage_points(cell):
 
 def measure(pool, characterisers, points, store, label="decks"):
     """Add the converted results of the points not yet in store, from the cache or new runs."""
-    todo = {}
+    by_cell = {}
     for point in points:
         if point.key() not in store:
-            todo[point.key()] = point
-    todo = list(todo.values())
-    if not todo:
+            by_cell.setdefault(point.cell, {})[point.key()] = point
+    if not by_cell:
         return store
-    by_cell = {}
-    for point in todo:
-        by_cell.setdefault(point.cell, []).append(point)
-    todo = [point for cell in by_cell for point in by_cell[cell]]
-    runs = [run for cell, group in by_cell.items() for run in characterisers[cell].runs(group)]
+    todo = [point for group in by_cell.values() for point in group.values()]
+    runs = [run for cell, group in by_cell.items() for run in characterisers[cell].runs(list(group.values()))]
     results = pool.run(runs, label=label)
     for point, raw in zip(todo, results):
         store[point.key()] = characterisers[point.cell].convert(point, raw)

@@ -45,7 +45,7 @@ class DeckStat:
     worker_cpu: float   # the worker's own seconds, writing the deck and reading the log
     analysis: float     # analysis seconds that ngspice reported for its runs
     unreported: int     # runs whose analysis time could not be read
-    expected: float     # the plan's CPU seconds, model load included
+    expected: float     # expected CPU seconds of the deck, model load included
 
 
 def plan_decks(pending, workers, load_cost=MODEL_LOAD_S):
