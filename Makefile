@@ -21,11 +21,12 @@ setup: $(BIN)/gapel
 run: setup
 	$(BIN)/gapel run $(SPEC) --corner $(CI_CORNER)
 
+# the CI sample: the spec's smaller CI grids
 test: setup
 	@echo "== characterise the CI sample ($$(date -u +%T))"
-	$(BIN)/gapel run $(SPEC) --corner $(CI_CORNER)
+	$(BIN)/gapel run $(SPEC) --corner $(CI_CORNER) --ci-grid
 	@echo "== validate the written library ($$(date -u +%T))"
-	$(BIN)/gapel validate $(SPEC) $(LIB) --corner $(CI_CORNER)
+	$(BIN)/gapel validate $(SPEC) $(LIB) --corner $(CI_CORNER) --ci-grid
 	@echo "== negative entries and their reasons ($$(date -u +%T))"
 	$(BIN)/gapel negative-energy $(LIB) $(NOTES)
 	@echo "== tests ($$(date -u +%T))"

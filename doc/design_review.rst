@@ -156,12 +156,12 @@ The plan was changed after the first landing in its budgets, the clock pin of sd
      - a21oi_1's rising output from A1 at 0.0927 ns and 75 fF was still at 1.785 V when the energy window closed, and its rise energy read 128.1 fJ against 130.2 fJ with a 30 ns window (1.6 %). Validation cannot see this, because its direct runs use the same decks.
      - serious
      - Close each window only when the output has settled, judged from the run, and choose the step and the settle time by a convergence run that halves every step and doubles every settle time.
-     - ``plan:method:convergence_run``
+     - ``tests/flow/test_convergence.py`` (halving every step and doubling every settle time move no delay, slew or energy by more than 0.1 of its bound, on inv_8 and a21oi_1 at the ends of the CI grid, at the finding's point and at the slow and low-voltage corners), and the window-rule tests in ``tests/unit/test_characterise.py``. The finding's point now reads 130.1 fJ, and 130.2 fJ with the wait doubled (``doc/method.rst``).
    * - 14
      - Scaled by device count from the first landing, six cells with a 2 ps step and 24-run decks come to about 10,100 CPU seconds, 84 minutes on 2 cores.
      - serious
      - Pay the model load about once per worker, choose the step and the window by the convergence run and measure the six-cell cost, with a smaller fixed CI grid if it does not fit 45 minutes on 2 cores.
-     - ``plan:budget:six_cell_ci``. The first half (model load once per worker for each cell, a cache entry for each run) is built, and ``tests/bench/cost.py`` measures its cost (``doc/results.rst``).
+     - ``tests/bench/six_cell.py`` measures the cost per run of each cell with its own decks, and ``doc/results.rst`` gives the projection. The CI sample runs on the spec file's CI grid. ``tests/bench/cost.py`` measures the cost of the model loads.
    * - 15
      - One failed run inside a large deck voided the whole deck and nothing was cached. A setup probe shorter than the real setup leaves Q unchanged, its measure finds no crossing, and the deterministic rerun fails at the same probe.
      - serious
@@ -182,3 +182,60 @@ The plan was changed after the first landing in its budgets, the clock pin of sd
      - moderate
      - Key the rows ``NAME:liberty:CELL/CORNER/present`` with NAME the configuration's name.
      - The four ``ci:liberty:...`` rows of ``signoff/pending``, which ``signoff run signoff/ci.toml`` in CI matches to the four cells not built (``doc/results.rst``). Rows for the main job's configuration will be keyed ``gapel:`` when ``signoff/gapel.toml`` is written.
+
+
+Review of the change to the step and window
+-------------------------------------------
+
+To meet the convergence rule of finding 13, each input edge of a point now runs in its own transient from its own operating point, where the plan had both edges share one transient. With one transient, a stack node of a21oi_1 left near the PMOS threshold by the first edge drifts on a logarithmic time scale, and the delay of the second edge moved by 0.15 ps to 0.33 ps for every doubling of the settle time (``tests/bench/settle_scan.py``). The change, with the step and settle rules, went to one reviewer who had no part in it and read only the plan, its design review, the issue and the change. The reviewer ran small decks of its own on the cells' netlists at tt_025C_1v80, ss_100C_1v60 and tt_025C_1v20 and accepted the change with the fixes below. Findings 19 to 22 concern decks that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 19
+     - An operating point does not choose the stored state of sdfxtp_1. With CLK low ngspice put the slave opposite to D, and a start near mid-rail converged to the metastable point with 16.9 uA of supply current, which would be subtracted as leakage.
+     - serious
+     - Set every latch from the event's stored value by ``.nodeset`` on both nodes of its loop, and fail the point unless those nodes lie within 0.1 % of VDD of a rail and the supply current is below a stated ceiling. Only single-edge events get two transients. Setup, hold and pulse-width probes keep their D and CLK edges in one transient.
+     - ``plan:arcs:sdfxtp_1``
+   * - 20
+     - The enable arc of ebufn_2 cannot start from an operating point, which leaves Z at its leakage balance (0.448 V with A low, 1.344 V with A high), already past 50 % in the direction it is to move.
+     - serious
+     - Place Z at the rail opposite to A with ``.ic`` (without ``uic``) for the operating point only.
+     - ``plan:arcs:ebufn_2``
+   * - 21
+     - The output rule can never pass on an ebufn_2 disable run, because the TE_B edge kicks the floating Z 6.6 mV to 205 mV off its rail and Z stays there.
+     - serious
+     - State the settle rule per deck kind. Three-state runs are judged by the energy rule below and never by rail proximity.
+     - ``plan:arcs:ebufn_2``. The output rule is applied to combinational arcs only (``Characteriser.unsettled``).
+   * - 22
+     - The hidden A edges of a disabled ebufn_2 depend on Z's level. At 0.1 ns and 5 fF A rising took 2.39 fJ with Z at its leakage balance, 2.48 fJ with Z at 0 and 1.06 fJ with Z at VDD.
+     - moderate
+     - Hold Z at a stated rail by a source, as another driver on a bus would, and name the rail in ``doc/method.rst``.
+     - ``plan:arcs:ebufn_2``
+   * - 23
+     - The first hidden settle rule (the supply current left at the close, times VDD and the settle time) hardly shrinks under doubling when the tail is subthreshold conduction, so a correct cell could fail, and a share of a negative energy had no meaning.
+     - moderate
+     - Judge every edge by the energy it gained over the last half of its settle time, read in the same transient (less the load's charge on a rising output), against 0.3 % of the magnitude of its energy or 0.05 fJ. A subthreshold tail gains about the same in each doubling, so a cell whose tail gains more than that fails by name, as the convergence rule would fail it.
+     - The window-rule tests in ``tests/unit/test_characterise.py``, and ``tests/flow/test_convergence.py``
+   * - 24
+     - The arc rule looked at the output only, so an internal tail passed unseen. a21oi_1 from A1 (A2 high, B1 low) gained 0.040 fJ per doubling at tt_025C_1v80 and 0.046 fJ at ss_100C_1v60, 0.092 of the bound.
+     - minor
+     - Arcs are judged by the energy rule as well as the output rule, and the convergence test adds this arc at ss_100C_1v60 and tt_025C_1v20.
+     - ``tests/flow/test_convergence.py``, whose slow-corner cases moved the energy by at most 0.080 of its bound in the run of ``doc/results.rst``
+   * - 25
+     - The plan did not say how sign-off's own runs start. If they started after an earlier edge, the start state alone would be worth up to 0.87 of the bound at 10 ps and 0.5 fF.
+     - moderate
+     - ``doc/method.rst`` states that every characterisation and validation run starts from its operating point. The reviewer also proposed a CI test of the written table against sign-off's own figure at one point, which we did not take, because the project does not test the checks that the sign-off command makes. Sign-off's arcs check passes on the library written by the new decks.
+     - ``signoff run signoff/ci.toml`` in CI (``doc/results.rst``)
+   * - 26
+     - Each doubling reruns the whole run, and a point that never settles costs 31 times its first run before it fails. The projection counted none of this, and it would be largest at the slow corners.
+     - minor
+     - Record the doublings with each characterisation, and count the reruns in the projection.
+     - ``gapel run`` prints and ``summary.json`` records the points that needed a doubling, by kind. The CI figures are in ``doc/results.rst``. The slow corners are not in CI, and their doublings will be recorded with ``plan:corners:ss_100C_1v60`` and ``plan:corners:tt_025C_1v20``.
+

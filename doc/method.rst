@@ -37,7 +37,9 @@ The pool wraps each run in two lines of its own. A mark (``echo "GAPEL_RUN 3"``)
      - ``.op``
      - one input state
 
-Both input edges share one transient. The switching input rises at t1 (edge a) and falls at t2 (edge b), and the other inputs sit at 0 V or VDD as the side state says. In an arc run the output of the arc carries the load of the point, and any other output carries the smallest load of its own index.
+A run holds two transients, one for each input edge. In the first the switching input rises (edge a), and in the second it falls (edge b). Each transient starts from its own operating point, with the other inputs at 0 V or VDD as the side state says, so each edge starts from the cell's steady state. In an arc run the output of the arc carries the load of the point, and any other output carries the smallest load of its own index. The second transient changes only the switching input, and the measures of the first are kept in ngspice variables (``set keep_delay_a = "$&delay_a"``) and restored after it, because each ``tran`` opens a new plot.
+
+We give each edge its own transient because of the stack nodes. In a21oi_1 with A2 high and B1 low, the node between the A1 and A2 pull-ups and the B1 pull-up is left near the PMOS threshold after A1 rises, and it then drifts by subthreshold conduction on a logarithmic time scale. When both edges shared one transient, the delay of the falling A1 edge at 0.01 ns and 0.5 fF was 47.89 ps after 0.64 ns of settle time and 49.27 ps after 40.7 ns, 0.15 ps to 0.33 ps more for each doubling of the wait, so no affordable wait met the convergence rule below. Started from its own operating point it is 50.05 ps at every settle time from 0.64 ns to 40.7 ns. These figures come from ``tests/bench/settle_scan.py a21oi_1 A1 0.01 0.0005``.
 
 
 Ramps, time step and windows
@@ -51,11 +53,32 @@ The input edge is a straight ramp whose full length is
 
 where the derate is the header's ``slew_derate_from_library``. The time between the slew thresholds, derated as the library prescribes, then equals the index. The kit gives thresholds of 20 % and 80 % and a derate of 1, so the 20 % to 80 % time of the ramp is the index and the ramp lasts index / 0.6. This is the waveform that sign-off assumes when a library names no driver waveform. Thresholds, units and the split model are read from the header of the kit's tt_025C_1v80 Liberty file (``spec.read_header``), and every corner uses that header.
 
-The maximum time step is 5 % of the ramp, held between 0.5 ps and 2 ps. On the present grids the 2 ps cap applies from a 24 ps slew upwards, and the 0.5 ps floor is not reached. We cap the step at 2 ps because of a trial run of ``gapel run`` on inv_8 with ``step_max_ps = 20`` in the spec file and otherwise the code of commit 347f867. There the fall slew of inv_8 at small loads jittered by 1 to 2 ps between neighbouring slews, which is the size of the timing bound, and the fit through those points missed (1.54 of the bound at 0.28 ns and 0.5 fF).
+The maximum time step has two parts, and the larger one is taken.
 
-After each ramp the run waits for the output to settle. The wait is 8 × drive_kohm × load + 0.6 ns, where drive_kohm is a simulation setting of each cell in the spec file and not a measured value. For inv_8 at 0.6 pF the wait is 3.48 ns, and for a21oi_1 at 0.075 pF it is 4.2 ns. With t1 at 0.1 ns, t2 follows at t1 + ramp + wait.
+.. math::
 
-Each edge has its own window for the energy integrals. Window a runs from 50 ps before t1 to 50 ps before t2, and window b from 50 ps before t2 to the end of its wait. The transient stops 50 ps after window b. At the end of each window of an arc run the output must lie within 2 % of VDD of its rail, and a run where it does not is an error whose message names drive_kohm. A hidden run is an error if the cell's first output moves by more than half of VDD.
+   h = \max\Big(\min\big(\max(0.02\,t_\mathrm{ramp},\ 0.5\ \mathrm{ps}),\ 2\ \mathrm{ps}\big),\ \min\big(0.05 \times 2\,R_\mathrm{drive}\,C_\mathrm{load},\ 10\ \mathrm{ps}\big)\Big)
+
+The first part follows the input ramp. It is capped at 2 ps because a lightly loaded output switches far faster than a slow ramp (inv_8 at 0.5 fF gives a 19 ps output slew from a 93 ps input slew). The second part follows the expected output edge, 2·R·C with R the cell's drive_kohm from the spec file, and lets the long settle windows at large loads take steps of up to 10 ps. drive_kohm is a setting and not a measured value, and it is only used to size the step and the first settle time. At a slow or low-voltage corner the real output edge is slower than this estimate, so the step is finer than it needs to be there.
+
+After each ramp the transient waits for the cell to settle. The first wait is 12 × drive_kohm × load + 0.6 ns, for example 4.9 ns for inv_8 at 0.6 pF and 6.0 ns for a21oi_1 at 0.075 pF. Whether the wait was long enough is then judged from the run itself, by two rules.
+
+* The energy that the edge would still gain if the wait were twice as long must be at most 0.3 % of the magnitude of the edge's energy or 0.05 fJ, whichever is larger. That is a tenth of the validation bound. The gain is foreseen from the supply energy over the last two quarters of the wait, less the charge that a rising output's load took in each quarter. A tail that shrinks by a ratio r from one quarter to the next gains at most r / (1 − r) of the last quarter from then on, and a tail that does not shrink at all gains four quarters in a doubling, so the smaller of these is taken.
+* An arc's output must lie within 0.1 % of VDD of its rail at the close of each window.
+
+A run that fails either rule is run again with every wait doubled, at most four times, and a run that still fails then stops ``gapel run`` with a message that names its point and the rule. ``gapel run`` prints how many points needed a doubling, and ``summary.json`` keeps the count by kind. The arc deck reads delay and slew only when the output has come within 10 % of VDD of its rail, so that a wait that ended before the output crossed its thresholds reads as unsettled and not as a failed measure.
+
+We first judged hidden runs by the supply current left at the close and arcs by their output alone. The review of the change (design review, findings 23 and 24) showed that the first never passes on a subthreshold tail and that the second misses an internal tail, and a rule on the energy of the last half of the wait doubled about one point in four of a21oi_1, because an R·C tail gains far less in the next doubling than in the last half. The quarters tell the two kinds of tail apart.
+
+The 0.1 % follows from the energy bound. The charge still missing from a rising output is C·ΔV, so the edge's energy lacks C·ΔV·VDD, which is 2ΔV/VDD of an energy near C·VDD²/2. A tenth of the 3 % bound then allows ΔV of 0.15 % of VDD. Finding 13 of the design review was a21oi_1 from A1 at 0.0927 ns and 75 fF, whose output was still at 1.785 V (0.83 % short) when the old window closed, so its rise energy read 128.1 fJ against 130.2 fJ.
+
+The energy window of each edge runs from 50 ps before the ramp to the end of the wait, and the transient stops 50 ps later. A hidden run is an error if the cell's first output moves by more than half of VDD in either transient.
+
+The step and wait were chosen by the convergence test ``tests/flow/test_convergence.py``, which stays in the suite. At tt_025C_1v80 it takes inv_8 from A and a21oi_1 from A1 and from B1 at every slew of the CI grid with the smallest load, at every load with a middle slew (0.0856 ns), and at the smallest and the largest slew with the largest load. It adds the point of finding 13 (a21oi_1 from A1 at 0.0927 ns and 75 fF, a published point) and the hidden events of a21oi_1's A1 and B1 at the smallest and largest slew. At ss_100C_1v60 and tt_025C_1v20, where the drive is weaker than drive_kohm says, it takes a21oi_1 from A1 at the smallest slew and load and at the point of finding 13. Every point is run with the chosen rule, with every step halved (all five step settings) and with every wait doubled, and the delay, slew and energy of both edges are compared. Neither change may move any figure by more than 0.1 of its validation bound (5 % or 2 ps, 3 % or 0.5 fJ, of the chosen rule's value).
+
+In the run of ``doc/results.rst`` the largest moves were 0.048 of the bound for halving the step (a21oi_1's slew from B1 at 0.0856 ns and 14.1 fF) and 0.091 for doubling the wait (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60). That energy is the drift of the stack node described above, and at tt_025C_1v80 it moves by 0.04 fJ in each doubling (0.079 of the bound). The point of finding 13 now reads 130.1 fJ for its rising output, and 130.2 fJ with the wait doubled.
+
+Two trials of the rule missed and gave it its shape. Without a cap on the ramp's part, inv_8 at 0.0927 ns and 0.5 fF got a 7.7 ps step, and the slew of its rising output read 20.21 ps against 18.96 ps with a 2 ps step and 18.87 ps with 1 ps. With the ramp's share at 0.05, inv_8 at 0.0304 ns and 0.5 fF got a 2 ps step, and the supply energy of its falling edge read −18.24 fJ against −17.85, −17.81 and −17.83 fJ with 1, 0.5 and 0.25 ps, 0.4 fJ off against a bound of 0.5 fJ. Both scans come from ``tests/bench/step_scan.py``.
 
 .. list-table:: Simulation settings in ``tests/cases/spec.toml``
    :header-rows: 1
@@ -64,18 +87,24 @@ Each edge has its own window for the energy integrals. Window a runs from 50 ps 
    * - Setting
      - Value
      - Use
-   * - ``step_share``
-     - 0.05
-     - maximum time step as a share of the ramp
-   * - ``step_min_ps``, ``step_max_ps``
-     - 0.5, 2.0
-     - bounds of the maximum time step
+   * - ``step_ramp_share``, ``step_least_ps``, ``step_ramp_greatest_ps``
+     - 0.02, 0.5, 2.0
+     - the ramp's part of the maximum time step and its bounds
+   * - ``step_output_share``, ``transition_factor``, ``step_greatest_ps``
+     - 0.05, 2.0, 10.0
+     - the output's part, a share of transition_factor × drive_kohm × load, and its bound
    * - ``settle_factor``, ``settle_min_ns``
-     - 8.0, 0.6
-     - wait after each ramp, settle_factor × drive_kohm × load + settle_min_ns
+     - 12.0, 0.6
+     - first wait after each ramp, settle_factor × drive_kohm × load + settle_min_ns
    * - ``settle_share``
-     - 0.02
-     - largest distance of the output from its rail at the end of a window, as a share of VDD
+     - 0.001
+     - largest distance of an arc's output from its rail at the close of a window, as a share of VDD
+   * - ``settle_energy_share``, ``settle_energy_fj``
+     - 0.003, 0.05
+     - largest energy that an edge may still gain in a doubled wait, as a share of its energy or in fJ
+   * - ``settle_extensions``
+     - 4
+     - doublings of the wait at most
    * - ``capacitance_slew``
      - 0.1 ns
      - input slew of the capacitance runs
@@ -100,7 +129,7 @@ Measurements
      - Used for
    * - ``delay_a``, ``delay_b``
      - arc
-     - from the input's 50 % point to the output's 50 % point, after t1 and after t2
+     - from the input's 50 % point to the output's 50 % point, in each transient
      - ``cell_rise``, ``cell_fall``
    * - ``slew_a``, ``slew_b``
      - arc
@@ -118,20 +147,24 @@ Measurements
      - capacitance
      - charge that the input source gives the pin over the window
      - pin capacitance
+   * - ``ipwr_end``, ``ipb_end``
+     - hidden
+     - current of VPWR and of VPB at the close of the window
+     - settle check
    * - ``vend``
      - arc
-     - output level at the end of each window
+     - output level at the close of each window
      - settle check
    * - ``vmax``, ``vmin``
      - hidden
-     - extremes of the first output over both windows
+     - extremes of the first output over each window
      - hidden check
    * - ``leak``
      - leakage
      - ``.op`` in the input state, the power of every source summed (VPWR, VPB and the inputs held at VDD)
      - ``leakage_power``
 
-Note that the arc and hidden runs also print the input charge, and the capacitance runs the input current at the end of each window. These values are measured but not used yet.
+Note that the arc and hidden runs also print the input charge, and the capacitance runs the input current at the close of each window. These values are measured but not used yet.
 
 Leakage is taken at ngspice's default gmin of 1e-12 S, so it holds the current of the gmin conductances as well as the devices' own. For inv_8 that gives 27.7 pW with A low and 47.7 pW with A high, where the same states at a gmin of 1e-15 S give 1.8 pW and 21.8 pW (figures printed by the sign-off run of ``doc/results.rst``). Leakage by state at a small gmin is planned for a later release and stands on ``signoff/pending`` as ``plan:leakage:gmin``.
 
@@ -252,6 +285,8 @@ Published grids are geometric. The slew index has 10 points from 0.01 ns to 1.5 
      - ``load_unit``
      - 75 fF
      - 6.0
+
+The CI sample (``make test``, ``gapel run --ci-grid``) uses the spec file's CI grid instead, with 8 slews and 7 loads between the same ends, because the six cells on the published grids do not fit the CI time (``doc/results.rst``). Every point of the CI grid is validated like a published one, and ``make run`` keeps the published grids. On the coarser CI grid a21oi_1 needed all three rounds of refinement in the run of ``doc/results.rst``. A trial with a 6 by 5 CI grid, made with ``gapel run --ci-grid`` at an earlier state of the step rule of this change and not repeated since, left a21oi_1 out after three rounds, so the CI grid cannot be made much smaller.
 
 The fit is trained on a staggered grid. Along each axis it holds the geometric midpoints of neighbouring published points and one point half a step beyond each end, so every published point lies half a step from data on each side and is not itself a training point. A 10 by 9 published table is trained on 11 by 10 points per state.
 

@@ -14,17 +14,20 @@ from .pool import Run
 DECKS = Path(__file__).parent / "decks"
 GUARD = 0.05e-9
 START = 0.1e-9
+# share of VDD from its rail within which an output has passed every timing threshold
+PASSED = 0.1
 
 # expected CPU seconds of a run, from tests/bench/cost.py on the CI sample: a small fixed
-# part, and a part for each device and each maximum time step of a transient
+# part, and a part for each device and each maximum time step of its two transients
 RUN_FIXED_S = 0.02
-DEVICE_STEP_S = 12e-6
+DEVICE_STEP_S = 9e-6
 
-ARC_KEYS = ["delay_a", "slew_a", "delay_b", "slew_b", "qpwr_a", "qpb_a", "qpwr_b", "qpb_b",
-            "ipwr_a", "ipb_a", "ipwr_b", "ipb_b", "qin_a", "qin_b", "vend_a", "vend_b"]
-HIDDEN_KEYS = ["qpwr_a", "qpb_a", "qpwr_b", "qpb_b", "ipwr_a", "ipb_a", "ipwr_b", "ipb_b",
-               "qin_a", "qin_b", "vmax", "vmin"]
-CAPACITANCE_KEYS = ["qin_a", "qin_b", "iin_a", "iin_b"]
+TAIL_KEYS = ["qpwr_third", "qpb_third", "qpwr_last", "qpb_last"]
+ARC_KEYS = [f"{name}_{edge}" for edge in "ab" for name in
+            ["delay", "slew", "qpwr", "qpb", "ipwr", "ipb", *TAIL_KEYS, "vhalf", "vquarter", "qin", "vend"]]
+HIDDEN_KEYS = [f"{name}_{edge}" for edge in "ab" for name in
+               ["qpwr", "qpb", "ipwr", "ipb", *TAIL_KEYS, "qin", "vmax", "vmin"]]
+CAPACITANCE_KEYS = ["qin_a", "iin_a", "qin_b", "iin_b"]
 LEAKAGE_KEYS = ["leak"]
 KEYS = {"arc": ARC_KEYS, "hidden": HIDDEN_KEYS, "capacitance": CAPACITANCE_KEYS,
         "leakage": LEAKAGE_KEYS}
@@ -121,18 +124,91 @@ class Characteriser:
         lower, upper = self.header.slew_lower["rise"], self.header.slew_upper["rise"]
         return slew * self.header.time_unit * self.header.slew_derate / (upper - lower)
 
-    def schedule(self, slew, load):
+    def step(self, ramp, load):
+        """Maximum time step, from the input ramp and from the expected output edge.
+
+        The ramp's part is capped at step_ramp_greatest_ps, because a lightly loaded output
+        switches much faster than a slow ramp. The output's part follows the load's R*C up to
+        step_greatest_ps, so long settle windows at large loads take large steps.
+        """
+        settings = self.settings
+        least = settings["step_least_ps"] * 1e-12
+        ramp_greatest = settings["step_ramp_greatest_ps"] * 1e-12
+        greatest = settings["step_greatest_ps"] * 1e-12
+        # the drive resistance only sizes the step; a weaker corner gets a finer step than it needs
+        transition = settings["transition_factor"] * self.drive * load * self.header.cap_unit
+        by_ramp = min(max(settings["step_ramp_share"] * ramp, least), ramp_greatest)
+        by_output = min(settings["step_output_share"] * transition, greatest)
+        return max(by_ramp, by_output)
+
+    def settle(self, load, extension=0):
+        """Settle time after each ramp: a first guess, doubled once for each extension."""
+        first = (self.settings["settle_factor"] * self.drive * load * self.header.cap_unit
+                 + self.settings["settle_min_ns"] * 1e-9)
+        return first * 2 ** extension
+
+    def schedule(self, slew, load, extension=0):
+        """Times of each of the run's two transients, which share one schedule."""
         ramp = self.ramp(slew)
-        settle = (self.settings["settle_factor"] * self.drive * load * self.header.cap_unit
-                  + self.settings["settle_min_ns"] * 1e-9)
-        t1 = START
-        t2 = t1 + ramp + settle
-        end = t2 + ramp + settle
-        tstop = end + GUARD
-        step = min(max(self.settings["step_share"] * ramp, self.settings["step_min_ps"] * 1e-12),
-                   self.settings["step_max_ps"] * 1e-12)
-        return dict(ramp=ramp, t1=t1, t2=t2, tstop=tstop, tmax=step, tstep=step,
-                    wa0=t1 - GUARD, wa1=t2 - GUARD, wb0=t2 - GUARD, wb1=end)
+        settle = self.settle(load, extension)
+        close = START + ramp + settle
+        step = self.step(ramp, load)
+        return dict(ramp=ramp, t1=START, w0=START - GUARD, w1=close, wh=close - settle / 2,
+                    wq=close - settle / 4, tstop=close + GUARD, tmax=step, tstep=step, settle=settle)
+
+    def unsettled(self, point, raw, extension=0):
+        """Why a run's windows closed before the cell settled, or '' when both had settled.
+
+        The energy that an edge would still gain if its settle time were doubled is foreseen
+        from its last two quarters (less what the load took on a rising output). A tail that
+        shrinks from one quarter to the next by a ratio r gains at most r / (1 - r) of the last
+        quarter from then on, and no tail that shrinks at all gains more than four quarters in
+        a doubling. That gain may be at most settle_energy_share of the edge's energy or
+        settle_energy_fj, whichever is larger. An arc's output must also be within
+        settle_share of VDD of its rail.
+        """
+        if point.kind not in ("arc", "hidden"):
+            return ""
+        vdd = self.corner.vdd
+        settings = self.settings
+        times = self.schedule(point.slew, point.load, extension)
+        energies = self.energies(point, raw, extension)
+        load = point.load * self.header.cap_unit if point.kind == "arc" else 0.0
+        rails = {"a": None, "b": None}
+        if point.kind == "arc":
+            rises_on_a = dict(point.event.outputs)[point.output] == "positive_unate"
+            rails = {"a": vdd if rises_on_a else 0.0, "b": 0.0 if rises_on_a else vdd}
+        quarter = times["w1"] - times["wq"]
+        reasons = []
+        for edge, rail in rails.items():
+            leak = energies[f"leak_{edge}"]
+            gains = []
+            for part, start, end in (("third", "vhalf", "vquarter"), ("last", "vquarter", "vend")):
+                gain = -vdd * (raw[f"qpwr_{part}_{edge}"] + raw[f"qpb_{part}_{edge}"]) - leak * quarter
+                if rail is not None and rail > 0:
+                    gain -= load * vdd * (raw[f"{end}_{edge}"] - raw[f"{start}_{edge}"])
+                gains.append(gain)
+            foreseen = foreseen_gain(*gains)
+            energy = energies[edge] - load * vdd ** 2 / 2
+            allowed = max(settings["settle_energy_share"] * abs(energy), settings["settle_energy_fj"] * 1e-15)
+            if not foreseen <= allowed:
+                reasons.append(f"edge {edge} would gain about {foreseen * 1e15:.3g} fJ in a settle time twice as long")
+            if rail is not None:
+                gap = abs(raw[f"vend_{edge}"] - rail)
+                if not gap <= settings["settle_share"] * vdd:
+                    reasons.append(f"output {gap * 1e3:.3g} mV from its rail at the close of edge {edge}")
+        return "; ".join(reasons)
+
+    def energies(self, point, raw, extension=0):
+        """Supply energy of each edge in joules, less the leakage before the edge over the window."""
+        vdd = self.corner.vdd
+        times = self.schedule(point.slew, point.load, extension)
+        out = {}
+        for edge in ("a", "b"):
+            leak = -vdd * (raw[f"ipwr_{edge}"] + raw[f"ipb_{edge}"])
+            out[edge] = -vdd * (raw[f"qpwr_{edge}"] + raw[f"qpb_{edge}"]) - leak * (times["w1"] - times["w0"])
+            out[f"leak_{edge}"] = leak
+        return out
 
     # deck text
 
@@ -149,17 +225,17 @@ class Characteriser:
             temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
             input_sources="\n".join(sources), ports=ports, loads="\n".join(loads))
 
-    def stimulus(self, side, pin=None, times=None, load=None, output=None):
-        """alter lines for every input waveform and output load of one run.
+    def stimulus(self, side, pin=None, times=None, load=None, output=None, rising=True):
+        """alter lines for every input waveform and output load of one transient.
 
-        pin switches up at t1 and down at t2; the other inputs hold their side levels.
+        pin ramps at t1, up or down; the other inputs hold their side levels.
         """
         vdd = self.corner.vdd
         lines = []
         for name in self.cell.inputs:
             if name == pin:
-                t1, t2, ramp = times["t1"], times["t2"], times["ramp"]
-                wave = [0, 0, t1, 0, t1 + ramp, vdd, t2, vdd, t2 + ramp, 0]
+                start, end = (0.0, vdd) if rising else (vdd, 0.0)
+                wave = [0, start, times["t1"], start, times["t1"] + times["ramp"], end]
             else:
                 level = vdd if side[name] else 0.0
                 wave = [0, level, 1e-9, level]
@@ -170,13 +246,26 @@ class Characteriser:
             lines.append(f"alter cload_{out.lower()} = {value * self.header.cap_unit:.6e}")
         return lines
 
-    def run_block(self, point):
+    def run_block(self, point, extension=0):
+        """Both edges of one point: the pin rises in one transient and falls in another.
+
+        Each transient starts from its own operating point, so the second edge never sees a
+        stack node still drifting after the first. The first transient's measures are kept
+        in variables, because the second transient's plot replaces them.
+        """
         vdd = self.corner.vdd
-        times = self.schedule(point.slew, point.load)
-        params = self.stimulus(dict(point.event.side), point.event.pin, times, point.load, point.output)
+        times = self.schedule(point.slew, point.load, extension)
+        side = dict(point.event.side)
+        pin = point.event.pin
+        params_a = self.stimulus(side, pin, times, point.load, point.output, rising=True)
+        params_b = [line for line in self.stimulus(side, pin, times, point.load, point.output, rising=False)
+                    if line.startswith(f"alter @vin_{pin.lower()}[")]
+        first = [key for key in KEYS[point.kind] if key.endswith("_a")]
         fields = {name: f"{value:.6e}" for name, value in times.items()}
-        fields.update(params="\n".join(params), pin=point.event.pin.lower(),
-                      out=(point.output or self.cell.outputs[0]).lower())
+        fields.update(params_a="\n".join(params_a), params_b="\n".join(params_b), pin=pin.lower(),
+                      out=(point.output or self.cell.outputs[0]).lower(),
+                      keep="\n".join(f'set keep_{key} = "$&{key}"' for key in first),
+                      restore="\n".join(f"let {key} = $keep_{key}" for key in first))
         if point.kind == "arc":
             sense = dict(point.event.outputs)[point.output]
             dir_a = "fall" if sense == "negative_unate" else "rise"
@@ -191,6 +280,10 @@ class Characteriser:
                 start, end = (low, high) if direction == "rise" else (high, low)
                 fields[f"slew_from_{edge}"] = f"{start:.6g}"
                 fields[f"slew_to_{edge}"] = f"{end:.6g}"
+                fields[f"rail_{edge}"] = f"{vdd if direction == 'rise' else 0.0:.6g}"
+            # delay and slew are measured only once the output has passed every threshold, so a
+            # window that closed too early reads as unsettled and is not a failed run
+            fields["passed"] = f"{PASSED * vdd:.6g}"
         return template(f"{point.kind}_run").substitute(fields)
 
     def leakage_block(self, point):
@@ -199,53 +292,57 @@ class Characteriser:
         return template("leakage_run").substitute(
             params="\n".join(self.stimulus(dict(point.state))), vdd=f"{vdd:g}", input_power="".join(power))
 
-    def cost(self, point):
+    def cost(self, point, extension=0):
         """Expected CPU seconds of one run."""
         if point.kind == "leakage":
             return RUN_FIXED_S
-        times = self.schedule(point.slew, point.load)
-        return RUN_FIXED_S + DEVICE_STEP_S * self.devices * times["tstop"] / times["tmax"]
+        times = self.schedule(point.slew, point.load, extension)
+        return RUN_FIXED_S + 2 * DEVICE_STEP_S * self.devices * times["tstop"] / times["tmax"]
 
-    def runs(self, points):
+    def runs(self, points, extensions=None):
         """One pool run for each point; every run of this cell and corner can share a deck."""
         header = self.deck_header()
+        extensions = extensions or [0] * len(points)
         out = []
-        for point in points:
-            block = self.leakage_block(point) if point.kind == "leakage" else self.run_block(point)
+        for point, extension in zip(points, extensions, strict=True):
+            if point.kind == "leakage":
+                block = self.leakage_block(point)
+            else:
+                block = self.run_block(point, extension)
             out.append(Run(f"{self.cell.name}-{self.corner.name}", header, block, tuple(KEYS[point.kind]),
-                           self.describe(point), self.cost(point)))
+                           self.describe(point, extension), self.cost(point, extension)))
         return out
 
-    def describe(self, point):
+    def describe(self, point, extension=0):
         if point.kind == "leakage":
             return point.label()
         load = f" load {point.load:g}" if point.kind == "arc" else ""
-        return f"{point.label()} slew {point.slew:g}{load}"
+        longer = f" settle x{2 ** extension}" if extension else ""
+        return f"{point.label()} slew {point.slew:g}{load}{longer}"
 
     # measurements in library units
 
-    def convert(self, point, raw):
+    def convert(self, point, raw, extension=0):
         vdd = self.corner.vdd
         header = self.header
         energy_unit = header.energy_unit
         cap_unit = header.cap_unit
         if point.kind == "leakage":
             return {"leakage": raw["leak"] / header.leakage_unit}
-        times = self.schedule(point.slew, point.load)
-        out = {}
+        out = {"settle_ns": self.settle(point.load, extension) * 1e9}
         if point.kind == "capacitance":
             # charge that the source gives the pin, over the swing
             out["cap_rise"] = -raw["qin_a"] / vdd / cap_unit
             out["cap_fall"] = raw["qin_b"] / vdd / cap_unit
             return out
 
-        for edge, start, end in (("a", times["wa0"], times["wa1"]), ("b", times["wb0"], times["wb1"])):
-            leak = -vdd * (raw[f"ipwr_{edge}"] + raw[f"ipb_{edge}"])
-            supply = -vdd * (raw[f"qpwr_{edge}"] + raw[f"qpb_{edge}"]) - leak * (end - start)
-            out[f"supply_{edge}"] = supply / energy_unit
-            out[f"leak_{edge}"] = leak
+        energies = self.energies(point, raw, extension)
+        for edge in ("a", "b"):
+            out[f"supply_{edge}"] = energies[edge] / energy_unit
+            out[f"leak_{edge}"] = energies[f"leak_{edge}"]
         if point.kind == "hidden":
-            rail_low, rail_high = raw["vmin"], raw["vmax"]
+            rail_low = min(raw["vmin_a"], raw["vmin_b"])
+            rail_high = max(raw["vmax_a"], raw["vmax_b"])
             if rail_high - rail_low > 0.5 * vdd:
                 raise MeasurementError(f"{point.label()} slew {point.slew:g}: a hidden event moved "
                                        f"the output from {rail_low:.3f} V to {rail_high:.3f} V")
@@ -254,13 +351,6 @@ class Characteriser:
         sense = dict(point.event.outputs)[point.output]
         rises_on_a = sense == "positive_unate"
         for edge, output_rises in (("a", rises_on_a), ("b", not rises_on_a)):
-            rail = vdd if output_rises else 0.0
-            settled = abs(raw[f"vend_{edge}"] - rail)
-            if settled > self.settings["settle_share"] * vdd:
-                raise MeasurementError(
-                    f"{point.label()} slew {point.slew:g} load {point.load:g}: output is "
-                    f"{settled * 1e3:.1f} mV from its rail at the end of the window; drive_kohm "
-                    f"of {self.cell.name} is too small for this load")
             out[f"delay_{edge}"] = raw[f"delay_{edge}"] / header.time_unit
             out[f"slew_{edge}"] = raw[f"slew_{edge}"] / header.time_unit / header.slew_derate
             out[f"rises_{edge}"] = output_rises
@@ -268,6 +358,15 @@ class Characteriser:
             if not out[f"slew_{edge}"] > 0:
                 raise MeasurementError(f"{point.label()}: slew {out[f'slew_{edge}']} is not positive")
         return out
+
+
+def foreseen_gain(third, last):
+    """Energy a tail gains over a doubled settle time, from its last two quarters (in joules)."""
+    bound = 4 * abs(last)
+    if third != 0 and 0 <= last / third < 1:
+        ratio = last / third
+        return min(bound, abs(last) * ratio / (1 - ratio))
+    return bound
 
 
 def arc_points(cell, events, slews, loads):
@@ -296,18 +395,40 @@ def leakage_points(cell):
 
 
 def measure(pool, characterisers, points, store, label="decks"):
-    """Add the converted results of the points not yet in store, from the cache or new runs."""
-    by_cell = {}
+    """Add the converted results of the points not yet in store, from the cache or new runs.
+
+    A run whose windows closed before the cell settled is run again with every settle time
+    doubled, at most settle_extensions times.
+    """
+    pending = {}
     for point in points:
         if point.key() not in store:
-            by_cell.setdefault(point.cell, {})[point.key()] = point
-    if not by_cell:
-        return store
-    todo = [point for group in by_cell.values() for point in group.values()]
-    runs = [run for cell, group in by_cell.items() for run in characterisers[cell].runs(list(group.values()))]
-    results = pool.run(runs, label=label)
-    for point, raw in zip(todo, results):
-        store[point.key()] = characterisers[point.cell].convert(point, raw)
+            pending.setdefault(point.cell, {})[point.key()] = point
+    limit = min((int(c.settings["settle_extensions"]) for c in characterisers.values()), default=0)
+    extension = 0
+    while pending:
+        todo = [point for group in pending.values() for point in group.values()]
+        runs = [run for cell, group in pending.items()
+                for run in characterisers[cell].runs(list(group.values()), [extension] * len(group))]
+        name = label if extension == 0 else f"{label}, settle x{2 ** extension}"
+        results = pool.run(runs, label=name)
+        again = {}
+        unsettled = []
+        for point, raw in zip(todo, results):
+            characteriser = characterisers[point.cell]
+            reason = characteriser.unsettled(point, raw, extension)
+            if reason:
+                again.setdefault(point.cell, {})[point.key()] = point
+                unsettled.append((characteriser, point, reason))
+            else:
+                store[point.key()] = characteriser.convert(point, raw, extension)
+        if unsettled and extension >= limit:
+            characteriser, point, reason = unsettled[0]
+            raise MeasurementError(
+                f"{characteriser.describe(point, extension)} never settled after {extension} doublings "
+                f"of its settle time: {reason} ({len(unsettled)} runs in all)")
+        pending = again
+        extension += 1
     return store
 
 

@@ -16,7 +16,7 @@ ERRORS = (spec_module.SpecError, cells.LogicError, characterise_module.Measureme
 
 
 def characterise(args):
-    spec = spec_module.load(args.spec)
+    spec = spec_module.load(args.spec, ci_grid=args.ci_grid)
     cells = args.cells.split(",") if args.cells else CI_CELLS
     pool = Pool(args.build, workers=args.workers or int(spec.simulation.get("workers", 0)), fresh=args.fresh)
     corners = args.corner or [name for name in spec.corners]
@@ -30,6 +30,8 @@ def characterise(args):
               f"({pool.simulated - simulated} simulated in {len(pool.stats) - decks} decks, "
               f"{pool.hits - hits} from the cache), {len(summary['rounds']) - 1} refinement rounds, "
               f"{elapsed:.0f} s")
+        doubled = ", ".join(f"{count} {kind}" for kind, count in summary["settle_doublings"].items())
+        print(f"  settle time doubled: {doubled or 'none'}")
         for name, worst in sorted(summary["worst"].items()):
             print(f"  worst {name}: {worst['ratio']:.2f} of the bound ({worst['cell']} "
                   f"{worst['related_pin']} {worst['table']} at {worst['slew']:.4g} ns, {worst['load']:.4g} pF)")
@@ -57,7 +59,7 @@ def check_left_out(summary, pending_path):
 
 
 def run_validate(args):
-    spec = spec_module.load(args.spec)
+    spec = spec_module.load(args.spec, ci_grid=args.ci_grid)
     corner = spec.corner(args.corner)
     cells = args.cells.split(",") if args.cells else CI_CELLS
     models = flow.build_models(spec, corner, cells, args.netlists)
@@ -95,6 +97,7 @@ def main(argv=None):
     run.add_argument("--pending", default="signoff/pending")
     run.add_argument("--workers", type=int, default=0)
     run.add_argument("--fresh", action="store_true", help="simulate every run again; the cache is still written")
+    run.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids instead of the published ones")
     run.set_defaults(handler=characterise)
 
     check = commands.add_parser("validate", help="validate a written Liberty file against the direct runs")
@@ -104,6 +107,7 @@ def main(argv=None):
     check.add_argument("--cells")
     check.add_argument("--build", default="build")
     check.add_argument("--netlists", default="tests/cases/netlists")
+    check.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids")
     check.set_defaults(handler=run_validate)
 
     notes = commands.add_parser("negative-energy", help="re-check the reason of every negative entry")

@@ -267,9 +267,12 @@ def quarter_steps(index, value):
 
 
 def midpoint(index, value):
+    """Geometric midpoint of the interval that holds value, computed as the staggered grid does,
+    so that a published point added there has the same key as the training point it replaces."""
     index = np.asarray(index)
     position = int(np.clip(np.searchsorted(index, value) - 1, 0, len(index) - 2))
-    return float(np.sqrt(index[position] * index[position + 1]))
+    logs = np.log(index[position:position + 2])
+    return float(np.exp((logs[0] + logs[1]) / 2))
 
 
 def add_lines(extra, index, value):
@@ -298,8 +301,8 @@ def refine(models, misses):
             if off:
                 record = max(off, key=lambda r: r.ratio)
                 slew, load = midpoint(group.slews, record.slew), midpoint(group.loads, record.load)
-                group.slews = np.sort(np.append(group.slews, round(slew, 10)))
-                group.loads = np.sort(np.append(group.loads, round(load, 10)))
+                group.slews = np.sort(np.append(group.slews, slew))
+                group.loads = np.sort(np.append(group.loads, load))
                 changed = True
         for group in model.hidden_groups:
             for record in misses:
@@ -330,6 +333,22 @@ def load_store(path):
             key = tuple(key[:4]) + (float(key[4]), float(key[5]))
         store[key] = row["values"]
     return store
+
+
+def settle_doublings(models, store):
+    """Points that settled only after their settle time was doubled, by kind and number of doublings."""
+    counts = {}
+    for model in models:
+        for point in model.points():
+            measured = store.get(point.key(), {})
+            if "settle_ns" not in measured:
+                continue
+            first = model.characteriser.settle(point.load) * 1e9
+            doublings = round(np.log2(measured["settle_ns"] / first))
+            if doublings:
+                key = f"{point.kind} x{2 ** doublings}"
+                counts[key] = counts.get(key, 0) + 1
+    return dict(sorted(counts.items()))
 
 
 def run_corner(spec, corner_name, names, build, pool, netlists):
@@ -373,10 +392,11 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
             out.writerow([cell, corner.name, f"{record.ratio:.3f}", record.table, f"{record.slew:.6g}",
                           f"{record.load:.6g}", f"{record.table_value:.6g}", f"{record.direct:.6g}"])
     save_store(store, report / "measurements.json")
+    doublings = settle_doublings(models, store)
     worst_miss = {cell: max(r.ratio for r in misses if r.cell == cell) for cell in left_out}
     summary = {"corner": corner.name, "cells": [m.cell.full_name for m in models], "left_out": left_out,
                "left_out_ratio": worst_miss,
-               "rounds": history, "runs": len(store),
+               "rounds": history, "runs": len(store), "settle_doublings": doublings,
                "worst": {f"{family}/{kind}": {"ratio": r.ratio, "table": r.table, "cell": r.cell,
                                               "related_pin": r.related, "slew": r.slew, "load": r.load,
                                               "table_value": r.table_value, "direct": r.direct}

@@ -13,6 +13,12 @@ class SpecError(Exception):
     pass
 
 
+SIMULATION_KEYS = ("step_ramp_share", "step_output_share", "step_least_ps", "step_ramp_greatest_ps",
+                   "step_greatest_ps", "transition_factor", "settle_factor",
+                   "settle_min_ns", "settle_share", "settle_energy_share", "settle_energy_fj",
+                   "settle_extensions", "capacitance_slew")
+
+
 @dataclass
 class Corner:
     name: str
@@ -144,7 +150,7 @@ def read_header(path):
     return header
 
 
-def load(path):
+def load(path, ci_grid=False):
     path = Path(path)
     if not path.is_file():
         raise SpecError(f"spec file {path} is missing")
@@ -163,9 +169,13 @@ def load(path):
             corners[corner.name] = corner
         grids = {}
         for name, grid in data["grid"].items():
-            if grid["points"] < 2 or not 0 < grid["first"] < grid["last"]:
+            points = grid["points"]
+            if ci_grid:
+                # the CI sample keeps each grid's ends with fewer points
+                points = data["ci_grid"]["slew_points" if name == "slew" else "load_points"]
+            if not isinstance(points, int) or points < 2 or not 0 < grid["first"] < grid["last"]:
                 raise SpecError(f"{path}: grid {name} is not increasing")
-            grids[name] = geometric(grid["first"], grid["last"], grid["points"])
+            grids[name] = geometric(grid["first"], grid["last"], points)
         cells = data["cell"]
         for name, cell in cells.items():
             for key in ("inputs", "outputs", "function", "load", "area", "drive_kohm"):
@@ -174,6 +184,13 @@ def load(path):
             if cell["load"] not in grids:
                 raise SpecError(f"{path}: cell {name} names an unknown grid {cell['load']!r}")
         simulation = data["simulation"]
+        for key in SIMULATION_KEYS:
+            value = simulation.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise SpecError(f"{path}: simulation setting {key} is missing or not a positive number")
+        if not simulation["step_least_ps"] < simulation["step_ramp_greatest_ps"] <= simulation["step_greatest_ps"]:
+            raise SpecError(f"{path}: the step bounds must rise from step_least_ps to step_ramp_greatest_ps "
+                            "and step_greatest_ps")
         if "slew" not in grids:
             raise SpecError(f"{path}: no slew grid")
     except KeyError as error:

@@ -1,18 +1,44 @@
-${params}
+${params_a}
 tran ${tstep} ${tstop} 0 ${tmax}
-meas tran delay_a trig v(${pin}) val=${vin_a} td=${t1} rise=1 targ v(${out}) val=${vout_a} td=${t1} ${dir_a}=1
-meas tran slew_a trig v(${out}) val=${slew_from_a} td=${t1} ${dir_a}=1 targ v(${out}) val=${slew_to_a} td=${t1} ${dir_a}=1
-meas tran delay_b trig v(${pin}) val=${vin_b} td=${t2} fall=1 targ v(${out}) val=${vout_b} td=${t2} ${dir_b}=1
-meas tran slew_b trig v(${out}) val=${slew_from_b} td=${t2} ${dir_b}=1 targ v(${out}) val=${slew_to_b} td=${t2} ${dir_b}=1
-meas tran qpwr_a integ i(vpwr) from=${wa0} to=${wa1}
-meas tran qpb_a integ i(vpb) from=${wa0} to=${wa1}
-meas tran qpwr_b integ i(vpwr) from=${wb0} to=${wb1}
-meas tran qpb_b integ i(vpb) from=${wb0} to=${wb1}
-meas tran ipwr_a find i(vpwr) at=${wa0}
-meas tran ipb_a find i(vpb) at=${wa0}
-meas tran ipwr_b find i(vpwr) at=${wb0}
-meas tran ipb_b find i(vpb) at=${wb0}
-meas tran qin_a integ i(vin_${pin}) from=${wa0} to=${wa1}
-meas tran qin_b integ i(vin_${pin}) from=${wb0} to=${wb1}
-meas tran vend_a find v(${out}) at=${wa1}
-meas tran vend_b find v(${out}) at=${wb1}
+meas tran vend_a find v(${out}) at=${w1}
+if abs(vend_a - ${rail_a}) <= ${passed}
+  meas tran delay_a trig v(${pin}) val=${vin_a} td=${w0} rise=1 targ v(${out}) val=${vout_a} td=${w0} ${dir_a}=1
+  meas tran slew_a trig v(${out}) val=${slew_from_a} td=${w0} ${dir_a}=1 targ v(${out}) val=${slew_to_a} td=${w0} ${dir_a}=1
+else
+  let delay_a = 0
+  let slew_a = 0
+end
+meas tran qpwr_a integ i(vpwr) from=${w0} to=${w1}
+meas tran qpb_a integ i(vpb) from=${w0} to=${w1}
+meas tran ipwr_a find i(vpwr) at=${w0}
+meas tran ipb_a find i(vpb) at=${w0}
+meas tran qpwr_third_a integ i(vpwr) from=${wh} to=${wq}
+meas tran qpb_third_a integ i(vpb) from=${wh} to=${wq}
+meas tran qpwr_last_a integ i(vpwr) from=${wq} to=${w1}
+meas tran qpb_last_a integ i(vpb) from=${wq} to=${w1}
+meas tran vhalf_a find v(${out}) at=${wh}
+meas tran vquarter_a find v(${out}) at=${wq}
+meas tran qin_a integ i(vin_${pin}) from=${w0} to=${w1}
+${keep}
+${params_b}
+tran ${tstep} ${tstop} 0 ${tmax}
+${restore}
+meas tran vend_b find v(${out}) at=${w1}
+if abs(vend_b - ${rail_b}) <= ${passed}
+  meas tran delay_b trig v(${pin}) val=${vin_b} td=${w0} fall=1 targ v(${out}) val=${vout_b} td=${w0} ${dir_b}=1
+  meas tran slew_b trig v(${out}) val=${slew_from_b} td=${w0} ${dir_b}=1 targ v(${out}) val=${slew_to_b} td=${w0} ${dir_b}=1
+else
+  let delay_b = 0
+  let slew_b = 0
+end
+meas tran qpwr_b integ i(vpwr) from=${w0} to=${w1}
+meas tran qpb_b integ i(vpb) from=${w0} to=${w1}
+meas tran ipwr_b find i(vpwr) at=${w0}
+meas tran ipb_b find i(vpb) at=${w0}
+meas tran qpwr_third_b integ i(vpwr) from=${wh} to=${wq}
+meas tran qpb_third_b integ i(vpb) from=${wh} to=${wq}
+meas tran qpwr_last_b integ i(vpwr) from=${wq} to=${w1}
+meas tran qpb_last_b integ i(vpb) from=${wq} to=${w1}
+meas tran vhalf_b find v(${out}) at=${wh}
+meas tran vquarter_b find v(${out}) at=${wq}
+meas tran qin_b integ i(vin_${pin}) from=${w0} to=${w1}

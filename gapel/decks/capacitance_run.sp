@@ -1,6 +1,10 @@
-${params}
+${params_a}
 tran ${tstep} ${tstop} 0 ${tmax}
-meas tran qin_a integ i(vin_${pin}) from=${wa0} to=${wa1}
-meas tran qin_b integ i(vin_${pin}) from=${wb0} to=${wb1}
-meas tran iin_a find i(vin_${pin}) at=${wa1}
-meas tran iin_b find i(vin_${pin}) at=${wb1}
+meas tran qin_a integ i(vin_${pin}) from=${w0} to=${w1}
+meas tran iin_a find i(vin_${pin}) at=${w1}
+${keep}
+${params_b}
+tran ${tstep} ${tstop} 0 ${tmax}
+${restore}
+meas tran qin_b integ i(vin_${pin}) from=${w0} to=${w1}
+meas tran iin_b find i(vin_${pin}) at=${w1}

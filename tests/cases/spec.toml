@@ -50,16 +50,34 @@ first = 0.0005
 last = 0.6
 points = 9
 
+# The CI sample (make test) uses these point counts between the same ends, to cut the
+# six-cell CI time. make run keeps the published grids.
+[ci_grid]
+slew_points = 9
+load_points = 8
+
 [simulation]
-# maximum time step as a share of the full input ramp, bounded in ps
-step_share = 0.05
-step_min_ps = 0.5
-step_max_ps = 2.0
-# settle time after the input ramp: settle_factor * drive_kohm * load + settle_min_ns
-settle_factor = 8.0
+# maximum time step: step_ramp_share of the input ramp, held between step_least_ps and
+# step_ramp_greatest_ps, or step_output_share of the expected output edge (transition_factor
+# * drive_kohm * load) up to step_greatest_ps, whichever is larger
+step_ramp_share = 0.02
+step_output_share = 0.05
+step_least_ps = 0.5
+step_ramp_greatest_ps = 2.0
+step_greatest_ps = 10.0
+transition_factor = 2.0
+# first settle time after each ramp: settle_factor * drive_kohm * load + settle_min_ns.
+# A run is repeated with the settle time doubled, at most settle_extensions times, until
+# the energy that each edge would gain in a settle time twice as long, foreseen from the
+# last two quarters of its settle time, is at most settle_energy_share of the edge's energy
+# or settle_energy_fj, whichever is larger, and an arc's output is within settle_share of
+# VDD of its rail.
+settle_factor = 12.0
 settle_min_ns = 0.6
-# output must be within this share of VDD of its rail when the window ends
-settle_share = 0.02
+settle_share = 0.001
+settle_energy_share = 0.003
+settle_energy_fj = 0.05
+settle_extensions = 4
 capacitance_slew = 0.1
 refine_rounds = 3
 workers = 0

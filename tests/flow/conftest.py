@@ -71,7 +71,7 @@ def gapel_command():
 
 
 def run_flow():
-    result = subprocess.run([str(gapel_command()), "run", SPEC, "--corner", CORNER],
+    result = subprocess.run([str(gapel_command()), "run", SPEC, "--corner", CORNER, "--ci-grid"],
                             cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         pytest.fail(f"gapel run failed ({result.returncode}):\n{result.stdout}\n{result.stderr}")
@@ -102,7 +102,7 @@ def build():
 
     return Build(
         root=ROOT,
-        spec=spec_module.load(ROOT / SPEC),
+        spec=spec_module.load(ROOT / SPEC, ci_grid=True),
         liberty_path=liberty_path,
         notes_path=notes_path,
         report=report,

@@ -14,7 +14,7 @@ def test_copy_rebuilds_without_simulation(build, tmp_path):
     shutil.copytree(build.root / "build" / "cache", copy / "build" / "cache")
 
     gapel = Path(sys.executable).with_name("gapel")
-    result = subprocess.run([str(gapel), "run", "tests/cases/spec.toml", "--corner", CORNER], cwd=copy,
+    result = subprocess.run([str(gapel), "run", "tests/cases/spec.toml", "--corner", CORNER, "--ci-grid"], cwd=copy,
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "(0 simulated in 0 decks," in result.stdout, result.stdout

@@ -6,7 +6,7 @@ import pytest
 
 from gapel import cells, characterise, flow
 from gapel.characterise import Characteriser, MeasurementError
-from gapel.pool import plan_decks, run_keys
+from gapel.pool import MODEL_LOAD_S, plan_decks, run_keys
 
 from .conftest import CASES
 
@@ -107,29 +107,253 @@ def test_ramp_follows_thresholds_and_derate(kit_spec, a21oi):
 
 @pytest.mark.parametrize("slew", [0.01, 0.2, 1.5])
 @pytest.mark.parametrize("load", [0.0005, 0.01, 0.075])
-def test_windows_do_not_overlap(a21oi, slew, load):
+def test_window_holds_ramp_and_settle(a21oi, slew, load):
     times = a21oi.schedule(slew, load)
-    assert 0 < times["wa0"] < times["t1"]
-    assert times["t1"] + times["ramp"] < times["wa1"]
-    assert times["wa1"] <= times["wb0"] < times["t2"]
-    assert times["t2"] + times["ramp"] < times["wb1"] <= times["tstop"]
-    assert 0 < times["tmax"] <= 2e-12
+    assert 0 < times["w0"] < times["t1"]
+    assert times["w1"] == pytest.approx(times["t1"] + times["ramp"] + a21oi.settle(load), rel=1e-12)
+    assert times["w1"] < times["tstop"]
+    assert 0.5e-12 <= times["tmax"] <= 10e-12
+    longer = a21oi.schedule(slew, load, extension=2)
+    assert longer["settle"] == pytest.approx(4 * times["settle"], rel=1e-12)
+    assert longer["tmax"] == times["tmax"]
 
 
-def test_deck_carries_the_ramp(a21oi, kit_spec):
+def test_deck_carries_both_ramps(a21oi, kit_spec):
     events = cells.enumerate_events(a21oi.cell)
     event = next(e for e in events if e.pin == "A1" and e.kind == "arc")
     point = characterise.Point("arc", "a21oi_1", event, "Y", 0.1, 0.005)
     block = a21oi.run_block(point)
     times = a21oi.schedule(0.1, 0.005)
-    t1, t2, ramp = times["t1"], times["t2"], 0.1e-9 / 0.6
-    wave = [0, 0, t1, 0, t1 + ramp, 1.8, t2, 1.8, t2 + ramp, 0]
-    assert "alter @vin_a1[pwl] = [ " + " ".join(f"{v:.6e}" for v in wave) + " ]" in block
+    t1, ramp = times["t1"], 0.1e-9 / 0.6
+    first, second = block.split("\ntran ")[:2]
+    rising = [0, 0, t1, 0, t1 + ramp, 1.8]
+    falling = [0, 1.8, t1, 1.8, t1 + ramp, 0]
+    assert "alter @vin_a1[pwl] = [ " + " ".join(f"{v:.6e}" for v in rising) + " ]" in first
+    assert "alter @vin_a1[pwl] = [ " + " ".join(f"{v:.6e}" for v in falling) + " ]" in second
     side = dict(event.side)
     for pin in ("A2", "B1"):
         level = 1.8 if side[pin] else 0.0
-        assert f"alter @vin_{pin.lower()}[pwl] = [ 0.000000e+00 {level:.6e} 1.000000e-09 {level:.6e} ]" in block
-    assert "alter cload_y = 5.000000e-15" in block
+        assert f"alter @vin_{pin.lower()}[pwl] = [ 0.000000e+00 {level:.6e} 1.000000e-09 {level:.6e} ]" in first
+    assert "alter cload_y = 5.000000e-15" in first
+    # timing is measured only on an output that has passed its thresholds (A1 rising pulls Y down)
+    assert "if abs(vend_a - 0) <= 0.18" in second
+    assert "if abs(vend_b - 1.8) <= 0.18" in block.split("\ntran ")[2]
+    # the first transient's measures outlive the second transient's plot
+    assert 'set keep_delay_a = "$&delay_a"' in second
+    assert "let delay_a = $keep_delay_a" in block.split("\ntran ")[2]
+
+
+# step rule
+
+def step_settings(characteriser, **changes):
+    settings = dict(characteriser.settings, **changes)
+    spec = dataclasses.replace(characteriser.spec, simulation=settings)
+    return Characteriser(spec, characteriser.corner, characteriser.cell, characteriser.netlist)
+
+
+@pytest.mark.parametrize("bound, factor", [("step_least_ps", 0.99), ("step_least_ps", 1.01),
+                                           ("step_ramp_greatest_ps", 0.99), ("step_ramp_greatest_ps", 1.01)])
+def test_ramp_just_past_a_bound_gets_the_bound(a21oi, bound, factor):
+    share = a21oi.settings["step_ramp_share"]
+    edge = a21oi.settings[bound] * 1e-12
+    ramp = edge / share * factor
+    past = factor < 1 if bound == "step_least_ps" else factor > 1
+    expected = edge if past else share * ramp
+    assert a21oi.step(ramp, 0.0) == pytest.approx(expected, rel=1e-12)
+
+
+def output_edge(characteriser, load):
+    return characteriser.settings["transition_factor"] * 6e3 * load * 1e-12
+
+
+@pytest.mark.parametrize("factor", [0.99, 1.01])
+def test_output_edge_just_past_the_greatest_step_gets_it(a21oi, factor):
+    share, greatest = a21oi.settings["step_output_share"], a21oi.settings["step_greatest_ps"] * 1e-12
+    load = greatest / share / output_edge(a21oi, 1.0) * factor
+    expected = greatest if factor > 1 else share * output_edge(a21oi, load)
+    assert a21oi.step(1e-12, load) == pytest.approx(expected, rel=1e-12)
+
+
+def test_step_takes_the_larger_of_its_two_parts(a21oi):
+    ramp_share, output_share = a21oi.settings["step_ramp_share"], a21oi.settings["step_output_share"]
+    ramp = 50e-12
+    by_ramp = ramp_share * ramp
+    # a load whose part is a little above the ramp's, and one a little below it
+    above = by_ramp * 1.2 / output_share / output_edge(a21oi, 1.0)
+    below = by_ramp * 0.8 / output_share / output_edge(a21oi, 1.0)
+    assert a21oi.step(ramp, above) == pytest.approx(output_share * output_edge(a21oi, above), rel=1e-12)
+    assert a21oi.step(ramp, below) == pytest.approx(by_ramp, rel=1e-12)
+
+
+def test_halved_rule_halves_every_step(a21oi):
+    names = ("step_ramp_share", "step_output_share", "step_least_ps", "step_ramp_greatest_ps", "step_greatest_ps")
+    halved = step_settings(a21oi, **{name: a21oi.settings[name] / 2 for name in names})
+    for slew in (0.001, 0.01, 0.1, 1.5, 10.0):
+        for load in (0.0, 0.005, 0.075, 1.0):
+            ramp = a21oi.ramp(slew)
+            assert halved.step(ramp, load) == pytest.approx(a21oi.step(ramp, load) / 2, rel=1e-12)
+
+
+# window rule
+
+def arc_point(characteriser, pin="A1", slew=0.1, load=0.005):
+    event = next(e for e in cells.enumerate_events(characteriser.cell) if e.pin == pin and e.kind == "arc")
+    return characterise.Point("arc", characteriser.cell.name, event, "Y", slew, load)
+
+
+def hidden_point(characteriser, pin="A1", slew=0.1):
+    event = next(e for e in cells.enumerate_events(characteriser.cell) if e.pin == pin and e.kind == "hidden")
+    return characterise.Point("hidden", characteriser.cell.name, event, "", slew, 0.0005)
+
+
+def tail(raw, edge, third, last):
+    """Supply energies in joules over the last two quarters of an edge's settle time."""
+    raw.update({f"qpwr_third_{edge}": -third / 1.8, f"qpwr_last_{edge}": -last / 1.8})
+    return raw
+
+
+def arc_raw(end_a=0.0, end_b=1.8):
+    """An a21oi_1 arc run (output falls on edge a, rises on edge b) with the given closing levels."""
+    raw = {key: 0.0 for key in characterise.ARC_KEYS}
+    raw.update(delay_a=20e-12, slew_a=15e-12, delay_b=40e-12, slew_b=30e-12, qpwr_a=-1e-15, qpwr_b=-20e-15)
+    for edge, end in (("a", end_a), ("b", end_b)):
+        raw.update({f"vend_{edge}": end, f"vhalf_{edge}": end, f"vquarter_{edge}": end})
+    return raw
+
+
+def hidden_raw():
+    raw = {key: 0.0 for key in characterise.HIDDEN_KEYS}
+    raw.update(qpwr_a=-2e-15, qpwr_b=-2e-15, vmax_a=0.01, vmax_b=0.01)
+    return raw
+
+
+@pytest.mark.parametrize("edge", ["a", "b"])
+def test_output_just_short_of_its_rail_extends_the_window(a21oi, edge):
+    point = arc_point(a21oi)
+    limit = a21oi.settings["settle_share"] * 1.8
+    rail = {"a": 0.0, "b": 1.8}[edge]
+    toward = {"a": 1.0, "b": -1.0}[edge]
+    short = arc_raw(**{f"end_{edge}": rail + toward * limit * 1.01})
+    inside = arc_raw(**{f"end_{edge}": rail + toward * limit * 0.99})
+    assert f"from its rail at the close of edge {edge}" in a21oi.unsettled(point, short)
+    assert a21oi.unsettled(point, inside) == ""
+
+
+def test_output_at_the_wrong_rail_or_unread_is_unsettled(a21oi):
+    point = arc_point(a21oi)
+    assert "edge a" in a21oi.unsettled(point, arc_raw(end_a=1.8))
+    assert "edge b" in a21oi.unsettled(point, arc_raw(end_b=float("nan")))
+
+
+def allowed_tail(characteriser, energy):
+    settings = characteriser.settings
+    return max(settings["settle_energy_share"] * abs(energy), settings["settle_energy_fj"] * 1e-15)
+
+
+@pytest.mark.parametrize("third, last, foreseen", [
+    (4.0, 1.0, 1.0 / 3),        # shrinking by a quarter a step
+    (1.0, 4.0, 16.0),           # growing: four quarters of the last
+    (0.405, 0.288, 0.288 * 0.288 / 0.405 / (1 - 0.288 / 0.405)),   # 1/t tail
+    (1.0, 1.0, 4.0),            # not shrinking
+    (0.0, 1.0, 4.0),
+    (1.0, -0.5, 2.0),           # changing sign
+    (-4.0, -1.0, 1.0 / 3),
+])
+def test_foreseen_gain(third, last, foreseen):
+    assert characterise.foreseen_gain(third, last) == pytest.approx(foreseen, rel=1e-12)
+
+
+@pytest.mark.parametrize("edge", ["a", "b"])
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_hidden_energy_still_moving_extends_the_window(a21oi, edge, sign):
+    point = hidden_point(a21oi)
+    limit = allowed_tail(a21oi, 2e-15 * 1.8)
+    # a tail that does not shrink foresees four times its last quarter
+    moving = tail(hidden_raw(), edge, sign * limit / 4 * 1.02, sign * limit / 4 * 1.02)
+    still = tail(hidden_raw(), edge, sign * limit / 4 * 0.98, sign * limit / 4 * 0.98)
+    assert f"edge {edge} would gain" in a21oi.unsettled(point, moving)
+    assert a21oi.unsettled(point, still) == ""
+
+
+def test_shrinking_tail_settles_earlier(a21oi):
+    point = hidden_point(a21oi)
+    limit = allowed_tail(a21oi, 2e-15 * 1.8)
+    # a last quarter twice the limit that shrinks tenfold a quarter foresees 0.22 of the limit
+    assert a21oi.unsettled(point, tail(hidden_raw(), "a", 20 * limit, 2 * limit)) == ""
+    assert a21oi.unsettled(point, tail(hidden_raw(), "a", 2.5 * limit, 2 * limit)) != ""
+
+
+def test_large_edge_allows_its_share_of_energy(a21oi):
+    point = hidden_point(a21oi)
+    raw = hidden_raw()
+    raw.update(qpwr_a=-100e-15)
+    limit = allowed_tail(a21oi, 100e-15 * 1.8)
+    assert limit > a21oi.settings["settle_energy_fj"] * 1e-15
+    assert a21oi.unsettled(point, tail(dict(raw), "a", limit / 4 * 0.98, limit / 4 * 0.98)) == ""
+    assert a21oi.unsettled(point, tail(dict(raw), "a", limit / 4 * 1.02, limit / 4 * 1.02)) != ""
+
+
+@pytest.mark.parametrize("edge", ["a", "b"])
+def test_arc_energy_still_moving_extends_the_window(a21oi, edge):
+    point = arc_point(a21oi)
+    energies = a21oi.energies(point, arc_raw())
+    limit = allowed_tail(a21oi, energies[edge] - point.load * 1e-12 * 1.8 ** 2 / 2)
+    assert f"edge {edge} would gain" in a21oi.unsettled(point, tail(arc_raw(), edge, limit / 4 * 1.02, limit / 4 * 1.02))
+    assert a21oi.unsettled(point, tail(arc_raw(), edge, limit / 4 * 0.98, limit / 4 * 0.98)) == ""
+
+
+def test_charge_of_a_rising_output_is_not_counted_as_tail(a21oi):
+    # edge b rises 5 mV in each quarter, and the supply gave the load that charge
+    point = arc_point(a21oi, load=0.075)
+    step = 0.075e-12 * 1.8 * 5e-3
+    raw = tail(arc_raw(), "b", step, step)
+    raw.update(vhalf_b=1.8 - 10e-3, vquarter_b=1.8 - 5e-3)
+    energy = a21oi.energies(point, raw)["b"] - 0.075e-12 * 1.8 ** 2 / 2
+    assert 4 * step > 2 * allowed_tail(a21oi, energy)
+    assert a21oi.unsettled(point, raw) == ""
+    raw.update(vhalf_b=1.8, vquarter_b=1.8)
+    assert "edge b would gain" in a21oi.unsettled(point, raw)
+
+
+class SettlePool:
+    """Gives each run the closing level of a cell that settles after a number of doublings."""
+
+    def __init__(self, doublings):
+        self.doublings = doublings
+        self.labels = []
+
+    def run(self, runs, label=""):
+        self.labels.append(label)
+        out = []
+        for run in runs:
+            extension = int(re.search(r"settle x(\d+)", run.label).group(1)).bit_length() - 1 \
+                if "settle x" in run.label else 0
+            settled = extension >= self.doublings.get(run.label.split(" settle")[0], 0)
+            out.append(arc_raw(end_b=1.8 if settled else 1.7))
+        return out
+
+
+def test_unsettled_run_is_repeated_with_doubled_settle(a21oi):
+    quick, slow = arc_point(a21oi, load=0.0005), arc_point(a21oi, load=0.075)
+    pool = SettlePool({a21oi.describe(slow): 2})
+    store = characterise.measure(pool, {"a21oi_1": a21oi}, [quick, slow], {})
+    assert store[quick.key()]["settle_ns"] == pytest.approx(a21oi.settle(quick.load) * 1e9)
+    assert store[slow.key()]["settle_ns"] == pytest.approx(4 * a21oi.settle(slow.load) * 1e9)
+    assert len(pool.labels) == 3
+
+
+def test_run_that_never_settles_fails_and_names_its_point(a21oi):
+    slow = arc_point(a21oi, load=0.075)
+    limit = int(a21oi.settings["settle_extensions"])
+    pool = SettlePool({a21oi.describe(slow): limit + 1})
+    with pytest.raises(MeasurementError, match=rf"a21oi_1 A1_A21B10 Y slew 0.1 load 0.075 .*never settled after {limit}"):
+        characterise.measure(pool, {"a21oi_1": a21oi}, [slow], {})
+    assert len(pool.labels) == limit + 1
+
+    # one doubling fewer settles on the last try
+    pool = SettlePool({a21oi.describe(slow): limit})
+    store = characterise.measure(pool, {"a21oi_1": a21oi}, [slow], {})
+    assert store[slow.key()]["settle_ns"] == pytest.approx(2 ** limit * a21oi.settle(slow.load) * 1e9)
 
 
 def test_deck_header_holds_no_run(a21oi):
@@ -138,12 +362,14 @@ def test_deck_header_holds_no_run(a21oi):
     assert header.startswith("* GAPEL deck: sky130_fd_sc_hd__a21oi_1 at tt_025C_1v80\n")
 
 
-def test_run_cost_grows_with_steps(a21oi):
+def test_run_cost_counts_both_transients(a21oi):
     events = cells.enumerate_events(a21oi.cell)
     event = next(e for e in events if e.pin == "A1" and e.kind == "arc")
-    short = a21oi.cost(characterise.Point("arc", "a21oi_1", event, "Y", 0.01, 0.0005))
-    long = a21oi.cost(characterise.Point("arc", "a21oi_1", event, "Y", 1.5, 0.075))
-    assert 0 < short < long
+    point = characterise.Point("arc", "a21oi_1", event, "Y", 0.01, 0.0005)
+    times = a21oi.schedule(0.01, 0.0005)
+    steps = 2 * times["tstop"] / times["tmax"]
+    assert a21oi.cost(point) == pytest.approx(characterise.RUN_FIXED_S + characterise.DEVICE_STEP_S * 6 * steps)
+    assert a21oi.cost(point) < a21oi.cost(point, extension=1)
     assert a21oi.devices == 6
 
 
@@ -174,7 +400,11 @@ def test_one_worker_gives_one_deck_for_each_cell(sample):
 @pytest.mark.parametrize("workers", [2, 8])
 def test_sample_gets_one_deck_a_worker_for_each_cell(sample, workers):
     pairs, decks = sample_decks(sample, workers)
-    assert len(decks) == 2 * workers
+    # as many decks as workers, unless the cell's work would not pay for that many model loads
+    for model, runs in sample:
+        work = sum(run.cost for run in runs)
+        expected = max(1, min(workers, int(work // MODEL_LOAD_S)))
+        assert len([deck for deck in decks if deck.name.startswith(model.cell.name)]) == expected
     assert sorted(key for deck in decks for key, _ in deck.runs) == sorted(key for key, _ in pairs)
     for cell in ("inv_8", "a21oi_1"):
         costs = [deck.cost for deck in decks if deck.name.startswith(cell)]
@@ -190,8 +420,12 @@ def test_every_run_sets_every_source_and_load(kit_spec, name):
     wanted = ({f"@vin_{pin.lower()}[pwl]" for pin in cell.inputs}
               | {f"cload_{out.lower()}" for out in cell.outputs})
     for run in model.characteriser.runs(model.points()):
-        altered = re.findall(r"^alter (\S+) =", run.block, re.M)
+        first, *later = run.block.split("\ntran ")
+        altered = re.findall(r"^alter (\S+) =", first, re.M)
         assert sorted(altered) == sorted(wanted), run.label
+        # the second transient changes only the switching pin
+        again = [name for part in later for name in re.findall(r"^alter (\S+) =", part, re.M)]
+        assert len(again) <= 1 and set(again) <= wanted, run.label
 
 
 # netlist ports

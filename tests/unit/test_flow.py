@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gapel import characterise, flow
+from gapel import cells, characterise, flow
 from gapel.flow import classify
 
 VDD = 1.8
@@ -64,3 +64,30 @@ def test_midpoint(value, low, high):
 def test_midpoint_of_off_grid_points():
     for position, value in enumerate(characterise.off_grid(INDEX)):
         assert flow.midpoint(INDEX, value) == pytest.approx(np.sqrt(INDEX[position] * INDEX[position + 1]))
+
+
+class SettleModel:
+    """A model whose points have first settle times of 1 ns."""
+
+    class characteriser:
+        @staticmethod
+        def settle(load):
+            return 1e-9
+
+    def __init__(self, points):
+        self._points = points
+
+    def points(self):
+        return self._points
+
+
+def test_settle_doublings_are_counted_by_kind():
+    event = cells.Event("A", (), (("Y", "negative_unate"),))
+    points = [characterise.Point(kind, "inv_1", event, "Y", slew, 0.001)
+              for kind in ("arc", "hidden") for slew in (0.01, 0.1, 1.0)]
+    settles = [1.0, 2.0, 4.0, 1.0, 1.0, 2.0]
+    store = {point.key(): {"settle_ns": settle} for point, settle in zip(points, settles)}
+    leakage = characterise.LeakagePoint("leakage", "inv_1", (("A", False),))
+    store[leakage.key()] = {"leakage": 1.0}
+    counts = flow.settle_doublings([SettleModel(points + [leakage])], store)
+    assert counts == {"arc x2": 1, "arc x4": 1, "hidden x2": 1}

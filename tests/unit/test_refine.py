@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from gapel import cells, fit, flow, validate
+from gapel import cells, characterise, fit, flow, validate
 
 SLEWS = np.geomspace(0.01, 1.5, 5)
 LOADS = np.geomspace(0.0005, 0.075, 4)
@@ -67,3 +67,12 @@ def test_repeated_miss_adds_nothing_new():
     miss = record("published", SLEWS[2], LOADS[1], 1.2)
     assert flow.refine([model], [miss])
     assert not flow.refine([model], [miss])
+
+
+def test_added_published_point_is_the_training_point_it_replaces():
+    # the same key, so the run made for training serves the new published point
+    index = np.geomspace(0.01, 1.5, 9)
+    training = characterise.staggered(index)
+    for position in range(len(index) - 1):
+        value = index[position] * 1.3
+        assert flow.midpoint(index, value) == training[position + 1]

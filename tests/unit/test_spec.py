@@ -47,6 +47,35 @@ def test_missing_table(unit_cases, tmp_path):
         spec.load(path)
 
 
+@pytest.mark.parametrize("old, new, message", [
+    ("step_greatest_ps = 10.0\n", "", "step_greatest_ps is missing"),
+    ("settle_share = 0.001", 'settle_share = "0.001"', "settle_share is missing or not a positive"),
+    ("settle_extensions = 4", "settle_extensions = 0", "settle_extensions is missing or not a positive"),
+    ("step_least_ps = 0.5", "step_least_ps = 2.5", "step bounds must rise"),
+    ("step_greatest_ps = 10.0", "step_greatest_ps = 1.5", "step bounds must rise"),
+])
+def test_bad_simulation_setting(unit_cases, tmp_path, old, new, message):
+    path = variant(unit_cases, tmp_path, old, new)
+    with pytest.raises(SpecError, match=message):
+        spec.load(path)
+
+
+def test_ci_grid_keeps_the_ends_with_fewer_points(unit_cases, tmp_path):
+    path = variant(unit_cases, tmp_path, "[simulation]", "[ci_grid]\nslew_points = 3\nload_points = 2\n\n[simulation]")
+    published, small = spec.load(path), spec.load(path, ci_grid=True)
+    np.testing.assert_allclose(small.slew_index(), np.geomspace(0.01, 1.5, 3))
+    np.testing.assert_allclose(small.load_index("inv_1"), [0.0005, 0.075])
+    assert len(published.slew_index()) == 4
+
+
+def test_ci_grid_missing_or_too_small(unit_cases, tmp_path):
+    with pytest.raises(SpecError, match="missing key 'ci_grid'"):
+        spec.load(unit_cases / "spec_small.toml", ci_grid=True)
+    path = variant(unit_cases, tmp_path, "[simulation]", "[ci_grid]\nslew_points = 1\nload_points = 2\n\n[simulation]")
+    with pytest.raises(SpecError, match="grid slew is not increasing"):
+        spec.load(path, ci_grid=True)
+
+
 def test_cell_without_area(unit_cases, tmp_path):
     path = variant(unit_cases, tmp_path, "area = 3.7536\n", "")
     with pytest.raises(SpecError, match="cell inv_1 has no area"):
