@@ -161,7 +161,7 @@ The plan was changed after the first landing in its budgets, the clock pin of sd
      - Scaled by device count from the first landing, six cells with a 2 ps step and 24-run decks come to about 10,100 CPU seconds, 84 minutes on 2 cores.
      - serious
      - Pay the model load about once per worker, choose the step and the window by the convergence run and measure the six-cell cost, with a smaller fixed CI grid if it does not fit 45 minutes on 2 cores.
-     - ``tests/bench/six_cell.py`` measures the cost per run of each cell with its own decks, and ``doc/results.rst`` gives the projection. The CI sample runs on the spec file's CI grid. ``tests/bench/cost.py`` measures the cost of the model loads.
+     - ``tests/bench/six_cell.py`` measures the cost per run of each cell with its own decks, and ``doc/results.rst`` gives the projection, 58 to 72 minutes on 2 cores on the CI grid of 9 by 8 points that the CI sample now uses. It does not fit yet, so ``plan:budget:six_cell_ci`` stays. ``tests/bench/cost.py`` measures the cost of the model loads.
    * - 15
      - One failed run inside a large deck voided the whole deck and nothing was cached. A setup probe shorter than the real setup leaves Q unchanged, its measure finds no crossing, and the deterministic rerun fails at the same probe.
      - serious

@@ -5,7 +5,7 @@ GAPEL simulates each cell twin in ngspice one input event at a time and writes w
 
 Today this covers the combinational cells inv_8 and a21oi_1 at tt_025C_1v80. What is still to come is listed under `Not built yet`_.
 
-The measured figures in this document (the inv_8 energies, the written conditions and the run count) come from ``gapel run tests/cases/spec.toml --corner tt_025C_1v80`` at commit 347f867, and the costs of decks and runs from the benchmarks of commit 1fdc592 in ``doc/results.rst``.
+The measured figures in this document come from commit 8f219bb: the inv_8 energies and the written conditions from ``gapel run tests/cases/spec.toml --corner tt_025C_1v80``, the convergence figures from the CI run of ``doc/results.rst``, and the costs and scans from the benchmarks named where they are given.
 
 
 Decks
@@ -13,7 +13,7 @@ Decks
 
 Every deck starts with the header template ``gapel/decks/cell.sp``. It loads the kit models with a ``.lib`` line for the combined ``sky130.lib.spice`` at the corner's process section, which are the same files that sign-off simulates with. It then includes the cell's netlist from ``tests/cases/netlists/`` and sets the corner's temperature. VPWR and VPB are driven at the corner's VDD, and VGND and VNB at 0 V. Each input has one PWL source and each output one load capacitor, and the header gives them placeholder values only.
 
-The runs follow one another in the deck's ``.control`` section. A run sets every input waveform and every load with ``alter`` (``alter @vin_a[pwl] = [ ... ]`` and ``alter cload_y = ...``) and then simulates, so the models are loaded once per deck and the circuit is never parsed again. Loading the models takes about 7.5 s of CPU on this machine, while a run of a21oi_1 takes about 0.2 s and a run of inv_8 about 0.5 s (``tests/bench/cost.py``, ``doc/results.rst``). We use ``alter`` and not ``alterparam`` with ``reset``, because ``reset`` parses the whole deck again, which cost 124 ms a run of a21oi_1 in ``tests/bench/deck_order.py``. A run does not depend on the runs before it in its deck. In that trial 40 a21oi_1 arc runs gave the same 640 printed measures in the pool's order, shuffled, and with a reset before each run, and ``tests/unit/test_ngspice.py`` checks the same on a small RC deck. Every input waveform and every load is set again in every run (``tests/unit/test_characterise.py``), because an ``alter`` holds until the next one.
+The runs follow one another in the deck's ``.control`` section. A run sets every input waveform and every load with ``alter`` (``alter @vin_a[pwl] = [ ... ]`` and ``alter cload_y = ...``) and then simulates, so the models are loaded once per deck and the circuit is never parsed again. Loading the models takes about 7.5 s of CPU on this machine, while a run of a21oi_1 takes about 0.11 s and a run of inv_8 about 0.25 s (``tests/bench/cost.py`` at commit 8f219bb, ``doc/results.rst``). We use ``alter`` and not ``alterparam`` with ``reset``, because ``reset`` parses the whole deck again, which cost 124 ms a run of a21oi_1 in ``tests/bench/deck_order.py`` at commit 1fdc592, when both edges still shared one transient, and 9 ms at commit 8f219bb. A run does not depend on the runs before it in its deck. In that trial at commit 8f219bb 40 a21oi_1 arc runs gave the same 1,120 printed measures in the pool's order, shuffled, and with a reset before each run, and ``tests/unit/test_ngspice.py`` checks the same on a small RC deck. Every input waveform and every load is set again in the first transient of every run (``tests/unit/test_characterise.py``), because an ``alter`` holds until the next one.
 
 The pool wraps each run in two lines of its own. A mark (``echo "GAPEL_RUN 3"``) opens the run, so that every line of the log belongs to one run, and after the analysis the run prints ngspice's analysis time (``rusage time``) and one line with its measures.
 
@@ -68,15 +68,15 @@ After each ramp the transient waits for the cell to settle. The first wait is 12
 
 A run that fails either rule is run again with every wait doubled, at most four times, and a run that still fails then stops ``gapel run`` with a message that names its point and the rule. ``gapel run`` prints how many points needed a doubling, and ``summary.json`` keeps the count by kind. The arc deck reads delay and slew only when the output has come within 10 % of VDD of its rail, so that a wait that ended before the output crossed its thresholds reads as unsettled and not as a failed measure.
 
-We first judged hidden runs by the supply current left at the close and arcs by their output alone. The review of the change (design review, findings 23 and 24) showed that the first never passes on a subthreshold tail and that the second misses an internal tail, and a rule on the energy of the last half of the wait doubled about one point in four of a21oi_1, because an R·C tail gains far less in the next doubling than in the last half. The quarters tell the two kinds of tail apart.
+We first judged hidden runs by the supply current left at the close and arcs by their output alone. The review of the change (design review, findings 23 and 24) showed that the first never passes on a subthreshold tail and that the second misses an internal tail, and a rule on the energy of the last half of the wait, tried at an earlier state of this change, doubled the wait of many points whose R·C tail had in fact settled, because such a tail gains far less in the next doubling than in the last half. The quarters tell the two kinds of tail apart.
 
 The 0.1 % follows from the energy bound. The charge still missing from a rising output is C·ΔV, so the edge's energy lacks C·ΔV·VDD, which is 2ΔV/VDD of an energy near C·VDD²/2. A tenth of the 3 % bound then allows ΔV of 0.15 % of VDD. Finding 13 of the design review was a21oi_1 from A1 at 0.0927 ns and 75 fF, whose output was still at 1.785 V (0.83 % short) when the old window closed, so its rise energy read 128.1 fJ against 130.2 fJ.
 
 The energy window of each edge runs from 50 ps before the ramp to the end of the wait, and the transient stops 50 ps later. A hidden run is an error if the cell's first output moves by more than half of VDD in either transient.
 
-The step and wait were chosen by the convergence test ``tests/flow/test_convergence.py``, which stays in the suite. At tt_025C_1v80 it takes inv_8 from A and a21oi_1 from A1 and from B1 at every slew of the CI grid with the smallest load, at every load with a middle slew (0.0856 ns), and at the smallest and the largest slew with the largest load. It adds the point of finding 13 (a21oi_1 from A1 at 0.0927 ns and 75 fF, a published point) and the hidden events of a21oi_1's A1 and B1 at the smallest and largest slew. At ss_100C_1v60 and tt_025C_1v20, where the drive is weaker than drive_kohm says, it takes a21oi_1 from A1 at the smallest slew and load and at the point of finding 13. Every point is run with the chosen rule, with every step halved (all five step settings) and with every wait doubled, and the delay, slew and energy of both edges are compared. Neither change may move any figure by more than 0.1 of its validation bound (5 % or 2 ps, 3 % or 0.5 fJ, of the chosen rule's value).
+The step and wait were chosen by the convergence test ``tests/flow/test_convergence.py``, which stays in the suite. At tt_025C_1v80 it takes inv_8 from A and a21oi_1 from A1 and from B1 at every slew of the CI grid with the smallest load, at every load with a middle slew (0.1225 ns), and at the smallest and the largest slew with the largest load. It adds the point of finding 13 (a21oi_1 from A1 at 0.0927 ns and 75 fF, a published point) and the hidden events of a21oi_1's A1 and B1 at the smallest and largest slew. At ss_100C_1v60 and tt_025C_1v20, where the drive is weaker than drive_kohm says, it takes a21oi_1 from A1 at the smallest slew and load and at the point of finding 13. Every point is run with the chosen rule, with every step halved (all five step settings) and with every wait doubled, and the delay, slew and energy of both edges are compared. Neither change may move any figure by more than 0.1 of its validation bound (5 % or 2 ps, 3 % or 0.5 fJ, of the chosen rule's value).
 
-In the run of ``doc/results.rst`` the largest moves were 0.048 of the bound for halving the step (a21oi_1's slew from B1 at 0.0856 ns and 14.1 fF) and 0.091 for doubling the wait (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60). That energy is the drift of the stack node described above, and at tt_025C_1v80 it moves by 0.04 fJ in each doubling (0.079 of the bound). The point of finding 13 now reads 130.1 fJ for its rising output, and 130.2 fJ with the wait doubled.
+In the run of ``doc/results.rst`` the largest moves were 0.093 of the bound for halving the step (a21oi_1's slew from B1 at 0.1225 ns and 17.9 fF) and 0.091 for doubling the wait (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60). That energy is the drift of the stack node described above, and at tt_025C_1v80 it moves by 0.04 fJ in each doubling (0.079 of the bound). The point of finding 13 now reads 130.1 fJ for its rising output, and 130.2 fJ with the wait doubled.
 
 Two trials of the rule missed and gave it its shape. Without a cap on the ramp's part, inv_8 at 0.0927 ns and 0.5 fF got a 7.7 ps step, and the slew of its rising output read 20.21 ps against 18.96 ps with a 2 ps step and 18.87 ps with 1 ps. With the ramp's share at 0.05, inv_8 at 0.0304 ns and 0.5 fF got a 2 ps step, and the supply energy of its falling edge read −18.24 fJ against −17.85, −17.81 and −17.83 fJ with 1, 0.5 and 0.25 ps, 0.4 fJ off against a bound of 0.5 fJ. Both scans come from ``tests/bench/step_scan.py``.
 
@@ -286,7 +286,7 @@ Published grids are geometric. The slew index has 10 points from 0.01 ns to 1.5 
      - 75 fF
      - 6.0
 
-The CI sample (``make test``, ``gapel run --ci-grid``) uses the spec file's CI grid instead, with 8 slews and 7 loads between the same ends, because the six cells on the published grids do not fit the CI time (``doc/results.rst``). Every point of the CI grid is validated like a published one, and ``make run`` keeps the published grids. On the coarser CI grid a21oi_1 needed all three rounds of refinement in the run of ``doc/results.rst``. A trial with a 6 by 5 CI grid, made with ``gapel run --ci-grid`` at an earlier state of the step rule of this change and not repeated since, left a21oi_1 out after three rounds, so the CI grid cannot be made much smaller.
+The CI sample (``make test``, ``gapel run --ci-grid``) uses the spec file's CI grid instead, with 9 slews and 8 loads between the same ends, because the six cells on the published grids do not fit the CI time (``doc/results.rst``). Every point of the CI grid is validated like a published one, and ``make run`` keeps the published grids. On the CI grid a21oi_1 needed one round of refinement in the run of ``doc/results.rst``, and on an 8 by 7 grid it needed three, which took back what the smaller grid saved.
 
 The fit is trained on a staggered grid. Along each axis it holds the geometric midpoints of neighbouring published points and one point half a step beyond each end, so every published point lies half a step from data on each side and is not itself a training point. A 10 by 9 published table is trained on 11 by 10 points per state.
 
@@ -339,7 +339,7 @@ Pool and cache
 
 The pool first forms a key for every run. The key is a SHA-256 of the deck header with each ``.lib`` and ``.include`` path cut to its file name, of the bytes of every file that those lines reach (followed recursively through the kit's library, and the netlist), of ngspice's version line, and of the run's own lines as the deck wraps them, with the names of its measures. The key holds no folder, so a copy of the project and its build in another folder (as the sign-off command makes for each planted fault) finds every run in the cache. A changed model file, netlist or ngspice version gives new keys and fresh runs. Each run's measures are kept in ``build/cache/points/`` as one small JSON file, written beside its place and renamed, so that a file is there whole or not at all. A garbled file, or one that lacks a measure of its run or holds a value that is not finite, is an error and is never read as a miss.
 
-Decks are built from the runs that miss. The runs of one cell at one corner share a deck header, so a deck may mix arcs, hidden events, capacitance and leakage runs, and each cell gets at most one deck per worker. A cell whose work would not pay for the model load of each deck gets fewer decks, one for each 7.5 s of expected work. Runs go to decks longest first, each to the deck with the least expected work so far, with ties broken by the run's key, so the split depends only on the set of runs and the worker count. The expected CPU time of a transient run is 12 us for each device and each maximum time step, plus 0.02 s, and a leakage run costs the 0.02 s alone. These constants come from ``tests/bench/cost.py`` on the CI sample, where they put a cell's decks within 10 % of their measured CPU time. The longest decks start first.
+Decks are built from the runs that miss. The runs of one cell at one corner share a deck header, so a deck may mix arcs, hidden events, capacitance and leakage runs, and each cell gets at most one deck per worker. A cell whose work would not pay for the model load of each deck gets fewer decks, one for each 7.5 s of expected work. Runs go to decks longest first, each to the deck with the least expected work so far, with ties broken by the run's key, so the split depends only on the set of runs and the worker count. The expected CPU time of a transient run is 9 us for each device and each maximum time step of its two transients, plus 0.02 s, and a leakage run costs the 0.02 s alone. These constants come from ``tests/bench/cost.py`` on the CI sample, where they put a cell's decks within 15 % of their measured CPU time. The longest decks start first.
 
 Decks run under joblib's ``Parallel`` with the loky backend, with one worker per core unless the spec or ``--workers`` says otherwise. Each worker process runs its decks in its own folder, ``build/runs/wPID``, where the deck and ngspice's log are left. ngspice runs with one thread (``set num_threads=1`` and ``OMP_NUM_THREADS=1``) and writes its log with ``-o``, which keeps its error lines in place among the runs.
 

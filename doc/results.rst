@@ -1,13 +1,13 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 1fdc592, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build that run left. The commits after 1fdc592 change how failed runs are found and how cache keys are formed, and no simulated value.
+These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80 on the spec file's CI grid of 9 slews by 8 loads. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 8f219bb, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build of the same commit. The commit that adds this document changes no code.
 
 
 Validation against direct runs
 ------------------------------
 
-``gapel validate`` read the written library and compared 2,492 points with direct ngspice runs. No point lay outside its bound. The table gives the worst point of each kind, as a share of its bound (energy 3 % or 0.5 fJ, delay and slew 5 % or 2 ps, whichever is larger).
+``gapel validate`` read the written library and compared 2,126 points with direct ngspice runs. No point lay outside its bound. The table gives the worst point of each kind, as a share of its bound (energy 3 % or 0.5 fJ, delay and slew 5 % or 2 ps, whichever is larger).
 
 .. list-table::
    :header-rows: 1
@@ -23,88 +23,88 @@ Validation against direct runs
    * - delay
      - published
      - inv_8
-     - cell_fall, 0.4926 ns, 600 fF
-     - 441.5 ps
-     - 435.8 ps
+     - cell_rise, 0.2291 ns, 79.1 fF
+     - 188.6 ps
+     - 189.7 ps
+     - 0.11
+   * - delay
+     - published
+     - a21oi_1
+     - cell_fall from B1, 1.5 ns, 2.09 fF
+     - 13.07 ps
+     - 13.55 ps
+     - 0.24
+   * - delay
+     - off grid
+     - inv_8
+     - cell_fall, 0.2956 ns, 125.4 fF
+     - 144.1 ps
+     - 151.4 ps
+     - 0.96
+   * - delay
+     - off grid
+     - a21oi_1
+     - cell_fall from B1, 0.5530 ns, 0.674 fF
+     - 20.37 ps
+     - 21.68 ps
+     - 0.66
+   * - slew
+     - published
+     - inv_8
+     - rise_transition, 0.0350 ns, 0.5 fF
+     - 10.47 ps
+     - 10.99 ps
      - 0.26
-   * - delay
-     - published
-     - a21oi_1
-     - cell_fall from B1, 1.5 ns, 1.75 fF
-     - 1.66 ps
-     - 1.97 ps
-     - 0.16
-   * - delay
-     - off grid
-     - inv_8
-     - cell_fall, 1.073 ns, 364.9 fF
-     - 449.9 ps
-     - 468.9 ps
-     - 0.81
-   * - delay
-     - off grid
-     - a21oi_1
-     - cell_fall from B1, 0.3524 ns, 1.21 fF
-     - 38.1 ps
-     - 39.2 ps
-     - 0.55
-   * - slew
-     - published
-     - inv_8
-     - fall_transition, 0.8596 ns, 600 fF
-     - 434.9 ps
-     - 426.3 ps
-     - 0.41
    * - slew
      - published
      - a21oi_1
-     - rise_transition from B1, 0.1618 ns, 0.5 fF
-     - 59.8 ps
-     - 60.7 ps
-     - 0.29
+     - rise_transition from B1, 0.1225 ns, 0.5 fF
+     - 54.09 ps
+     - 53.22 ps
+     - 0.33
    * - slew
      - off grid
      - inv_8
-     - rise_transition, 1.073 ns, 364.9 fF
-     - 578.6 ps
-     - 563.4 ps
-     - 0.54
+     - rise_transition, 0.2956 ns, 125.4 fF
+     - 190.4 ps
+     - 184.4 ps
+     - 0.65
    * - slew
      - off grid
      - a21oi_1
-     - fall_transition from A1, 0.6150 ns, 51.7 fF
-     - 430.8 ps
-     - 423.6 ps
-     - 0.34
+     - fall_transition from A1, 0.5530 ns, 49.4 fF
+     - 408.0 ps
+     - 399.3 ps
+     - 0.44
    * - energy
      - published
      - inv_8
-     - fall_power, 0.0304 ns, 0.5 fF
-     - −18.66 fJ
-     - −19.05 fJ
-     - 0.69
+     - fall_power, 0.01 ns, 0.5 fF
+     - −16.65 fJ
+     - −16.73 fJ
+     - 0.15
    * - energy
      - published
      - a21oi_1
-     - rise_power from A2, 0.01 ns, 0.5 fF
-     - 11.28 fJ
-     - 11.14 fJ
-     - 0.27
+     - fall_power from A1, 0.01 ns, 8.76 fF
+     - −14.09 fJ
+     - −14.07 fJ
+     - 0.05
    * - hidden energy
      - published
      - a21oi_1
-     - A1 fall_power, 0.0304 ns
-     - 3.340 fJ
-     - 3.328 fJ
-     - 0.02
+     - A1 rise_power, 0.0655 ns
+     - −3.189 fJ
+     - −3.189 fJ
+     - 0.00
 
-There were 1,440 published timing points, 272 off-grid timing points and 780 published energy points. No refinement round was needed, so the tables were fitted once on the staggered grid. Every worst point above is the same, to the digits shown, as in the run of commit b0a7456, although the runs now set their waveforms with ``alter`` and are grouped into other decks.
+There were 1,224 published timing points, 236 off-grid timing points and 666 published energy points. Two off-grid points missed in the first round, so one round of refinement added a published point to the index of each of the two groups, and then none missed. No run needed its settle time doubled. The worst energy is no longer at inv_8's 0.0304 ns and 0.5 fF (0.69 of the bound at commit 1fdc592), because the step there went from 2 ps to 1 ps (``doc/method.rst``).
 
 
 Sign-off
 --------
 
-``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. The open check is liberty, whose only failures are the four cells not characterised yet, each on ``signoff/pending``. The arcs check passed 48 of 48 items (delay and slew at grid points, between points and at bends, capacitance, leakage states and energy). The median error of our delays and slews against the kit's tables was 8.54 % over 1,320 entries, against a limit of 25 % for plain netlists, and inv_8 was the furthest cell at 12.7 %. The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one.
+``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. The open check is liberty, whose only failures are the four cells not characterised yet, each on ``signoff/pending``. The arcs check passed 48 of 48 items (delay and slew at grid points, between points and at bends, capacitance, leakage states and energy). The median error of our delays and slews against the kit's tables was 8.64 % over 1,116 entries, against a limit of 25 % for plain netlists, and inv_8 was the furthest cell at 11.3 %. The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The lock check had nothing to compare in the fresh clone, which has no shared folder beside it, and in the developers' tree it passed.
 
 
 Checks against a hand calculation
@@ -118,59 +118,80 @@ Checks against a hand calculation
      - Written or reported
      - Hand calculation
      - Difference
-   * - OpenSTA internal power of one a21oi_1 (0.0927 ns, 6.12 fF, activity 0.2 per 10 ns on every input, duty 0.5)
-     - 82.529 nW
-     - 82.479 nW
-     - +0.061 %
-   * - inv_8 rise_power slope against load (0.0927 ns, 247 fF to 600 fF)
-     - 1.6234 V²
+   * - OpenSTA internal power of one a21oi_1 (0.1225 ns, 8.76 fF, activity 0.2 per 10 ns on every input, duty 0.5)
+     - 87.366 nW
+     - 87.378 nW
+     - −0.014 %
+   * - inv_8 rise_power slope against load (0.1225 ns, 362 fF to 600 fF)
+     - 1.6235 V²
      - +1.62 V² (VDD²/2)
-     - +0.21 %
+     - +0.22 %
    * - inv_8 fall_power slope against load (same points)
-     - −1.6181 V²
+     - −1.6183 V²
      - −1.62 V²
-     - +0.12 %
+     - +0.10 %
    * - inv_8 falling output at 10 ps and 0.5 fF (gate return)
-     - −16.695 fJ
-     - −15.934 − 0.810 = −16.744 fJ
-     - +0.048 fJ
+     - −16.655 fJ
+     - −15.917 − 0.810 = −16.727 fJ
+     - +0.073 fJ
 
 The hand sum for OpenSTA adds, for each input and each side state (each a quarter as likely), the toggle rate times the mean of the rising and falling event energies measured at that point, with C·VDD²/2 of every output toggle left to OpenSTA's switching power.
+
+
+Convergence of the step and window
+----------------------------------
+
+``tests/flow/test_convergence.py`` ran in the CI run above. Halving every step of the rule moved no delay, slew or energy by more than 0.093 of its bound (a21oi_1's slew from B1 at 0.1225 ns and 17.9 fF, 85.52 ps against 85.12 ps), and doubling every settle time moved none by more than 0.091 (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60, −0.419 fJ against −0.374 fJ). The limit is 0.1. The figures of the other cases, and the trials that set the rule, are in ``doc/method.rst``.
 
 
 CI time
 -------
 
-The characterisation stage (``gapel run tests/cases/spec.toml --corner tt_025C_1v80`` on an empty build folder) was timed on this machine before the change, at commit 66a82c6, and after it, at commit 1fdc592. The 2-core runs are the same command under ``taskset -c 0,1``. The machine's speed varied by about 20 % over the session, so every run is given.
+The characterisation stage (``gapel run tests/cases/spec.toml --corner tt_025C_1v80`` on an empty build folder) was timed on this machine at commit 6213b2b, before the change, and at commit 8f219bb, after it. The 2-core runs are the same command under ``taskset -c 0,1``. The after rows of the CI grid add ``--ci-grid`` and come from the stage stamps of ``.ci/run``, run on a fresh clone once on 8 cores and once under ``taskset -c 0,1``. The machine's speed varied over the session (the model load of one ngspice process took 8.0 s in one run of the six-cell bench below and 10.6 s in the other), so a difference of 15 % or less between two rows is not a finding.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 28 28
+   :widths: 30 12 12 18 18
 
-   * - Commit
+   * - Commit and grid
      - Cores
+     - Runs
      - Characterisation (s)
-     - CPU of the whole command (s), after the change of ``tests/bench/cost.py``
-   * - 66a82c6, before
+     - CPU of the command (s)
+   * - 6213b2b, published 10 × 9
      - 8
-     - 129, 144, 157
-     - 960, 1,054, 1,096
-   * - 66a82c6, before
+     - 1,472
+     - 58
+     - 406
+   * - 6213b2b, published 10 × 9
      - 2
-     - 435, 541
-     - 866 and 1,060
-   * - 1fdc592, after
+     - 1,472
+     - 163
+     - 322
+   * - 8f219bb, published 10 × 9
      - 8
-     - 67 (``.ci/run``), 64 (``tests/bench/cost.py``)
-     - 480
-   * - 1fdc592, after
+     - 1,474
+     - 59
+     - 345
+   * - 8f219bb, published 10 × 9
      - 2
-     - 190 (``.ci/run``), 203 (``tests/bench/cost.py``)
-     - 394
+     - 1,474
+     - 139
+     - 264
+   * - 8f219bb, CI grid 9 × 8 (``.ci/run``)
+     - 8
+     - 1,294
+     - 72
+     - not measured
+   * - 8f219bb, CI grid 9 × 8 (``.ci/run``)
+     - 2
+     - 1,294
+     - 136
+     - not measured
 
-The first 2-core run before the change overlapped a few minutes of other work on cores 2 to 7. Before the change the 1,472 runs went into 67 decks of at most 24 runs. After it they went into 16 decks on 8 cores and 4 on 2 cores, one deck per worker for each cell.
+The change cut the CPU of a characterisation on the published grids by 18 % on 2 cores and 15 % on 8. The coarser step at large loads saved more than that, but each edge now has its own operating point, the ramp's step is finer at fast slews (inv_8's energy needed it) and the first wait is 12·R·C instead of 8·R·C. The 1,474 runs are the 1,472 points and two that were run again with the wait doubled. On the CI grid the 1,294 runs include one round of refinement, whose extra decks pay their own model loads, so on 8 cores the CI grid took longer than the published grids.
 
-Each stage of ``.ci/run`` at commit 1fdc592 was timed from the stamps that ``.ci/run`` and ``make test`` print.
+Each stage of ``.ci/run`` at commit 8f219bb was timed from the stamps that ``.ci/run`` and ``make test`` print.
 
 .. list-table::
    :header-rows: 1
@@ -180,34 +201,34 @@ Each stage of ``.ci/run`` at commit 1fdc592 was timed from the stamps that ``.ci
      - 8 cores (s)
      - 2 cores (s)
    * - install (virtual environment and packages)
-     - 61
-     - 66
-   * - characterise the CI sample (1,472 runs, empty cache)
      - 67
-     - 190
+     - 56
+   * - characterise the CI sample (1,294 runs, empty cache)
+     - 72
+     - 136
    * - validate the written library (direct runs from the cache)
      - 4
-     - 4
+     - 5
    * - negative entries and their reasons
      - 3
-     - 2
-   * - pytest (265 cases and one listed miss)
-     - 84
-     - 110
+     - 3
+   * - pytest (321 cases and one listed miss)
+     - 172
+     - 217
    * - sign-off
      - 5
-     - 8
+     - 7
    * - whole run
-     - 224
-     - 380
+     - 323
+     - 424
 
-pytest took longer than at commit b0a7456 (42 s on 8 cores), because the refinement test now simulates its coarse grid in a build folder of its own, so that it can count the runs that come from the cache, and because a copy of the project rebuilds the library from the cache.
+pytest took longer than at commit 1fdc592 (84 s and 110 s) because the convergence test simulates each of its points twice more, and the points at ss_100C_1v60 and tt_025C_1v20 need decks of their own.
 
 
 Cost of a characterisation
 --------------------------
 
-``tests/bench/cost.py`` characterises the CI sample in an empty build folder and adds up, over every deck, the CPU time of ngspice and of the worker, and the analysis time that ngspice reports for each run (``rusage time``). It is run outside CI. At commit 1fdc592 it ran once on 2 workers under ``taskset -c 0,1`` and once on 8.
+``tests/bench/cost.py`` characterises the CI sample on the published grids in an empty build folder and adds up, over every deck, the CPU time of ngspice and of the worker, and the analysis time that ngspice reports for each run (``rusage time``). It is run outside CI. At commit 8f219bb it ran once on 2 workers under ``taskset -c 0,1`` and once on 8.
 
 .. list-table::
    :header-rows: 1
@@ -217,88 +238,96 @@ Cost of a characterisation
      - 2 workers
      - 8 workers
    * - decks, each one model load
-     - 4
-     - 16
+     - 5
+     - 15
    * - runs
-     - 1,472
-     - 1,472
+     - 1,474
+     - 1,474
    * - ngspice CPU (s)
-     - 385.1
-     - 466.6
+     - 233.3
+     - 323.3
    * - worker CPU (s)
-     - 1.0
-     - 1.0
+     - 1.3
+     - 1.8
    * - ngspice analysis (s)
-     - 337.3
-     - 304.7
+     - 174.1
+     - 177.1
    * - ratio of CPU to analysis
-     - 1.144
-     - 1.535
+     - 1.347
+     - 1.836
    * - wall time (s)
-     - 203.4
-     - 64.0
+     - 127.4
+     - 57.8
 
-The goal for the ratio is at most 1.3. It is met on 2 workers, the CI machine's size, and missed on 8, where each of the 16 decks pays about 7.5 s of model load for about 20 s of runs. The 8-worker ratio stands on ``signoff/pending`` as ``plan:budget:cost_ratio``. As a second measurement of the CPU figure, ``/usr/bin/time`` gave 394.2 s of user and system time for the whole 2-worker benchmark, against 390.5 s that the benchmark added up (ngspice, the workers and 4.4 s of the main process), 0.9 % apart.
+The goal for the ratio is at most 1.3, and it is missed on both. At commit 1fdc592 the ratio was 1.144 on 2 workers and 1.535 on 8. The runs are now cheaper (174 s of analysis against 337 s) while every deck still pays about 7.5 s of model load, so the share of the loads grew. The ratio stands on ``signoff/pending`` as ``plan:budget:cost_ratio``. The expected cost per device and step in ``gapel/characterise.py`` was lowered from 12 us to 9 us to match the cheaper runs, which put the expected CPU of the 2-worker decks within 15 % of the measured.
 
-``tests/bench/deck_order.py`` ran 40 a21oi_1 arc runs in one deck on one core, in the pool's order, shuffled with a fixed seed and with a ``reset`` before each run. At commit 1fdc592 all 640 printed measures were the same in the three decks, and the reset cost 124 ms a run.
+``tests/bench/deck_order.py`` ran 40 a21oi_1 arc runs in one deck on one core, in the pool's order, shuffled with a fixed seed and with a ``reset`` before each run. At commit 8f219bb all 1,120 printed measures were the same in the three decks, and the reset cost 9 ms a run (124 ms at commit 1fdc592).
 
 
 Projected time of the six-cell CI sample
------------------------------------------
+----------------------------------------
 
-This projection was made at commit b0a7456, before the model load was paid once per worker and cell, and it is kept until the six-cell cost is measured. It counts the runs of each cell with today's grids (217 runs for an arc state, 21 for a hidden state) and multiplies them by a cost per run. The costs of inv_8, a21oi_1, mux2i_1 and fa_1 were measured on one core with one deck of 24 arc runs each, model load included. The cost of ebufn_2 is taken as that of a cell of its size, and the cost of sdfxtp_1 as ten times inv_8's transient, the ratio of the architecture's budget table. Constraints assume 10 bisection steps for each of the 114 points.
+``tests/bench/six_cell.py`` measures the CPU cost of a run of each of the six cells with its own decks, and multiplies it by the runs that the CI sample will make. Each cell gets one deck on one core (``taskset -c 7``) of at least 80 runs, spread over the published grid, and its cost per run is the deck's CPU less one model load, divided by its runs. inv_8, a21oi_1, mux2i_1 and fa_1 run their arc and hidden decks. ebufn_2 runs its A to Z arc with TE_B low, which stands in for its enable and disable arcs. sdfxtp_1 runs a clocked transient of its netlist, in which D rises, CLK rises 0.5 ns later and captures it, and then D falls and a second CLK rise captures it, with a settle time after each capture as the step and window rules give it, so both Q edges and their supply charge are measured. The counts of the cells whose decks are not built are assumptions: ebufn_2 has 3 arc states and 1 hidden state, sdfxtp_1 has 8 arc states and 72 hidden states, and its 114 constraint points take 10 bisection runs each. The projection counts one round and no doubled waits.
+
+The bench ran twice at commit 8f219bb, once alone and once beside the 2-core CI run, and the two runs give the spread of the machine.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 16 16 14
+   :widths: 26 15 15 15 15
 
    * - Cell
-     - Arc states
-     - Hidden states
+     - Runs on 10 × 9
      - Cost per run (s)
-     - Source of the cost
-     - CPU (s)
+     - CPU on 10 × 9 (s)
+     - CPU on 9 × 8 (s)
    * - inv_8
-     - 1
-     - 0
-     - 0.35
-     - measured
-     - 76
+     - 220
+     - 0.27 to 0.28
+     - 59 to 62
+     - 48 to 50
    * - a21oi_1
-     - 5
-     - 7
-     - 0.24
-     - measured
-     - 296
+     - 1,252
+     - 0.090 to 0.147
+     - 113 to 184
+     - 94 to 152
    * - mux2i_1
-     - 6
-     - 6
-     - 0.24
-     - measured
-     - 343
+     - 1,448
+     - 0.209 to 0.216
+     - 302 to 313
+     - 248 to 257
    * - fa_1
-     - 18
-     - 0
-     - 0.48
-     - measured
-     - 1,875
+     - 3,926
+     - 0.600 to 0.675
+     - 2,357 to 2,650
+     - 1,914 to 2,152
    * - ebufn_2
-     - 3
-     - 1
-     - 0.30
-     - assumed
-     - 202
-   * - sdfxtp_1
-     - 8
-     - 72
-     - 2.15
-     - scaled
-     - 6,983
-   * - constraints
-     - 
-     - 
-     - 2.15
-     - scaled
-     - 2,451
+     - 680
+     - 0.125 to 0.204
+     - 85 to 138
+     - 69 to 113
+   * - sdfxtp_1 arcs and hidden events
+     - 3,296
+     - 0.736 to 0.870
+     - 2,427 to 2,869
+     - 2,079 to 2,458
+   * - sdfxtp_1 constraints
+     - 1,140
+     - 0.736 to 0.870
+     - 839 to 992
+     - 839 to 992
+   * - model loads (2 workers, 6 cells)
+     - 12
+     - 8.0 to 10.6
+     - 96 to 128
+     - 96 to 128
+   * - characterisation
+     -
+     -
+     - 6,402 to 7,211
+     - 5,489 to 6,200
 
-The sum is about 12,200 CPU seconds, or about 25 minutes on 8 cores and 102 minutes on 2 cores before install, tests and sign-off. That is past the 60-minute CI budget on 2 cores, so the budget stands on ``signoff/pending`` as ``plan:budget:six_cell_ci`` until the CI grids or the training set are made smaller for the four cells still to come.
+On 2 cores that is 53 to 60 minutes on the published grids and 46 to 52 minutes on the CI grid, for characterisation alone. The two built cells show how far one round undercounts. The bench projects 232 CPU s for inv_8 and a21oi_1 on the CI grid with their model loads, in the run beside the 2-core ``.ci/run``, and that run took 136 s on 2 cores for the same work, at most 272 CPU s, so up to 17 % more with its refinement round and the main process. fa_1 and sdfxtp_1 make up close to 90 % of the projection.
+
+The rest of a six-cell CI run is not measured yet, because its parts are not built. From the 2-core stages above (install 56 s, validation and notes 8 s, pytest 217 s, sign-off 7 s) and these assumptions it comes to about 12 minutes: pytest half as long again with the four new cells' tests, sign-off five times as long with four more cells and the flip-flop's constraint probes, and each of the five planted faults about one minute for a copy that rebuilds its library from the cache (4 s of fits and writing for the two cells now, about 35 s for six) and runs the check that must catch it.
+
+The whole six-cell CI run on 2 cores is then projected at 58 to 72 minutes on the CI grid (the characterisation as projected, or with 17 % added, plus 12 minutes), and 65 to 82 minutes on the published grids, against the plan's 45 minutes and the 60-minute CI budget. The CI grid does not close the gap. A 9 × 8 grid cuts the projected characterisation by 14 %, and a21oi_1 on it needs one round of refinement. An 8 × 7 grid needed three rounds for a21oi_1, and on 2 cores it took 163 s against 143 s for the published grid (at a state of this change before commit 8f219bb that split decks differently and ran one refinement point twice). So the CI sample uses the 9 × 8 grid of the spec file, and ``plan:budget:six_cell_ci`` stays on ``signoff/pending`` with these figures. The runs of fa_1 and sdfxtp_1 are where the next saving has to come from.

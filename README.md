@@ -11,7 +11,7 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 
 `make run` writes `build/lib/CORNER/gapel_CORNER.lib`, its notes file of negative entries and `build/report/CORNER/` (validation against direct runs, measurements, summary) on the published grids of `tests/cases/spec.toml` (10 slews by 9 loads). Every ngspice run is cached in `build/cache/points/` under a key made of its own deck lines, the bytes of the models and netlist it reaches and ngspice's version, so a second `make run` simulates only what changed. `gapel run --fresh` simulates every run again.
 
-`make test` characterises the CI sample afresh, validates the written library, re-checks the reason of every negative energy, runs pytest and ends with `signoff run signoff/ci.toml`. The CI sample uses the spec file's smaller CI grid (`gapel run --ci-grid`, 8 slews by 7 loads between the same ends), with every point of it validated like a published one, because the six cells on the published grids are projected past the 45 minutes on 2 cores that the plan allows CI (`doc/results.rst`). The committed sample `lib/gapel_tt_025C_1v80.lib` is the CI sample's library.
+`make test` characterises the CI sample afresh, validates the written library, re-checks the reason of every negative energy, runs pytest and ends with `signoff run signoff/ci.toml`. The CI sample uses the spec file's smaller CI grid (`gapel run --ci-grid`, 9 slews by 8 loads between the same ends), with every point of it validated like a published one, because the six cells on the published grids are projected past the 45 minutes on 2 cores that the plan allows CI. On the CI grid they are still projected past it, so `plan:budget:six_cell_ci` stays open (`doc/results.rst`). The committed sample `lib/gapel_tt_025C_1v80.lib` is the CI sample's library.
 
 ## Tools
 
