@@ -329,7 +329,7 @@ class Characteriser:
         cap_unit = header.cap_unit
         if point.kind == "leakage":
             return {"leakage": raw["leak"] / header.leakage_unit}
-        out = {"settle_ns": self.settle(point.load, extension) * 1e9}
+        out = {"settle_ns": self.settle(point.load, extension) * 1e9, "settle_doublings": extension}
         if point.kind == "capacitance":
             # charge that the source gives the pin, over the swing
             out["cap_rise"] = -raw["qin_a"] / vdd / cap_unit

@@ -340,11 +340,7 @@ def settle_doublings(models, store):
     counts = {}
     for model in models:
         for point in model.points():
-            measured = store.get(point.key(), {})
-            if "settle_ns" not in measured:
-                continue
-            first = model.characteriser.settle(point.load) * 1e9
-            doublings = round(np.log2(measured["settle_ns"] / first))
+            doublings = int(store.get(point.key(), {}).get("settle_doublings", 0))
             if doublings:
                 key = f"{point.kind} x{2 ** doublings}"
                 counts[key] = counts.get(key, 0) + 1

@@ -105,10 +105,7 @@ def corner_rows(spec, corner, points, pool):
     # the chosen rule, with its own settle extensions
     store = {}
     characterise.measure(pool, chosen, points, store, label=f"convergence at {corner.name}, chosen rule")
-    extension = {}
-    for point in points:
-        first = chosen[point.cell].settle(point.load) * 1e9
-        extension[point.key()] = round(math.log2(store[point.key()]["settle_ns"] / first))
+    extension = {point.key(): store[point.key()]["settle_doublings"] for point in points}
 
     # every step halved, and every settle time doubled
     def rerun(characterisers, shift, label):

@@ -339,6 +339,7 @@ def test_unsettled_run_is_repeated_with_doubled_settle(a21oi):
     store = characterise.measure(pool, {"a21oi_1": a21oi}, [quick, slow], {})
     assert store[quick.key()]["settle_ns"] == pytest.approx(a21oi.settle(quick.load) * 1e9)
     assert store[slow.key()]["settle_ns"] == pytest.approx(4 * a21oi.settle(slow.load) * 1e9)
+    assert (store[quick.key()]["settle_doublings"], store[slow.key()]["settle_doublings"]) == (0, 2)
     assert len(pool.labels) == 3
 
 
@@ -398,7 +399,7 @@ def test_one_worker_gives_one_deck_for_each_cell(sample):
 
 
 @pytest.mark.parametrize("workers", [2, 8])
-def test_sample_gets_one_deck_a_worker_for_each_cell(sample, workers):
+def test_sample_gets_at_most_one_deck_a_worker_for_each_cell(sample, workers):
     pairs, decks = sample_decks(sample, workers)
     # as many decks as workers, unless the cell's work would not pay for that many model loads
     for model, runs in sample:

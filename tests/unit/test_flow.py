@@ -67,13 +67,6 @@ def test_midpoint_of_off_grid_points():
 
 
 class SettleModel:
-    """A model whose points have first settle times of 1 ns."""
-
-    class characteriser:
-        @staticmethod
-        def settle(load):
-            return 1e-9
-
     def __init__(self, points):
         self._points = points
 
@@ -85,8 +78,8 @@ def test_settle_doublings_are_counted_by_kind():
     event = cells.Event("A", (), (("Y", "negative_unate"),))
     points = [characterise.Point(kind, "inv_1", event, "Y", slew, 0.001)
               for kind in ("arc", "hidden") for slew in (0.01, 0.1, 1.0)]
-    settles = [1.0, 2.0, 4.0, 1.0, 1.0, 2.0]
-    store = {point.key(): {"settle_ns": settle} for point, settle in zip(points, settles)}
+    doublings = [0, 1, 2, 0, 0, 1]
+    store = {point.key(): {"settle_doublings": count} for point, count in zip(points, doublings)}
     leakage = characterise.LeakagePoint("leakage", "inv_1", (("A", False),))
     store[leakage.key()] = {"leakage": 1.0}
     counts = flow.settle_doublings([SettleModel(points + [leakage])], store)
