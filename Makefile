@@ -2,12 +2,13 @@
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
+# the package of this folder, also in a copy that the sign-off command makes for a planted fault
+GAPEL := $(BIN)/python -m gapel.cli
 SPEC := tests/cases/spec.toml
 CI_CORNER := tt_025C_1v80
 LIB := build/lib/$(CI_CORNER)/gapel_$(CI_CORNER).lib
-NOTES := build/lib/$(CI_CORNER)/gapel_$(CI_CORNER).notes.csv
 
-.PHONY: setup run test clean
+.PHONY: setup run test write qa reference histograms clean
 
 $(BIN)/gapel: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -19,21 +20,38 @@ setup: $(BIN)/gapel
 
 # main job: every built cell at every built corner
 run: setup
-	$(BIN)/gapel run $(SPEC) --corner $(CI_CORNER)
+	$(GAPEL) run $(SPEC) --corner $(CI_CORNER)
 
 # the CI sample: the spec's smaller CI grids
 test: setup
 	@echo "== characterise the CI sample ($$(date -u +%T))"
-	$(BIN)/gapel run $(SPEC) --corner $(CI_CORNER) --ci-grid
+	$(GAPEL) run $(SPEC) --corner $(CI_CORNER) --ci-grid
 	@echo "== validate the written library ($$(date -u +%T))"
-	$(BIN)/gapel validate $(SPEC) $(LIB) --corner $(CI_CORNER) --ci-grid
-	@echo "== negative entries and their reasons ($$(date -u +%T))"
-	$(BIN)/gapel negative-energy $(LIB) $(NOTES)
+	$(GAPEL) validate $(SPEC) $(LIB) --corner $(CI_CORNER) --ci-grid
+	@echo "== QA rules ($$(date -u +%T))"
+	$(MAKE) --no-print-directory qa
+	@echo "== power against the kit ($$(date -u +%T))"
+	$(MAKE) --no-print-directory reference
 	@echo "== tests ($$(date -u +%T))"
 	$(BIN)/pytest -q -p no:cacheprovider
 	@echo "== sign-off ($$(date -u +%T))"
 	signoff run signoff/ci.toml
+	@echo "== histograms ($$(date -u +%T))"
+	$(MAKE) --no-print-directory histograms
 	@echo "== end of tests ($$(date -u +%T))"
+
+# steps of the CI sample on its last run, with no simulation
+write:
+	$(GAPEL) write $(SPEC) --corner $(CI_CORNER) --ci-grid
+
+qa:
+	$(GAPEL) qa $(SPEC) $(LIB) --corner $(CI_CORNER) --ci-grid
+
+reference:
+	$(GAPEL) reference $(SPEC) $(LIB) --corner $(CI_CORNER) --ci-grid
+
+histograms:
+	$(GAPEL) histograms $(SPEC) --corner $(CI_CORNER) --signoff build/signoff/ci
 
 clean:
 	rm -rf build

@@ -20,12 +20,12 @@ Findings of the design review
      - With the same energies, an a21oi-like cell written one internal_power group per side state gave 9.1 uW in OpenSTA 3.1.0 against 20.0 uW written one group per related pin, and a group with only one edge is averaged with a zero for the other.
      - serious
      - One group per output and related pin with both edges, its ``when`` the OR of the sensitising states on input pins only, and its tables the mean over those states.
-     - ``tests/flow/test_report_power.py`` (OpenSTA report_power on a one-cell a21oi_1 design against the hand sum of the measured event energies, within 1 %)
+     - ``tests/flow/test_report_power.py`` (OpenSTA report_power on a one-cell a21oi_1 design against the hand sum of the measured event energies, within 1 %), and ``tests/flow/test_qa_rules.py`` (``gapel qa`` finds no uncovered state on the CI sample, whose groups are written one per related pin)
    * - 2
      - The kit's internal_power groups of these cells mostly have no ``when``, so matching by ``when`` paired only inv_8 and the TE_B groups of ebufn_2, and the 40 % median would have rested on two cells.
      - serious
      - Match by cell, pin, related_pin and edge, and by ``when`` only where the kit's group has one, report a median for each cell and fail a cell with no match.
-     - ``plan:reference:power_median``
+     - ``tests/unit/test_reference.py`` (``test_when_matches_the_same_function_only``, ``test_kit_group_without_when_is_compared_with_each_of_ours``, ``test_cell_without_a_match_fails``, ``test_counts_and_medians_per_cell``), and ``gapel reference`` in ``make test``, which matched every group of inv_8 and a21oi_1 and gives a median for each cell (``doc/results.rst``)
    * - 3
      - A fit trained on every other point of a 7 by 7 grid missed the kit's own inv_8 cell_fall by up to 21 ps (31.1 ps true at 1.5 ns and 22.8 fF).
      - serious
@@ -40,7 +40,7 @@ Findings of the design review
      - inv_8's falling output at 10 ps and 0.5 fF takes −15.9 fJ from VPWR and VPB as the PMOS gate charge returns, which the first plan's rule for negative entries rejected, so QA failed a clean library.
      - serious
      - Three stated reasons (split, gate return bounded by −C_in·VDD², second output), written to the notes file with the measured supply energy and C_in and re-checked from those numbers.
-     - ``tests/flow/test_gate_return.py`` (inv_8 falling output at 10 ps and 0.5 fF carries gate return and the re-check passes), and the tests of ``qa.reason_holds`` in ``tests/unit/``
+     - ``tests/flow/test_gate_return.py`` (inv_8 falling output at 10 ps and 0.5 fF carries gate return, and every negative entry of the CI sample passes the re-check), ``tests/unit/test_notes.py`` (each reason just inside and just past its bound), ``tests/unit/test_qa.py`` (the negative_energy rule on a small written file) and ``tests/flow/test_qa_rules.py::test_reason_removed_from_notes``
    * - 6
      - fa_1's second-output increment taken from a mid-grid reference load was about −13 fJ at 0.5 fF on a rising edge, a negative entry with no reason.
      - moderate

@@ -197,7 +197,7 @@ Negative entries are normal. Each has one of three reasons, which are stated in 
    * - second output
      - the entry is a second-output increment on a falling output (this comes with fa_1, and until then the re-check rejects it)
 
-Every negative entry is listed in ``gapel_CORNER.notes.csv`` beside the Liberty file, with its cell, pin, related pin, table, slew and load, the entry, the measured supply energy and C_in, all in fJ and fF, and its reason. ``gapel negative-energy LIBERTY NOTES`` reads the written file and the notes and re-checks every negative entry (``qa.reason_holds``). An entry with no note, a note that disagrees with the table, or a reason that the numbers do not bear out is a finding, and the command then exits non-zero.
+Every negative entry is listed in ``gapel_CORNER.notes.csv`` beside the Liberty file, with its cell, pin, related pin, table, slew and load (in the Liberty file's units), the entry, the measured supply energy and C_in (in fJ and fF), and its reason. The reasons are decided in one place, ``gapel/notes.py``, which also defines the file's columns. The writer asks it for the reason of each negative entry, and the negative_energy rule of ``gapel qa`` asks it again whether the stated reason holds for the numbers in the notes (see `QA rules`_).
 
 For example, inv_8 with its output falling at 10 ps and 0.5 fF takes −15.9 fJ from VPWR and VPB, because the PMOS gate charge flows back into VPWR as the input rises. Its entry is −16.7 fJ and its reason is gate return, which holds because −15.9 fJ lies above −C_in·VDD² = −16.46 fF × (1.8 V)² = −53.3 fJ.
 
@@ -371,8 +371,80 @@ Commands and files
      - every measurement in library units
    * - ``build/report/CORNER/summary.json``
      - rounds, run count and the worst share of the bound for each kind of table and point
+   * - ``build/report/CORNER/grids.json``
+     - each group's published index and the training lines that refinement added
 
-``gapel validate SPEC LIBERTY --corner CORNER`` validates a written file again from ``measurements.json``, and ``gapel negative-energy`` re-checks the notes as described above.
+The other commands read what ``gapel run`` left in the build folder and simulate nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 31 31
+
+   * - Command
+     - Reads
+     - Writes
+   * - ``gapel validate SPEC LIBERTY --corner CORNER``
+     - the Liberty file, and the direct runs from the cache
+     - nothing (prints every miss)
+   * - ``gapel write SPEC --corner CORNER``
+     - ``summary.json``, ``grids.json`` and ``measurements.json``
+     - the Liberty file and its notes, byte for byte as the run wrote them
+   * - ``gapel qa SPEC [LIBERTY] --corner CORNER``
+     - the Liberty file, its notes file, ``summary.json``, ``grids.json`` and ``measurements.json``
+     - ``build/report/CORNER/findings.csv``
+   * - ``gapel reference SPEC [LIBERTY] --corner CORNER``
+     - the Liberty file, and the kit's Liberty of the same corner
+     - ``build/report/CORNER/power_vs_kit.csv`` and ``power_vs_kit_entries.csv``
+   * - ``gapel histograms SPEC --corner CORNER``
+     - ``power_vs_kit_entries.csv``, ``validation.csv``, and the sign-off run's ``models/reference.CORNER.csv``
+     - ``power_vs_kit.png``, ``timing_vs_kit.png`` and ``validation.png`` in ``build/report/CORNER/``
+
+``grids.json`` keeps each group's published index and the training lines that refinement added, so that ``gapel write`` fits exactly what the run fitted. The LIBERTY argument defaults to ``build/lib/CORNER/gapel_CORNER.lib``. ``--ci-grid`` is accepted everywhere and selects the CI grid of the spec file. Each command exits with 2 when an input is missing or cannot be read, and the message names the file. ``gapel qa`` and ``gapel reference`` exit with 1 when a rule finds an error or the median is missed.
+
+
+QA rules
+--------
+
+``gapel qa`` reads a written Liberty file, its notes file and the measurements of the run that wrote it, and writes ``findings.csv``. Each row gives the rule, whether it is an error or info, the cell, the pin, the related pin, the edge, the condition (the side state of an event, or the group's ``when``), the slew and load of the point where there is one, the measured number with its unit, the run it comes from, and a short explanation. The four rules below are errors, and any error makes the command exit with 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Rule
+     - An error is written when
+   * - missing_hidden_power
+     - a hidden event of an input pin has a measured energy above 0.5 fJ in magnitude on either edge (the greatest over all its stored runs), and no internal_power group on that pin has a ``when`` that holds in the event's side state
+   * - negative_energy
+     - an internal_power entry is negative and the notes file has no row for it, a row whose entry differs from the table, no stated reason, or a reason that its measured numbers do not bear out
+   * - rise_fall_swapped
+     - the slope of an output energy table against load, the mean over its slews of a least-squares line through the upper half of the load index, lies nearer the other edge's value than its own (+VDD²/2 for rise_power, −VDD²/2 for fall_power, so the dividing line is a slope of zero), or a delay or transition table lies nearer the other edge's direct runs than its own, as the mean distance over all of its validation points
+   * - uncovered_when
+     - a side state of an event is covered by no group: for a hidden event no internal_power group on the pin, and for an arc no internal_power group and no timing group of the output related to the pin (a group without ``when`` covers every state)
+
+A ``when`` covers a state when it holds with the other inputs at their side levels and the switching pin at either level. The 0.5 fJ limit is ``hidden_energy_fj`` in the spec file's ``[qa]`` section. The info rows give the measured energy of every hidden event of every input pin, for each edge and each published slew of its pin, so that we can see what each hidden group averages. For example, a21oi_1's A1 is hidden in three side states, and at 0.01 ns its rising edge takes −3.25 fJ with A2 and B1 low.
+
+The rules look only at what was written and measured, so a fault is caught in a copy of the files as well as in a fresh run. ``tests/flow/test_qa_rules.py`` patches copies of the CI sample's files in four ways (a21oi_1's hidden group on A1 dropped, inv_8's rise and fall power swapped, a21oi_1's hidden ``when`` on A1 narrowed from ``!A2 | B1`` to ``!A2``, and a reason removed from the notes), and each rule finds its patch.
+
+
+Power against the kit
+---------------------
+
+``gapel reference`` compares our internal power with the kit's Liberty of the same corner, which is read with liberty-parser. Only the cells of our file are cut out of the kit's file before it is parsed, because the whole file takes 11 s to parse. Groups are matched by cell, pin, related pin and table (rise_power or fall_power). Where the kit's group has a ``when``, ours must have a ``when`` with the same Boolean function, and where it has none, our group matches whatever its own ``when`` is. The kit's groups of inv_8 and a21oi_1 carry no ``when``, and their input pins carry hidden groups that are matched like the others.
+
+Slews, loads and energies of both files are converted to ns, pF and fJ from each file's own header, so a file written in fF and fJ is compared correctly. Our table is interpolated at each of the kit's index points that lie inside our grid, bilinearly in slew and load as OpenSTA does, and linearly in slew for a hidden group. Kit points outside our grid are counted and left out (inv_8's largest kit load, 1.035 pF, lies beyond our 0.6 pF). The error of an entry is
+
+.. math::
+
+   e = \frac{|E_\mathrm{ours} - E_\mathrm{kit}|}{\max(|E_\mathrm{kit}|,\ 0.5\ \mathrm{fJ})}
+
+The median of e over all matched entries of a shipped corner must be at most 40 % (``power_median_pct`` in the spec file's ``[reference]`` section). It is an accuracy gate, so it fails the command and never stands on ``signoff/pending``. A cell of ours with no matched entry fails too, because an empty comparison is not a pass. ``power_vs_kit.csv`` gives the count of matched entries, the median and the furthest entry of each cell, the overall median, every group without a counterpart on either side and the count of kit points left out. ``power_vs_kit_entries.csv`` lists every entry. A corner that the kit does not ship (tt_025C_1v20) cannot be compared, and the command stops there with its reason from the spec file.
+
+
+Error histograms
+----------------
+
+``gapel histograms`` runs after ``signoff run``, because it reads the sign-off command's ``models/reference.CORNER.csv`` from ``build/signoff/ci/``, and it fails when that file is missing. It draws three histograms with matplotlib: power against the kit (the error e above, by cell), delay and slew against the kit (|own − kit| / |kit|), and the validation errors against direct runs as a share of their bounds (energy, delay and slew). Each picture marks its median and its limit, and values past the plotted range go to a shaded last bin whose label gives the greatest value. All three inputs are read before any picture is drawn, so a picture is never drawn from partial data.
 
 
 Clock energy of sdfxtp_1
@@ -427,11 +499,5 @@ Event enumeration accepts combinational cells only, so ``gapel run`` stops with 
      - ``ci:liberty:sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/present``, ``plan:arcs:sdfxtp_1``
    * - corners ss_100C_1v60 and tt_025C_1v20, and the main job's configuration
      - ``plan:corners:ss_100C_1v60``, ``plan:corners:tt_025C_1v20``, ``plan:main_job:gapel.toml``
-   * - QA rules other than the negative-energy re-check, and the findings file
-     - ``plan:qa:missing_hidden_power``, ``plan:qa:rise_fall_swapped``, ``plan:qa:uncovered_when``, ``plan:qa:findings``
-   * - power comparison with the kit's tables
-     - ``plan:reference:power_median``
-   * - error histograms
-     - ``plan:report:histograms``
 
 The supply path, the bounce playback, the Yosys mapping, the timed paths, SDF and the planted faults have their own rows on the same list.

@@ -5,14 +5,14 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, characterise as characterise_module, fit, flow, liberty, ngspice, qa
+from . import cells, characterise as characterise_module, fit, flow, liberty, ngspice, qa, reference, report
 from . import spec as spec_module, validate
 from .pool import Pool
 
 CI_CELLS = ["inv_8", "a21oi_1"]
 ERRORS = (spec_module.SpecError, cells.LogicError, characterise_module.MeasurementError, fit.FitError,
           flow.FlowError, liberty.LibertyError, ngspice.SimulationError, qa.QAError,
-          validate.ValidationError)
+          reference.ReferenceError, report.ReportError, validate.ValidationError)
 
 
 def characterise(args):
@@ -76,12 +76,64 @@ def run_validate(args):
     return 1 if misses else 0
 
 
-def run_notes(args):
-    findings = qa.negative_energy(args.liberty, args.notes)
-    for finding in findings:
-        print(f"negative_energy: {finding}")
-    print(f"{len(findings)} negative_energy findings")
-    return 1 if findings else 0
+def library_path(args):
+    return Path(args.liberty) if args.liberty else Path(args.build) / "lib" / args.corner / f"gapel_{args.corner}.lib"
+
+
+def run_write(args):
+    spec = spec_module.load(args.spec, ci_grid=args.ci_grid)
+    path, notes_path, notes = flow.write_corner(spec, args.corner, args.build, args.netlists)
+    print(f"wrote {path} and {notes_path} ({len(notes)} negative entries) from the stored measurements")
+    return 0
+
+
+def run_qa(args):
+    spec = spec_module.load(args.spec, ci_grid=args.ci_grid)
+    path = library_path(args)
+    notes_path = Path(args.notes) if args.notes else path.with_suffix(".notes.csv")
+    findings = qa.check(spec, args.corner, path, notes_path, args.build, args.netlists)
+    out = Path(args.build) / "report" / args.corner / "findings.csv"
+    qa.write(findings, out)
+    errors = [finding for finding in findings if finding.severity == "error"]
+    for finding in errors:
+        print(f"{finding.rule}: {finding.cell} {finding.pin}" + (f" from {finding.related}" if finding.related else "")
+              + f" {finding.edge} when {finding.condition or '(any)'}: {finding.value:.4g} {finding.unit}, "
+              f"{finding.detail} ({finding.run})")
+    counts = ", ".join(f"{sum(f.rule == rule for f in errors)} {rule}" for rule in qa.RULES)
+    print(f"{counts}; {len(findings) - len(errors)} info rows; written to {out}")
+    return 1 if errors else 0
+
+
+def run_reference(args):
+    spec = spec_module.load(args.spec, ci_grid=args.ci_grid)
+    corner = spec.corner(args.corner)
+    if not corner.kit_ships:
+        raise reference.ReferenceError(f"the kit ships no Liberty at {corner.name} ({corner.reason}), so power "
+                                       "cannot be compared there")
+    kit_path = spec_module.expand(spec.kit_liberty.format(corner=corner.name))
+    result = reference.compare(library_path(args), kit_path, floor_fj=float(spec.reference["energy_floor_fj"]))
+    out = Path(args.build) / "report" / corner.name
+    reference.write_report(result, out)
+    limit = float(spec.reference["power_median_pct"])
+    for cell, median in result.cell_medians.items():
+        print(f"{cell}: {result.cell_counts[cell]} matched entries, median {median:.2f} %")
+    print(f"power against the kit at {corner.name}: median {result.median_pct:.2f} % over "
+          f"{result.matched} entries (at most {limit:g} %), {len(result.unmatched)} groups without a counterpart; "
+          f"written to {out / 'power_vs_kit.csv'}")
+    failures = reference.check(result, limit)
+    for failure in failures:
+        print(f"error: {failure}")
+    return 1 if failures else 0
+
+
+def run_histograms(args):
+    spec = spec_module.load(args.spec)
+    report_folder = Path(args.build) / "report" / args.corner
+    _, summaries = report.histograms(report_folder, Path(args.signoff), args.corner,
+                                     float(spec.reference["power_median_pct"]))
+    for summary in summaries:
+        print(f"wrote {summary}")
+    return 0
 
 
 def main(argv=None):
@@ -110,10 +162,38 @@ def main(argv=None):
     check.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids")
     check.set_defaults(handler=run_validate)
 
-    notes = commands.add_parser("negative-energy", help="re-check the reason of every negative entry")
-    notes.add_argument("liberty")
-    notes.add_argument("notes")
-    notes.set_defaults(handler=run_notes)
+    write = commands.add_parser("write", help="write the Liberty file again from the stored measurements")
+    write.add_argument("spec")
+    write.add_argument("--corner", required=True)
+    write.add_argument("--build", default="build")
+    write.add_argument("--netlists", default="tests/cases/netlists")
+    write.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids")
+    write.set_defaults(handler=run_write)
+
+    rules = commands.add_parser("qa", help="QA rules on a written Liberty file; writes findings.csv")
+    rules.add_argument("spec")
+    rules.add_argument("liberty", nargs="?", help="default: build/lib/CORNER/gapel_CORNER.lib")
+    rules.add_argument("--corner", required=True)
+    rules.add_argument("--notes", help="default: the notes file beside the Liberty file")
+    rules.add_argument("--build", default="build")
+    rules.add_argument("--netlists", default="tests/cases/netlists")
+    rules.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids")
+    rules.set_defaults(handler=run_qa)
+
+    kit = commands.add_parser("reference", help="power against the kit's Liberty; writes power_vs_kit.csv")
+    kit.add_argument("spec")
+    kit.add_argument("liberty", nargs="?", help="default: build/lib/CORNER/gapel_CORNER.lib")
+    kit.add_argument("--corner", required=True)
+    kit.add_argument("--build", default="build")
+    kit.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids")
+    kit.set_defaults(handler=run_reference)
+
+    pictures = commands.add_parser("histograms", help="error histograms, after signoff run")
+    pictures.add_argument("spec")
+    pictures.add_argument("--corner", required=True)
+    pictures.add_argument("--build", default="build")
+    pictures.add_argument("--signoff", default="build/signoff/ci", help="the sign-off run's output folder")
+    pictures.set_defaults(handler=run_histograms)
 
     args = parser.parse_args(argv)
     try:

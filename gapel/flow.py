@@ -84,175 +84,6 @@ def direct_runs(models, pool):
     return measure_module.measure(pool, characterisers, points, {}, label="direct runs")
 
 
-# pin capacitance and leakage
-
-def capacitances(model, store):
-    out = {}
-    for point in model.capacitance:
-        measured = store[point.key()]
-        entry = out.setdefault(point.event.pin, {"rise": [], "fall": []})
-        entry["rise"].append(measured["cap_rise"])
-        entry["fall"].append(measured["cap_fall"])
-    return {pin: {"rise_capacitance": max(v["rise"]), "fall_capacitance": max(v["fall"]),
-                  "capacitance": max(max(v["rise"]), max(v["fall"]))} for pin, v in out.items()}
-
-
-def state_text(state):
-    return "&".join(("" if value else "!") + pin for pin, value in state)
-
-
-# negative entries
-
-def classify(entry, supply, load, vdd, output_rises, c_in, output_pin=True):
-    """Reason for a negative entry, from the measured supply energy (library units)."""
-    if entry >= 0:
-        return ""
-    beyond_load = supply - (load * vdd ** 2 if output_rises else 0.0)
-    if output_pin and not output_rises and beyond_load >= 0:
-        return "split"
-    if beyond_load < 0 and beyond_load >= -c_in * vdd ** 2:
-        return "gate return"
-    return "none"
-
-
-@dataclass
-class Note:
-    cell: str
-    pin: str
-    related: str
-    table: str
-    slew: float
-    load: float
-    entry: float
-    supply: float
-    c_in: float
-    reason: str
-
-
-NOTE_FIELDS = ["cell", "pin", "related_pin", "table", "slew", "load", "entry_fJ", "supply_fJ", "c_in_fF", "reason"]
-
-
-def write_notes(notes, path, energy_unit, cap_unit):
-    to_fj = energy_unit / 1e-15
-    to_ff = cap_unit / 1e-15
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(NOTE_FIELDS)
-        for n in notes:
-            writer.writerow([n.cell, n.pin, n.related, n.table, liberty.number(n.slew),
-                             "" if np.isnan(n.load) else liberty.number(n.load), f"{n.entry * to_fj:.4f}",
-                             f"{n.supply * to_fj:.4f}", f"{n.c_in * to_ff:.4f}", n.reason])
-
-
-# Liberty text of one cell
-
-def cell_lines(model, store, writer, vdd, notes):
-    cell = model.cell
-    caps = capacitances(model, store)
-    leakage = {point.state: store[point.key()]["leakage"] for point in model.leakage}
-    lines = [f'cell ("{cell.full_name}") {{', f"    area : {liberty.number(cell.area)};",
-             f"    cell_leakage_power : {liberty.number(float(np.mean(list(leakage.values()))))};"]
-    for state, value in leakage.items():
-        lines += ["    leakage_power () {", f"        value : {liberty.number(value)};",
-                  f'        when : "{state_text(state)}";', "    }"]
-    lines += ["    " + line for line in liberty.pg_pins()]
-
-    for pin in cell.inputs:
-        pin_caps = caps[pin]
-        lines += [f'    pin ("{pin}") {{', '        direction : "input";',
-                  f"        max_transition : {liberty.number(float(model.characteriser.spec.slew_index()[-1]))};",
-                  f"        capacitance : {liberty.number(pin_caps['capacitance'])};",
-                  f"        rise_capacitance : {liberty.number(pin_caps['rise_capacitance'])};",
-                  f"        fall_capacitance : {liberty.number(pin_caps['fall_capacitance'])};",
-                  '        related_ground_pin : "VGND";', '        related_power_pin : "VPWR";']
-        for group in model.hidden_groups:
-            if group.pin != pin:
-                continue
-            tables = group.tables(store)
-            direct = group.direct_tables(store)
-            lines.append("        internal_power () {")
-            when = fit.when(cell, group)
-            if when:
-                lines.append(f'            when : "{when}";')
-            for name, c_in, in_rises in (("rise_power", pin_caps["rise_capacitance"], True),
-                                         ("fall_power", pin_caps["fall_capacitance"], False)):
-                table = liberty.Table(group.slews, None, tables[name])
-                lines += writer.table(name, "power_inputs", table, 12)
-                for i, slew in enumerate(group.slews):
-                    reason = classify(tables[name][i], direct[name][i], 0.0, vdd, False, c_in,
-                                      output_pin=False)
-                    if reason:
-                        notes.append(Note(cell.full_name, pin, "", name, slew, float("nan"),
-                                          tables[name][i], direct[name][i], c_in, reason))
-            lines.append("        }")
-        lines.append("    }")
-
-    for out in cell.outputs:
-        # the characterised range is the limit
-        largest = max(float(group.loads[-1]) for group in model.arc_groups if group.output == out)
-        lines += [f'    pin ("{out}") {{', '        direction : "output";',
-                  f"        max_capacitance : {liberty.number(largest)};",
-                  f'        function : "{liberty.liberty_function(model.characteriser.spec.cells[cell.name]["function"][out])}";',
-                  '        related_ground_pin : "VGND";', '        related_power_pin : "VPWR";']
-        for group in model.arc_groups:
-            if group.output != out:
-                continue
-            tables = group.tables(store, vdd)
-            direct = group.direct_tables(store, vdd)
-            lines += ["        internal_power () {", f'            related_pin : "{group.pin}";']
-            when = fit.when(cell, group)
-            if when:
-                lines.append(f'            when : "{when}";')
-            for name in ("rise_power", "fall_power"):
-                rises = name == "rise_power"
-                table = liberty.Table(group.slews, group.loads, tables[name])
-                lines += writer.table(name, "power_outputs", table, 12)
-                # the input edge that makes this output edge; either edge for a non-unate arc
-                if group.sense == "non_unate":
-                    c_in = caps[group.pin]["capacitance"]
-                else:
-                    input_rises = rises == (group.sense == "positive_unate")
-                    c_in = caps[group.pin]["rise_capacitance" if input_rises else "fall_capacitance"]
-                supply = direct[f"{'rise' if rises else 'fall'}_supply"]
-                for i, slew in enumerate(group.slews):
-                    for j, load in enumerate(group.loads):
-                        reason = classify(tables[name][i, j], supply[i, j], load, vdd, rises, c_in)
-                        if reason:
-                            notes.append(Note(cell.full_name, out, group.pin, name, slew, load,
-                                              tables[name][i, j], supply[i, j], c_in, reason))
-            lines.append("        }")
-            lines += ["        timing () {", f'            related_pin : "{group.pin}";',
-                      f'            timing_sense : "{group.sense}";', '            timing_type : "combinational";']
-            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                table = liberty.Table(group.slews, group.loads, tables[name])
-                lines += writer.table(name, "delay", table, 12)
-            lines.append("        }")
-        lines.append("    }")
-    lines.append("}")
-    return lines
-
-
-def write_library(spec, corner, models, store, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    name = f"gapel_{corner.name}"
-    writer = liberty.Writer(name, spec.header, corner)
-    notes = []
-    for model in models:
-        writer.add_cell(cell_lines(model, store, writer, corner.vdd, notes))
-    path = folder / f"{name}.lib"
-    notes_path = folder / f"{name}.notes.csv"
-    text = writer.text()
-    # write beside and rename, so a failure leaves the last whole file in place
-    partial = folder / f".{name}.lib.partial"
-    partial.write_text(text)
-    partial_notes = folder / f".{name}.notes.partial"
-    write_notes(notes, partial_notes, spec.header.energy_unit, spec.header.cap_unit)
-    partial.replace(path)
-    partial_notes.replace(notes_path)
-    return path, notes_path, notes
-
-
 # refinement
 
 def quarter_steps(index, value):
@@ -335,6 +166,63 @@ def load_store(path):
     return store
 
 
+def save_grids(models, path):
+    """Published index and refinement lines of every group, so a written file can be made again."""
+    rows = []
+    for model in models:
+        for group in model.arc_groups:
+            rows.append({"cell": model.cell.name, "kind": "arc", "pin": group.pin, "output": group.output,
+                         "slews": list(map(float, group.slews)), "loads": list(map(float, group.loads)),
+                         "extra_slews": list(map(float, group.extra_slews)),
+                         "extra_loads": list(map(float, group.extra_loads))})
+        for group in model.hidden_groups:
+            rows.append({"cell": model.cell.name, "kind": "hidden", "pin": group.pin, "output": "",
+                         "slews": list(map(float, group.slews)), "extra_slews": list(map(float, group.extra_slews))})
+    Path(path).write_text(json.dumps(rows, indent=1))
+
+
+def restore_grids(models, path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"grids {path} are missing; run gapel run first")
+    try:
+        rows = {(row["cell"], row["kind"], row["pin"], row["output"]): row for row in json.loads(path.read_text())}
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"{path}: cannot read the grids: {error}") from error
+    for model in models:
+        groups = [("arc", group.pin, group.output, group) for group in model.arc_groups]
+        groups += [("hidden", group.pin, "", group) for group in model.hidden_groups]
+        for kind, pin, output, group in groups:
+            row = rows.get((model.cell.name, kind, pin, output))
+            if row is None:
+                raise FlowError(f"{path}: no grid for {model.cell.name} {kind} {pin} {output}".rstrip())
+            group.slews = np.asarray(row["slews"], dtype=float)
+            group.extra_slews = list(row["extra_slews"])
+            if kind == "arc":
+                group.loads = np.asarray(row["loads"], dtype=float)
+                group.extra_loads = list(row["extra_loads"])
+
+
+def written_models(spec, corner_name, build, netlists):
+    """The models of the cells that the last gapel run wrote, with its grids and measurements."""
+    report = Path(build) / "report" / corner_name
+    summary_path = report / "summary.json"
+    if not summary_path.is_file():
+        raise FlowError(f"summary {summary_path} is missing; run gapel run first")
+    summary = json.loads(summary_path.read_text())
+    names = [full[len(spec.prefix):] for full in summary["cells"] if full not in summary["left_out"]]
+    models = build_models(spec, spec.corner(corner_name), names, netlists)
+    restore_grids(models, report / "grids.json")
+    return models, load_store(report / "measurements.json")
+
+
+def write_corner(spec, corner_name, build, netlists):
+    """Write the Liberty file and notes again from the stored measurements, with no simulation."""
+    models, store = written_models(spec, corner_name, build, netlists)
+    corner = spec.corner(corner_name)
+    return liberty.write_library(spec, corner, models, store, Path(build) / "lib" / corner.name)
+
+
 def settle_doublings(models, store):
     """Points that settled only after their settle time was doubled, by kind and number of doublings."""
     counts = {}
@@ -361,7 +249,7 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
     for round_number in range(rounds + 1):
         points = [point for model in models for point in model.points()]
         measure_module.measure(pool, characterisers, points, store, label=f"{corner.name} round {round_number}")
-        path, notes_path, _ = write_library(spec, corner, models, store, build / "lib" / corner.name)
+        path, notes_path, _ = liberty.write_library(spec, corner, models, store, build / "lib" / corner.name)
         records = validate.validate(path, spec.header, models, store, corner.vdd)
         misses = [r for r in records if not r.ok]
         history.append({"round": round_number, "records": len(records), "misses": len(misses)})
@@ -374,7 +262,7 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
     if left_out:
         kept = [model for model in models if model.cell.full_name not in left_out]
         if kept:
-            path, notes_path, _ = write_library(spec, corner, kept, store, build / "lib" / corner.name)
+            path, notes_path, _ = liberty.write_library(spec, corner, kept, store, build / "lib" / corner.name)
             records = validate.validate(path, spec.header, kept, store, corner.vdd)
         else:
             path.unlink()
@@ -388,6 +276,7 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
             out.writerow([cell, corner.name, f"{record.ratio:.3f}", record.table, f"{record.slew:.6g}",
                           f"{record.load:.6g}", f"{record.table_value:.6g}", f"{record.direct:.6g}"])
     save_store(store, report / "measurements.json")
+    save_grids(models, report / "grids.json")
     doublings = settle_doublings(models, store)
     worst_miss = {cell: max(r.ratio for r in misses if r.cell == cell) for cell in left_out}
     summary = {"corner": corner.name, "cells": [m.cell.full_name for m in models], "left_out": left_out,

@@ -6,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+from . import fit
+from . import notes as notes_module
+
 HEADER_COPIED = [
     "technology", "delay_model", "time_unit", "voltage_unit", "leakage_power_unit", "current_unit",
     "pulling_resistance_unit", "capacitive_load_unit", "input_threshold_pct_fall",
@@ -134,6 +137,147 @@ def pg_pins():
 
 def liberty_function(text):
     return text.replace(" ", "")
+
+
+# the cells of one corner
+
+def capacitances(model, store):
+    out = {}
+    for point in model.capacitance:
+        measured = store[point.key()]
+        entry = out.setdefault(point.event.pin, {"rise": [], "fall": []})
+        entry["rise"].append(measured["cap_rise"])
+        entry["fall"].append(measured["cap_fall"])
+    return {pin: {"rise_capacitance": max(v["rise"]), "fall_capacitance": max(v["fall"]),
+                  "capacitance": max(max(v["rise"]), max(v["fall"]))} for pin, v in out.items()}
+
+
+def state_text(state):
+    return "&".join(("" if value else "!") + pin for pin, value in state)
+
+
+class CellWriter:
+    """Liberty text of one cell, with a note for each negative energy entry."""
+
+    def __init__(self, writer, header, vdd, notes):
+        self.writer = writer
+        self.vdd = vdd
+        self.notes = notes
+        self.to_fj = header.energy_unit / 1e-15
+        self.to_ff = header.cap_unit / 1e-15
+
+    def note(self, cell, pin, related, name, slew, load, entry, supply, c_in, output_pin, output_rises):
+        load_ff = 0.0 if np.isnan(load) else load * self.to_ff
+        reason = notes_module.reason_for(entry * self.to_fj, supply * self.to_fj, load_ff, c_in * self.to_ff,
+                                         self.vdd, output_pin, output_rises)
+        if reason:
+            self.notes.append(notes_module.Note(cell, pin, related, name, float(slew), float(load),
+                                                entry * self.to_fj, supply * self.to_fj, c_in * self.to_ff,
+                                                reason))
+
+    def input_pin(self, model, store, pin, caps):
+        cell = model.cell
+        lines = [f'    pin ("{pin}") {{', '        direction : "input";',
+                 f"        max_transition : {number(float(model.characteriser.spec.slew_index()[-1]))};",
+                 f"        capacitance : {number(caps['capacitance'])};",
+                 f"        rise_capacitance : {number(caps['rise_capacitance'])};",
+                 f"        fall_capacitance : {number(caps['fall_capacitance'])};",
+                 '        related_ground_pin : "VGND";', '        related_power_pin : "VPWR";']
+        for group in model.hidden_groups:
+            if group.pin != pin:
+                continue
+            tables = group.tables(store)
+            direct = group.direct_tables(store)
+            lines.append("        internal_power () {")
+            when = fit.when(cell, group)
+            if when:
+                lines.append(f'            when : "{when}";')
+            for name, c_in in (("rise_power", caps["rise_capacitance"]), ("fall_power", caps["fall_capacitance"])):
+                lines += self.writer.table(name, "power_inputs", Table(group.slews, None, tables[name]), 12)
+                for i, slew in enumerate(group.slews):
+                    self.note(cell.full_name, pin, "", name, slew, float("nan"), tables[name][i],
+                              direct[name][i], c_in, False, False)
+            lines.append("        }")
+        return lines + ["    }"]
+
+    def output_pin(self, model, store, out, caps):
+        cell = model.cell
+        function = model.characteriser.spec.cells[cell.name]["function"][out]
+        # the characterised range is the limit
+        largest = max(float(group.loads[-1]) for group in model.arc_groups if group.output == out)
+        lines = [f'    pin ("{out}") {{', '        direction : "output";',
+                 f"        max_capacitance : {number(largest)};",
+                 f'        function : "{liberty_function(function)}";',
+                 '        related_ground_pin : "VGND";', '        related_power_pin : "VPWR";']
+        for group in model.arc_groups:
+            if group.output != out:
+                continue
+            tables = group.tables(store, self.vdd)
+            direct = group.direct_tables(store, self.vdd)
+            lines += ["        internal_power () {", f'            related_pin : "{group.pin}";']
+            when = fit.when(cell, group)
+            if when:
+                lines.append(f'            when : "{when}";')
+            for name in ("rise_power", "fall_power"):
+                rises = name == "rise_power"
+                lines += self.writer.table(name, "power_outputs", Table(group.slews, group.loads, tables[name]), 12)
+                # the input edge that makes this output edge; either edge for a non-unate arc
+                if group.sense == "non_unate":
+                    c_in = caps[group.pin]["capacitance"]
+                else:
+                    input_rises = rises == (group.sense == "positive_unate")
+                    c_in = caps[group.pin]["rise_capacitance" if input_rises else "fall_capacitance"]
+                supply = direct[f"{'rise' if rises else 'fall'}_supply"]
+                for i, slew in enumerate(group.slews):
+                    for j, load in enumerate(group.loads):
+                        self.note(cell.full_name, out, group.pin, name, slew, load, tables[name][i, j],
+                                  supply[i, j], c_in, True, rises)
+            lines.append("        }")
+            lines += ["        timing () {", f'            related_pin : "{group.pin}";',
+                      f'            timing_sense : "{group.sense}";', '            timing_type : "combinational";']
+            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                lines += self.writer.table(name, "delay", Table(group.slews, group.loads, tables[name]), 12)
+            lines.append("        }")
+        return lines + ["    }"]
+
+    def cell(self, model, store):
+        cell = model.cell
+        caps = capacitances(model, store)
+        leakage = {point.state: store[point.key()]["leakage"] for point in model.leakage}
+        lines = [f'cell ("{cell.full_name}") {{', f"    area : {number(cell.area)};",
+                 f"    cell_leakage_power : {number(float(np.mean(list(leakage.values()))))};"]
+        for state, value in leakage.items():
+            lines += ["    leakage_power () {", f"        value : {number(value)};",
+                      f'        when : "{state_text(state)}";', "    }"]
+        lines += ["    " + line for line in pg_pins()]
+        for pin in cell.inputs:
+            lines += self.input_pin(model, store, pin, caps[pin])
+        for out in cell.outputs:
+            lines += self.output_pin(model, store, out, caps)
+        return lines + ["}"]
+
+
+def write_library(spec, corner, models, store, folder):
+    """gapel_CORNER.lib and its notes file, each written beside and renamed into place."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    name = f"gapel_{corner.name}"
+    writer = Writer(name, spec.header, corner)
+    notes = []
+    cells = CellWriter(writer, spec.header, corner.vdd, notes)
+    for model in models:
+        writer.add_cell(cells.cell(model, store))
+    path = folder / f"{name}.lib"
+    notes_path = folder / f"{name}.notes.csv"
+
+    # a failure leaves the last whole files in place
+    partial = folder / f".{name}.lib.partial"
+    partial.write_text(writer.text())
+    partial_notes = folder / f".{name}.notes.partial"
+    notes_module.write(notes, partial_notes)
+    partial.replace(path)
+    partial_notes.replace(notes_path)
+    return path, notes_path, notes
 
 
 # reading

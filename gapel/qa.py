@@ -1,92 +1,361 @@
-"""QA rules on a written Liberty file."""
+"""QA rules on a written Liberty file, its notes and the measurements of the run that wrote it."""
 
 import csv
-import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import liberty
+from . import cells as logic
+from . import flow, liberty, notes as notes_module, spec as spec_module, validate
+from .characterise import off_grid_pairs
 
-REASONS = ("split", "gate return", "second output")
+RULES = ("missing_hidden_power", "negative_energy", "rise_fall_swapped", "uncovered_when")
+COLUMNS = ["rule", "severity", "cell", "pin", "related_pin", "edge", "condition", "slew", "load", "value",
+           "unit", "run", "detail"]
+OTHER_EDGE = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
+              "rise_transition": "fall_transition", "fall_transition": "rise_transition"}
 
 
 class QAError(Exception):
     pass
 
 
-def read_notes(path):
+@dataclass
+class Finding:
+    rule: str
+    severity: str       # error or info
+    cell: str
+    pin: str
+    related: str
+    edge: str
+    condition: str
+    slew: float         # library units, NaN where the finding has no one point
+    load: float
+    value: float
+    unit: str
+    run: str
+    detail: str = ""
+
+    def row(self):
+        def text(value):
+            return "" if value is None or np.isnan(value) else f"{value:.6g}"
+        return [self.rule, self.severity, self.cell, self.pin, self.related, self.edge, self.condition,
+                text(self.slew), text(self.load), f"{self.value:.6g}", self.unit, self.run, self.detail]
+
+
+@dataclass
+class Written:
+    """What the rules read of one written Liberty file."""
+
+    path: Path
+    tables: dict
+    pins: dict
+    header: spec_module.Header
+    vdd: float
+
+    @property
+    def to_fj(self):
+        return self.header.energy_unit / 1e-15
+
+    def groups(self, cell, pin, kind):
+        """(related_pin, when) of every group of a kind on a pin."""
+        return sorted({(key[2], key[5]) for key in self.tables if key[:2] == (cell, pin) and key[3] == kind})
+
+
+def read_written(path):
     path = Path(path)
-    if not path.is_file():
-        raise QAError(f"notes file {path} is missing")
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        expected = ["cell", "pin", "related_pin", "table", "slew", "load", "entry_fJ", "supply_fJ",
-                    "c_in_fF", "reason"]
-        if reader.fieldnames != expected:
-            raise QAError(f"{path}: columns {reader.fieldnames} are not {expected}")
-        rows = {}
-        for number, row in enumerate(reader, start=2):
-            try:
-                load = float(row["load"]) if row["load"] else float("nan")
-                key = (row["cell"], row["pin"], row["related_pin"], row["table"],
-                       round(float(row["slew"]), 6), round(load, 9) if row["load"] else "")
-                rows[key] = dict(row, entry=float(row["entry_fJ"]), supply=float(row["supply_fJ"]),
-                                 c_in=float(row["c_in_fF"]), load_value=load)
-            except ValueError as error:
-                raise QAError(f"{path}:{number}: {error}") from error
+    try:
+        library = liberty.read(path)
+        header = spec_module.read_header(path)
+        tables = liberty.tables(library)
+    except (liberty.LibertyError, spec_module.SpecError) as error:
+        raise QAError(f"{path}: {error}") from error
+    voltages = [float(group.get("voltage")) for group in library.get_groups("operating_conditions")
+                if group.get("voltage") is not None]
+    if len(set(voltages)) != 1:
+        raise QAError(f"{path}: expected one operating voltage, found {voltages}")
+    return Written(path, tables, liberty.pin_attributes(library), header, voltages[0] * header.voltage_unit)
+
+
+def covered(when, event):
+    """Whether a `when` holds in the event's side state, with the switching pin at either level."""
+    side = dict(event.side)
+    try:
+        return any(logic.covers(when, {**side, event.pin: level}) for level in (False, True))
+    except logic.LogicError as error:
+        raise QAError(f"when \"{when}\" of pin {event.pin}: {error}") from error
+
+
+def condition(event):
+    return liberty.state_text(event.side) or "(none)"
+
+
+class Runs:
+    """The stored runs of each event, by kind, cell, event and output, in the run's units."""
+
+    def __init__(self, store, path, header):
+        self.path = path
+        self.to_fj = header.energy_unit / 1e-15
+        self.cap_ff = header.cap_unit / 1e-15
+        self.runs = {}
+        for key, values in store.items():
+            if key[0] in ("arc", "hidden"):
+                self.runs.setdefault(key[:4], []).append((key[4], key[5], values))
+
+    def of(self, kind, cell, event, output=""):
+        found = self.runs.get((kind, cell, event.label(), output))
+        if not found:
+            raise QAError(f"{self.path}: no {kind} run of {cell} {event.label()} {output}".rstrip())
+        return sorted(found, key=lambda run: (run[0], run[1]))
+
+
+def run_label(kind, cell, event, output, slew, load=None):
+    text = f"{kind} {cell} {event.label()}" + (f" {output}" if output else "") + f" at {slew:g}"
+    return text + (f", {load:g}" if load is not None else "")
+
+
+# missing_hidden_power and the hidden energy of every state
+
+def greatest(runs, edge, to_fj):
+    """The hidden run whose energy on an input edge is greatest in magnitude: (slew, load, fJ)."""
+    name = f"supply_{'a' if edge == 'rise' else 'b'}"
+    slew, load, values = max(runs, key=lambda run: abs(run[2][name]))
+    return slew, load, values[name] * to_fj
+
+
+def hidden_findings(models, written, runs, threshold_fj):
+    findings = []
+    for model in models:
+        cell = model.cell
+        for event in (e for e in model.events if e.kind == "hidden"):
+            found = runs.of("hidden", cell.name, event)
+            groups = written.groups(cell.full_name, event.pin, "internal_power")
+            for edge in ("rise", "fall"):
+                slew, load, energy = greatest(found, edge, runs.to_fj)
+                if abs(energy) <= threshold_fj or any(covered(when, event) for _, when in groups):
+                    continue
+                findings.append(Finding(
+                    "missing_hidden_power", "error", cell.full_name, event.pin, "", edge, condition(event),
+                    slew, float("nan"), energy, "fJ", run_label("hidden", cell.name, event, "", slew),
+                    f"no internal_power group on {event.pin} covers this state; its greatest energy over "
+                    f"{len(found)} runs is above {threshold_fj:g} fJ"))
+    return findings
+
+
+def hidden_energies(models, written, runs):
+    """Info rows: the measured energy of every hidden state at each published slew of its pin."""
+    rows = []
+    for model in models:
+        cell = model.cell
+        published = {group.pin: group.slews for group in model.hidden_groups}
+        for event in (e for e in model.events if e.kind == "hidden"):
+            slews = published[event.pin]
+            for slew, load, values in runs.of("hidden", cell.name, event):
+                if not np.any(np.isclose(slews, slew, rtol=1e-9, atol=0)):
+                    continue
+                for edge, name in (("rise", "supply_a"), ("fall", "supply_b")):
+                    rows.append(Finding("hidden_energy", "info", cell.full_name, event.pin, "", edge,
+                                        condition(event), slew, float("nan"), values[name] * runs.to_fj,
+                                        "fJ", run_label("hidden", cell.name, event, "", slew)))
     return rows
 
 
-def reason_holds(reason, table, output_pin, supply, load_pf, c_in, vdd):
-    """Whether the measured numbers (fJ, pF, fF, V) bear out a stated reason."""
-    rises = table == "rise_power" and output_pin
-    beyond_load = supply - (load_pf * 1e3 * vdd ** 2 if rises else 0.0)
-    if reason == "split":
-        return output_pin and table == "fall_power" and supply >= 0
-    if reason == "gate return":
-        return -c_in * vdd ** 2 <= beyond_load < 0
-    return False
+# negative_energy
 
-
-def negative_energy(liberty_path, notes_path):
-    """Findings for negative entries with no reason, or a reason the numbers do not bear out."""
-    library = liberty.read(liberty_path)
-    text = Path(liberty_path).read_text()
-    match = re.search(r"nom_voltage\s*:\s*([0-9.]+)", text)
-    if not match:
-        raise QAError(f"{liberty_path}: no nom_voltage")
-    vdd = float(match.group(1))
-    if not re.search(r'capacitive_load_unit\s*\(\s*1(\.0*)?\s*,\s*"?pf"?\s*\)', text) or \
-            not re.search(r'voltage_unit\s*:\s*"?1V"?\s*;', text):
-        raise QAError(f"{liberty_path}: the re-check reads loads in pF, volts in V and energies in pJ")
-    notes = read_notes(notes_path)
-    pins = liberty.pin_attributes(library)
+def negative_findings(written, notes):
     findings = []
-    for (cell, pin, related, kind, table_name, _), table in liberty.tables(library).items():
+    for (cell, pin, related, kind, name, when), table in written.tables.items():
         if kind != "internal_power":
             continue
-        output_pin = pins[(cell, pin)]["direction"] == "output"
+        output_pin = written.pins[(cell, pin)]["direction"] == "output"
         for position, value in np.ndenumerate(table.values):
             if value >= 0:
                 continue
-            slew = table.index_1[position[0]]
-            load = table.index_2[position[1]] if table.index_2 is not None else None
-            key = (cell, pin, related, table_name, round(slew, 6), round(load, 9) if load is not None else "")
-            where = f"{cell} {pin}" + (f" from {related}" if related else "") + \
-                f" {table_name} at {slew:g} ns" + (f", {load:g} pF" if load is not None else "")
-            note = notes.get(key)
+            slew = float(table.index_1[position[0]])
+            load = float(table.index_2[position[1]]) if table.index_2 is not None else float("nan")
+            entry = value * written.to_fj
+            note = notes.get(notes_module.note_key(cell, pin, related, name, slew, load))
+            edge = name.split("_")[0]
+
+            def finding(detail, supply=float("nan")):
+                run = f"notes of {written.path.name}" if np.isnan(supply) else f"supply {supply:.4f} fJ in the notes"
+                return Finding("negative_energy", "error", cell, pin, related, edge, when, slew, load, entry,
+                               "fJ", run, detail)
+
             if note is None:
-                findings.append(f"{where}: {value * 1e3:.3f} fJ has no note")
-                continue
-            if abs(note["entry"] - value * 1e3) > 1e-3 * max(1.0, abs(value * 1e3)):
-                findings.append(f"{where}: the note gives {note['entry']:.3f} fJ, the table {value * 1e3:.3f} fJ")
-                continue
-            if note["reason"] not in REASONS:
-                findings.append(f"{where}: {value * 1e3:.3f} fJ has no reason (supply {note['supply']:.3f} fJ)")
-                continue
-            if not reason_holds(note["reason"], table_name, output_pin, note["supply"], load or 0.0,
-                                note["c_in"], vdd):
-                findings.append(f"{where}: reason '{note['reason']}' does not hold for supply "
-                                f"{note['supply']:.3f} fJ and C_in {note['c_in']:.3f} fF")
+                findings.append(finding("negative entry with no note"))
+            elif abs(note.entry_fj - entry) > 1e-3 * max(1.0, abs(entry)):
+                findings.append(finding(f"the note gives {note.entry_fj:.3f} fJ", note.supply_fj))
+            elif note.reason not in notes_module.REASONS:
+                findings.append(finding(f"no reason (the note says '{note.reason}')", note.supply_fj))
+            else:
+                load_ff = 0.0 if np.isnan(load) else load * written.header.cap_unit / 1e-15
+                if not notes_module.holds(note.reason, note.supply_fj, load_ff, note.c_in_ff, written.vdd,
+                                          output_pin, edge == "rise"):
+                    findings.append(finding(f"reason '{note.reason}' does not hold for supply {note.supply_fj:.3f} "
+                                            f"fJ and C_in {note.c_in_ff:.3f} fF", note.supply_fj))
     return findings
+
+
+# rise_fall_swapped
+
+def load_slope(table, header):
+    """Mean over slews of the energy's slope against load over the upper half of the load index (J/F)."""
+    loads = np.asarray(table.index_2, dtype=float) * header.cap_unit
+    start = min(len(loads) // 2, len(loads) - 2)
+    if start < 0:
+        raise QAError(f"an energy table with {len(loads)} loads has no slope")
+    values = np.asarray(table.values, dtype=float) * header.energy_unit
+    return float(np.mean([np.polyfit(loads[start:], row[start:], 1)[0] for row in values]))
+
+
+def nearer_other(value, own, other):
+    """Whether a value lies further from its own expected value than from the other edge's."""
+    return abs(value - own) > abs(value - other)
+
+
+def slope_findings(written):
+    findings = []
+    half = written.vdd ** 2 / 2
+    for (cell, pin, related, kind, name, when), table in written.tables.items():
+        if kind != "internal_power" or table.index_2 is None:
+            continue
+        rises = name == "rise_power"
+        slope = load_slope(table, written.header)
+        own, other = (half, -half) if rises else (-half, half)
+        if nearer_other(slope, own, other):
+            findings.append(Finding(
+                "rise_fall_swapped", "error", cell, pin, related, "rise" if rises else "fall", when,
+                float("nan"), float("nan"), slope, "fJ/fF", f"{name} table of {written.path.name}",
+                f"slope over the upper half of the load index lies nearer {other:+.3f} fJ/fF "
+                f"than its own {own:+.3f} fJ/fF"))
+    return findings
+
+
+def timing_findings(models, written, store):
+    """Delay and transition tables against both edges' direct runs at the validation points."""
+    findings = []
+    for model in models:
+        full_name = model.cell.full_name
+        for group in model.arc_groups:
+            for name, other in OTHER_EDGE.items():
+                try:
+                    table = validate.find_table(written.tables, full_name, group.output, group.pin, "timing", name)
+                    what = f"{full_name} {group.pin}->{group.output} {name}"
+                    table.index_1 = validate.snap(table.index_1, group.slews, what)
+                    table.index_2 = validate.snap(table.index_2, group.loads, what)
+                except validate.ValidationError as error:
+                    raise QAError(f"{written.path}: {error}") from error
+                points = [(i, j) for i in range(len(table.index_1)) for j in range(len(table.index_2))]
+                distances = {name: [], other: []}
+                try:
+                    direct = group.direct_tables(store, written.vdd, table.index_1, table.index_2)
+                    for i, j in points:
+                        for edge in (name, other):
+                            distances[edge].append(abs(table.values[i, j] - direct[edge][i, j]))
+                    for slew, load in off_grid_pairs(table.index_1, table.index_2):
+                        off = group.direct_tables(store, written.vdd, [slew], [load])
+                        value = liberty.bilinear(table, slew, load)
+                        for edge in (name, other):
+                            distances[edge].append(abs(value - off[edge][0, 0]))
+                except KeyError as error:
+                    raise QAError(f"no direct run of {full_name} {group.pin}->{group.output} at a "
+                                  f"validation point of {name}") from error
+                own_mean, other_mean = np.mean(distances[name]), np.mean(distances[other])
+                if other_mean < own_mean:
+                    to_ps = written.header.time_unit / 1e-12
+                    findings.append(Finding(
+                        "rise_fall_swapped", "error", full_name, group.output, group.pin, name.split("_")[-1]
+                        if name.startswith("cell") else name.split("_")[0], "", float("nan"), float("nan"),
+                        own_mean * to_ps, "ps", f"direct runs at {len(distances[name])} validation points",
+                        f"mean distance to its own direct runs {own_mean * to_ps:.3f} ps, to {other}'s "
+                        f"{other_mean * to_ps:.3f} ps"))
+    return findings
+
+
+# uncovered_when
+
+def event_energy(runs, edge_rises, to_fj, vdd, cap_ff):
+    """The run whose internal energy on an output edge is greatest in magnitude: (slew, load, fJ)."""
+    best = None
+    for slew, load, values in runs:
+        for suffix in ("a", "b"):
+            if bool(values[f"rises_{suffix}"]) != edge_rises:
+                continue
+            energy = values[f"supply_{suffix}"] * to_fj - load * cap_ff * vdd ** 2 / 2
+            if best is None or abs(energy) > abs(best[2]):
+                best = (slew, load, energy)
+    return best
+
+
+def uncovered_findings(models, written, runs):
+    findings = []
+    for model in models:
+        cell = model.cell
+        for event in model.events:
+            if event.kind == "hidden":
+                groups = written.groups(cell.full_name, event.pin, "internal_power")
+                if any(covered(when, event) for _, when in groups):
+                    continue
+                found = runs.of("hidden", cell.name, event)
+                slew, _, energy = greatest(found, "rise", runs.to_fj)
+                findings.append(Finding(
+                    "uncovered_when", "error", cell.full_name, event.pin, "", "rise", condition(event), slew,
+                    float("nan"), energy, "fJ", run_label("hidden", cell.name, event, "", slew),
+                    f"no internal_power group on {event.pin} covers this hidden state"))
+                continue
+            for output, _ in event.outputs:
+                for kind in ("internal_power", "timing"):
+                    groups = [(related, when) for related, when in written.groups(cell.full_name, output, kind)
+                              if related == event.pin]
+                    if any(covered(when, event) for _, when in groups):
+                        continue
+                    found = runs.of("arc", cell.name, event, output)
+                    slew, load, energy = event_energy(found, True, runs.to_fj, written.vdd, runs.cap_ff)
+                    findings.append(Finding(
+                        "uncovered_when", "error", cell.full_name, output, event.pin, "rise", condition(event),
+                        slew, load, energy, "fJ", run_label("arc", cell.name, event, output, slew, load),
+                        f"no {kind} group of {output} related to {event.pin} covers this state"))
+    return findings
+
+
+# the whole list
+
+def check(spec, corner_name, liberty_path, notes_path, build, netlists):
+    """Every finding of the four rules, and the info rows, for the cells of a written file."""
+    written = read_written(liberty_path)
+    units = ("time_unit", "cap_unit", "voltage_unit")
+    if any(not np.isclose(getattr(written.header, unit), getattr(spec.header, unit)) for unit in units):
+        raise QAError(f"{liberty_path}: written in other units than the kit header that its run used")
+    try:
+        notes = notes_module.read(notes_path)
+        models, store = flow.written_models(spec, corner_name, build, netlists)
+    except (notes_module.NotesError, flow.FlowError, spec_module.SpecError) as error:
+        raise QAError(str(error)) from error
+
+    written_cells = {key[0] for key in written.tables}
+    modelled = {model.cell.full_name for model in models}
+    if written_cells - modelled:
+        raise QAError(f"{liberty_path}: cells {sorted(written_cells - modelled)} are not among the run's cells")
+    models = [model for model in models if model.cell.full_name in written_cells]
+    if not models:
+        raise QAError(f"{liberty_path}: holds no cell of the run")
+
+    runs = Runs(store, Path(build) / "report" / corner_name / "measurements.json", spec.header)
+    threshold = float(spec.qa["hidden_energy_fj"])
+    errors = (hidden_findings(models, written, runs, threshold) + negative_findings(written, notes)
+              + slope_findings(written) + timing_findings(models, written, store)
+              + uncovered_findings(models, written, runs))
+    errors.sort(key=lambda f: (RULES.index(f.rule), f.cell, f.pin, f.related, f.edge, f.condition))
+    return errors + hidden_energies(models, written, runs)
+
+
+def write(findings, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for finding in findings:
+            writer.writerow(finding.row())

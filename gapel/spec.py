@@ -13,6 +13,8 @@ class SpecError(Exception):
     pass
 
 
+QA_KEYS = ("hidden_energy_fj",)
+REFERENCE_KEYS = ("power_median_pct", "energy_floor_fj")
 SIMULATION_KEYS = ("step_ramp_share", "step_output_share", "step_least_ps", "step_ramp_greatest_ps",
                    "step_greatest_ps", "transition_factor", "settle_factor",
                    "settle_min_ns", "settle_share", "settle_energy_share", "settle_energy_fj",
@@ -61,6 +63,8 @@ class Spec:
     grids: dict
     cells: dict
     simulation: dict
+    qa: dict
+    reference: dict
     header: Header
 
     def corner(self, name):
@@ -188,6 +192,11 @@ def load(path, ci_grid=False):
             value = simulation.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
                 raise SpecError(f"{path}: simulation setting {key} is missing or not a positive number")
+        for section, keys in (("qa", QA_KEYS), ("reference", REFERENCE_KEYS)):
+            for key in keys:
+                value = data[section].get(key)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                    raise SpecError(f"{path}: {section} setting {key} is missing or not a positive number")
         if not simulation["step_least_ps"] < simulation["step_ramp_greatest_ps"] <= simulation["step_greatest_ps"]:
             raise SpecError(f"{path}: the step bounds must rise from step_least_ps to step_ramp_greatest_ps "
                             "and step_greatest_ps")
@@ -199,4 +208,5 @@ def load(path, ci_grid=False):
     header_path = expand(kit["header"])
     return Spec(path=path, models=expand(kit["models"]), header_path=header_path,
                 kit_liberty=kit["liberty"], prefix=kit["prefix"], corners=corners, grids=grids,
-                cells=cells, simulation=simulation, header=read_header(header_path))
+                cells=cells, simulation=simulation, qa=data["qa"], reference=data["reference"],
+                header=read_header(header_path))

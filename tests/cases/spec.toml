@@ -82,6 +82,16 @@ capacitance_slew = 0.1
 refine_rounds = 3
 workers = 0
 
+# QA: a hidden event above this energy must lie under an internal_power group of its pin
+[qa]
+hidden_energy_fj = 0.5
+
+# power against the kit's Liberty of the same corner: the median of
+# |ours - kit| / max(|kit|, energy_floor_fj) over all matched entries
+[reference]
+power_median_pct = 40.0
+energy_floor_fj = 0.5
+
 [cell.inv_8]
 area = 11.2608
 load = "load_x8"

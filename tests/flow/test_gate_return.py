@@ -4,7 +4,7 @@ import csv
 
 import numpy as np
 
-from gapel import qa
+from gapel import notes, qa
 
 CELL = "inv_8"
 FULL_NAME = "sky130_fd_sc_hd__inv_8"
@@ -67,11 +67,10 @@ def test_gate_return_entry_hand_value(build):
 
 
 def test_negative_energy_recheck_passes(build):
-    findings = qa.negative_energy(build.liberty_path, build.notes_path)
-    result = build.gapel("negative-energy", build.liberty_path, build.notes_path)
-    output = result.stdout + result.stderr
+    stated = notes.read(build.notes_path)
+    findings = qa.negative_findings(qa.read_written(build.liberty_path), stated)
+    negative = list(stated.values())
 
-    print(f"\nnegative_energy: {len(findings)} findings from qa, gapel negative-energy exit {result.returncode}")
-    assert findings == []
-    assert result.returncode == 0, output
-    assert "0 negative_energy findings" in result.stdout, output
+    print(f"\nnegative_energy: {len(findings)} findings over {len(negative)} negative entries")
+    assert negative and findings == []
+    assert {entry.reason for entry in negative} <= {"split", "gate return"}

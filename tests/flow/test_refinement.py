@@ -39,7 +39,7 @@ def test_off_grid_miss_grows_the_written_index(tmp_path):
     first_points = {p.key(): p for m in models for p in m.points()}
     characterise.measure(pool, characterisers, list(first_points.values()), store)
     assert pool.hits == 0 and pool.simulated == len(first_points)
-    path, _, _ = flow.write_library(spec, corner, models, store, tmp_path / "lib")
+    path, _, _ = liberty.write_library(spec, corner, models, store, tmp_path / "lib")
     records = validate.validate(path, spec.header, models, store, corner.vdd)
     off_grid = [r for r in records if r.kind == "off_grid" and not r.ok]
     assert off_grid, "the coarse grid was expected to miss between published points"
@@ -62,7 +62,7 @@ def test_off_grid_miss_grows_the_written_index(tmp_path):
     assert again.hits == len(later & earlier) > 0
     assert again.simulated == len(later - earlier) > 0
 
-    path, _, _ = flow.write_library(spec, corner, models, store, tmp_path / "lib")
+    path, _, _ = liberty.write_library(spec, corner, models, store, tmp_path / "lib")
     grown = validate.validate(path, spec.header, models, store, corner.vdd)
     table = liberty.tables(liberty.read(path))[
         ("sky130_fd_sc_hd__inv_8", "Y", "A", "timing", "cell_fall", "")]

@@ -2,39 +2,6 @@ import numpy as np
 import pytest
 
 from gapel import cells, characterise, flow
-from gapel.flow import classify
-
-VDD = 1.8
-C_IN = 0.002                    # pF
-RETURN = C_IN * VDD ** 2        # 6.48 fJ, in pJ
-
-
-# reasons of negative entries, in library units (pJ, pF)
-
-@pytest.mark.parametrize("entry, supply, load, rises, reason", [
-    # positive entries need no reason
-    (0.0011, -0.0020, 0.005, False, ""),
-    (0.0, -0.0020, 0.005, False, ""),
-    # falling output whose supply energy is not negative
-    (-0.0035, 0.0009, 0.005, False, "split"),
-    (-0.0040, 0.0, 0.005, False, "split"),
-    # charge back into VPWR, within C_in*VDD^2
-    (-0.0021, -0.5 * RETURN, 0.005, False, "gate return"),
-    (-0.0013, 0.005 * VDD ** 2 - 0.3 * RETURN, 0.005, True, "gate return"),
-    (-0.0009, -0.9 * RETURN, 0.0, False, "gate return"),
-    # more returned than the gate can hold
-    (-0.0070, -1.5 * RETURN, 0.005, False, "none"),
-    (-0.0030, 0.005 * VDD ** 2 - 2.0 * RETURN, 0.005, True, "none"),
-    # a rising output cannot borrow the split
-    (-0.0002, 0.005 * VDD ** 2 + 0.0004, 0.005, True, "none"),
-])
-def test_classify(entry, supply, load, rises, reason):
-    assert classify(entry, supply, load, VDD, rises, C_IN) == reason
-
-
-def test_classify_gate_return_edge():
-    assert classify(-0.001, -RETURN, 0.0, VDD, False, C_IN) == "gate return"
-    assert classify(-0.001, -RETURN * 1.001, 0.0, VDD, False, C_IN) == "none"
 
 
 # refinement steps

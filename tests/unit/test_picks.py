@@ -3,7 +3,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from gapel import cells, flow, fit, validate
+from gapel import cells, fit, liberty, validate
 from gapel.characterise import Point
 
 LOADS = np.array([0.001, 0.01])
@@ -68,7 +68,7 @@ def capacitance_model(values):
                                     [(0.0019, 0.0023), (0.0021, 0.0017)]])
 def test_capacitances_take_largest_state(values):
     model, store = capacitance_model(values)
-    caps = flow.capacitances(model, store)["A"]
+    caps = liberty.capacitances(model, store)["A"]
     assert caps["rise_capacitance"] == 0.0021
     assert caps["fall_capacitance"] == 0.0023
     assert caps["capacitance"] == 0.0023

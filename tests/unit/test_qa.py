@@ -1,129 +1,258 @@
+import json
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from gapel import flow, liberty, qa, spec
-from gapel.qa import QAError, reason_holds
+from gapel import cells, liberty, notes, qa, spec
+from gapel.qa import QAError
 
 VDD = 1.8
-
-
-# reasons, in fJ, pF, fF and V
-
-def test_split_holds_for_falling_output():
-    assert reason_holds("split", "fall_power", True, 0.0, 0.005, 2.0, VDD)
-    assert reason_holds("split", "fall_power", True, 0.8, 0.005, 2.0, VDD)
-
-
-def test_split_fails():
-    assert not reason_holds("split", "fall_power", True, -0.01, 0.005, 2.0, VDD)
-    assert not reason_holds("split", "rise_power", True, 0.8, 0.005, 2.0, VDD)
-    assert not reason_holds("split", "fall_power", False, 0.8, float("nan"), 2.0, VDD)
-
-
-@pytest.mark.parametrize("table, output_pin, load", [
-    ("fall_power", True, 0.005), ("rise_power", False, 0.0), ("fall_power", False, 0.0)])
-def test_gate_return_bound(table, output_pin, load):
-    c_in = 2.0
-    limit = -c_in * VDD ** 2
-    assert reason_holds("gate return", table, output_pin, limit, load, c_in, VDD)
-    assert reason_holds("gate return", table, output_pin, 0.5 * limit, load, c_in, VDD)
-    assert not reason_holds("gate return", table, output_pin, limit * (1 + 1e-9), load, c_in, VDD)
-    assert not reason_holds("gate return", table, output_pin, 0.3, load, c_in, VDD)
-    assert not reason_holds("gate return", table, output_pin, 0.0, load, c_in, VDD)
-
-
-def test_gate_return_on_rising_output():
-    # a rising output first draws C*VDD^2 for its load, which is 16.2 fJ for 0.005 pF at 1.8 V
-    c_in, load = 2.0, 0.005
-    drawn = load * 1e3 * VDD ** 2
-    assert reason_holds("gate return", "rise_power", True, drawn - 3.0, load, c_in, VDD)
-    assert not reason_holds("gate return", "rise_power", True, drawn - 7.0, load, c_in, VDD)
-    assert not reason_holds("gate return", "rise_power", True, drawn + 0.5, load, c_in, VDD)
-
-
-def test_unknown_reason_fails():
-    assert not reason_holds("no reason", "fall_power", True, 0.8, 0.005, 2.0, VDD)
-
-
-# negative_energy on a written file
-
 SLEWS = np.array([0.01, 0.1])
-LOADS = np.array([0.0005, 0.005])
+LOADS = np.array([0.0005, 0.002, 0.005, 0.01])
+CELL = SimpleNamespace(name="nand2", full_name="unit__nand2", inputs=["A", "B"])
+
+# A switches Y only with B high; with B low it is hidden
+HIDDEN = cells.Event("A", (("B", False),), ())
+ARC = cells.Event("A", (("B", True),), (("Y", "negative_unate"),))
 
 
-def write_library(folder, header):
+def power_table(name, values, indent=12, index_2=LOADS):
+    return name, liberty.Table(SLEWS, index_2, np.asarray(values, dtype=float)), indent
+
+
+def write_library(folder, header, hidden_when=None, output_when="B", rise=None, fall=None, timing=True):
+    """unit__nand2 with an optional hidden group on A and one output group from A."""
     corner = spec.Corner("tt_025C_1v80", "tt", VDD, 25.0, True)
     writer = liberty.Writer("gapel_unit", header, corner)
-    rise = liberty.Table(SLEWS, LOADS, np.array([[0.0012, 0.0090], [0.0014, 0.0093]]))
-    fall = liberty.Table(SLEWS, LOADS, np.array([[-0.0004, 0.0010], [0.0020, 0.0030]]))
-    lines = ['cell ("unit__inv_1") {', "    area : 3.7536000000;",
-             '    pin ("A") {', '        direction : "input";', "        capacitance : 0.0020000000;", "    }",
-             '    pin ("Y") {', '        direction : "output";', '        function : "!A";',
-             "        internal_power () {", '            related_pin : "A";']
-    lines += writer.table("rise_power", "power_outputs", rise, 12)
-    lines += writer.table("fall_power", "power_outputs", fall, 12)
-    lines += ["        }", "    }", "}"]
+    rise = np.tile(0.9 * LOADS + 0.002, (2, 1)) if rise is None else rise
+    fall = np.tile(-0.9 * LOADS + 0.001, (2, 1)) if fall is None else fall
+    lines = ['cell ("unit__nand2") {', "    area : 3.7536000000;",
+             '    pin ("A") {', '        direction : "input";', "        capacitance : 0.0020000000;"]
+    if hidden_when is not None:
+        lines.append("        internal_power () {")
+        if hidden_when:
+            lines.append(f'            when : "{hidden_when}";')
+        lines += writer.table("rise_power", "power_inputs", liberty.Table(SLEWS, None, np.array([0.001, 0.001])), 12)
+        lines += writer.table("fall_power", "power_inputs", liberty.Table(SLEWS, None, np.array([0.001, 0.001])), 12)
+        lines.append("        }")
+    lines += ["    }", '    pin ("B") {', '        direction : "input";', "        capacitance : 0.0020000000;", "    }",
+              '    pin ("Y") {', '        direction : "output";', '        function : "!(A&B)";',
+              "        internal_power () {", '            related_pin : "A";']
+    if output_when:
+        lines.append(f'            when : "{output_when}";')
+    lines += writer.table("rise_power", "power_outputs", liberty.Table(SLEWS, LOADS, rise), 12)
+    lines += writer.table("fall_power", "power_outputs", liberty.Table(SLEWS, LOADS, fall), 12)
+    lines.append("        }")
+    if timing:
+        lines += ["        timing () {", '            related_pin : "A";', '            timing_sense : "negative_unate";']
+        lines += writer.table("cell_rise", "delay", liberty.Table(SLEWS, LOADS, np.full((2, 4), 0.05)), 12)
+        lines.append("        }")
+    lines += ["    }", "}"]
     writer.add_cell(lines)
     path = folder / "gapel_unit.lib"
     path.write_text(writer.text())
     return path
 
 
-def notes_file(folder, header, supply_pj, reason):
+def model(*events):
+    return SimpleNamespace(cell=CELL, events=list(events))
+
+
+def runs(header, energies_fj, slews=(0.01, 0.1), event=HIDDEN):
+    """Hidden runs of an event, one a slew, with rise and fall energies in fJ."""
+    to_unit = 1e-15 / header.energy_unit
+    store = {("hidden", "nand2", event.label(), "", slew, 0.0005): {"supply_a": rise * to_unit, "supply_b": fall * to_unit}
+             for slew, (rise, fall) in zip(slews, energies_fj)}
+    return qa.Runs(store, "measurements.json", header)
+
+
+# missing_hidden_power
+
+@pytest.mark.parametrize("energy, found", [(0.49, False), (0.51, True), (-0.49, False), (-0.51, True)])
+def test_hidden_energy_just_past_limit(tmp_path, header, energy, found):
+    written = qa.read_written(write_library(tmp_path, header))
+    findings = qa.hidden_findings([model(HIDDEN, ARC)], written, runs(header, [(energy, 0.1), (0.2, 0.1)]), 0.5)
+    assert [(f.rule, f.edge) for f in findings] == ([("missing_hidden_power", "rise")] if found else [])
+    if found:
+        assert findings[0].value == pytest.approx(energy) and findings[0].condition == "!B"
+
+
+@pytest.mark.parametrize("energies, slew, value", [([(0.3, 0.0), (-0.6, 0.0)], 0.1, -0.6),
+                                                   ([(-0.6, 0.0), (0.3, 0.0)], 0.01, -0.6)])
+def test_hidden_energy_greatest_in_both_orders(tmp_path, header, energies, slew, value):
+    written = qa.read_written(write_library(tmp_path, header))
+    findings = qa.hidden_findings([model(HIDDEN)], written, runs(header, energies), 0.5)
+    assert len(findings) == 1
+    assert findings[0].slew == slew and findings[0].value == pytest.approx(value)
+
+
+@pytest.mark.parametrize("when, found", [("B", True), ("!B", False), ("", False), ("A&!B", False)])
+def test_hidden_group_covers_state(tmp_path, header, when, found):
+    written = qa.read_written(write_library(tmp_path, header, hidden_when=when))
+    findings = qa.hidden_findings([model(HIDDEN)], written, runs(header, [(0.8, 0.9), (0.8, 0.9)]), 0.5)
+    assert len(findings) == (2 if found else 0)
+
+
+def test_hidden_event_without_runs_fails(tmp_path, header):
+    written = qa.read_written(write_library(tmp_path, header))
+    with pytest.raises(QAError, match="measurements.json: no hidden run of nand2 A_B0"):
+        qa.hidden_findings([model(HIDDEN)], written, qa.Runs({}, "measurements.json", header), 0.5)
+
+
+# rise_fall_swapped
+
+@pytest.mark.parametrize("slope, rise_found, fall_found", [(0.01, False, True), (-0.01, True, False), (0.0, False, False)])
+def test_energy_slope_either_side_of_midpoint(tmp_path, header, slope, rise_found, fall_found):
+    # the midpoint between +VDD^2/2 and -VDD^2/2 is a slope of zero
+    table = np.tile(slope * LOADS + 0.003, (2, 1))
+    written = qa.read_written(write_library(tmp_path, header, rise=table, fall=table))
+    found = {f.edge for f in qa.slope_findings(written)}
+    assert found == {edge for edge, flag in (("rise", rise_found), ("fall", fall_found)) if flag}
+
+
+def test_energy_slope_uses_upper_half_of_loads(tmp_path, header):
+    # a steep negative start at small loads does not count, only the upper half of the index
+    rise = np.tile([0.05, 0.0, 1.62 * 0.005, 1.62 * 0.01], (2, 1))
+    written = qa.read_written(write_library(tmp_path, header, rise=rise))
+    assert qa.slope_findings(written) == []
+    table = next(t for k, t in written.tables.items() if k[4] == "rise_power")
+    assert qa.load_slope(table, written.header) == pytest.approx(1.62)
+
+
+@pytest.mark.parametrize("value, own, other, nearer", [(1.0, 1.62, -1.62, False), (-1.0, 1.62, -1.62, True),
+                                                       (-1.0, -1.62, 1.62, False), (1.0, -1.62, 1.62, True)])
+def test_nearer_other_in_both_orders(value, own, other, nearer):
+    assert qa.nearer_other(value, own, other) is nearer
+
+
+# uncovered_when
+
+def arc_runs(header):
+    store = {("arc", "nand2", ARC.label(), "Y", 0.01, 0.0005):
+             {"supply_a": 0.001, "supply_b": 0.002, "rises_a": False, "rises_b": True},
+             ("hidden", "nand2", HIDDEN.label(), "", 0.01, 0.0005): {"supply_a": 1e-4, "supply_b": 1e-4}}
+    return qa.Runs(store, "measurements.json", header)
+
+
+@pytest.mark.parametrize("output_when, found", [("B", []), ("", []), ("!B", [("Y", "A", "B")])])
+def test_uncovered_arc_state(tmp_path, header, output_when, found):
+    written = qa.read_written(write_library(tmp_path, header, hidden_when="", output_when=output_when))
+    findings = qa.uncovered_findings([model(ARC, HIDDEN)], written, arc_runs(header))
+    assert [(f.pin, f.related, f.condition) for f in findings] == found
+
+
+def test_uncovered_hidden_state_and_missing_timing_group(tmp_path, header):
+    written = qa.read_written(write_library(tmp_path, header, hidden_when="B", timing=False))
+    findings = qa.uncovered_findings([model(ARC, HIDDEN)], written, arc_runs(header))
+    details = sorted(f.detail for f in findings)
+    assert len(findings) == 2
+    assert "no internal_power group on A covers this hidden state" in details
+    assert "no timing group of Y related to A covers this state" in details
+
+
+# negative_energy
+
+def negative_library(folder, header):
+    """The fall table's one negative entry is -0.4 fJ at the smallest slew and load."""
+    fall = np.full((2, 4), 0.001)
+    fall[0, 0] = -0.0004
+    return write_library(folder, header, fall=fall)
+
+
+def notes_file(folder, supply_fj, reason):
     """Notes with the one negative entry, -0.4 fJ at the smallest slew and load."""
-    notes = [] if reason is None else [
-        flow.Note("unit__inv_1", "Y", "A", "fall_power", 0.01, 0.0005, -0.0004, supply_pj, 0.002, reason)]
+    rows = [] if reason is None else [notes.Note("unit__nand2", "Y", "A", "fall_power", 0.01, 0.0005, -0.4,
+                                                 supply_fj, 2.0, reason)]
     path = folder / "gapel_unit.notes.csv"
-    flow.write_notes(notes, path, header.energy_unit, header.cap_unit)
-    return path
+    notes.write(rows, path)
+    return notes.read(path)
+
+
+def negative(tmp_path, header, supply_fj, reason):
+    written = qa.read_written(negative_library(tmp_path, header))
+    return qa.negative_findings(written, notes_file(tmp_path, supply_fj, reason))
 
 
 def test_entry_without_note(tmp_path, header):
-    findings = qa.negative_energy(write_library(tmp_path, header), notes_file(tmp_path, header, 0.0, None))
-    assert len(findings) == 1
-    assert "unit__inv_1 Y from A fall_power" in findings[0] and "has no note" in findings[0]
+    findings = negative(tmp_path, header, 0.0, None)
+    assert len(findings) == 1 and findings[0].detail == "negative entry with no note"
+    assert (findings[0].cell, findings[0].pin, findings[0].related, findings[0].edge) == ("unit__nand2", "Y", "A", "fall")
+    assert findings[0].value == pytest.approx(-0.4)
 
 
-@pytest.mark.parametrize("supply_pj, reason", [(-0.003, "split"), (-0.008, "gate return"), (0.0005, "gate return")])
-def test_reason_that_does_not_hold(tmp_path, header, supply_pj, reason):
-    findings = qa.negative_energy(write_library(tmp_path, header), notes_file(tmp_path, header, supply_pj, reason))
-    assert len(findings) == 1
-    assert f"reason '{reason}' does not hold" in findings[0]
+@pytest.mark.parametrize("supply_fj, reason", [(-3.0, "split"), (-8.0, "gate return"), (0.5, "gate return")])
+def test_reason_that_does_not_hold(tmp_path, header, supply_fj, reason):
+    findings = negative(tmp_path, header, supply_fj, reason)
+    assert len(findings) == 1 and f"reason '{reason}' does not hold" in findings[0].detail
 
 
 def test_unknown_reason(tmp_path, header):
-    findings = qa.negative_energy(write_library(tmp_path, header), notes_file(tmp_path, header, 0.0005, "none"))
-    assert len(findings) == 1 and "has no reason" in findings[0]
+    findings = negative(tmp_path, header, 0.5, "none")
+    assert len(findings) == 1 and "no reason" in findings[0].detail
 
 
-@pytest.mark.parametrize("supply_pj, reason", [(0.0005, "split"), (-0.003, "gate return")])
-def test_correct_note(tmp_path, header, supply_pj, reason):
-    findings = qa.negative_energy(write_library(tmp_path, header), notes_file(tmp_path, header, supply_pj, reason))
-    assert findings == []
+@pytest.mark.parametrize("supply_fj, reason", [(0.5, "split"), (-3.0, "gate return")])
+def test_correct_note(tmp_path, header, supply_fj, reason):
+    assert negative(tmp_path, header, supply_fj, reason) == []
 
 
 def test_note_with_other_entry(tmp_path, header):
-    notes = [flow.Note("unit__inv_1", "Y", "A", "fall_power", 0.01, 0.0005, -0.0007, 0.0005, 0.002, "split")]
+    written = qa.read_written(negative_library(tmp_path, header))
     path = tmp_path / "gapel_unit.notes.csv"
-    flow.write_notes(notes, path, header.energy_unit, header.cap_unit)
-    findings = qa.negative_energy(write_library(tmp_path, header), path)
-    assert len(findings) == 1 and "the note gives -0.700 fJ" in findings[0]
+    notes.write([notes.Note("unit__nand2", "Y", "A", "fall_power", 0.01, 0.0005, -0.7, 0.5, 2.0, "split")], path)
+    findings = qa.negative_findings(written, notes.read(path))
+    assert len(findings) == 1 and findings[0].detail == "the note gives -0.700 fJ"
 
 
-def test_notes_with_wrong_columns(tmp_path, header):
-    path = tmp_path / "gapel_unit.notes.csv"
-    path.write_text("cell,pin,related,table,slew,load,entry_fJ,supply_fJ,c_in_fF,reason\n")
-    with pytest.raises(QAError, match="columns"):
-        qa.negative_energy(write_library(tmp_path, header), path)
+# missing and garbled inputs
+
+def check(kit_spec, build, liberty_path, notes_path):
+    return qa.check(kit_spec, "tt_025C_1v80", liberty_path, notes_path, build, "tests/cases/netlists")
 
 
-def test_notes_missing(tmp_path, header):
-    with pytest.raises(QAError, match="missing"):
-        qa.negative_energy(write_library(tmp_path, header), tmp_path / "absent.csv")
+def empty_run(build):
+    report = build / "report" / "tt_025C_1v80"
+    report.mkdir(parents=True)
+    (report / "summary.json").write_text(json.dumps({"cells": [], "left_out": []}))
+    (report / "grids.json").write_text("[]")
+    return report
 
 
-def test_notes_with_bad_number(tmp_path, header):
-    path = notes_file(tmp_path, header, 0.0005, "split")
-    path.write_text(path.read_text().replace("-0.4000", "minus"))
-    with pytest.raises(QAError):
-        qa.negative_energy(write_library(tmp_path, header), path)
+def test_library_that_does_not_parse(tmp_path, kit_spec):
+    path = tmp_path / "gapel_tt_025C_1v80.lib"
+    path.write_text('library ("broken") {\n    cell ("x") {\n')
+    with pytest.raises(QAError, match=str(path)):
+        check(kit_spec, tmp_path / "build", path, tmp_path / "gapel_tt_025C_1v80.notes.csv")
+
+
+def test_notes_missing(tmp_path, kit_spec):
+    path = write_library(tmp_path, kit_spec.header)
+    with pytest.raises(QAError, match="absent.notes.csv is missing"):
+        check(kit_spec, tmp_path / "build", path, tmp_path / "absent.notes.csv")
+
+
+def test_measurements_missing(tmp_path, kit_spec):
+    path = write_library(tmp_path, kit_spec.header)
+    notes.write([], tmp_path / "gapel_unit.notes.csv")
+    report = empty_run(tmp_path / "build")
+    with pytest.raises(QAError, match=str(report / "measurements.json")):
+        check(kit_spec, tmp_path / "build", path, tmp_path / "gapel_unit.notes.csv")
+
+
+def test_grids_missing(tmp_path, kit_spec):
+    path = write_library(tmp_path, kit_spec.header)
+    notes.write([], tmp_path / "gapel_unit.notes.csv")
+    report = empty_run(tmp_path / "build")
+    (report / "grids.json").unlink()
+    with pytest.raises(QAError, match=str(report / "grids.json")):
+        check(kit_spec, tmp_path / "build", path, tmp_path / "gapel_unit.notes.csv")
+
+
+def test_cell_not_in_run(tmp_path, kit_spec):
+    path = write_library(tmp_path, kit_spec.header)
+    notes.write([], tmp_path / "gapel_unit.notes.csv")
+    report = empty_run(tmp_path / "build")
+    (report / "measurements.json").write_text("[]")
+    with pytest.raises(QAError, match=r"cells \['unit__nand2'\] are not among the run's cells"):
+        check(kit_spec, tmp_path / "build", path, tmp_path / "gapel_unit.notes.csv")

@@ -49,6 +49,13 @@ capacitance_slew = 0.1
 refine_rounds = 3
 workers = 0
 
+[qa]
+hidden_energy_fj = 0.5
+
+[reference]
+power_median_pct = 40.0
+energy_floor_fj = 0.5
+
 [cell.inv_1]
 area = 3.7536
 load = "load_unit"

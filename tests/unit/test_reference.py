@@ -1,0 +1,238 @@
+import os
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from gapel import reference
+from gapel.liberty import Table
+from gapel.reference import Entry, ReferenceError, Result
+
+CASES = Path(__file__).resolve().parents[1] / "cases" / "reference"
+OURS = CASES / "ours_pj.lib"
+OURS_FF = CASES / "ours_ff.lib"
+KIT = CASES / "kit_pj.lib"
+KIT_CORNER = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+@pytest.fixture(scope="module")
+def result():
+    return reference.compare(OURS, KIT)
+
+
+def close(value, expected):
+    return value is None if expected is None else value is not None and value == pytest.approx(expected)
+
+
+def entry_at(result, cell, pin, table, slew, load=None):
+    found = [entry for entry in result.entries
+             if (entry.cell, entry.pin, entry.table) == (cell, pin, table)
+             and close(entry.slew_ns, slew) and close(entry.load_pf, load)]
+    assert len(found) == 1
+    return found[0]
+
+
+def by_hand(x0, x1, y0, y1, f00, f10, f01, f11, x, y):
+    return (f00 * (x1 - x) * (y1 - y) + f10 * (x - x0) * (y1 - y)
+            + f01 * (x1 - x) * (y - y0) + f11 * (x - x0) * (y - y0)) / ((x1 - x0) * (y1 - y0))
+
+
+# interpolation
+
+def test_two_axis_entry_off_both_axes(result):
+    # ours Y rise_power around (0.02 ns, 0.005 pF), in fJ
+    expected = by_hand(0.01, 0.1, 0.001, 0.01, 10.0, 12.0, 13.0, 16.0, 0.02, 0.005)
+    entry = entry_at(result, "unit__inv_1", "Y", "rise_power", 0.02, 0.005)
+    assert entry.ours_fj == pytest.approx(expected, rel=1e-12)
+    assert entry.kit_fj == pytest.approx(11.0, rel=1e-12)
+    assert entry.error_pct == pytest.approx(abs(expected - 11.0) / 11.0 * 100, rel=1e-12)
+
+
+def test_two_axis_entry_in_last_interval_of_both_axes(result):
+    expected = by_hand(0.1, 1.0, 0.01, 0.1, 16.0, 26.0, 46.0, 58.0, 0.5, 0.05)
+    entry = entry_at(result, "unit__inv_1", "Y", "rise_power", 0.5, 0.05)
+    assert entry.ours_fj == pytest.approx(expected, rel=1e-12)
+
+
+def test_grid_end_within_tolerance_is_kept_and_points_outside_are_counted(result):
+    entry = entry_at(result, "unit__inv_1", "Y", "rise_power", 1.0000000005, 0.005)
+    assert entry.ours_fj == pytest.approx(by_hand(0.1, 1.0, 0.001, 0.01, 12.0, 20.0, 16.0, 26.0, 1.0, 0.005))
+    assert not [entry for entry in result.entries if entry.slew_ns > 1.1 or (entry.load_pf or 0) > 0.11]
+    # Y: 6 of 12 points outside for each table, A: 1 of 3 for each table
+    assert result.left_out == 2 * 6 + 2 * 1
+
+
+def test_small_kit_value_uses_the_floor(result):
+    entry = entry_at(result, "unit__inv_1", "Y", "fall_power", 0.02, 0.05)
+    assert entry.kit_fj == pytest.approx(0.2)
+    assert entry.error_pct == pytest.approx(abs(entry.ours_fj - 0.2) / 0.5 * 100, rel=1e-12)
+
+
+def test_linear_off_grid_and_in_last_interval():
+    table = Table(np.array([0.01, 0.1, 1.0]), None, np.array([4.0, 6.0, 11.0]))
+    assert reference.linear(table, 0.04) == pytest.approx(4.0 + (0.04 - 0.01) / (0.1 - 0.01) * (6.0 - 4.0))
+    assert reference.linear(table, 0.7) == pytest.approx(6.0 + (0.7 - 0.1) / (1.0 - 0.1) * (11.0 - 6.0))
+    assert reference.linear(table, 0.1) == pytest.approx(6.0)
+
+
+def test_one_axis_entry(result):
+    entry = entry_at(result, "unit__inv_1", "A", "rise_power", 0.5)
+    assert entry.load_pf is None
+    assert entry.ours_fj == pytest.approx(6.0 + (0.5 - 0.1) / 0.9 * 5.0, rel=1e-12)
+
+
+# units
+
+def test_femtofarad_file_gives_the_same_errors(result):
+    other = reference.compare(OURS_FF, KIT)
+    assert len(other.entries) == len(result.entries)
+    for first, second in zip(result.entries, other.entries):
+        assert (first.cell, first.pin, first.related_pin, first.table, first.when) == \
+            (second.cell, second.pin, second.related_pin, second.table, second.when)
+        assert second.slew_ns == pytest.approx(first.slew_ns, rel=1e-12)
+        assert close(second.load_pf, first.load_pf)
+        assert second.ours_fj == pytest.approx(first.ours_fj, rel=1e-9)
+        assert second.error_pct == pytest.approx(first.error_pct, rel=1e-9, abs=1e-9)
+    assert other.left_out == result.left_out
+    assert other.unmatched == result.unmatched
+
+
+# matching
+
+def test_when_matches_the_same_function_only(result):
+    pin_a = [entry for entry in result.entries if (entry.cell, entry.pin) == ("unit__and3_1", "A")]
+    assert {(entry.when, entry.ours_when) for entry in pin_a} == {("!B | !C", "!(B&C)")}
+    pin_x = [entry for entry in result.entries if (entry.cell, entry.pin) == ("unit__and3_1", "X")]
+    assert {(entry.related_pin, entry.when, entry.ours_when) for entry in pin_x} == {("A", "B&C", "C&B")}
+
+
+def test_kit_group_without_when_is_compared_with_each_of_ours(result):
+    pin_b = [entry for entry in result.entries if (entry.cell, entry.pin) == ("unit__and3_1", "B")]
+    assert sorted((entry.ours_when, entry.slew_ns) for entry in pin_b) == \
+        [("!A | !C", 0.1), ("!A | !C", 0.5), ("A&C", 0.1), ("A&C", 0.5)]
+    assert {entry.when for entry in pin_b} == {""}
+
+
+def test_groups_without_a_counterpart_are_listed(result):
+    listed = [(item.side, item.cell, item.pin, item.related_pin, item.table, item.when) for item in result.unmatched]
+    assert listed == [
+        ("kit", "unit__and3_1", "X", "B", "rise_power", "A&C"),
+        ("ours", "unit__and3_1", "A", "", "rise_power", "B&C"),
+        ("ours", "unit__and3_1", "X", "C", "rise_power", "A&B"),
+        ("ours", "unit__or2_1", "X", "A", "rise_power", ""),
+    ]
+
+
+def test_same_function():
+    assert reference.same_function("A&!B", "!B&A")
+    assert reference.same_function("!B | !C", "!(B&C)")
+    assert not reference.same_function("A&!B", "A&B")
+    assert not reference.same_function("A", "A&B")
+
+
+# check
+
+def made_up(error, cell="unit__inv_1"):
+    return Entry(cell, "Y", "A", "rise_power", "", 0.1, 0.01, 1.0, 1.0, error)
+
+
+@pytest.mark.parametrize("middle, passes", [(39.9, True), (40.0, True), (40.1, False)])
+def test_median_against_limit(middle, passes):
+    result = Result(["unit__inv_1"], [made_up(5.0), made_up(middle), made_up(90.0)])
+    assert result.median_pct == middle
+    failures = reference.check(result, 40)
+    if passes:
+        assert failures == []
+    else:
+        assert len(failures) == 1 and "median" in failures[0]
+
+
+def test_cell_without_a_match_fails(result):
+    assert reference.check(result, 1000) == \
+        ["unit__or2_1: no entry matched the kit; an empty comparison is not a pass"]
+
+
+def test_no_entry_at_all_fails():
+    failures = reference.check(Result([], []), 40)
+    assert len(failures) == 1 and "empty comparison" in failures[0]
+
+
+def test_counts_and_medians_per_cell(result):
+    assert result.cell_counts == {"unit__inv_1": 16, "unit__and3_1": 10, "unit__or2_1": 0}
+    medians = result.cell_medians
+    assert medians["unit__inv_1"] == pytest.approx(np.median([entry.error_pct for entry in result.entries
+                                                              if entry.cell == "unit__inv_1"]))
+    assert np.isnan(medians["unit__or2_1"])
+    assert result.matched == 26
+
+
+# errors
+
+@pytest.mark.parametrize("side", [0, 1])
+@pytest.mark.parametrize("name, message", [("nokit.lib", "missing"), ("unparsable.lib", "cannot parse"),
+                                           ("bad_shape.lib", "shape")])
+def test_bad_file_raises_with_its_name(side, name, message):
+    paths = [OURS, KIT]
+    paths[side] = CASES / name
+    with pytest.raises(ReferenceError, match=message) as raised:
+        reference.compare(*paths)
+    assert str(CASES / name) in str(raised.value)
+
+
+def test_file_without_units_raises(tmp_path):
+    text = OURS.read_text()
+    assert 'capacitive_load_unit(1.0000000000, "pf");' in text
+    path = tmp_path / "no_units.lib"
+    path.write_text(text.replace('capacitive_load_unit(1.0000000000, "pf");', ""))
+    with pytest.raises(ReferenceError, match="units") as raised:
+        reference.compare(path, KIT)
+    assert str(path) in str(raised.value)
+
+
+# report
+
+@pytest.mark.parametrize("errors", [(12.5, 31.0), (31.0, 12.5)])
+def test_furthest_entry(errors, tmp_path):
+    result = Result(["unit__inv_1"], [made_up(error) for error in errors])
+    assert result.furthest("unit__inv_1").error_pct == 31.0
+    assert result.furthest().error_pct == 31.0
+    summary, _ = reference.write_report(result, tmp_path)
+    rows = summary.read_text().splitlines()
+    assert rows[1].startswith("cell,unit__inv_1,,2,21.750,31.000,")
+    assert rows[2].startswith("overall,,,2,21.750,31.000,")
+
+
+def test_report_is_repeatable(result, tmp_path):
+    first = reference.write_report(result, tmp_path / "first")
+    second = reference.write_report(result, tmp_path / "second")
+    for one, other in zip(first, second):
+        assert one.read_bytes() == other.read_bytes()
+    entries = first[1].read_text().splitlines()
+    assert entries[0] == "cell,pin,related_pin,table,when,slew_ns,load_pf,ours_fj,kit_fj,error_pct"
+    assert len(entries) == 1 + len(result.entries)
+    summary = first[0].read_text().splitlines()
+    assert summary[-1] == "left_out,,,14,,,"
+    assert sum(row.startswith("only_") for row in summary) == 4
+
+
+# cutting cells out of a kit file
+
+def test_cut_skips_comments_strings_and_absent_cells():
+    text = reference.cut_cells(KIT, ["unit__inv_1", "nokit__inv_1"])
+    library = parse_liberty(text)
+    cells = library.get_groups("cell")
+    assert [str(cell.args[0]).strip('"') for cell in cells] == ["unit__inv_1"]
+    assert [str(pin.args[0]).strip('"') for pin in cells[0].get_groups("pin")] == ["A", "Y"]
+
+
+def test_cut_from_the_kit_corner():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set"
+    path = Path(root) / KIT_CORNER
+    assert path.is_file(), f"{path} is missing"
+    library = parse_liberty(reference.cut_cells(path, ["sky130_fd_sc_hd__inv_8"]))
+    assert [str(cell.args[0]).strip('"') for cell in library.get_groups("cell")] == ["sky130_fd_sc_hd__inv_8"]
+    tables = reference.power_tables(library, path, reference.units_of(path))
+    assert {key[1:4] for key in tables} == {("Y", "A", "rise_power"), ("Y", "A", "fall_power")}
+    assert all(table.values.shape == (len(table.index_1), len(table.index_2)) for table in tables.values())

@@ -11,7 +11,18 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 
 `make run` writes `build/lib/CORNER/gapel_CORNER.lib`, its notes file of negative entries and `build/report/CORNER/` (validation against direct runs, measurements, summary) on the published grids of `tests/cases/spec.toml` (10 slews by 9 loads). Every ngspice run is cached in `build/cache/points/` under a key made of its own deck lines, the bytes of the models and netlist it reaches and ngspice's version, so a second `make run` simulates only what changed. `gapel run --fresh` simulates every run again.
 
-`make test` characterises the CI sample afresh, validates the written library, re-checks the reason of every negative energy, runs pytest and ends with `signoff run signoff/ci.toml`. The CI sample uses the spec file's smaller CI grid (`gapel run --ci-grid`, 9 slews by 8 loads between the same ends), with every point of it validated like a published one, because the six cells on the published grids are projected past the 45 minutes on 2 cores that the plan allows CI. On the CI grid they are still projected past it, so `plan:budget:six_cell_ci` stays open (`doc/results.rst`). The committed sample `lib/gapel_tt_025C_1v80.lib` is the CI sample's library.
+`make test` characterises the CI sample afresh, validates the written library, runs the QA rules (`gapel qa`) and the power comparison with the kit's tables (`gapel reference`), runs pytest, runs `signoff run signoff/ci.toml` and ends with the error histograms (`gapel histograms`), which read the sign-off run's comparison of delays and slews with the kit. The CI sample uses the spec file's smaller CI grid (`gapel run --ci-grid`, 9 slews by 8 loads between the same ends), with every point of it validated like a published one, because the six cells on the published grids are projected past the 45 minutes on 2 cores that the plan allows CI. On the CI grid they are still projected past it, so `plan:budget:six_cell_ci` stays open (`doc/results.rst`). The committed sample `lib/gapel_tt_025C_1v80.lib` is the CI sample's library.
+
+| Command | Reads | Writes |
+|---|---|---|
+| `gapel run SPEC --corner C` | the spec file, the netlists, the kit's models and header | `build/lib/C/gapel_C.lib` and its notes, `build/report/C/` (validation, measurements, grids, summary) |
+| `gapel validate SPEC LIB --corner C` | the Liberty file and the cached direct runs | nothing; prints each miss |
+| `gapel write SPEC --corner C` | `summary.json`, `grids.json`, `measurements.json` | the Liberty file and its notes again, with no simulation |
+| `gapel qa SPEC [LIB] --corner C` | the Liberty file, its notes, the run's measurements and grids | `build/report/C/findings.csv` |
+| `gapel reference SPEC [LIB] --corner C` | the Liberty file and the kit's Liberty of corner C | `build/report/C/power_vs_kit.csv` and `power_vs_kit_entries.csv` |
+| `gapel histograms SPEC --corner C` | the power comparison, `validation.csv` and `build/signoff/ci/models/reference.C.csv` | three PNG histograms in `build/report/C/` |
+
+`gapel qa` exits with 1 on any finding of its four rules (missing_hidden_power, negative_energy, rise_fall_swapped, uncovered_when), and `gapel reference` exits with 1 when the median error of power against the kit is above 40 % or a cell has no matched entry. Any command exits with 2 when an input is missing or garbled, and names the file. `doc/method.rst` describes each rule. The make targets `write`, `qa`, `reference` and `histograms` run one step on the CI sample's last run, and run the package of the folder they are in, which is what the sign-off command's copies for the planted faults need.
 
 ## Tools
 
@@ -29,9 +40,10 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 
 | Path | Holds |
 |---|---|
-| `gapel/` | the package (`spec`, `cells`, `characterise`, `ngspice`, `pool`, `fit`, `flow`, `liberty`, `validate`, `qa`, `cli`) |
+| `gapel/` | the package (`spec`, `cells`, `characterise`, `ngspice`, `pool`, `fit`, `flow`, `liberty`, `notes`, `validate`, `qa`, `reference`, `report`, `cli`) |
 | `gapel/decks/` | SPICE deck templates with `${name}` fields |
-| `tests/cases/` | inputs written here: netlists, `spec.toml`, the one-cell design for OpenSTA |
+| `tests/cases/` | inputs written here: netlists, `spec.toml`, the one-cell design for OpenSTA, small Liberty files for the unit tests |
+| `tests/faults/` | the planted faults, patches that the sign-off command applies to a copy of the project (`[[fault]]` in `signoff/ci.toml`) |
 | `tests/bench/` | benchmarks and trials run by hand, never in CI: the cost of a characterisation against ngspice's analysis time, the six-cell cost projection, the deck-order trial, and the step and settle scans |
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | sign-off configuration, its limits and the pending list |
