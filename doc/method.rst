@@ -438,7 +438,7 @@ Slews, loads and energies of both files are converted to ns, pF and fJ from each
 
    e = \frac{|E_\mathrm{ours} - E_\mathrm{kit}|}{\max(|E_\mathrm{kit}|,\ 0.5\ \mathrm{fJ})}
 
-The median of e over all matched entries of a shipped corner must be at most 40 % (``power_median_pct`` in the spec file's ``[reference]`` section). It is an accuracy gate, so it fails the command and never stands on ``signoff/pending``. A cell of ours with no matched entry fails too, because an empty comparison is not a pass. ``power_vs_kit.csv`` gives the count of matched entries, the median and the furthest entry of each cell, the overall median, every group without a counterpart on either side and the count of kit points left out. ``power_vs_kit_entries.csv`` lists every entry. A corner that the kit does not ship (tt_025C_1v20) cannot be compared, and the command stops there with its reason from the spec file.
+The median of e over all matched entries of a shipped corner must be at most 40 % (``power_median_pct`` in the spec file's ``[reference]`` section). It is an accuracy gate, so it fails the command and never stands on ``signoff/pending``. A cell of ours with no matched entry fails too, because an empty comparison is not a pass. ``power_vs_kit.csv`` gives the count of matched entries, the median and the furthest entry of each cell and of each matched group, the overall median, every group without a counterpart on either side and the count of kit points left out. ``power_vs_kit_entries.csv`` lists every entry. A corner that the kit does not ship (tt_025C_1v20) cannot be compared, and the command stops there with its reason from the spec file.
 
 
 Error histograms

@@ -82,6 +82,16 @@ class Result:
     def cell_medians(self):
         return {cell: _median(self.cell_entries(cell)) for cell in self.cells}
 
+    def groups(self, cell):
+        """The entries of each matched group of a cell, by its label, in the order compared."""
+        out = {}
+        for entry in self.cell_entries(cell):
+            label = group_label(entry.pin, entry.related_pin, entry.table, entry.when)
+            if entry.ours_when and entry.ours_when != entry.when:
+                label += f" (ours when {entry.ours_when})"
+            out.setdefault(label, []).append(entry)
+        return out
+
     def furthest(self, cell=None):
         chosen = None
         for entry in self.cell_entries(cell):
@@ -381,6 +391,10 @@ def write_report(result, folder):
         furthest = result.furthest(cell)
         rows.append(["cell", cell, "", result.cell_counts[cell], _percent(result.cell_medians[cell]),
                      _percent(furthest.error_pct if furthest else None), describe(furthest)])
+        for label, entries in result.groups(cell).items():
+            worst = max(entries, key=lambda entry: entry.error_pct)
+            rows.append(["group", cell, label, len(entries), _percent(_median(entries)), _percent(worst.error_pct),
+                         describe(worst)])
     furthest = result.furthest()
     rows.append(["overall", "", "", result.matched, _percent(result.median_pct),
                  _percent(furthest.error_pct if furthest else None), describe(furthest, with_cell=True)])

@@ -200,7 +200,18 @@ def test_furthest_entry(errors, tmp_path):
     summary, _ = reference.write_report(result, tmp_path)
     rows = summary.read_text().splitlines()
     assert rows[1].startswith("cell,unit__inv_1,,2,21.750,31.000,")
-    assert rows[2].startswith("overall,,,2,21.750,31.000,")
+    assert rows[2].startswith("group,unit__inv_1,Y from A rise_power,2,21.750,31.000,")
+    assert rows[3].startswith("overall,,,2,21.750,31.000,")
+
+
+def test_group_rows(result, tmp_path):
+    summary, _ = reference.write_report(result, tmp_path)
+    groups = [row.split(",") for row in summary.read_text().splitlines() if row.startswith("group,")]
+    assert sum(int(row[3]) for row in groups) == result.matched
+    for cell in result.cells:
+        for label, entries in result.groups(cell).items():
+            row = next(row for row in groups if row[1] == cell and row[2] == label)
+            assert float(row[4]) == pytest.approx(np.median([entry.error_pct for entry in entries]), abs=1e-3)
 
 
 def test_report_is_repeatable(result, tmp_path):
