@@ -75,7 +75,7 @@ Findings of the design review
      - CI at tt_025C_1v80 alone needed about 6,300 CPU seconds (53 minutes on 2 cores) before validation growth, model loads, sign-off's own runs and the fault copies.
      - serious
      - The CI sample is all six cells at tt_025C_1v80 in its own configuration, the slow corners go to the main job, the time step and window follow the slew and the delay, and the time of every CI stage on 2 cores is measured and recorded.
-     - The CI stage times measured on 8 and 2 cores in ``doc/results.rst`` (the two-cell sample took 144 s and 275 s), the CI sample fixed in ``signoff/ci.toml``, and the projected six-cell sample (102 minutes on 2 cores) on ``plan:budget:six_cell_ci``
+     - The CI stage times measured on 8 and 2 cores in ``doc/results.rst`` (the whole two-cell CI run took 358 s on 8 cores at commit d3fc3e0 and 415 s on 2 cores at commit 8a3d3ad), the CI sample fixed in ``signoff/ci.toml``, and the projected six-cell sample (58 to 72 minutes on 2 cores on the CI grid, ``tests/bench/six_cell.py`` at commit 8f219bb) on ``plan:budget:six_cell_ci``
 
 
 Second review of the plan

@@ -1,7 +1,7 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80 on the spec file's CI grid of 9 slews by 8 loads. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 8f219bb, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build of the same commit. The commit that adds this document changes no code.
+These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80 on the spec file's CI grid of 9 slews by 8 loads. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit d3fc3e0, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build of the same run. The commit that adds this document changes no code. Commit d3fc3e0 characterises exactly as commit 8f219bb did, and its run wrote the same library, validation file and sign-off comparison with the kit, byte for byte, as the run of commit 2fa15eb.
 
 
 Validation against direct runs
@@ -104,7 +104,149 @@ There were 1,224 published timing points, 236 off-grid timing points and 666 pub
 Sign-off
 --------
 
-``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. The open check is liberty, whose only failures are the four cells not characterised yet, each on ``signoff/pending``. The arcs check passed 48 of 48 items (delay and slew at grid points, between points and at bends, capacitance, leakage states and energy). The median error of our delays and slews against the kit's tables was 8.64 % over 1,116 entries, against a limit of 25 % for plain netlists, and inv_8 was the furthest cell at 11.3 %. The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The lock check had nothing to compare in the fresh clone, which has no shared folder beside it, and in the developers' tree it passed.
+``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. The open check is liberty, whose only failures are the four cells not characterised yet, each on ``signoff/pending``. The arcs check passed 48 of 48 items (delay and slew at grid points, between points and at bends, capacitance, leakage states and energy). The median error of our delays and slews against the kit's tables was 8.64 % over 1,116 entries, against a limit of 25 % for plain netlists, and inv_8 was the furthest cell at 11.3 %. The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all three entries of the planted fault (below). The lock check had nothing to compare in the fresh clone, which has no shared folder beside it, and in the developers' tree it passed.
+
+
+QA findings
+-----------
+
+``gapel qa`` found no error on the CI sample and wrote 126 info rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Rule
+     - Errors
+   * - missing_hidden_power
+     - 0
+   * - negative_energy (330 negative entries, every one with a reason that holds)
+     - 0
+   * - rise_fall_swapped
+     - 0
+   * - uncovered_when
+     - 0
+
+The info rows give the energy of each hidden state of a21oi_1's inputs (inv_8 has none) for both edges at each of the 9 published slews. At 0.01 ns they are as follows, in fJ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 20 20
+
+   * - Pin
+     - Side state
+     - Rising edge
+     - Falling edge
+   * - A1
+     - !A2&!B1
+     - −3.245
+     - 3.770
+   * - A1
+     - !A2&B1
+     - −3.251
+     - 3.250
+   * - A1
+     - A2&B1
+     - −2.895
+     - 3.251
+   * - A2
+     - !A1&!B1
+     - −3.251
+     - 3.288
+   * - A2
+     - !A1&B1
+     - −3.251
+     - 3.250
+   * - A2
+     - A1&B1
+     - −2.895
+     - 3.251
+   * - B1
+     - A1&A2
+     - −1.247
+     - 2.128
+
+At 0.01 ns the states of one pin lie within 0.52 fJ of each other, so the mean that each hidden group writes stands for every state to within that. ``tests/flow/test_qa_rules.py`` ran the rules on four patched copies of the same files, and each rule found its patch: a21oi_1's hidden group on A1 dropped (missing_hidden_power), inv_8's rise_power and fall_power swapped and, in a fifth copy, its cell_rise and cell_fall swapped (rise_fall_swapped), the hidden ``when`` of A1 narrowed to ``!A2`` (uncovered_when, state A2&B1), and one reason removed from the notes (negative_energy).
+
+
+Power against the kit
+---------------------
+
+``gapel reference`` matched every internal_power group of ours and of the kit's for both cells, 420 entries in all, and left out 14 kit points (inv_8's largest kit load, 1.035 pF, lies beyond our 0.6 pF). The median error was 13.52 %, against the limit of 40 %. The medians below come from ``build/report/tt_025C_1v80/power_vs_kit.csv``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14
+
+   * - Cell or group
+     - Entries
+     - Median (%)
+     - Furthest (%)
+   * - inv_8
+     - 84
+     - 5.65
+     - 58.4
+   * - inv_8 Y from A, rise_power
+     - 42
+     - 14.6
+     - 25.3
+   * - inv_8 Y from A, fall_power
+     - 42
+     - 1.5
+     - 58.4
+   * - a21oi_1
+     - 336
+     - 16.48
+     - 770.5
+   * - a21oi_1 Y from A1, A2 and B1, rise_power
+     - 49 each
+     - 14.6, 6.6, 11.5
+     - 41.5, 15.4, 24.9
+   * - a21oi_1 Y from A1, A2 and B1, fall_power
+     - 49 each
+     - 119.3, 121.0, 28.6
+     - 770.5, 530.8, 527.4
+   * - a21oi_1 hidden A1, A2 and B1, rise_power
+     - 7 each
+     - 12.9, 20.7, 28.0
+     - 14.8, 22.4, 28.1
+   * - a21oi_1 hidden A1, A2 and B1, fall_power
+     - 7 each
+     - 26.0, 19.5, 12.0
+     - 26.1, 19.7, 12.6
+   * - all
+     - 420
+     - 13.52
+     - 770.5
+
+The rising outputs, inv_8's falling output and the hidden groups agree with the kit. a21oi_1's falling output does not. From A1 and from A2 our entries lie about 5.5 fJ below the kit's at every slew and load (at 0.01 ns and 0.5 fF, −0.74 fJ against +4.76 fJ from A1), and from B1 about 2.5 fJ below. Where the kit's entry is near zero that gives errors of several hundred percent, and the furthest entry is A1 at 0.2823 ns and 2.65 fF (−4.73 fJ against 0.71 fJ). A deck written apart from GAPEL's own (``tests/bench/fall_energy_check.py``, run on the same build) gave −0.63 fJ for the A1 point, 0.11 fJ from our table, and found no window length, earlier input event or supply that gives the kit's +4.8 fJ. The drain and source areas of the kit's layout, which our twin netlist does not carry, raise that entry by 1.9 fJ in the same bench, so part of the difference lies in the netlist and part is not explained. Since sign-off simulates the same twin netlist, we keep our figures.
+
+
+Planted fault energy_x1000
+--------------------------
+
+``tests/faults/energy_x1000.patch`` makes the Liberty writer multiply every energy it writes by 1000. In each copy the sign-off command makes, ``make write`` writes the library again from the stored measurements, so nothing is simulated. The sign-off run above caught all three entries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Entry
+     - What failed
+   * - energy_x1000
+     - the arcs check's energy item for inv_8, whose rise_power plus fall_power read 3.42e+04 fJ at 10 ps and 600 fF against 28.06 fJ in ngspice
+   * - energy_x1000_reference
+     - ``make reference``, which exited with 1 on a median of 102,844 % against 40 % (98,426 % for inv_8 and 105,073 % for a21oi_1, read in a copy of the CI clone that was patched and rebuilt with the same commands outside sign-off)
+   * - energy_x1000_slope
+     - ``tests/flow/test_energy_slope.py``, whose inv_8 rise_power slope read 1623.5 V² against +1.62 V²
+
+In that copy ``gapel qa`` also failed, with 330 negative_energy errors, because the notes then disagree with the table.
+
+
+Error histograms
+----------------
+
+``gapel histograms`` drew its three pictures into ``build/report/tt_025C_1v80/`` after the sign-off run. Power against the kit has 420 entries with a median of 13.5 % and 70 entries at 100 % or more, all of them a21oi_1's falling output (above). Delay and slew against the kit, from the sign-off run's 1,116 entries, have a median of 8.6 %, and the 5 entries at 100 % or more are all cell_fall at our three slowest slews (0.43 ns to 1.5 ns) and our three smallest loads, where the delay is a few picoseconds or negative (a21oi_1 from B1 at 1.5 ns and 0.5 fF gives −49.4 ps against the kit's 3.2 ps). The validation errors of 2,126 points have a median of 0.014 of the bound and a greatest of 0.963.
 
 
 Checks against a hand calculation
@@ -191,38 +333,69 @@ The characterisation stage (``gapel run tests/cases/spec.toml --corner tt_025C_1
 
 The change cut the CPU of a characterisation on the published grids by 18 % on 2 cores and 15 % on 8. The coarser step at large loads saved more than that, but each edge now has its own operating point, the ramp's step is finer at fast slews (inv_8's energy needed it) and the first wait is 12·R·C instead of 8·R·C. The 1,474 runs are the 1,472 points and two that were run again with the wait doubled. On the CI grid the 1,294 runs include one round of refinement, whose extra decks pay their own model loads, so on 8 cores the CI grid took longer than the published grids.
 
-Each stage of ``.ci/run`` at commit 8f219bb was timed from the stamps that ``.ci/run`` and ``make test`` print.
+Each stage of ``.ci/run`` was timed from the stamps that ``.ci/run`` and ``make test`` print, at commit 8f219bb before this issue's QA stages and at the commits of this issue after them. The 8-core run of commit 8a3d3ad (437 s) shared the machine with a two-core bench and is left out. Commit d3fc3e0 differs from commit 8a3d3ad only in the rows of ``power_vs_kit.csv``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18
+   :widths: 40 15 15 15 15
 
    * - Stage
-     - 8 cores (s)
-     - 2 cores (s)
+     - 8f219bb, 8 cores (s)
+     - 8f219bb, 2 cores (s)
+     - d3fc3e0, 8 cores (s)
+     - 8a3d3ad, 2 cores (s)
    * - install (virtual environment and packages)
      - 67
      - 56
+     - 46
+     - 45
    * - characterise the CI sample (1,294 runs, empty cache)
      - 72
      - 136
+     - 68
+     - 103
    * - validate the written library (direct runs from the cache)
      - 4
      - 5
-   * - negative entries and their reasons
+     - 5
+     - 5
+   * - negative entries and their reasons (replaced by the QA rules)
      - 3
      - 3
-   * - pytest (321 cases and one listed miss)
+     - not run
+     - not run
+   * - QA rules (``gapel qa``)
+     - not built
+     - not built
+     - 3
+     - 2
+   * - power against the kit (``gapel reference``)
+     - not built
+     - not built
+     - 4
+     - 4
+   * - pytest (321 cases before, 404 after, and one listed miss)
      - 172
      - 217
-   * - sign-off
+     - 195
+     - 210
+   * - sign-off (with the three fault entries after)
      - 5
      - 7
+     - 32
+     - 40
+   * - histograms
+     - not built
+     - not built
+     - 5
+     - 6
    * - whole run
      - 323
      - 424
+     - 358
+     - 415
 
-pytest took longer than at commit 1fdc592 (84 s and 110 s) because the convergence test simulates each of its points twice more, and the points at ss_100C_1v60 and tt_025C_1v20 need decks of their own.
+pytest took longer than at commit 1fdc592 (84 s and 110 s) because the convergence test simulates each of its points twice more, and the points at ss_100C_1v60 and tt_025C_1v20 need decks of their own. The fault entries cost sign-off 27 s on 8 cores and 34 s on 2, most of it the three copies of the project and its build.
 
 
 Cost of a characterisation
