@@ -309,6 +309,9 @@ def _array(group, name):
 
 
 def _table(group):
+    if group.get("index_1") is None:
+        raise LibertyError(f"table {group.group_name} ({_name(group)}) has no index_1; "
+                           "a scalar table is not read")
     index_1 = _array(group, "index_1").ravel()
     index_2 = _array(group, "index_2").ravel() if group.get("index_2") is not None else None
     values = _array(group, "values")

@@ -137,3 +137,13 @@ def test_tables_round_trip(tmp_path, header):
 
 def test_writer_is_repeatable(header):
     assert written_library(header)[0] == written_library(header)[0]
+
+
+def test_scalar_table_is_an_error(tmp_path, header):
+    text, _ = written_library(header)
+    text = text.replace('                cell_rise ("', '                cell_fall ("scalar") {\n                    values("0.05");\n'
+                        '                }\n                cell_rise ("', 1)
+    path = tmp_path / "gapel_unit.lib"
+    path.write_text(text)
+    with pytest.raises(liberty.LibertyError, match="cell_fall .* has no index_1"):
+        liberty.tables(liberty.read(path))
