@@ -10,6 +10,7 @@ import numpy as np
 
 from . import cells as logic
 from .pool import Run
+from .spec import TOLERANCES
 
 DECKS = Path(__file__).parent / "decks"
 GUARD = 0.05e-9
@@ -125,21 +126,17 @@ class Characteriser:
         return slew * self.header.time_unit * self.header.slew_derate / (upper - lower)
 
     def step(self, ramp, load):
-        """Maximum time step, from the input ramp and from the expected output edge.
+        """Maximum time step: a share of the larger of the input ramp and the expected output edge.
 
-        The ramp's part is capped at step_ramp_greatest_ps, because a lightly loaded output
-        switches much faster than a slow ramp. The output's part follows the load's R*C up to
-        step_greatest_ps, so long settle windows at large loads take large steps.
+        ngspice's truncation-error control sets the step itself, with tolerances tight enough for
+        these small nodes, so the cap only keeps it from striding over an edge. Tying it to the
+        slower of input and output leaves the quiet tail of a fast edge to the error control.
         """
         settings = self.settings
-        least = settings["step_least_ps"] * 1e-12
-        ramp_greatest = settings["step_ramp_greatest_ps"] * 1e-12
-        greatest = settings["step_greatest_ps"] * 1e-12
-        # the drive resistance only sizes the step; a weaker corner gets a finer step than it needs
+        # the drive resistance only sizes the cap; a weaker corner gets a finer cap than it needs
         transition = settings["transition_factor"] * self.drive * load * self.header.cap_unit
-        by_ramp = min(max(settings["step_ramp_share"] * ramp, least), ramp_greatest)
-        by_output = min(settings["step_output_share"] * transition, greatest)
-        return max(by_ramp, by_output)
+        cap = settings["step_cap_share"] * max(ramp, transition)
+        return min(max(cap, settings["step_cap_least_ps"] * 1e-12), settings["step_cap_greatest_ps"] * 1e-12)
 
     def settle(self, load, extension=0):
         """Settle time after each ramp: a first guess, doubled once for each extension."""
@@ -222,6 +219,7 @@ class Characteriser:
         return template("cell").substitute(
             cell=self.cell.full_name, corner=self.corner.name,
             models=self.spec.models, process=self.corner.process, netlist=self.netlist,
+            options=" ".join(f"{name}={self.settings[name]:g}" for name in TOLERANCES),
             temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
             input_sources="\n".join(sources), ports=ports, loads="\n".join(loads))
 

@@ -15,10 +15,19 @@ class SpecError(Exception):
 
 QA_KEYS = ("hidden_energy_fj",)
 REFERENCE_KEYS = ("power_median_pct", "energy_floor_fj")
-SIMULATION_KEYS = ("step_ramp_share", "step_output_share", "step_least_ps", "step_ramp_greatest_ps",
-                   "step_greatest_ps", "transition_factor", "settle_factor",
-                   "settle_min_ns", "settle_share", "settle_energy_share", "settle_energy_fj",
-                   "settle_extensions", "capacitance_slew")
+SIMULATION_KEYS = ("transition_factor", "settle_factor", "settle_min_ns", "settle_share", "settle_energy_share",
+                   "settle_energy_fj", "settle_extensions", "capacitance_slew")
+# ngspice's tolerances and the step cap, each with its least and greatest value
+SIMULATION_RANGES = {
+    "reltol": (1e-6, 1e-3),
+    "chgtol": (1e-21, 1e-14),
+    "trtol": (0.05, 7.0),
+    "step_cap_share": (0.01, 1.0),
+    "step_cap_least_ps": (0.01, 10.0),
+    "step_cap_greatest_ps": (1.0, 1000.0),
+}
+# written into every deck's .options line
+TOLERANCES = ("reltol", "chgtol", "trtol")
 
 
 @dataclass
@@ -188,18 +197,21 @@ def load(path, ci_grid=False):
             if cell["load"] not in grids:
                 raise SpecError(f"{path}: cell {name} names an unknown grid {cell['load']!r}")
         simulation = data["simulation"]
-        for key in SIMULATION_KEYS:
+        for key in SIMULATION_KEYS + tuple(SIMULATION_RANGES):
             value = simulation.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
                 raise SpecError(f"{path}: simulation setting {key} is missing or not a positive number")
+        for key, (least, greatest) in SIMULATION_RANGES.items():
+            if not least <= simulation[key] <= greatest:
+                raise SpecError(f"{path}: simulation setting {key} = {simulation[key]:g} lies outside "
+                                f"{least:g} to {greatest:g}")
         for section, keys in (("qa", QA_KEYS), ("reference", REFERENCE_KEYS)):
             for key in keys:
                 value = data[section].get(key)
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
                     raise SpecError(f"{path}: {section} setting {key} is missing or not a positive number")
-        if not simulation["step_least_ps"] < simulation["step_ramp_greatest_ps"] <= simulation["step_greatest_ps"]:
-            raise SpecError(f"{path}: the step bounds must rise from step_least_ps to step_ramp_greatest_ps "
-                            "and step_greatest_ps")
+        if not simulation["step_cap_least_ps"] < simulation["step_cap_greatest_ps"]:
+            raise SpecError(f"{path}: step_cap_least_ps must lie below step_cap_greatest_ps")
         if "slew" not in grids:
             raise SpecError(f"{path}: no slew grid")
     except KeyError as error:

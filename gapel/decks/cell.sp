@@ -2,6 +2,7 @@
 .lib "${models}" ${process}
 .include "${netlist}"
 .temp ${temp}
+.options ${options}
 .param vdd=${vdd}
 
 Vpwr vpwr 0 {vdd}

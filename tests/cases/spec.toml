@@ -57,14 +57,18 @@ slew_points = 9
 load_points = 8
 
 [simulation]
-# maximum time step: step_ramp_share of the input ramp, held between step_least_ps and
-# step_ramp_greatest_ps, or step_output_share of the expected output edge (transition_factor
-# * drive_kohm * load) up to step_greatest_ps, whichever is larger
-step_ramp_share = 0.02
-step_output_share = 0.05
-step_least_ps = 0.5
-step_ramp_greatest_ps = 2.0
-step_greatest_ps = 10.0
+# ngspice's truncation-error control sets the time step. Its charge tolerance must lie
+# below the charge of the smallest node (1 fF at 1.8 V holds 1.8 fC), so the default of
+# 1e-14 C is replaced. These values and the cap come from tests/bench/step_study.py.
+reltol = 1e-4
+chgtol = 1e-18
+trtol = 0.5
+# maximum time step: step_cap_share of the larger of the input ramp and the expected output
+# edge (transition_factor * drive_kohm * load), held between step_cap_least_ps and
+# step_cap_greatest_ps
+step_cap_share = 0.5
+step_cap_least_ps = 1.0
+step_cap_greatest_ps = 100.0
 transition_factor = 2.0
 # first settle time after each ramp: settle_factor * drive_kohm * load + settle_min_ns.
 # A run is repeated with the settle time doubled, at most settle_extensions times, until

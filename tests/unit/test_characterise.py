@@ -112,7 +112,8 @@ def test_window_holds_ramp_and_settle(a21oi, slew, load):
     assert 0 < times["w0"] < times["t1"]
     assert times["w1"] == pytest.approx(times["t1"] + times["ramp"] + a21oi.settle(load), rel=1e-12)
     assert times["w1"] < times["tstop"]
-    assert 0.5e-12 <= times["tmax"] <= 10e-12
+    settings = a21oi.settings
+    assert settings["step_cap_least_ps"] * 1e-12 <= times["tmax"] <= settings["step_cap_greatest_ps"] * 1e-12
     longer = a21oi.schedule(slew, load, extension=2)
     assert longer["settle"] == pytest.approx(4 * times["settle"], rel=1e-12)
     assert longer["tmax"] == times["tmax"]
@@ -143,7 +144,7 @@ def test_deck_carries_both_ramps(a21oi, kit_spec):
     assert "let delay_a = $keep_delay_a" in block.split("\ntran ")[2]
 
 
-# step rule
+# step cap
 
 def step_settings(characteriser, **changes):
     settings = dict(characteriser.settings, **changes)
@@ -151,47 +152,59 @@ def step_settings(characteriser, **changes):
     return Characteriser(spec, characteriser.corner, characteriser.cell, characteriser.netlist)
 
 
-@pytest.mark.parametrize("bound, factor", [("step_least_ps", 0.99), ("step_least_ps", 1.01),
-                                           ("step_ramp_greatest_ps", 0.99), ("step_ramp_greatest_ps", 1.01)])
-def test_ramp_just_past_a_bound_gets_the_bound(a21oi, bound, factor):
-    share = a21oi.settings["step_ramp_share"]
-    edge = a21oi.settings[bound] * 1e-12
-    ramp = edge / share * factor
-    past = factor < 1 if bound == "step_least_ps" else factor > 1
-    expected = edge if past else share * ramp
-    assert a21oi.step(ramp, 0.0) == pytest.approx(expected, rel=1e-12)
-
-
 def output_edge(characteriser, load):
     return characteriser.settings["transition_factor"] * 6e3 * load * 1e-12
 
 
-@pytest.mark.parametrize("factor", [0.99, 1.01])
-def test_output_edge_just_past_the_greatest_step_gets_it(a21oi, factor):
-    share, greatest = a21oi.settings["step_output_share"], a21oi.settings["step_greatest_ps"] * 1e-12
-    load = greatest / share / output_edge(a21oi, 1.0) * factor
-    expected = greatest if factor > 1 else share * output_edge(a21oi, load)
-    assert a21oi.step(1e-12, load) == pytest.approx(expected, rel=1e-12)
+@pytest.mark.parametrize("bound, factor", [("step_cap_least_ps", 0.99), ("step_cap_least_ps", 1.01),
+                                           ("step_cap_greatest_ps", 0.99), ("step_cap_greatest_ps", 1.01)])
+def test_cap_just_past_a_bound_gets_the_bound(a21oi, bound, factor):
+    share = a21oi.settings["step_cap_share"]
+    edge = a21oi.settings[bound] * 1e-12
+    ramp = edge / share * factor
+    past = factor < 1 if bound == "step_cap_least_ps" else factor > 1
+    expected = edge if past else share * ramp
+    assert a21oi.step(ramp, 0.0) == pytest.approx(expected, rel=1e-12)
 
 
-def test_step_takes_the_larger_of_its_two_parts(a21oi):
-    ramp_share, output_share = a21oi.settings["step_ramp_share"], a21oi.settings["step_output_share"]
+def test_cap_follows_the_larger_of_ramp_and_output_edge(a21oi):
+    share = a21oi.settings["step_cap_share"]
     ramp = 50e-12
-    by_ramp = ramp_share * ramp
-    # a load whose part is a little above the ramp's, and one a little below it
-    above = by_ramp * 1.2 / output_share / output_edge(a21oi, 1.0)
-    below = by_ramp * 0.8 / output_share / output_edge(a21oi, 1.0)
-    assert a21oi.step(ramp, above) == pytest.approx(output_share * output_edge(a21oi, above), rel=1e-12)
-    assert a21oi.step(ramp, below) == pytest.approx(by_ramp, rel=1e-12)
+    # a load whose output edge is a little slower than the ramp, and one a little faster
+    slower = ramp * 1.2 / output_edge(a21oi, 1.0)
+    faster = ramp * 0.8 / output_edge(a21oi, 1.0)
+    assert a21oi.step(ramp, slower) == pytest.approx(share * output_edge(a21oi, slower), rel=1e-12)
+    assert a21oi.step(ramp, faster) == pytest.approx(share * ramp, rel=1e-12)
+    # the same two figures given the other way round
+    edge = output_edge(a21oi, 0.004)
+    assert a21oi.step(edge * 1.2, 0.004) == pytest.approx(share * edge * 1.2, rel=1e-12)
+    assert a21oi.step(edge * 0.8, 0.004) == pytest.approx(share * edge, rel=1e-12)
 
 
-def test_halved_rule_halves_every_step(a21oi):
-    names = ("step_ramp_share", "step_output_share", "step_least_ps", "step_ramp_greatest_ps", "step_greatest_ps")
+def test_halved_cap_halves_every_step(a21oi):
+    names = ("step_cap_share", "step_cap_least_ps", "step_cap_greatest_ps")
     halved = step_settings(a21oi, **{name: a21oi.settings[name] / 2 for name in names})
     for slew in (0.001, 0.01, 0.1, 1.5, 10.0):
         for load in (0.0, 0.005, 0.075, 1.0):
             ramp = a21oi.ramp(slew)
             assert halved.step(ramp, load) == pytest.approx(a21oi.step(ramp, load) / 2, rel=1e-12)
+
+
+def test_deck_header_sets_the_tolerances(a21oi):
+    header = a21oi.deck_header()
+    settings = a21oi.settings
+    line = f".options reltol={settings['reltol']:g} chgtol={settings['chgtol']:g} trtol={settings['trtol']:g}"
+    assert line in header.splitlines()
+
+
+@pytest.mark.parametrize("name", ["reltol", "chgtol", "trtol"])
+def test_a_tolerance_changes_the_key_and_the_same_settings_keep_it(a21oi, name):
+    point = arc_point(a21oi)
+    [before] = run_keys(a21oi.runs([point]))
+    [again] = run_keys(step_settings(a21oi).runs([point]))
+    [after] = run_keys(step_settings(a21oi, **{name: a21oi.settings[name] / 2}).runs([point]))
+    assert before == again
+    assert after != before
 
 
 # window rule

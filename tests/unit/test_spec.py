@@ -48,16 +48,40 @@ def test_missing_table(unit_cases, tmp_path):
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("step_greatest_ps = 10.0\n", "", "step_greatest_ps is missing"),
     ("settle_share = 0.001", 'settle_share = "0.001"', "settle_share is missing or not a positive"),
     ("settle_extensions = 4", "settle_extensions = 0", "settle_extensions is missing or not a positive"),
-    ("step_least_ps = 0.5", "step_least_ps = 2.5", "step bounds must rise"),
-    ("step_greatest_ps = 10.0", "step_greatest_ps = 1.5", "step bounds must rise"),
+    ("step_cap_greatest_ps = 100.0", "step_cap_greatest_ps = 1.0", "step_cap_least_ps must lie below"),
 ])
 def test_bad_simulation_setting(unit_cases, tmp_path, old, new, message):
     path = variant(unit_cases, tmp_path, old, new)
     with pytest.raises(SpecError, match=message):
         spec.load(path)
+
+
+TOLERANCE_LINES = {"reltol": "reltol = 1e-4", "chgtol": "chgtol = 1e-18", "trtol": "trtol = 0.5",
+                   "step_cap_share": "step_cap_share = 0.5", "step_cap_least_ps": "step_cap_least_ps = 1.0",
+                   "step_cap_greatest_ps": "step_cap_greatest_ps = 100.0"}
+
+
+@pytest.mark.parametrize("key", sorted(TOLERANCE_LINES))
+@pytest.mark.parametrize("value", ["", '"{least}"', "0", "-1"])
+def test_tolerance_missing_or_garbled(unit_cases, tmp_path, key, value):
+    least, _ = spec.SIMULATION_RANGES[key]
+    text = f"{key} = {value.format(least=least)}\n" if value else ""
+    path = variant(unit_cases, tmp_path, TOLERANCE_LINES[key] + "\n", text)
+    with pytest.raises(SpecError, match=rf"spec\.toml: simulation setting {key} is missing or not a positive"):
+        spec.load(path)
+
+
+@pytest.mark.parametrize("key", sorted(TOLERANCE_LINES))
+@pytest.mark.parametrize("end", [0, 1])
+def test_tolerance_just_inside_and_just_past_its_range(unit_cases, tmp_path, key, end):
+    limit = spec.SIMULATION_RANGES[key][end]
+    inside, past = (limit * 1.01, limit * 0.99) if end == 0 else (limit * 0.99, limit * 1.01)
+    loaded = spec.load(variant(unit_cases, tmp_path, TOLERANCE_LINES[key], f"{key} = {inside!r}"))
+    assert loaded.simulation[key] == inside
+    with pytest.raises(SpecError, match=rf"past\.toml: simulation setting {key} = .* lies outside"):
+        spec.load(variant(unit_cases, tmp_path, TOLERANCE_LINES[key], f"{key} = {past!r}", name="past.toml"))
 
 
 def test_ci_grid_keeps_the_ends_with_fewer_points(unit_cases, tmp_path):

@@ -1,0 +1,65 @@
+"""How far a change of the simulation settings moves the measured figures, against their bounds."""
+
+import math
+from dataclasses import dataclass
+
+from .validate import ENERGY_FLOOR_J, ENERGY_PCT, TIMING_FLOOR_S, TIMING_PCT, bound
+
+# a setting has converged when no figure moves by more than this share of its validation bound
+SHARE = 0.1
+
+
+class ConvergenceError(Exception):
+    pass
+
+
+@dataclass
+class Move:
+    label: str          # the point, as its characteriser describes it
+    figure: str         # delay_a, slew_b, energy_a, ...
+    value: float        # seconds or joules, with the settings judged against
+    moved: float        # the same figure with the other settings
+    bound: float
+
+    @property
+    def share(self):
+        return abs(self.moved - self.value) / self.bound
+
+
+def figures(point, measured, vdd, cap_unit, time_unit, energy_unit):
+    """Delay, slew and internal energy of each edge in seconds and joules, with their bounds.
+
+    The bound is the validation bound of the first figure, so a move reads as a share of it.
+    """
+    out = {}
+    load = point.load * cap_unit if point.kind == "arc" else 0.0
+    for edge in ("a", "b"):
+        energy = measured[f"supply_{edge}"] * energy_unit - load * vdd ** 2 / 2
+        out[f"energy_{edge}"] = (energy, bound(energy, ENERGY_PCT, ENERGY_FLOOR_J))
+        if point.kind == "arc":
+            for name in ("delay", "slew"):
+                value = measured[f"{name}_{edge}"] * time_unit
+                out[f"{name}_{edge}"] = (value, bound(value, TIMING_PCT, TIMING_FLOOR_S))
+    return out
+
+
+def moves(label, base, other):
+    """One move for each figure of base, which other must hold as well."""
+    missing = sorted(set(base) - set(other))
+    if missing:
+        raise ConvergenceError(f"{label}: no {', '.join(missing)} in the compared run")
+    return [Move(label, name, value, other[name][0], limit) for name, (value, limit) in base.items()]
+
+
+def worst(rows):
+    """The move with the largest share of its bound; ties keep the first."""
+    if not rows:
+        raise ConvergenceError("no figures to judge")
+    unread = [row for row in rows if not math.isfinite(row.share)]
+    return unread[0] if unread else max(rows, key=lambda row: row.share)
+
+
+def judge(rows, share=SHARE):
+    """The worst move and whether it lies within share of its bound."""
+    row = worst(rows)
+    return row, row.share <= share
