@@ -27,9 +27,12 @@ ARC_KEYS = [f"{name}_{edge}" for edge in "ab" for name in
             ["delay", "slew", "qpwr", "qpb", "ipwr", "ipb", *TAIL_KEYS, "vhalf", "vquarter", "qin", "vend"]]
 HIDDEN_KEYS = [f"{name}_{edge}" for edge in "ab" for name in
                ["qpwr", "qpb", "ipwr", "ipb", *TAIL_KEYS, "qin", "vmax", "vmin"]]
+HISTORY_KEYS = [f"{name}_{edge}" for edge in "ab" for name in
+                ["vbefore", "qpwr", "qpb", "ipwr", "ipb", *TAIL_KEYS, "vhalf", "vquarter", "vend", "qin",
+                 "vmax", "vmin"]]
 CAPACITANCE_KEYS = ["qin_a", "iin_a", "qin_b", "iin_b"]
 LEAKAGE_KEYS = ["leak"]
-KEYS = {"arc": ARC_KEYS, "hidden": HIDDEN_KEYS, "capacitance": CAPACITANCE_KEYS,
+KEYS = {"arc": ARC_KEYS, "hidden": HIDDEN_KEYS, "history": HISTORY_KEYS, "capacitance": CAPACITANCE_KEYS,
         "leakage": LEAKAGE_KEYS}
 
 
@@ -61,6 +64,15 @@ class Point:
 
     def label(self):
         return f"{self.kind} {self.cell} {self.event.label()} {self.output}"
+
+    @property
+    def event_kind(self):
+        """The kind of run that a history run repeats (arc or hidden); any other run's own kind."""
+        return self.event.kind if self.kind == "history" else self.kind
+
+    def operating(self):
+        """The run of the same state at the same point that starts from its operating point."""
+        return Point(self.event_kind, self.cell, self.event, self.output, self.slew, self.load)
 
 
 @dataclass(frozen=True)
@@ -156,6 +168,22 @@ class Characteriser:
         return dict(ramp=ramp, t1=START, w0=START - GUARD, w1=close, wh=close - settle / 2,
                     wq=close - settle / 4, tstop=close + GUARD, tmax=step, tstep=step, settle=settle)
 
+    def history_schedule(self, slew, load, extension=0):
+        """The schedule of a run, moved later so that the opposite edge at t0 comes first.
+
+        The measured ramp starts history_interval_ns after the opposite ramp ends. Every window
+        keeps its length, so energies and unsettled read a history run as they read its partner.
+        """
+        times = self.schedule(slew, load, extension)
+        shift = times["ramp"] + self.settings["history_interval_ns"] * 1e-9
+        moved = {name: times[name] + shift for name in ("t1", "w0", "w1", "wh", "wq", "tstop")}
+        return {**times, **moved, "t0": START}
+
+    def times(self, point, extension=0):
+        if point.kind == "history":
+            return self.history_schedule(point.slew, point.load, extension)
+        return self.schedule(point.slew, point.load, extension)
+
     def unsettled(self, point, raw, extension=0):
         """Why a run's windows closed before the cell settled, or '' when both had settled.
 
@@ -167,15 +195,15 @@ class Characteriser:
         settle_energy_fj, whichever is larger. An arc's output must also be within
         settle_share of VDD of its rail.
         """
-        if point.kind not in ("arc", "hidden"):
+        if point.kind not in ("arc", "hidden", "history"):
             return ""
         vdd = self.corner.vdd
         settings = self.settings
         times = self.schedule(point.slew, point.load, extension)
         energies = self.energies(point, raw, extension)
-        load = point.load * self.header.cap_unit if point.kind == "arc" else 0.0
+        load = point.load * self.header.cap_unit if point.event_kind == "arc" else 0.0
         rails = {"a": None, "b": None}
-        if point.kind == "arc":
+        if point.event_kind == "arc":
             rises_on_a = dict(point.event.outputs)[point.output] == "positive_unate"
             rails = {"a": vdd if rises_on_a else 0.0, "b": 0.0 if rises_on_a else vdd}
         quarter = times["w1"] - times["wq"]
@@ -228,7 +256,8 @@ class Characteriser:
     def stimulus(self, side, pin=None, times=None, load=None, output=None, rising=True):
         """alter lines for every input waveform and output load of one transient.
 
-        pin ramps at t1, up or down; the other inputs hold their side levels.
+        pin ramps at t1, up or down; the other inputs hold their side levels. Where times has a
+        t0, pin first makes the opposite edge there.
         """
         vdd = self.corner.vdd
         lines = []
@@ -236,6 +265,8 @@ class Characteriser:
             if name == pin:
                 start, end = (0.0, vdd) if rising else (vdd, 0.0)
                 wave = [0, start, times["t1"], start, times["t1"] + times["ramp"], end]
+                if "t0" in times:
+                    wave = [0, end, times["t0"], end, times["t0"] + times["ramp"], start] + wave[2:]
             else:
                 level = vdd if side[name] else 0.0
                 wave = [0, level, 1e-9, level]
@@ -251,10 +282,11 @@ class Characteriser:
 
         Each transient starts from its own operating point, so the second edge never sees a
         stack node still drifting after the first. The first transient's measures are kept
-        in variables, because the second transient's plot replaces them.
+        in variables, because the second transient's plot replaces them. A history run makes
+        the opposite edge first in each transient.
         """
         vdd = self.corner.vdd
-        times = self.schedule(point.slew, point.load, extension)
+        times = self.times(point, extension)
         side = dict(point.event.side)
         pin = point.event.pin
         params_a = self.stimulus(side, pin, times, point.load, point.output, rising=True)
@@ -296,7 +328,7 @@ class Characteriser:
         """Expected CPU seconds of one run."""
         if point.kind == "leakage":
             return RUN_FIXED_S
-        times = self.schedule(point.slew, point.load, extension)
+        times = self.times(point, extension)
         return RUN_FIXED_S + 2 * DEVICE_STEP_S * self.devices * times["tstop"] / times["tmax"]
 
     def runs(self, points, extensions=None):
@@ -316,7 +348,7 @@ class Characteriser:
     def describe(self, point, extension=0):
         if point.kind == "leakage":
             return point.label()
-        load = f" load {point.load:g}" if point.kind == "arc" else ""
+        load = f" load {point.load:g}" if point.event_kind == "arc" else ""
         longer = f" settle x{2 ** extension}" if extension else ""
         return f"{point.label()} slew {point.slew:g}{load}{longer}"
 
@@ -340,6 +372,8 @@ class Characteriser:
         for edge in ("a", "b"):
             out[f"supply_{edge}"] = energies[edge] / energy_unit
             out[f"leak_{edge}"] = energies[f"leak_{edge}"]
+        if point.kind == "history":
+            return self.convert_history(point, raw, out)
         if point.kind == "hidden":
             rail_low = min(raw["vmin_a"], raw["vmin_b"])
             rail_high = max(raw["vmax_a"], raw["vmax_b"])
@@ -357,6 +391,28 @@ class Characteriser:
             # a delay may be negative under a slow input, a slew may not
             if not out[f"slew_{edge}"] > 0:
                 raise MeasurementError(f"{point.label()}: slew {out[f'slew_{edge}']} is not positive")
+        return out
+
+    def convert_history(self, point, raw, out):
+        """A history run's energies, once its output was where the measured edge expects it."""
+        vdd = self.corner.vdd
+        out["interval_ns"] = float(self.settings["history_interval_ns"])
+        if point.event_kind == "hidden":
+            low = min(raw["vmin_a"], raw["vmin_b"], raw["vbefore_a"], raw["vbefore_b"])
+            high = max(raw["vmax_a"], raw["vmax_b"], raw["vbefore_a"], raw["vbefore_b"])
+            if high - low > 0.5 * vdd:
+                raise MeasurementError(f"{self.describe(point)}: a hidden event moved the output from "
+                                       f"{low:.3f} V to {high:.3f} V")
+            return out
+        rises_on_a = dict(point.event.outputs)[point.output] == "positive_unate"
+        for edge, output_rises in (("a", rises_on_a), ("b", not rises_on_a)):
+            out[f"rises_{edge}"] = output_rises
+            start = 0.0 if output_rises else vdd
+            gap = abs(raw[f"vbefore_{edge}"] - start)
+            # the opposite edge must have brought the output to the measured edge's start
+            if not gap <= self.settings["settle_share"] * vdd:
+                raise MeasurementError(f"{self.describe(point)}: the output was {gap * 1e3:.3g} mV from its "
+                                       f"rail before edge {edge}, so the history interval is too short")
         return out
 
 
@@ -383,6 +439,19 @@ def hidden_points(cell, events, slews, load):
             for event in events for slew in slews]
 
 
+def history_points(cell, events, slews, loads):
+    """One history point for each state in the middle of its grid; a hidden state at the smallest load."""
+    slew = float(slews[(len(slews) - 1) // 2])
+    load = float(loads[(len(loads) - 1) // 2])
+    points = []
+    for event in events:
+        if event.kind == "hidden":
+            points.append(Point("history", cell.name, event, "", slew, float(loads[0])))
+        for output, _ in event.outputs:
+            points.append(Point("history", cell.name, event, output, slew, load))
+    return points
+
+
 def capacitance_points(cell, events, slew, load):
     return [Point("capacitance", cell.name, event, "", float(slew), float(load)) for event in events]
 
@@ -394,41 +463,46 @@ def leakage_points(cell):
     return points
 
 
-def measure(pool, characterisers, points, store, label="decks"):
+def measure(pool, characterisers, points, store, label="decks", extensions=None):
     """Add the converted results of the points not yet in store, from the cache or new runs.
 
     A run whose windows closed before the cell settled is run again with every settle time
-    doubled, at most settle_extensions times.
+    doubled, up to settle_extensions doublings. extensions gives, by point key, the doublings
+    that a point starts with (none where it is not given).
     """
+    extensions = extensions or {}
     pending = {}
     for point in points:
         if point.key() not in store:
-            pending.setdefault(point.cell, {})[point.key()] = point
+            pending.setdefault(point.cell, {})[point.key()] = (point, int(extensions.get(point.key(), 0)))
     limit = min((int(c.settings["settle_extensions"]) for c in characterisers.values()), default=0)
-    extension = 0
     while pending:
-        todo = [point for group in pending.values() for point in group.values()]
+        todo = [item for group in pending.values() for item in group.values()]
         runs = [run for cell, group in pending.items()
-                for run in characterisers[cell].runs(list(group.values()), [extension] * len(group))]
-        name = label if extension == 0 else f"{label}, settle x{2 ** extension}"
+                for run in characterisers[cell].runs([point for point, _ in group.values()],
+                                                     [extension for _, extension in group.values()])]
+        levels = sorted({extension for _, extension in todo})
+        name = label if levels == [0] else f"{label}, settle x{2 ** levels[0]}"
+        if len(levels) > 1:
+            name += f" to x{2 ** levels[-1]}"
         results = pool.run(runs, label=name)
         again = {}
         unsettled = []
-        for point, raw in zip(todo, results):
+        for (point, extension), raw in zip(todo, results):
             characteriser = characterisers[point.cell]
             reason = characteriser.unsettled(point, raw, extension)
             if reason:
-                again.setdefault(point.cell, {})[point.key()] = point
-                unsettled.append((characteriser, point, reason))
+                again.setdefault(point.cell, {})[point.key()] = (point, extension + 1)
+                unsettled.append((characteriser, point, extension, reason))
             else:
                 store[point.key()] = characteriser.convert(point, raw, extension)
-        if unsettled and extension >= limit:
-            characteriser, point, reason = unsettled[0]
+        spent = [item for item in unsettled if item[2] >= limit]
+        if spent:
+            characteriser, point, extension, reason = spent[0]
             raise MeasurementError(
                 f"{characteriser.describe(point, extension)} never settled after {extension} doublings "
-                f"of its settle time: {reason} ({len(unsettled)} runs in all)")
+                f"of its settle time: {reason} ({len(spent)} runs in all)")
         pending = again
-        extension += 1
     return store
 
 

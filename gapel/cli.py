@@ -95,13 +95,25 @@ def run_qa(args):
     out = Path(args.build) / "report" / args.corner / "findings.csv"
     qa.write(findings, out)
     errors = [finding for finding in findings if finding.severity == "error"]
-    for finding in errors:
+    misses = [finding for finding in findings if finding.rule in qa.MISS_RULES]
+    for finding in errors + misses:
         print(f"{finding.rule}: {finding.cell} {finding.pin}" + (f" from {finding.related}" if finding.related else "")
               + f" {finding.edge} when {finding.condition or '(any)'}: {finding.value:.4g} {finding.unit}, "
               f"{finding.detail} ({finding.run})")
     counts = ", ".join(f"{sum(f.rule == rule for f in errors)} {rule}" for rule in qa.RULES)
-    print(f"{counts}; {len(findings) - len(errors)} info rows; written to {out}")
-    return 1 if errors else 0
+    info = len(findings) - len(errors) - len(misses)
+    print(f"{counts}; {len(misses)} listed misses; {info} info rows; written to {out}")
+    worst = qa.worst_history(misses)
+    if worst:
+        print(f"history_dependent: {len(misses)} findings, worst {worst.state}: {worst.value:.3f} fJ after the "
+              f"opposite edge against {worst.operating:.3f} fJ from the operating point ({worst.ratio:.2f} of "
+              "the bound)")
+    else:
+        print("history_dependent: no findings")
+    problems = qa.history_pending(misses, args.corner, list(spec.corners), args.pending)
+    for problem in problems:
+        print(f"error: {problem}")
+    return 1 if errors or problems else 0
 
 
 def run_reference(args):
@@ -177,6 +189,7 @@ def main(argv=None):
     rules.add_argument("--notes", help="default: the notes file beside the Liberty file")
     rules.add_argument("--build", default="build")
     rules.add_argument("--netlists", default="tests/cases/netlists")
+    rules.add_argument("--pending", default="signoff/pending")
     rules.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids")
     rules.set_defaults(handler=run_qa)
 

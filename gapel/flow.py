@@ -10,7 +10,7 @@ import numpy as np
 from . import cells as logic
 from . import characterise as measure_module
 from . import fit, liberty, validate
-from .characterise import Characteriser, capacitance_points, leakage_points
+from .characterise import Characteriser, capacitance_points, history_points, leakage_points
 
 
 class FlowError(Exception):
@@ -26,6 +26,7 @@ class CellModel:
     hidden_groups: list
     capacitance: list
     leakage: list
+    history: list
 
     def direct_points(self):
         """The points that validation compares the written tables with."""
@@ -59,7 +60,8 @@ def build_models(spec, corner, names, netlists):
             fit.arc_groups(cell, events, slews, loads),
             fit.hidden_groups(cell, events, slews, loads[0]),
             capacitance_points(cell, events, spec.simulation["capacitance_slew"], loads[0]),
-            leakage_points(cell)))
+            leakage_points(cell),
+            history_points(cell, events, slews, loads)))
     return models
 
 
@@ -227,12 +229,27 @@ def settle_doublings(models, store):
     """Points that settled only after their settle time was doubled, by kind and number of doublings."""
     counts = {}
     for model in models:
-        for point in model.points():
+        for point in model.points() + model.history:
             doublings = int(store.get(point.key(), {}).get("settle_doublings", 0))
             if doublings:
                 key = f"{point.kind} x{2 ** doublings}"
                 counts[key] = counts.get(key, 0) + 1
     return dict(sorted(counts.items()))
+
+
+def history_runs(models, pool, store, label):
+    """Each state once more after the opposite edge, from the settle time that its partner needed."""
+    characterisers = {model.cell.name: model.characteriser for model in models}
+    points = [point for model in models for point in model.history]
+    extensions = {}
+    for point in points:
+        partner = store.get(point.operating().key())
+        if partner is None:
+            raise FlowError(f"{point.label()} at {point.slew:g}, {point.load:g}: the run from the operating "
+                            "point at the same point is not among the measurements")
+        extensions[point.key()] = int(partner["settle_doublings"])
+    measure_module.measure(pool, characterisers, points, store, label=label, extensions=extensions)
+    return points
 
 
 def run_corner(spec, corner_name, names, build, pool, netlists):
@@ -258,6 +275,9 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
         if not refine(models, misses):
             break
 
+    # history runs change no table, so they run once after the last round
+    checked = history_runs(models, pool, store, f"{corner.name} history")
+
     left_out = sorted({r.cell for r in misses})
     if left_out:
         kept = [model for model in models if model.cell.full_name not in left_out]
@@ -281,7 +301,8 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
     worst_miss = {cell: max(r.ratio for r in misses if r.cell == cell) for cell in left_out}
     summary = {"corner": corner.name, "cells": [m.cell.full_name for m in models], "left_out": left_out,
                "left_out_ratio": worst_miss,
-               "rounds": history, "runs": len(store), "settle_doublings": doublings,
+               "rounds": history, "runs": len(store), "history_points": len(checked),
+               "settle_doublings": doublings,
                "worst": {f"{family}/{kind}": {"ratio": r.ratio, "table": r.table, "cell": r.cell,
                                               "related_pin": r.related, "slew": r.slew, "load": r.load,
                                               "table_value": r.table_value, "direct": r.direct}

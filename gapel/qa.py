@@ -1,6 +1,7 @@
 """QA rules on a written Liberty file, its notes and the measurements of the run that wrote it."""
 
 import csv
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +12,9 @@ from . import flow, liberty, notes as notes_module, spec as spec_module, validat
 from .characterise import off_grid_pairs
 
 RULES = ("missing_hidden_power", "negative_energy", "rise_fall_swapped", "uncovered_when")
+# listed misses of the model: they stand on the pending list instead of failing
+MISS_RULES = ("history_dependent",)
+HISTORY_KEY = "plan:model:history_dependent"
 COLUMNS = ["rule", "severity", "cell", "pin", "related_pin", "edge", "condition", "slew", "load", "value",
            "unit", "run", "detail"]
 OTHER_EDGE = {"cell_rise": "cell_fall", "cell_fall": "cell_rise",
@@ -42,6 +46,15 @@ class Finding:
             return "" if value is None or np.isnan(value) else f"{value:.6g}"
         return [self.rule, self.severity, self.cell, self.pin, self.related, self.edge, self.condition,
                 text(self.slew), text(self.load), f"{self.value:.6g}", self.unit, self.run, self.detail]
+
+
+@dataclass
+class HistoryFinding(Finding):
+    """A state whose energy after the opposite edge is outside the validation bound of its own."""
+
+    operating: float = float("nan")     # fJ, the same edge from the operating point
+    ratio: float = float("nan")         # difference over the bound
+    state: str = ""
 
 
 @dataclass
@@ -320,6 +333,93 @@ def uncovered_findings(models, written, runs):
     return findings
 
 
+# history_dependent
+
+def state_text(cell, event, output, edge):
+    arc = f" to {output}" if output else ""
+    return f"{cell} {event.pin}{arc} {edge} when {condition(event)}"
+
+
+def history_findings(models, store, path, header, vdd):
+    """Each edge of each history run against the same edge from its operating point.
+
+    An arc's energy is taken less its load term, as the table entry is formed from one state.
+    """
+    to_fj = header.energy_unit / 1e-15
+    cap_ff = header.cap_unit / 1e-15
+    floor_fj = validate.ENERGY_FLOOR_J / 1e-15
+    findings = []
+    for model in models:
+        for point in model.history:
+            where = f"{point.label().rstrip()} at {point.slew:g}, {point.load:g}"
+            after = store.get(point.key())
+            before = store.get(point.operating().key())
+            if after is None or before is None:
+                missing = "history run" if after is None else "run from the operating point"
+                raise QAError(f"{path}: no {missing} of {where}")
+            arc = point.event_kind == "arc"
+            load_fj = point.load * cap_ff * vdd ** 2 / 2 if arc else 0.0
+            for suffix, edge, before_edge in (("a", "rise", "fell"), ("b", "fall", "rose")):
+                try:
+                    history = float(after[f"supply_{suffix}"]) * to_fj - load_fj
+                    operating = float(before[f"supply_{suffix}"]) * to_fj - load_fj
+                    interval = float(after["interval_ns"])
+                    if validate.within(history, operating, validate.ENERGY_PCT, floor_fj):
+                        continue
+                except (KeyError, TypeError, ValueError, validate.ValidationError) as error:
+                    raise QAError(f"{path}: {where}, edge {edge}: unreadable energy ({error})") from error
+                bound_fj = validate.bound(operating, validate.ENERGY_PCT, floor_fj)
+                ratio = abs(history - operating) / bound_fj
+                event = point.event
+                findings.append(HistoryFinding(
+                    "history_dependent", "miss", model.cell.full_name, point.output if arc else event.pin,
+                    event.pin if arc else "", edge, condition(event), point.slew,
+                    point.load if arc else float("nan"), history, "fJ", where,
+                    f"{history:.3f} fJ {interval:g} ns after {event.pin} {before_edge}, {operating:.3f} fJ from the "
+                    f"operating point ({history - operating:+.3f} fJ, {ratio:.2f} of the bound {bound_fj:.3f} fJ)",
+                    operating=operating, ratio=ratio,
+                    state=state_text(model.cell.name, event, point.output, edge)))
+    return findings
+
+
+def worst_history(findings):
+    """The finding furthest outside its bound, the same in any order."""
+    if not findings:
+        return None
+    return max(findings, key=lambda f: (f.ratio, f.state, f.run))
+
+
+def history_reason(findings, corner):
+    worst = worst_history(findings)
+    return (f"{len(findings)} findings at {corner}, worst {worst.state}: {worst.value:.2f} fJ after the "
+            f"opposite edge against {worst.operating:.2f} fJ from the operating point")
+
+
+def history_pending(findings, corner, corners, path):
+    """Why the pending list does not match the history findings of a corner; empty when it does.
+
+    Every finding is a listed miss, so a row must give their count and the worst state with
+    both its numbers. A row that names a corner applies to that corner only.
+    """
+    path = Path(path)
+    rows = [line.split(None, 1) for line in path.read_text().splitlines()] if path.is_file() else []
+    reasons = [row[1] if len(row) > 1 else "" for row in rows if row and row[0] == HISTORY_KEY]
+    mine = [reason for reason in reasons if corner in reason or not any(name in reason for name in corners)]
+    if not findings:
+        if mine:
+            return [f"{path}: {HISTORY_KEY} stands for {corner}, where the history check found nothing; "
+                    "the row must go"]
+        return []
+    worst = worst_history(findings)
+    wanted = [worst.state, f"{worst.value:.2f} fJ", f"{worst.operating:.2f} fJ"]
+    count = re.compile(rf"(?<![\d.]){len(findings)} findings?\b")
+    if any(count.search(reason) and all(part in reason for part in wanted) for reason in mine):
+        return []
+    return [f"{len(findings)} history findings at {corner} and no row {HISTORY_KEY} in {path} that gives "
+            f"their count and the worst state with both its numbers, such as:\n  {HISTORY_KEY}    "
+            f"{history_reason(findings, corner)}"]
+
+
 # the whole list
 
 def check(spec, corner_name, liberty_path, notes_path, build, netlists):
@@ -348,7 +448,9 @@ def check(spec, corner_name, liberty_path, notes_path, build, netlists):
               + slope_findings(written) + timing_findings(models, written, store)
               + uncovered_findings(models, written, runs))
     errors.sort(key=lambda f: (RULES.index(f.rule), f.cell, f.pin, f.related, f.edge, f.condition))
-    return errors + hidden_energies(models, written, runs)
+    misses = history_findings(models, store, runs.path, spec.header, written.vdd)
+    misses.sort(key=lambda f: (f.cell, f.pin, f.related, f.edge, f.condition))
+    return errors + misses + hidden_energies(models, written, runs)
 
 
 def write(findings, path):

@@ -19,6 +19,7 @@ SIMULATION_KEYS = ("step_ramp_share", "step_output_share", "step_least_ps", "ste
                    "step_greatest_ps", "transition_factor", "settle_factor",
                    "settle_min_ns", "settle_share", "settle_energy_share", "settle_energy_fj",
                    "settle_extensions", "capacitance_slew")
+HISTORY_KEYS = ("history_interval_ns",)
 
 
 @dataclass
@@ -189,6 +190,10 @@ def load(path, ci_grid=False):
                 raise SpecError(f"{path}: cell {name} names an unknown grid {cell['load']!r}")
         simulation = data["simulation"]
         for key in SIMULATION_KEYS:
+            value = simulation.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise SpecError(f"{path}: simulation setting {key} is missing or not a positive number")
+        for key in HISTORY_KEYS:
             value = simulation.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
                 raise SpecError(f"{path}: simulation setting {key} is missing or not a positive number")

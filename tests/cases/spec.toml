@@ -81,6 +81,9 @@ settle_extensions = 4
 capacitance_slew = 0.1
 refine_rounds = 3
 workers = 0
+# each state is run once more at the middle of its grid with the opposite edge
+# history_interval_ns before the measured one, from the end of one ramp to the start of the next
+history_interval_ns = 20.0
 
 # QA: a hidden event above this energy must lie under an internal_power group of its pin
 [qa]

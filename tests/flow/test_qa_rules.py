@@ -62,11 +62,15 @@ def test_command_writes_findings_with_info_rows(build):
     assert result.returncode == 0, result.stdout + result.stderr
     with open(build.report / "findings.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
-    assert rows and all(row["severity"] == "info" for row in rows)
-    hidden = [row for row in rows if row["cell"].endswith("a21oi_1") and row["pin"] == "A1"]
+    # besides the info rows, only the listed misses of the history check
+    assert rows and all(row["severity"] == "info" or (row["severity"], row["rule"]) == ("miss", "history_dependent")
+                        for row in rows)
+    hidden = [row for row in rows if row["cell"].endswith("a21oi_1") and row["pin"] == "A1"
+              and row["rule"] == "hidden_energy"]
     # A1 is hidden in three side states, each with both edges at every published slew
     assert len(hidden) == 3 * 2 * len(build.spec.slew_index())
-    print(f"\n{len(rows)} info rows, 0 errors")
+    misses = sum(row["severity"] == "miss" for row in rows)
+    print(f"\n{len(rows) - misses} info rows, {misses} listed misses, 0 errors")
 
 
 def test_dropped_hidden_group(build, tmp_path):

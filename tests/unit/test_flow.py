@@ -34,8 +34,9 @@ def test_midpoint_of_off_grid_points():
 
 
 class SettleModel:
-    def __init__(self, points):
+    def __init__(self, points, history=()):
         self._points = points
+        self.history = list(history)
 
     def points(self):
         return self._points
@@ -49,5 +50,7 @@ def test_settle_doublings_are_counted_by_kind():
     store = {point.key(): {"settle_doublings": count} for point, count in zip(points, doublings)}
     leakage = characterise.LeakagePoint("leakage", "inv_1", (("A", False),))
     store[leakage.key()] = {"leakage": 1.0}
-    counts = flow.settle_doublings([SettleModel(points + [leakage])], store)
-    assert counts == {"arc x2": 1, "arc x4": 1, "hidden x2": 1}
+    history = characterise.Point("history", "inv_1", event, "Y", 0.1, 0.001)
+    store[history.key()] = {"settle_doublings": 1}
+    counts = flow.settle_doublings([SettleModel(points + [leakage], [history])], store)
+    assert counts == {"arc x2": 1, "arc x4": 1, "hidden x2": 1, "history x2": 1}

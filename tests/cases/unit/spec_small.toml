@@ -48,6 +48,9 @@ settle_extensions = 4
 capacitance_slew = 0.1
 refine_rounds = 3
 workers = 0
+# each state is run once more at the middle of its grid with the opposite edge
+# history_interval_ns before the measured one, from the end of one ramp to the start of the next
+history_interval_ns = 20.0
 
 [qa]
 hidden_energy_fj = 0.5
