@@ -18,10 +18,12 @@ START = 0.1e-9
 # share of VDD from its rail within which an output has passed every timing threshold
 PASSED = 0.1
 
-# expected CPU seconds of a run, from tests/bench/cost.py on the CI sample: a small fixed
-# part, and a part for each device and each maximum time step of its two transients
-RUN_FIXED_S = 0.02
-DEVICE_STEP_S = 9e-6
+# expected CPU seconds of a run, from the analysis times of single runs on the CI sample: a
+# small fixed part, and for each device of each of its two transients a part for the edge,
+# which the truncation-error control sets, and a part for each capped step of the window
+RUN_FIXED_S = 0.01
+DEVICE_EDGE_S = 2.5e-3
+DEVICE_STEP_S = 5e-6
 
 TAIL_KEYS = ["qpwr_third", "qpb_third", "qpwr_last", "qpb_last"]
 ARC_KEYS = [f"{name}_{edge}" for edge in "ab" for name in
@@ -327,7 +329,7 @@ class Characteriser:
         if point.kind == "leakage":
             return RUN_FIXED_S
         times = self.times(point, extension)
-        return RUN_FIXED_S + 2 * DEVICE_STEP_S * self.devices * times["tstop"] / times["tmax"]
+        return RUN_FIXED_S + 2 * self.devices * (DEVICE_EDGE_S + DEVICE_STEP_S * times["tstop"] / times["tmax"])
 
     def runs(self, points, extensions=None):
         """One pool run for each point; every run of this cell and corner can share a deck."""

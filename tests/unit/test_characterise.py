@@ -381,8 +381,9 @@ def test_run_cost_counts_both_transients(a21oi):
     event = next(e for e in events if e.pin == "A1" and e.kind == "arc")
     point = characterise.Point("arc", "a21oi_1", event, "Y", 0.01, 0.0005)
     times = a21oi.schedule(0.01, 0.0005)
-    steps = 2 * times["tstop"] / times["tmax"]
-    assert a21oi.cost(point) == pytest.approx(characterise.RUN_FIXED_S + characterise.DEVICE_STEP_S * 6 * steps)
+    steps = times["tstop"] / times["tmax"]
+    per_transient = characterise.DEVICE_EDGE_S + characterise.DEVICE_STEP_S * steps
+    assert a21oi.cost(point) == pytest.approx(characterise.RUN_FIXED_S + 2 * 6 * per_transient)
     assert a21oi.cost(point) < a21oi.cost(point, extension=1)
     assert a21oi.devices == 6
 
