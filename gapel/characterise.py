@@ -101,11 +101,13 @@ def netlist_devices(path, full_name):
 class Characteriser:
     """Builds decks for one cell at one corner and turns ngspice results into library units."""
 
-    def __init__(self, spec, corner, cell, netlist):
+    def __init__(self, spec, corner, cell, netlist, library=None):
         self.spec = spec
         self.corner = corner
         self.cell = cell
         self.netlist = Path(netlist).resolve()
+        # the .lib file of the decks, the kit's own unless a cut copy of its section is given
+        self.library = Path(library).resolve() if library else spec.models
         self.header = spec.header
         self.ports = netlist_ports(self.netlist, cell.full_name)
         self.devices = netlist_devices(self.netlist, cell.full_name)
@@ -221,7 +223,7 @@ class Characteriser:
         loads = [f"Cload_{out.lower()} {out.lower()} 0 1f" for out in self.cell.outputs]
         return template("cell").substitute(
             cell=self.cell.full_name, corner=self.corner.name,
-            models=self.spec.models, process=self.corner.process, netlist=self.netlist,
+            models=self.library, process=self.corner.process, netlist=self.netlist,
             temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
             input_sources="\n".join(sources), ports=ports, loads="\n".join(loads))
 

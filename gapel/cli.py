@@ -6,13 +6,13 @@ import time
 from pathlib import Path
 
 from . import cells, characterise as characterise_module, fit, flow, liberty, ngspice, qa, reference, report
-from . import spec as spec_module, validate
+from . import section, spec as spec_module, validate
 from .pool import Pool
 
 CI_CELLS = ["inv_8", "a21oi_1"]
 ERRORS = (spec_module.SpecError, cells.LogicError, characterise_module.MeasurementError, fit.FitError,
           flow.FlowError, liberty.LibertyError, ngspice.SimulationError, qa.QAError,
-          reference.ReferenceError, report.ReportError, validate.ValidationError)
+          reference.ReferenceError, report.ReportError, section.SectionError, validate.ValidationError)
 
 
 def characterise(args):
@@ -62,7 +62,7 @@ def run_validate(args):
     spec = spec_module.load(args.spec, ci_grid=args.ci_grid)
     corner = spec.corner(args.corner)
     cells = args.cells.split(",") if args.cells else CI_CELLS
-    models = flow.build_models(spec, corner, cells, args.netlists)
+    models = flow.build_models(spec, corner, cells, args.netlists, args.build)
     # the written index, which refinement may have grown, and direct runs from the cache only
     flow.take_written_index(models, args.liberty)
     store = flow.direct_runs(models, Pool(args.build, simulate=False))

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import cells as logic
 from . import characterise as measure_module
-from . import fit, liberty, validate
+from . import fit, liberty, section, validate
 from .characterise import Characteriser, capacitance_points, leakage_points
 
 
@@ -45,7 +45,14 @@ class CellModel:
         return out + self.capacitance + self.leakage
 
 
-def build_models(spec, corner, names, netlists):
+def cut_library(spec, corner, netlists, build):
+    """The corner's process section cut for the netlists of every cell in the spec, under build/models."""
+    return section.write_cut(spec.models, corner.process, section.spec_netlists(spec, netlists),
+                             Path(build) / "models")
+
+
+def build_models(spec, corner, names, netlists, build=None):
+    """Models of the cells; their decks load the cut section under build, or the kit's library without one."""
     models = []
     for name in names:
         cell = logic.cell_from_spec(spec, name)
@@ -60,6 +67,12 @@ def build_models(spec, corner, names, netlists):
             fit.hidden_groups(cell, events, slews, loads[0]),
             capacitance_points(cell, events, spec.simulation["capacitance_slew"], loads[0]),
             leakage_points(cell)))
+
+    # the cut reads the netlist of every cell in the spec, so the named cells are checked first
+    if build is not None:
+        library = cut_library(spec, corner, netlists, build).resolve()
+        for model in models:
+            model.characteriser.library = library
     return models
 
 
@@ -211,7 +224,7 @@ def written_models(spec, corner_name, build, netlists):
         raise FlowError(f"summary {summary_path} is missing; run gapel run first")
     summary = json.loads(summary_path.read_text())
     names = [full[len(spec.prefix):] for full in summary["cells"] if full not in summary["left_out"]]
-    models = build_models(spec, spec.corner(corner_name), names, netlists)
+    models = build_models(spec, spec.corner(corner_name), names, netlists, build)
     restore_grids(models, report / "grids.json")
     return models, load_store(report / "measurements.json")
 
@@ -238,7 +251,7 @@ def settle_doublings(models, store):
 def run_corner(spec, corner_name, names, build, pool, netlists):
     corner = spec.corner(corner_name)
     build = Path(build)
-    models = build_models(spec, corner, names, netlists)
+    models = build_models(spec, corner, names, netlists, build)
     characterisers = {model.cell.name: model.characteriser for model in models}
     store = {}
     rounds = int(spec.simulation["refine_rounds"])

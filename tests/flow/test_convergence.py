@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gapel import cells, characterise
+from gapel import cells, characterise, flow
 from gapel import spec as spec_module
 from gapel.characterise import Characteriser, Point
 from gapel.pool import Pool
@@ -95,12 +95,13 @@ def slow_points(spec):
 def corner_rows(spec, corner, points, pool):
     header = spec.header
     netlists = ROOT / "tests/cases/netlists"
+    library = flow.cut_library(spec, corner, netlists, ROOT / "build")
     chosen, fine = {}, {}
     for name in sorted({point.cell for point in points}):
         cell = cells.cell_from_spec(spec, name)
         netlist = netlists / f"{cell.full_name}.spice"
-        chosen[name] = Characteriser(spec, corner, cell, netlist)
-        fine[name] = Characteriser(halved(spec), corner, cell, netlist)
+        chosen[name] = Characteriser(spec, corner, cell, netlist, library)
+        fine[name] = Characteriser(halved(spec), corner, cell, netlist, library)
 
     # the chosen rule, with its own settle extensions
     store = {}

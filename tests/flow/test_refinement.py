@@ -30,9 +30,9 @@ def coarse_spec(folder):
 def test_off_grid_miss_grows_the_written_index(tmp_path):
     spec_path, spec = coarse_spec(tmp_path)
     corner = spec.corner(CORNER)
-    models = flow.build_models(spec, corner, ["inv_8"], ROOT / "tests/cases/netlists")
-    characterisers = {model.cell.name: model.characteriser for model in models}
     build = tmp_path / "build"
+    models = flow.build_models(spec, corner, ["inv_8"], ROOT / "tests/cases/netlists", build)
+    characterisers = {model.cell.name: model.characteriser for model in models}
     pool = Pool(build)
     store = {}
 

@@ -66,12 +66,28 @@ def test_wrong_ports(good, tmp_path):
     assert "ports" in message
 
 
+def netlists_with(folder, text):
+    """Every cell's netlist, with the inv_8 netlist replaced by text."""
+    netlists = folder / "broken"
+    shutil.copytree(ROOT / "tests/cases/netlists", netlists)
+    (netlists / f"{CELL}.spice").write_text(text)
+    return netlists
+
+
 def test_failed_ngspice_run(good, tmp_path):
+    # a device line one node short is read by the cut section as it is, and ngspice refuses it
+    text = (ROOT / "tests/cases/netlists" / f"{CELL}.spice").read_text()
+    text = text.replace("XN0 VGND A Y VNB", "XN0 VGND A Y", 1)
+    message = broken_run(good, netlists=netlists_with(tmp_path, text))
+    assert "ngspice said" in message and "xn0" in message.lower()
+
+
+def test_unknown_device(good, tmp_path):
     text = (ROOT / "tests/cases/netlists" / f"{CELL}.spice").read_text()
     text = text.replace("sky130_fd_pr__nfet_01v8", "nokit_nfet", 1)
-    (tmp_path / f"{CELL}.spice").write_text(text)
-    message = broken_run(good, netlists=tmp_path)
-    assert "ngspice" in message or "measure" in message
+    netlists = netlists_with(tmp_path, text)
+    message = broken_run(good, netlists=netlists)
+    assert f"device nokit_nfet in {netlists / CELL}.spice" in message
 
 
 def test_garbled_spec(good, tmp_path):
@@ -88,3 +104,12 @@ def test_missing_kit_header(good, tmp_path):
     spec.write_text(text)
     message = broken_run(good, spec=spec)
     assert "nokit" in message and "missing" in message
+
+
+def test_missing_kit_models(good, tmp_path):
+    text = small_spec(tmp_path).read_text()
+    text = re.sub(r'models = ".*"', 'models = "$PDK_ROOT/nokit/models/nokit.lib.spice"', text)
+    spec = tmp_path / "spec.toml"
+    spec.write_text(text)
+    message = broken_run(good, spec=spec)
+    assert "nokit.lib.spice" in message and "missing" in message
