@@ -12,8 +12,9 @@ from tqdm import tqdm
 
 from . import ngspice
 
-# CPU seconds of one ngspice process loading the tt section of the kit's combined library
-MODEL_LOAD_S = 7.5
+# CPU seconds of one ngspice process loading the cut process section and instantiating
+# inv_8, at tt and ss (tests/bench/model_load.py); the kit's whole library takes 6 s to 10 s
+MODEL_LOAD_S = 0.3
 
 
 @dataclass(frozen=True)
