@@ -1,6 +1,6 @@
-"""Delay, slew and energy of one arc point against a fixed maximum time step.
+"""Delay, slew and energy of one arc point against a fixed step cap, with the spec's tolerances.
 
-Run by hand, never in CI:
+Run manually, never in CI:
 
     .venv/bin/python tests/bench/step_scan.py inv_8 A 0.0304492 0.0005 --steps 2,1,0.5,0.25
 """
@@ -19,9 +19,8 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 def fixed_step(spec, step_ps):
-    # both parts of the rule collapse to one step
-    settings = dict(spec.simulation, step_ramp_share=0.0, step_output_share=0.0, step_least_ps=step_ps,
-                    step_ramp_greatest_ps=step_ps, step_greatest_ps=step_ps)
+    # the cap's bounds meet, so every run gets the same cap
+    settings = dict(spec.simulation, step_cap_least_ps=step_ps, step_cap_greatest_ps=step_ps)
     return dataclasses.replace(spec, simulation=settings)
 
 

@@ -13,7 +13,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from gapel import cells, convergence
+from gapel import cells, convergence, flow
 from gapel import spec as spec_module
 from gapel.characterise import Characteriser, Point, measure
 from gapel.pool import Pool, Run
@@ -39,10 +39,13 @@ CANDIDATES = {
     "1e-4, 1e-18, 0.5, cap 1": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, step_cap_share=1.0),
     "1e-4, 1e-18, 0.5, cap 0.5": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, step_cap_share=0.5),
     "1e-4, 1e-18, 0.5, cap 0.25": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, step_cap_share=0.25),
+    "1e-4, 1e-18, 0.5, cap 0.5 to 200 ps": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, step_cap_share=0.5,
+                                              step_cap_greatest_ps=200.0),
     "1e-4, 1e-17, 0.5, cap 0.5": dict(reltol=1e-4, chgtol=1e-17, trtol=0.5, step_cap_share=0.5),
 }
 # ten times tighter than the tightest candidate, and half its cap
-REFERENCE = dict(reltol=1e-5, chgtol=1e-19, trtol=0.05, step_cap_share=0.125)
+REFERENCE = dict(reltol=1e-5, chgtol=1e-19, trtol=0.05, step_cap_share=0.125, step_cap_least_ps=0.5,
+                 step_cap_greatest_ps=50.0)
 
 
 class TodayRule(Characteriser):
@@ -68,13 +71,14 @@ def settings_of(spec, candidate):
     return dataclasses.replace(spec, simulation=dict(spec.simulation, **changes))
 
 
-def characterisers(spec, corner, candidate, netlists):
+def characterisers(spec, corner, candidate, netlists, build):
     kind = {"today": TodayRule, "tstop/50": StopShare}.get(candidate.get("rule"), Characteriser)
     changed = settings_of(spec, candidate)
+    library = flow.cut_library(spec, corner, netlists, build)
     out = {}
     for name in CELLS + ["sdfxtp_1"]:
         cell = cells.cell_from_spec(changed, name)
-        out[name] = kind(changed, corner, cell, Path(netlists) / f"{cell.full_name}.spice")
+        out[name] = kind(changed, corner, cell, Path(netlists) / f"{cell.full_name}.spice", library)
     return out
 
 
@@ -132,7 +136,7 @@ def simulate(spec, candidate, points, extensions, pool, netlists):
     out = {}
     for corner_name, corner_points in points.items():
         corner = spec.corner(corner_name)
-        chosen = characterisers(spec, corner, candidate, netlists)
+        chosen = characterisers(spec, corner, candidate, netlists, pool.build)
         runs = [run for point in corner_points
                 for run in chosen[point.cell].runs([point], [extensions[(corner_name, point.key())]])]
         if corner_name == CORNER:
@@ -180,7 +184,7 @@ def main(argv=None):
         extensions = {}
         for corner_name, corner_points in points.items():
             store = {}
-            measure(pool, characterisers(spec, spec.corner(corner_name), REFERENCE, args.netlists),
+            measure(pool, characterisers(spec, spec.corner(corner_name), REFERENCE, args.netlists, build),
                     corner_points, store, label=f"reference settle at {corner_name}")
             for point in corner_points:
                 extensions[(corner_name, point.key())] = int(store[point.key()]["settle_doublings"])

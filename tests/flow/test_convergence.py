@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gapel import cells, characterise, convergence
+from gapel import cells, characterise, convergence, flow
 from gapel import spec as spec_module
 from gapel.characterise import Characteriser, Point
 from gapel.pool import Pool
@@ -101,12 +101,13 @@ def corner_moves(spec, corner, points, pool):
     """Every figure of every point with the chosen settings, tightened, and with the settle time doubled."""
     header = spec.header
     netlists = ROOT / "tests/cases/netlists"
+    library = flow.cut_library(spec, corner, netlists, ROOT / "build")
     chosen, tight = {}, {}
     for name in sorted({point.cell for point in points}):
         cell = cells.cell_from_spec(spec, name)
         netlist = netlists / f"{cell.full_name}.spice"
-        chosen[name] = Characteriser(spec, corner, cell, netlist)
-        tight[name] = Characteriser(tightened(spec), corner, cell, netlist)
+        chosen[name] = Characteriser(spec, corner, cell, netlist, library)
+        tight[name] = Characteriser(tightened(spec), corner, cell, netlist, library)
 
     # the chosen settings, with their own settle extensions
     store = {}
