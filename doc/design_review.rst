@@ -239,3 +239,34 @@ To meet the convergence rule of finding 13, each input edge of a point now runs 
      - Record the doublings with each characterisation, and count the reruns in the projection.
      - ``gapel run`` prints and ``summary.json`` records the points that needed a doubling, by kind. The CI figures are in ``doc/results.rst``. The slow corners are not in CI, and their doublings will be recorded with ``plan:corners:ss_100C_1v60`` and ``plan:corners:tt_025C_1v20``.
 
+
+
+Review of the third change, the time step and the starts
+--------------------------------------------------------
+
+The plan was changed again after the QA rules landed. The time step is now set by ngspice's truncation-error control, with tolerances chosen by a convergence study, and each state is run once more after the opposite edge. One reviewer who had no part in the change read the requirements and the plan, and ran small decks of its own on the twin netlists. It found no serious fault, and its three findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - 27
+     - A first trial setting (chgtol 1e-17, trtol 1 and a cap of tstop / 50) put inv_8's falling energy at tt_025C_1v20, 0.01 ns and 0.6 pF at −4.76 fJ against −3.93 fJ from a tighter reference, 1.7 times the 0.5 fJ bound. A cap tied to the input ramp alone kept today's step count at large loads.
+     - moderate
+     - Choose the tolerances and the cap by a study against a reference ten times tighter, at the grid's ends and at the slow corners, with the cap following the larger of the ramp and the output edge.
+     - STUDY_27
+   * - 28
+     - a21oi_1's hidden A1 rise with A2 and B1 low took −3.20 fJ from its operating point and −3.77 fJ 20 ns after an A1 fall at tt_025C_1v80 (1.14 times the bound). Validation and report_power use the same energies, so neither can see it.
+     - moderate
+     - Keep the operating-point starts, run each state once more after the opposite edge, and report a state that moves by more than its bound as a finding with both numbers and a listed miss.
+     - HISTORY_28
+   * - 29
+     - The budget row counted 27 fa_1 points for 3 slews by 3 loads over two events, and named a cap that its text did not use.
+     - minor
+     - Count runs by event and output pair, and name the setting that was measured.
+     - STUDY_29

@@ -1,8 +1,8 @@
 """Cost of one characterisation: CPU seconds of the workers against ngspice's own analysis time.
 
-Run by hand, never in CI, on an empty build folder so that nothing comes from the cache:
+Run manually, never in CI, on an empty build folder so that nothing comes from the cache:
 
-    .venv/bin/python tests/bench/cost.py --cells inv_8,a21oi_1 --corner tt_025C_1v80
+    .venv/bin/python tests/bench/cost.py --cells inv_8,a21oi_1 --corner tt_025C_1v80 [--ci-grid]
 """
 
 import argparse
@@ -27,9 +27,10 @@ def main(argv=None):
     parser.add_argument("--cells", default="inv_8,a21oi_1")
     parser.add_argument("--workers", type=int, default=0)
     parser.add_argument("--netlists", default=str(ROOT / "tests/cases/netlists"))
+    parser.add_argument("--ci-grid", action="store_true", help="the spec's CI grids, as make test runs them")
     args = parser.parse_args(argv)
 
-    spec = spec_module.load(args.spec)
+    spec = spec_module.load(args.spec, ci_grid=args.ci_grid)
     with tempfile.TemporaryDirectory(prefix="gapel-cost-") as build:
         pool = Pool(build, workers=args.workers)
         start = time.monotonic()
@@ -52,7 +53,8 @@ def main(argv=None):
     runs = sum(stat.runs for stat in stats)
     ratio = (ngspice_cpu + worker_cpu) / analysis
 
-    print(f"characterisation of {args.cells} at {args.corner} on {pool.workers} workers")
+    grid = "CI grid" if args.ci_grid else "published grid"
+    print(f"characterisation of {args.cells} at {args.corner} on the {grid}, {pool.workers} workers")
     print(f"  rounds                      {len(summary['rounds'])}")
     print(f"  decks                       {len(stats)}")
     print(f"  runs                        {runs}")

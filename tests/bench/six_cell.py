@@ -1,6 +1,6 @@
 """CPU cost of a run of each of the six cells, and a projection of the six-cell CI sample.
 
-Run by hand, never in CI. Each cell's sample runs go in one deck on one core, and a grid
+Run manually, never in CI. Each cell's sample runs go in one deck on one core, and a grid
 smaller than the spec file's can be projected:
 
     .venv/bin/python tests/bench/six_cell.py --grids 10x9,8x7 --fixed-seconds 900
@@ -113,8 +113,9 @@ def state_runs(slews, loads):
     """Runs of one arc state and of one hidden state on a grid."""
     group = fit.ArcGroup("", "", "", [], slews, loads)
     training_slews, training_loads = len(group.train_slews()), len(group.train_loads())
-    arc = training_slews * training_loads + len(slews) * len(loads) + len(off_grid_pairs(slews, loads))
-    return arc, training_slews + len(slews)
+    # each state also has one history run
+    arc = training_slews * training_loads + len(slews) * len(loads) + len(off_grid_pairs(slews, loads)) + 1
+    return arc, training_slews + len(slews) + 1
 
 
 def span(values, scale):
@@ -188,17 +189,19 @@ def main(argv=None):
 
     spec = spec_module.load(args.spec)
     corner = spec.corner(CORNER)
-    models = flow.build_models(spec, corner, COMBINATIONAL, args.netlists)
-    characterisers = {model.cell.name: model.characteriser for model in models}
-    for name in STATES:
-        cell = cells.cell_from_spec(spec, name)
-        netlist = Path(args.netlists) / f"{cell.full_name}.spice"
-        characterisers[name] = Characteriser(spec, corner, cell, netlist)
-    runs = sample_runs(spec, characterisers, {model.cell.name: model.events for model in models})
-    leakage = models[0].characteriser.runs(models[0].leakage[:1])
-
-    # model load, then one deck a cell
     with tempfile.TemporaryDirectory(prefix="gapel-six-") as build:
+        # the decks load the cut process section, as the characterisation's decks do
+        models = flow.build_models(spec, corner, COMBINATIONAL, args.netlists, build)
+        library = models[0].characteriser.library
+        characterisers = {model.cell.name: model.characteriser for model in models}
+        for name in STATES:
+            cell = cells.cell_from_spec(spec, name)
+            netlist = Path(args.netlists) / f"{cell.full_name}.spice"
+            characterisers[name] = Characteriser(spec, corner, cell, netlist, library)
+        runs = sample_runs(spec, characterisers, {model.cell.name: model.events for model in models})
+        leakage = models[0].characteriser.runs(models[0].leakage[:1])
+
+        # model load, then one deck a cell
         pool = Pool(build, workers=1, fresh=True)
         try:
             pool.run(leakage, label="model load")

@@ -42,6 +42,7 @@ CANDIDATES = {
     "1e-4, 1e-18, 0.5, cap 0.5 to 200 ps": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, step_cap_share=0.5,
                                               step_cap_greatest_ps=200.0),
     "1e-4, 1e-17, 0.5, cap 0.5": dict(reltol=1e-4, chgtol=1e-17, trtol=0.5, step_cap_share=0.5),
+    "1e-4, 1e-17, 0.5, cap 1": dict(reltol=1e-4, chgtol=1e-17, trtol=0.5, step_cap_share=1.0),
 }
 # ten times tighter than the tightest candidate, and half its cap
 REFERENCE = dict(reltol=1e-5, chgtol=1e-19, trtol=0.05, step_cap_share=0.125, step_cap_least_ps=0.5,
@@ -130,8 +131,13 @@ def capture_figures(raw, vdd):
     return out
 
 
-def simulate(spec, candidate, points, extensions, pool, netlists):
-    """Figures of every point and capture run, and the analysis and CPU seconds of the candidate."""
+def simulate(spec, candidate, points, extensions, pool, netlists, fresh=True):
+    """Figures of every point and capture run, and the analysis and CPU seconds of the candidate.
+
+    Candidates run fresh, because two candidates whose caps meet at a bound give some runs the
+    same deck text, and a run served from the cache would not count in the candidate's time.
+    """
+    pool.fresh = fresh
     first = len(pool.stats)
     out = {}
     for corner_name, corner_points in points.items():
@@ -178,8 +184,7 @@ def main(argv=None):
     points = study_points(spec)
     names = args.only.split(",") if args.only else list(CANDIDATES)
     with tempfile.TemporaryDirectory(prefix="gapel-study-") as build:
-        # Each candidate's settings are in its deck header, so no candidate is served from the
-        # cache, while the reference's figures come from the runs that chose its settle times.
+        # the reference's figures come from the runs that chose its settle times
         pool = Pool(build, workers=args.workers)
         extensions = {}
         for corner_name, corner_points in points.items():
@@ -188,7 +193,7 @@ def main(argv=None):
                     corner_points, store, label=f"reference settle at {corner_name}")
             for point in corner_points:
                 extensions[(corner_name, point.key())] = int(store[point.key()]["settle_doublings"])
-        reference, *_ = simulate(spec, REFERENCE, points, extensions, pool, args.netlists)
+        reference, *_ = simulate(spec, REFERENCE, points, extensions, pool, args.netlists, fresh=False)
         ref_analysis = sum(stat.analysis for stat in pool.stats)
         ref_cpu = sum(stat.cpu for stat in pool.stats)
         results = {name: simulate(spec, CANDIDATES[name], points, extensions, pool, args.netlists)
