@@ -53,13 +53,38 @@ The input edge is a straight ramp whose full length is
 
 where the derate is the header's ``slew_derate_from_library``. The time between the slew thresholds, derated as the library prescribes, then equals the index. The kit gives thresholds of 20 % and 80 % and a derate of 1, so the 20 % to 80 % time of the ramp is the index and the ramp lasts index / 0.6. This is the waveform that sign-off assumes when a library names no driver waveform. Thresholds, units and the split model are read from the header of the kit's tt_025C_1v80 Liberty file (``spec.read_header``), and every corner uses that header.
 
-The maximum time step has two parts, and the larger one is taken.
+The time step is set by ngspice's truncation-error control, with tolerances of our own in every deck's ``.options`` line. They are part of the deck header, so a change of any of them gives every run a new cache key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Option
+     - Value
+     - ngspice's default
+     - Why
+   * - ``chgtol``
+     - 1e-18 C
+     - 1e-14 C
+     - the default lies above the charge of every node of these cells (1 fF at 1.8 V holds 1.8 fC), so the error control accepted almost any step
+   * - ``reltol``
+     - 1e-4
+     - 1e-3
+     - with reltol at 1e-3 and trtol at 1, slews moved by up to 0.42 of their bound
+   * - ``trtol``
+     - 0.5
+     - 7
+     - at trtol 1 inv_8's falling slew at 0.1225 ns and 10.4 fF moved by 0.102 of its bound
+
+With the default chgtol the maximum step had to do all the work, and it held the step small over the whole window, settle time included. The maximum step is now only a cap.
 
 .. math::
 
-   h = \max\Big(\min\big(\max(0.02\,t_\mathrm{ramp},\ 0.5\ \mathrm{ps}),\ 2\ \mathrm{ps}\big),\ \min\big(0.05 \times 2\,R_\mathrm{drive}\,C_\mathrm{load},\ 10\ \mathrm{ps}\big)\Big)
+   h_\mathrm{max} = \min\Big(\max\big(0.5 \times \max(t_\mathrm{ramp},\ 2\,R_\mathrm{drive}\,C_\mathrm{load}),\ 1\ \mathrm{ps}\big),\ 100\ \mathrm{ps}\Big)
 
-The first part follows the input ramp. It is capped at 2 ps because a lightly loaded output switches far faster than a slow ramp (inv_8 at 0.5 fF gives a 19 ps output slew from a 93 ps input slew). The second part follows the expected output edge, 2·R·C with R the cell's drive_kohm from the spec file, and lets the long settle windows at large loads take steps of up to 10 ps. drive_kohm is a setting and not a measured value, and it is only used to size the step and the first settle time. At a slow or low-voltage corner the real output edge is slower than this estimate, so the step is finer than it needs to be there.
+It follows the slower of the input ramp and the expected output edge (2·R·C, with R the cell's drive_kohm from the spec file), so it does not bind in the quiet tail of a fast edge and does not hold a slow output to the steps of a fast ramp. drive_kohm is a setting and not a measured value, and it only sizes the cap and the first settle time. In the study below a cap of 0.25, 0.5 or 1 times the slower edge gave every figure to the same digits, so the error control sets the step nearly everywhere and the cap only keeps a long quiet stretch from being crossed in one step.
+
+The tolerances and the cap were chosen by ``tests/bench/step_study.py``, which runs every candidate on the same points at the settle times that a reference ten times tighter needed (reltol 1e-5, chgtol 1e-19, trtol 0.05 and the cap halved, 0.125 of the slower edge between 0.5 ps and 50 ps). Its points are the CI grid's ends and middle (3 slews by 3 loads) for every arc state of inv_8, a21oi_1, mux2i_1 and fa_1, every hidden state of those cells at the same 3 slews, a21oi_1 from A1 and inv_8 at ss_100C_1v60 and tt_025C_1v20 at the smallest slew and the largest load, and five clocked captures of sdfxtp_1 from the six-cell bench. The chosen setting moved no figure by more than 0.054 of its validation bound and took 76 s of analysis, against 0.077 and 133 s for the rule it replaces, a maximum step of 2 % of the ramp (0.5 ps to 2 ps) or 5 % of the output edge (up to 10 ps). chgtol at 1e-17 took a third less time but moved figures by up to 0.076, no better than the old rule. The looser setting of design review finding 27 (chgtol 1e-17, trtol 1 and a cap of tstop / 50) moved fa_1's SUM slew by 0.503 of its bound. The table of every candidate is in ``doc/results.rst``.
 
 After each ramp the transient waits for the cell to settle. The first wait is 12 × drive_kohm × load + 0.6 ns, for example 4.9 ns for inv_8 at 0.6 pF and 6.0 ns for a21oi_1 at 0.075 pF. Whether the wait was long enough is then judged from the run itself, by two rules.
 
@@ -74,11 +99,9 @@ The 0.1 % follows from the energy bound. The charge still missing from a rising 
 
 The energy window of each edge runs from 50 ps before the ramp to the end of the wait, and the transient stops 50 ps later. A hidden run is an error if the cell's first output moves by more than half of VDD in either transient.
 
-The step and wait were chosen by the convergence test ``tests/flow/test_convergence.py``, which stays in the suite. At tt_025C_1v80 it takes inv_8 from A and a21oi_1 from A1 and from B1 at every slew of the CI grid with the smallest load, at every load with a middle slew (0.1225 ns), and at the smallest and the largest slew with the largest load. It adds the point of finding 13 (a21oi_1 from A1 at 0.0927 ns and 75 fF, a published point) and the hidden events of a21oi_1's A1 and B1 at the smallest and largest slew. At ss_100C_1v60 and tt_025C_1v20, where the drive is weaker than drive_kohm says, it takes a21oi_1 from A1 at the smallest slew and load and at the point of finding 13. Every point is run with the chosen rule, with every step halved (all five step settings) and with every wait doubled, and the delay, slew and energy of both edges are compared. Neither change may move any figure by more than 0.1 of its validation bound (5 % or 2 ps, 3 % or 0.5 fJ, of the chosen rule's value).
+The convergence test ``tests/flow/test_convergence.py`` stays in the suite and judges the chosen settings. At tt_025C_1v80 it takes inv_8 from A and a21oi_1 from A1 and from B1 at every slew of the CI grid with the smallest load, at every load with a middle slew (0.1225 ns), and at the smallest and the largest slew with the largest load. It adds the point of finding 13 (a21oi_1 from A1 at 0.0927 ns and 75 fF, a published point) and the hidden events of a21oi_1's A1 and B1 at the smallest and largest slew. At ss_100C_1v60 and tt_025C_1v20, where the drive is weaker than drive_kohm says, it takes a21oi_1 from A1 at the smallest slew and load and at the point of finding 13, and a21oi_1 from A1 and inv_8 at the smallest slew and the largest load. Every point is run with the chosen settings, with them tightened (trtol halved, chgtol and reltol divided by ten, and the cap halved with both of its bounds) and with every wait doubled, and the delay, slew and energy of both edges are compared. Neither change may move any figure by more than 0.1 of its validation bound (5 % or 2 ps, 3 % or 0.5 fJ, of the chosen value). The judging code is ``gapel/convergence.py``, which the study bench uses too. The test is split into one case for each cell at tt_025C_1v80 and one for each slow corner, so that the cases can run side by side.
 
-In the run of ``doc/results.rst`` the largest moves were 0.093 of the bound for halving the step (a21oi_1's slew from B1 at 0.1225 ns and 17.9 fF) and 0.091 for doubling the wait (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60). That energy is the drift of the stack node described above, and at tt_025C_1v80 it moves by 0.04 fJ in each doubling (0.079 of the bound). The point of finding 13 now reads 130.1 fJ for its rising output, and 130.2 fJ with the wait doubled.
-
-Two trials of the rule missed and gave it its shape. Without a cap on the ramp's part, inv_8 at 0.0927 ns and 0.5 fF got a 7.7 ps step, and the slew of its rising output read 20.21 ps against 18.96 ps with a 2 ps step and 18.87 ps with 1 ps. With the ramp's share at 0.05, inv_8 at 0.0304 ns and 0.5 fF got a 2 ps step, and the supply energy of its falling edge read −18.24 fJ against −17.85, −17.81 and −17.83 fJ with 1, 0.5 and 0.25 ps, 0.4 fJ off against a bound of 0.5 fJ. Both scans come from ``tests/bench/step_scan.py``.
+CONVERGENCE_RUN
 
 .. list-table:: Simulation settings in ``tests/cases/spec.toml``
    :header-rows: 1
@@ -87,12 +110,15 @@ Two trials of the rule missed and gave it its shape. Without a cap on the ramp's
    * - Setting
      - Value
      - Use
-   * - ``step_ramp_share``, ``step_least_ps``, ``step_ramp_greatest_ps``
-     - 0.02, 0.5, 2.0
-     - the ramp's part of the maximum time step and its bounds
-   * - ``step_output_share``, ``transition_factor``, ``step_greatest_ps``
-     - 0.05, 2.0, 10.0
-     - the output's part, a share of transition_factor × drive_kohm × load, and its bound
+   * - ``reltol``, ``chgtol``, ``trtol``
+     - 1e-4, 1e-18, 0.5
+     - ngspice's tolerances, written into every deck's ``.options`` line
+   * - ``step_cap_share``, ``transition_factor``
+     - 0.5, 2.0
+     - the cap is step_cap_share of the larger of the ramp and transition_factor × drive_kohm × load
+   * - ``step_cap_least_ps``, ``step_cap_greatest_ps``
+     - 1.0, 100.0
+     - bounds of the cap
    * - ``settle_factor``, ``settle_min_ns``
      - 12.0, 0.6
      - first wait after each ramp, settle_factor × drive_kohm × load + settle_min_ns
@@ -405,7 +431,7 @@ The other commands read what ``gapel run`` left in the build folder and simulate
 QA rules
 --------
 
-``gapel qa`` reads a written Liberty file, its notes file and the measurements of the run that wrote it, and writes ``findings.csv``. Each row gives the rule, whether it is an error or info, the cell, the pin, the related pin, the edge, the condition (the side state of an event, or the group's ``when``), the slew and load of the point where there is one, the measured number with its unit, the run it comes from, and a short explanation. The four rules below are errors, and any error makes the command exit with 1.
+``gapel qa`` reads a written Liberty file, its notes file and the measurements of the run that wrote it, and writes ``findings.csv``. Besides the four rules below it runs the history check of the next section, whose findings are listed misses. Each row gives the rule, whether it is an error or info, the cell, the pin, the related pin, the edge, the condition (the side state of an event, or the group's ``when``), the slew and load of the point where there is one, the measured number with its unit, the run it comes from, and a short explanation. The four rules below are errors, and any error makes the command exit with 1.
 
 .. list-table::
    :header-rows: 1
@@ -425,6 +451,18 @@ QA rules
 A ``when`` covers a state when it holds with the other inputs at their side levels and the switching pin at either level. The 0.5 fJ limit is ``hidden_energy_fj`` in the spec file's ``[qa]`` section. The info rows give the measured energy of every hidden event of every input pin, for each edge and each published slew of its pin, so that we can see what each hidden group averages. For example, a21oi_1's A1 is hidden in three side states, and at 0.01 ns its rising edge takes −3.25 fJ with A2 and B1 low.
 
 The rules look only at what was written and measured, so a fault is caught in a copy of the files as well as in a fresh run. ``tests/flow/test_qa_rules.py`` patches copies of the CI sample's files in four ways (a21oi_1's hidden group on A1 dropped, inv_8's rise and fall power swapped, a21oi_1's hidden ``when`` on A1 narrowed from ``!A2 | B1`` to ``!A2``, and a reason removed from the notes), and each rule finds its patch.
+
+
+History check
+-------------
+
+Every run starts from an operating point, the state that the cell reaches after a long idle, because sign-off's direct runs start the same way. An edge that follows the opposite edge can find an internal stack node elsewhere, since nothing drives that node between the two edges. The tables keep the operating-point start, and the history check reports how far each state moves without it.
+
+Each arc state (every event and output) and each hidden state is run once more at the middle of its grid, which is the middle published slew with the middle published load for an arc and the smallest load for a hidden state. In each of the two transients the switching pin first makes the opposite edge, and the measured edge starts ``history_interval_ns`` (20 ns in the spec file) after that ramp ends. The measured edge is read as in the arc and hidden runs, with the same window, the same leakage term taken just before the edge and the same settle rule, starting from the settle time that the run from the operating point needed. An arc whose output is not back at its starting rail before the measured edge stops the run, because the interval is then too short.
+
+The rule ``history_dependent`` of ``gapel qa`` compares the internal energy of each edge (the supply energy less C·VDD²/2 on an arc) with the same state's run from its operating point. A difference larger than the validation bound for energy (3 % or 0.5 fJ, whichever is larger) is a finding with both numbers. It is a listed miss of the model and not an error, so ``gapel qa`` passes only while ``signoff/pending`` holds ``plan:model:history_dependent`` with the count of findings and the worst state with its two numbers, and it fails if that row stands when there is no finding. A row that names a corner applies to that corner only.
+
+In the CI sample at tt_025C_1v80 two hidden states of a21oi_1 at 0.1225 ns and 0.5 fF move past the bound (``doc/results.rst``). For example, B1 falling with A1 and A2 high takes 2.13 fJ from its operating point and 1.33 fJ 20 ns after B1 rose, 1.61 times the bound. After the opposite edge the two edges of such a state mirror each other (A1 with A2 and B1 low rises at −3.86 fJ and falls at +3.87 fJ), while from the operating point they do not (−3.24 fJ and +3.77 fJ). The tests are ``tests/unit/test_history.py`` and ``tests/flow/test_history.py``.
 
 
 Power against the kit

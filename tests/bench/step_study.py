@@ -36,6 +36,8 @@ CANDIDATES = {
     "finding 27": dict(reltol=1e-3, chgtol=1e-17, trtol=1.0, rule="tstop/50"),
     "1e-3, 1e-18, 1, cap 1": dict(reltol=1e-3, chgtol=1e-18, trtol=1.0, step_cap_share=1.0),
     "1e-4, 1e-18, 1, cap 1": dict(reltol=1e-4, chgtol=1e-18, trtol=1.0, step_cap_share=1.0),
+    "1e-3, 1e-18, 0.5, cap 0.5": dict(reltol=1e-3, chgtol=1e-18, trtol=0.5, step_cap_share=0.5),
+    "2e-4, 1e-18, 0.5, cap 0.5": dict(reltol=2e-4, chgtol=1e-18, trtol=0.5, step_cap_share=0.5),
     "1e-4, 1e-18, 0.5, cap 1": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, step_cap_share=1.0),
     "1e-4, 1e-18, 0.5, cap 0.5": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, step_cap_share=0.5),
     "1e-4, 1e-18, 0.5, cap 0.25": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, step_cap_share=0.25),
@@ -159,7 +161,11 @@ def simulate(spec, candidate, points, extensions, pool, netlists, fresh=True):
             for run, raw in zip(captures, raws[len(corner_points):]):
                 out[f"{corner_name} {run.label}"] = (None, capture_figures(raw, corner.vdd))
     stats = pool.stats[first:]
-    return out, sum(stat.analysis for stat in stats), sum(stat.cpu for stat in stats), len(stats)
+    by_cell = {}
+    for stat in stats:
+        cell = stat.name.split("-")[0]
+        by_cell[cell] = by_cell.get(cell, 0.0) + stat.analysis
+    return out, sum(stat.analysis for stat in stats), sum(stat.cpu for stat in stats), len(stats), by_cell
 
 
 def family(label, point, figure):
@@ -206,7 +212,7 @@ def main(argv=None):
           "with its doubled settle times")
     families = sorted({family(label, point, figure) for label, (point, figs) in reference.items() for figure in figs})
     for name in names:
-        figures, analysis, cpu, decks = results[name]
+        figures, analysis, cpu, decks, by_cell = results[name]
         rows = {}
         for label, (point, base) in reference.items():
             for move in convergence.moves(label, base, figures[label][1]):
@@ -216,6 +222,7 @@ def main(argv=None):
         print(f"\n{name}: {CANDIDATES[name]}")
         print(f"  analysis {analysis:.1f} s, ngspice CPU {cpu:.1f} s in {decks} decks; worst move "
               f"{worst.share:.3f} of its bound, {'within' if passed else 'past'} {convergence.SHARE}")
+        print("  analysis by cell: " + ", ".join(f"{cell} {seconds:.1f} s" for cell, seconds in sorted(by_cell.items())))
         for key in families:
             move = convergence.worst(rows[key])
             scale = 1e15 if move.figure.startswith("energy") else 1e12
