@@ -7,6 +7,9 @@ GAPEL := $(BIN)/python -m gapel.cli
 SPEC := tests/cases/spec.toml
 CI_CORNER := tt_025C_1v80
 LIB := build/lib/$(CI_CORNER)/gapel_$(CI_CORNER).lib
+# pytest-xdist workers: the cores this process may use, which taskset narrows. We pass the
+# count because -n auto takes psutil's count of the machine's cores whenever psutil is installed.
+TEST_WORKERS = $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 .PHONY: setup run test write qa reference histograms clean
 
@@ -33,7 +36,7 @@ test: setup
 	@echo "== power against the kit ($$(date -u +%T))"
 	$(MAKE) --no-print-directory reference
 	@echo "== tests ($$(date -u +%T))"
-	$(BIN)/pytest -q -p no:cacheprovider
+	$(BIN)/pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadscope
 	@echo "== sign-off ($$(date -u +%T))"
 	signoff run signoff/ci.toml
 	@echo "== histograms ($$(date -u +%T))"

@@ -1,5 +1,6 @@
 """The CI sample at tt_025C_1v80, built once per session."""
 
+import fcntl
 import re
 import subprocess
 import sys
@@ -70,9 +71,9 @@ def gapel_command():
     return command
 
 
-def run_flow():
-    result = subprocess.run([str(gapel_command()), "run", SPEC, "--corner", CORNER, "--ci-grid"],
-                            cwd=ROOT, capture_output=True, text=True)
+def run_flow(workers):
+    result = subprocess.run([str(gapel_command()), "run", SPEC, "--corner", CORNER, "--ci-grid",
+                             "--workers", str(workers)], cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
         pytest.fail(f"gapel run failed ({result.returncode}):\n{result.stdout}\n{result.stderr}")
 
@@ -85,10 +86,17 @@ def unit(text, name, pattern, scale):
 
 
 @pytest.fixture(scope="session")
-def build():
+def build(pool_workers):
     report = ROOT / "build" / "report" / CORNER
-    if not (report / "summary.json").is_file():
-        run_flow()
+
+    # Only one process may build a missing sample. The xdist workers take the lock in turn,
+    # and those that come later find the summary written, which gapel run does last.
+    lock = ROOT / "build" / ".sample.lock"
+    lock.parent.mkdir(exist_ok=True)
+    with open(lock, "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        if not (report / "summary.json").is_file():
+            run_flow(pool_workers)
 
     liberty_path = ROOT / "build" / "lib" / CORNER / f"gapel_{CORNER}.lib"
     notes_path = liberty_path.with_suffix(".notes.csv")

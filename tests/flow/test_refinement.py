@@ -27,13 +27,13 @@ def coarse_spec(folder):
     return path, spec_module.load(path)
 
 
-def test_off_grid_miss_grows_the_written_index(tmp_path):
+def test_off_grid_miss_grows_the_written_index(tmp_path, pool_workers):
     spec_path, spec = coarse_spec(tmp_path)
     corner = spec.corner(CORNER)
     models = flow.build_models(spec, corner, ["inv_8"], ROOT / "tests/cases/netlists")
     characterisers = {model.cell.name: model.characteriser for model in models}
     build = tmp_path / "build"
-    pool = Pool(build)
+    pool = Pool(build, workers=pool_workers)
     store = {}
 
     first_points = {p.key(): p for m in models for p in m.points()}
@@ -55,7 +55,7 @@ def test_off_grid_miss_grows_the_written_index(tmp_path):
 
     earlier = run_keys(list(first_points.values()))
     later = run_keys(list(grown_points.values()))
-    again = Pool(build)
+    again = Pool(build, workers=pool_workers)
     store = {}
     characterise.measure(again, characterisers, list(grown_points.values()), store)
     # the grown published index moves some training lines, so not every earlier run is needed again

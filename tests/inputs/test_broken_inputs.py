@@ -27,7 +27,7 @@ def gapel(*args, cwd):
 
 
 @pytest.fixture
-def good(tmp_path):
+def good(tmp_path, pool_workers):
     """A build folder that already holds a library, which a broken run must leave as it is."""
     netlists = tmp_path / "netlists"
     shutil.copytree(ROOT / "tests/cases/netlists", netlists)
@@ -35,14 +35,14 @@ def good(tmp_path):
     library = tmp_path / "build/lib/tt_025C_1v80/gapel_tt_025C_1v80.lib"
     library.parent.mkdir(parents=True)
     shutil.copy(ROOT / "lib/gapel_tt_025C_1v80.lib", library)
-    return tmp_path, spec, netlists, library, library.read_bytes()
+    return tmp_path, spec, netlists, library, library.read_bytes(), pool_workers
 
 
 def broken_run(good, spec=None, netlists=None):
-    folder, good_spec, good_netlists, library, before = good
+    folder, good_spec, good_netlists, library, before, workers = good
     result = gapel("run", str(spec or good_spec), "--corner", "tt_025C_1v80", "--cells", "inv_8",
                    "--build", str(folder / "build"), "--netlists", str(netlists or good_netlists),
-                   "--fresh", cwd=ROOT)
+                   "--workers", str(workers), "--fresh", cwd=ROOT)
     assert result.returncode != 0
     assert library.read_bytes() == before
     return result.stderr

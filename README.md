@@ -11,7 +11,7 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 
 `make run` writes `build/lib/CORNER/gapel_CORNER.lib`, its notes file of negative entries and `build/report/CORNER/` (validation against direct runs, measurements, summary) on the published grids of `tests/cases/spec.toml` (10 slews by 9 loads). Every ngspice run is cached in `build/cache/points/` under a key made of its own deck lines, the bytes of the models and netlist it reaches and ngspice's version, so a second `make run` simulates only what changed. `gapel run --fresh` simulates every run again.
 
-`make test` characterises the CI sample afresh, validates the written library, runs the QA rules (`gapel qa`) and the power comparison with the kit's tables (`gapel reference`), runs pytest, runs `signoff run signoff/ci.toml` and ends with the error histograms (`gapel histograms`), which read the sign-off run's comparison of delays and slews with the kit. The CI sample uses the spec file's smaller CI grid (`gapel run --ci-grid`, 9 slews by 8 loads between the same ends), with every point of it validated like a published one, because the six cells on the published grids are projected past the 45 minutes on 2 cores that the plan allows CI. On the CI grid they are still projected past it, so `plan:budget:six_cell_ci` stays open (`doc/results.rst`). The committed sample `lib/gapel_tt_025C_1v80.lib` is the CI sample's library.
+`make test` characterises the CI sample afresh, validates the written library, runs the QA rules (`gapel qa`) and the power comparison with the kit's tables (`gapel reference`), runs pytest with one pytest-xdist worker for each core that it may use, runs `signoff run signoff/ci.toml` and ends with the error histograms (`gapel histograms`), which read the sign-off run's comparison of delays and slews with the kit. The CI sample uses the spec file's smaller CI grid (`gapel run --ci-grid`, 9 slews by 8 loads between the same ends), with every point of it validated like a published one, because the six cells on the published grids are projected past the 45 minutes on 2 cores that the plan allows CI. On the CI grid they are still projected past it, so `plan:budget:six_cell_ci` stays open (`doc/results.rst`). The committed sample `lib/gapel_tt_025C_1v80.lib` is the CI sample's library.
 
 | Command | Reads | Writes |
 |---|---|---|
@@ -32,7 +32,7 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 | OpenSTA (`sta`) | the report_power test, and sign-off |
 | Yosys | sign-off reads the Liberty with it |
 | `signoff` | the project's sign-off command |
-| Python 3.11 | numpy, scipy, joblib, matplotlib, tqdm, liberty-parser and pytest, pinned in `pyproject.toml` |
+| Python 3.11 | numpy, scipy, joblib, matplotlib, tqdm, liberty-parser, pytest and pytest-xdist, pinned in `pyproject.toml` |
 
 `PDK_ROOT` must point at a tree holding `sky130A`. The sign-off command is a tool the project needs, and its last line is its verdict: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which also lists every part of the specification not built yet, so no release is cut while it holds a row.
 
