@@ -10,6 +10,10 @@ LIB := build/lib/$(CI_CORNER)/gapel_$(CI_CORNER).lib
 # pytest-xdist workers: the cores this process may use, which taskset narrows. We pass the
 # count because -n auto takes psutil's count of the machine's cores whenever psutil is installed.
 TEST_WORKERS = $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
+# Modules go to the workers whole, so a module's fixture is built once, and in the order they
+# are collected. xdist would otherwise hand out the modules with the most tests first, and the
+# flow modules, with few tests but most of the simulation, would start last.
+TEST_DIST = --dist loadscope --no-loadscope-reorder
 
 .PHONY: setup run test write qa reference histograms clean
 
@@ -36,7 +40,7 @@ test: setup
 	@echo "== power against the kit ($$(date -u +%T))"
 	$(MAKE) --no-print-directory reference
 	@echo "== tests ($$(date -u +%T))"
-	$(BIN)/pytest -q -p no:cacheprovider -n $(TEST_WORKERS) --dist loadscope
+	$(BIN)/pytest -q -p no:cacheprovider -n $(TEST_WORKERS) $(TEST_DIST)
 	@echo "== sign-off ($$(date -u +%T))"
 	signoff run signoff/ci.toml
 	@echo "== histograms ($$(date -u +%T))"
