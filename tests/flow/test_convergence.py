@@ -26,7 +26,7 @@ FINDING = ("a21oi_1", "A1", 0.0927, 0.075)
 # looser setting put inv_8's falling energy 1.7 times its bound off
 SLOW_ARCS = [("a21oi_1", "A1"), ("inv_8", "A")]
 
-# one test a group, so that the groups can run side by side
+# one test a group, so that a failure names its group
 GROUPS = [(CORNER, "inv_8"), (CORNER, "a21oi_1")] + [(corner, "") for corner in SLOW_CORNERS]
 
 
@@ -175,10 +175,10 @@ def test_tightened_settings_move_the_settle_rule_nowhere():
 
 
 @pytest.mark.parametrize("corner, name", GROUPS, ids=[f"{corner}-{name or 'slow'}" for corner, name in GROUPS])
-def test_no_figure_moves_past_a_tenth_of_its_bound(corner, name):
+def test_no_figure_moves_past_a_tenth_of_its_bound(corner, name, pool_workers):
     spec = load_spec()
     points = group_points(spec, corner, name)
-    moves = corner_moves(spec, spec.corner(corner), points, Pool(ROOT / "build"))
+    moves = corner_moves(spec, spec.corner(corner), points, Pool(ROOT / "build", workers=pool_workers))
     failures = []
     for variant, rows in moves.items():
         print_moves(variant, rows)
