@@ -11,9 +11,11 @@ The measured figures in this document come from commit 8f219bb: the inv_8 energi
 Decks
 -----
 
-Every deck starts with the header template ``gapel/decks/cell.sp``. It loads the kit models with a ``.lib`` line for the combined ``sky130.lib.spice`` at the corner's process section, which are the same files that sign-off simulates with. It then includes the cell's netlist from ``tests/cases/netlists/`` and sets the corner's temperature. VPWR and VPB are driven at the corner's VDD, and VGND and VNB at 0 V. Each input has one PWL source and each output one load capacitor, and the header gives them placeholder values only.
+Every deck starts with the header template ``gapel/decks/cell.sp``. It loads the corner's process section of the kit's combined ``sky130.lib.spice`` with a ``.lib`` line, includes the cell's netlist from ``tests/cases/netlists/``, sets the corner's temperature and sets ngspice's tolerances (see `Ramps, time step and windows`_). VPWR and VPB are driven at the corner's VDD, and VGND and VNB at 0 V. Each input has one PWL source and each output one load capacitor, and the header gives them placeholder values only.
 
-The runs follow one another in the deck's ``.control`` section. A run sets every input waveform and every load with ``alter`` (``alter @vin_a[pwl] = [ ... ]`` and ``alter cload_y = ...``) and then simulates, so the models are loaded once per deck and the circuit is never parsed again. Loading the models takes about 7.5 s of CPU on this machine, while a run of a21oi_1 takes about 0.11 s and a run of inv_8 about 0.25 s (``tests/bench/cost.py`` at commit 8f219bb, ``doc/results.rst``). We use ``alter`` and not ``alterparam`` with ``reset``, because ``reset`` parses the whole deck again, which cost 124 ms a run of a21oi_1 in ``tests/bench/deck_order.py`` at commit 1fdc592, when both edges still shared one transient, and 9 ms at commit 8f219bb. A run does not depend on the runs before it in its deck. In that trial at commit 8f219bb 40 a21oi_1 arc runs gave the same 1,120 printed measures in the pool's order, shuffled, and with a reset before each run, and ``tests/unit/test_ngspice.py`` checks the same on a small RC deck. Every input waveform and every load is set again in the first transient of every run (``tests/unit/test_characterise.py``), because an ``alter`` holds until the next one.
+The runs follow one another in the deck's ``.control`` section. A run sets every input waveform and every load with ``alter`` (``alter @vin_a[pwl] = [ ... ]`` and ``alter cload_y = ...``) and then simulates, so the models are loaded once per deck and the circuit is never parsed again. We use ``alter`` and not ``alterparam`` with ``reset``, because ``reset`` parses the whole deck again, which cost 124 ms a run of a21oi_1 in ``tests/bench/deck_order.py`` at commit 1fdc592, when both edges still shared one transient, and 9 ms at commit 8f219bb. A run does not depend on the runs before it in its deck. In that trial at commit 8f219bb 40 a21oi_1 arc runs gave the same 1,120 printed measures in the pool's order, shuffled, and with a reset before each run, and ``tests/unit/test_ngspice.py`` checks the same on a small RC deck. Every input waveform and every load is set again in the first transient of every run (``tests/unit/test_characterise.py``), because an ``alter`` holds until the next one.
+
+ngspice reads every section of a ``.lib`` file, and everything those sections include, before it uses the one that a deck names. Each of the kit library's 19 sections includes the 2 MB file of FET models, so loading the tt section took 6 s to 10 s of CPU per process, almost none of it for the tt models themselves. The decks therefore load a copy of the corner's process section that ``gapel/section.py`` writes under ``build/models/`` at run time. The copy is the section with every include written in place, cut to the device kinds that the spec's netlists instantiate (nfet_01v8, pfet_01v8_hvt and special_nfet_01v8, each with its wrapper, its bins and what they name), and it keeps every ``.param`` and both ``.option scale`` lines. Kept lines are copied byte for byte, the copy includes no other file, and its second line holds the SHA-256 of every kit file it was cut from, so a changed kit file gives new cache keys. A netlist that names a device the copy does not define fails before any deck is built. ``tests/flow/test_section_cut.py`` runs decks of inv_8 and a21oi_1 at tt_025C_1v80 and ss_100C_1v60 on the copy and on the kit's library and requires every line that ngspice printed, other than its analysis time, to be the same string. Sign-off simulates with the kit's library, which is why that test matters. Loading the copy takes 0.2 s to 0.3 s (``tests/bench/model_load.py``), while a run of a21oi_1 now takes about 0.05 s of CPU and a run of inv_8 about 0.1 s (``doc/results.rst``).
 
 The pool wraps each run in two lines of its own. A mark (``echo "GAPEL_RUN 3"``) opens the run, so that every line of the log belongs to one run, and after the analysis the run prints ngspice's analysis time (``rusage time``) and one line with its measures.
 
@@ -365,13 +367,15 @@ Pool and cache
 
 The pool first forms a key for every run. The key is a SHA-256 of the deck header with each ``.lib`` and ``.include`` path cut to its file name, of the bytes of every file that those lines reach (followed recursively through the kit's library, and the netlist), of ngspice's version line, and of the run's own lines as the deck wraps them, with the names of its measures. The key holds no folder, so a copy of the project and its build in another folder (as the sign-off command makes for each planted fault) finds every run in the cache. A changed model file, netlist or ngspice version gives new keys and fresh runs. Each run's measures are kept in ``build/cache/points/`` as one small JSON file, written beside its place and renamed, so that a file is there whole or not at all. A garbled file, or one that lacks a measure of its run or holds a value that is not finite, is an error and is never read as a miss.
 
-Decks are built from the runs that miss. The runs of one cell at one corner share a deck header, so a deck may mix arcs, hidden events, capacitance and leakage runs, and each cell gets at most one deck per worker. A cell whose work would not pay for the model load of each deck gets fewer decks, one for each 7.5 s of expected work. Runs go to decks longest first, each to the deck with the least expected work so far, with ties broken by the run's key, so the split depends only on the set of runs and the worker count. The expected CPU time of a transient run is 9 us for each device and each maximum time step of its two transients, plus 0.02 s, and a leakage run costs the 0.02 s alone. These constants come from ``tests/bench/cost.py`` on the CI sample, where they put a cell's decks within 15 % of their measured CPU time. The longest decks start first.
+Decks are built from the runs that miss. The runs of one cell at one corner share a deck header, so a deck may mix arcs, hidden events, capacitance and leakage runs, and each cell gets at most one deck per worker. A cell whose work would not pay for the model load of each deck gets fewer decks, one for each 0.3 s of expected work. Runs go to decks longest first, each to the deck with the least expected work so far, with ties broken by the run's key, so the split depends only on the set of runs and the worker count. The expected CPU time of a transient run is 0.01 s, plus for each device and each of its two transients 2.5 ms for the edge and 5 us for each step of the cap over the transient, and a leakage run costs the 0.01 s alone. In ``tests/bench/cost.py`` on the CI sample these constants put each cell's decks within 30 % of their measured CPU time (``doc/results.rst``), which is close enough to balance the decks. The longest decks start first.
 
 Decks run under joblib's ``Parallel`` with the loky backend, with one worker per core unless the spec or ``--workers`` says otherwise. Each worker process runs its decks in its own folder, ``build/runs/wPID``, where the deck and ngspice's log are left. ngspice runs with one thread (``set num_threads=1`` and ``OMP_NUM_THREADS=1``) and writes its log with ``-o``, which keeps its error lines in place among the runs.
 
 A run that fails fails alone. The worker caches the deck's other runs as soon as the deck ends, and when every deck is done the pool raises one error that names each failed run's deck, its place in the deck and its point. A failed run is never cached and never given a value, so the next ``gapel run`` simulates only the failed runs again. ``gapel run --fresh`` simulates every run again and writes the cache anew.
 
 ``gapel validate`` reads the published index of every group from the written file, which refinement may have grown, and takes the direct runs at those points and between them from the cache alone. A point that is not in the cache stops it with "never simulated".
+
+``make test`` runs pytest under pytest-xdist with one worker for each core that the process may use (the Makefile reads ``os.sched_getaffinity``, which taskset narrows, because ``-n auto`` would count the machine's cores). Each test module goes to one worker whole, in the order of collection, so a module's fixture is built once and the flow modules, which hold most of the simulation, start first. Every ngspice deck runs in a folder of its own process and each cache entry is written as one whole file, so the flow tests read the CI sample's cached runs side by side and simulate only what the sample does not hold. A pool that a test starts itself gets the cores divided by the number of workers, to avoid running more ngspice processes than there are cores. If the CI sample has not been built, the first worker that needs it builds it under a lock in the build folder while the others wait.
 
 
 Commands and files

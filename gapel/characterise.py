@@ -18,9 +18,9 @@ START = 0.1e-9
 # share of VDD from its rail within which an output has passed every timing threshold
 PASSED = 0.1
 
-# expected CPU seconds of a run, from the analysis times of single runs on the CI sample: a
-# small fixed part, and for each device of each of its two transients a part for the edge,
-# which the truncation-error control sets, and a part for each capped step of the window
+# expected CPU seconds of a run, checked against tests/bench/cost.py on the CI sample: a small
+# fixed part, and for each device of each of its two transients a part for the edge, whose
+# steps the truncation-error control sets, and a part for each capped step of the window
 RUN_FIXED_S = 0.01
 DEVICE_EDGE_S = 2.5e-3
 DEVICE_STEP_S = 5e-6

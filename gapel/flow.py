@@ -60,7 +60,7 @@ def build_models(spec, corner, names, netlists, build=None):
         netlist = Path(netlists) / f"{cell.full_name}.spice"
         characteriser = Characteriser(spec, corner, cell, netlist)
         events = logic.enumerate_events(cell)
-        slews = spec.slew_index()
+        slews = spec.slew_index(name)
         loads = spec.load_index(name)
         models.append(CellModel(
             cell, characteriser, events,

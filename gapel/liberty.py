@@ -178,7 +178,7 @@ class CellWriter:
     def input_pin(self, model, store, pin, caps):
         cell = model.cell
         lines = [f'    pin ("{pin}") {{', '        direction : "input";',
-                 f"        max_transition : {number(float(model.characteriser.spec.slew_index()[-1]))};",
+                 f"        max_transition : {number(float(model.characteriser.spec.slew_index(cell.name)[-1]))};",
                  f"        capacitance : {number(caps['capacitance'])};",
                  f"        rise_capacitance : {number(caps['rise_capacitance'])};",
                  f"        fall_capacitance : {number(caps['fall_capacitance'])};",

@@ -75,16 +75,21 @@ class Spec:
     qa: dict
     reference: dict
     header: Header
+    cell_grids: dict = field(default_factory=dict)     # CI grids of a cell's own
 
     def corner(self, name):
         if name not in self.corners:
             raise SpecError(f"{self.path}: no corner named {name!r}")
         return self.corners[name]
 
-    def slew_index(self):
+    def slew_index(self, cell=None):
+        if cell in self.cell_grids:
+            return self.cell_grids[cell]["slew"]
         return self.grids["slew"]
 
     def load_index(self, cell):
+        if cell in self.cell_grids:
+            return self.cell_grids[cell]["load"]
         return self.grids[self.cells[cell]["load"]]
 
     def full_name(self, cell):
@@ -190,6 +195,20 @@ def load(path, ci_grid=False):
                 raise SpecError(f"{path}: grid {name} is not increasing")
             grids[name] = geometric(grid["first"], grid["last"], points)
         cells = data["cell"]
+        cell_grids = {}
+        own = {key: value for key, value in data.get("ci_grid", {}).items() if isinstance(value, dict)}
+        for name, counts in own.items():
+            if name not in cells:
+                raise SpecError(f"{path}: [ci_grid.{name}] names no cell of the spec")
+            for key in ("slew_points", "load_points"):
+                points = counts.get(key)
+                if isinstance(points, bool) or not isinstance(points, int) or points < 2:
+                    raise SpecError(f"{path}: [ci_grid.{name}] {key} is missing or less than 2")
+            if ci_grid:
+                # a cell of the CI sample with grids of its own, between the same ends
+                slew, load = data["grid"]["slew"], data["grid"][cells[name]["load"]]
+                cell_grids[name] = {"slew": geometric(slew["first"], slew["last"], counts["slew_points"]),
+                                    "load": geometric(load["first"], load["last"], counts["load_points"])}
         for name, cell in cells.items():
             for key in ("inputs", "outputs", "function", "load", "area", "drive_kohm"):
                 if key not in cell:
@@ -221,4 +240,4 @@ def load(path, ci_grid=False):
     return Spec(path=path, models=expand(kit["models"]), header_path=header_path,
                 kit_liberty=kit["liberty"], prefix=kit["prefix"], corners=corners, grids=grids,
                 cells=cells, simulation=simulation, qa=data["qa"], reference=data["reference"],
-                header=read_header(header_path))
+                header=read_header(header_path), cell_grids=cell_grids)

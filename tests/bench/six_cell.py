@@ -122,25 +122,29 @@ def span(values, scale):
     return f"{min(values) * scale:.1f} to {max(values) * scale:.1f}"
 
 
-def ci_size(path):
-    small = spec_module.load(path, ci_grid=True)
-    return f"{len(small.slew_index())}x{len(small.load_index('a21oi_1'))}"
-
-
-def project(spec, corner, args, cost, model_load, slews, loads):
-    """Runs of one characterisation round on a grid of the given sizes, times the measured costs."""
+def uniform(spec, slews, loads):
+    """The spec with every grid given the same point counts between its ends."""
     grids = {}
     for name, grid in spec.grids.items():
         grids[name] = spec_module.geometric(grid[0], grid[-1], slews if name == "slew" else loads)
-    projected = dataclasses.replace(spec, grids=grids)
+    return dataclasses.replace(spec, grids=grids, cell_grids={})
+
+
+def grid_names(projected):
+    sizes = sorted({f"{len(projected.slew_index(name))}x{len(projected.load_index(name))}" for name in projected.cells})
+    return ", ".join(sizes)
+
+
+def project(projected, corner, args, cost, model_load):
+    """Runs of one characterisation round on the projected spec's grids, times the measured costs."""
     rows = []
     for model in flow.build_models(projected, corner, COMBINATIONAL, args.netlists):
         rows.append((model.cell.name, sum(len(group.states) for group in model.arc_groups),
                      sum(len(group.states) for group in model.hidden_groups), len(model.points()),
                      cost[model.cell.name]))
     for name, (arc_states, hidden_states) in STATES.items():
-        arc, hidden = state_runs(projected.slew_index(), projected.load_index(name))
-        inputs = len(spec.cells[name]["inputs"])
+        arc, hidden = state_runs(projected.slew_index(name), projected.load_index(name))
+        inputs = len(projected.cells[name]["inputs"])
         other = inputs * 2 ** (inputs - 1) + 2 ** inputs
         count = arc_states * arc + hidden_states * hidden + other
         rows.append((name, arc_states, hidden_states, count, cost[name]))
@@ -149,9 +153,7 @@ def project(spec, corner, args, cost, model_load, slews, loads):
     rows.append(("model loads", "-", "-", WORKERS * len(cost), model_load))
     total = sum(count * per_run for *_, count, per_run in rows)
     minutes = total / WORKERS / 60 + args.fixed_seconds / 60
-    load_points = sorted({len(projected.load_index(name)) for name in spec.cells})
-    print(f"\nprojected CI at {CORNER}: slew grid of {len(projected.slew_index())} points, "
-          f"load grids of {', '.join(map(str, load_points))} points")
+    print(f"\nprojected characterisation at {CORNER} on grids of {grid_names(projected)} points (slews x loads)")
     print(f"  {'cell':22s} {'arc states':>10s} {'hidden states':>13s} {'runs':>6s} {'s a run':>8s} {'CPU s':>8s}")
     for name, arc_states, hidden_states, count, per_run in rows:
         print(f"  {name:22s} {arc_states:>10} {hidden_states:>13} {count:6d} {per_run:8.3f} {count * per_run:8.1f}")
@@ -159,7 +161,7 @@ def project(spec, corner, args, cost, model_load, slews, loads):
     print(f"  minutes on {WORKERS} cores: {total / WORKERS / 60:.1f} characterisation "
           f"+ {args.fixed_seconds / 60:.1f} fixed = {minutes:.1f}")
 
-    arc, hidden = state_runs(projected.slew_index(), projected.load_index("sdfxtp_1"))
+    arc, hidden = state_runs(projected.slew_index("sdfxtp_1"), projected.load_index("sdfxtp_1"))
     print("\nassumptions:")
     print("  ebufn_2 has 3 arc states (A to Z, TE_B to Z enable and disable) and 1 hidden state; only A to Z "
           "with TE_B low is measured, and the enable and disable arcs are costed like the A arcs")
@@ -181,8 +183,8 @@ def main(argv=None):
     parser.add_argument("--spec", default=str(ROOT / "tests/cases/spec.toml"))
     parser.add_argument("--netlists", default=str(ROOT / "tests/cases/netlists"))
     parser.add_argument("--grids", default="",
-                        help="grids to project, as SLEWSxLOADS points, comma-separated (default: the "
-                             "spec's published and CI grids)")
+                        help="grids to project, as SLEWSxLOADS points for every cell, comma-separated "
+                             "(default: the spec's published grids and its CI grids)")
     parser.add_argument("--fixed-seconds", type=float, default=0.0,
                         help="wall seconds of CI outside characterisation")
     args = parser.parse_args(argv)
@@ -241,10 +243,12 @@ def main(argv=None):
     print(f"  supply charge rise {span(charge['a'], 1e15)} fC, fall {span(charge['b'], 1e15)} fC")
     print(f"  Q ends within {off_rail * 1e3:.2f} mV of its rail")
 
-    sizes = args.grids or f"{len(spec.slew_index())}x{len(spec.load_index('a21oi_1'))}," + ci_size(args.spec)
-    for size in sizes.split(","):
-        slews, loads = (int(text) for text in size.split("x"))
-        project(spec, corner, args, cost, model_load, slews, loads)
+    if args.grids:
+        projections = [uniform(spec, *(int(text) for text in size.split("x"))) for size in args.grids.split(",")]
+    else:
+        projections = [spec, spec_module.load(args.spec, ci_grid=True)]
+    for projected in projections:
+        project(projected, corner, args, cost, model_load)
     return 0
 
 

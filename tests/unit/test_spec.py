@@ -100,6 +100,34 @@ def test_ci_grid_missing_or_too_small(unit_cases, tmp_path):
         spec.load(path, ci_grid=True)
 
 
+def own_grid(unit_cases, tmp_path, table, name="spec.toml"):
+    text = "[ci_grid]\nslew_points = 3\nload_points = 3\n\n" + table + "\n[simulation]"
+    return variant(unit_cases, tmp_path, "[simulation]", text, name)
+
+
+def test_cell_with_a_ci_grid_of_its_own(unit_cases, tmp_path):
+    path = own_grid(unit_cases, tmp_path, "[ci_grid.inv_1]\nslew_points = 2\nload_points = 4\n")
+    small, published = spec.load(path, ci_grid=True), spec.load(path)
+    np.testing.assert_allclose(small.slew_index("inv_1"), [0.01, 1.5])
+    np.testing.assert_allclose(small.load_index("inv_1"), np.geomspace(0.0005, 0.075, 4))
+    # other cells and the published grids keep theirs
+    np.testing.assert_allclose(small.slew_index(), np.geomspace(0.01, 1.5, 3))
+    assert len(published.slew_index("inv_1")) == 4 and published.cell_grids == {}
+
+
+@pytest.mark.parametrize("table, message", [
+    ("[ci_grid.nand_9]\nslew_points = 3\nload_points = 3\n", r"\[ci_grid.nand_9\] names no cell"),
+    ("[ci_grid.inv_1]\nslew_points = 3\n", r"\[ci_grid.inv_1\] load_points is missing or less than 2"),
+    ("[ci_grid.inv_1]\nslew_points = 1\nload_points = 3\n", r"\[ci_grid.inv_1\] slew_points is missing or less than 2"),
+    ("[ci_grid.inv_1]\nslew_points = 2.5\nload_points = 3\n", r"\[ci_grid.inv_1\] slew_points is missing or less than 2"),
+])
+def test_bad_ci_grid_of_a_cell(unit_cases, tmp_path, table, message):
+    path = own_grid(unit_cases, tmp_path, table)
+    for ci_grid in (False, True):
+        with pytest.raises(SpecError, match=rf"spec\.toml: {message}"):
+            spec.load(path, ci_grid=ci_grid)
+
+
 def test_cell_without_area(unit_cases, tmp_path):
     path = variant(unit_cases, tmp_path, "area = 3.7536\n", "")
     with pytest.raises(SpecError, match="cell inv_1 has no area"):

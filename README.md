@@ -9,7 +9,7 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
     make run     # the main job on the default inputs in tests/cases/
     make test    # the tests, as CI runs them
 
-`make run` writes `build/lib/CORNER/gapel_CORNER.lib`, its notes file of negative entries and `build/report/CORNER/` (validation against direct runs, measurements, summary) on the published grids of `tests/cases/spec.toml` (10 slews by 9 loads). Every ngspice run is cached in `build/cache/points/` under a key made of its own deck lines, the bytes of the models and netlist it reaches and ngspice's version, so a second `make run` simulates only what changed. `gapel run --fresh` simulates every run again.
+`make run` writes `build/lib/CORNER/gapel_CORNER.lib`, its notes file of negative entries and `build/report/CORNER/` (validation against direct runs, measurements, summary) on the published grids of `tests/cases/spec.toml` (10 slews by 9 loads). The decks load a copy of the kit's process section cut to the device kinds of the cells, which `gapel run` writes under `build/models/` and which prints the same figures as the kit's own library, digit for digit. Every ngspice run is cached in `build/cache/points/` under a key made of its own deck lines (ngspice's tolerances among them), the bytes of the models and netlist it reaches and ngspice's version, so a second `make run` simulates only what changed. `gapel run --fresh` simulates every run again.
 
 `make test` characterises the CI sample afresh, validates the written library, runs the QA rules (`gapel qa`) and the power comparison with the kit's tables (`gapel reference`), runs pytest with one pytest-xdist worker for each core that it may use, runs `signoff run signoff/ci.toml` and ends with the error histograms (`gapel histograms`), which read the sign-off run's comparison of delays and slews with the kit. The CI sample uses the spec file's smaller CI grid (`gapel run --ci-grid`, 9 slews by 8 loads between the same ends), with every point of it validated like a published one, because the six cells on the published grids are projected past the 45 minutes on 2 cores that the plan allows CI. On the CI grid they are still projected past it, so `plan:budget:six_cell_ci` stays open (`doc/results.rst`). The committed sample `lib/gapel_tt_025C_1v80.lib` is the CI sample's library.
 
@@ -22,7 +22,7 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 | `gapel reference SPEC [LIB] --corner C` | the Liberty file and the kit's Liberty of corner C | `build/report/C/power_vs_kit.csv` and `power_vs_kit_entries.csv` |
 | `gapel histograms SPEC --corner C` | the power comparison, `validation.csv` and `build/signoff/ci/models/reference.C.csv` | three PNG histograms in `build/report/C/` |
 
-`gapel qa` exits with 1 on any finding of its four rules (missing_hidden_power, negative_energy, rise_fall_swapped, uncovered_when), and `gapel reference` exits with 1 when the median error of power against the kit is above 40 % or a cell has no matched entry. Any command exits with 2 when an input is missing or garbled, and names the file. `doc/method.rst` describes each rule. The make targets `write`, `qa`, `reference` and `histograms` run one step on the CI sample's last run, and run the package of the folder they are in, which is what the sign-off command's copies for the planted faults need.
+`gapel qa` exits with 1 on any finding of its four rules (missing_hidden_power, negative_energy, rise_fall_swapped, uncovered_when). Its history check runs each state once more after the opposite edge, and a state that moves past its bound is a listed miss, so `gapel qa` also exits with 1 unless `signoff/pending` gives the count of those findings and the worst one in the row `plan:model:history_dependent`, or when that row stands with no finding. `gapel reference` exits with 1 when the median error of power against the kit is above 40 % or a cell has no matched entry. Any command exits with 2 when an input is missing or garbled, and names the file. `doc/method.rst` describes each rule. The make targets `write`, `qa`, `reference` and `histograms` run one step on the CI sample's last run, and run the package of the folder they are in, which is what the sign-off command's copies for the planted faults need.
 
 ## Tools
 
@@ -40,11 +40,11 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 
 | Path | Holds |
 |---|---|
-| `gapel/` | the package (`spec`, `cells`, `characterise`, `ngspice`, `pool`, `fit`, `flow`, `liberty`, `notes`, `validate`, `qa`, `reference`, `report`, `cli`) |
+| `gapel/` | the package (`spec`, `cells`, `characterise`, `section`, `ngspice`, `pool`, `fit`, `flow`, `liberty`, `notes`, `validate`, `convergence`, `qa`, `reference`, `report`, `cli`) |
 | `gapel/decks/` | SPICE deck templates with `${name}` fields |
 | `tests/cases/` | inputs written here: netlists, `spec.toml`, the one-cell design for OpenSTA, small Liberty files for the unit tests |
 | `tests/faults/` | the planted faults, patches that the sign-off command applies to a copy of the project (`[[fault]]` in `signoff/ci.toml`) |
-| `tests/bench/` | benchmarks and trials run by hand, never in CI: the cost of a characterisation against ngspice's analysis time, the six-cell cost projection, the deck-order trial, the step and settle scans, and a check of a21oi_1's edge energies with decks written apart from the package |
+| `tests/bench/` | benchmarks and trials run manually, never in CI: the study that chose ngspice's tolerances and the step cap, the cost of a characterisation against ngspice's analysis time, the model load of the cut process section, the six-cell cost projection, candidate CI grids of one cell, the deck-order trial, the step and settle scans, and a check of a21oi_1's edge energies with decks written apart from the package |
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | sign-off configuration, its limits and the pending list |
 | `lib/` | a small committed Liberty sample, the CI sample's library as `make test` writes it, compared with the rebuilt one at sign-off |
