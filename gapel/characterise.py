@@ -270,8 +270,10 @@ class Characteriser:
                 if "t0" in times:
                     wave = [0, end, times["t0"], end, times["t0"] + times["ramp"], start] + wave[2:]
             else:
+                # A held input puts its one breakpoint at the close of the transient. One at 1 ns
+                # landed inside an fa_1 output edge and failed the run with a time step too small.
                 level = vdd if side[name] else 0.0
-                wave = [0, level, 1e-9, level]
+                wave = [0, level, times["tstop"] if times else 1e-9, level]
             lines.append(f"alter @vin_{name.lower()}[pwl] = [ " + " ".join(f"{v:.6e}" for v in wave) + " ]")
         small = self.spec.load_index(self.cell.name)[0]
         for out in self.cell.outputs:

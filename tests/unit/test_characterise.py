@@ -134,7 +134,9 @@ def test_deck_carries_both_ramps(a21oi, kit_spec):
     side = dict(event.side)
     for pin in ("A2", "B1"):
         level = 1.8 if side[pin] else 0.0
-        assert f"alter @vin_{pin.lower()}[pwl] = [ 0.000000e+00 {level:.6e} 1.000000e-09 {level:.6e} ]" in first
+        # a held input breaks only at the close of the transient
+        assert (f"alter @vin_{pin.lower()}[pwl] = [ 0.000000e+00 {level:.6e} {times['tstop']:.6e} {level:.6e} ]"
+                in first)
     assert "alter cload_y = 5.000000e-15" in first
     # timing is measured only on an output that has passed its thresholds (A1 rising pulls Y down)
     assert "if abs(vend_a - 0) <= 0.18" in second

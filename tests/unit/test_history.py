@@ -97,9 +97,11 @@ def test_measured_edge_follows_the_opposite_edge(a21oi, label, output, load, ext
         third = measure_times(after, f"qpwr_third_{suffix}")
         assert third == pytest.approx([plain["wh"] - plain["w0"] + opened, plain["wq"] - plain["w0"] + opened],
                                       rel=1e-6)
+    # held inputs break only at the close of the transient
+    close = a21oi.times(point, extension)["tstop"]
     for pin in ("a2", "b1"):
         level = VDD if dict(point.event.side)[pin.upper()] else 0.0
-        assert f"alter @vin_{pin}[pwl] = [ 0.000000e+00 {level:.6e} 1.000000e-09 {level:.6e} ]" in transients[0]
+        assert f"alter @vin_{pin}[pwl] = [ 0.000000e+00 {level:.6e} {close:.6e} {level:.6e} ]" in transients[0]
     assert f"alter cload_y = {load * 1e-12:.6e}" in transients[0]
 
 
