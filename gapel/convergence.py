@@ -32,7 +32,8 @@ def figures(point, measured, vdd, cap_unit, time_unit, energy_unit):
     The bound is the validation bound of the first figure, so a move reads as a share of it.
     """
     out = {}
-    load = point.load * cap_unit if point.kind == "arc" else 0.0
+    # a history run of an arc books the load term as its arc does, and measures no timing
+    load = point.load * cap_unit if point.event_kind == "arc" else 0.0
     for edge in ("a", "b"):
         energy = measured[f"supply_{edge}"] * energy_unit - load * vdd ** 2 / 2
         out[f"energy_{edge}"] = (energy, bound(energy, ENERGY_PCT, ENERGY_FLOOR_J))

@@ -78,6 +78,13 @@ def typical_points(spec, name):
     return points
 
 
+def history_points(spec):
+    """The history runs of a21oi_1's hidden A1 and B1 states and its A1 arc, as gapel run places them."""
+    cell = cells.cell_from_spec(spec, "a21oi_1")
+    events = [first_event(cell, pin, "hidden") for pin in HIDDEN["a21oi_1"]] + [first_event(cell, "A1", "arc")]
+    return characterise.history_points(cell, events, spec.slew_index("a21oi_1"), spec.load_index("a21oi_1"))
+
+
 def slow_points(spec):
     """The finding's arc at its fastest point and at the finding, and each slow arc at the far load."""
     slews = spec.slew_index()
@@ -109,9 +116,15 @@ def corner_moves(spec, corner, points, pool):
         chosen[name] = Characteriser(spec, corner, cell, netlist, library)
         tight[name] = Characteriser(tightened(spec), corner, cell, netlist, library)
 
-    # the chosen settings, with their own settle extensions
+    # the chosen settings, with their own settle extensions; a history run starts from its partner's
     store = {}
-    characterise.measure(pool, chosen, points, store, label=f"convergence at {corner.name}, chosen")
+    plain = [point for point in points if point.kind != "history"]
+    partners = [point.operating() for point in points if point.kind == "history"]
+    characterise.measure(pool, chosen, plain + partners, store, label=f"convergence at {corner.name}, chosen")
+    later = [point for point in points if point.kind == "history"]
+    characterise.measure(pool, chosen, later, store, label=f"convergence at {corner.name}, history",
+                         extensions={point.key(): store[point.operating().key()]["settle_doublings"]
+                                     for point in later})
     extension = {point.key(): int(store[point.key()]["settle_doublings"]) for point in points}
 
     def rerun(characterisers, shift, label):
@@ -174,15 +187,29 @@ def test_tightened_settings_move_the_settle_rule_nowhere():
             assert tight[name] == spec.simulation[name], name
 
 
-@pytest.mark.parametrize("corner, name", GROUPS, ids=[f"{corner}-{name or 'slow'}" for corner, name in GROUPS])
-def test_no_figure_moves_past_a_tenth_of_its_bound(corner, name, pool_workers):
-    spec = load_spec()
-    points = group_points(spec, corner, name)
-    moves = corner_moves(spec, spec.corner(corner), points, Pool(ROOT / "build", workers=pool_workers))
+def judged(spec, corner, points, pool):
     failures = []
-    for variant, rows in moves.items():
+    for variant, rows in corner_moves(spec, spec.corner(corner), points, pool).items():
         print_moves(variant, rows)
         worst, passed = convergence.judge(rows)
         if not passed:
             failures.append(f"{variant}: {worst.label} {worst.figure} moved {worst.share:.3f} of its bound")
+    return failures
+
+
+@pytest.mark.parametrize("corner, name", GROUPS, ids=[f"{corner}-{name or 'slow'}" for corner, name in GROUPS])
+def test_no_figure_moves_past_a_tenth_of_its_bound(corner, name, pool_workers):
+    spec = load_spec()
+    failures = judged(spec, corner, group_points(spec, corner, name), Pool(ROOT / "build", workers=pool_workers))
+    assert not failures, "; ".join(failures)
+
+
+# listed miss, on signoff/pending as plan:convergence:history_runs
+@pytest.mark.xfail(strict=True, reason="tightening moves a21oi_1's history energies by up to 0.24 of the bound; "
+                                       "see signoff/pending")
+def test_history_runs_move_no_figure_past_a_tenth_of_its_bound(pool_workers):
+    spec = load_spec()
+    points = history_points(spec)
+    assert sorted(point.event.label() for point in points) == ["A1_A20B10", "A1_A21B10", "B1_A11A21"]
+    failures = judged(spec, CORNER, points, Pool(ROOT / "build", workers=pool_workers))
     assert not failures, "; ".join(failures)
