@@ -259,14 +259,14 @@ The plan was changed again after the QA rules landed. The time step is now set b
      - A first trial setting (chgtol 1e-17, trtol 1 and a cap of tstop / 50) put inv_8's falling energy at tt_025C_1v20, 0.01 ns and 0.6 pF at −4.76 fJ against −3.93 fJ from a tighter reference, 1.7 times the 0.5 fJ bound. A cap tied to the input ramp alone kept today's step count at large loads.
      - moderate
      - Choose the tolerances and the cap by a study against a reference ten times tighter, at the grid's ends and at the slow corners, with the cap following the larger of the ramp and the output edge.
-     - STUDY_27
+     - ``tests/bench/step_study.py``, whose table in ``doc/results.rst`` has the finding's setting moving fa_1's SUM slew by 0.503 of its bound against a reference ten times tighter, and ``tests/flow/test_convergence.py``, which tightens the chosen setting and doubles every wait at the grid's ends and at ss_100C_1v60 and tt_025C_1v20, with inv_8 at 0.01 ns and 0.6 pF among its points. The convergence test and validation judge the table entry, whose bound there is 3 % of about 436 fJ, and the finding's −4.76 fJ against −3.93 fJ is the supply energy before the load term.
    * - 28
      - a21oi_1's hidden A1 rise with A2 and B1 low took −3.20 fJ from its operating point and −3.77 fJ 20 ns after an A1 fall at tt_025C_1v80 (1.14 times the bound). Validation and report_power use the same energies, so neither can see it.
      - moderate
      - Keep the operating-point starts, run each state once more after the opposite edge, and report a state that moves by more than its bound as a finding with both numbers and a listed miss.
-     - HISTORY_28
+     - The rule ``history_dependent`` of ``gapel qa`` (``tests/unit/test_history.py``, ``tests/flow/test_history.py``). The CI sample's two findings stand on ``plan:model:history_dependent``, and the convergence of the history runs, which is not met, on ``plan:convergence:history_runs`` (``doc/results.rst``).
    * - 29
      - The budget row counted 27 fa_1 points for 3 slews by 3 loads over two events, and named a cap that its text did not use.
      - minor
      - Count runs by event and output pair, and name the setting that was measured.
-     - STUDY_29
+     - The study's table in ``doc/results.rst`` names every setting it measured, and the bench prints its runs by kind (313 arc and hidden runs over every event and output pair, and 5 captures).

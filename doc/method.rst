@@ -103,7 +103,9 @@ The energy window of each edge runs from 50 ps before the ramp to the end of the
 
 The convergence test ``tests/flow/test_convergence.py`` stays in the suite and judges the chosen settings. At tt_025C_1v80 it takes inv_8 from A and a21oi_1 from A1 and from B1 at every slew of the CI grid with the smallest load, at every load with a middle slew (0.1225 ns), and at the smallest and the largest slew with the largest load. It adds the point of finding 13 (a21oi_1 from A1 at 0.0927 ns and 75 fF, a published point) and the hidden events of a21oi_1's A1 and B1 at the smallest and largest slew. At ss_100C_1v60 and tt_025C_1v20, where the drive is weaker than drive_kohm says, it takes a21oi_1 from A1 at the smallest slew and load and at the point of finding 13, and a21oi_1 from A1 and inv_8 at the smallest slew and the largest load. Every point is run with the chosen settings, with them tightened (trtol halved, chgtol and reltol divided by ten, and the cap halved with both of its bounds) and with every wait doubled, and the delay, slew and energy of both edges are compared. Neither change may move any figure by more than 0.1 of its validation bound (5 % or 2 ps, 3 % or 0.5 fJ, of the chosen value). The judging code is ``gapel/convergence.py``, which the study bench uses too. The test is split into one case for each cell at tt_025C_1v80 and one for each slow corner, so that the cases can run side by side.
 
-CONVERGENCE_RUN
+In ``pytest tests/flow/test_convergence.py -s`` on the CI build of commit 2b791cc, tightening moved no figure by more than 0.050 of its bound (a21oi_1's slew from B1 at 0.1225 ns and 2.09 fF, 57.56 ps against 57.41 ps), and doubling the wait moved none by more than 0.091 (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60, −0.419 fJ against −0.374 fJ). That energy is the drift of the stack node described above, and at tt_025C_1v80 it moves by 0.04 fJ in each doubling (0.079 of the bound).
+
+The same test runs a21oi_1's history runs (see `History check`_) of its hidden A1 and B1 states and its A1 arc, and they are not converged. Tightening moves the A1 rise with A2 and B1 low from −3.89 fJ to −3.77 fJ (0.240 of the bound), because a floating stack node drifts for 20 ns between the two edges and the error of each capped step adds up. That case is a listed miss on ``signoff/pending`` (``plan:convergence:history_runs``). Both history findings stay past their bound under either setting.
 
 .. list-table:: Simulation settings in ``tests/cases/spec.toml``
    :header-rows: 1

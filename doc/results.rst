@@ -1,7 +1,7 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80 on the spec file's CI grid of 9 slews by 8 loads. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit d3fc3e0, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build of the same run. The commit that adds this document changes no code. Commit d3fc3e0 characterises exactly as commit 8f219bb did, and its run wrote the same library, validation file and sign-off comparison with the kit, byte for byte, as the run of commit 2fa15eb.
+These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80 on the spec file's CI grid of 9 slews by 8 loads. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit CODECOMMIT, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build of the same commit. The commits after it change only documents. The benchmarks name their own command and commit.
 
 
 Validation against direct runs
@@ -26,14 +26,14 @@ Validation against direct runs
      - cell_rise, 0.2291 ns, 79.1 fF
      - 188.6 ps
      - 189.7 ps
-     - 0.11
+     - 0.12
    * - delay
      - published
      - a21oi_1
-     - cell_fall from B1, 1.5 ns, 2.09 fF
-     - 13.07 ps
-     - 13.55 ps
-     - 0.24
+     - cell_fall from B1, 1.5 ns, 1.02 fF
+     - −26.05 ps
+     - −25.54 ps
+     - 0.25
    * - delay
      - off grid
      - inv_8
@@ -44,88 +44,90 @@ Validation against direct runs
    * - delay
      - off grid
      - a21oi_1
-     - cell_fall from B1, 0.5530 ns, 0.674 fF
-     - 20.37 ps
-     - 21.68 ps
+     - cell_fall from B1, 1.0346 ns, 49.4 fF
+     - 470.8 ps
+     - 486.7 ps
      - 0.66
    * - slew
      - published
      - inv_8
      - rise_transition, 0.0350 ns, 0.5 fF
-     - 10.47 ps
-     - 10.99 ps
-     - 0.26
+     - 10.43 ps
+     - 10.97 ps
+     - 0.27
    * - slew
      - published
      - a21oi_1
      - rise_transition from B1, 0.1225 ns, 0.5 fF
-     - 54.09 ps
-     - 53.22 ps
+     - 54.20 ps
+     - 53.31 ps
      - 0.33
    * - slew
      - off grid
      - inv_8
      - rise_transition, 0.2956 ns, 125.4 fF
-     - 190.4 ps
+     - 190.7 ps
      - 184.4 ps
-     - 0.65
+     - 0.68
    * - slew
      - off grid
      - a21oi_1
      - fall_transition from A1, 0.5530 ns, 49.4 fF
-     - 408.0 ps
-     - 399.3 ps
+     - 408.6 ps
+     - 399.8 ps
      - 0.44
    * - energy
      - published
      - inv_8
-     - fall_power, 0.01 ns, 0.5 fF
-     - −16.65 fJ
-     - −16.73 fJ
-     - 0.15
+     - fall_power, 1.5 ns, 1.38 fF
+     - 2.680 fJ
+     - 2.670 fJ
+     - 0.02
    * - energy
      - published
      - a21oi_1
-     - fall_power from A1, 0.01 ns, 8.76 fF
-     - −14.09 fJ
-     - −14.07 fJ
-     - 0.05
+     - fall_power from A2, 0.01 ns, 4.28 fF
+     - −6.825 fJ
+     - −6.787 fJ
+     - 0.08
    * - hidden energy
      - published
      - a21oi_1
-     - A1 rise_power, 0.0655 ns
-     - −3.189 fJ
-     - −3.189 fJ
+     - A1 rise_power, 0.01 ns
+     - −3.1293 fJ
+     - −3.1296 fJ
      - 0.00
 
-There were 1,224 published timing points, 236 off-grid timing points and 666 published energy points. Two off-grid points missed in the first round, so one round of refinement added a published point to the index of each of the two groups, and then none missed. No run needed its settle time doubled. The worst energy is no longer at inv_8's 0.0304 ns and 0.5 fF (0.69 of the bound at commit 1fdc592), because the step there went from 2 ps to 1 ps (``doc/method.rst``).
+There were 1,224 published timing points, 236 off-grid timing points and 666 published energy points (612 of output energy and 54 of hidden energy). Two off-grid points missed in the first round, so one round of refinement added a published point to the index of each of the two groups, and then none missed. Five arc runs needed their settle time doubled once. The worst shares are within 0.01 of those under the step rule before this change (commit d3fc3e0), and the worst delay is still inv_8's off-grid cell_fall at 0.96 of its bound.
 
 
 Sign-off
 --------
 
-``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. The open check is liberty, whose only failures are the four cells not characterised yet, each on ``signoff/pending``. The arcs check passed 48 of 48 items (delay and slew at grid points, between points and at bends, capacitance, leakage states and energy). The median error of our delays and slews against the kit's tables was 8.64 % over 1,116 entries, against a limit of 25 % for plain netlists, and inv_8 was the furthest cell at 11.3 %. The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all three entries of the planted fault (below). The lock check had nothing to compare in the fresh clone, which has no shared folder beside it, and in the developers' tree it passed.
+``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. The open check is liberty, whose only failures are the four cells not characterised yet, each on ``signoff/pending``. The arcs check passed 48 of 48 items (delay and slew at grid points, between points and at bends, capacitance, leakage states and energy). The median error of our delays and slews against the kit's tables was 8.51 % over 1,116 entries, against a limit of 25 % for plain netlists, and inv_8 was the furthest cell at 11.3 %. The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all three entries of the planted fault (below). The lock check had nothing to compare in the fresh clone, which has no shared folder beside it, and in the developers' tree it passed.
 
 
 QA findings
 -----------
 
-``gapel qa`` found no error on the CI sample and wrote 126 info rows.
+``gapel qa`` found no error on the CI sample, wrote 126 info rows and listed two history findings (below).
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20
 
    * - Rule
-     - Errors
+     - Findings
    * - missing_hidden_power
-     - 0
+     - 0 errors
    * - negative_energy (330 negative entries, every one with a reason that holds)
-     - 0
+     - 0 errors
    * - rise_fall_swapped
-     - 0
+     - 0 errors
    * - uncovered_when
-     - 0
+     - 0 errors
+   * - history_dependent
+     - 2 listed misses
 
 The info rows give the energy of each hidden state of a21oi_1's inputs (inv_8 has none) for both edges at each of the 9 published slews. At 0.01 ns they are as follows, in fJ.
 
@@ -169,6 +171,33 @@ The info rows give the energy of each hidden state of a21oi_1's inputs (inv_8 ha
 At 0.01 ns the states of one pin lie within 0.52 fJ of each other, so the mean that each hidden group writes stands for every state to within that. ``tests/flow/test_qa_rules.py`` ran the rules on four patched copies of the same files, and each rule found its patch: a21oi_1's hidden group on A1 dropped (missing_hidden_power), inv_8's rise_power and fall_power swapped and, in a fifth copy, its cell_rise and cell_fall swapped (rise_fall_swapped), the hidden ``when`` of A1 narrowed to ``!A2`` (uncovered_when, state A2&B1), and one reason removed from the notes (negative_energy).
 
 
+History check
+-------------
+
+Every arc and hidden state of the two cells, 13 in all, was run once more at the middle of its grid (0.1225 ns, and 4.28 fF for an arc of a21oi_1 or 10.5 fF for inv_8) with the opposite edge 20 ns before the measured one. Two hidden states of a21oi_1 moved past the validation bound, and they stand on ``signoff/pending`` as ``plan:model:history_dependent``. No arc state moved past it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - State
+     - After the opposite edge (fJ)
+     - From the operating point (fJ)
+     - Share of the bound
+   * - B1 falling, A1 and A2 high
+     - 1.247
+     - 2.130
+     - 1.77
+   * - A1 rising, A2 and B1 low
+     - −3.890
+     - −3.243
+     - 1.29
+
+Both states leave a stack node floating. After the opposite edge the two edges of A1 with A2 and B1 low mirror each other (−3.89 fJ and +3.87 fJ), while from the operating point they do not (−3.24 fJ and +3.77 fJ). The history runs are not converged under the chosen tolerances (``plan:convergence:history_runs``): tightened, the A1 rise reads −3.77 fJ, 1.06 times the bound from its operating-point figure, and the B1 fall reads 1.246 fJ, so both findings stand under either setting.
+
+``gapel run tests/cases/spec.toml --corner C --ci-grid`` and ``gapel qa`` at the other two corners, at commit 2b791cc in a build folder of their own, found one history state at ss_100C_1v60 (the same B1 fall, 1.091 fJ against 1.720 fJ, 1.26 times the bound) and none at tt_025C_1v20. Those corners are not in CI yet.
+
+
 Power against the kit
 ---------------------
 
@@ -184,28 +213,28 @@ Power against the kit
      - Furthest (%)
    * - inv_8
      - 84
-     - 5.65
-     - 58.4
+     - 5.61
+     - 58.2
    * - inv_8 Y from A, rise_power
      - 42
      - 14.6
      - 25.3
    * - inv_8 Y from A, fall_power
      - 42
-     - 1.5
-     - 58.4
+     - 1.6
+     - 58.2
    * - a21oi_1
      - 336
      - 16.48
-     - 770.5
+     - 770.6
    * - a21oi_1 Y from A1, A2 and B1, rise_power
      - 49 each
      - 14.6, 6.6, 11.5
      - 41.5, 15.4, 24.9
    * - a21oi_1 Y from A1, A2 and B1, fall_power
      - 49 each
-     - 119.3, 121.0, 28.6
-     - 770.5, 530.8, 527.4
+     - 119.2, 120.9, 28.6
+     - 770.6, 530.8, 527.3
    * - a21oi_1 hidden A1, A2 and B1, rise_power
      - 7 each
      - 12.9, 20.7, 28.0
@@ -217,9 +246,9 @@ Power against the kit
    * - all
      - 420
      - 13.52
-     - 770.5
+     - 770.6
 
-The rising outputs, inv_8's falling output and the hidden groups agree with the kit. a21oi_1's falling output does not. From A1 and from A2 our entries lie about 5.5 fJ below the kit's at every slew and load (at 0.01 ns and 0.5 fF, −0.74 fJ against +4.76 fJ from A1), and from B1 about 2.5 fJ below. Where the kit's entry is near zero that gives errors of several hundred percent, and the furthest entry is A1 at 0.2823 ns and 2.65 fF (−4.73 fJ against 0.71 fJ). A deck written apart from GAPEL's own (``tests/bench/fall_energy_check.py``, run on the same build) gave −0.63 fJ for the A1 point, 0.11 fJ from our table, and found no window length, earlier input event or supply that gives the kit's +4.8 fJ. The drain and source areas of the kit's layout, which our twin netlist does not carry, raise that entry by 1.9 fJ in the same bench, so part of the difference lies in the netlist and part is not explained. Since sign-off simulates the same twin netlist, we keep our figures.
+The rising outputs, inv_8's falling output and the hidden groups agree with the kit. a21oi_1's falling output does not. From A1 and from A2 our entries lie about 5.5 fJ below the kit's at every slew and load (at 0.01 ns and 0.5 fF, −0.74 fJ against +4.76 fJ from A1), and from B1 about 2.5 fJ below. Where the kit's entry is near zero that gives errors of several hundred percent, and the furthest entry is A1 at 0.2823 ns and 2.65 fF (−4.73 fJ against 0.71 fJ). A deck written apart from GAPEL's own (``tests/bench/fall_energy_check.py``, run on the build of commit d3fc3e0) gave −0.63 fJ for the A1 point, 0.11 fJ from our table, and found no window length, earlier input event or supply that gives the kit's +4.8 fJ. The drain and source areas of the kit's layout, which our twin netlist does not carry, raise that entry by 1.9 fJ in the same bench, so part of the difference lies in the netlist and part is not explained. Since sign-off simulates the same twin netlist, we keep our figures.
 
 
 Planted fault energy_x1000
@@ -234,19 +263,19 @@ Planted fault energy_x1000
    * - Entry
      - What failed
    * - energy_x1000
-     - the arcs check's energy item for inv_8, whose rise_power plus fall_power read 3.42e+04 fJ at 10 ps and 600 fF against 28.06 fJ in ngspice
+     - the arcs check's energy item for inv_8, whose rise_power plus fall_power read 3.379e+04 fJ at 10 ps and 600 fF against 27.98 fJ in ngspice
    * - energy_x1000_reference
-     - ``make reference``, which exited with 1 on a median of 102,844 % against 40 % (98,426 % for inv_8 and 105,073 % for a21oi_1, read in a copy of the CI clone that was patched and rebuilt with the same commands outside sign-off)
+     - ``make reference``, which failed with the message on the median of internal power (at commit d3fc3e0, in a copy of the CI clone that was patched and rebuilt with the same commands outside sign-off, the median read 102,844 % against 40 %)
    * - energy_x1000_slope
-     - ``tests/flow/test_energy_slope.py``, whose inv_8 rise_power slope read 1623.5 V² against +1.62 V²
+     - ``tests/flow/test_energy_slope.py`` (at commit d3fc3e0 in the same copy, its inv_8 rise_power slope read 1623.5 V² against +1.62 V²)
 
-In that copy ``gapel qa`` also failed, with 330 negative_energy errors, because the notes then disagree with the table.
+In that copy of commit d3fc3e0 ``gapel qa`` also failed, with 330 negative_energy errors, because the notes then disagree with the table.
 
 
 Error histograms
 ----------------
 
-``gapel histograms`` drew its three pictures into ``build/report/tt_025C_1v80/`` after the sign-off run. Power against the kit has 420 entries with a median of 13.5 % and 70 entries at 100 % or more, all of them a21oi_1's falling output (above). Delay and slew against the kit, from the sign-off run's 1,116 entries, have a median of 8.6 %, and the 5 entries at 100 % or more are all cell_fall at our three slowest slews (0.43 ns to 1.5 ns) and our three smallest loads, where the delay is a few picoseconds or negative (a21oi_1 from B1 at 1.5 ns and 0.5 fF gives −49.4 ps against the kit's 3.2 ps). The validation errors of 2,126 points have a median of 0.014 of the bound and a greatest of 0.963.
+``gapel histograms`` drew its three pictures into ``build/report/tt_025C_1v80/`` after the sign-off run. Power against the kit has 420 entries with a median of 13.5 % and 70 entries at 100 % or more, all of them a21oi_1's falling output (above). Delay and slew against the kit, from the sign-off run's 1,116 entries, have a median of 8.5 %, and the 5 entries at 100 % or more are all cell_fall at our three slowest slews (0.43 ns to 1.5 ns) and our three smallest loads, where the delay is a few picoseconds or negative (a21oi_1 from B1 at 1.5 ns and 0.5 fF gives −49.4 ps against the kit's 3.2 ps). The validation errors of 2,126 points have a median of 0.013 of the bound and a greatest of 0.962.
 
 
 Checks against a hand calculation
@@ -261,29 +290,168 @@ Checks against a hand calculation
      - Hand calculation
      - Difference
    * - OpenSTA internal power of one a21oi_1 (0.1225 ns, 8.76 fF, activity 0.2 per 10 ns on every input, duty 0.5)
-     - 87.366 nW
-     - 87.378 nW
-     - −0.014 %
+     - 87.389 nW
+     - 87.382 nW
+     - +0.008 %
    * - inv_8 rise_power slope against load (0.1225 ns, 362 fF to 600 fF)
-     - 1.6235 V²
+     - 1.6240 V²
      - +1.62 V² (VDD²/2)
-     - +0.22 %
+     - +0.25 %
    * - inv_8 fall_power slope against load (same points)
      - −1.6183 V²
      - −1.62 V²
      - +0.10 %
    * - inv_8 falling output at 10 ps and 0.5 fF (gate return)
-     - −16.655 fJ
-     - −15.917 − 0.810 = −16.727 fJ
-     - +0.073 fJ
+     - −16.710 fJ
+     - −15.905 − 0.810 = −16.715 fJ
+     - +0.005 fJ
 
 The hand sum for OpenSTA adds, for each input and each side state (each a quarter as likely), the toggle rate times the mean of the rising and falling event energies measured at that point, with C·VDD²/2 of every output toggle left to OpenSTA's switching power.
 
 
-Convergence of the step and window
-----------------------------------
+Time step and convergence
+-------------------------
 
-``tests/flow/test_convergence.py`` ran in the CI run above. Halving every step of the rule moved no delay, slew or energy by more than 0.093 of its bound (a21oi_1's slew from B1 at 0.1225 ns and 17.9 fF, 85.52 ps against 85.12 ps), and doubling every settle time moved none by more than 0.091 (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60, −0.419 fJ against −0.374 fJ). The limit is 0.1. The figures of the other cases, and the trials that set the rule, are in ``doc/method.rst``.
+``tests/bench/step_study.py`` chose ngspice's tolerances and the step cap (``doc/method.rst``). The table comes from its run at commit 2b791cc on 6 workers (``taskset -c 0-5``), on 313 arc and hidden points and 5 sdfxtp_1 captures, each at the settle time that the reference needed (13 points needed a doubled one). The reference is reltol 1e-5, chgtol 1e-19, trtol 0.05 and a cap of 0.125 of the slower edge between 0.5 ps and 50 ps. A move is the distance of a figure from the reference's as a share of its validation bound, the columns give the worst move of each kind of figure, and a setting passes when no figure moves by more than 0.1. The analysis time is what ngspice reported for the setting's runs. The first row is the rule that this change replaced: ngspice's default tolerances and a maximum step of 2 % of the ramp (0.5 ps to 2 ps) or 5 % of the expected output edge (up to 10 ps), whichever is larger. The cap column gives the share of the slower of ramp and output edge, between 1 ps and 100 ps unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 7 7 7 7 7 7 9 9
+
+   * - reltol, chgtol, trtol, cap
+     - delay
+     - slew
+     - energy
+     - hidden energy
+     - slow corners
+     - captures
+     - worst
+     - analysis (s)
+     - of it fa_1 (s)
+   * - rule before (1e-3, 1e-14, 7)
+     - 0.053
+     - 0.054
+     - 0.055
+     - 0.004
+     - 0.049
+     - 0.077
+     - 0.077
+     - 147.7
+     - 111.3
+   * - finding 27 (1e-3, 1e-17, 1, tstop / 50)
+     - 0.391
+     - 0.532
+     - 0.256
+     - 0.083
+     - 0.367
+     - 0.351
+     - 0.532
+     - 26.1
+     - 20.3
+   * - 1e-3, 1e-18, 1, 1
+     - 0.475
+     - 0.390
+     - 0.152
+     - 0.078
+     - 0.191
+     - 0.126
+     - 0.475
+     - 29.5
+     - 23.5
+   * - 1e-3, 1e-18, 0.5, 0.5
+     - 0.276
+     - 0.305
+     - 0.056
+     - 0.021
+     - 0.118
+     - 0.069
+     - 0.305
+     - 37.5
+     - 29.5
+   * - 2e-4, 1e-18, 0.5, 0.5
+     - 0.084
+     - 0.102
+     - 0.026
+     - 0.007
+     - 0.029
+     - 0.028
+     - 0.102
+     - 58.1
+     - 46.0
+   * - 1e-4, 1e-18, 1, 1
+     - 0.065
+     - 0.102
+     - 0.026
+     - 0.007
+     - 0.023
+     - 0.029
+     - 0.102
+     - 60.3
+     - 46.8
+   * - 1e-4, 1e-17, 0.5, 0.5
+     - 0.042
+     - 0.066
+     - 0.055
+     - 0.015
+     - 0.029
+     - 0.028
+     - 0.066
+     - 50.9
+     - 41.8
+   * - 1e-4, 1e-17, 0.5, 1
+     - 0.042
+     - 0.066
+     - 0.055
+     - 0.015
+     - 0.029
+     - 0.028
+     - 0.066
+     - 47.7
+     - 39.1
+   * - 1e-4, 1e-18, 0.5, 0.25
+     - 0.052
+     - 0.053
+     - 0.020
+     - 0.004
+     - 0.027
+     - 0.016
+     - 0.053
+     - 70.2
+     - 55.5
+   * - 1e-4, 1e-18, 0.5, 0.5 (chosen)
+     - 0.052
+     - 0.053
+     - 0.020
+     - 0.004
+     - 0.027
+     - 0.016
+     - 0.053
+     - 65.7
+     - 54.1
+   * - 1e-4, 1e-18, 0.5, 0.5 up to 200 ps
+     - 0.052
+     - 0.053
+     - 0.020
+     - 0.004
+     - 0.021
+     - 0.016
+     - 0.053
+     - 70.5
+     - 57.5
+   * - 1e-4, 1e-18, 0.5, 1
+     - 0.052
+     - 0.053
+     - 0.020
+     - 0.004
+     - 0.027
+     - 0.016
+     - 0.053
+     - 68.8
+     - 57.1
+
+The chosen setting is the loosest that is more accurate than the rule before it, and it took 2.2 times less analysis on these points (65.7 s against 147.7 s), 2.1 times less for fa_1. Its worst move is a21oi_1's slew from B1 at 1.5 ns and 75 fF (578.76 ps against 580.28 ps). The setting of design review finding 27 fails at 0.532, on fa_1's SUM slew from CIN at 1.5 ns and 5.8 fF (91.55 ps against 93.99 ps). Loosening trtol to 1 or reltol to 2e-4 puts a slew just past the limit (0.102), and reltol at 1e-3 fails at 0.305 to 0.475 even with chgtol set. chgtol at 1e-17 passes at 0.066 and took a quarter less analysis, but it is no more accurate than the rule before on energy (0.055), so we keep the margin of 1e-18. The cap made no difference to any figure between 0.25 and 1 of the slower edge, and a greatest cap of 200 ps instead of 100 ps moved only the slow corners' slews. The analysis times of one setting differed by up to 30 % between runs of this bench on a shared machine (an earlier run at commit 5637f86 gave 76.0 s and 133.3 s for the chosen setting and the rule before), so differences of that size between rows are not findings.
+
+``pytest tests/flow/test_convergence.py -s`` on the CI build of commit 2b791cc judged the chosen setting (``doc/method.rst``). Tightening it moved no table value by more than 0.050 of its bound (a21oi_1's slew from B1 at 0.1225 ns and 2.09 fF, 57.56 ps against 57.41 ps), and doubling every wait moved none by more than 0.091 (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60, −0.419 fJ against −0.374 fJ). The limit is 0.1. At the point of finding 27, inv_8 at 0.01 ns and 0.6 pF, tightening moved nothing by more than 0.026 of its bound at ss_100C_1v60 and tt_025C_1v20. The history runs of the same test missed, at 0.240 of the bound (see `History check`_).
 
 
 CI time

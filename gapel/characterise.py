@@ -251,7 +251,8 @@ class Characteriser:
         return template("cell").substitute(
             cell=self.cell.full_name, corner=self.corner.name,
             models=self.library, process=self.corner.process, netlist=self.netlist,
-            options=" ".join(f"{name}={self.settings[name]:g}" for name in TOLERANCES),
+            options=" ".join([f"{name}={self.settings[name]:g}" for name in TOLERANCES]
+                             + [f"method={self.settings['method']}"]),
             temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
             input_sources="\n".join(sources), ports=ports, loads="\n".join(loads))
 

@@ -26,6 +26,8 @@ SIMULATION_RANGES = {
     "step_cap_least_ps": (0.01, 10.0),
     "step_cap_greatest_ps": (1.0, 1000.0),
 }
+# ngspice's integration method, one of these
+METHODS = ("trap", "gear")
 # written into every deck's .options line
 TOLERANCES = ("reltol", "chgtol", "trtol")
 
@@ -220,6 +222,8 @@ def load(path, ci_grid=False):
             value = simulation.get(key)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
                 raise SpecError(f"{path}: simulation setting {key} is missing or not a positive number")
+        if simulation.get("method") not in METHODS:
+            raise SpecError(f"{path}: simulation setting method is missing or not one of {', '.join(METHODS)}")
         for key, (least, greatest) in SIMULATION_RANGES.items():
             if not least <= simulation[key] <= greatest:
                 raise SpecError(f"{path}: simulation setting {key} = {simulation[key]:g} lies outside "

@@ -28,26 +28,31 @@ CELLS = ["inv_8", "a21oi_1", "mux2i_1", "fa_1"]
 SLOW_ARCS = [("a21oi_1", "A1"), ("inv_8", "A")]
 
 # ngspice's own defaults, which the rule before this study left in place
-DEFAULTS = {"reltol": 1e-3, "chgtol": 1e-14, "trtol": 7.0}
+DEFAULTS = {"reltol": 1e-3, "chgtol": 1e-14, "trtol": 7.0, "method": "trap"}
 
-# candidates: tolerances and step cap; "today" is the step rule that the study replaces
+# candidates: tolerances, integration method and step cap; "today" is the step rule that the study replaces
 CANDIDATES = {
     "today": dict(DEFAULTS, rule="today"),
-    "finding 27": dict(reltol=1e-3, chgtol=1e-17, trtol=1.0, rule="tstop/50"),
-    "1e-3, 1e-18, 1, cap 1": dict(reltol=1e-3, chgtol=1e-18, trtol=1.0, step_cap_share=1.0),
-    "1e-4, 1e-18, 1, cap 1": dict(reltol=1e-4, chgtol=1e-18, trtol=1.0, step_cap_share=1.0),
-    "1e-3, 1e-18, 0.5, cap 0.5": dict(reltol=1e-3, chgtol=1e-18, trtol=0.5, step_cap_share=0.5),
-    "2e-4, 1e-18, 0.5, cap 0.5": dict(reltol=2e-4, chgtol=1e-18, trtol=0.5, step_cap_share=0.5),
-    "1e-4, 1e-18, 0.5, cap 1": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, step_cap_share=1.0),
-    "1e-4, 1e-18, 0.5, cap 0.5": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, step_cap_share=0.5),
-    "1e-4, 1e-18, 0.5, cap 0.25": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, step_cap_share=0.25),
-    "1e-4, 1e-18, 0.5, cap 0.5 to 200 ps": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, step_cap_share=0.5,
-                                              step_cap_greatest_ps=200.0),
-    "1e-4, 1e-17, 0.5, cap 0.5": dict(reltol=1e-4, chgtol=1e-17, trtol=0.5, step_cap_share=0.5),
-    "1e-4, 1e-17, 0.5, cap 1": dict(reltol=1e-4, chgtol=1e-17, trtol=0.5, step_cap_share=1.0),
+    "finding 27": dict(reltol=1e-3, chgtol=1e-17, trtol=1.0, method="trap", rule="tstop/50"),
+    "1e-3, 1e-18, 1, cap 1": dict(reltol=1e-3, chgtol=1e-18, trtol=1.0, method="trap", step_cap_share=1.0),
+    "1e-4, 1e-18, 1, cap 1": dict(reltol=1e-4, chgtol=1e-18, trtol=1.0, method="trap", step_cap_share=1.0),
+    "1e-3, 1e-18, 0.5, cap 0.5": dict(reltol=1e-3, chgtol=1e-18, trtol=0.5, method="trap", step_cap_share=0.5),
+    "2e-4, 1e-18, 0.5, cap 0.5": dict(reltol=2e-4, chgtol=1e-18, trtol=0.5, method="trap", step_cap_share=0.5),
+    "1e-4, 1e-18, 0.5, cap 1": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, method="trap", step_cap_share=1.0),
+    "1e-4, 1e-18, 0.5, cap 0.5": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, method="trap", step_cap_share=0.5),
+    "1e-4, 1e-18, 0.5, cap 0.25": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, method="trap", step_cap_share=0.25),
+    "1e-4, 1e-17, 0.5, cap 0.5": dict(reltol=1e-4, chgtol=1e-17, trtol=0.5, method="trap", step_cap_share=0.5),
+    "gear, 1e-4, 1e-18, 0.5, cap 0.5": dict(reltol=1e-4, chgtol=1e-18, trtol=0.5, method="gear",
+                                            step_cap_share=0.5),
+    "gear, 1e-4, 1e-18, 1, cap 0.5": dict(reltol=1e-4, chgtol=1e-18, trtol=1.0, method="gear",
+                                          step_cap_share=0.5),
+    "gear, 1e-4, 1e-17, 0.5, cap 0.5": dict(reltol=1e-4, chgtol=1e-17, trtol=0.5, method="gear",
+                                            step_cap_share=0.5),
+    "gear, 1e-3, 1e-18, 0.5, cap 0.5": dict(reltol=1e-3, chgtol=1e-18, trtol=0.5, method="gear",
+                                            step_cap_share=0.5),
 }
 # ten times tighter than the tightest candidate, and half its cap
-REFERENCE = dict(reltol=1e-5, chgtol=1e-19, trtol=0.05, step_cap_share=0.125, step_cap_least_ps=0.5,
+REFERENCE = dict(reltol=1e-5, chgtol=1e-19, trtol=0.05, method="trap", step_cap_share=0.125, step_cap_least_ps=0.5,
                  step_cap_greatest_ps=50.0)
 
 

@@ -56,13 +56,26 @@ points = 9
 slew_points = 9
 load_points = 8
 
+# fa_1 and sdfxtp_1 take most of the CI time, so they get fewer loads of their own. Fewer
+# slews put the outer training slew past 2.1 ns, where fa_1's SUM edges never settle.
+[ci_grid.fa_1]
+slew_points = 9
+load_points = 6
+
+[ci_grid.sdfxtp_1]
+slew_points = 9
+load_points = 6
+
 [simulation]
 # ngspice's truncation-error control sets the time step. Its charge tolerance must lie
 # below the charge of the smallest node (1 fF at 1.8 V holds 1.8 fC), so the default of
 # 1e-14 C is replaced. These values and the cap come from tests/bench/step_study.py.
 reltol = 1e-4
-chgtol = 1e-18
+chgtol = 1e-17
 trtol = 0.5
+# Gear's method, because the trapezoidal rule rang on the VPB current in the long steps of a
+# quiet tail, and the settle rule read the ringing as a tail that never settles
+method = "gear"
 # maximum time step: step_cap_share of the larger of the input ramp and the expected output
 # edge (transition_factor * drive_kohm * load), held between step_cap_least_ps and
 # step_cap_greatest_ps

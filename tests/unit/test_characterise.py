@@ -195,16 +195,18 @@ def test_halved_cap_halves_every_step(a21oi):
 def test_deck_header_sets_the_tolerances(a21oi):
     header = a21oi.deck_header()
     settings = a21oi.settings
-    line = f".options reltol={settings['reltol']:g} chgtol={settings['chgtol']:g} trtol={settings['trtol']:g}"
+    line = (f".options reltol={settings['reltol']:g} chgtol={settings['chgtol']:g} trtol={settings['trtol']:g} "
+            f"method={settings['method']}")
     assert line in header.splitlines()
 
 
-@pytest.mark.parametrize("name", ["reltol", "chgtol", "trtol"])
+@pytest.mark.parametrize("name", ["reltol", "chgtol", "trtol", "method"])
 def test_a_tolerance_changes_the_key_and_the_same_settings_keep_it(a21oi, name):
     point = arc_point(a21oi)
     [before] = run_keys(a21oi.runs([point]))
     [again] = run_keys(step_settings(a21oi).runs([point]))
-    [after] = run_keys(step_settings(a21oi, **{name: a21oi.settings[name] / 2}).runs([point]))
+    other = {"trap": "gear", "gear": "trap"}[a21oi.settings["method"]] if name == "method" else a21oi.settings[name] / 2
+    [after] = run_keys(step_settings(a21oi, **{name: other}).runs([point]))
     assert before == again
     assert after != before
 

@@ -58,6 +58,18 @@ def test_bad_simulation_setting(unit_cases, tmp_path, old, new, message):
         spec.load(path)
 
 
+@pytest.mark.parametrize("line", ['', 'method = "euler"', "method = 2", 'method = "Gear"'])
+def test_method_missing_or_unknown(unit_cases, tmp_path, line):
+    path = variant(unit_cases, tmp_path, 'method = "gear"', line)
+    with pytest.raises(SpecError, match=r"spec\.toml: simulation setting method is missing or not one of trap, gear"):
+        spec.load(path)
+
+
+def test_either_method_is_read(unit_cases, tmp_path):
+    assert spec.load(unit_cases / "spec_small.toml").simulation["method"] == "gear"
+    assert spec.load(variant(unit_cases, tmp_path, 'method = "gear"', 'method = "trap"')).simulation["method"] == "trap"
+
+
 TOLERANCE_LINES = {"reltol": "reltol = 1e-4", "chgtol": "chgtol = 1e-18", "trtol": "trtol = 0.5",
                    "step_cap_share": "step_cap_share = 0.5", "step_cap_least_ps": "step_cap_least_ps = 1.0",
                    "step_cap_greatest_ps": "step_cap_greatest_ps = 100.0"}

@@ -30,6 +30,9 @@ points = 3
 reltol = 1e-4
 chgtol = 1e-18
 trtol = 0.5
+# Gear's method, because the trapezoidal rule rang on the VPB current in the long steps of a
+# quiet tail, and the settle rule read the ringing as a tail that never settles
+method = "gear"
 # maximum time step: step_cap_share of the larger of the input ramp and the expected output
 # edge (transition_factor * drive_kohm * load), held between step_cap_least_ps and
 # step_cap_greatest_ps
