@@ -205,7 +205,7 @@ def test_no_figure_moves_past_a_tenth_of_its_bound(corner, name, pool_workers):
 
 
 # listed miss, on signoff/pending as plan:convergence:history_runs
-@pytest.mark.xfail(strict=True, reason="tightening moves a21oi_1's history energies by up to 0.24 of the bound; "
+@pytest.mark.xfail(strict=True, reason="tightening moves a21oi_1's A1 arc history energy by 0.195 of the bound; "
                                        "see signoff/pending")
 def test_history_runs_move_no_figure_past_a_tenth_of_its_bound(pool_workers):
     spec = load_spec()
