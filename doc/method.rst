@@ -55,28 +55,32 @@ The input edge is a straight ramp whose full length is
 
 where the derate is the header's ``slew_derate_from_library``. The time between the slew thresholds, derated as the library prescribes, then equals the index. The kit gives thresholds of 20 % and 80 % and a derate of 1, so the 20 % to 80 % time of the ramp is the index and the ramp lasts index / 0.6. This is the waveform that sign-off assumes when a library names no driver waveform. Thresholds, units and the split model are read from the header of the kit's tt_025C_1v80 Liberty file (``spec.read_header``), and every corner uses that header.
 
-The time step is set by ngspice's truncation-error control, with tolerances of our own in every deck's ``.options`` line. They are part of the deck header, so a change of any of them gives every run a new cache key.
+The time step is set by ngspice's truncation-error control, with an integration method and tolerances of our own in every deck's ``.options`` line. They are part of the deck header, so a change of any of them gives every run a new cache key.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 40
+   :widths: 16 14 16 54
 
    * - Option
      - Value
      - ngspice's default
      - Why
+   * - ``method``
+     - gear
+     - trap
+     - the trapezoidal rule rang on the VPB current in the long steps of a quiet tail, and the settle rule read the ringing as a tail that never settles
    * - ``chgtol``
-     - 1e-18 C
+     - 1e-17 C
      - 1e-14 C
      - the default lies above the charge of every node of these cells (1 fF at 1.8 V holds 1.8 fC), so the error control accepted almost any step
    * - ``reltol``
      - 1e-4
      - 1e-3
-     - with reltol at 1e-3 and trtol at 1, slews moved by up to 0.42 of their bound
+     - at 1e-3 slews moved by up to 0.34 of their bound
    * - ``trtol``
      - 0.5
      - 7
-     - at trtol 1 inv_8's falling slew at 0.1225 ns and 10.4 fF moved by 0.102 of its bound
+     - at 1 slews moved by up to 0.097 of their bound, too close to the limit of 0.1
 
 With the default chgtol the maximum step had to do all the work, and it held the step small over the whole window, settle time included. The maximum step is now only a cap.
 
@@ -86,7 +90,7 @@ With the default chgtol the maximum step had to do all the work, and it held the
 
 It follows the slower of the input ramp and the expected output edge (2·R·C, with R the cell's drive_kohm from the spec file), so it does not bind in the quiet tail of a fast edge and does not hold a slow output to the steps of a fast ramp. drive_kohm is a setting and not a measured value, and it only sizes the cap and the first settle time. In the study below a cap of 0.25, 0.5 or 1 times the slower edge gave every figure to the same digits, so the error control sets the step nearly everywhere and the cap only keeps a long quiet stretch from being crossed in one step.
 
-The tolerances and the cap were chosen by ``tests/bench/step_study.py``, which runs every candidate on the same points at the settle times that a reference ten times tighter needed (reltol 1e-5, chgtol 1e-19, trtol 0.05 and the cap halved, 0.125 of the slower edge between 0.5 ps and 50 ps). Its points are the CI grid's ends and middle (3 slews by 3 loads) for every arc state of inv_8, a21oi_1, mux2i_1 and fa_1, every hidden state of those cells at the same 3 slews, a21oi_1 from A1 and inv_8 at ss_100C_1v60 and tt_025C_1v20 at the smallest slew and the largest load, and five clocked captures of sdfxtp_1 from the six-cell bench. The chosen setting moved no figure by more than 0.054 of its validation bound and took 76 s of analysis, against 0.077 and 133 s for the rule it replaces, a maximum step of 2 % of the ramp (0.5 ps to 2 ps) or 5 % of the output edge (up to 10 ps). chgtol at 1e-17 took a third less time but moved figures by up to 0.076, no better than the old rule. The looser setting of design review finding 27 (chgtol 1e-17, trtol 1 and a cap of tstop / 50) moved fa_1's SUM slew by 0.503 of its bound. The table of every candidate is in ``doc/results.rst``.
+The method, the tolerances and the cap were chosen by ``tests/bench/step_study.py``, which runs every candidate on the same points at the settle times that a reference ten times tighter needed (the trapezoidal rule with reltol 1e-5, chgtol 1e-19, trtol 0.05 and the cap halved, 0.125 of the slower edge between 0.5 ps and 50 ps). Its points are the CI grid's ends and middle (3 slews by 3 loads) for every arc state of inv_8, a21oi_1, mux2i_1 and fa_1, every hidden state of those cells at the same 3 slews, a21oi_1 from A1 and inv_8 at ss_100C_1v60 and tt_025C_1v20 at the smallest slew and the largest load, and five clocked captures of sdfxtp_1 from the six-cell bench. The chosen setting moved no figure by more than 0.071 of its validation bound and took 65 s of analysis, against 0.077 and 120 s for the rule it replaces, a maximum step of 2 % of the ramp (0.5 ps to 2 ps) or 5 % of the output edge (up to 10 ps) under ngspice's defaults. The trapezoidal rule at the same tolerances and chgtol 1e-18 was as accurate and no slower, but it rang, and fa_1 could not be characterised on any CI grid with it. The looser setting of design review finding 27 (chgtol 1e-17, trtol 1 and a cap of tstop / 50) moved fa_1's SUM slew by 0.594 of its bound. The table of every candidate is in ``doc/results.rst``.
 
 After each ramp the transient waits for the cell to settle. The first wait is 12 × drive_kohm × load + 0.6 ns, for example 4.9 ns for inv_8 at 0.6 pF and 6.0 ns for a21oi_1 at 0.075 pF. Whether the wait was long enough is then judged from the run itself, by two rules.
 
@@ -103,9 +107,9 @@ The energy window of each edge runs from 50 ps before the ramp to the end of the
 
 The convergence test ``tests/flow/test_convergence.py`` stays in the suite and judges the chosen settings. At tt_025C_1v80 it takes inv_8 from A and a21oi_1 from A1 and from B1 at every slew of the CI grid with the smallest load, at every load with a middle slew (0.1225 ns), and at the smallest and the largest slew with the largest load. It adds the point of finding 13 (a21oi_1 from A1 at 0.0927 ns and 75 fF, a published point) and the hidden events of a21oi_1's A1 and B1 at the smallest and largest slew. At ss_100C_1v60 and tt_025C_1v20, where the drive is weaker than drive_kohm says, it takes a21oi_1 from A1 at the smallest slew and load and at the point of finding 13, and a21oi_1 from A1 and inv_8 at the smallest slew and the largest load. Every point is run with the chosen settings, with them tightened (trtol halved, chgtol and reltol divided by ten, and the cap halved with both of its bounds) and with every wait doubled, and the delay, slew and energy of both edges are compared. Neither change may move any figure by more than 0.1 of its validation bound (5 % or 2 ps, 3 % or 0.5 fJ, of the chosen value). The judging code is ``gapel/convergence.py``, which the study bench uses too. The test is split into one case for each cell at tt_025C_1v80 and one for each slow corner, so that the cases can run side by side.
 
-In ``pytest tests/flow/test_convergence.py -s`` on the CI build of commit 2b791cc, tightening moved no figure by more than 0.050 of its bound (a21oi_1's slew from B1 at 0.1225 ns and 2.09 fF, 57.56 ps against 57.41 ps), and doubling the wait moved none by more than 0.091 (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60, −0.419 fJ against −0.374 fJ). That energy is the drift of the stack node described above, and at tt_025C_1v80 it moves by 0.04 fJ in each doubling (0.079 of the bound).
+In ``pytest tests/flow/test_convergence.py -s`` on the CI build of commit CONVCOMMIT, tightening moved no figure by more than 0.054 of its bound (inv_8's fall slew at 0.1225 ns and 10.4 fF, 37.30 ps against 37.19 ps), and doubling the wait moved none by more than 0.091 (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60, −0.421 fJ against −0.375 fJ). That energy is the drift of the stack node described above, and at tt_025C_1v80 it moves by 0.04 fJ in each doubling (0.079 of the bound).
 
-The same test runs a21oi_1's history runs (see `History check`_) of its hidden A1 and B1 states and its A1 arc, and they are not converged. Tightening moves the A1 rise with A2 and B1 low from −3.89 fJ to −3.77 fJ (0.240 of the bound), because a floating stack node drifts for 20 ns between the two edges and the error of each capped step adds up. That case is a listed miss on ``signoff/pending`` (``plan:convergence:history_runs``). Both history findings stay past their bound under either setting.
+The same test runs a21oi_1's history runs (see `History check`_) of its hidden A1 and B1 states and its A1 arc. The hidden ones move by 0.002 of the bound at most, but the arc is not converged. Tightening moves its Y rise from A1 falling with A2 high and B1 low from 14.92 fJ to 14.82 fJ (0.195 of the bound), because a floating stack node drifts for 20 ns between the two edges and the error of each capped step adds up. That case is a listed miss on ``signoff/pending`` (``plan:convergence:history_runs``).
 
 .. list-table:: Simulation settings in ``tests/cases/spec.toml``
    :header-rows: 1
@@ -114,9 +118,9 @@ The same test runs a21oi_1's history runs (see `History check`_) of its hidden A
    * - Setting
      - Value
      - Use
-   * - ``reltol``, ``chgtol``, ``trtol``
-     - 1e-4, 1e-18, 0.5
-     - ngspice's tolerances, written into every deck's ``.options`` line
+   * - ``reltol``, ``chgtol``, ``trtol``, ``method``
+     - 1e-4, 1e-17, 0.5, gear
+     - ngspice's tolerances and integration method, written into every deck's ``.options`` line
    * - ``step_cap_share``, ``transition_factor``
      - 0.5, 2.0
      - the cap is step_cap_share of the larger of the ramp and transition_factor × drive_kohm × load
@@ -468,7 +472,7 @@ Each arc state (every event and output) and each hidden state is run once more a
 
 The rule ``history_dependent`` of ``gapel qa`` compares the internal energy of each edge (the supply energy less C·VDD²/2 on an arc) with the same state's run from its operating point. A difference larger than the validation bound for energy (3 % or 0.5 fJ, whichever is larger) is a finding with both numbers. It is a listed miss of the model and not an error, so ``gapel qa`` passes only while ``signoff/pending`` holds ``plan:model:history_dependent`` with the count of findings and the worst state with its two numbers, and it fails if that row stands when there is no finding. A row that names a corner applies to that corner only.
 
-In the CI sample at tt_025C_1v80 two hidden states of a21oi_1 at 0.1225 ns and 0.5 fF move past the bound (``doc/results.rst``). For example, B1 falling with A1 and A2 high takes 2.13 fJ from its operating point and 1.33 fJ 20 ns after B1 rose, 1.61 times the bound. After the opposite edge the two edges of such a state mirror each other (A1 with A2 and B1 low rises at −3.86 fJ and falls at +3.87 fJ), while from the operating point they do not (−3.24 fJ and +3.77 fJ). The tests are ``tests/unit/test_history.py`` and ``tests/flow/test_history.py``.
+In the CI sample at tt_025C_1v80 two hidden states of a21oi_1 at 0.1225 ns and 0.5 fF move past the bound (``doc/results.rst``). For example, B1 falling with A1 and A2 high takes 2.13 fJ from its operating point and 1.25 fJ 20 ns after B1 rose, 1.77 times the bound. After the opposite edge the two edges of such a state mirror each other (A1 with A2 and B1 low rises at −3.77 fJ and falls at +3.77 fJ), while from the operating point they do not (−3.25 fJ and +3.77 fJ). The tests are ``tests/unit/test_history.py`` and ``tests/flow/test_history.py``.
 
 
 Power against the kit

@@ -56,14 +56,15 @@ points = 9
 slew_points = 9
 load_points = 8
 
-# fa_1 and sdfxtp_1 take most of the CI time, so they get fewer loads of their own. Fewer
-# slews put the outer training slew past 2.1 ns, where fa_1's SUM edges never settle.
+# fa_1 and sdfxtp_1 take most of the CI time, so they get smaller grids of their own. 7 by 6
+# was the cheapest grid of fa_1 in tests/bench/ci_grid.py that needed no refinement round;
+# sdfxtp_1 takes the same until its own decks can be measured.
 [ci_grid.fa_1]
-slew_points = 9
+slew_points = 7
 load_points = 6
 
 [ci_grid.sdfxtp_1]
-slew_points = 9
+slew_points = 7
 load_points = 6
 
 [simulation]
