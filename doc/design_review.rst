@@ -75,7 +75,7 @@ Findings of the design review
      - CI at tt_025C_1v80 alone needed about 6,300 CPU seconds (53 minutes on 2 cores) before validation growth, model loads, sign-off's own runs and the fault copies.
      - serious
      - The CI sample is all six cells at tt_025C_1v80 in its own configuration, the slow corners go to the main job, the time step and window follow the slew and the delay, and the time of every CI stage on 2 cores is measured and recorded.
-     - The CI stage times measured on 8 and 2 cores in ``doc/results.rst`` (the whole two-cell CI run took 358 s on 8 cores at commit d3fc3e0 and 415 s on 2 cores at commit 8a3d3ad), the CI sample fixed in ``signoff/ci.toml``, and the projected six-cell sample (58 to 72 minutes on 2 cores on the CI grid, ``tests/bench/six_cell.py`` at commit 8f219bb) on ``plan:budget:six_cell_ci``
+     - The CI stage times measured on 8 and 2 cores in ``doc/results.rst`` (the whole two-cell CI run took 170 s on 8 cores and 279 s on 2 cores at commit 8cb7bdb), the CI sample fixed in ``signoff/ci.toml``, and the projected six-cell sample (38 to 44 minutes on 2 cores on the CI grids, ``tests/bench/six_cell.py`` at commit 8cb7bdb) on ``plan:budget:six_cell_ci``
 
 
 Second review of the plan
@@ -161,7 +161,7 @@ The plan was changed after the first landing in its budgets, the clock pin of sd
      - Scaled by device count from the first landing, six cells with a 2 ps step and 24-run decks come to about 10,100 CPU seconds, 84 minutes on 2 cores.
      - serious
      - Pay the model load about once per worker, choose the step and the window by the convergence run and measure the six-cell cost, with a smaller fixed CI grid if it does not fit 45 minutes on 2 cores.
-     - ``tests/bench/six_cell.py`` measures the cost per run of each cell with its own decks, and ``doc/results.rst`` gives the projection, 58 to 72 minutes on 2 cores on the CI grid of 9 by 8 points that the CI sample now uses. It does not fit yet, so ``plan:budget:six_cell_ci`` stays. ``tests/bench/cost.py`` measures the cost of the model loads.
+     - ``tests/bench/six_cell.py`` measures the cost per run of each cell with its own decks, and ``doc/results.rst`` gives the projection, 38 to 44 minutes on 2 cores on the CI grids (7 by 6 for fa_1 and sdfxtp_1, chosen with ``tests/bench/ci_grid.py``, and 9 by 8 for the others). Its margin rests on parts not built yet, so ``plan:budget:six_cell_ci`` stays. ``tests/bench/cost.py`` measures the cost of the model loads, which the cut process section brought from 7 s to 10 s down to 0.2 s a deck.
    * - 15
      - One failed run inside a large deck voided the whole deck and nothing was cached. A setup probe shorter than the real setup leaves Q unchanged, its measure finds no crossing, and the deterministic rerun fails at the same probe.
      - serious

@@ -5,7 +5,7 @@ GAPEL simulates each cell twin in ngspice one input event at a time and writes w
 
 Today this covers the combinational cells inv_8 and a21oi_1 at tt_025C_1v80. What is still to come is listed under `Not built yet`_.
 
-The measured figures in this document come from commit 8f219bb: the inv_8 energies and the written conditions from ``gapel run tests/cases/spec.toml --corner tt_025C_1v80``, the convergence figures from the CI run of ``doc/results.rst``, and the costs and scans from the benchmarks named where they are given.
+A measured figure in this document comes from the run named beside it. Where none is named, the inv_8 energies and the written conditions come from ``gapel run tests/cases/spec.toml --corner tt_025C_1v80`` at commit 8f219bb, and the CI sample of commit 8cb7bdb, after the change of the time step, gives the same entries within 0.1 fJ (inv_8's falling output at 10 ps reads −16.71 fJ at 0.5 fF and −982.4 fJ at 0.6 pF).
 
 
 Decks
@@ -107,7 +107,7 @@ The energy window of each edge runs from 50 ps before the ramp to the end of the
 
 The convergence test ``tests/flow/test_convergence.py`` stays in the suite and judges the chosen settings. At tt_025C_1v80 it takes inv_8 from A and a21oi_1 from A1 and from B1 at every slew of the CI grid with the smallest load, at every load with a middle slew (0.1225 ns), and at the smallest and the largest slew with the largest load. It adds the point of finding 13 (a21oi_1 from A1 at 0.0927 ns and 75 fF, a published point) and the hidden events of a21oi_1's A1 and B1 at the smallest and largest slew. At ss_100C_1v60 and tt_025C_1v20, where the drive is weaker than drive_kohm says, it takes a21oi_1 from A1 at the smallest slew and load and at the point of finding 13, and a21oi_1 from A1 and inv_8 at the smallest slew and the largest load. Every point is run with the chosen settings, with them tightened (trtol halved, chgtol and reltol divided by ten, and the cap halved with both of its bounds) and with every wait doubled, and the delay, slew and energy of both edges are compared. Neither change may move any figure by more than 0.1 of its validation bound (5 % or 2 ps, 3 % or 0.5 fJ, of the chosen value). The judging code is ``gapel/convergence.py``, which the study bench uses too. The test is split into one case for each cell at tt_025C_1v80 and one for each slow corner, so that the cases can run side by side.
 
-In ``pytest tests/flow/test_convergence.py -s`` on the CI build of commit CONVCOMMIT, tightening moved no figure by more than 0.054 of its bound (inv_8's fall slew at 0.1225 ns and 10.4 fF, 37.30 ps against 37.19 ps), and doubling the wait moved none by more than 0.091 (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60, −0.421 fJ against −0.375 fJ). That energy is the drift of the stack node described above, and at tt_025C_1v80 it moves by 0.04 fJ in each doubling (0.079 of the bound).
+In ``pytest tests/flow/test_convergence.py -s`` at commit 8cb7bdb, tightening moved no figure by more than 0.054 of its bound (inv_8's fall slew at 0.1225 ns and 10.4 fF, 37.30 ps against 37.19 ps), and doubling the wait moved none by more than 0.091 (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60, −0.421 fJ against −0.375 fJ). That energy is the drift of the stack node described above, and at tt_025C_1v80 it moves by 0.04 fJ in each doubling (0.079 of the bound).
 
 The same test runs a21oi_1's history runs (see `History check`_) of its hidden A1 and B1 states and its A1 arc. The hidden ones move by 0.002 of the bound at most, but the arc is not converged. Tightening moves its Y rise from A1 falling with A2 high and B1 low from 14.92 fJ to 14.82 fJ (0.195 of the bound), because a floating stack node drifts for 20 ns between the two edges and the error of each capped step adds up. That case is a listed miss on ``signoff/pending`` (``plan:convergence:history_runs``).
 
@@ -320,7 +320,7 @@ Published grids are geometric. The slew index has 10 points from 0.01 ns to 1.5 
      - 75 fF
      - 6.0
 
-The CI sample (``make test``, ``gapel run --ci-grid``) uses the spec file's CI grid instead, with 9 slews and 8 loads between the same ends, because the six cells on the published grids do not fit the CI time (``doc/results.rst``). Every point of the CI grid is validated like a published one, and ``make run`` keeps the published grids. On the CI grid a21oi_1 needed one round of refinement in the run of ``doc/results.rst``, and on an 8 by 7 grid it needed three, which took back what the smaller grid saved.
+The CI sample (``make test``, ``gapel run --ci-grid``) uses the spec file's CI grids instead, with 9 slews and 8 loads between the same ends, because the six cells on the published grids do not fit the CI time (``doc/results.rst``). A cell can have a CI grid of its own under ``[ci_grid.CELL]``, and fa_1 and sdfxtp_1, which take most of the CI time, have 7 slews by 6 loads. ``tests/bench/ci_grid.py`` characterised fa_1 on six candidate grids, and 7 by 6 was the cheapest that needed no round of refinement. Every point of a CI grid is validated like a published one, and ``make run`` keeps the published grids. On the CI grid a21oi_1 needed one round of refinement in the run of ``doc/results.rst``, and on an 8 by 7 grid it needed three, which took back what the smaller grid saved.
 
 The fit is trained on a staggered grid. Along each axis it holds the geometric midpoints of neighbouring published points and one point half a step beyond each end, so every published point lies half a step from data on each side and is not itself a training point. A 10 by 9 published table is trained on 11 by 10 points per state.
 

@@ -1,7 +1,7 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80 on the spec file's CI grid of 9 slews by 8 loads. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit CODECOMMIT, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build of the same commit. The commits after it change only documents. The benchmarks name their own command and commit.
+These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80 on the spec file's CI grid of 9 slews by 8 loads. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 8cb7bdb, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build of the same commit. The commits after it change only documents. The benchmarks name their own command and commit.
 
 
 Validation against direct runs
@@ -471,7 +471,7 @@ Time step and convergence
 
 The trapezoidal rule with reltol 1e-4, chgtol 1e-18 and trtol 0.5 was the first choice, at 0.056 and 70.8 s here. It was dropped because it rang. In the long steps of a quiet tail the current of VPB alternated in sign from one quarter of the wait to the next (0.040 fJ and then −0.014 fJ at fa_1's SUM from A at 0.0073 ns and 19.6 fF, with the wait doubled four times), so the settle rule read a tail that never settled, and ``tests/bench/ci_grid.py`` could not characterise fa_1 on any of four grids. Gear's method does not ring (``tests/flow/test_quiet_tail.py``). Under it the chosen setting moved no figure by more than 0.071 of its bound (fa_1's SUM slew from B at 1.5 ns and 4.9 fF, 81.27 ps against 81.57 ps) and took 65.0 s of analysis against 119.5 s for the rule before, 1.8 times less, and 1.8 times less for fa_1. It is more accurate than the rule before in its worst figure (0.077, sdfxtp_1's captured energy) and on delay, energy, the slow corners and the captures, but not on slew (0.071 against 0.054). chgtol 1e-18 under Gear's method moved nothing by more than 0.061 but took 104.2 s, which is close to the rule before, and trtol 1 or reltol 1e-3 under Gear's method moves a figure by 0.097 and 0.338. The setting of design review finding 27 fails at 0.594, on fa_1's SUM slew from CIN at 1.5 ns and 4.9 fF (80.16 ps against 82.54 ps). The cap made no difference to any figure between 0.25 and 1 of the slower edge. The analysis times of one setting differed by up to 30 % between runs of this bench on a shared machine (runs at commits 5637f86 and 2b791cc gave 76.0 s and 65.7 s for the trapezoidal setting above, and 133.3 s and 147.7 s for the rule before), so differences of that size between rows are not findings.
 
-``pytest tests/flow/test_convergence.py -s`` on the CI build of commit CONVCOMMIT judged the chosen setting (``doc/method.rst``). Tightening it moved no table value by more than 0.054 of its bound (inv_8's fall slew at 0.1225 ns and 10.4 fF, 37.30 ps against 37.19 ps), and doubling every wait moved none by more than 0.091 (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60, −0.421 fJ against −0.375 fJ). The limit is 0.1. At the point of finding 27, inv_8 at 0.01 ns and 0.6 pF, tightening moved nothing by more than CONVF27 of its bound at ss_100C_1v60 and tt_025C_1v20. The history run of a21oi_1's A1 arc missed, at 0.195 of the bound (14.92 fJ against 14.82 fJ for the Y rise from A1 falling), and it stands on ``signoff/pending`` as ``plan:convergence:history_runs``.
+``pytest tests/flow/test_convergence.py -s`` at commit 8cb7bdb judged the chosen setting (``doc/method.rst``). Tightening it moved no table value by more than 0.054 of its bound (inv_8's fall slew at 0.1225 ns and 10.4 fF, 37.30 ps against 37.19 ps), and doubling every wait moved none by more than 0.091 (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60, −0.421 fJ against −0.375 fJ). The limit is 0.1. At the point of finding 27, inv_8 at 0.01 ns and 0.6 pF, tightening moved nothing by more than 0.031 of its bound at ss_100C_1v60 and tt_025C_1v20. The history run of a21oi_1's A1 arc missed, at 0.195 of the bound (14.92 fJ against 14.82 fJ for the Y rise from A1 falling), and it stands on ``signoff/pending`` as ``plan:convergence:history_runs``.
 
 
 CI time
@@ -479,19 +479,110 @@ CI time
 
 Each stage of ``.ci/run`` was timed from the stamps that ``.ci/run`` and ``make test`` print, on fresh clones with an empty HOME, once on 8 cores and once under ``taskset -c 0,1``. The columns before this change are those of commit d3fc3e0 on 8 cores and commit 8a3d3ad on 2 cores, from the same stamps. The machine was shared, so a difference of 15 % or less between two runs is not a finding.
 
-CITABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
 
-Characterisation now takes CHARSPEED less wall time than before, because each run is cheaper (2.2 times less analysis on the CI sample) and each deck loads the cut process section in 0.3 s instead of 7 s to 10 s. The 1,307 runs are the 1,294 of the sample before and the 13 history runs. pytest runs on pytest-xdist's workers, one per core, and sign-off's fault copies now take the largest part of the sign-off stage.
+   * - Stage
+     - before, 8 cores (s)
+     - after, 8 cores (s)
+     - before, 2 cores (s)
+     - after, 2 cores (s)
+   * - install (virtual environment and packages)
+     - 46
+     - 53
+     - 45
+     - 54
+   * - characterise the CI sample (1,294 runs before, 1,307 after, empty cache)
+     - 68
+     - 20
+     - 103
+     - 52
+   * - validate the written library (direct runs from the cache)
+     - 5
+     - 5
+     - 5
+     - 5
+   * - QA rules (``gapel qa``)
+     - 3
+     - 4
+     - 2
+     - 4
+   * - power against the kit (``gapel reference``)
+     - 4
+     - 5
+     - 4
+     - 4
+   * - pytest (404 cases and one listed miss before, 597 and two after)
+     - 195
+     - 38
+     - 210
+     - 108
+   * - sign-off (with the three fault entries)
+     - 32
+     - 40
+     - 40
+     - 46
+   * - histograms
+     - 5
+     - 5
+     - 6
+     - 6
+   * - whole run
+     - 358
+     - 170
+     - 415
+     - 279
+
+Characterisation took 2 to 3.4 times less wall time than before, because each run is cheaper (2.2 times less analysis on the CI sample) and each deck loads the cut process section in 0.3 s instead of 7 s to 10 s. The 1,307 runs are the 1,294 of the sample before and the 13 history runs. pytest runs on pytest-xdist's workers, one per core, and sign-off's fault copies now take the largest part of the sign-off stage.
 
 
 Cost of a characterisation
 --------------------------
 
-``tests/bench/cost.py --ci-grid`` characterises the CI sample in an empty build folder and adds up, over every deck, the CPU time of ngspice and of the worker, and the analysis time that ngspice reports for each run (``rusage time``). It is run outside CI. The rule before this change was measured at commit cc8c90b, which characterises as commit a511bd3 does, with a copy of the spec file whose published grids have the CI grid's point counts (the same points, since that commit's bench has no ``--ci-grid``). Each column is two runs in one session on this machine, the before and after runs one after the other on the same cores.
+``tests/bench/cost.py --ci-grid`` characterises the CI sample in an empty build folder and adds up, over every deck, the CPU time of ngspice and of the worker, and the analysis time that ngspice reports for each run (``rusage time``). It is run outside CI. The rule before this change was measured at commit cc8c90b, which characterises as commit a511bd3 does, with a copy of the spec file whose published grids have the CI grid's point counts (the same points, since that commit's bench has no ``--ci-grid``). Each column is two runs in one session on this machine, with the before and after runs taking turns on the same cores (``taskset -c 0,1`` for the 2-worker before runs and ``-c 6,7`` for the 2-worker after runs, all cores for 8 workers). The after runs are of commits 66eda7b (2 workers) and 8cb7bdb (8 workers), which characterise the CI sample alike.
 
-COSTTABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
 
-The goal for the ratio is at most 1.3, and it is met on 2 workers and on 8, so ``plan:budget:cost_ratio`` leaves ``signoff/pending``. The expected cost of a run in ``gapel/characterise.py`` (0.01 s, and per device and transient 2.5 ms plus 5 us for each capped step) put the expected CPU of each cell's decks within 30 % of the measured (a21oi_1 45.2 s against 59.5 s and 55.4 s, inv_8 26.5 s against 31.6 s and 30.0 s on 2 workers), which is close enough to balance the decks. ``tests/bench/model_load.py`` measured the model load of one ngspice process at 6.1 s to 9.8 s on the kit's library and 0.16 s to 0.31 s on the cut section, at tt_025C_1v80 and ss_100C_1v60 (commit 3e5d6fa, five runs each).
+   * - Figure (CI sample, two runs each)
+     - before, 2 workers
+     - after, 2 workers
+     - before, 8 workers
+     - after, 8 workers
+   * - decks, each one model load
+     - 6, 6
+     - 9, 9
+     - 15, 15
+     - 27, 27
+   * - runs
+     - 1,294
+     - 1,307
+     - 1,294
+     - 1,307
+   * - ngspice CPU (s)
+     - 239.5, 217.4
+     - 89.4, 85.5
+     - 298.3, 307.5
+     - 85.6, 87.0
+   * - ngspice analysis (s)
+     - 172.7, 152.4
+     - 75.6, 69.7
+     - 160.7, 165.1
+     - 65.3, 66.5
+   * - ratio of CPU to analysis
+     - 1.396, 1.437
+     - 1.205, 1.244
+     - 1.866, 1.872
+     - 1.335, 1.330
+   * - wall time (s)
+     - 128.3, 118.4
+     - 55.8, 49.7
+     - 68.6, 67.5
+     - 16.8, 17.2
+
+The analysis of the CI sample fell from 152 s to 173 s before to 65 s to 76 s after, 2.2 times less, and its ngspice CPU 2.4 to 3.6 times. The goal for the ratio is at most 1.3. It is met on 2 workers (1.205 and 1.244) and missed on 8 (1.335 and 1.330), so ``plan:budget:cost_ratio`` stays on ``signoff/pending`` with these figures. What is left over the analysis is about 9 ms a run outside the transients (the ``alter`` lines, the measures and ``destroy all``) and 0.3 s a deck, and the runs themselves take longer per unit of analysis on 8 busy cores than on 2. The expected cost of a run in ``gapel/characterise.py`` (0.01 s, and per device and transient 2.5 ms plus 5 us for each capped step) put the expected CPU of each cell's decks within 30 % of the measured (a21oi_1 45.2 s against 59.5 s and 55.5 s, inv_8 26.5 s against 31.6 s and 31.2 s on 2 workers), which is close enough to balance the decks. ``tests/bench/model_load.py`` measured the model load of one ngspice process at 6.1 s to 9.8 s on the kit's library and 0.16 s to 0.31 s on the cut section, at tt_025C_1v80 and ss_100C_1v60 (commit 3e5d6fa, five runs each).
 
 
 Projected time of the six-cell CI sample
@@ -499,8 +590,92 @@ Projected time of the six-cell CI sample
 
 ``tests/bench/six_cell.py`` measures the CPU cost of a run of each of the six cells with its own decks, one deck a cell on one core, and multiplies it by the runs that the CI sample will make. inv_8, a21oi_1, mux2i_1 and fa_1 run their arc and hidden decks. ebufn_2 runs its A to Z arc with TE_B low, which stands in for its enable and disable arcs. sdfxtp_1 runs a clocked transient in which D rises, CLK rises 0.5 ns later and captures it, and then D falls and a second CLK rise captures it. The counts of the cells whose decks are not built are assumptions: ebufn_2 has 3 arc states and 1 hidden state, sdfxtp_1 has 8 arc states and 72 hidden states, each state adds one history run, and sdfxtp_1's 114 constraint points take 10 bisection runs each. The projection counts one round and no doubled waits. The bench ran twice before the change, at commit cc8c90b, and twice after it, each pair side by side on two cores.
 
-SIXTABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
 
-GRIDTEXT
+   * - Cell or figure (two runs each)
+     - before, commit cc8c90b
+     - after, commit 8cb7bdb
+   * - inv_8, CPU s a run
+     - 0.245, 0.156
+     - 0.092, 0.106
+   * - a21oi_1
+     - 0.127, 0.107
+     - 0.041, 0.048
+   * - mux2i_1
+     - 0.141, 0.127
+     - 0.073, 0.111
+   * - fa_1
+     - 0.534, 0.457
+     - 0.342, 0.367
+   * - ebufn_2 (A to Z)
+     - 0.171, 0.160
+     - 0.095, 0.108
+   * - sdfxtp_1 (two captures a run)
+     - 0.753, 0.502
+     - 0.774, 0.773
+   * - model load of one process (s)
+     - 9.11, 10.28
+     - 0.19, 0.18
+   * - characterisation on the published grids of 10 × 9, minutes on 2 cores
+     - 50.7, 38.4
+     - 42.3, 43.8
+   * - characterisation on the CI grids, minutes on 2 cores
+     - 43.6, 32.9 (9 × 8 for every cell)
+     - 28.0, 28.9 (7 × 6 for fa_1 and sdfxtp_1, 9 × 8 for the others)
 
-WHOLECI
+Every combinational run is 1.3 to 3 times cheaper and the model load is 50 times cheaper, but the sdfxtp_1 capture, which stands in for all of sdfxtp_1's runs, is not: 0.77 s against 0.50 s and 0.75 s before. Its transient holds four data and clock edges and long waits between them, and the truncation-error control takes more steps through its latch switching than the old fixed step did. With 9 by 8 grids for every cell the after projection is 35.2 minutes (one run at commit 66eda7b, ``tests/bench/six_cell.py --grids 10x9,9x8``), against 32.9 and 43.6 before, so on the same grids the six cells gained little, because sdfxtp_1 is two thirds of the work. The smaller grids of fa_1 and sdfxtp_1 bring it to 28 to 29 minutes.
+
+``tests/bench/ci_grid.py fa_1`` characterised fa_1 alone, afresh and with every point validated, on candidate grids between the same ends, on 6 workers (``taskset -c 0-5``) at commit 66eda7b. The chosen 7 by 6 grid needed no refinement round and took 43 % less CPU than 9 by 8. Grids with fewer points needed a round, whose extra points cost more than the smaller grid saved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 16 14 20 20
+
+   * - Grid (slews × loads)
+     - Rounds
+     - Grown to
+     - Runs
+     - ngspice CPU (s)
+     - Worst share of bound
+   * - 9 × 8
+     - 0
+     - 9 × 8
+     - 3,206
+     - 1,100
+     - 0.59
+   * - 9 × 6
+     - 0
+     - 9 × 6
+     - 2,450
+     - 875
+     - 0.53
+   * - 9 × 5
+     - 1
+     - 9 × 5
+     - 7,562
+     - 2,494
+     - 0.67
+   * - 7 × 6 (chosen)
+     - 0
+     - 7 × 6
+     - 1,982
+     - 629
+     - 0.66
+   * - 6 × 6
+     - 1
+     - 7 × 7
+     - 2,012
+     - 721
+     - 0.99
+   * - 5 × 6
+     - 1
+     - 6 × 7
+     - 1,884
+     - 663
+     - 0.91
+
+The same bench under the trapezoidal rule at commit 2b791cc could not characterise fa_1 on any grid of 9 × 8, 9 × 6, 9 × 5 or 6 × 5, because a run never settled (the ringing of `Time step and convergence`_). sdfxtp_1 has no decks yet, so its grid of 7 by 6 copies fa_1's and its refinement rounds are not measured.
+
+The rest of a six-cell CI run is not measured, because its parts are not built. It is estimated as before from the 2-core stages of commit 8cb7bdb above (install 54 s, validation, QA and reference 13 s, pytest 108 s, sign-off without its fault entries 8 s, histograms 6 s): validation, QA and reference three times as long, pytest half as long again with the four new cells' tests, sign-off five times as long with four more cells and the flip-flop's constraint probes, and each of five planted faults about one minute for a copy that rebuilds its library from the cache. That comes to about 10 minutes. With the characterisation as projected, or with 17 % added for refinement and the main process (the share that the two built cells took before), the whole six-cell CI run on 2 cores is projected at 38 to 44 minutes, against the plan's 45 and the 60-minute CI budget (58 to 72 minutes at commit 8f219bb). The margin is small and rests on three figures that cannot be measured yet: sdfxtp_1's own decks, whose runs are costed at the capture, its refinement rounds on the 7 by 6 grid, and the supply path, bounce, Yosys and timed-path stages, which are not counted. So ``plan:budget:six_cell_ci`` stays on ``signoff/pending`` with these figures until the six cells are measured in CI.
