@@ -105,9 +105,7 @@ def run_qa(args):
     print(f"{counts}; {len(misses)} listed misses; {info} info rows; written to {out}")
     worst = qa.worst_history(misses)
     if worst:
-        print(f"history_dependent: {len(misses)} findings, worst {worst.state}: {worst.value:.3f} fJ after the "
-              f"opposite edge against {worst.operating:.3f} fJ from the operating point ({worst.ratio:.2f} of "
-              "the bound)")
+        print(f"history_dependent: {qa.history_reason(misses, args.corner)} ({worst.ratio:.2f} of the bound)")
     else:
         print("history_dependent: no findings")
     problems = qa.history_pending(misses, args.corner, list(spec.corners), args.pending)

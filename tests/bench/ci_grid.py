@@ -21,7 +21,8 @@ ROOT = Path(__file__).resolve().parents[2]
 
 
 def with_grid(spec, cell, slews, loads):
-    slew, load = spec_module.load(spec.path).slew_index(), spec_module.load(spec.path).load_index(cell)
+    # a CI grid keeps the ends of the published one
+    slew, load = spec.grids["slew"], spec.grids[spec.cells[cell]["load"]]
     grids = dict(spec.cell_grids)
     grids[cell] = {"slew": spec_module.geometric(slew[0], slew[-1], slews),
                    "load": spec_module.geometric(load[0], load[-1], loads)}
