@@ -1,0 +1,433 @@
+"""Written energies, capacitances and leakage against a second simulation of our own."""
+
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+
+import pytest
+
+# The deck below shares nothing with gapel's templates, its schedule or its bookkeeping. It
+# loads the kit's combined library itself, places one copy of the cell for every state and
+# edge in a single circuit, each copy with supplies of its own, and runs one transient. Its
+# integration settings differ from gapel's on purpose (the trapezoidal rule, tighter
+# tolerances and a fixed cap), so a shared numerical error would have to survive both.
+OPTIONS = ".options method=trap reltol=1e-5 chgtol=1e-18"
+STEP = 2e-12
+EDGE = 1e-9                 # every input ramp starts here
+# Charge is integrated from just before the ramp to 1 ns after its start, about as long as
+# gapel's window at the smallest load. Some figures keep moving long after the edge, because
+# a floating stack node drifts on a logarithmic time scale. From a window of 0.7 ns to one of
+# 20 ns, a21oi_1's hidden A1 rise with A2 and B1 low went from -3.25 fJ to -3.12 fJ and A1's
+# rise capacitance from 2.022 fF to 2.029 fF, so both simulations must close their windows
+# soon after the edge. gapel's settle rule bounds that drift for each doubling of the wait.
+WINDOW = 1e-9
+LEAD = 0.05e-9              # the window opens this long before the ramp
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+CAPACITANCE_SLEW = 0.1e-9
+PREFIX = "sky130_fd_sc_hd__"
+
+# a21oi_1's A1 is hidden while Y stays high: A2 low, or B1 high
+A1_HIDDEN = ({"A2": 0, "B1": 0}, {"A2": 0, "B1": 1}, {"A2": 1, "B1": 1})
+A1_ARC = {"A2": 1, "B1": 0}
+A1_STATES = ({"A2": 0, "B1": 0}, {"A2": 0, "B1": 1}, {"A2": 1, "B1": 0}, {"A2": 1, "B1": 1})
+
+
+@dataclass
+class Copy:
+    name: str
+    cell: str
+    levels: dict                # input pin -> 0 or 1 at time zero
+    pin: str = ""               # the switching pin; none for a leakage copy
+    rises: bool = True
+    slew: float = 0.0           # s, 20 % to 80 %
+    load: float = 0.0           # F on every output
+
+    def source(self, pin, vdd):
+        node = f"{pin.lower()}_{self.name}"
+        if pin != self.pin:
+            # a held input gets a source too, whose current counts in leakage
+            return f"V{node} {node} 0 {self.levels[pin] * vdd:g}"
+        ramp = self.slew / (SLEW_HIGH - SLEW_LOW)
+        start, end = (0.0, vdd) if self.rises else (vdd, 0.0)
+        return f"V{node} {node} 0 pwl(0 {start:g} {EDGE:.6e} {start:g} {EDGE + ramp:.6e} {end:g})"
+
+
+@dataclass
+class Bench:
+    vdd: float
+    results: dict = field(default_factory=dict)
+
+    def value(self, name):
+        if name not in self.results:
+            pytest.fail(f"the second simulation printed no {name}")
+        return self.results[name]
+
+    def leakage(self, copy):
+        """Power drawn at the operating point from VPWR, VPB and every input held at VDD, in W."""
+        held = [pin.lower() for pin, level in copy.levels.items() if level]
+        return -self.vdd * sum(self.value(f"i0_{source}_{copy.name}") for source in ["vpwr", "vpb"] + held)
+
+    def supply_energy(self, copy):
+        """VDD times the charge that VPWR and VPB give over the window, less the leakage before the edge, in J."""
+        charge = -sum(self.value(f"q_{source}_{copy.name}") for source in ("vpwr", "vpb"))
+        before = -self.vdd * sum(self.value(f"i0_{source}_{copy.name}") for source in ("vpwr", "vpb"))
+        return self.vdd * charge - before * (WINDOW + LEAD)
+
+    def input_charge(self, copy):
+        """Charge that the switching pin's source gives the pin over the window, in C."""
+        return -self.value(f"q_{copy.pin.lower()}_{copy.name}")
+
+
+def ports(netlist_text, cell):
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", netlist_text, re.M | re.I)
+    if not match:
+        pytest.fail(f"the netlist has no .subckt {cell}")
+    return match.group(1).split()
+
+
+def deck(build, copies):
+    corner = build.spec.corners["tt_025C_1v80"]
+    netlists = {copy.cell for copy in copies}
+    lines = [f"* second simulation of written figures at {corner.name}",
+             f'.lib "{build.spec.models}" {corner.process}']
+    texts = {}
+    for cell in sorted(netlists):
+        path = build.root / "tests" / "cases" / "netlists" / f"{cell}.spice"
+        texts[cell] = path.read_text()
+        lines.append(f'.include "{path}"')
+    lines += [f".temp {corner.temp:g}", OPTIONS, ""]
+
+    vdd = corner.vdd
+    for copy in copies:
+        names = ports(texts[copy.cell], copy.cell)
+        nodes = []
+        for port in names:
+            upper = port.upper()
+            if upper in ("VGND", "VNB"):
+                nodes.append("0")
+            else:
+                nodes.append(f"{upper.lower()}_{copy.name}")
+        lines += [f"Vvpwr_{copy.name} vpwr_{copy.name} 0 {vdd:g}", f"Vvpb_{copy.name} vpb_{copy.name} 0 {vdd:g}"]
+        lines += [copy.source(pin, vdd) for pin in copy.levels]
+        lines.append(f"X{copy.name} {' '.join(nodes)} {copy.cell}")
+        for port in names:
+            if port.upper() == "Y":
+                lines.append(f"C{copy.name} y_{copy.name} 0 {copy.load:.6e}")
+        lines.append("")
+
+    # measures
+    measures = []
+    before = EDGE - 1e-12
+    for copy in copies:
+        sources = ["vpwr", "vpb"] + [pin.lower() for pin in copy.levels]
+        for source in sources:
+            measures.append((f"i0_{source}_{copy.name}", f"find i(v{source}_{copy.name}) at={before:.6e}"))
+            if copy.pin:
+                measures.append((f"q_{source}_{copy.name}", f"integ i(v{source}_{copy.name}) "
+                                 f"from={EDGE - LEAD:.6e} to={EDGE + WINDOW:.6e}"))
+    lines += [".control", "set num_threads=1",
+              f"tran {STEP:.3e} {EDGE + WINDOW + 10e-12:.6e} 0 {STEP:.3e}"]
+    lines += [f"meas tran {name} {text}" for name, text in measures]
+    lines += [f'echo "RESULT {name} $&{name}"' for name, _ in measures]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse(output, log):
+    """RESULT lines into numbers; a measure that ngspice could not take prints no number and fails."""
+    results = {}
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] != ["RESULT"]:
+            continue
+        try:
+            name, value = words[1], float(words[2])
+        except (IndexError, ValueError):
+            pytest.fail(f"the second simulation printed {line!r}; see {log}")
+        if not math.isfinite(value):
+            pytest.fail(f"the second simulation printed {line!r}; see {log}")
+        results[name] = value
+    return results
+
+
+def simulate(build, copies, folder):
+    (folder / "second.sp").write_text(deck(build, copies))
+    done = subprocess.run(["ngspice", "-b", "-n", "second.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
+    log = folder / "second.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode:
+        pytest.fail(f"ngspice failed on the second simulation ({done.returncode}); see {log}")
+    return Bench(build.spec.corners["tt_025C_1v80"].vdd, parse(done.stdout, log))
+
+
+# the chosen points
+
+def middle(index):
+    return float(index[(len(index) - 1) // 2])
+
+
+@pytest.fixture(scope="module")
+def second(build, tmp_path_factory):
+    hidden = build.table("a21oi_1", "A1", "", "internal_power", "rise_power")
+    arc = build.table("a21oi_1", "Y", "A1", "internal_power", "rise_power")
+    smallest = float(arc.index_2[0]) * build.cap_unit
+    points = {
+        "hidden_slew": middle(hidden.index_1) * build.time_unit,
+        "arc_slew": middle(arc.index_1) * build.time_unit,
+        "arc_load": middle(arc.index_2) * build.cap_unit,
+    }
+
+    cell = PREFIX + "a21oi_1"
+    copies = {}
+    for rises in (True, False):
+        edge = "rise" if rises else "fall"
+        for number, side in enumerate(A1_HIDDEN):
+            copies[f"hidden_{edge}_{number}"] = Copy(f"hidden_{edge}_{number}", cell, {"A1": 0 if rises else 1, **side},
+                                                     "A1", rises, points["hidden_slew"], smallest)
+        copies[f"arc_{edge}"] = Copy(f"arc_{edge}", cell, {"A1": 0 if rises else 1, **A1_ARC}, "A1", rises,
+                                     points["arc_slew"], points["arc_load"])
+        for number, side in enumerate(A1_STATES):
+            copies[f"cap_{edge}_{number}"] = Copy(f"cap_{edge}_{number}", cell, {"A1": 0 if rises else 1, **side},
+                                                  "A1", rises, CAPACITANCE_SLEW, smallest)
+    copies["leak_high"] = Copy("leak_high", PREFIX + "inv_8", {"A": 1})
+    copies["leak_low"] = Copy("leak_low", PREFIX + "inv_8", {"A": 0})
+
+    # the ramps below assume the kit's slew thresholds, which the written header copies
+    text = build.liberty_path.read_text()
+    for name, value in (("slew_lower_threshold_pct_rise", 20), ("slew_upper_threshold_pct_rise", 80),
+                        ("slew_lower_threshold_pct_fall", 20), ("slew_upper_threshold_pct_fall", 80),
+                        ("slew_derate_from_library", 1)):
+        match = re.search(rf"{name}\s*:\s*([0-9.]+)\s*;", text)
+        if not match or float(match.group(1)) != value:
+            pytest.fail(f"the written Liberty file does not give {name} as {value}")
+
+    folder = tmp_path_factory.mktemp("second_simulation")
+    bench = simulate(build, list(copies.values()), folder)
+    return bench, copies, points
+
+
+# bounds
+
+# An energy must lie within the validation bound, 3 % or 0.5 fJ, of the second simulation.
+# The table meets that bound against gapel's own runs at a published point. Each case also
+# asserts that the bound is less than half of the value and less than half of the gap
+# between the two edges, so that a factor of 2 either way, a flipped sign and the two edges
+# swapped would each fail.
+ENERGY_SHARE = 0.03
+ENERGY_FLOOR = 0.5e-15
+
+# Both simulations integrate the charge into the pin over about 1 ns. The rise and fall capacitances of a21oi_1's A1 differ by about 0.7 %, so a swap
+# is seen only with a bound below half of that gap, which the case asserts.
+CAPACITANCE_SHARE = 0.0025
+
+# Both simulations take the supply current at the operating point of the same state, and
+# inv_8's two states differ by more than 40 %.
+LEAKAGE_SHARE = 0.01
+
+
+def energy_bound(value):
+    return max(ENERGY_SHARE * abs(value), ENERGY_FLOOR)
+
+
+def largest_capacitance(bench, copies, edge):
+    """The largest charge over swing of a21oi_1's A1 over its states, for one edge, in F."""
+    sign = 1 if edge == "rise" else -1
+    return max(sign * bench.input_charge(copies[f"cap_{edge}_{number}"]) / bench.vdd
+               for number in range(len(A1_STATES)))
+
+
+def discriminates(bound, value, other):
+    assert bound < abs(value) / 2, "the bound would not see a factor of 2 at this point"
+    assert bound < abs(value - other) / 2, "the bound would not see the two edges swapped at this point"
+
+
+UNITS = {"fJ": 1e-15, "fF": 1e-15, "pW": 1e-12}
+
+
+def compare(label, written, direct, bound, unit):
+    scale = UNITS[unit]
+    numbers = (f"written {written / scale:.4f} {unit}, second simulation {direct / scale:.4f} {unit}, "
+               f"bound {bound / scale:.4f} {unit}")
+    print(f"\n{label}: {numbers}")
+    assert abs(written - direct) <= bound, f"{label}: {numbers}"
+
+
+def read_leakage(path, cell, when):
+    """A leakage_power value of a cell of a written file in W, or its cell_leakage_power when `when` is empty."""
+    text = path.read_text()
+    unit = re.search(r'leakage_power_unit\s*:\s*"([0-9.]+)\s*(nW|pW|uW)"', text)
+    if not unit:
+        pytest.fail("the written Liberty file has no readable leakage_power_unit")
+    scale = float(unit.group(1)) * {"nW": 1e-9, "pW": 1e-12, "uW": 1e-6}[unit.group(2)]
+    start = text.find(f'cell ("{PREFIX}{cell}")')
+    if start < 0:
+        pytest.fail(f"the written Liberty file has no {cell}")
+    end = text.find("cell (", start + 1)
+    body = text[start:end if end > 0 else None]
+
+    # with no condition, the cell's own cell_leakage_power
+    if not when:
+        values = re.findall(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)\s*;", body)
+    else:
+        groups = re.findall(r'leakage_power\s*\(\s*\)\s*\{\s*value\s*:\s*([-+0-9.eE]+)\s*;\s*when\s*:\s*"([^"]*)"\s*;',
+                            body)
+        values = [value for value, condition in groups if condition.replace(" ", "") == when]
+    if len(values) != 1:
+        pytest.fail(f"{cell} has {len(values)} leakage values when {when or '(cell)'}")
+    return float(values[0]) * scale
+
+
+# cases
+
+@pytest.mark.parametrize("name", ["rise_power", "fall_power"])
+def test_hidden_energy_of_a21oi_1_a1(build, second, name):
+    bench, copies, points = second
+    table = build.table("a21oi_1", "A1", "", "internal_power", name)
+    position = list(table.index_1 * build.time_unit).index(points["hidden_slew"])
+    written = table.values[position] * build.energy_unit
+
+    # the group holds the mean over the hidden states
+    def mean(edge):
+        runs = [copies[f"hidden_{edge}_{number}"] for number in range(len(A1_HIDDEN))]
+        return sum(bench.supply_energy(run) for run in runs) / len(runs)
+
+    direct, other = (mean("rise"), mean("fall")) if name == "rise_power" else (mean("fall"), mean("rise"))
+    bound = energy_bound(direct)
+    discriminates(bound, direct, other)
+    compare(f"a21oi_1 A1 hidden {name} at {points['hidden_slew'] * 1e9:.4g} ns", written, direct, bound, "fJ")
+
+
+@pytest.mark.parametrize("name", ["rise_power", "fall_power"])
+def test_output_energy_of_a21oi_1_y_from_a1(build, second, name):
+    bench, copies, points = second
+    table = build.table("a21oi_1", "Y", "A1", "internal_power", name)
+    row = list(table.index_1 * build.time_unit).index(points["arc_slew"])
+    column = list(table.index_2 * build.cap_unit).index(points["arc_load"])
+    written = table.values[row, column] * build.energy_unit
+
+    # Y falls as A1 rises; half of the load's C*VDD^2 is booked to each output edge
+    half = points["arc_load"] * bench.vdd ** 2 / 2
+    rise = bench.supply_energy(copies["arc_fall"]) - half
+    fall = bench.supply_energy(copies["arc_rise"]) - half
+    direct, other = (rise, fall) if name == "rise_power" else (fall, rise)
+    bound = energy_bound(direct)
+    discriminates(bound, direct, other)
+    compare(f"a21oi_1 Y {name} from A1 at {points['arc_slew'] * 1e9:.4g} ns, "
+            f"{points['arc_load'] * 1e15:.4g} fF", written, direct, bound, "fJ")
+
+
+@pytest.mark.parametrize("name", ["rise_capacitance", "fall_capacitance"])
+def test_capacitance_of_a21oi_1_a1(build, second, name):
+    bench, copies, _ = second
+    written = build.pins[(PREFIX + "a21oi_1", "A1")][name] * build.cap_unit
+
+    rise, fall = (largest_capacitance(bench, copies, edge) for edge in ("rise", "fall"))
+    direct, other = (rise, fall) if name == "rise_capacitance" else (fall, rise)
+    bound = CAPACITANCE_SHARE * direct
+    discriminates(bound, direct, other)
+    compare(f"a21oi_1 A1 {name} at {CAPACITANCE_SLEW * 1e9:g} ns", written, direct, bound, "fF")
+
+
+def test_capacitance_of_a21oi_1_a1_is_the_larger_edge(build, second):
+    bench, copies, _ = second
+    written = build.pins[(PREFIX + "a21oi_1", "A1")]["capacitance"] * build.cap_unit
+    direct = max(largest_capacitance(bench, copies, edge) for edge in ("rise", "fall"))
+    compare(f"a21oi_1 A1 capacitance at {CAPACITANCE_SLEW * 1e9:g} ns", written, direct,
+            CAPACITANCE_SHARE * direct, "fF")
+
+
+def test_leakage_of_inv_8_with_a_high(build, second):
+    bench, copies, _ = second
+    written = read_leakage(build.liberty_path, "inv_8", "A")
+    direct = bench.leakage(copies["leak_high"])
+    bound = LEAKAGE_SHARE * direct
+    discriminates(bound, direct, bench.leakage(copies["leak_low"]))
+    compare("inv_8 leakage with A high", written, direct, bound, "pW")
+
+
+def test_cell_leakage_of_inv_8_is_the_mean_of_its_states(build, second):
+    bench, copies, _ = second
+    written = read_leakage(build.liberty_path, "inv_8", "")
+    direct = (bench.leakage(copies["leak_high"]) + bench.leakage(copies["leak_low"])) / 2
+    compare("inv_8 cell_leakage_power", written, direct, LEAKAGE_SHARE * direct, "pW")
+
+
+# the helpers above, on made-up numbers
+
+def test_compare_just_inside_and_just_past_the_bound():
+    compare("inside", 1.0e-15, 1.0e-15 + 0.999 * ENERGY_FLOOR, ENERGY_FLOOR, "fJ")
+    compare("inside, below", 1.0e-15, 1.0e-15 - 0.999 * ENERGY_FLOOR, ENERGY_FLOOR, "fJ")
+    with pytest.raises(AssertionError):
+        compare("past", 1.0e-15, 1.0e-15 + 1.001 * ENERGY_FLOOR, ENERGY_FLOOR, "fJ")
+    with pytest.raises(AssertionError):
+        compare("past, below", 1.0e-15, 1.0e-15 - 1.001 * ENERGY_FLOOR, ENERGY_FLOOR, "fJ")
+
+
+def test_energy_bound_takes_the_larger_of_share_and_floor():
+    assert energy_bound(-10e-15) == pytest.approx(ENERGY_FLOOR)
+    assert energy_bound(20e-15) == pytest.approx(0.6e-15)
+    assert energy_bound(-20e-15) == pytest.approx(0.6e-15)
+
+
+def test_discriminates_refuses_a_bound_that_would_miss_a_fault():
+    discriminates(0.49, 1.0, -0.1)
+    with pytest.raises(AssertionError, match="factor of 2"):
+        discriminates(0.51, 1.0, -1.0)
+    with pytest.raises(AssertionError, match="swapped"):
+        discriminates(0.3, 1.0, 0.5)
+
+
+@pytest.mark.parametrize("charges", [(1.0, 3.0, 2.0, 0.5), (0.5, 2.0, 3.0, 1.0)])
+def test_largest_capacitance_in_either_order(charges):
+    copies = {f"cap_rise_{number}": Copy(f"cap_rise_{number}", "cell", {"A1": 0}, "A1", True, 0.1e-9)
+              for number in range(len(A1_STATES))}
+    results = {}
+    for number, charge in enumerate(charges):
+        name = f"cap_rise_{number}"
+        results[f"q_a1_{name}"] = -charge * 1e-15
+    bench = Bench(1.0, results)
+    assert largest_capacitance(bench, copies, "rise") == pytest.approx(3.0e-15)
+
+
+def test_a_missing_or_garbled_result_fails(tmp_path):
+    assert parse("RESULT q_vpwr_x -1.5e-15\nother line\n", tmp_path) == {"q_vpwr_x": -1.5e-15}
+    for garbled in ("RESULT q_vpwr_x", "RESULT q_vpwr_x $&q_vpwr_x", "RESULT q_vpwr_x nan"):
+        with pytest.raises(pytest.fail.Exception):
+            parse(garbled, tmp_path)
+    with pytest.raises(pytest.fail.Exception, match="printed no q_vpb_x"):
+        Bench(1.8, {"q_vpwr_x": 1.0}).value("q_vpb_x")
+
+
+LEAKAGE_TEXT = """library ("x") {
+    leakage_power_unit : "1nW";
+    cell ("sky130_fd_sc_hd__inv_8") {
+        cell_leakage_power : 0.0377;
+        leakage_power () {
+            value : 0.0277;
+            when : "!A";
+        }
+        leakage_power () {
+            value : 0.0477;
+            when : "A";
+        }
+    }
+}
+"""
+
+
+def test_read_leakage_and_its_failures(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(LEAKAGE_TEXT)
+    assert read_leakage(path, "inv_8", "A") == pytest.approx(47.7e-12)
+    assert read_leakage(path, "inv_8", "!A") == pytest.approx(27.7e-12)
+    assert read_leakage(path, "inv_8", "") == pytest.approx(37.7e-12)
+
+    for text, cell in ((LEAKAGE_TEXT.replace('leakage_power_unit : "1nW";', ""), "inv_8"),
+                       (LEAKAGE_TEXT.replace('when : "!A";', 'when : "A";'), "inv_8"),
+                       (LEAKAGE_TEXT, "a21oi_1")):
+        path.write_text(text)
+        with pytest.raises(pytest.fail.Exception):
+            read_leakage(path, cell, "A")
