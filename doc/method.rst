@@ -430,7 +430,7 @@ The other commands read what ``gapel run`` left in the build folder and simulate
      - ``build/report/CORNER/findings.csv``
    * - ``gapel reference SPEC [LIBERTY] --corner CORNER``
      - the Liberty file, and the kit's Liberty of the same corner
-     - ``build/report/CORNER/power_vs_kit.csv`` and ``power_vs_kit_entries.csv``
+     - ``build/report/CORNER/power_vs_kit.csv``, ``power_vs_kit_entries.csv`` and ``power_vs_kit_cycles.csv``
    * - ``gapel histograms SPEC --corner CORNER``
      - ``power_vs_kit_entries.csv``, ``validation.csv``, and the sign-off run's ``models/reference.CORNER.csv``
      - ``power_vs_kit.png``, ``timing_vs_kit.png`` and ``validation.png`` in ``build/report/CORNER/``
@@ -486,7 +486,45 @@ Slews, loads and energies of both files are converted to ns, pF and fJ from each
 
    e = \frac{|E_\mathrm{ours} - E_\mathrm{kit}|}{\max(|E_\mathrm{kit}|,\ 0.5\ \mathrm{fJ})}
 
-The median of e over all matched entries of a shipped corner must be at most 40 % (``power_median_pct`` in the spec file's ``[reference]`` section). It is an accuracy gate, so it fails the command and never stands on ``signoff/pending``. A cell of ours with no matched entry fails too, because an empty comparison is not a pass. ``power_vs_kit.csv`` gives the count of matched entries, the median and the furthest entry of each cell and of each matched group, the overall median, every group without a counterpart on either side and the count of kit points left out. ``power_vs_kit_entries.csv`` lists every entry. A corner that the kit does not ship (tt_025C_1v20) cannot be compared, and the command stops there with its reason from the spec file.
+The median of e over all matched entries of a shipped corner must be at most 40 % (``power_median_pct`` in the spec file's ``[reference]`` section, where the floor of 0.5 fJ is ``energy_floor_fj``). It is an accuracy gate, so it fails the command and never stands on ``signoff/pending``. A cell of ours with no matched entry fails too, because an empty comparison is not a pass. A corner that the kit does not ship (tt_025C_1v20) cannot be compared, and the command stops there with its reason from the spec file.
+
+The corner's median can hide one group that is far off. When the median of e over a single matched group is more than 100 % (``group_info_pct``), the command prints an ``info:`` line with the group's count of entries, its median and its furthest entry, and writes the same as a ``group_above_info`` row. These findings are information and do not change the exit code. As an example, we swapped the hidden rise_power and fall_power tables of a21oi_1 in a copy of the CI sample's library. The medians of its six hidden groups rose from between 12 and 28 % to between 165 and 223 %, while the corner's median only rose from 13.5 % to 14.9 %. Such a swap leaves every cycle sum below unchanged, so only the group rule shows it.
+
+OpenSTA's report_power charges an arc's rise_power and fall_power once each per cycle, so the energy of a whole cycle is their sum. Where the two edges have opposite signs, as inv_8's output groups do, two small errors per entry can leave a large error in the sum. We therefore pair the rise_power and fall_power entries of the same cell, pin, related pin, kit ``when`` and our ``when`` at each kit point, and compare the sums:
+
+.. math::
+
+   e_\mathrm{cycle} = \frac{|(E_\mathrm{rise} + E_\mathrm{fall})_\mathrm{ours} - (E_\mathrm{rise} + E_\mathrm{fall})_\mathrm{kit}|}
+                        {\max(|(E_\mathrm{rise} + E_\mathrm{fall})_\mathrm{kit}|,\ 0.5\ \mathrm{fJ})}
+
+The command prints the count, the median of e_cycle and the furthest point of every pair. This is a report and has no limit. A pair forms cycles only when both tables matched at exactly the same kit points. A group whose other edge did not match, or matched at other points, is reported on a row of its own and is never counted as a cycle.
+
+The command writes three files to ``build/report/CORNER/``. ``power_vs_kit_entries.csv`` lists every entry with its error e, and ``power_vs_kit_cycles.csv`` lists every cycle with both edges and both sums. ``power_vs_kit.csv`` holds one row for each of the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Row
+     - Holds
+   * - ``cell``
+     - a cell's count of matched entries, median of e and furthest entry
+   * - ``group``
+     - the same for one matched group (rise_power and fall_power are separate groups)
+   * - ``overall``
+     - the same over the corner, whose median is the gate
+   * - ``group_above_info``
+     - a group whose median is above ``group_info_pct``
+   * - ``cycle``
+     - a pair's count of cycles, median of e_cycle and furthest point with both sums
+   * - ``cycle_rise_only``, ``cycle_fall_only``
+     - a pair of which only one edge matched
+   * - ``cycle_points_differ``
+     - a pair whose two edges matched at different kit points
+   * - ``only_ours``, ``only_kit``
+     - a group without a counterpart on the other side
+   * - ``left_out``
+     - the count of kit points outside our grid
 
 
 Error histograms

@@ -123,10 +123,30 @@ def run_reference(args):
     kit_path = spec_module.expand(spec.kit_liberty.format(corner=corner.name))
     result = reference.compare(library_path(args), kit_path, floor_fj=float(spec.reference["energy_floor_fj"]))
     out = Path(args.build) / "report" / corner.name
-    reference.write_report(result, out)
+    info_limit = float(spec.reference["group_info_pct"])
+    reference.write_report(result, out, info_limit)
     limit = float(spec.reference["power_median_pct"])
     for cell, median in result.cell_medians.items():
         print(f"{cell}: {result.cell_counts[cell]} matched entries, median {median:.2f} %")
+
+    # groups far off the kit, and whole cycles, as information only
+    findings = reference.group_findings(result, info_limit)
+    for finding in findings:
+        worst = finding.furthest
+        print(f"info: {finding.cell} {finding.label}: median {finding.median_pct:.2f} % over "
+              f"{len(finding.entries)} entries, above {info_limit:g} %; furthest {reference.describe(worst)} "
+              f"({worst.error_pct:.2f} %)")
+    if not findings:
+        print(f"no matched group has a median above {info_limit:g} %")
+    print("energy of a whole cycle (rise_power + fall_power) against the kit's sum at the same point:")
+    for pair in reference.cycle_pairs(result):
+        if pair.unpaired:
+            print(f"  {pair.cell} {pair.label}: no cycle, {reference.describe_unpaired(pair)}")
+            continue
+        worst = pair.furthest
+        print(f"  {pair.cell} {pair.label}: median {pair.median_pct:.2f} % over {len(pair.cycles)} points; "
+              f"furthest {reference.describe_cycle(worst)} ({worst.error_pct:.2f} %)")
+
     print(f"power against the kit at {corner.name}: median {result.median_pct:.2f} % over "
           f"{result.matched} entries (at most {limit:g} %), {len(result.unmatched)} groups without a counterpart; "
           f"written to {out / 'power_vs_kit.csv'}")
@@ -191,7 +211,7 @@ def main(argv=None):
     rules.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids")
     rules.set_defaults(handler=run_qa)
 
-    kit = commands.add_parser("reference", help="power against the kit's Liberty; writes power_vs_kit.csv")
+    kit = commands.add_parser("reference", help="power against the kit's Liberty; writes power_vs_kit*.csv")
     kit.add_argument("spec")
     kit.add_argument("liberty", nargs="?", help="default: build/lib/CORNER/gapel_CORNER.lib")
     kit.add_argument("--corner", required=True)

@@ -18,6 +18,14 @@ GRID_TOLERANCE = 1e-9
 ENTRY_COLUMNS = ["cell", "pin", "related_pin", "table", "when", "slew_ns", "load_pf", "ours_fj", "kit_fj",
                  "error_pct"]
 SUMMARY_COLUMNS = ["row", "cell", "group", "entries", "median_pct", "furthest_pct", "furthest"]
+CYCLE_COLUMNS = ["cell", "pin", "related_pin", "when", "ours_when", "slew_ns", "load_pf", "ours_rise_fj",
+                 "ours_fall_fj", "ours_fj", "kit_rise_fj", "kit_fall_fj", "kit_fj", "error_pct"]
+# why a pair of groups forms no cycle
+UNPAIRED = {
+    "rise_only": "only rise_power matched",
+    "fall_only": "only fall_power matched",
+    "points_differ": "rise_power and fall_power matched at different kit points",
+}
 
 # strings and comments are skipped whole, braces are captured
 SCAN = re.compile(r'[^{}"/]*(?:([{}])|"(?:[^"\\]|\\.)*"|/\*.*?\*/|/)', re.S)
@@ -86,23 +94,88 @@ class Result:
         """The entries of each matched group of a cell, by its label, in the order compared."""
         out = {}
         for entry in self.cell_entries(cell):
-            label = group_label(entry.pin, entry.related_pin, entry.table, entry.when)
-            if entry.ours_when and entry.ours_when != entry.when:
-                label += f" (ours when {entry.ours_when})"
+            label = matched_label(entry.pin, entry.related_pin, entry.table, entry.when, entry.ours_when)
             out.setdefault(label, []).append(entry)
         return out
 
     def furthest(self, cell=None):
-        chosen = None
-        for entry in self.cell_entries(cell):
-            if chosen is None or entry.error_pct > chosen.error_pct:
-                chosen = entry
-        return chosen
+        return _furthest(self.cell_entries(cell))
 
 
-def _median(entries):
+@dataclass
+class GroupFinding:
+    """A matched group whose median error lies above the information limit."""
+
+    cell: str
+    label: str
+    entries: list
+
+    @property
+    def median_pct(self):
+        return _median(self.entries)
+
+    @property
+    def furthest(self):
+        return _furthest(self.entries)
+
+
+@dataclass
+class Cycle:
+    slew_ns: float
+    load_pf: float | None
+    ours_rise_fj: float
+    ours_fall_fj: float
+    kit_rise_fj: float
+    kit_fall_fj: float
+    error_pct: float
+
+    @property
+    def ours_fj(self):
+        return self.ours_rise_fj + self.ours_fall_fj
+
+    @property
+    def kit_fj(self):
+        return self.kit_rise_fj + self.kit_fall_fj
+
+
+@dataclass
+class Pair:
+    """The rise_power and fall_power groups of one arc and condition, summed into whole cycles."""
+
+    cell: str
+    pin: str
+    related_pin: str
+    when: str
+    ours_when: str
+    counts: dict            # matched entries of each table
+    cycles: list = field(default_factory=list)
+    unpaired: str = ""      # a key of UNPAIRED when no cycle could be formed
+
+    @property
+    def label(self):
+        return matched_label(self.pin, self.related_pin, "rise_power + fall_power", self.when, self.ours_when)
+
+    @property
+    def median_pct(self):
+        return _median(self.cycles)
+
+    @property
+    def furthest(self):
+        return _furthest(self.cycles)
+
+
+def _median(items):
     # nan rather than None, so a cell with no entry still prints
-    return statistics.median(entry.error_pct for entry in entries) if entries else math.nan
+    return statistics.median(item.error_pct for item in items) if items else math.nan
+
+
+def _furthest(items):
+    # ties keep the first
+    chosen = None
+    for item in items:
+        if chosen is None or item.error_pct > chosen.error_pct:
+            chosen = item
+    return chosen
 
 
 # reading
@@ -256,6 +329,13 @@ def group_label(pin, related_pin, table, when):
             + (f" when {when}" if when else ""))
 
 
+def matched_label(pin, related_pin, table, when, ours_when):
+    label = group_label(pin, related_pin, table, when)
+    if ours_when and ours_when != when:
+        label += f" (ours when {ours_when})"
+    return label
+
+
 def same_function(first, second):
     """Whether two `when` texts give the same value on every assignment of the pins either names."""
     trees = [cells.parse_function(first), cells.parse_function(second)]
@@ -360,31 +440,114 @@ def check(result, limit_pct):
     return failures
 
 
+def group_findings(result, limit_pct):
+    """Matched groups whose median error is above limit_pct, in the order of Result.groups."""
+    if not limit_pct > 0:
+        raise ValueError(f"limit_pct must be positive, not {limit_pct}")
+    findings = []
+    for cell in result.cells:
+        for label, entries in result.groups(cell).items():
+            if not all(math.isfinite(entry.error_pct) for entry in entries):
+                raise ReferenceError(f"{cell} {label} has an error that is not a number")
+            if _median(entries) > limit_pct:
+                findings.append(GroupFinding(cell, label, entries))
+    return findings
+
+
+def cycle_error(ours_rise, ours_fall, kit_rise, kit_fall, floor_fj):
+    """Error in % of our energy of a whole cycle against the kit's, with energies in fJ."""
+    values = (ours_rise, ours_fall, kit_rise, kit_fall, floor_fj)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ReferenceError(f"a cycle needs finite energies, not {values}")
+    if not floor_fj > 0:
+        raise ReferenceError(f"the energy floor must be positive, not {floor_fj}")
+    kit = kit_rise + kit_fall
+    return abs(ours_rise + ours_fall - kit) / max(abs(kit), floor_fj) * 100
+
+
+def _same_point(first, second):
+    if not math.isclose(first.slew_ns, second.slew_ns, rel_tol=GRID_TOLERANCE):
+        return False
+    if first.load_pf is None or second.load_pf is None:
+        return first.load_pf is None and second.load_pf is None
+    return math.isclose(first.load_pf, second.load_pf, rel_tol=GRID_TOLERANCE)
+
+
+def cycle_pairs(result):
+    """Every pair of matched rise_power and fall_power groups, in the order of the entries.
+
+    A pair forms cycles only when both tables matched at exactly the same kit points. Otherwise it
+    is kept with the reason, so that no group drops out of the report.
+    """
+    grouped = {}
+    for entry in result.entries:
+        key = (entry.cell, entry.pin, entry.related_pin, entry.when, entry.ours_when)
+        grouped.setdefault(key, {table: [] for table in POWER_TABLES})[entry.table].append(entry)
+
+    pairs = []
+    for key, tables in grouped.items():
+        rises, falls = tables["rise_power"], tables["fall_power"]
+        pair = Pair(*key, {table: len(found) for table, found in tables.items()})
+        pairs.append(pair)
+        if not falls:
+            pair.unpaired = "rise_only"
+            continue
+        if not rises:
+            pair.unpaired = "fall_only"
+            continue
+
+        partners = [[fall for fall in falls if _same_point(rise, fall)] for rise in rises]
+        if len(rises) != len(falls) or any(len(found) != 1 for found in partners):
+            pair.unpaired = "points_differ"
+            continue
+        for rise, (fall,) in zip(rises, partners):
+            error = cycle_error(rise.ours_fj, fall.ours_fj, rise.kit_fj, fall.kit_fj, result.floor_fj)
+            pair.cycles.append(Cycle(rise.slew_ns, rise.load_pf, rise.ours_fj, fall.ours_fj, rise.kit_fj,
+                                     fall.kit_fj, error))
+    return pairs
+
+
 # report
 
 def _percent(value):
     return "" if value is None or math.isnan(value) else f"{value:.3f}"
 
 
+def _point(item):
+    text = f"at {item.slew_ns:.4f} ns"
+    if item.load_pf is not None:
+        text += f", {item.load_pf:.6f} pF"
+    return text + f": ours {item.ours_fj:.3f} fJ, kit {item.kit_fj:.3f} fJ"
+
+
 def describe(entry, with_cell=False):
     if entry is None:
         return ""
-    text = (f"{entry.cell} " if with_cell else "") + group_label(entry.pin, entry.related_pin, entry.table,
-                                                                 entry.when)
-    if entry.ours_when and entry.ours_when != entry.when:
-        text += f" (ours when {entry.ours_when})"
-    text += f" at {entry.slew_ns:.4f} ns"
-    if entry.load_pf is not None:
-        text += f", {entry.load_pf:.6f} pF"
-    return text + f": ours {entry.ours_fj:.3f} fJ, kit {entry.kit_fj:.3f} fJ"
+    text = (f"{entry.cell} " if with_cell else "") + matched_label(entry.pin, entry.related_pin, entry.table,
+                                                                   entry.when, entry.ours_when)
+    return f"{text} {_point(entry)}"
 
 
-def write_report(result, folder):
-    """Write power_vs_kit.csv and power_vs_kit_entries.csv; returns both paths."""
+def describe_cycle(cycle):
+    return "" if cycle is None else _point(cycle)
+
+
+def describe_unpaired(pair):
+    rises, falls = pair.counts["rise_power"], pair.counts["fall_power"]
+    if pair.unpaired == "points_differ":
+        return f"{UNPAIRED[pair.unpaired]} ({rises} and {falls})"
+    return f"{UNPAIRED[pair.unpaired]} ({rises + falls} entries)"
+
+
+def write_report(result, folder, info_pct):
+    """Write power_vs_kit.csv, power_vs_kit_entries.csv and power_vs_kit_cycles.csv; returns the paths."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     summary_path = folder / "power_vs_kit.csv"
     entries_path = folder / "power_vs_kit_entries.csv"
+    cycles_path = folder / "power_vs_kit_cycles.csv"
+    findings = group_findings(result, info_pct)
+    pairs = cycle_pairs(result)
 
     rows = []
     for cell in result.cells:
@@ -398,6 +561,17 @@ def write_report(result, folder):
     furthest = result.furthest()
     rows.append(["overall", "", "", result.matched, _percent(result.median_pct),
                  _percent(furthest.error_pct if furthest else None), describe(furthest, with_cell=True)])
+    for finding in findings:
+        worst = finding.furthest
+        rows.append(["group_above_info", finding.cell, finding.label, len(finding.entries),
+                     _percent(finding.median_pct), _percent(worst.error_pct), describe(worst)])
+    for pair in pairs:
+        if pair.unpaired:
+            rows.append([f"cycle_{pair.unpaired}", pair.cell, pair.label, "", "", "", describe_unpaired(pair)])
+        else:
+            worst = pair.furthest
+            rows.append(["cycle", pair.cell, pair.label, len(pair.cycles), _percent(pair.median_pct),
+                         _percent(worst.error_pct), describe_cycle(worst)])
     for item in result.unmatched:
         rows.append([f"only_{item.side}", item.cell, group_label(item.pin, item.related_pin, item.table, item.when),
                      "", "", "", ""])
@@ -414,4 +588,15 @@ def write_report(result, folder):
             writer.writerow([entry.cell, entry.pin, entry.related_pin, entry.table, entry.when,
                              f"{entry.slew_ns:.10f}", "" if entry.load_pf is None else f"{entry.load_pf:.10f}",
                              f"{entry.ours_fj:.6f}", f"{entry.kit_fj:.6f}", f"{entry.error_pct:.4f}"])
-    return summary_path, entries_path
+
+    with open(cycles_path, "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(CYCLE_COLUMNS)
+        for pair in pairs:
+            for cycle in pair.cycles:
+                writer.writerow([pair.cell, pair.pin, pair.related_pin, pair.when, pair.ours_when,
+                                 f"{cycle.slew_ns:.10f}", "" if cycle.load_pf is None else f"{cycle.load_pf:.10f}",
+                                 f"{cycle.ours_rise_fj:.6f}", f"{cycle.ours_fall_fj:.6f}", f"{cycle.ours_fj:.6f}",
+                                 f"{cycle.kit_rise_fj:.6f}", f"{cycle.kit_fall_fj:.6f}", f"{cycle.kit_fj:.6f}",
+                                 f"{cycle.error_pct:.4f}"])
+    return summary_path, entries_path, cycles_path

@@ -14,7 +14,7 @@ class SpecError(Exception):
 
 
 QA_KEYS = ("hidden_energy_fj",)
-REFERENCE_KEYS = ("power_median_pct", "energy_floor_fj")
+REFERENCE_KEYS = ("power_median_pct", "energy_floor_fj", "group_info_pct")
 SIMULATION_KEYS = ("transition_factor", "settle_factor", "settle_min_ns", "settle_share", "settle_energy_share",
                    "settle_energy_fj", "settle_extensions", "capacitance_slew", "history_interval_ns")
 # ngspice's tolerances and the step cap, each with its least and greatest value

@@ -112,6 +112,8 @@ hidden_energy_fj = 0.5
 [reference]
 power_median_pct = 40.0
 energy_floor_fj = 0.5
+# a matched group whose own median is above this is listed as information, without failing
+group_info_pct = 100.0
 
 [cell.inv_8]
 area = 11.2608

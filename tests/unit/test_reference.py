@@ -1,3 +1,4 @@
+import math
 import os
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from gapel import reference
+from gapel import cli, reference
 from gapel.liberty import Table
 from gapel.reference import Entry, ReferenceError, Result
 
@@ -197,7 +198,7 @@ def test_furthest_entry(errors, tmp_path):
     result = Result(["unit__inv_1"], [made_up(error) for error in errors])
     assert result.furthest("unit__inv_1").error_pct == 31.0
     assert result.furthest().error_pct == 31.0
-    summary, _ = reference.write_report(result, tmp_path)
+    summary, _, _ = reference.write_report(result, tmp_path, 100.0)
     rows = summary.read_text().splitlines()
     assert rows[1].startswith("cell,unit__inv_1,,2,21.750,31.000,")
     assert rows[2].startswith("group,unit__inv_1,Y from A rise_power,2,21.750,31.000,")
@@ -205,7 +206,7 @@ def test_furthest_entry(errors, tmp_path):
 
 
 def test_group_rows(result, tmp_path):
-    summary, _ = reference.write_report(result, tmp_path)
+    summary, _, _ = reference.write_report(result, tmp_path, 100.0)
     groups = [row.split(",") for row in summary.read_text().splitlines() if row.startswith("group,")]
     assert sum(int(row[3]) for row in groups) == result.matched
     for cell in result.cells:
@@ -215,8 +216,8 @@ def test_group_rows(result, tmp_path):
 
 
 def test_report_is_repeatable(result, tmp_path):
-    first = reference.write_report(result, tmp_path / "first")
-    second = reference.write_report(result, tmp_path / "second")
+    first = reference.write_report(result, tmp_path / "first", 100.0)
+    second = reference.write_report(result, tmp_path / "second", 100.0)
     for one, other in zip(first, second):
         assert one.read_bytes() == other.read_bytes()
     entries = first[1].read_text().splitlines()
@@ -247,3 +248,221 @@ def test_cut_from_the_kit_corner():
     tables = reference.power_tables(library, path, reference.units_of(path))
     assert {key[1:4] for key in tables} == {("Y", "A", "rise_power"), ("Y", "A", "fall_power")}
     assert all(table.values.shape == (len(table.index_1), len(table.index_2)) for table in tables.values())
+
+
+# groups above the information limit
+
+def group_entries(table, errors):
+    return [Entry("unit__inv_1", "Y", "A", table, "", 0.1 * (index + 1), 0.01, 1.0, 1.0, error)
+            for index, error in enumerate(errors)]
+
+
+@pytest.mark.parametrize("middle, flagged", [(99.0, False), (100.0, False), (101.0, True)])
+def test_group_median_against_info_limit(middle, flagged):
+    result = Result(["unit__inv_1"], group_entries("rise_power", [5.0, middle, 300.0]))
+    findings = reference.group_findings(result, 100.0)
+    if flagged:
+        assert [(finding.label, len(finding.entries), finding.median_pct) for finding in findings] == \
+            [("Y from A rise_power", 3, middle)]
+        assert findings[0].furthest.error_pct == 300.0
+    else:
+        assert findings == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_group_finding_picks_the_same_group_in_either_order(order):
+    groups = [group_entries("rise_power", [90.0, 160.0, 240.0][::order]),
+              group_entries("fall_power", [20.0, 60.0, 110.0][::order])]
+    result = Result(["unit__inv_1"], [entry for group in groups[::order] for entry in group])
+    findings = reference.group_findings(result, 100.0)
+    assert len(findings) == 1
+    finding = findings[0]
+    assert (finding.cell, finding.label, len(finding.entries)) == ("unit__inv_1", "Y from A rise_power", 3)
+    assert finding.median_pct == 160.0
+    assert finding.furthest.error_pct == 240.0
+
+
+@pytest.mark.parametrize("limit", [0.0, -100.0, float("nan")])
+def test_garbled_info_limit_raises(limit):
+    result = Result(["unit__inv_1"], group_entries("rise_power", [5.0, 150.0, 300.0]))
+    with pytest.raises(ValueError, match="limit_pct"):
+        reference.group_findings(result, limit)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf])
+def test_group_with_an_error_that_is_not_a_number_raises(bad):
+    result = Result(["unit__inv_1"], group_entries("rise_power", [5.0, bad, 300.0]))
+    with pytest.raises(ReferenceError, match="Y from A rise_power has an error that is not a number"):
+        reference.group_findings(result, 100.0)
+
+
+def test_group_finding_row(tmp_path):
+    result = Result(["unit__inv_1"], group_entries("rise_power", [5.0, 150.0, 300.0])
+                    + group_entries("fall_power", [5.0, 20.0, 30.0]))
+    summary, _, _ = reference.write_report(result, tmp_path, 100.0)
+    rows = [row for row in summary.read_text().splitlines() if row.startswith("group_above_info,")]
+    assert len(rows) == 1
+    assert rows[0].startswith("group_above_info,unit__inv_1,Y from A rise_power,3,150.000,300.000,")
+    assert "ours 1.000 fJ, kit 1.000 fJ" in rows[0]
+
+
+# energy of a whole cycle
+
+def power_entry(table, slew, ours, kit, load=0.01, floor_fj=0.5):
+    error = abs(ours - kit) / max(abs(kit), floor_fj) * 100
+    return Entry("unit__inv_1", "Y", "A", table, "", slew, load, ours, kit, error)
+
+
+def test_cycle_error_against_a_hand_sum():
+    # each edge is 1/11 off the kit, and the edges have opposite signs
+    entries = [power_entry("rise_power", 0.1, 10.0, 11.0), power_entry("fall_power", 0.1, -6.0, -5.5)]
+    assert [entry.error_pct for entry in entries] == [pytest.approx(100 / 11), pytest.approx(100 / 11)]
+    pairs = reference.cycle_pairs(Result(["unit__inv_1"], entries))
+    assert len(pairs) == 1 and pairs[0].unpaired == ""
+    cycle, = pairs[0].cycles
+    assert (cycle.ours_fj, cycle.kit_fj) == (pytest.approx(4.0), pytest.approx(5.5))
+    assert cycle.error_pct == pytest.approx(1.5 / 5.5 * 100, rel=1e-12)
+    assert reference.cycle_error(10.0, -6.0, 11.0, -5.5, 0.5) == pytest.approx(1.5 / 5.5 * 100, rel=1e-12)
+
+
+@pytest.mark.parametrize("kit_fall, divisor", [(-0.2, 0.5), (0.19, 0.5), (0.21, 0.51)])
+def test_cycle_error_floor(kit_fall, divisor):
+    # the kit's sum is 0.1 fJ, 0.49 fJ and 0.51 fJ
+    kit_sum = 0.3 + kit_fall
+    expected = abs(0.9 - kit_sum) / divisor * 100
+    assert reference.cycle_error(0.6, 0.3, 0.3, kit_fall, 0.5) == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [(math.nan, 1.0, 1.0, 1.0, 0.5), (1.0, math.inf, 1.0, 1.0, 0.5),
+                                    (1.0, 1.0, None, 1.0, 0.5), (1.0, 1.0, 1.0, "1.0", 0.5),
+                                    (1.0, 1.0, 1.0, 1.0, 0.0)])
+def test_garbled_cycle_raises(values):
+    with pytest.raises(ReferenceError):
+        reference.cycle_error(*values)
+
+
+@pytest.mark.parametrize("tables, unpaired", [(["rise_power"], "rise_only"), (["fall_power"], "fall_only")])
+def test_half_matched_pair_is_unpaired(tables, unpaired, tmp_path):
+    entries = [power_entry(table, slew, 2.0, 1.0) for table in tables for slew in (0.1, 0.2)]
+    result = Result(["unit__inv_1"], entries)
+    pair, = reference.cycle_pairs(result)
+    assert pair.unpaired == unpaired and pair.cycles == []
+    assert math.isnan(pair.median_pct) and pair.furthest is None
+    summary, _, cycles = reference.write_report(result, tmp_path, 100.0)
+    rows = [row for row in summary.read_text().splitlines() if row.startswith("cycle")]
+    assert rows == [f"cycle_{unpaired},unit__inv_1,Y from A rise_power + fall_power,,,,"
+                    f"only {tables[0]} matched (2 entries)"]
+    assert cycles.read_text().splitlines() == [",".join(reference.CYCLE_COLUMNS)]
+
+
+@pytest.mark.parametrize("fall_points", [[(0.1, 0.01), (0.3, 0.01)], [(0.1, 0.01)], [(0.1, 0.01), (0.2, 0.02)],
+                                         [(0.1, 0.01), (0.2, None)]])
+def test_pair_at_different_points_is_unpaired(fall_points, tmp_path):
+    entries = [power_entry("rise_power", slew, 2.0, 1.0) for slew in (0.1, 0.2)]
+    entries += [power_entry("fall_power", slew, -1.0, -0.5, load) for slew, load in fall_points]
+    result = Result(["unit__inv_1"], entries)
+    pair, = reference.cycle_pairs(result)
+    assert pair.unpaired == "points_differ" and pair.cycles == []
+    summary, _, _ = reference.write_report(result, tmp_path, 100.0)
+    rows = [row for row in summary.read_text().splitlines() if row.startswith("cycle")]
+    assert rows == [f"cycle_points_differ,unit__inv_1,Y from A rise_power + fall_power,,,,"
+                    f"rise_power and fall_power matched at different kit points (2 and {len(fall_points)})"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cycle_median_and_furthest_in_either_order(order, tmp_path):
+    # kit sums of 10 fJ, cycle errors of 10 %, 50 % and 20 %
+    points = [(0.1, 6.0, 5.0), (0.2, 9.0, 6.0), (0.3, 6.0, 6.0)]
+    entries = []
+    for slew, ours_rise, ours_fall in points[::order]:
+        entries.append(power_entry("rise_power", slew, ours_rise, 12.0))
+    for slew, ours_rise, ours_fall in points[::order]:
+        entries.append(power_entry("fall_power", slew, ours_fall, -2.0))
+    result = Result(["unit__inv_1"], entries)
+    pair, = reference.cycle_pairs(result)
+    assert sorted(cycle.error_pct for cycle in pair.cycles) == \
+        [pytest.approx(10.0), pytest.approx(20.0), pytest.approx(50.0)]
+    assert pair.median_pct == pytest.approx(20.0)
+    assert pair.furthest.slew_ns == 0.2 and pair.furthest.error_pct == pytest.approx(50.0)
+
+    summary, _, cycles = reference.write_report(result, tmp_path, 100.0)
+    rows = [row for row in summary.read_text().splitlines() if row.startswith("cycle")]
+    assert rows == ['cycle,unit__inv_1,Y from A rise_power + fall_power,3,20.000,50.000,'
+                    '"at 0.2000 ns, 0.010000 pF: ours 15.000 fJ, kit 10.000 fJ"']
+    lines = cycles.read_text().splitlines()
+    assert lines[0] == ("cell,pin,related_pin,when,ours_when,slew_ns,load_pf,ours_rise_fj,ours_fall_fj,ours_fj,"
+                        "kit_rise_fj,kit_fall_fj,kit_fj,error_pct")
+    assert len(lines) == 4
+    assert "unit__inv_1,Y,A,,,0.2000000000,0.0100000000,9.000000,6.000000,15.000000,12.000000,-2.000000," \
+        "10.000000,50.0000" in lines
+
+
+def test_cycles_of_the_case_files(result):
+    pairs = {(pair.cell, pair.label): pair for pair in reference.cycle_pairs(result)}
+    inv_y = pairs[("unit__inv_1", "Y from A rise_power + fall_power")]
+    inv_a = pairs[("unit__inv_1", "A rise_power + fall_power")]
+    assert (len(inv_y.cycles), len(inv_a.cycles)) == (6, 2)
+    for pair, pin in ((inv_y, "Y"), (inv_a, "A")):
+        for cycle in pair.cycles:
+            rise = entry_at(result, "unit__inv_1", pin, "rise_power", cycle.slew_ns, cycle.load_pf)
+            fall = entry_at(result, "unit__inv_1", pin, "fall_power", cycle.slew_ns, cycle.load_pf)
+            assert cycle.ours_fj == pytest.approx(rise.ours_fj + fall.ours_fj, rel=1e-12)
+            assert cycle.kit_fj == pytest.approx(rise.kit_fj + fall.kit_fj, rel=1e-12)
+    # the and3_1 case has rise_power groups only
+    and3 = [pair for pair in pairs.values() if pair.cell == "unit__and3_1"]
+    assert len(and3) == 4 and all(pair.unpaired == "rise_only" for pair in and3)
+    assert sum(pair.counts["rise_power"] for pair in and3) == result.cell_counts["unit__and3_1"]
+
+
+# the command
+
+def kit_copy(path, factors):
+    """unit__inv_1 of the kit case as a library of ours, with some tables scaled."""
+    text = reference.cut_cells(KIT, ["unit__inv_1"])
+    cell = parse_liberty(text).get_groups("cell")[0]
+    for pin in cell.get_groups("pin"):
+        for power in pin.get_groups("internal_power"):
+            for table in reference.POWER_TABLES:
+                factor = factors.get((str(pin.args[0]).strip('"'), table), 1.0)
+                for group in power.get_groups(table):
+                    group.set_array("values", group.get_array("values") * factor)
+    # the parser writes the units in a form that the header reader does not take, so the header is kept as text
+    header = text[:text.rindex('cell ("unit__inv_1")')]
+    path.write_text(f"{header}{cell}\n}}\n")
+    return path
+
+
+@pytest.fixture
+def command_spec(tmp_path):
+    text = (Path(__file__).resolve().parents[1] / "cases" / "spec.toml").read_text()
+    line = 'liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"'
+    assert line in text
+    (tmp_path / "kit_tt_025C_1v80.lib").write_text(KIT.read_text())
+    path = tmp_path / "spec.toml"
+    path.write_text(text.replace(line, f'liberty = "{tmp_path}/kit_{{corner}}.lib"'))
+    return path
+
+
+@pytest.mark.parametrize("factors, status, infos", [
+    ({}, 0, 0),
+    # the sign of one group turned over: that group is far off, the median is not
+    ({("Y", "fall_power"): -1.0}, 0, 1),
+    ({(pin, table): 1.6 for pin in ("A", "Y") for table in reference.POWER_TABLES}, 1, 0),
+], ids=["as the kit", "one group far off", "every table off"])
+def test_command_exit_follows_the_median_only(factors, status, infos, command_spec, tmp_path, capsys):
+    ours = kit_copy(tmp_path / "ours.lib", factors)
+    build = tmp_path / "build"
+    code = cli.main(["reference", str(command_spec), str(ours), "--corner", "tt_025C_1v80", "--build", str(build)])
+    printed, complaints = capsys.readouterr()
+    assert code == status, complaints
+    info_lines = [line for line in printed.splitlines() if line.startswith("info:")]
+    assert len(info_lines) == infos
+    if infos:
+        assert info_lines[0].startswith("info: unit__inv_1 Y from A fall_power: median ")
+        assert "above 100 %" in info_lines[0]
+    assert ("error: median internal power error" in printed) == (status == 1)
+    folder = build / "report" / "tt_025C_1v80"
+    summary = (folder / "power_vs_kit.csv").read_text()
+    assert summary.count("\ngroup_above_info,") == infos
+    assert summary.count("\ncycle,unit__inv_1,") == 2
+    assert len((folder / "power_vs_kit_cycles.csv").read_text().splitlines()) == 1 + 3 + 12

@@ -215,6 +215,8 @@ def test_split_model_false_is_read(unit_cases, tmp_path):
     ("hidden_energy_fj = 0.5", 'hidden_energy_fj = "half"', "qa setting hidden_energy_fj is missing or not a positive"),
     ("power_median_pct = 40.0", "power_median_pct = 0", "reference setting power_median_pct is missing or not a positive"),
     ("energy_floor_fj = 0.5", "energy_floor_fj = true", "reference setting energy_floor_fj is missing or not a positive"),
+    ("group_info_pct = 100.0", "", "reference setting group_info_pct is missing"),
+    ("group_info_pct = 100.0", "group_info_pct = -100.0", "reference setting group_info_pct is missing or not a positive"),
     ("[reference]", "[references]", "missing key 'reference'"),
 ])
 def test_bad_qa_or_reference_setting(unit_cases, tmp_path, old, new, message):
@@ -226,4 +228,4 @@ def test_bad_qa_or_reference_setting(unit_cases, tmp_path, old, new, message):
 def test_qa_and_reference_settings(unit_cases):
     loaded = spec.load(unit_cases / "spec_small.toml")
     assert loaded.qa["hidden_energy_fj"] == 0.5
-    assert loaded.reference == {"power_median_pct": 40.0, "energy_floor_fj": 0.5}
+    assert loaded.reference == {"power_median_pct": 40.0, "energy_floor_fj": 0.5, "group_info_pct": 100.0}

@@ -65,6 +65,7 @@ hidden_energy_fj = 0.5
 [reference]
 power_median_pct = 40.0
 energy_floor_fj = 0.5
+group_info_pct = 100.0
 
 [cell.inv_1]
 area = 3.7536
