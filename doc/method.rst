@@ -368,6 +368,62 @@ When a point misses, the groups are refined and the corner is fitted, written an
 A cell that still misses after the last round is left out of the library, and the library is written and validated again without it. Its worst miss goes to ``build/report/CORNER/left_out.csv``. ``gapel run`` then fails unless the cell stands on ``signoff/pending`` as ``ci:liberty:CELL/CORNER/present`` with its measured error. The validation bounds themselves are accuracy gates and never stand on that list.
 
 
+Checks of each figure
+---------------------
+
+Validation compares the written file with gapel's own direct runs, which pass through the same decks and the same bookkeeping as the tables, so it cannot see an error that both share. Every kind of figure that we write is therefore also held by a check outside that loop. Sign-off's arcs check simulates delays and transitions itself, but for energy it compares only the sum of rise_power and fall_power of one group per pin at one point, within a factor of 1.35, and for capacitance and leakage it allows the same factor. Each figure kind that it does not simulate edge by edge has a second simulation of our own or a hand calculation.
+
+The second simulation, ``tests/flow/test_second_simulation.py``, writes its own deck from the netlists. It loads the kit's combined library rather than our cut section, places one copy of the cell for each state and edge in one circuit, each with supplies of its own, and integrates with the trapezoidal rule at reltol 1e-5 and chgtol 1e-18 with a 2 ps cap, so it shares neither the templates, the schedule nor the tolerances of gapel's decks. Each energy must lie within the validation bound (3 % or 0.5 fJ), a capacitance within 0.25 % and a leakage within 1 %. Each case also asserts that its bound is less than half of the value and less than half of the gap between the two edges (or the two states), so that a factor of 2, a flipped sign or a swap would fail it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 36 40
+
+   * - Figure
+     - Check outside validation
+     - Test or check
+   * - cell_rise, cell_fall, rise_transition, fall_transition
+     - sign-off's direct runs at one grid point and one point between them, slowest side state, 5 % or 2 ps
+     - sign-off arcs check, and its reference check against the kit's tables
+   * - output rise_power and fall_power, each edge
+     - second simulation of a21oi_1's Y from A1 at 0.1225 ns and 4.28 fF, and a hand calculation of inv_8's slope against load (±VDD²/2)
+     - ``test_output_energy_of_a21oi_1_y_from_a1``, ``test_inverter_energy_slope``
+   * - hidden rise_power and fall_power, each edge
+     - second simulation of a21oi_1's A1 at 0.1225 ns, the mean of its three hidden states
+     - ``test_hidden_energy_of_a21oi_1_a1``, and planted fault ``hidden_swapped``
+   * - rise_capacitance and fall_capacitance
+     - second simulation of a21oi_1's A1 on both edges, the largest of its four states
+     - ``test_capacitance_of_a21oi_1_a1``
+   * - capacitance
+     - the same runs, the larger edge
+     - ``test_capacitance_of_a21oi_1_a1_is_the_larger_edge``, and sign-off arcs check
+   * - leakage_power of one state
+     - second simulation of inv_8 with A high
+     - ``test_leakage_of_inv_8_with_a_high``, and sign-off arcs check
+   * - cell_leakage_power
+     - second simulation of both states of inv_8, their mean
+     - ``test_cell_leakage_of_inv_8_is_the_mean_of_its_states``
+   * - max_capacitance, max_transition
+     - the largest load and slew of the pin's tables
+     - ``test_limits_are_the_table_ranges``
+   * - negative entry and its reason
+     - a hand calculation of inv_8's falling output at 10 ps and 0.5 fF
+     - ``test_gate_return_entry_hand_value``
+   * - ``when`` of the power groups
+     - OpenSTA's report_power on one a21oi_1 against the sum of the measured event energies
+     - ``test_report_power_matches_event_energies``
+   * - history energy (``history_dependent``)
+     - second simulation of a21oi_1's B1 with A1 and A2 high, 20 ns after the opposite edge, both edges
+     - ``test_history_energy_of_a21oi_1_b1``
+   * - power against the kit (entry, group and cycle errors)
+     - hand calculations on small Liberty files of our own
+     - ``tests/unit/test_reference.py``
+
+The tests are in ``tests/flow/`` unless a path is given. A figure kind that a later cell adds gets its row, with its own check, when the cell is built. Until then it stands on ``signoff/pending`` with the cell.
+
+Each figure kind is compared at one point only, so the cases catch a fault in how a kind is formed or written, not a poor fit at other points, which validation judges. The window of the second simulation closes 1 ns after the ramp starts, about as long as gapel's window at the smallest load, because some figures keep moving on a logarithmic time scale as a floating stack node drifts. From a window of 0.7 ns to one of 20 ns (``tests/bench/second_window.py 0.7 1 5 20``), a21oi_1's hidden A1 rise with A2 and B1 low went from −3.25 fJ to −3.12 fJ, and A1's rise capacitance from 2.022 fF to 2.029 fF. gapel's settle rule bounds that drift for each doubling of the wait.
+
+
 Pool and cache
 --------------
 
@@ -488,7 +544,7 @@ Slews, loads and energies of both files are converted to ns, pF and fJ from each
 
 The median of e over all matched entries of a shipped corner must be at most 40 % (``power_median_pct`` in the spec file's ``[reference]`` section, where the floor of 0.5 fJ is ``energy_floor_fj``). It is an accuracy gate, so it fails the command and never stands on ``signoff/pending``. A cell of ours with no matched entry fails too, because an empty comparison is not a pass. A corner that the kit does not ship (tt_025C_1v20) cannot be compared, and the command stops there with its reason from the spec file.
 
-The corner's median can hide one group that is far off. When the median of e over a single matched group is more than 100 % (``group_info_pct``), the command prints an ``info:`` line with the group's count of entries, its median and its furthest entry, and writes the same as a ``group_above_info`` row. These findings are information and do not change the exit code. As an example, we swapped the hidden rise_power and fall_power tables of a21oi_1 in a copy of the CI sample's library. The medians of its six hidden groups rose from between 12 and 28 % to between 165 and 223 %, while the corner's median only rose from 13.5 % to 14.9 %. Such a swap leaves every cycle sum below unchanged, so only the group rule shows it.
+The corner's median can hide one group that is far off. When the median of e over a single matched group is more than 100 % (``group_info_pct``), the command prints an ``info:`` line with the group's count of entries, its median and its furthest entry, and writes the same as a ``group_above_info`` row. These findings are information and do not change the exit code. As an example, ``tests/flow/test_reference_groups.py`` swaps the hidden rise_power and fall_power tables of a21oi_1 in a copy of the CI sample's library. The medians of its six hidden groups rose from between 12 and 28 % to between 165 and 223 %, while the corner's median only rose from 13.5 % to 14.9 %, and the test requires the rule to flag all six. Such a swap leaves every cycle sum below unchanged, so only the group rule shows it.
 
 OpenSTA's report_power charges an arc's rise_power and fall_power once each per cycle, so the energy of a whole cycle is their sum. Where the two edges have opposite signs, as inv_8's output groups do, two small errors per entry can leave a large error in the sum. We therefore pair the rise_power and fall_power entries of the same cell, pin, related pin, kit ``when`` and our ``when`` at each kit point, and compare the sums:
 

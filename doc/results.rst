@@ -104,7 +104,7 @@ There were 1,224 published timing points, 236 off-grid timing points and 666 pub
 Sign-off
 --------
 
-``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. The open check is liberty, whose only failures are the four cells not characterised yet, each on ``signoff/pending``. The arcs check passed 48 of 48 items (delay and slew at grid points, between points and at bends, capacitance, leakage states and energy). The median error of our delays and slews against the kit's tables was 8.52 % over 1,116 entries, against a limit of 25 % for plain netlists, and inv_8 was the furthest cell at 11.3 %. The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all three entries of the planted fault (below). The lock check had nothing to compare in the fresh clone, which has no shared folder beside it, and in the developers' tree it passed.
+``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. The open check is liberty, whose only failures are the four cells not characterised yet, each on ``signoff/pending``. The arcs check passed 48 of 48 items (delay and slew at grid points, between points and at bends, capacitance, leakage states and energy). The median error of our delays and slews against the kit's tables was 8.52 % over 1,116 entries, against a limit of 25 % for plain netlists, and inv_8 was the furthest cell at 11.3 %. The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all four entries of the two planted faults (below). The lock check had nothing to compare in the fresh clone, which has no shared folder beside it, and in the developers' tree it passed.
 
 
 QA findings
@@ -249,6 +249,148 @@ Power against the kit
      - 770.4
 
 The rising outputs, inv_8's falling output and the hidden groups agree with the kit. a21oi_1's falling output does not. From A1 and from A2 our entries lie about 5.5 fJ below the kit's at every slew and load (at 0.01 ns and 0.5 fF, −0.74 fJ against +4.76 fJ from A1), and from B1 about 2.5 fJ below. Where the kit's entry is near zero that gives errors of several hundred percent, and the furthest entry is A1 at 0.2823 ns and 2.65 fF (−4.73 fJ against 0.71 fJ). A deck written apart from GAPEL's own (``tests/bench/fall_energy_check.py``, run on the build of commit d3fc3e0) gave −0.63 fJ for the A1 point, 0.11 fJ from our table, and found no window length, earlier input event or supply that gives the kit's +4.8 fJ. The drain and source areas of the kit's layout, which our twin netlist does not carry, raise that entry by 1.9 fJ in the same bench, so part of the difference lies in the netlist and part is not explained. Since sign-off simulates the same twin netlist, we keep our figures.
+
+Two groups have a median above 100 %, a21oi_1's falling output from A1 (119.27 %) and from A2 (120.96 %), and ``gapel reference`` printed both as information. No hidden group comes near the limit (28.1 % at most).
+
+The error of a whole cycle (rise_power plus fall_power at the same kit point) shows what the per-entry medians hide. Our cycle energy lies below the kit's in every output group, by about 30 % at the median.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 14 42
+
+   * - Pair
+     - Points
+     - Median (%)
+     - Furthest point (ours and kit, fJ)
+   * - inv_8 Y from A
+     - 42
+     - 31.79
+     - 0.0231 ns, 0.5 fF: 18.803 and 31.617 (40.53 %)
+   * - a21oi_1 Y from A1
+     - 49
+     - 28.29
+     - 0.1225 ns, 0.5 fF: 7.273 and 10.571 (31.20 %)
+   * - a21oi_1 Y from A2
+     - 49
+     - 30.10
+     - 0.2823 ns, 0.5 fF: 9.717 and 14.362 (32.34 %)
+   * - a21oi_1 Y from B1
+     - 49
+     - 46.92
+     - 0.1225 ns, 0.5 fF: 4.121 and 8.809 (53.22 %)
+   * - a21oi_1 hidden A1
+     - 7
+     - 76.64
+     - 1.5 ns: 0.205 and 1.085 (81.16 %)
+   * - a21oi_1 hidden A2
+     - 7
+     - 10.46
+     - 0.01 ns: 0.130 and 0.021 (21.73 %)
+   * - a21oi_1 hidden B1
+     - 7
+     - 142.73
+     - 0.0531 ns: 0.882 and 0.158 (144.84 %)
+
+The hidden cycles are a fraction of a femtojoule on both sides, so their percentages are taken against the floor of 0.5 fJ and say little. The output cycles are a different matter. At the CI grid point nearest to the issue's example (0.0531 ns and 22.75 fF), inv_8's cycle energy is 22.895 fJ against the kit's 35.210 fJ, 35.0 % below it. The two edges of an output group have opposite signs at small loads, so an entry error of a few femtojoules on one edge stays small against that edge's own entry and large against the sum. Our twins carry no drain and source areas, and in ``tests/bench/fall_energy_check.py`` the kit layout's areas raised a21oi_1's falling entry from A1 by 1.9 fJ, which is of the size of the gap. The cycle error has no limit in the specification, so it is reported and not gated, and the 40 % median gate is unchanged.
+
+
+Second simulation
+-----------------
+
+``tests/flow/test_second_simulation.py`` compares one point of every figure kind that sign-off does not simulate edge by edge with a deck of its own (see the method document, section Checks of each figure). The figures below come from ``pytest tests/flow/test_second_simulation.py -s`` on the CI build. Each energy's bound is the validation bound, 3 % or 0.5 fJ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 16 18 12
+
+   * - Figure and point
+     - Written
+     - Second simulation
+     - Bound
+   * - a21oi_1 hidden A1 rise_power, 0.1225 ns (mean of three states)
+     - −3.2004 fJ
+     - −3.1960 fJ
+     - 0.5 fJ
+   * - a21oi_1 hidden A1 fall_power, 0.1225 ns
+     - 3.4231 fJ
+     - 3.4236 fJ
+     - 0.5 fJ
+   * - a21oi_1 Y rise_power from A1, 0.1225 ns and 4.28 fF
+     - 14.8941 fJ
+     - 14.9021 fJ
+     - 0.5 fJ
+   * - a21oi_1 Y fall_power from A1, same point
+     - −7.2238 fJ
+     - −7.2317 fJ
+     - 0.5 fJ
+   * - a21oi_1 A1 rise_capacitance, 0.1 ns (largest of four states)
+     - 2.0222 fF
+     - 2.0229 fF
+     - 0.0051 fF
+   * - a21oi_1 A1 fall_capacitance, 0.1 ns
+     - 2.0362 fF
+     - 2.0364 fF
+     - 0.0051 fF
+   * - a21oi_1 A1 capacitance
+     - 2.0362 fF
+     - 2.0364 fF
+     - 0.0051 fF
+   * - inv_8 leakage_power with A high
+     - 47.7161 pW
+     - 47.7161 pW
+     - 0.4772 pW
+   * - inv_8 cell_leakage_power
+     - 37.7046 pW
+     - 37.7047 pW
+     - 0.3770 pW
+   * - a21oi_1 B1 rise with A1 and A2 high, 20 ns after B1 fell (history run)
+     - −1.2556 fJ
+     - −1.2563 fJ
+     - 0.5 fJ
+   * - a21oi_1 B1 fall, same state, 20 ns after B1 rose (history run)
+     - 1.2456 fJ
+     - 1.2460 fJ
+     - 0.5 fJ
+
+The largest difference is 0.008 fJ on an energy and 0.035 % on a capacitance. The rise and fall capacitances of A1 differ by 0.69 %, so the bound of 0.25 % can tell them apart. The two simulations close their windows 1 ns or less after the edge. ``tests/bench/second_window.py 0.7 1 5 20``, run manually on the same build, shows why that matters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Second simulation's figure against its window
+     - 0.7 ns
+     - 1 ns
+     - 5 ns
+     - 20 ns
+   * - a21oi_1 hidden A1 rise with A2 and B1 low (fJ)
+     - −3.2541
+     - −3.2337
+     - −3.1671
+     - −3.1216
+   * - a21oi_1 hidden A1 rise with B1 high (fJ)
+     - −3.1042
+     - −3.1041
+     - −3.1039
+     - −3.1031
+   * - a21oi_1 A1 rise_capacitance (fF)
+     - 2.0219
+     - 2.0229
+     - 2.0267
+     - 2.0293
+   * - a21oi_1 A1 fall_capacitance (fF)
+     - 2.0364
+     - 2.0364
+     - 2.0364
+     - 2.0364
+
+With A2 and B1 low the node between the A1 and A2 pull-downs is left floating, and after A1 rises it keeps charging from Y through the A1 device, ever more slowly, for tens of nanoseconds.
+
+
+Planted fault hidden_swapped
+----------------------------
+
+``tests/faults/hidden_swapped.patch`` makes the Liberty writer put each hidden group's fall energies in its rise_power table and its rise energies in its fall_power table, with the notes following the swapped tables. It is the one survivor of an earlier random draw of faults, and before this change only sign-off's comparison with the committed library saw it. Its entry builds the copy with ``make write`` and runs ``tests/flow/test_second_simulation.py``, which must fail on the value of a21oi_1's hidden A1 rise_power. In the sign-off run above it did. In a copy of the project patched and written with the same commands outside sign-off, at commit 9b11066, the test read 3.4231 fJ against −3.1737 fJ for rise_power and −3.2004 fJ against 3.4236 fJ for fall_power (with the 5 ns window that the test had at that commit). In the same copy ``gapel qa`` passed, ``gapel reference`` passed with a median of 14.91 %, and ``gapel validate`` found 54 of 2,126 points outside their bound, all hidden entries. Validation is not part of the fault's build. ``pytest tests/flow/test_reference_groups.py -s`` swaps the same tables in a copy of the written file, and the group rule of ``gapel reference`` flags all six hidden groups of a21oi_1 there (medians of 165.5 % to 223.0 %), while the corner's median moves only from 13.50 % to 14.91 %.
 
 
 Planted fault energy_x1000

@@ -15,13 +15,14 @@ import pytest
 # tolerances and a fixed cap), so a shared numerical error would have to survive both.
 OPTIONS = ".options method=trap reltol=1e-5 chgtol=1e-18"
 STEP = 2e-12
-EDGE = 1e-9                 # every input ramp starts here
+EDGE = 1e-9                 # every input ramp starts here, or the opposite edge of a history copy
 # Charge is integrated from just before the ramp to 1 ns after its start, about as long as
 # gapel's window at the smallest load. Some figures keep moving long after the edge, because
-# a floating stack node drifts on a logarithmic time scale. From a window of 0.7 ns to one of
-# 20 ns, a21oi_1's hidden A1 rise with A2 and B1 low went from -3.25 fJ to -3.12 fJ and A1's
-# rise capacitance from 2.022 fF to 2.029 fF, so both simulations must close their windows
-# soon after the edge. gapel's settle rule bounds that drift for each doubling of the wait.
+# a floating stack node drifts on a logarithmic time scale. From a window of 0.7 ns to one
+# of 20 ns (tests/bench/second_window.py), a21oi_1's hidden A1 rise with A2 and B1 low went
+# from -3.25 fJ to -3.12 fJ and A1's rise capacitance from 2.022 fF to 2.029 fF, so both
+# simulations must close their windows soon after the edge. gapel's settle rule bounds that
+# drift for each doubling of the wait.
 WINDOW = 1e-9
 LEAD = 0.05e-9              # the window opens this long before the ramp
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
@@ -31,6 +32,7 @@ PREFIX = "sky130_fd_sc_hd__"
 # a21oi_1's A1 is hidden while Y stays high: A2 low, or B1 high
 A1_HIDDEN = ({"A2": 0, "B1": 0}, {"A2": 0, "B1": 1}, {"A2": 1, "B1": 1})
 A1_ARC = {"A2": 1, "B1": 0}
+B1_HIDDEN = {"A1": 1, "A2": 1}
 A1_STATES = ({"A2": 0, "B1": 0}, {"A2": 0, "B1": 1}, {"A2": 1, "B1": 0}, {"A2": 1, "B1": 1})
 
 
@@ -43,15 +45,27 @@ class Copy:
     rises: bool = True
     slew: float = 0.0           # s, 20 % to 80 %
     load: float = 0.0           # F on every output
+    interval: float = 0.0       # s from the end of the opposite edge to the measured one; 0 for none
+
+    @property
+    def ramp(self):
+        return self.slew / (SLEW_HIGH - SLEW_LOW)
+
+    @property
+    def edge(self):
+        """Start of the measured ramp."""
+        return EDGE + self.ramp + self.interval if self.interval else EDGE
 
     def source(self, pin, vdd):
         node = f"{pin.lower()}_{self.name}"
         if pin != self.pin:
             # a held input gets a source too, whose current counts in leakage
             return f"V{node} {node} 0 {self.levels[pin] * vdd:g}"
-        ramp = self.slew / (SLEW_HIGH - SLEW_LOW)
         start, end = (0.0, vdd) if self.rises else (vdd, 0.0)
-        return f"V{node} {node} 0 pwl(0 {start:g} {EDGE:.6e} {start:g} {EDGE + ramp:.6e} {end:g})"
+        points = [(0.0, start), (self.edge, start), (self.edge + self.ramp, end)]
+        if self.interval:
+            points = [(0.0, end), (EDGE, end), (EDGE + self.ramp, start)] + points[1:]
+        return f"V{node} {node} 0 pwl({' '.join(f'{time:.6e} {level:g}' for time, level in points)})"
 
 
 @dataclass
@@ -65,7 +79,7 @@ class Bench:
         return self.results[name]
 
     def leakage(self, copy):
-        """Power drawn at the operating point from VPWR, VPB and every input held at VDD, in W."""
+        """Power drawn just before the measured edge from VPWR, VPB and every input held at VDD, in W."""
         held = [pin.lower() for pin, level in copy.levels.items() if level]
         return -self.vdd * sum(self.value(f"i0_{source}_{copy.name}") for source in ["vpwr", "vpb"] + held)
 
@@ -119,16 +133,15 @@ def deck(build, copies):
 
     # measures
     measures = []
-    before = EDGE - 1e-12
     for copy in copies:
         sources = ["vpwr", "vpb"] + [pin.lower() for pin in copy.levels]
         for source in sources:
-            measures.append((f"i0_{source}_{copy.name}", f"find i(v{source}_{copy.name}) at={before:.6e}"))
+            measures.append((f"i0_{source}_{copy.name}", f"find i(v{source}_{copy.name}) at={copy.edge - 1e-12:.6e}"))
             if copy.pin:
                 measures.append((f"q_{source}_{copy.name}", f"integ i(v{source}_{copy.name}) "
-                                 f"from={EDGE - LEAD:.6e} to={EDGE + WINDOW:.6e}"))
-    lines += [".control", "set num_threads=1",
-              f"tran {STEP:.3e} {EDGE + WINDOW + 10e-12:.6e} 0 {STEP:.3e}"]
+                                 f"from={copy.edge - LEAD:.6e} to={copy.edge + WINDOW:.6e}"))
+    stop = max(copy.edge for copy in copies) + WINDOW + 10e-12
+    lines += [".control", "set num_threads=1", f"tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}"]
     lines += [f"meas tran {name} {text}" for name, text in measures]
     lines += [f'echo "RESULT {name} $&{name}"' for name, _ in measures]
     lines += [".endc", ".end", ""]
@@ -152,15 +165,23 @@ def parse(output, log):
     return results
 
 
-def simulate(build, copies, folder):
-    (folder / "second.sp").write_text(deck(build, copies))
-    done = subprocess.run(["ngspice", "-b", "-n", "second.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"), stdin=subprocess.DEVNULL)
-    log = folder / "second.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode:
-        pytest.fail(f"ngspice failed on the second simulation ({done.returncode}); see {log}")
-    return Bench(build.spec.corners["tt_025C_1v80"].vdd, parse(done.stdout, log))
+def simulate(build, decks, folder):
+    """Run each named list of copies as a deck of its own, side by side; one Bench for them all."""
+    started = {}
+    for name, copies in decks.items():
+        (folder / f"{name}.sp").write_text(deck(build, copies))
+        started[name] = subprocess.Popen(["ngspice", "-b", "-n", f"{name}.sp"], cwd=folder, text=True,
+                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                         env=dict(os.environ, OMP_NUM_THREADS="1"))
+    bench = Bench(build.spec.corners["tt_025C_1v80"].vdd)
+    for name, process in started.items():
+        output, _ = process.communicate()
+        log = folder / f"{name}.log"
+        log.write_text(output)
+        if process.returncode:
+            pytest.fail(f"ngspice failed on the second simulation ({process.returncode}); see {log}")
+        bench.results.update(parse(output, log))
+    return bench
 
 
 # the chosen points
@@ -175,6 +196,7 @@ def second(build, tmp_path_factory):
     arc = build.table("a21oi_1", "Y", "A1", "internal_power", "rise_power")
     smallest = float(arc.index_2[0]) * build.cap_unit
     points = {
+        "smallest": smallest,
         "hidden_slew": middle(hidden.index_1) * build.time_unit,
         "arc_slew": middle(arc.index_1) * build.time_unit,
         "arc_load": middle(arc.index_2) * build.cap_unit,
@@ -195,6 +217,15 @@ def second(build, tmp_path_factory):
     copies["leak_high"] = Copy("leak_high", PREFIX + "inv_8", {"A": 1})
     copies["leak_low"] = Copy("leak_low", PREFIX + "inv_8", {"A": 0})
 
+    # the history check's worst state: B1 with A1 and A2 high, after the opposite edge
+    interval = build.spec.simulation["history_interval_ns"] * 1e-9
+    points["history_interval"] = interval
+    history = {}
+    for rises in (True, False):
+        name = f"history_{'rise' if rises else 'fall'}"
+        history[name] = Copy(name, cell, {"B1": 0 if rises else 1, **B1_HIDDEN}, "B1", rises,
+                             points["hidden_slew"], smallest, interval)
+
     # the ramps below assume the kit's slew thresholds, which the written header copies
     text = build.liberty_path.read_text()
     for name, value in (("slew_lower_threshold_pct_rise", 20), ("slew_upper_threshold_pct_rise", 80),
@@ -205,8 +236,8 @@ def second(build, tmp_path_factory):
             pytest.fail(f"the written Liberty file does not give {name} as {value}")
 
     folder = tmp_path_factory.mktemp("second_simulation")
-    bench = simulate(build, list(copies.values()), folder)
-    return bench, copies, points
+    bench = simulate(build, {"second": list(copies.values()), "history": list(history.values())}, folder)
+    return bench, {**copies, **history}, points
 
 
 # bounds
@@ -329,6 +360,25 @@ def test_capacitance_of_a21oi_1_a1(build, second, name):
     bound = CAPACITANCE_SHARE * direct
     discriminates(bound, direct, other)
     compare(f"a21oi_1 A1 {name} at {CAPACITANCE_SLEW * 1e9:g} ns", written, direct, bound, "fF")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_history_energy_of_a21oi_1_b1(build, second, edge):
+    bench, copies, points = second
+    # the history run of B1 with A1 and A2 high, as gapel qa reads it from the measurements
+    stored = build.run("history", "a21oi_1", "B1_A11A21", "", points["hidden_slew"] / build.time_unit,
+                       points["smallest"] / build.cap_unit)
+    if stored is None:
+        pytest.fail("the CI sample holds no history run of a21oi_1's B1 with A1 and A2 high")
+    assert stored["interval_ns"] == pytest.approx(points["history_interval"] * 1e9)
+    written = stored["supply_a" if edge == "rise" else "supply_b"] * build.energy_unit
+
+    direct = bench.supply_energy(copies[f"history_{edge}"])
+    other = bench.supply_energy(copies[f"history_{'fall' if edge == 'rise' else 'rise'}"])
+    bound = energy_bound(direct)
+    discriminates(bound, direct, other)
+    compare(f"a21oi_1 B1 {edge} when A1&A2, {points['history_interval'] * 1e9:g} ns after the opposite edge",
+            written, direct, bound, "fJ")
 
 
 def test_capacitance_of_a21oi_1_a1_is_the_larger_edge(build, second):

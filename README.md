@@ -11,7 +11,7 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 
 `make run` writes `build/lib/CORNER/gapel_CORNER.lib`, its notes file of negative entries and `build/report/CORNER/` (validation against direct runs, measurements, summary) on the published grids of `tests/cases/spec.toml` (10 slews by 9 loads). The decks load a copy of the kit's process section cut to the device kinds of the cells, which `gapel run` writes under `build/models/` and which prints the same figures as the kit's own library, digit for digit. Every ngspice run is cached in `build/cache/points/` under a key made of its own deck lines (ngspice's tolerances among them), the bytes of the models and netlist it reaches and ngspice's version, so a second `make run` simulates only what changed. `gapel run --fresh` simulates every run again.
 
-`make test` characterises the CI sample afresh, validates the written library, runs the QA rules (`gapel qa`) and the power comparison with the kit's tables (`gapel reference`), runs pytest with one pytest-xdist worker for each core that it may use, runs `signoff run signoff/ci.toml` and ends with the error histograms (`gapel histograms`), which read the sign-off run's comparison of delays and slews with the kit. The CI sample uses the spec file's smaller CI grids (`gapel run --ci-grid`, 9 slews by 8 loads between the same ends, and 7 by 6 for fa_1 and sdfxtp_1), with every point of them validated like a published one, because the six cells on the published grids are projected past the 45 minutes on 2 cores that the plan allows CI. On the CI grids the whole six-cell CI run is still projected past it, so `plan:budget:six_cell_ci` stays open (`doc/results.rst`). The committed sample `lib/gapel_tt_025C_1v80.lib` is the CI sample's library.
+`make test` characterises the CI sample afresh, validates the written library, runs the QA rules (`gapel qa`) and the power comparison with the kit's tables (`gapel reference`), runs pytest with one pytest-xdist worker for each core that it may use (among its tests, a second simulation of one point of every figure kind that sign-off does not simulate edge by edge, with decks of its own), runs `signoff run signoff/ci.toml` and ends with the error histograms (`gapel histograms`), which read the sign-off run's comparison of delays and slews with the kit. The CI sample uses the spec file's smaller CI grids (`gapel run --ci-grid`, 9 slews by 8 loads between the same ends, and 7 by 6 for fa_1 and sdfxtp_1), with every point of them validated like a published one, because the six cells on the published grids are projected past the 45 minutes on 2 cores that the plan allows CI. On the CI grids the whole six-cell CI run is still projected past it, so `plan:budget:six_cell_ci` stays open (`doc/results.rst`). The committed sample `lib/gapel_tt_025C_1v80.lib` is the CI sample's library.
 
 | Command | Reads | Writes |
 |---|---|---|
@@ -44,7 +44,7 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 | `gapel/decks/` | SPICE deck templates with `${name}` fields |
 | `tests/cases/` | inputs written here: netlists, `spec.toml`, the one-cell design for OpenSTA, small Liberty files for the unit tests |
 | `tests/faults/` | the planted faults, patches that the sign-off command applies to a copy of the project (`[[fault]]` in `signoff/ci.toml`) |
-| `tests/bench/` | benchmarks and trials run manually, never in CI: the study that chose ngspice's tolerances and the step cap, the cost of a characterisation against ngspice's analysis time, the model load of the cut process section, the six-cell cost projection, candidate CI grids of one cell, the deck-order trial, the step and settle scans, and a check of a21oi_1's edge energies with decks written apart from the package |
+| `tests/bench/` | benchmarks and trials run manually, never in CI: the study that chose ngspice's tolerances and the step cap, the cost of a characterisation against ngspice's analysis time, the model load of the cut process section, the six-cell cost projection, candidate CI grids of one cell, the deck-order trial, the step and settle scans, a check of a21oi_1's edge energies with decks written apart from the package, and the second simulation's figures against its window |
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | sign-off configuration, its limits and the pending list |
 | `lib/` | a small committed Liberty sample, the CI sample's library as `make test` writes it, compared with the rebuilt one at sign-off |
