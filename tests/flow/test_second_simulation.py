@@ -28,6 +28,7 @@ LEAD = 0.05e-9              # the window opens this long before the ramp
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 CAPACITANCE_SLEW = 0.1e-9
 PREFIX = "sky130_fd_sc_hd__"
+CORNER = "tt_025C_1v80"
 
 # a21oi_1's A1 is hidden while Y stays high: A2 low, or B1 high
 A1_HIDDEN = ({"A2": 0, "B1": 0}, {"A2": 0, "B1": 1}, {"A2": 1, "B1": 1})
@@ -102,7 +103,7 @@ def ports(netlist_text, cell):
 
 
 def deck(build, copies):
-    corner = build.spec.corners["tt_025C_1v80"]
+    corner = build.spec.corners[CORNER]
     netlists = {copy.cell for copy in copies}
     lines = [f"* second simulation of written figures at {corner.name}",
              f'.lib "{build.spec.models}" {corner.process}']
@@ -173,7 +174,7 @@ def simulate(build, decks, folder):
         started[name] = subprocess.Popen(["ngspice", "-b", "-n", f"{name}.sp"], cwd=folder, text=True,
                                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
                                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    bench = Bench(build.spec.corners["tt_025C_1v80"].vdd)
+    bench = Bench(build.spec.corners[CORNER].vdd)
     for name, process in started.items():
         output, _ = process.communicate()
         log = folder / f"{name}.log"
