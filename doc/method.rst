@@ -373,7 +373,7 @@ Checks of each figure
 
 Validation compares the written file with gapel's own direct runs, which pass through the same decks and the same bookkeeping as the tables, so it cannot see an error that both share. Every kind of figure that we write is therefore also held by a check outside that loop. Sign-off's arcs check simulates delays and transitions itself, but for energy it compares only the sum of rise_power and fall_power of one group per pin at one point, within a factor of 1.35, and for capacitance and leakage it allows the same factor. Each figure kind that it does not simulate edge by edge has a second simulation of our own or a hand calculation.
 
-The second simulation, ``tests/flow/test_second_simulation.py``, writes its own deck from the netlists. It loads the kit's combined library rather than our cut section, places one copy of the cell for each state and edge in one circuit, each with supplies of its own, and integrates with the trapezoidal rule at reltol 1e-5 and chgtol 1e-18 with a 2 ps cap, so it shares neither the templates, the schedule nor the tolerances of gapel's decks. Each energy must lie within the validation bound (3 % or 0.5 fJ), a capacitance within 0.25 % and a leakage within 1 %. Each case also asserts that its bound is less than half of the value and less than half of the gap between the two edges (or the two states), so that a factor of 2, a flipped sign or a swap would fail it.
+The second simulation, ``tests/flow/test_second_simulation.py``, writes its own deck from the netlists. It loads the kit's combined library rather than our cut section, places one copy of the cell for each state and edge in one circuit (and the two history copies in a second one), each copy with supplies of its own, and integrates with the trapezoidal rule at reltol 1e-5 and chgtol 1e-18 with a 2 ps cap, so it shares neither the templates, the schedule nor the tolerances of gapel's decks. Each energy must lie within the validation bound (3 % or 0.5 fJ), a capacitance within 0.25 % and a leakage within 1 %. Each case of one edge or one state also asserts that its bound is less than half of the value and less than half of the gap to the other edge (or, for leakage, the other state), so that a factor of 2, a flipped sign or a swap would fail it.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80 on the spec file's CI grid of 9 slews by 8 loads. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 8cb7bdb, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build of the same commit. The commits after it change only documents. The benchmarks name their own command and commit.
+These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80 on the spec file's CI grid of 9 slews by 8 loads. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 8cb7bdb, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build of the same commit. The same run of commit 073e2b5, which adds the second simulation and the group and cycle reports of ``gapel reference``, gave the same figures wherever both runs report one, and the group findings, the cycle errors, the second simulation and the planted fault hidden_swapped below come from it (the second simulation's figures from ``pytest tests/flow/test_second_simulation.py -s`` on its build). The commits after it change only documents. The benchmarks name their own command and commit.
 
 
 Validation against direct runs
@@ -291,13 +291,13 @@ The error of a whole cycle (rise_power plus fall_power at the same kit point) sh
      - 142.73
      - 0.0531 ns: 0.882 and 0.158 (144.84 %)
 
-The hidden cycles are a fraction of a femtojoule on both sides, so their percentages are taken against the floor of 0.5 fJ and say little. The output cycles are a different matter. At the CI grid point nearest to the issue's example (0.0531 ns and 22.75 fF), inv_8's cycle energy is 22.895 fJ against the kit's 35.210 fJ, 35.0 % below it. The two edges of an output group have opposite signs at small loads, so an entry error of a few femtojoules on one edge stays small against that edge's own entry and large against the sum. Our twins carry no drain and source areas, and in ``tests/bench/fall_energy_check.py`` the kit layout's areas raised a21oi_1's falling entry from A1 by 1.9 fJ, which is of the size of the gap. The cycle error has no limit in the specification, so it is reported and not gated, and the 40 % median gate is unchanged.
+The hidden cycles are a fraction of a femtojoule on both sides, so their percentages are taken against the floor of 0.5 fJ and say little. The output cycles are a different matter. At the kit's point of 0.0531 ns and 22.75 fF, inv_8's rise_power is 74.77 fJ against the kit's 86.57 fJ (13.6 % low) and its fall_power −51.87 fJ against −51.37 fJ (1.0 %), so its cycle energy is 22.90 fJ against 35.21 fJ, 35.0 % below the kit's. The two edges of an output group have opposite signs, so an error that is small against one edge's entry is large against their sum. Our twins carry no drain and source areas, and in ``tests/bench/fall_energy_check.py`` (above) the kit layout's areas raised a21oi_1's falling entry from A1 by 1.9 fJ, about half of that pair's cycle gap at the smallest load (7.27 fJ against 10.57 fJ at 0.1225 ns). The cycle error has no limit in the specification, so it is reported and not gated, and the 40 % median gate is unchanged.
 
 
 Second simulation
 -----------------
 
-``tests/flow/test_second_simulation.py`` compares one point of every figure kind that sign-off does not simulate edge by edge with a deck of its own (see the method document, section Checks of each figure). The figures below come from ``pytest tests/flow/test_second_simulation.py -s`` on the CI build. Each energy's bound is the validation bound, 3 % or 0.5 fJ.
+``tests/flow/test_second_simulation.py`` compares one point of every figure kind that sign-off does not simulate edge by edge with a deck of its own (Characterisation method, section Checks of each figure). The figures below come from ``pytest tests/flow/test_second_simulation.py -s`` on the CI build. Each energy's bound is the validation bound, 3 % or 0.5 fJ.
 
 .. list-table::
    :header-rows: 1
@@ -390,7 +390,9 @@ With A2 and B1 low the node between the A1 and A2 pull-downs is left floating, a
 Planted fault hidden_swapped
 ----------------------------
 
-``tests/faults/hidden_swapped.patch`` makes the Liberty writer put each hidden group's fall energies in its rise_power table and its rise energies in its fall_power table, with the notes following the swapped tables. It is the one survivor of an earlier random draw of faults, and before this change only sign-off's comparison with the committed library saw it. Its entry builds the copy with ``make write`` and runs ``tests/flow/test_second_simulation.py``, which must fail on the value of a21oi_1's hidden A1 rise_power. In the sign-off run above it did. In a copy of the project patched and written with the same commands outside sign-off, at commit 9b11066, the test read 3.4231 fJ against −3.1737 fJ for rise_power and −3.2004 fJ against 3.4236 fJ for fall_power (with the 5 ns window that the test had at that commit). In the same copy ``gapel qa`` passed, ``gapel reference`` passed with a median of 14.91 %, and ``gapel validate`` found 54 of 2,126 points outside their bound, all hidden entries. Validation is not part of the fault's build. ``pytest tests/flow/test_reference_groups.py -s`` swaps the same tables in a copy of the written file, and the group rule of ``gapel reference`` flags all six hidden groups of a21oi_1 there (medians of 165.5 % to 223.0 %), while the corner's median moves only from 13.50 % to 14.91 %.
+``tests/faults/hidden_swapped.patch`` makes the Liberty writer put each hidden group's fall energies in its rise_power table and its rise energies in its fall_power table, with the notes following the swapped tables. Sign-off's arcs check compares only the sum of a pin's two edges, and before this change no test or QA rule looked at the two hidden edges apart. Validation does see this patch, because the writer alone swaps the tables, but a swap in the state values that both the tables and validation's direct values are formed from would pass it. The fault's entry builds the copy with ``make write`` and runs ``tests/flow/test_second_simulation.py``, which must fail on the value of a21oi_1's hidden A1 rise_power. In the sign-off run above it did, and the log of the entry (``build/signoff/ci/faults/hidden_swapped/command.log``) gives 3.4231 fJ written against −3.1960 fJ simulated for rise_power and −3.2004 fJ against 3.4236 fJ for fall_power.
+
+A copy of the CI clone with the same patch, written with ``make write`` outside sign-off, shows what the other checks make of it. ``gapel qa`` passed with no error, ``gapel reference`` passed with a median of 14.91 % and printed eight group findings (the six hidden groups of a21oi_1 besides the two falling-output groups above), and ``gapel validate`` found 54 of 2,126 points outside their bound, the 9 published slews of each of the six hidden tables. Validation is not part of the fault's build. ``pytest tests/flow/test_reference_groups.py -s`` swaps the same tables in a copy of the written file and requires the group rule to flag all six hidden groups (medians of 165.5 % to 223.0 %), while the corner's median moves only from 13.50 % to 14.91 %.
 
 
 Planted fault energy_x1000
@@ -677,6 +679,55 @@ Each stage of ``.ci/run`` was timed from the stamps that ``.ci/run`` and ``make 
      - 279
 
 Characterisation took 2 to 3.4 times less wall time than before, because each run is cheaper (2.2 times less analysis on the CI sample) and each deck loads the cut process section in 0.3 s instead of 7 s to 10 s. The 1,307 runs are the 1,294 of the sample before and the 13 history runs. pytest runs on pytest-xdist's workers, one per core, and sign-off's fault copies now take the largest part of the sign-off stage.
+
+Commit 073e2b5 adds the second simulation, the group rule on swapped hidden tables and the fault entry hidden_swapped, and was timed the same way. The second simulation runs two decks on the kit's whole library, so it pays the library's load of 6 s to 10 s of CPU twice, and sign-off runs it once on a clean copy and once on the patched one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Stage
+     - 8cb7bdb, 8 cores (s)
+     - 073e2b5, 8 cores (s)
+     - 8cb7bdb, 2 cores (s)
+     - 073e2b5, 2 cores (s)
+   * - install
+     - 53
+     - 56
+     - 54
+     - 54
+   * - characterise the CI sample
+     - 20
+     - 21
+     - 52
+     - 57
+   * - validate, QA rules and power against the kit
+     - 14
+     - 12
+     - 13
+     - 14
+   * - pytest (597 cases and two listed misses, then 651 and two)
+     - 38
+     - 49
+     - 108
+     - 133
+   * - sign-off (three fault entries, then four)
+     - 40
+     - 63
+     - 46
+     - 106
+   * - histograms
+     - 5
+     - 5
+     - 6
+     - 7
+   * - whole run
+     - 170
+     - 207
+     - 279
+     - 371
+
+The whole run on 2 cores stays far inside the 60 minutes that CI may take.
 
 
 Cost of a characterisation
