@@ -8,6 +8,9 @@ from dataclasses import dataclass, field
 
 import pytest
 
+from gapel import liberty
+from gapel import spec as spec_module
+
 # The deck below shares nothing with gapel's templates, its schedule or its bookkeeping. It
 # loads the kit's combined library itself, places one copy of the cell for every state and
 # edge in a single circuit, each copy with supplies of its own, and runs one transient. Its
@@ -26,7 +29,6 @@ EDGE = 1e-9                 # every input ramp starts here, or the opposite edge
 WINDOW = 1e-9
 LEAD = 0.05e-9              # the window opens this long before the ramp
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
-CAPACITANCE_SLEW = 0.1e-9
 PREFIX = "sky130_fd_sc_hd__"
 CORNER = "tt_025C_1v80"
 
@@ -201,6 +203,7 @@ def second(build, tmp_path_factory):
         "hidden_slew": middle(hidden.index_1) * build.time_unit,
         "arc_slew": middle(arc.index_1) * build.time_unit,
         "arc_load": middle(arc.index_2) * build.cap_unit,
+        "capacitance_slew": build.spec.simulation["capacitance_slew"] * 1e-9,
     }
 
     cell = PREFIX + "a21oi_1"
@@ -214,7 +217,7 @@ def second(build, tmp_path_factory):
                                      points["arc_slew"], points["arc_load"])
         for number, side in enumerate(A1_STATES):
             copies[f"cap_{edge}_{number}"] = Copy(f"cap_{edge}_{number}", cell, {"A1": 0 if rises else 1, **side},
-                                                  "A1", rises, CAPACITANCE_SLEW, smallest)
+                                                  "A1", rises, points["capacitance_slew"], smallest)
     copies["leak_high"] = Copy("leak_high", PREFIX + "inv_8", {"A": 1})
     copies["leak_low"] = Copy("leak_low", PREFIX + "inv_8", {"A": 0})
 
@@ -228,13 +231,10 @@ def second(build, tmp_path_factory):
                              points["hidden_slew"], smallest, interval)
 
     # the ramps below assume the kit's slew thresholds, which the written header copies
-    text = build.liberty_path.read_text()
-    for name, value in (("slew_lower_threshold_pct_rise", 20), ("slew_upper_threshold_pct_rise", 80),
-                        ("slew_lower_threshold_pct_fall", 20), ("slew_upper_threshold_pct_fall", 80),
-                        ("slew_derate_from_library", 1)):
-        match = re.search(rf"{name}\s*:\s*([0-9.]+)\s*;", text)
-        if not match or float(match.group(1)) != value:
-            pytest.fail(f"the written Liberty file does not give {name} as {value}")
+    header = spec_module.read_header(build.liberty_path)
+    if (set(header.slew_lower.values()) != {SLEW_LOW} or set(header.slew_upper.values()) != {SLEW_HIGH}
+            or header.slew_derate != 1):
+        pytest.fail("the written Liberty file does not give slew thresholds of 20 % and 80 % and a derate of 1")
 
     folder = tmp_path_factory.mktemp("second_simulation")
     bench = simulate(build, {"second": list(copies.values()), "history": list(history.values())}, folder)
@@ -294,20 +294,18 @@ def read_leakage(path, cell, when):
     if not unit:
         pytest.fail("the written Liberty file has no readable leakage_power_unit")
     scale = float(unit.group(1)) * {"nW": 1e-9, "pW": 1e-12, "uW": 1e-6}[unit.group(2)]
-    start = text.find(f'cell ("{PREFIX}{cell}")')
-    if start < 0:
-        pytest.fail(f"the written Liberty file has no {cell}")
-    end = text.find("cell (", start + 1)
-    body = text[start:end if end > 0 else None]
+    found = [group for group in liberty.read(path).get_groups("cell")
+             if str(group.args[0]).strip('"') == PREFIX + cell]
+    if len(found) != 1:
+        pytest.fail(f"the written Liberty file has {len(found)} cells {cell}")
 
     # with no condition, the cell's own cell_leakage_power
     if not when:
-        values = re.findall(r"cell_leakage_power\s*:\s*([-+0-9.eE]+)\s*;", body)
+        values = [found[0].get("cell_leakage_power")]
     else:
-        groups = re.findall(r'leakage_power\s*\(\s*\)\s*\{\s*value\s*:\s*([-+0-9.eE]+)\s*;\s*when\s*:\s*"([^"]*)"\s*;',
-                            body)
-        values = [value for value, condition in groups if condition.replace(" ", "") == when]
-    if len(values) != 1:
+        values = [group.get("value") for group in found[0].get_groups("leakage_power")
+                  if str(group.get("when")).strip('"').replace(" ", "") == when]
+    if len(values) != 1 or values[0] is None:
         pytest.fail(f"{cell} has {len(values)} leakage values when {when or '(cell)'}")
     return float(values[0]) * scale
 
@@ -353,14 +351,14 @@ def test_output_energy_of_a21oi_1_y_from_a1(build, second, name):
 
 @pytest.mark.parametrize("name", ["rise_capacitance", "fall_capacitance"])
 def test_capacitance_of_a21oi_1_a1(build, second, name):
-    bench, copies, _ = second
+    bench, copies, points = second
     written = build.pins[(PREFIX + "a21oi_1", "A1")][name] * build.cap_unit
 
     rise, fall = (largest_capacitance(bench, copies, edge) for edge in ("rise", "fall"))
     direct, other = (rise, fall) if name == "rise_capacitance" else (fall, rise)
     bound = CAPACITANCE_SHARE * direct
     discriminates(bound, direct, other)
-    compare(f"a21oi_1 A1 {name} at {CAPACITANCE_SLEW * 1e9:g} ns", written, direct, bound, "fF")
+    compare(f"a21oi_1 A1 {name} at {points['capacitance_slew'] * 1e9:g} ns", written, direct, bound, "fF")
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -383,10 +381,10 @@ def test_history_energy_of_a21oi_1_b1(build, second, edge):
 
 
 def test_capacitance_of_a21oi_1_a1_is_the_larger_edge(build, second):
-    bench, copies, _ = second
+    bench, copies, points = second
     written = build.pins[(PREFIX + "a21oi_1", "A1")]["capacitance"] * build.cap_unit
     direct = max(largest_capacitance(bench, copies, edge) for edge in ("rise", "fall"))
-    compare(f"a21oi_1 A1 capacitance at {CAPACITANCE_SLEW * 1e9:g} ns", written, direct,
+    compare(f"a21oi_1 A1 capacitance at {points['capacitance_slew'] * 1e9:g} ns", written, direct,
             CAPACITANCE_SHARE * direct, "fF")
 
 
