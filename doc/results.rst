@@ -1,7 +1,7 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80 on the spec file's CI grid of 9 slews by 8 loads. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 8cb7bdb, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build of the same commit. The same run of commit 073e2b5, which adds the second simulation and the group and cycle reports of ``gapel reference``, gave the same figures wherever both runs report one, and the group findings, the cycle errors, the second simulation and the planted fault hidden_swapped below come from it (the second simulation's figures from ``pytest tests/flow/test_second_simulation.py -s`` on its build). The commits after it change only documents. The benchmarks name their own command and commit.
+These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80 on the spec file's CI grid of 9 slews by 8 loads. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 8cb7bdb, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build of the same commit. The same run of commit 073e2b5, which adds the second simulation and the group and cycle reports of ``gapel reference``, gave the same figures wherever both runs report one, and the group findings, the cycle errors, the second simulation and the planted fault hidden_swapped below come from it (the second simulation's figures from ``pytest tests/flow/test_second_simulation.py -s`` on its build). After it, commit b40025e changes only how the second simulation reads the written file, and its CI run gave the same figures, and the other commits change only documents. The benchmarks name their own command and commit.
 
 
 Validation against direct runs
