@@ -8,6 +8,14 @@ Today this covers the combinational cells inv_8 and a21oi_1 at tt_025C_1v80. Wha
 A measured figure in this document comes from the run named beside it. Where none is named, the inv_8 energies and the written conditions come from ``gapel run tests/cases/spec.toml --corner tt_025C_1v80`` at commit 8f219bb, and the CI sample of commit 8cb7bdb, after the change of the time step, gives the same entries within 0.1 fJ (inv_8's falling output at 10 ps reads −16.71 fJ at 0.5 fF and −982.4 fJ at 0.6 pF).
 
 
+Inputs
+------
+
+The spec file (``tests/cases/spec.toml``) names the kit's model library, the header of the kit's Liberty file, the kit's SPICE netlist of its cells (``sky130_fd_sc_hd.spice``), and the corners, grids and cells. Every command reads it whole before anything runs. It stops with the spec file's name and the reason when a file that the spec names is missing, when a corner's process is not a section (``.lib NAME``) of the model library, and when a grid has fewer than two points or a count of points that is not a whole number. The message of a process names the corner too, so a mistyped process stops at once and not inside ngspice.
+
+A cell netlist is read when the decks of its cell are made, before the cut of the process section and before any deck. Its ``.subckt`` must end with ``.ends`` before another ``.subckt`` starts, and it may hold only transistor lines (X or M). Its ports must come in the order of the kit cell's own ``.subckt`` in ``sky130_fd_sc_hd.spice``. The sign-off command places our netlist in the kit cell's port order, so a twin with the same ports in another order would be wired one way in our decks and another way at sign-off. Every device line must name a model or subcircuit that the corner's process section of the kit's model library defines (bin numbers aside). A transistor line that lost its model name would otherwise take its body node for the model and fail inside ngspice as an unknown subcircuit. Each of these errors names the netlist and the line. The set of ports must also match the spec's inputs, outputs and the four supply pins.
+
+
 Decks
 -----
 
@@ -461,10 +469,18 @@ Commands and files
      - each cell left out, with its worst miss
    * - ``build/report/CORNER/measurements.json``
      - every measurement in library units
+   * - ``build/lib/CORNER/gapel_CORNER.failed.lib`` and ``gapel_CORNER.failed.notes.csv``
+     - the library and notes of the last run whose library failed its checks, when that run came after the last good one
    * - ``build/report/CORNER/summary.json``
-     - rounds, run count and the worst share of the bound for each kind of table and point
+     - rounds, run count, the worst share of the bound for each kind of table and point, where the library went and every problem that kept it out
+   * - ``build/report/CORNER/findings.csv``
+     - the findings of the QA rules on the library of the run
    * - ``build/report/CORNER/grids.json``
      - each group's published index and the training lines that refinement added
+
+Each library that ``gapel run`` writes goes first to ``gapel_CORNER.unchecked.lib``, with its notes in ``gapel_CORNER.unchecked.notes.csv``. Validation reads that file in every round. After the last round and the history runs, the four QA rules of `QA rules`_ run on it as ``gapel qa`` would, and the negative-entry rule among them re-checks the reason of every note from the measured numbers. Only when no cell that the library keeps misses validation and no rule finds an error are the two files renamed to ``gapel_CORNER.lib`` and ``gapel_CORNER.notes.csv``, and the failed files of an earlier run are removed. Otherwise the two files are renamed to ``gapel_CORNER.failed.lib`` and ``gapel_CORNER.failed.notes.csv``, the last good library and its notes stay as they were, and ``gapel run`` prints each problem and exits with 1. When every cell misses validation there is no library to keep, so the same happens. An error part way through the run (a failed ngspice run, a table of the wrong shape, a garbled netlist) sets aside whatever was written in the same way, exits with 2 and says which library stayed in place. Every error of the writer names the library file, the cell, the pin, the related pin of an arc and the table, and so does every error in reading a table back.
+
+``gapel write`` writes the library and its notes in place with no check, from the stored measurements of a run whose library passed its checks. The planted faults build their copies with it, so that the check under test meets the fault rather than the run's own checks.
 
 The other commands read what ``gapel run`` left in the build folder and simulate nothing.
 

@@ -1,7 +1,6 @@
 """Decks for the events of a cell, and their measurements in library units."""
 
 import itertools
-import re
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -9,6 +8,7 @@ from string import Template
 import numpy as np
 
 from . import cells as logic
+from . import netlist as netlist_module
 from .pool import Run
 from .spec import TOLERANCES
 
@@ -91,28 +91,6 @@ class LeakagePoint:
         return f"leakage {self.cell} " + " ".join(f"{p}={int(v)}" for p, v in self.state)
 
 
-def netlist_ports(path, full_name):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"netlist {path} is missing")
-    text = path.read_text()
-    match = re.search(rf"^\s*\.subckt\s+{re.escape(full_name)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise MeasurementError(f"{path}: no .subckt {full_name}")
-    if not re.search(r"^\s*\.ends", text, re.M | re.I):
-        raise MeasurementError(f"{path}: .subckt {full_name} has no .ends")
-    if not re.search(r"^\s*[XM]\S*\s", text[match.end():], re.M | re.I):
-        raise MeasurementError(f"{path}: .subckt {full_name} holds no device")
-    return match.group(1).split()
-
-
-def netlist_devices(path, full_name):
-    """Number of device lines inside the cell's .subckt."""
-    text = Path(path).read_text()
-    body = re.search(rf"^\s*\.subckt\s+{re.escape(full_name)}\b.*?$(.*?)^\s*\.ends", text, re.M | re.I | re.S)
-    return len(re.findall(r"^\s*[XM]\S*\s", body.group(1), re.M | re.I)) if body else 0
-
-
 class Characteriser:
     """Builds decks for one cell at one corner and turns ngspice results into library units."""
 
@@ -124,11 +102,14 @@ class Characteriser:
         # the .lib file of the decks, the kit's own unless a cut copy of its section is given
         self.library = Path(library).resolve() if library else spec.models
         self.header = spec.header
-        self.ports = netlist_ports(self.netlist, cell.full_name)
-        self.devices = netlist_devices(self.netlist, cell.full_name)
+        read = netlist_module.read_checked(self.netlist, cell.full_name, spec.kit_netlist, spec.models,
+                                           corner.process)
+        self.ports = read.ports
+        self.devices = len(read.devices)
         expected = set(cell.inputs) | set(cell.outputs) | {"VPWR", "VPB", "VGND", "VNB"}
         if set(self.ports) != expected:
-            raise MeasurementError(f"{self.netlist}: ports {self.ports} differ from the spec's {sorted(expected)}")
+            raise MeasurementError(f"{self.netlist}:{read.line}: ports {' '.join(self.ports)} differ from the "
+                                   f"spec's {' '.join(sorted(expected))} ({spec.path}, cell {cell.name})")
         if not self.header.split_model:
             raise MeasurementError("the kit header does not use the split switching-power model, "
                                    "which is the only energy convention GAPEL writes")

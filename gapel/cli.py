@@ -6,12 +6,12 @@ import time
 from pathlib import Path
 
 from . import cells, characterise as characterise_module, fit, flow, liberty, ngspice, qa, reference, report
-from . import section, spec as spec_module, validate
+from . import netlist, section, spec as spec_module, validate
 from .pool import Pool
 
 CI_CELLS = ["inv_8", "a21oi_1"]
 ERRORS = (spec_module.SpecError, cells.LogicError, characterise_module.MeasurementError, fit.FitError,
-          flow.FlowError, liberty.LibertyError, ngspice.SimulationError, qa.QAError,
+          flow.FlowError, liberty.LibertyError, netlist.NetlistError, ngspice.SimulationError, qa.QAError,
           reference.ReferenceError, report.ReportError, section.SectionError, validate.ValidationError)
 
 
@@ -38,7 +38,22 @@ def characterise(args):
         for cell in summary["left_out"]:
             print(f"  left out of the library: {cell} (see left_out.csv)")
         status |= check_left_out(summary, args.pending)
+        status |= report_library(summary)
     return status
+
+
+def report_library(summary):
+    """Where the corner's library went; 1 when it failed its checks."""
+    if not summary["problems"]:
+        print(f"  wrote {summary['library']}")
+        return 0
+    for problem in summary["problems"]:
+        print(f"error: {problem}")
+    aside = f", and is set aside as {summary['set_aside']}" if summary["set_aside"] else ""
+    good = (f"{summary['last_good']} is left as it was" if summary["last_good"]
+            else "no library of this corner was written before")
+    print(f"error: {summary['corner']}: the library of this run failed its checks{aside}; {good}")
+    return 1
 
 
 def check_left_out(summary, pending_path):
@@ -231,6 +246,8 @@ def main(argv=None):
         return args.handler(args)
     except ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
+        for note in getattr(error, "__notes__", []):
+            print(f"  {note}", file=sys.stderr)
         return 2
 
 

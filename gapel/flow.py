@@ -80,7 +80,7 @@ def build_models(spec, corner, names, netlists, build=None):
 
 def take_written_index(models, path):
     """Give each group the index written in the file, which refinement may have grown."""
-    tables = liberty.tables(liberty.read(path))
+    tables = liberty.tables(liberty.read(path), path)
     for model in models:
         name = model.cell.full_name
         for group in model.arc_groups:
@@ -265,21 +265,83 @@ def history_runs(models, pool, store, label):
     return points
 
 
+def library_checks(spec, corner, path, notes_path, build, netlists, records):
+    """Why a written library may not take the place of the last good one: validation misses
+    among its cells and the error findings of the QA rules, which also re-check every note."""
+    from . import qa   # qa reads the stored run through this module, so it is imported late
+
+    problems = [f"validation: {r.cell} {r.related}->{r.pin} {r.table} at {r.slew:.4g} ns, {r.load:.4g} pF "
+                f"is {r.ratio:.2f} of its bound" for r in records if not r.ok]
+    findings = qa.check(spec, corner.name, path, notes_path, build, netlists)
+    report = Path(build) / "report" / corner.name
+    qa.write(findings, report / "findings.csv")
+    for finding in findings:
+        if finding.severity == "error":
+            problems.append(f"{finding.rule}: {finding.cell} {finding.pin}"
+                            + (f" from {finding.related}" if finding.related else "")
+                            + f" {finding.edge}, {finding.detail}")
+    return problems
+
+
+def set_aside(unchecked, failed):
+    """Rename the files of a run that failed, so the last good library stays where it was."""
+    for source, target in zip(unchecked, failed):
+        if source.is_file():
+            source.replace(target)
+
+
 def run_corner(spec, corner_name, names, build, pool, netlists):
+    """Characterise, write and validate one corner.
+
+    Every library of the run is written under an unchecked name. It takes the place of the last
+    good library only when validation and the QA rules pass. Otherwise it is renamed to the
+    failed name beside the good one, which stays as it was.
+    """
     corner = spec.corner(corner_name)
     build = Path(build)
+    folder = build / "lib" / corner.name
+    final = liberty.library_paths(folder, corner.name)
+    unchecked = liberty.library_paths(folder, corner.name, "unchecked")
+    failed = liberty.library_paths(folder, corner.name, "failed")
+    try:
+        summary, models, store, problems = checked_corner(spec, corner, names, build, pool, netlists, unchecked)
+    except BaseException as error:
+        set_aside(unchecked, failed)
+        if failed[0].is_file():
+            error.add_note(f"the library that this run wrote is {failed[0]}")
+        error.add_note(f"{final[0]} is left as it was" if final[0].is_file() else f"{final[0]} was never written")
+        raise
+
+    if problems:
+        set_aside(unchecked, failed)
+        summary["library"] = ""
+        summary["set_aside"] = str(failed[0]) if failed[0].is_file() else ""
+        summary["last_good"] = str(final[0]) if final[0].is_file() else ""
+    else:
+        for source, target in zip(unchecked, final):
+            source.replace(target)
+        for stale in failed:
+            stale.unlink(missing_ok=True)
+        summary["library"] = str(final[0])
+    summary["problems"] = problems
+    (build / "report" / corner.name / "summary.json").write_text(json.dumps(summary, indent=2))
+    return summary, models, store
+
+
+def checked_corner(spec, corner, names, build, pool, netlists, unchecked):
     models = build_models(spec, corner, names, netlists, build)
     characterisers = {model.cell.name: model.characteriser for model in models}
     store = {}
     rounds = int(spec.simulation["refine_rounds"])
     report = build / "report" / corner.name
     report.mkdir(parents=True, exist_ok=True)
+    folder = unchecked[0].parent
     history = []
 
     for round_number in range(rounds + 1):
         points = [point for model in models for point in model.points()]
         measure_module.measure(pool, characterisers, points, store, label=f"{corner.name} round {round_number}")
-        path, notes_path, _ = liberty.write_library(spec, corner, models, store, build / "lib" / corner.name)
+        path, notes_path, _ = liberty.write_library(spec, corner, models, store, folder, "unchecked")
         records = validate.validate(path, spec.header, models, store, corner.vdd)
         misses = [r for r in records if not r.ok]
         history.append({"round": round_number, "records": len(records), "misses": len(misses)})
@@ -292,14 +354,12 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
     checked = history_runs(models, pool, store, f"{corner.name} history")
 
     left_out = sorted({r.cell for r in misses})
-    if left_out:
-        kept = [model for model in models if model.cell.full_name not in left_out]
-        if kept:
-            path, notes_path, _ = liberty.write_library(spec, corner, kept, store, build / "lib" / corner.name)
-            records = validate.validate(path, spec.header, kept, store, corner.vdd)
-        else:
-            path.unlink()
-            records = []
+    kept = [model for model in models if model.cell.full_name not in left_out]
+    if left_out and kept:
+        path, notes_path, _ = liberty.write_library(spec, corner, kept, store, folder, "unchecked")
+        records = validate.validate(path, spec.header, kept, store, corner.vdd)
+    elif left_out:
+        records = []
     validate.write_records(records, report / "validation.csv")
     with open(report / "left_out.csv", "w", newline="") as handle:
         out = csv.writer(handle)
@@ -321,4 +381,8 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
                                               "table_value": r.table_value, "direct": r.direct}
                          for (family, kind), r in validate.worst(records).items()}}
     (report / "summary.json").write_text(json.dumps(summary, indent=2))
-    return summary, models, store
+
+    if not kept:
+        return summary, models, store, ["every cell missed validation, so no library was written"]
+    problems = library_checks(spec, corner, path, notes_path, build, netlists, records)
+    return summary, models, store, problems

@@ -69,6 +69,13 @@ class Writer:
         return self.templates[key]
 
     def table(self, group, kind, table, indent):
+        expected = (len(table.index_1),) + (() if table.index_2 is None else (len(table.index_2),))
+        values = np.asarray(table.values, dtype=float)
+        if values.shape != expected:
+            raise LibertyError(f"table {group} has shape {values.shape}, expected {expected}")
+        if not np.all(np.isfinite(values)):
+            raise LibertyError(f"table {group} holds a value that is not a finite number")
+
         pad = " " * indent
         name = self.template(kind, table)
         lines = [f'{pad}{group} ("{name}") {{', f'{pad}    index_1("{row(table.index_1)}");']
@@ -212,33 +219,43 @@ class CellWriter:
         for group in model.arc_groups:
             if group.output != out:
                 continue
-            tables = group.tables(store, self.vdd)
-            direct = group.direct_tables(store, self.vdd)
-            lines += ["        internal_power () {", f'            related_pin : "{group.pin}";']
-            when = fit.when(cell, group)
-            if when:
-                lines.append(f'            when : "{when}";')
-            for name in ("rise_power", "fall_power"):
-                rises = name == "rise_power"
-                lines += self.writer.table(name, "power_outputs", Table(group.slews, group.loads, tables[name]), 12)
-                # the input edge that makes this output edge; either edge for a non-unate arc
-                if group.sense == "non_unate":
-                    c_in = caps[group.pin]["capacitance"]
-                else:
-                    input_rises = rises == (group.sense == "positive_unate")
-                    c_in = caps[group.pin]["rise_capacitance" if input_rises else "fall_capacitance"]
-                supply = direct[f"{'rise' if rises else 'fall'}_supply"]
-                for i, slew in enumerate(group.slews):
-                    for j, load in enumerate(group.loads):
-                        self.note(cell.full_name, out, group.pin, name, slew, load, tables[name][i, j],
-                                  supply[i, j], c_in, True, rises)
-            lines.append("        }")
-            lines += ["        timing () {", f'            related_pin : "{group.pin}";',
-                      f'            timing_sense : "{group.sense}";', '            timing_type : "combinational";']
-            for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                lines += self.writer.table(name, "delay", Table(group.slews, group.loads, tables[name]), 12)
-            lines.append("        }")
+            try:
+                lines += self.arc(model, store, group, caps)
+            except (LibertyError, fit.FitError) as error:
+                raise LibertyError(f"arc from {group.pin}: {error}") from error
         return lines + ["    }"]
+
+    def arc(self, model, store, group, caps):
+        """Power and timing groups of one arc."""
+        cell, out = model.cell, group.output
+        lines = []
+        tables = group.tables(store, self.vdd)
+        direct = group.direct_tables(store, self.vdd)
+        lines += ["        internal_power () {", f'            related_pin : "{group.pin}";']
+        when = fit.when(cell, group)
+        if when:
+            lines.append(f'            when : "{when}";')
+        for name in ("rise_power", "fall_power"):
+            rises = name == "rise_power"
+            lines += self.writer.table(name, "power_outputs", Table(group.slews, group.loads, tables[name]), 12)
+            # the input edge that makes this output edge; either edge for a non-unate arc
+            if group.sense == "non_unate":
+                c_in = caps[group.pin]["capacitance"]
+            else:
+                input_rises = rises == (group.sense == "positive_unate")
+                c_in = caps[group.pin]["rise_capacitance" if input_rises else "fall_capacitance"]
+            supply = direct[f"{'rise' if rises else 'fall'}_supply"]
+            for i, slew in enumerate(group.slews):
+                for j, load in enumerate(group.loads):
+                    self.note(cell.full_name, out, group.pin, name, slew, load, tables[name][i, j],
+                              supply[i, j], c_in, True, rises)
+        lines.append("        }")
+        lines += ["        timing () {", f'            related_pin : "{group.pin}";',
+                  f'            timing_sense : "{group.sense}";', '            timing_type : "combinational";']
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            lines += self.writer.table(name, "delay", Table(group.slews, group.loads, tables[name]), 12)
+        lines.append("        }")
+        return lines
 
     def cell(self, model, store):
         cell = model.cell
@@ -251,13 +268,26 @@ class CellWriter:
                       f'        when : "{state_text(state)}";', "    }"]
         lines += ["    " + line for line in pg_pins()]
         for pin in cell.inputs:
-            lines += self.input_pin(model, store, pin, caps[pin])
+            lines += self.pin(f"input pin {pin}", self.input_pin, model, store, pin, caps[pin])
         for out in cell.outputs:
-            lines += self.output_pin(model, store, out, caps)
+            lines += self.pin(f"output pin {out}", self.output_pin, model, store, out, caps)
         return lines + ["}"]
 
+    @staticmethod
+    def pin(where, write, *args):
+        try:
+            return write(*args)
+        except (LibertyError, fit.FitError) as error:
+            raise LibertyError(f"{where}: {error}") from error
 
-def write_library(spec, corner, models, store, folder):
+
+def library_paths(folder, corner_name, state=""):
+    """The Liberty file and its notes file; a state (unchecked, failed) goes into both names."""
+    stem = f"gapel_{corner_name}" + (f".{state}" if state else "")
+    return Path(folder) / f"{stem}.lib", Path(folder) / f"{stem}.notes.csv"
+
+
+def write_library(spec, corner, models, store, folder, state=""):
     """gapel_CORNER.lib and its notes file, each written beside and renamed into place."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -265,15 +295,19 @@ def write_library(spec, corner, models, store, folder):
     writer = Writer(name, spec.header, corner)
     notes = []
     cells = CellWriter(writer, spec.header, corner.vdd, notes)
+    path, notes_path = library_paths(folder, corner.name, state)
     for model in models:
-        writer.add_cell(cells.cell(model, store))
-    path = folder / f"{name}.lib"
-    notes_path = folder / f"{name}.notes.csv"
+        try:
+            writer.add_cell(cells.cell(model, store))
+        except (LibertyError, fit.FitError) as error:
+            raise LibertyError(f"{path}: cell {model.cell.full_name}, {error}") from error
+        except KeyError as error:
+            raise LibertyError(f"{path}: cell {model.cell.full_name} has no measurement {error}") from error
 
     # a failure leaves the last whole files in place
-    partial = folder / f".{name}.lib.partial"
+    partial = folder / f".{path.name}.partial"
     partial.write_text(writer.text())
-    partial_notes = folder / f".{name}.notes.partial"
+    partial_notes = folder / f".{notes_path.name}.partial"
     notes_module.write(notes, partial_notes)
     partial.replace(path)
     partial_notes.replace(notes_path)
@@ -325,7 +359,16 @@ def _table(group):
     return Table(index_1, index_2, values)
 
 
-def tables(library):
+def _read_table(group, source, cell, pin, related):
+    try:
+        return _table(group)
+    except LibertyError as error:
+        where = f"{source}: " if source else ""
+        arc = f" from {related}" if related else ""
+        raise LibertyError(f"{where}cell {cell}, pin {pin}{arc}: {error}") from error
+
+
+def tables(library, source=""):
     """Every table, keyed by (cell, pin, related_pin, group kind, table name, when)."""
     out = {}
     for cell in library.get_groups("cell"):
@@ -338,14 +381,16 @@ def tables(library):
                 for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     group = timing.get_groups(table)
                     if group:
-                        out[(cell_name, pin_name, related, "timing", table, when)] = _table(group[0])
+                        out[(cell_name, pin_name, related, "timing", table, when)] = _read_table(
+                            group[0], source, cell_name, pin_name, related)
             for power in pin.get_groups("internal_power"):
                 related = _text(power.get("related_pin"))
                 when = _text(power.get("when"))
                 for table in ("rise_power", "fall_power"):
                     group = power.get_groups(table)
                     if group:
-                        out[(cell_name, pin_name, related, "internal_power", table, when)] = _table(group[0])
+                        out[(cell_name, pin_name, related, "internal_power", table, when)] = _read_table(
+                            group[0], source, cell_name, pin_name, related)
     return out
 
 

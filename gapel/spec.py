@@ -68,6 +68,7 @@ class Spec:
     path: Path
     models: Path
     header_path: Path
+    kit_netlist: Path           # the kit's SPICE netlist of its cells, for their port order
     kit_liberty: str
     prefix: str
     corners: dict
@@ -103,6 +104,27 @@ def expand(text):
     if "$" in out:
         raise SpecError(f"unset variable in {text!r}")
     return Path(out)
+
+
+def library_sections(path):
+    """Names of the sections (.lib NAME ... .endl) of a SPICE model library, in lower case."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"kit model library {path} is missing")
+    names = set()
+    for line in path.read_bytes().decode("latin-1").splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            names.add(words[1].lower())
+    return names
+
+
+def grid_points(path, name, points):
+    if isinstance(points, bool) or not isinstance(points, int):
+        raise SpecError(f"{path}: grid {name} points = {points!r} is not a whole number")
+    if points < 2:
+        raise SpecError(f"{path}: grid {name} needs at least two points, and has {points}")
+    return points
 
 
 def geometric(first, last, points):
@@ -189,11 +211,12 @@ def load(path, ci_grid=False):
             corners[corner.name] = corner
         grids = {}
         for name, grid in data["grid"].items():
-            points = grid["points"]
+            points = grid_points(path, name, grid["points"])
             if ci_grid:
                 # the CI sample keeps each grid's ends with fewer points
-                points = data["ci_grid"]["slew_points" if name == "slew" else "load_points"]
-            if not isinstance(points, int) or points < 2 or not 0 < grid["first"] < grid["last"]:
+                key = "slew_points" if name == "slew" else "load_points"
+                points = grid_points(path, f"{name} ([ci_grid] {key})", data["ci_grid"][key])
+            if not 0 < grid["first"] < grid["last"]:
                 raise SpecError(f"{path}: grid {name} is not increasing")
             grids[name] = geometric(grid["first"], grid["last"], points)
         cells = data["cell"]
@@ -237,11 +260,23 @@ def load(path, ci_grid=False):
             raise SpecError(f"{path}: step_cap_least_ps must lie below step_cap_greatest_ps")
         if "slew" not in grids:
             raise SpecError(f"{path}: no slew grid")
+        header_path = expand(kit["header"])
+        models = expand(kit["models"])
+        kit_netlist = expand(kit["netlist"])
+        kit_liberty, prefix = kit["liberty"], kit["prefix"]
     except KeyError as error:
         raise SpecError(f"{path}: missing key {error}") from error
 
-    header_path = expand(kit["header"])
-    return Spec(path=path, models=expand(kit["models"]), header_path=header_path,
-                kit_liberty=kit["liberty"], prefix=kit["prefix"], corners=corners, grids=grids,
+    if not models.is_file():
+        raise SpecError(f"{path}: the kit's model library {models} is missing")
+    sections = library_sections(models)
+    for corner in corners.values():
+        if corner.process.lower() not in sections:
+            raise SpecError(f"{path}: corner {corner.name} names process {corner.process!r}, which is no "
+                            f"section of the kit's model library {models}")
+    if not kit_netlist.is_file():
+        raise SpecError(f"{path}: the kit's cell netlist {kit_netlist} is missing")
+    return Spec(path=path, models=models, header_path=header_path, kit_netlist=kit_netlist,
+                kit_liberty=kit_liberty, prefix=prefix, corners=corners, grids=grids,
                 cells=cells, simulation=simulation, qa=data["qa"], reference=data["reference"],
                 header=read_header(header_path), cell_grids=cell_grids)

@@ -135,7 +135,7 @@ def validate_hidden(tables, header, full_name, group, store):
 def validate(path, header, models, store, vdd):
     """Compare every table of the written file that the models describe with direct runs."""
     library = liberty.read(path)
-    tables = liberty.tables(library)
+    tables = liberty.tables(library, path)
     records = []
     for model in models:
         for group in model.arc_groups:

@@ -3,6 +3,7 @@
 [kit]
 models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 header = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+netlist = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 liberty = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 prefix = "sky130_fd_sc_hd__"
 

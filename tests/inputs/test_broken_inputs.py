@@ -1,4 +1,4 @@
-"""A broken input stops `gapel run` with a clear message and leaves the library already written."""
+"""A broken input stops `gapel run` with a message that names the file, and leaves the library already written."""
 
 import re
 import shutil
@@ -38,9 +38,9 @@ def good(tmp_path, pool_workers):
     return tmp_path, spec, netlists, library, library.read_bytes(), pool_workers
 
 
-def broken_run(good, spec=None, netlists=None):
+def broken_run(good, spec=None, netlists=None, cells="inv_8"):
     folder, good_spec, good_netlists, library, before, workers = good
-    result = gapel("run", str(spec or good_spec), "--corner", "tt_025C_1v80", "--cells", "inv_8",
+    result = gapel("run", str(spec or good_spec), "--corner", "tt_025C_1v80", "--cells", cells,
                    "--build", str(folder / "build"), "--netlists", str(netlists or good_netlists),
                    "--workers", str(workers), "--fresh", cwd=ROOT)
     assert result.returncode != 0
@@ -56,14 +56,33 @@ def test_missing_netlist(good, tmp_path):
 def test_garbled_netlist(good, tmp_path):
     (tmp_path / f"{CELL}.spice").write_text(".subckt sky130_fd_sc_hd__inv_8 A VGND VNB VPB VPWR Y\nthis is not spice\n")
     message = broken_run(good, netlists=tmp_path)
-    assert ".ends" in message or "no device" in message
+    assert f"{tmp_path / CELL}.spice:2: this is not a transistor" in message
+
+
+def test_netlist_without_ends(good, tmp_path):
+    text = (ROOT / "tests/cases/netlists" / f"{CELL}.spice").read_text().replace(".ends", "")
+    (tmp_path / f"{CELL}.spice").write_text(text)
+    message = broken_run(good, netlists=tmp_path)
+    assert f"{tmp_path / CELL}.spice:2: .subckt {CELL} has no .ends" in message
 
 
 def test_wrong_ports(good, tmp_path):
     text = (ROOT / "tests/cases/netlists" / f"{CELL}.spice").read_text().replace(" VPWR Y", " VPWR Z", 1)
     (tmp_path / f"{CELL}.spice").write_text(text)
     message = broken_run(good, netlists=tmp_path)
-    assert "ports" in message
+    assert f"{tmp_path / CELL}.spice:2: ports A VGND VNB VPB VPWR Z are not in the kit cell's order" in message
+
+
+def test_ports_in_another_order(good, tmp_path):
+    # the sign-off command wires the netlist in the kit cell's port order
+    name = "sky130_fd_sc_hd__a21oi_1"
+    text = (ROOT / "tests/cases/netlists" / f"{name}.spice").read_text()
+    netlists = netlists_with(tmp_path, (ROOT / "tests/cases/netlists" / f"{CELL}.spice").read_text())
+    (netlists / f"{name}.spice").write_text(text.replace(" A1 A2 B1 VGND", " B1 A2 A1 VGND", 1))
+    message = broken_run(good, netlists=netlists, cells="a21oi_1")
+    assert (f"{netlists / name}.spice:2: ports B1 A2 A1 VGND VNB VPB VPWR Y are not in the kit cell's order "
+            "A1 A2 B1 VGND VNB VPB VPWR Y") in message
+    assert "is left as it was" in message
 
 
 def netlists_with(folder, text):
@@ -87,7 +106,17 @@ def test_unknown_device(good, tmp_path):
     text = text.replace("sky130_fd_pr__nfet_01v8", "nokit_nfet", 1)
     netlists = netlists_with(tmp_path, text)
     message = broken_run(good, netlists=netlists)
-    assert f"device nokit_nfet in {netlists / CELL}.spice" in message
+    assert f"{netlists / CELL}.spice:3: device XN0 names nokit_nfet, which section tt of the kit's model" in message
+
+
+def test_transistor_without_its_model(good, tmp_path):
+    text = (ROOT / "tests/cases/netlists" / f"{CELL}.spice").read_text()
+    text = text.replace("XN1 VGND A Y VNB sky130_fd_pr__nfet_01v8", "XN1 VGND A Y VNB", 1)
+    netlists = netlists_with(tmp_path, text)
+    message = broken_run(good, netlists=netlists)
+    assert f"{netlists / CELL}.spice:4: device XN1 names VNB, which section tt of the kit's model" in message
+    # no deck was built
+    assert not (good[0] / "build" / "runs").exists()
 
 
 def test_garbled_spec(good, tmp_path):
@@ -113,3 +142,20 @@ def test_missing_kit_models(good, tmp_path):
     spec.write_text(text)
     message = broken_run(good, spec=spec)
     assert "nokit.lib.spice" in message and "missing" in message
+
+
+def test_process_that_the_kit_lacks(good, tmp_path):
+    text = small_spec(tmp_path).read_text().replace('process = "tt"', 'process = "nokit"', 1)
+    spec = tmp_path / "spec.toml"
+    spec.write_text(text)
+    message = broken_run(good, spec=spec)
+    assert (f"{spec}: corner tt_025C_1v80 names process 'nokit', which is no section of the kit's model library"
+            in message)
+
+
+def test_grid_without_points(good, tmp_path):
+    text = small_spec(tmp_path).read_text()
+    spec = tmp_path / "spec.toml"
+    spec.write_text(re.sub(r"points = 3", "points = 0", text, count=1))
+    message = broken_run(good, spec=spec)
+    assert f"{spec}: grid slew needs at least two points, and has 0" in message

@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -88,9 +91,11 @@ def test_read_garbled_file(tmp_path, text):
         liberty.read(path)
 
 
+CORNER = spec.Corner("tt_025C_1v80", "tt", 1.8, 25.0, True)
+
+
 def written_library(header):
-    corner = spec.Corner("tt_025C_1v80", "tt", 1.8, 25.0, True)
-    writer = liberty.Writer("gapel_unit", header, corner)
+    writer = liberty.Writer("gapel_unit", header, CORNER)
     slews = np.array([0.01, 0.1, 1.5])
     loads = np.array([0.0005, 0.005])
     delay = Table(slews, loads, np.array([[0.0123456789, 0.05], [0.0456, 0.0789], [0.3125, 0.4]]))
@@ -147,3 +152,40 @@ def test_scalar_table_is_an_error(tmp_path, header):
     path.write_text(text)
     with pytest.raises(liberty.LibertyError, match="cell_fall .* has no index_1"):
         liberty.tables(liberty.read(path))
+
+
+def test_table_of_the_wrong_shape_names_cell_pin_and_file(tmp_path, header):
+    text, written = written_library(header)
+    rows = ", \\\n".join(f'"{liberty.row(values)}"' for values in written["delay"].values.T)
+    text = re.sub(r'(cell_rise \("[^"]*"\) \{\s*index_1\("[^"]*"\);\s*index_2\("[^"]*"\);\s*values\()[^;]*\);',
+                  lambda match: match.group(1) + rows + ");", text, count=1)
+    path = tmp_path / "gapel_unit.lib"
+    path.write_text(text)
+    with pytest.raises(liberty.LibertyError, match=rf"{path}: cell unit__inv_1, pin Y from A: table cell_rise has "
+                                                   r"shape \(2, 3\), expected \(3, 2\)"):
+        liberty.tables(liberty.read(path), path)
+
+
+@pytest.mark.parametrize("values, message", [
+    (np.zeros((2, 3)), r"table cell_rise has shape \(2, 3\), expected \(3, 2\)"),
+    (np.zeros(6), r"table cell_rise has shape \(6,\), expected \(3, 2\)"),
+    (np.array([[0.1, 0.2], [0.3, np.inf], [0.5, 0.6]]), "table cell_rise holds a value that is not a finite number"),
+])
+def test_writer_refuses_a_broken_table(header, values, message):
+    writer = liberty.Writer("gapel_unit", header, CORNER)
+    table = Table(np.array([0.01, 0.1, 1.0]), np.array([0.0005, 0.005]), values)
+    with pytest.raises(liberty.LibertyError, match=message):
+        writer.table("cell_rise", "delay", table, 12)
+
+
+def test_writer_takes_a_table_of_the_right_shape(header):
+    writer = liberty.Writer("gapel_unit", header, CORNER)
+    table = Table(np.array([0.01, 0.1, 1.0]), np.array([0.0005, 0.005]), np.zeros((3, 2)))
+    assert writer.table("cell_rise", "delay", table, 12)[0].startswith('            cell_rise ("gapel_delay_3x2_0")')
+
+
+def test_library_paths():
+    assert liberty.library_paths("lib", "tt_025C_1v80") == (
+        Path("lib/gapel_tt_025C_1v80.lib"), Path("lib/gapel_tt_025C_1v80.notes.csv"))
+    assert liberty.library_paths("lib", "tt_025C_1v80", "failed") == (
+        Path("lib/gapel_tt_025C_1v80.failed.lib"), Path("lib/gapel_tt_025C_1v80.failed.notes.csv"))

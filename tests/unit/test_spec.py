@@ -108,7 +108,8 @@ def test_ci_grid_missing_or_too_small(unit_cases, tmp_path):
     with pytest.raises(SpecError, match="missing key 'ci_grid'"):
         spec.load(unit_cases / "spec_small.toml", ci_grid=True)
     path = variant(unit_cases, tmp_path, "[simulation]", "[ci_grid]\nslew_points = 1\nload_points = 2\n\n[simulation]")
-    with pytest.raises(SpecError, match="grid slew is not increasing"):
+    spec.load(path)
+    with pytest.raises(SpecError, match=r"grid slew \(\[ci_grid\] slew_points\) needs at least two points, and has 1"):
         spec.load(path, ci_grid=True)
 
 
@@ -156,11 +157,69 @@ def test_unknown_corner(unit_cases):
     ("first = 0.01\nlast = 1.5", "first = 1.5\nlast = 0.01"),
     ("first = 0.01\nlast = 1.5", "first = 0.01\nlast = 0.01"),
     ("first = 0.01\nlast = 1.5", "first = 0.0\nlast = 1.5"),
-    ("last = 1.5\npoints = 4", "last = 1.5\npoints = 1"),
 ])
 def test_grid_not_increasing(unit_cases, tmp_path, old, new):
     path = variant(unit_cases, tmp_path, old, new)
     with pytest.raises(SpecError, match="grid slew is not increasing"):
+        spec.load(path)
+
+
+@pytest.mark.parametrize("points, message", [
+    ("1", "grid slew needs at least two points, and has 1"),
+    ("0", "grid slew needs at least two points, and has 0"),
+    ("-3", "grid slew needs at least two points, and has -3"),
+    ("10.5", "grid slew points = 10.5 is not a whole number"),
+    ('"ten"', "grid slew points = 'ten' is not a whole number"),
+    ("true", "grid slew points = True is not a whole number"),
+])
+def test_grid_needs_two_points(unit_cases, tmp_path, points, message):
+    path = variant(unit_cases, tmp_path, "last = 1.5\npoints = 4", f"last = 1.5\npoints = {points}")
+    with pytest.raises(SpecError, match=f"spec.toml: {message}"):
+        spec.load(path)
+
+
+def test_grid_of_two_points_is_read(unit_cases, tmp_path):
+    loaded = spec.load(variant(unit_cases, tmp_path, "last = 1.5\npoints = 4", "last = 1.5\npoints = 2"))
+    np.testing.assert_allclose(loaded.slew_index(), [0.01, 1.5])
+
+
+def test_process_that_the_model_library_lacks(unit_cases, tmp_path):
+    path = variant(unit_cases, tmp_path, 'process = "tt"', 'process = "nokit"')
+    with pytest.raises(SpecError, match=r"spec.toml: corner tt_025C_1v80 names process 'nokit', which is no section "
+                                        r"of the kit's model library .*corners.lib"):
+        spec.load(path)
+
+
+def test_process_of_every_corner_is_checked(unit_cases, tmp_path):
+    corner = '\n[[corner]]\nname = "ss_100C_1v60"\nprocess = "ss"\nvdd = 1.6\ntemp = 100\nkit_ships = true\n'
+    path = variant(unit_cases, tmp_path, "\n[grid.slew]", corner + "\n[grid.slew]")
+    with pytest.raises(SpecError, match="corner ss_100C_1v60 names process 'ss'"):
+        spec.load(path)
+
+
+def test_section_names_ignore_case_and_includes(tmp_path):
+    library = tmp_path / "nokit.lib.spice"
+    library.write_text('.LIB TT\n.lib "other.spice" ss\n.endl tt\n')
+    assert spec.library_sections(library) == {"tt"}
+
+
+@pytest.mark.parametrize("key", ["models", "netlist"])
+def test_kit_file_missing(unit_cases, tmp_path, key):
+    text = (unit_cases / "spec_small.toml").read_text()
+    text = "\n".join(f'{key} = "{tmp_path}/nokit.spice"' if line.startswith(f"{key} =") else line
+                     for line in text.splitlines())
+    path = tmp_path / "spec.toml"
+    path.write_text(text)
+    with pytest.raises(SpecError, match=r"spec.toml: the kit's .* .*nokit.spice is missing"):
+        spec.load(path)
+
+
+@pytest.mark.parametrize("key", ["models", "netlist", "header", "prefix"])
+def test_kit_key_missing(unit_cases, tmp_path, key):
+    text = (unit_cases / "spec_small.toml").read_text()
+    path = tmp_path / "spec.toml"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith(f"{key} =")))
+    with pytest.raises(SpecError, match=f"spec.toml: missing key '{key}'"):
         spec.load(path)
 
 

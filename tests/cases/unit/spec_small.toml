@@ -1,8 +1,9 @@
 # Small spec for the unit tests. The tests point UNIT_CASES at this folder.
 
 [kit]
-models = "$UNIT_CASES/rc_model.inc"
+models = "$UNIT_CASES/models/corners.lib"
 header = "$UNIT_CASES/header_ns_pj.lib"
+netlist = "$UNIT_CASES/kit_cells.spice"
 liberty = "$UNIT_CASES/header_ns_pj.lib"
 prefix = "unit__"
 

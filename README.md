@@ -15,14 +15,14 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 
 | Command | Reads | Writes |
 |---|---|---|
-| `gapel run SPEC --corner C` | the spec file, the netlists, the kit's models and header | `build/lib/C/gapel_C.lib` and its notes, `build/report/C/` (validation, measurements, grids, summary) |
+| `gapel run SPEC --corner C` | the spec file, the netlists, the kit's models, cell netlist and header | `build/lib/C/gapel_C.lib` and its notes once they pass validation and the QA rules (otherwise `gapel_C.failed.lib` beside the last good one), `build/report/C/` (validation, measurements, grids, summary, findings) |
 | `gapel validate SPEC LIB --corner C` | the Liberty file and the cached direct runs | nothing; prints each miss |
 | `gapel write SPEC --corner C` | `summary.json`, `grids.json`, `measurements.json` | the Liberty file and its notes again, with no simulation |
 | `gapel qa SPEC [LIB] --corner C` | the Liberty file, its notes, the run's measurements and grids | `build/report/C/findings.csv` |
 | `gapel reference SPEC [LIB] --corner C` | the Liberty file and the kit's Liberty of corner C | `build/report/C/power_vs_kit.csv`, `power_vs_kit_entries.csv` and `power_vs_kit_cycles.csv` |
 | `gapel histograms SPEC --corner C` | the power comparison, `validation.csv` and `build/signoff/ci/models/reference.C.csv` | three PNG histograms in `build/report/C/` |
 
-`gapel qa` exits with 1 on any finding of its four rules (missing_hidden_power, negative_energy, rise_fall_swapped, uncovered_when). Its history check runs each state once more after the opposite edge, and a state that moves past its bound is a listed miss, so `gapel qa` also exits with 1 unless `signoff/pending` gives the count of those findings and the worst one in the row `plan:model:history_dependent`, or when that row stands with no finding. `gapel reference` exits with 1 when the median error of power against the kit is above 40 % or a cell has no matched entry. A group whose own median error is above 100 % is printed as an `info:` line, and the error of each whole cycle (rise_power plus fall_power) is reported, but neither changes the exit code. Any command exits with 2 when an input is missing or garbled, and names the file. `doc/method.rst` describes each rule. The make targets `write`, `qa`, `reference` and `histograms` run one step on the CI sample's last run, and run the package of the folder they are in, which is what the sign-off command's copies for the planted faults need.
+`gapel qa` exits with 1 on any finding of its four rules (missing_hidden_power, negative_energy, rise_fall_swapped, uncovered_when). Its history check runs each state once more after the opposite edge, and a state that moves past its bound is a listed miss, so `gapel qa` also exits with 1 unless `signoff/pending` gives the count of those findings and the worst one in the row `plan:model:history_dependent`, or when that row stands with no finding. `gapel reference` exits with 1 when the median error of power against the kit is above 40 % or a cell has no matched entry. A group whose own median error is above 100 % is printed as an `info:` line, and the error of each whole cycle (rise_power plus fall_power) is reported, but neither changes the exit code. `gapel run` exits with 1 when its library misses validation or a rule finds an error, and then leaves the last good library in place and its own beside it as `gapel_C.failed.lib`. Any command exits with 2 when an input is missing or garbled, and names the file (and the line of a netlist, whose ports must come in the kit cell's order and whose devices must name the kit's models). `doc/method.rst` describes each rule and check. The make targets `write`, `qa`, `reference` and `histograms` run one step on the CI sample's last run, and run the package of the folder they are in, which is what the sign-off command's copies for the planted faults need.
 
 ## Tools
 
@@ -40,7 +40,7 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 
 | Path | Holds |
 |---|---|
-| `gapel/` | the package (`spec`, `cells`, `characterise`, `section`, `ngspice`, `pool`, `fit`, `flow`, `liberty`, `notes`, `validate`, `convergence`, `qa`, `reference`, `report`, `cli`) |
+| `gapel/` | the package (`spec`, `netlist`, `cells`, `characterise`, `section`, `ngspice`, `pool`, `fit`, `flow`, `liberty`, `notes`, `validate`, `convergence`, `qa`, `reference`, `report`, `cli`) |
 | `gapel/decks/` | SPICE deck templates with `${name}` fields |
 | `tests/cases/` | inputs written here: netlists, `spec.toml`, the one-cell design for OpenSTA, small Liberty files for the unit tests |
 | `tests/faults/` | the planted faults, patches that the sign-off command applies to a copy of the project (`[[fault]]` in `signoff/ci.toml`) |
