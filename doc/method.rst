@@ -478,7 +478,7 @@ Commands and files
    * - ``build/report/CORNER/grids.json``
      - each group's published index and the training lines that refinement added
 
-Each library that ``gapel run`` writes goes first to ``gapel_CORNER.unchecked.lib``, with its notes in ``gapel_CORNER.unchecked.notes.csv``. Validation reads that file in every round. After the last round and the history runs, the four QA rules of `QA rules`_ run on it as ``gapel qa`` would, and the negative-entry rule among them re-checks the reason of every note from the measured numbers. Only when no cell that the library keeps misses validation and no rule finds an error are the two files renamed to ``gapel_CORNER.lib`` and ``gapel_CORNER.notes.csv``, and the failed files of an earlier run are removed. Otherwise the two files are renamed to ``gapel_CORNER.failed.lib`` and ``gapel_CORNER.failed.notes.csv``, the last good library and its notes stay as they were, and ``gapel run`` prints each problem and exits with 1. When every cell misses validation there is no library to keep, so the same happens. An error part way through the run (a failed ngspice run, a table of the wrong shape, a garbled netlist) sets aside whatever was written in the same way, exits with 2 and says which library stayed in place. Every error of the writer names the library file, the cell, the pin, the related pin of an arc and the table, and so does every error in reading a table back.
+Each library that ``gapel run`` writes goes first to ``gapel_CORNER.unchecked.lib``, with its notes in ``gapel_CORNER.unchecked.notes.csv``. Validation reads that file in every round. After the last round and the history runs, the four QA rules of `QA rules`_ run on it as ``gapel qa`` would, and the negative-entry rule among them re-checks the reason of every note from the measured numbers. Only when no cell that the library keeps misses validation and no rule finds an error are the two files renamed to ``gapel_CORNER.lib`` and ``gapel_CORNER.notes.csv``, and the failed files of an earlier run are removed. Otherwise the two files are renamed to ``gapel_CORNER.failed.lib`` and ``gapel_CORNER.failed.notes.csv``, the last good library and its notes stay as they were, and ``gapel run`` prints each problem and exits with 1. When every cell misses validation there is no library to keep, so the same happens. An error part way through the run (a failed ngspice run, a table of the wrong shape, a garbled netlist) sets aside whatever was written in the same way, exits with 2 and says which library stayed in place. Unchecked files that a stopped run left behind are removed when the next run starts. Every error of the writer names the library file, the cell, the pin, the related pin of an arc and the table, and so does every error in reading a table back.
 
 ``gapel write`` writes the library and its notes in place with no check, from the stored measurements of a run whose library passed its checks. The planted faults build their copies with it, so that the check under test meets the fault rather than the run's own checks.
 

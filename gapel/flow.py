@@ -284,10 +284,14 @@ def library_checks(spec, corner, path, notes_path, build, netlists, records):
 
 
 def set_aside(unchecked, failed):
-    """Rename the files of a run that failed, so the last good library stays where it was."""
+    """Rename the files of a run that failed, so the last good library stays where it was;
+    whether there was a library to rename."""
+    moved = False
     for source, target in zip(unchecked, failed):
         if source.is_file():
             source.replace(target)
+            moved = moved or source.suffix == ".lib"
+    return moved
 
 
 def run_corner(spec, corner_name, names, build, pool, netlists):
@@ -303,19 +307,22 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
     final = liberty.library_paths(folder, corner.name)
     unchecked = liberty.library_paths(folder, corner.name, "unchecked")
     failed = liberty.library_paths(folder, corner.name, "failed")
+
+    # unchecked files left by a run that was stopped
+    for path in unchecked:
+        path.unlink(missing_ok=True)
+
     try:
         summary, models, store, problems = checked_corner(spec, corner, names, build, pool, netlists, unchecked)
     except BaseException as error:
-        set_aside(unchecked, failed)
-        if failed[0].is_file():
+        if set_aside(unchecked, failed):
             error.add_note(f"the library that this run wrote is {failed[0]}")
         error.add_note(f"{final[0]} is left as it was" if final[0].is_file() else f"{final[0]} was never written")
         raise
 
     if problems:
-        set_aside(unchecked, failed)
         summary["library"] = ""
-        summary["set_aside"] = str(failed[0]) if failed[0].is_file() else ""
+        summary["set_aside"] = str(failed[0]) if set_aside(unchecked, failed) else ""
         summary["last_good"] = str(final[0]) if final[0].is_file() else ""
     else:
         for source, target in zip(unchecked, final):

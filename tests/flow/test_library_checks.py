@@ -65,6 +65,7 @@ def test_a_good_run_moves_its_library_into_place(build, rerun):
     for path in stale:
         path.write_text("from an older run\n")
     good.write_text("an older library\n")
+    good.with_name(f"{GOOD}.unchecked.lib").write_text("from a run that was stopped\n")
 
     summary, _, _ = run()
     assert summary["problems"] == [] and summary["library"] == str(good)
@@ -106,13 +107,17 @@ def test_writer_refuses_a_table_of_the_wrong_shape(build, rerun, monkeypatch):
 
     rewritten(monkeypatch, change)
     folder, good, good_notes, run = rerun
+    # failed files of an earlier run, and unchecked ones of a run that was stopped
+    for path in failed_files(good):
+        path.write_text("from an older run\n")
+    good.with_name(f"{GOOD}.unchecked.lib").write_text("from a run that was stopped\n")
     with pytest.raises(liberty.LibertyError, match=rf"{GOOD}.unchecked.lib: cell sky130_fd_sc_hd__a21oi_1, input pin A1: "
                                                    r"table rise_power has shape \(10,\), expected \(9,\)") as caught:
         run()
     # nothing was written, so nothing is set aside
-    assert f"{good} is left as it was" in caught.value.__notes__
+    assert caught.value.__notes__ == [f"{good} is left as it was"]
     unchanged(build, good, good_notes)
-    assert not any(path.exists() for path in failed_files(good))
+    assert all(path.read_text() == "from an older run\n" for path in failed_files(good))
     no_unchecked(good)
 
 
