@@ -47,14 +47,6 @@ def statements(path):
     return out
 
 
-def model_of(words):
-    """The model or subcircuit that a device line names, '' when it names none."""
-    positional = [word for word in words if "=" not in word and word.lower() != "params:"]
-    if words[0][0].lower() == "x":
-        return positional[-1] if len(positional) > 2 else ""
-    return positional[5] if len(positional) > 5 else ""
-
-
 def read(path, full_name):
     """The cell's .subckt block: its ports in order and its device lines."""
     path = Path(path)
@@ -74,7 +66,7 @@ def read(path, full_name):
             elif keyword.startswith("."):
                 raise NetlistError(f"{path}:{number}: {words[0]} inside .subckt {full_name} is not read")
             elif keyword[0] in DEVICE_LETTERS:
-                block.devices.append(Device(words[0], model_of(words), number))
+                block.devices.append(Device(words[0], section.model_word(words), number))
             else:
                 raise NetlistError(f"{path}:{number}: {words[0]} is not a transistor; a cell netlist holds "
                                    "X or M lines only")

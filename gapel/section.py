@@ -149,15 +149,19 @@ def statements(lines):
 
 # what the netlists instantiate
 
-def instance_model(line):
-    """The subcircuit or model name of an instance line, or '' when the element takes none."""
-    words = [word for word in line.split() if "=" not in word and word.lower() != "params:"]
+def model_word(words):
+    """The subcircuit or model name of an instance line as written, or '' when it names none."""
+    words = [word for word in words if "=" not in word and word.lower() != "params:"]
     letter = words[0][0].lower()
     if letter == "x":
-        return words[-1].lower() if len(words) > 1 else ""
+        return words[-1] if len(words) > 1 else ""
     if letter == "m" and len(words) > 5:
-        return words[5].lower()
+        return words[5]
     return ""
+
+
+def instance_model(line):
+    return model_word(line.split()).lower()
 
 
 def netlist_devices(paths):

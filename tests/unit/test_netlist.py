@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from gapel import netlist
+from gapel import netlist, section
 from gapel.characterise import Characteriser, MeasurementError
 from gapel.cells import cell_from_spec
 from gapel.netlist import NetlistError
@@ -103,7 +103,7 @@ def test_netlist_without_devices(tmp_path):
     ("M0 Y A VGND VNB w=0.65 l=0.15", ""),
 ])
 def test_model_of_a_device_line(line, model):
-    assert netlist.model_of(line.split()) == model
+    assert section.model_word(line.split()) == model
 
 
 # the kit's port order
