@@ -478,7 +478,7 @@ Commands and files
    * - ``build/report/CORNER/grids.json``
      - each group's published index and the training lines that refinement added
 
-Each library that ``gapel run`` writes goes first to ``gapel_CORNER.unchecked.lib``, with its notes in ``gapel_CORNER.unchecked.notes.csv``. Validation reads that file in every round. After the last round and the history runs, the four QA rules of `QA rules`_ run on it as ``gapel qa`` would, and the negative-entry rule among them re-checks the reason of every note from the measured numbers. Only when no cell that the library keeps misses validation and no rule finds an error are the two files renamed to ``gapel_CORNER.lib`` and ``gapel_CORNER.notes.csv``, and the failed files of an earlier run are removed. Otherwise the two files are renamed to ``gapel_CORNER.failed.lib`` and ``gapel_CORNER.failed.notes.csv``, the last good library and its notes stay as they were, and ``gapel run`` prints each problem and exits with 1. When every cell misses validation there is no library to keep, so the same happens. An error part way through the run (a failed ngspice run, a table of the wrong shape, a garbled netlist) sets aside whatever was written in the same way, exits with 2 and says which library stayed in place. Unchecked files that a stopped run left behind are removed when the next run starts. Every error of the writer names the library file, the cell, the pin, the related pin of an arc and the table, and so does every error in reading a table back.
+Each library that ``gapel run`` writes goes first to ``gapel_CORNER.unchecked.lib``, with its notes in ``gapel_CORNER.unchecked.notes.csv``. Validation reads that file in every round. After the last round and the history runs, the four QA rules of `QA rules`_ run on it as ``gapel qa`` would, and the negative-entry rule among them re-checks the reason and the C_in of every note from the measured numbers. The run hands the rules the cell models and measurements that it holds in memory, while ``gapel qa`` reads the same back from the report folder through ``gapel/stored.py``. That module keeps the cell models, and the reading and writing of ``measurements.json``, ``grids.json`` and ``summary.json``, below every stage, so that QA, validation and the reference comparison never import the flow (``gapel/flow.py``) that calls them. Only the command module imports the flow, and ``tests/unit/test_imports.py`` fails on any other import of it and on any cycle of imports in the package. Only when no cell that the library keeps misses validation and no rule finds an error are the two files renamed to ``gapel_CORNER.lib`` and ``gapel_CORNER.notes.csv``, and the failed files of an earlier run are removed. Otherwise the two files are renamed to ``gapel_CORNER.failed.lib`` and ``gapel_CORNER.failed.notes.csv``, the last good library and its notes stay as they were, and ``gapel run`` prints each problem and exits with 1. When every cell misses validation there is no library to keep, so the same happens. An error part way through the run (a failed ngspice run, a table of the wrong shape, a garbled netlist) sets aside whatever was written in the same way, exits with 2 and says which library stayed in place. Unchecked files that a stopped run left behind are removed when the next run starts. Every error of the writer names the library file, the cell, the pin, the related pin of an arc and the table, and so does every error in reading a table back.
 
 ``gapel write`` writes the library and its notes in place with no check, from the stored measurements of a run whose library passed its checks. The planted faults build their copies with it, so that the check under test meets the fault rather than the run's own checks.
 
@@ -524,15 +524,17 @@ QA rules
    * - missing_hidden_power
      - a hidden event of an input pin has a measured energy above 0.5 fJ in magnitude on either edge (the greatest over all its stored runs), and no internal_power group on that pin has a ``when`` that holds in the event's side state
    * - negative_energy
-     - an internal_power entry is negative and the notes file has no row for it, a row whose entry differs from the table, no stated reason, or a reason that its measured numbers do not bear out
+     - an internal_power entry is negative and the notes file has no row for it, a row whose entry differs from the table, no stated reason, or a reason that its measured numbers do not bear out, or a row's C_in differs from the capacitance that the run measured for the input edge behind the entry's edge by more than half a unit of the last digit that the notes file writes (0.00005 fF)
    * - rise_fall_swapped
      - the slope of an output energy table against load, the mean over its slews of a least-squares line through the upper half of the load index, lies nearer the other edge's value than its own (+VDD²/2 for rise_power, −VDD²/2 for fall_power, so the dividing line is a slope of zero), or a delay or transition table lies nearer the other edge's direct runs than its own, as the mean distance over all of its validation points
    * - uncovered_when
      - a side state of an event is covered by no group: for a hidden event no internal_power group on the pin, and for an arc no internal_power group and no timing group of the output related to the pin (a group without ``when`` covers every state)
 
+The C_in of a note feeds the gate-return reason, so it is checked against the measurements rather than taken from the note. For an output entry it is the related pin's rise_capacitance or fall_capacitance, the edge given by the arc's sense (inv_8's fall_power takes A's rise capacitance, 16.4507 fF in the CI sample, and not its fall capacitance, 16.4489 fF), and the greater of the two for a non-unate arc. For a hidden entry it is the pin's own capacitance on the entry's edge. Each is the greatest over the pin's measured states, as the pin's attributes in the Liberty file are. The planted fault ``note_edge_reversed`` gives every output note the other edge's capacitance, which leaves the library unchanged, and ``gapel qa`` must fail on it.
+
 A ``when`` covers a state when it holds with the other inputs at their side levels and the switching pin at either level. The 0.5 fJ limit is ``hidden_energy_fj`` in the spec file's ``[qa]`` section. The info rows give the measured energy of every hidden event of every input pin, for each edge and each published slew of its pin, so that we can see what each hidden group averages. For example, a21oi_1's A1 is hidden in three side states, and at 0.01 ns its rising edge takes −3.25 fJ with A2 and B1 low.
 
-The rules look only at what was written and measured, so a fault is caught in a copy of the files as well as in a fresh run. ``tests/flow/test_qa_rules.py`` patches copies of the CI sample's files in four ways (a21oi_1's hidden group on A1 dropped, inv_8's rise and fall power swapped, a21oi_1's hidden ``when`` on A1 narrowed from ``!A2 | B1`` to ``!A2``, and a reason removed from the notes), and each rule finds its patch.
+The rules look only at what was written and measured, so a fault is caught in a copy of the files as well as in a fresh run. ``tests/flow/test_qa_rules.py`` patches copies of the CI sample's files in six ways (a21oi_1's hidden group on A1 dropped, inv_8's rise and fall power swapped, a21oi_1's hidden ``when`` on A1 narrowed from ``!A2 | B1`` to ``!A2``, a reason removed from the notes, one note's C_in taken from the other edge, and a21oi_1's two A1 capacitances exchanged in the measurements), and each rule finds its patch. The last one must flag every note that A1's capacitance feeds, and no other.
 
 
 History check

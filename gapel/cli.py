@@ -6,13 +6,14 @@ import time
 from pathlib import Path
 
 from . import cells, characterise as characterise_module, fit, flow, liberty, ngspice, qa, reference, report
-from . import netlist, section, spec as spec_module, validate
+from . import netlist, section, spec as spec_module, stored, validate
 from .pool import Pool
 
 CI_CELLS = ["inv_8", "a21oi_1"]
 ERRORS = (spec_module.SpecError, cells.LogicError, characterise_module.MeasurementError, fit.FitError,
           flow.FlowError, liberty.LibertyError, netlist.NetlistError, ngspice.SimulationError, qa.QAError,
-          reference.ReferenceError, report.ReportError, section.SectionError, validate.ValidationError)
+          reference.ReferenceError, report.ReportError, section.SectionError, stored.StoredError,
+          validate.ValidationError)
 
 
 def characterise(args):
@@ -77,7 +78,7 @@ def run_validate(args):
     spec = spec_module.load(args.spec, ci_grid=args.ci_grid)
     corner = spec.corner(args.corner)
     cells = args.cells.split(",") if args.cells else CI_CELLS
-    models = flow.build_models(spec, corner, cells, args.netlists, args.build)
+    models = stored.build_models(spec, corner, cells, args.netlists, args.build)
     # the written index, which refinement may have grown, and direct runs from the cache only
     flow.take_written_index(models, args.liberty)
     store = flow.direct_runs(models, Pool(args.build, simulate=False))
@@ -106,8 +107,11 @@ def run_qa(args):
     spec = spec_module.load(args.spec, ci_grid=args.ci_grid)
     path = library_path(args)
     notes_path = Path(args.notes) if args.notes else path.with_suffix(".notes.csv")
-    findings = qa.check(spec, args.corner, path, notes_path, args.build, args.netlists)
-    out = Path(args.build) / "report" / args.corner / "findings.csv"
+    spec.corner(args.corner)
+    models, store = stored.written_models(spec, args.corner, args.build, args.netlists)
+    source = stored.report_folder(args.build, args.corner) / "measurements.json"
+    findings = qa.check(spec, path, notes_path, models, store, source)
+    out = stored.report_folder(args.build, args.corner) / "findings.csv"
     qa.write(findings, out)
     errors = [finding for finding in findings if finding.severity == "error"]
     misses = [finding for finding in findings if finding.rule in qa.MISS_RULES]
@@ -181,67 +185,108 @@ def run_histograms(args):
     return 0
 
 
-def main(argv=None):
+# options that several subcommands share
+
+def spec_argument(parser):
+    parser.add_argument("spec", help="the spec file (tests/cases/spec.toml)")
+
+
+def corner_argument(parser):
+    parser.add_argument("--corner", required=True, help="corner name, as the spec gives it")
+
+
+def cells_argument(parser):
+    parser.add_argument("--cells", help="comma-separated short names (default: the CI sample, "
+                                        f"{','.join(CI_CELLS)})")
+
+
+def build_argument(parser, text="the build folder: cache, run folders, models, libraries and reports"):
+    parser.add_argument("--build", default="build", help=f"{text} (default: %(default)s)")
+
+
+def netlists_argument(parser):
+    parser.add_argument("--netlists", default="tests/cases/netlists",
+                        help="the folder of the cells' transistor netlists (default: %(default)s)")
+
+
+def pending_argument(parser, text):
+    parser.add_argument("--pending", default="signoff/pending", help=f"{text} (default: %(default)s)")
+
+
+def ci_grid_argument(parser):
+    parser.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids instead of the "
+                                                               "published ones")
+
+
+def command_parser():
     parser = argparse.ArgumentParser(prog="gapel", description="Characterise the GAPEL cells in ngspice.")
     commands = parser.add_subparsers(dest="command", required=True)
 
     run = commands.add_parser("run", help="characterise, fit, write and validate")
-    run.add_argument("spec")
-    run.add_argument("--corner", action="append", help="corner name; repeat for several (default: all)")
-    run.add_argument("--cells", help="comma-separated short names (default: the CI sample)")
-    run.add_argument("--build", default="build")
-    run.add_argument("--netlists", default="tests/cases/netlists")
-    run.add_argument("--pending", default="signoff/pending")
-    run.add_argument("--workers", type=int, default=0)
+    spec_argument(run)
+    run.add_argument("--corner", action="append", help="corner name; repeat for several (default: every corner "
+                     "of the spec)")
+    cells_argument(run)
+    build_argument(run)
+    netlists_argument(run)
+    pending_argument(run, "the pending list, which must name every cell left out with its measured error")
+    run.add_argument("--workers", type=int, default=0,
+                     help="ngspice processes at a time (default: the spec's workers, else the cores this "
+                          "process may use)")
     run.add_argument("--fresh", action="store_true", help="simulate every run again; the cache is still written")
-    run.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids instead of the published ones")
+    ci_grid_argument(run)
     run.set_defaults(handler=characterise)
 
     check = commands.add_parser("validate", help="validate a written Liberty file against the direct runs")
-    check.add_argument("spec")
-    check.add_argument("liberty")
-    check.add_argument("--corner", required=True)
-    check.add_argument("--cells")
-    check.add_argument("--build", default="build")
-    check.add_argument("--netlists", default="tests/cases/netlists")
-    check.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids")
+    spec_argument(check)
+    check.add_argument("liberty", help="the Liberty file to validate")
+    corner_argument(check)
+    cells_argument(check)
+    build_argument(check, "the build folder, whose cache must hold every direct run")
+    netlists_argument(check)
+    ci_grid_argument(check)
     check.set_defaults(handler=run_validate)
 
     write = commands.add_parser("write", help="write the Liberty file again from the stored measurements")
-    write.add_argument("spec")
-    write.add_argument("--corner", required=True)
-    write.add_argument("--build", default="build")
-    write.add_argument("--netlists", default="tests/cases/netlists")
-    write.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids")
+    spec_argument(write)
+    corner_argument(write)
+    build_argument(write, "the build folder of the run to write again")
+    netlists_argument(write)
+    ci_grid_argument(write)
     write.set_defaults(handler=run_write)
 
     rules = commands.add_parser("qa", help="QA rules on a written Liberty file; writes findings.csv")
-    rules.add_argument("spec")
-    rules.add_argument("liberty", nargs="?", help="default: build/lib/CORNER/gapel_CORNER.lib")
-    rules.add_argument("--corner", required=True)
-    rules.add_argument("--notes", help="default: the notes file beside the Liberty file")
-    rules.add_argument("--build", default="build")
-    rules.add_argument("--netlists", default="tests/cases/netlists")
-    rules.add_argument("--pending", default="signoff/pending")
-    rules.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids")
+    spec_argument(rules)
+    rules.add_argument("liberty", nargs="?", help="the Liberty file (default: build/lib/CORNER/gapel_CORNER.lib)")
+    corner_argument(rules)
+    rules.add_argument("--notes", help="the notes file of its negative entries (default: the one beside the "
+                                       "Liberty file)")
+    build_argument(rules, "the build folder of the run that wrote the file")
+    netlists_argument(rules)
+    pending_argument(rules, "the pending list, which must give the history findings")
+    ci_grid_argument(rules)
     rules.set_defaults(handler=run_qa)
 
     kit = commands.add_parser("reference", help="power against the kit's Liberty; writes power_vs_kit*.csv")
-    kit.add_argument("spec")
-    kit.add_argument("liberty", nargs="?", help="default: build/lib/CORNER/gapel_CORNER.lib")
-    kit.add_argument("--corner", required=True)
-    kit.add_argument("--build", default="build")
-    kit.add_argument("--ci-grid", action="store_true", help="the spec's smaller CI grids")
+    spec_argument(kit)
+    kit.add_argument("liberty", nargs="?", help="the Liberty file (default: build/lib/CORNER/gapel_CORNER.lib)")
+    corner_argument(kit)
+    build_argument(kit, "the build folder whose report folder gets the comparison")
+    ci_grid_argument(kit)
     kit.set_defaults(handler=run_reference)
 
     pictures = commands.add_parser("histograms", help="error histograms, after signoff run")
-    pictures.add_argument("spec")
-    pictures.add_argument("--corner", required=True)
-    pictures.add_argument("--build", default="build")
-    pictures.add_argument("--signoff", default="build/signoff/ci", help="the sign-off run's output folder")
+    spec_argument(pictures)
+    corner_argument(pictures)
+    build_argument(pictures, "the build folder whose report folder holds the comparisons")
+    pictures.add_argument("--signoff", default="build/signoff/ci",
+                          help="the sign-off run's output folder (default: %(default)s)")
     pictures.set_defaults(handler=run_histograms)
+    return parser
 
-    args = parser.parse_args(argv)
+
+def main(argv=None):
+    args = command_parser().parse_args(argv)
     try:
         return args.handler(args)
     except ERRORS as error:

@@ -2,80 +2,16 @@
 
 import csv
 import json
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import cells as logic
 from . import characterise as measure_module
-from . import fit, liberty, section, validate
-from .characterise import Characteriser, capacitance_points, history_points, leakage_points
+from . import liberty, qa, stored, validate
 
 
 class FlowError(Exception):
     pass
-
-
-@dataclass
-class CellModel:
-    cell: logic.Cell
-    characteriser: Characteriser
-    events: list
-    arc_groups: list
-    hidden_groups: list
-    capacitance: list
-    leakage: list
-    history: list
-
-    def direct_points(self):
-        """The points that validation compares the written tables with."""
-        out = []
-        for group in self.arc_groups:
-            out += group.published_points() + group.off_grid_points()
-        for group in self.hidden_groups:
-            out += group.published_points()
-        return out
-
-    def points(self):
-        out = []
-        for group in self.arc_groups:
-            out += group.training_points() + group.published_points() + group.off_grid_points()
-        for group in self.hidden_groups:
-            out += group.training_points() + group.published_points()
-        return out + self.capacitance + self.leakage
-
-
-def cut_library(spec, corner, netlists, build):
-    """The corner's process section cut for the netlists of every cell in the spec, under build/models."""
-    return section.write_cut(spec.models, corner.process, section.spec_netlists(spec, netlists),
-                             Path(build) / "models")
-
-
-def build_models(spec, corner, names, netlists, build=None):
-    """Models of the cells; their decks load the cut section under build, or the kit's library without one."""
-    models = []
-    for name in names:
-        cell = logic.cell_from_spec(spec, name)
-        netlist = Path(netlists) / f"{cell.full_name}.spice"
-        characteriser = Characteriser(spec, corner, cell, netlist)
-        events = logic.enumerate_events(cell)
-        slews = spec.slew_index(name)
-        loads = spec.load_index(name)
-        models.append(CellModel(
-            cell, characteriser, events,
-            fit.arc_groups(cell, events, slews, loads),
-            fit.hidden_groups(cell, events, slews, loads[0]),
-            capacitance_points(cell, events, spec.simulation["capacitance_slew"], loads[0]),
-            leakage_points(cell),
-            history_points(cell, events, slews, loads)))
-
-    # the cut reads the netlist of every cell in the spec, so the named cells are checked first
-    if build is not None:
-        library = cut_library(spec, corner, netlists, build).resolve()
-        for model in models:
-            model.characteriser.library = library
-    return models
 
 
 def take_written_index(models, path):
@@ -159,81 +95,9 @@ def refine(models, misses):
 
 # the corner
 
-def save_store(store, path):
-    rows = [{"key": list(key), "values": {k: (bool(v) if isinstance(v, (bool, np.bool_)) else float(v))
-                                          for k, v in values.items()}}
-            for key, values in store.items()]
-    Path(path).write_text(json.dumps(rows, default=str))
-
-
-def load_store(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"measurements {path} are missing; run gapel run first")
-    store = {}
-    for row in json.loads(path.read_text()):
-        key = row["key"]
-        if key[0] == "leakage":
-            key = (key[0], key[1], tuple(tuple(pair) for pair in key[2]))
-        else:
-            key = tuple(key[:4]) + (float(key[4]), float(key[5]))
-        store[key] = row["values"]
-    return store
-
-
-def save_grids(models, path):
-    """Published index and refinement lines of every group, so a written file can be made again."""
-    rows = []
-    for model in models:
-        for group in model.arc_groups:
-            rows.append({"cell": model.cell.name, "kind": "arc", "pin": group.pin, "output": group.output,
-                         "slews": list(map(float, group.slews)), "loads": list(map(float, group.loads)),
-                         "extra_slews": list(map(float, group.extra_slews)),
-                         "extra_loads": list(map(float, group.extra_loads))})
-        for group in model.hidden_groups:
-            rows.append({"cell": model.cell.name, "kind": "hidden", "pin": group.pin, "output": "",
-                         "slews": list(map(float, group.slews)), "extra_slews": list(map(float, group.extra_slews))})
-    Path(path).write_text(json.dumps(rows, indent=1))
-
-
-def restore_grids(models, path):
-    path = Path(path)
-    if not path.is_file():
-        raise FlowError(f"grids {path} are missing; run gapel run first")
-    try:
-        rows = {(row["cell"], row["kind"], row["pin"], row["output"]): row for row in json.loads(path.read_text())}
-    except (ValueError, KeyError, TypeError) as error:
-        raise FlowError(f"{path}: cannot read the grids: {error}") from error
-    for model in models:
-        groups = [("arc", group.pin, group.output, group) for group in model.arc_groups]
-        groups += [("hidden", group.pin, "", group) for group in model.hidden_groups]
-        for kind, pin, output, group in groups:
-            row = rows.get((model.cell.name, kind, pin, output))
-            if row is None:
-                raise FlowError(f"{path}: no grid for {model.cell.name} {kind} {pin} {output}".rstrip())
-            group.slews = np.asarray(row["slews"], dtype=float)
-            group.extra_slews = list(row["extra_slews"])
-            if kind == "arc":
-                group.loads = np.asarray(row["loads"], dtype=float)
-                group.extra_loads = list(row["extra_loads"])
-
-
-def written_models(spec, corner_name, build, netlists):
-    """The models of the cells that the last gapel run wrote, with its grids and measurements."""
-    report = Path(build) / "report" / corner_name
-    summary_path = report / "summary.json"
-    if not summary_path.is_file():
-        raise FlowError(f"summary {summary_path} is missing; run gapel run first")
-    summary = json.loads(summary_path.read_text())
-    names = [full[len(spec.prefix):] for full in summary["cells"] if full not in summary["left_out"]]
-    models = build_models(spec, spec.corner(corner_name), names, netlists, build)
-    restore_grids(models, report / "grids.json")
-    return models, load_store(report / "measurements.json")
-
-
 def write_corner(spec, corner_name, build, netlists):
     """Write the Liberty file and notes again from the stored measurements, with no simulation."""
-    models, store = written_models(spec, corner_name, build, netlists)
+    models, store = stored.written_models(spec, corner_name, build, netlists)
     corner = spec.corner(corner_name)
     return liberty.write_library(spec, corner, models, store, Path(build) / "lib" / corner.name)
 
@@ -265,15 +129,14 @@ def history_runs(models, pool, store, label):
     return points
 
 
-def library_checks(spec, corner, path, notes_path, build, netlists, records):
+def library_checks(spec, corner, path, notes_path, build, models, store, records):
     """Why a written library may not take the place of the last good one: validation misses
-    among its cells and the error findings of the QA rules, which also re-check every note."""
-    from . import qa   # qa reads the stored run through this module, so it is imported late
-
+    among its cells and the error findings of the QA rules, which also re-check every note.
+    The rules get the run's models and measurements as they are held here."""
     problems = [f"validation: {r.cell} {r.related}->{r.pin} {r.table} at {r.slew:.4g} ns, {r.load:.4g} pF "
                 f"is {r.ratio:.2f} of its bound" for r in records if not r.ok]
-    findings = qa.check(spec, corner.name, path, notes_path, build, netlists)
-    report = Path(build) / "report" / corner.name
+    report = stored.report_folder(build, corner.name)
+    findings = qa.check(spec, path, notes_path, models, store, "the measurements of this run")
     qa.write(findings, report / "findings.csv")
     for finding in findings:
         if finding.severity == "error":
@@ -336,7 +199,7 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
 
 
 def checked_corner(spec, corner, names, build, pool, netlists, unchecked):
-    models = build_models(spec, corner, names, netlists, build)
+    models = stored.build_models(spec, corner, names, netlists, build)
     characterisers = {model.cell.name: model.characteriser for model in models}
     store = {}
     rounds = int(spec.simulation["refine_rounds"])
@@ -375,8 +238,8 @@ def checked_corner(spec, corner, names, build, pool, netlists, unchecked):
             record = max((r for r in misses if r.cell == cell), key=lambda r: r.ratio)
             out.writerow([cell, corner.name, f"{record.ratio:.3f}", record.table, f"{record.slew:.6g}",
                           f"{record.load:.6g}", f"{record.table_value:.6g}", f"{record.direct:.6g}"])
-    save_store(store, report / "measurements.json")
-    save_grids(models, report / "grids.json")
+    stored.save_store(store, report / "measurements.json")
+    stored.save_grids(models, report / "grids.json")
     doublings = settle_doublings(models, store)
     worst_miss = {cell: max(r.ratio for r in misses if r.cell == cell) for cell in left_out}
     summary = {"corner": corner.name, "cells": [m.cell.full_name for m in models], "left_out": left_out,
@@ -391,5 +254,5 @@ def checked_corner(spec, corner, names, build, pool, netlists, unchecked):
 
     if not kept:
         return summary, models, store, ["every cell missed validation, so no library was written"]
-    problems = library_checks(spec, corner, path, notes_path, build, netlists, records)
+    problems = library_checks(spec, corner, path, notes_path, build, kept, store, records)
     return summary, models, store, problems

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 REASONS = ("split", "gate return", "second output")
+# decimals of the C_in column
+C_IN_DIGITS = 4
 COLUMNS = ["cell", "pin", "related_pin", "table", "slew", "load", "entry_fJ", "supply_fJ", "c_in_fF", "reason"]
 
 
@@ -79,7 +81,7 @@ def write(notes, path):
         for note in notes:
             writer.writerow([note.cell, note.pin, note.related, note.table, number(note.slew),
                              "" if math.isnan(note.load) else number(note.load), f"{note.entry_fj:.4f}",
-                             f"{note.supply_fj:.4f}", f"{note.c_in_ff:.4f}", note.reason])
+                             f"{note.supply_fj:.4f}", f"{note.c_in_ff:.{C_IN_DIGITS}f}", note.reason])
 
 
 def read(path):

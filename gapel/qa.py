@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as logic
-from . import flow, liberty, notes as notes_module, spec as spec_module, validate
+from . import liberty, notes as notes_module, spec as spec_module, validate
 from .characterise import off_grid_pairs
 
 RULES = ("missing_hidden_power", "negative_energy", "rise_fall_swapped", "uncovered_when")
@@ -208,6 +208,68 @@ def negative_findings(written, notes):
                                           output_pin, edge == "rise"):
                     findings.append(finding(f"reason '{note.reason}' does not hold for supply {note.supply_fj:.3f} "
                                             f"fJ and C_in {note.c_in_ff:.3f} fF", note.supply_fj))
+    return findings
+
+
+def measured_capacitances(models, store, header, source):
+    """Each input pin's capacitance on each of its edges in fF, the greatest over its states."""
+    to_ff = header.cap_unit / 1e-15
+    out = {}
+    for model in models:
+        for point in model.capacitance:
+            values = store.get(point.key())
+            if values is None:
+                raise QAError(f"{source}: no capacitance run of {model.cell.full_name} {point.event.label()}")
+            edges = out.setdefault((model.cell.full_name, point.event.pin), {"rise": [], "fall": []})
+            try:
+                edges["rise"].append(float(values["cap_rise"]) * to_ff)
+                edges["fall"].append(float(values["cap_fall"]) * to_ff)
+            except (KeyError, TypeError, ValueError) as error:
+                raise QAError(f"{source}: capacitance run of {model.cell.full_name} {point.event.label()} "
+                              f"is unreadable ({error})") from error
+    return {key: {edge: max(values) for edge, values in edges.items()} for key, edges in out.items()}
+
+
+def input_edge(models, note):
+    """The edge of the input pin that makes a note's energy edge: rise, fall, or either for a
+    non-unate arc, whose note takes the greater of the two."""
+    rises = note.table == "rise_power"
+    if not note.related:
+        return "rise" if rises else "fall"
+    for model in models:
+        if model.cell.full_name != note.cell:
+            continue
+        for group in model.arc_groups:
+            if (group.output, group.pin) == (note.pin, note.related):
+                if group.sense == "non_unate":
+                    return "either"
+                return "rise" if rises == (group.sense == "positive_unate") else "fall"
+    raise QAError(f"a note names {note.cell} {note.pin} from {note.related}, which is no arc of the run")
+
+
+def note_capacitance_findings(models, store, notes, header, source):
+    """Each note's C_in against the capacitance that the run measured for the input edge that
+    makes the note's edge, within half a unit of the last digit that the notes file writes."""
+    measured = measured_capacitances(models, store, header, source)
+    half = 0.5 * 10 ** -notes_module.C_IN_DIGITS
+    findings = []
+    for note in notes.values():
+        pin = note.related or note.pin
+        edge = input_edge(models, note)
+        if (note.cell, pin) not in measured:
+            raise QAError(f"a note names {note.cell} pin {pin}, whose capacitance the run did not measure")
+        caps = measured[(note.cell, pin)]
+        expected = max(caps.values()) if edge == "either" else caps[edge]
+        # the slack covers the binary error of a value that lies exactly half a unit off
+        if abs(note.c_in_ff - expected) <= half * (1 + 1e-9):
+            continue
+        which = f"the greater of {pin}'s two edges" if edge == "either" else f"{pin} {edge}"
+        findings.append(Finding(
+            "negative_energy", "error", note.cell, note.pin, note.related, note.table.split("_")[0], "",
+            note.slew, note.load, note.c_in_ff, "fF", f"note of {note.table} at {note.slew:g}"
+            + ("" if np.isnan(note.load) else f", {note.load:g}"),
+            f"C_in {note.c_in_ff:.{notes_module.C_IN_DIGITS}f} fF in the note against {expected:.5f} fF "
+            f"measured for {which}"))
     return findings
 
 
@@ -422,16 +484,19 @@ def history_pending(findings, corner, corners, path):
 
 # the whole list
 
-def check(spec, corner_name, liberty_path, notes_path, build, netlists):
-    """Every finding of the four rules, and the info rows, for the cells of a written file."""
+def check(spec, liberty_path, notes_path, models, store, source):
+    """Every finding of the four rules, and the info rows, for the cells of a written file.
+
+    models and store are the run's own, as the flow holds them or as stored.written_models
+    reads them back; source names them in messages.
+    """
     written = read_written(liberty_path)
     units = ("time_unit", "cap_unit", "voltage_unit")
     if any(not np.isclose(getattr(written.header, unit), getattr(spec.header, unit)) for unit in units):
         raise QAError(f"{liberty_path}: written in other units than the kit header that its run used")
     try:
         notes = notes_module.read(notes_path)
-        models, store = flow.written_models(spec, corner_name, build, netlists)
-    except (notes_module.NotesError, flow.FlowError, spec_module.SpecError) as error:
+    except notes_module.NotesError as error:
         raise QAError(str(error)) from error
 
     written_cells = {key[0] for key in written.tables}
@@ -442,9 +507,10 @@ def check(spec, corner_name, liberty_path, notes_path, build, netlists):
     if not models:
         raise QAError(f"{liberty_path}: holds no cell of the run")
 
-    runs = Runs(store, Path(build) / "report" / corner_name / "measurements.json", spec.header)
+    runs = Runs(store, source, spec.header)
     threshold = float(spec.qa["hidden_energy_fj"])
     errors = (hidden_findings(models, written, runs, threshold) + negative_findings(written, notes)
+              + note_capacitance_findings(models, store, notes, spec.header, source)
               + slope_findings(written) + timing_findings(models, written, store)
               + uncovered_findings(models, written, runs))
     errors.sort(key=lambda f: (RULES.index(f.rule), f.cell, f.pin, f.related, f.edge, f.condition))

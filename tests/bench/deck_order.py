@@ -12,7 +12,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from gapel import flow, ngspice
+from gapel import ngspice, stored
 from gapel import spec as spec_module
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -28,7 +28,7 @@ def simulate(header, runs, folder):
 def main():
     spec = spec_module.load(ROOT / "tests/cases/spec.toml")
     corner = spec.corner("tt_025C_1v80")
-    [model] = flow.build_models(spec, corner, ["a21oi_1"], ROOT / "tests/cases/netlists")
+    [model] = stored.build_models(spec, corner, ["a21oi_1"], ROOT / "tests/cases/netlists")
     characteriser = model.characteriser
     points = [point for point in model.points() if point.kind == "arc"][:RUNS]
     runs = [(run.label, run.block, run.keys) for run in characteriser.runs(points)]

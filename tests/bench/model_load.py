@@ -12,7 +12,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from gapel import flow, ngspice
+from gapel import ngspice, stored
 from gapel import spec as spec_module
 from gapel.pool import Pool
 
@@ -47,7 +47,7 @@ def main(argv=None):
         for corner_name in args.corners.split(","):
             corner = spec.corner(corner_name)
             for library, folder in (("kit", None), ("cut", build)):
-                models = flow.build_models(spec, corner, args.cells.split(","), args.netlists, folder)
+                models = stored.build_models(spec, corner, args.cells.split(","), args.netlists, folder)
                 for model in models:
                     try:
                         seconds = loads(pool, model.characteriser.runs(model.leakage[:1]), args.repeats)

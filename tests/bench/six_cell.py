@@ -16,7 +16,7 @@ from string import Template
 
 import numpy as np
 
-from gapel import cells, fit, flow, ngspice
+from gapel import cells, fit, ngspice, stored
 from gapel import spec as spec_module
 from gapel.characterise import GUARD, START, Characteriser, arc_points, hidden_points, off_grid_pairs
 from gapel.pool import Pool, Run
@@ -138,7 +138,7 @@ def grid_names(projected):
 def project(projected, corner, args, cost, model_load):
     """Runs of one characterisation round on the projected spec's grids, times the measured costs."""
     rows = []
-    for model in flow.build_models(projected, corner, COMBINATIONAL, args.netlists):
+    for model in stored.build_models(projected, corner, COMBINATIONAL, args.netlists):
         rows.append((model.cell.name, sum(len(group.states) for group in model.arc_groups),
                      sum(len(group.states) for group in model.hidden_groups), len(model.points()),
                      cost[model.cell.name]))
@@ -193,7 +193,7 @@ def main(argv=None):
     corner = spec.corner(CORNER)
     with tempfile.TemporaryDirectory(prefix="gapel-six-") as build:
         # the decks load the cut process section, as the characterisation's decks do
-        models = flow.build_models(spec, corner, COMBINATIONAL, args.netlists, build)
+        models = stored.build_models(spec, corner, COMBINATIONAL, args.netlists, build)
         library = models[0].characteriser.library
         characterisers = {model.cell.name: model.characteriser for model in models}
         for name in STATES:

@@ -13,7 +13,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from gapel import cells, convergence, flow
+from gapel import cells, convergence, stored
 from gapel import spec as spec_module
 from gapel.characterise import Characteriser, Point, measure
 from gapel.pool import Pool, Run
@@ -82,7 +82,7 @@ def settings_of(spec, candidate):
 def characterisers(spec, corner, candidate, netlists, build):
     kind = {"today": TodayRule, "tstop/50": StopShare}.get(candidate.get("rule"), Characteriser)
     changed = settings_of(spec, candidate)
-    library = flow.cut_library(spec, corner, netlists, build)
+    library = stored.cut_library(spec, corner, netlists, build)
     out = {}
     for name in CELLS + ["sdfxtp_1"]:
         cell = cells.cell_from_spec(changed, name)

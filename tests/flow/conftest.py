@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gapel import flow, liberty
+from gapel import liberty, stored
 from gapel import spec as spec_module
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -116,7 +116,7 @@ def build(pool_workers):
         report=report,
         tables=liberty.tables(library),
         pins=liberty.pin_attributes(library),
-        store=flow.load_store(report / "measurements.json"),
+        store=stored.load_store(report / "measurements.json"),
         vdd=float(nominal.group(1)),
         voltage_unit=unit(text, "voltage_unit", r'voltage_unit\s*:\s*"([0-9.]+)\s*(V|mV)"', {"v": 1.0, "mv": 1e-3}),
         time_unit=unit(text, "time_unit", r'time_unit\s*:\s*"([0-9.]+)\s*(ns|ps)"', {"ns": 1e-9, "ps": 1e-12}),

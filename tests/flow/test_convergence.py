@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from gapel import cells, characterise, convergence, flow
+from gapel import cells, characterise, convergence, stored
 from gapel import spec as spec_module
 from gapel.characterise import Characteriser, Point
 from gapel.pool import Pool
@@ -108,7 +108,7 @@ def corner_moves(spec, corner, points, pool):
     """Every figure of every point with the chosen settings, tightened, and with the settle time doubled."""
     header = spec.header
     netlists = ROOT / "tests/cases/netlists"
-    library = flow.cut_library(spec, corner, netlists, ROOT / "build")
+    library = stored.cut_library(spec, corner, netlists, ROOT / "build")
     chosen, tight = {}, {}
     for name in sorted({point.cell for point in points}):
         cell = cells.cell_from_spec(spec, name)

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from gapel import flow
+from gapel import stored
 from gapel import spec as spec_module
 from gapel.characterise import Point
 from gapel.pool import Pool
@@ -18,7 +18,7 @@ def test_fa_1_run_that_stopped_on_a_breakpoint_now_runs(tmp_path, pool_workers):
     slew = float(slews[5] * (slews[4] / slews[5]) ** 0.25)
     load = float(loads[3] * (loads[2] / loads[3]) ** 0.25)
     corner = published.corner("tt_025C_1v80")
-    [model] = flow.build_models(published, corner, ["fa_1"], ROOT / "tests/cases/netlists", tmp_path)
+    [model] = stored.build_models(published, corner, ["fa_1"], ROOT / "tests/cases/netlists", tmp_path)
     event = next(e for e in model.events if e.label() == "CIN_A1B0")
     point = Point("arc", "fa_1", event, "COUT", slew, load)
     [run] = model.characteriser.runs([point])

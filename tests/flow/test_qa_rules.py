@@ -2,7 +2,7 @@
 
 import csv
 
-from gapel import qa
+from gapel import qa, stored
 
 CORNER = "tt_025C_1v80"
 SPEC = "tests/cases/spec.toml"
@@ -40,13 +40,16 @@ def swap_tables(block, first, second):
     return block.replace(f"{first} (", "@@").replace(f"{second} (", f"{first} (").replace("@@", f"{second} (")
 
 
-def findings(build, tmp_path, liberty_text=None, notes_text=None):
+def findings(build, tmp_path, liberty_text=None, notes_text=None, change_store=None):
     liberty_path = tmp_path / f"gapel_{CORNER}.lib"
     notes_path = tmp_path / f"gapel_{CORNER}.notes.csv"
     liberty_path.write_text(liberty_text if liberty_text is not None else build.liberty_path.read_text())
     notes_path.write_text(notes_text if notes_text is not None else build.notes_path.read_text())
-    return [f for f in qa.check(build.spec, CORNER, liberty_path, notes_path, build.root / "build",
-                                build.root / "tests/cases/netlists") if f.severity == "error"]
+    models, store = stored.written_models(build.spec, CORNER, build.root / "build", build.root / "tests/cases/netlists")
+    if change_store:
+        change_store(models, store)
+    return [f for f in qa.check(build.spec, liberty_path, notes_path, models, store, "measurements.json")
+            if f.severity == "error"]
 
 
 def rules(found):
@@ -107,3 +110,56 @@ def test_reason_removed_from_notes(build, tmp_path):
     lines[1] = lines[1][:-len("gate return")]
     found = findings(build, tmp_path, notes_text="\n".join(lines) + "\n")
     assert rules(found) == ["negative_energy"] and len(found) == 1
+
+
+# C_in of the notes
+
+def note_rows(build):
+    with open(build.notes_path, newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def notes_text(rows):
+    lines = [",".join(rows[0].keys())] + [",".join(row.values()) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def measured(build):
+    models, store = stored.written_models(build.spec, CORNER, build.root / "build", build.root / "tests/cases/netlists")
+    return qa.measured_capacitances(models, store, build.spec.header, "measurements.json")
+
+
+def test_note_with_the_capacitance_of_the_other_edge(build, tmp_path):
+    rows = note_rows(build)
+    # a21oi_1's Y falls as A1 rises, so its fall_power notes take A1's rise capacitance
+    number = next(i for i, row in enumerate(rows) if row["cell"].endswith("a21oi_1") and row["related_pin"] == "A1"
+                  and row["table"] == "fall_power")
+    caps = measured(build)[(rows[number]["cell"], "A1")]
+    assert abs(float(rows[number]["c_in_fF"]) - caps["rise"]) <= 0.5e-4
+    rows[number]["c_in_fF"] = f"{caps['fall']:.4f}"
+    found = [f for f in findings(build, tmp_path, notes_text=notes_text(rows)) if f.rule == "negative_energy"]
+    assert [(f.cell, f.pin, f.related, f.edge) for f in found] == [(rows[number]["cell"], "Y", "A1", "fall")]
+    assert f"{caps['fall']:.4f} fF in the note against {caps['rise']:.5f} fF measured for A1 rise" in found[0].detail
+
+
+def exchange_edges(cell, pin):
+    def change(models, store):
+        for model in models:
+            for point in model.capacitance:
+                if (model.cell.name, point.event.pin) == (cell, pin):
+                    values = store[point.key()]
+                    values["cap_rise"], values["cap_fall"] = values["cap_fall"], values["cap_rise"]
+    return change
+
+
+def test_exchanged_capacitances_flag_every_note_that_they_feed(build, tmp_path):
+    rows = note_rows(build)
+    fed = {(row["pin"], row["related_pin"], row["table"], row["slew"], row["load"]) for row in rows
+           if row["cell"].endswith("a21oi_1") and ("A1" in (row["related_pin"], row["pin"]))}
+    assert len(fed) > 10
+    found = [f for f in findings(build, tmp_path, change_store=exchange_edges("a21oi_1", "A1"))
+             if f.rule == "negative_energy"]
+    flagged = {(f.pin, f.related, f"{f.edge}_power") for f in found}
+    assert all(f.cell.endswith("a21oi_1") for f in found)
+    assert flagged == {(pin, related, table) for pin, related, table, _, _ in fed}
+    assert len(found) == len(fed)

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from gapel import characterise, flow
+from gapel import characterise, stored
 from gapel import spec as spec_module
 from gapel.characterise import Point, staggered
 from gapel.pool import Pool
@@ -14,7 +14,7 @@ def fa_1_point(spec, build):
     # fa_1's SUM from A with B and CIN low, at training point (0.0073 ns, 19.6 fF) of a 9 by 8 grid
     slew = float(staggered(spec_module.geometric(0.01, 1.5, 9))[0])
     load = float(staggered(spec_module.geometric(0.0005, 0.15, 8))[5])
-    [model] = flow.build_models(spec, spec.corner("tt_025C_1v80"), ["fa_1"], ROOT / "tests/cases/netlists", build)
+    [model] = stored.build_models(spec, spec.corner("tt_025C_1v80"), ["fa_1"], ROOT / "tests/cases/netlists", build)
     event = next(e for e in model.events if e.label() == "A_B0CIN0")
     return model.characteriser, Point("arc", "fa_1", event, "SUM", slew, load)
 

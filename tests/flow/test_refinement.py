@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gapel import characterise, flow, liberty, validate
+from gapel import characterise, flow, liberty, stored, validate
 from gapel import spec as spec_module
 from gapel.pool import Pool
 
@@ -31,7 +31,7 @@ def test_off_grid_miss_grows_the_written_index(tmp_path, pool_workers):
     spec_path, spec = coarse_spec(tmp_path)
     corner = spec.corner(CORNER)
     build = tmp_path / "build"
-    models = flow.build_models(spec, corner, ["inv_8"], ROOT / "tests/cases/netlists", build)
+    models = stored.build_models(spec, corner, ["inv_8"], ROOT / "tests/cases/netlists", build)
     characterisers = {model.cell.name: model.characteriser for model in models}
     pool = Pool(build, workers=pool_workers)
     store = {}

@@ -5,7 +5,7 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from gapel import flow, ngspice
+from gapel import ngspice, stored
 from gapel import spec as spec_module
 from gapel.cli import CI_CELLS
 
@@ -51,8 +51,8 @@ def decks(tmp_path):
     out = []
     for corner_name in CORNERS:
         corner = spec.corner(corner_name)
-        kit = flow.build_models(spec, corner, CI_CELLS, NETLISTS)
-        cut = flow.build_models(spec, corner, CI_CELLS, NETLISTS, tmp_path / "build")
+        kit = stored.build_models(spec, corner, CI_CELLS, NETLISTS)
+        cut = stored.build_models(spec, corner, CI_CELLS, NETLISTS, tmp_path / "build")
         for whole, own in zip(kit, cut, strict=True):
             points = sample_points(whole)
             runs = [(run.label, traced(run.block, run.keys), run.keys) for run in whole.characteriser.runs(points)]

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from gapel import cells, characterise, flow
+from gapel import cells, characterise, stored
 from gapel.characterise import Characteriser, MeasurementError
 from gapel.pool import MODEL_LOAD_S, plan_decks, run_keys
 
@@ -397,7 +397,7 @@ def test_run_cost_counts_both_transients(a21oi):
 @pytest.fixture(scope="module")
 def sample(kit_spec):
     corner = kit_spec.corner("tt_025C_1v80")
-    models = flow.build_models(kit_spec, corner, ["inv_8", "a21oi_1"], CASES / "netlists")
+    models = stored.build_models(kit_spec, corner, ["inv_8", "a21oi_1"], CASES / "netlists")
     return [(model, model.characteriser.runs(model.points())) for model in models]
 
 
@@ -434,7 +434,7 @@ def test_sample_gets_at_most_one_deck_a_worker_for_each_cell(sample, workers):
 def test_every_run_sets_every_source_and_load(kit_spec, name):
     # alter leaves a value in place until a later run sets it again, so no run may skip one
     corner = kit_spec.corner("tt_025C_1v80")
-    [model] = flow.build_models(kit_spec, corner, [name], CASES / "netlists")
+    [model] = stored.build_models(kit_spec, corner, [name], CASES / "netlists")
     cell = model.cell
     wanted = ({f"@vin_{pin.lower()}[pwl]" for pin in cell.inputs}
               | {f"cload_{out.lower()}" for out in cell.outputs})

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from gapel import cells, characterise, flow, qa, spec, validate
+from gapel import cells, characterise, flow, qa, spec, stored, validate
 from gapel.characterise import Characteriser, MeasurementError
 from gapel.qa import QAError
 from gapel.spec import SpecError
@@ -199,7 +199,7 @@ def test_history_run_that_never_settles_fails(a21oi):
 # points of the flow
 
 def test_one_history_point_for_each_state_in_the_middle_of_its_grid(kit_spec):
-    [model] = flow.build_models(kit_spec, kit_spec.corner(CORNER), ["a21oi_1"], CASES / "netlists")
+    [model] = stored.build_models(kit_spec, kit_spec.corner(CORNER), ["a21oi_1"], CASES / "netlists")
     slews, loads = kit_spec.slew_index(), kit_spec.load_index("a21oi_1")
     states = [(e.label(), output) for e in model.events for output in ([o for o, _ in e.outputs] or [""])]
     assert sorted((p.event.label(), p.output) for p in model.history) == sorted(states)
@@ -212,7 +212,7 @@ def test_one_history_point_for_each_state_in_the_middle_of_its_grid(kit_spec):
 
 
 def test_history_point_without_its_partner_fails(kit_spec):
-    [model] = flow.build_models(kit_spec, kit_spec.corner(CORNER), ["inv_8"], CASES / "netlists")
+    [model] = stored.build_models(kit_spec, kit_spec.corner(CORNER), ["inv_8"], CASES / "netlists")
     with pytest.raises(flow.FlowError, match="history inv_8 A Y at .*not among the measurements"):
         flow.history_runs([model], pool=None, store={}, label="history")
 

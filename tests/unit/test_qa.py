@@ -4,8 +4,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from gapel import cells, liberty, notes, qa, spec
+from gapel import cells, liberty, notes, qa, spec, stored
 from gapel.qa import QAError
+from gapel.stored import StoredError
 
 VDD = 1.8
 SLEWS = np.array([0.01, 0.1])
@@ -208,7 +209,9 @@ def test_note_with_other_entry(tmp_path, header):
 # missing and garbled inputs
 
 def check(kit_spec, build, liberty_path, notes_path):
-    return qa.check(kit_spec, "tt_025C_1v80", liberty_path, notes_path, build, "tests/cases/netlists")
+    """The rules on a run read back from its report folder, as gapel qa runs them."""
+    models, store = stored.written_models(kit_spec, "tt_025C_1v80", build, "tests/cases/netlists")
+    return qa.check(kit_spec, liberty_path, notes_path, models, store, "measurements.json")
 
 
 def empty_run(build):
@@ -223,20 +226,36 @@ def test_library_that_does_not_parse(tmp_path, kit_spec):
     path = tmp_path / "gapel_tt_025C_1v80.lib"
     path.write_text('library ("broken") {\n    cell ("x") {\n')
     with pytest.raises(QAError, match=str(path)):
-        check(kit_spec, tmp_path / "build", path, tmp_path / "gapel_tt_025C_1v80.notes.csv")
+        qa.check(kit_spec, path, tmp_path / "gapel_tt_025C_1v80.notes.csv", [], {}, "measurements.json")
 
 
 def test_notes_missing(tmp_path, kit_spec):
     path = write_library(tmp_path, kit_spec.header)
     with pytest.raises(QAError, match="absent.notes.csv is missing"):
-        check(kit_spec, tmp_path / "build", path, tmp_path / "absent.notes.csv")
+        qa.check(kit_spec, path, tmp_path / "absent.notes.csv", [], {}, "measurements.json")
+
+
+def test_summary_missing(tmp_path, kit_spec):
+    path = write_library(tmp_path, kit_spec.header)
+    notes.write([], tmp_path / "gapel_unit.notes.csv")
+    with pytest.raises(StoredError, match=str(tmp_path / "build/report/tt_025C_1v80/summary.json")):
+        check(kit_spec, tmp_path / "build", path, tmp_path / "gapel_unit.notes.csv")
 
 
 def test_measurements_missing(tmp_path, kit_spec):
     path = write_library(tmp_path, kit_spec.header)
     notes.write([], tmp_path / "gapel_unit.notes.csv")
     report = empty_run(tmp_path / "build")
-    with pytest.raises(QAError, match=str(report / "measurements.json")):
+    with pytest.raises(StoredError, match=str(report / "measurements.json")):
+        check(kit_spec, tmp_path / "build", path, tmp_path / "gapel_unit.notes.csv")
+
+
+def test_measurements_garbled(tmp_path, kit_spec):
+    path = write_library(tmp_path, kit_spec.header)
+    notes.write([], tmp_path / "gapel_unit.notes.csv")
+    report = empty_run(tmp_path / "build")
+    (report / "measurements.json").write_text('[{"values": {}}]')
+    with pytest.raises(StoredError, match="cannot read the measurements"):
         check(kit_spec, tmp_path / "build", path, tmp_path / "gapel_unit.notes.csv")
 
 
@@ -245,7 +264,7 @@ def test_grids_missing(tmp_path, kit_spec):
     notes.write([], tmp_path / "gapel_unit.notes.csv")
     report = empty_run(tmp_path / "build")
     (report / "grids.json").unlink()
-    with pytest.raises(QAError, match=str(report / "grids.json")):
+    with pytest.raises(StoredError, match=str(report / "grids.json")):
         check(kit_spec, tmp_path / "build", path, tmp_path / "gapel_unit.notes.csv")
 
 
@@ -256,3 +275,111 @@ def test_cell_not_in_run(tmp_path, kit_spec):
     (report / "measurements.json").write_text("[]")
     with pytest.raises(QAError, match=r"cells \['unit__nand2'\] are not among the run's cells"):
         check(kit_spec, tmp_path / "build", path, tmp_path / "gapel_unit.notes.csv")
+
+
+# C_in of each note against the measured capacitance of its edge
+
+A_RISE_FF, A_FALL_FF = 2.0222, 2.0362
+
+
+def capacitance_model(sense="negative_unate", rise_ff=(A_RISE_FF,), fall_ff=(A_FALL_FF,)):
+    """unit__nand2 with capacitance runs of A in one state each, and one arc from A to Y."""
+    to_unit = 1e-15 / 1e-12
+    points, store = [], {}
+    for number, (rise, fall) in enumerate(zip(rise_ff, fall_ff)):
+        event = cells.Event("A", (("B", bool(number)),), ())
+        point = SimpleNamespace(event=event, key=lambda event=event: ("capacitance", "nand2", event.label()))
+        points.append(point)
+        store[point.key()] = {"cap_rise": rise * to_unit, "cap_fall": fall * to_unit}
+    arc = SimpleNamespace(output="Y", pin="A", sense=sense)
+    return SimpleNamespace(cell=CELL, capacitance=points, arc_groups=[arc]), store
+
+
+def note(table, c_in_ff, pin="Y", related="A"):
+    load = float("nan") if not related else 0.002
+    entry = notes.Note("unit__nand2", pin, related, table, 0.01, load, -0.5, 0.4, c_in_ff, "gate return")
+    return {entry.key(): entry}
+
+
+def note_findings(header, model_and_store, table, c_in_ff, pin="Y", related="A"):
+    model, store = model_and_store
+    return qa.note_capacitance_findings([model], store, note(table, c_in_ff, pin, related), header,
+                                        "measurements.json")
+
+
+@pytest.mark.parametrize("table, own, other", [("rise_power", A_FALL_FF, A_RISE_FF),
+                                               ("fall_power", A_RISE_FF, A_FALL_FF)])
+def test_note_of_a_negative_arc_takes_the_opposite_input_edge(header, table, own, other):
+    assert note_findings(header, capacitance_model(), table, own) == []
+    [finding] = note_findings(header, capacitance_model(), table, other)
+    assert (finding.rule, finding.severity, finding.cell, finding.pin, finding.related, finding.edge) == \
+        ("negative_energy", "error", "unit__nand2", "Y", "A", table.split("_")[0])
+    assert f"{other:.4f} fF in the note" in finding.detail and f"{own:.5f} fF measured" in finding.detail
+
+
+@pytest.mark.parametrize("table, own", [("rise_power", A_RISE_FF), ("fall_power", A_FALL_FF)])
+def test_note_of_a_positive_arc_takes_the_same_input_edge(header, table, own):
+    assert note_findings(header, capacitance_model("positive_unate"), table, own) == []
+    assert len(note_findings(header, capacitance_model("negative_unate"), table, own)) == 1
+
+
+def test_note_of_a_non_unate_arc_takes_the_greater_edge(header):
+    for table in ("rise_power", "fall_power"):
+        assert note_findings(header, capacitance_model("non_unate"), table, A_FALL_FF) == []
+        assert len(note_findings(header, capacitance_model("non_unate"), table, A_RISE_FF)) == 1
+
+
+@pytest.mark.parametrize("table, own", [("rise_power", A_RISE_FF), ("fall_power", A_FALL_FF)])
+def test_note_of_a_hidden_entry_takes_its_own_edge(header, table, own):
+    assert note_findings(header, capacitance_model(), table, own, pin="A", related="") == []
+    other = A_FALL_FF if own == A_RISE_FF else A_RISE_FF
+    [finding] = note_findings(header, capacitance_model(), table, other, pin="A", related="")
+    assert (finding.pin, finding.related) == ("A", "")
+
+
+def test_exchanged_edges_in_the_measurements_flag_every_note(header):
+    model, store = capacitance_model(rise_ff=(A_FALL_FF,), fall_ff=(A_RISE_FF,))
+    written = {**note("rise_power", A_FALL_FF), **note("fall_power", A_RISE_FF),
+               **note("rise_power", A_RISE_FF, pin="A", related=""),
+               **note("fall_power", A_FALL_FF, pin="A", related="")}
+    found = qa.note_capacitance_findings([model], store, written, header, "measurements.json")
+    assert sorted((f.pin, f.edge) for f in found) == [("A", "fall"), ("A", "rise"), ("Y", "fall"), ("Y", "rise")]
+
+
+@pytest.mark.parametrize("offset, flagged", [(0.49e-4, False), (-0.49e-4, False), (0.51e-4, True),
+                                             (-0.51e-4, True)])
+def test_note_rounding_is_half_a_unit_of_its_last_digit(header, offset, flagged):
+    found = note_findings(header, capacitance_model(), "rise_power", A_FALL_FF + offset)
+    assert bool(found) == flagged
+
+
+@pytest.mark.parametrize("order", [(1.9, 2.0362), (2.0362, 1.9)])
+def test_note_takes_the_greatest_state_in_either_order(header, order):
+    model = capacitance_model(rise_ff=(2.0, 2.0222), fall_ff=order)
+    assert note_findings(header, model, "rise_power", A_FALL_FF) == []
+    assert len(note_findings(header, model, "rise_power", min(order))) == 1
+
+
+def test_note_without_a_capacitance_run_fails(header):
+    model, store = capacitance_model()
+    store.clear()
+    with pytest.raises(QAError, match="no capacitance run of unit__nand2 A_B0"):
+        qa.note_capacitance_findings([model], store, note("rise_power", A_FALL_FF), header, "measurements.json")
+
+
+def test_garbled_capacitance_run_fails(header):
+    model, store = capacitance_model()
+    for values in store.values():
+        values["cap_rise"] = "wide"
+    with pytest.raises(QAError, match="capacitance run of unit__nand2 A_B0 is unreadable"):
+        qa.note_capacitance_findings([model], store, note("rise_power", A_FALL_FF), header, "measurements.json")
+
+
+def test_note_of_an_arc_that_the_run_lacks_fails(header):
+    with pytest.raises(QAError, match="names unit__nand2 Y from B, which is no arc of the run"):
+        note_findings(header, capacitance_model(), "rise_power", A_FALL_FF, related="B")
+
+
+def test_note_of_a_pin_without_capacitance_fails(header):
+    with pytest.raises(QAError, match="pin C, whose capacitance the run did not measure"):
+        note_findings(header, capacitance_model(), "rise_power", A_FALL_FF, pin="C", related="")

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from gapel import flow, ngspice, section
+from gapel import ngspice, section, stored
 from gapel.section import SectionError
 
 from .conftest import CASES
@@ -254,8 +254,8 @@ def test_missing_kit_file_of_the_copy_fails_naming_it(kit_spec, kit_copy):
 
 def test_decks_load_the_cut_copy_when_a_build_folder_is_given(kit_spec, tmp_path):
     corner = kit_spec.corner("ss_100C_1v60")
-    [own] = flow.build_models(kit_spec, corner, ["inv_8"], NETLISTS, tmp_path / "build")
-    [kit] = flow.build_models(kit_spec, corner, ["inv_8"], NETLISTS)
+    [own] = stored.build_models(kit_spec, corner, ["inv_8"], NETLISTS, tmp_path / "build")
+    [kit] = stored.build_models(kit_spec, corner, ["inv_8"], NETLISTS)
     library = own.characteriser.library
     assert library.parent == (tmp_path / "build" / "models").resolve() and library.name.startswith("ss_")
     assert f'.lib "{library}" ss' in own.characteriser.deck_header().splitlines()

@@ -40,7 +40,7 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 
 | Path | Holds |
 |---|---|
-| `gapel/` | the package (`spec`, `netlist`, `cells`, `characterise`, `section`, `ngspice`, `pool`, `fit`, `flow`, `liberty`, `notes`, `validate`, `convergence`, `qa`, `reference`, `report`, `cli`) |
+| `gapel/` | the package (`spec`, `netlist`, `cells`, `characterise`, `section`, `ngspice`, `pool`, `fit`, `stored`, `flow`, `liberty`, `notes`, `validate`, `convergence`, `qa`, `reference`, `report`, `cli`); only `cli` imports `flow`, and `stored` reads a run back from its report folder |
 | `gapel/decks/` | SPICE deck templates with `${name}` fields |
 | `tests/cases/` | inputs written here: netlists, `spec.toml`, the one-cell design for OpenSTA, small Liberty files for the unit tests |
 | `tests/faults/` | the planted faults, patches that the sign-off command applies to a copy of the project (`[[fault]]` in `signoff/ci.toml`) |
