@@ -27,7 +27,8 @@ DEVICE_STEP_S = 5e-6
 
 TAIL_KEYS = ["qpwr_third", "qpb_third", "qpwr_last", "qpb_last"]
 ARC_KEYS = [f"{name}_{edge}" for edge in "ab" for name in
-            ["delay", "slew", "qpwr", "qpb", "ipwr", "ipb", *TAIL_KEYS, "vhalf", "vquarter", "qin", "vend"]]
+            ["passed", "delay", "slew", "qpwr", "qpb", "ipwr", "ipb", *TAIL_KEYS, "vhalf", "vquarter", "qin",
+             "vend"]]
 HIDDEN_KEYS = [f"{name}_{edge}" for edge in "ab" for name in
                ["qpwr", "qpb", "ipwr", "ipb", *TAIL_KEYS, "qin", "vmax", "vmin"]]
 HISTORY_KEYS = [f"{name}_{edge}" for edge in "ab" for name in
@@ -175,7 +176,8 @@ class Characteriser:
         quarter from then on, and no tail that shrinks at all gains more than four quarters in
         a doubling. That gain may be at most settle_energy_share of the edge's energy or
         settle_energy_fj, whichever is larger. An arc's output must also be within
-        settle_share of VDD of its rail.
+        settle_share of VDD of its rail, and an arc run's output must have passed its timing
+        thresholds, whatever settle_share allows.
         """
         if point.kind not in ("arc", "hidden", "history"):
             return ""
@@ -203,11 +205,22 @@ class Characteriser:
             allowed = max(settings["settle_energy_share"] * abs(energy), settings["settle_energy_fj"] * 1e-15)
             if not foreseen <= allowed:
                 reasons.append(f"edge {edge} would gain about {foreseen * 1e15:.3g} fJ in a settle time twice as long")
+            if point.kind == "arc" and not self.passed(point, raw, edge, extension):
+                reasons.append(f"output had not passed its thresholds at the close of edge {edge}")
             if rail is not None:
                 gap = abs(raw[f"vend_{edge}"] - rail)
                 if not gap <= settings["settle_share"] * vdd:
                     reasons.append(f"output {gap * 1e3:.3g} mV from its rail at the close of edge {edge}")
         return "; ".join(reasons)
+
+    def passed(self, point, raw, edge, extension=0):
+        """Whether an arc run's output passed its timing thresholds on an edge, by the deck's own flag."""
+        flag = raw.get(f"passed_{edge}")
+        if flag not in (0, 1):
+            read = "is missing" if flag is None else f"reads {flag!r}"
+            raise MeasurementError(f"{self.describe(point, extension)}: passed_{edge} {read}, where the deck "
+                                   f"writes 1 or 0")
+        return flag == 1
 
     def energies(self, point, raw, extension=0):
         """Supply energy of each edge in joules, less the leakage before the edge over the window."""
@@ -299,8 +312,9 @@ class Characteriser:
                 fields[f"slew_from_{edge}"] = f"{start:.6g}"
                 fields[f"slew_to_{edge}"] = f"{end:.6g}"
                 fields[f"rail_{edge}"] = f"{vdd if direction == 'rise' else 0.0:.6g}"
-            # delay and slew are measured only once the output has passed every threshold, so a
-            # window that closed too early reads as unsettled and is not a failed run
+            # delay and slew are measured only once the output has passed every threshold, and
+            # the deck's passed flag marks an edge that had not, so a window that closed too early
+            # reads as unsettled and is not a failed run
             fields["passed"] = f"{PASSED * vdd:.6g}"
         return template(f"{point.kind}_run").substitute(fields)
 
@@ -371,6 +385,10 @@ class Characteriser:
         sense = dict(point.event.outputs)[point.output]
         rises_on_a = sense == "positive_unate"
         for edge, output_rises in (("a", rises_on_a), ("b", not rises_on_a)):
+            # the deck fills in delay and slew of an edge that had not passed, so they are refused
+            if not self.passed(point, raw, edge, extension):
+                raise MeasurementError(f"{self.describe(point, extension)}: the output had not passed its "
+                                       f"thresholds at the close of edge {edge}, so it has no delay or slew")
             out[f"delay_{edge}"] = raw[f"delay_{edge}"] / header.time_unit
             out[f"slew_{edge}"] = raw[f"slew_{edge}"] / header.time_unit / header.slew_derate
             out[f"rises_{edge}"] = output_rises

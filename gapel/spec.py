@@ -17,7 +17,7 @@ QA_KEYS = ("hidden_energy_fj",)
 REFERENCE_KEYS = ("power_median_pct", "energy_floor_fj", "group_info_pct")
 SIMULATION_KEYS = ("transition_factor", "settle_factor", "settle_min_ns", "settle_share", "settle_energy_share",
                    "settle_energy_fj", "settle_extensions", "capacitance_slew", "history_interval_ns")
-# ngspice's tolerances and the step cap, each with its least and greatest value
+# ngspice's tolerances, the step cap and the settle share, each with its least and greatest value
 SIMULATION_RANGES = {
     "reltol": (1e-6, 1e-3),
     "chgtol": (1e-21, 1e-14),
@@ -25,6 +25,9 @@ SIMULATION_RANGES = {
     "step_cap_share": (0.01, 1.0),
     "step_cap_least_ps": (0.01, 10.0),
     "step_cap_greatest_ps": (1.0, 1000.0),
+    # At most half of characterise.PASSED, so a settled output lies well inside the band where
+    # the deck measures timing. At least about ngspice's vntol (1 uV) at these supplies.
+    "settle_share": (1e-6, 0.05),
 }
 # ngspice's integration method, one of these
 METHODS = ("trap", "gear")

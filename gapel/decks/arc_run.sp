@@ -2,9 +2,12 @@ ${params_a}
 tran ${tstep} ${tstop} 0 ${tmax}
 meas tran vend_a find v(${out}) at=${w1}
 if abs(vend_a - ${rail_a}) <= ${passed}
+  let passed_a = 1
   meas tran delay_a trig v(${pin}) val=${vin_a} td=${w0} rise=1 targ v(${out}) val=${vout_a} td=${w0} ${dir_a}=1
   meas tran slew_a trig v(${out}) val=${slew_from_a} td=${w0} ${dir_a}=1 targ v(${out}) val=${slew_to_a} td=${w0} ${dir_a}=1
 else
+  let passed_a = 0
+  * result line fillers, never read
   let delay_a = 0
   let slew_a = 0
 end
@@ -25,9 +28,12 @@ tran ${tstep} ${tstop} 0 ${tmax}
 ${restore}
 meas tran vend_b find v(${out}) at=${w1}
 if abs(vend_b - ${rail_b}) <= ${passed}
+  let passed_b = 1
   meas tran delay_b trig v(${pin}) val=${vin_b} td=${w0} fall=1 targ v(${out}) val=${vout_b} td=${w0} ${dir_b}=1
   meas tran slew_b trig v(${out}) val=${slew_from_b} td=${w0} ${dir_b}=1 targ v(${out}) val=${slew_to_b} td=${w0} ${dir_b}=1
 else
+  let passed_b = 0
+  * result line fillers, never read
   let delay_b = 0
   let slew_b = 0
 end

@@ -4,9 +4,10 @@ import re
 import numpy as np
 import pytest
 
-from gapel import cells, characterise, flow
+from gapel import cells, characterise, flow, spec
 from gapel.characterise import Characteriser, MeasurementError
-from gapel.pool import MODEL_LOAD_S, plan_decks, run_keys
+from gapel.ngspice import SimulationError
+from gapel.pool import MODEL_LOAD_S, Pool, plan_decks, run_keys
 
 from .conftest import CASES
 
@@ -141,6 +142,12 @@ def test_deck_carries_both_ramps(a21oi, kit_spec):
     # timing is measured only on an output that has passed its thresholds (A1 rising pulls Y down)
     assert "if abs(vend_a - 0) <= 0.18" in second
     assert "if abs(vend_b - 1.8) <= 0.18" in block.split("\ntran ")[2]
+    # each edge prints whether it passed, and fills in the timing that it did not measure
+    for edge, part in (("a", second), ("b", block.split("\ntran ")[2])):
+        passed, missed = part.split("\nelse\n")
+        assert f"  let passed_{edge} = 1\n  meas tran delay_{edge} trig" in passed
+        assert missed.startswith(f"  let passed_{edge} = 0\n")
+        assert f"  let delay_{edge} = 0\n  let slew_{edge} = 0\nend\n" in missed
     # the first transient's measures outlive the second transient's plot
     assert 'set keep_delay_a = "$&delay_a"' in second
     assert "let delay_a = $keep_delay_a" in block.split("\ntran ")[2]
@@ -232,7 +239,8 @@ def tail(raw, edge, third, last):
 def arc_raw(end_a=0.0, end_b=1.8):
     """An a21oi_1 arc run (output falls on edge a, rises on edge b) with the given closing levels."""
     raw = {key: 0.0 for key in characterise.ARC_KEYS}
-    raw.update(delay_a=20e-12, slew_a=15e-12, delay_b=40e-12, slew_b=30e-12, qpwr_a=-1e-15, qpwr_b=-20e-15)
+    raw.update(delay_a=20e-12, slew_a=15e-12, delay_b=40e-12, slew_b=30e-12, qpwr_a=-1e-15, qpwr_b=-20e-15,
+               passed_a=1.0, passed_b=1.0)
     for edge, end in (("a", end_a), ("b", end_b)):
         raw.update({f"vend_{edge}": end, f"vhalf_{edge}": end, f"vquarter_{edge}": end})
     return raw
@@ -332,11 +340,21 @@ def test_charge_of_a_rising_output_is_not_counted_as_tail(a21oi):
     assert "edge b would gain" in a21oi.unsettled(point, raw)
 
 
+def short_raw(edge):
+    """An arc run whose output stopped 0.15 of VDD short of its rail on one edge, as the deck prints it."""
+    rail = {"a": 0.0, "b": 1.8}[edge]
+    toward = {"a": 1.0, "b": -1.0}[edge]
+    raw = arc_raw(**{f"end_{edge}": rail + toward * 0.15 * 1.8})
+    raw.update({f"passed_{edge}": 0.0, f"delay_{edge}": 0.0, f"slew_{edge}": 0.0})
+    return raw
+
+
 class SettlePool:
     """Gives each run the closing level of a cell that settles after a number of doublings."""
 
-    def __init__(self, doublings):
+    def __init__(self, doublings, unsettled=lambda: arc_raw(end_b=1.7)):
         self.doublings = doublings
+        self.unsettled = unsettled
         self.labels = []
 
     def run(self, runs, label=""):
@@ -346,7 +364,7 @@ class SettlePool:
             extension = int(re.search(r"settle x(\d+)", run.label).group(1)).bit_length() - 1 \
                 if "settle x" in run.label else 0
             settled = extension >= self.doublings.get(run.label.split(" settle")[0], 0)
-            out.append(arc_raw(end_b=1.8 if settled else 1.7))
+            out.append(arc_raw() if settled else self.unsettled())
         return out
 
 
@@ -372,6 +390,85 @@ def test_run_that_never_settles_fails_and_names_its_point(a21oi):
     pool = SettlePool({a21oi.describe(slow): limit})
     store = characterise.measure(pool, {"a21oi_1": a21oi}, [slow], {})
     assert store[slow.key()]["settle_ns"] == pytest.approx(2 ** limit * a21oi.settle(slow.load) * 1e9)
+
+
+# passed flag
+
+@pytest.mark.parametrize("edge", ["a", "b"])
+def test_output_short_of_its_thresholds_is_unsettled_under_a_loose_settle_share(a21oi, edge):
+    loose = step_settings(a21oi, settle_share=0.2)
+    assert loose.settings["settle_share"] > spec.SIMULATION_RANGES["settle_share"][1]
+    point = arc_point(loose)
+    raw = short_raw(edge)
+    # 0.15 of VDD from its rail is inside 0.2, so only the flag holds the run back
+    assert loose.unsettled(point, raw) == f"output had not passed its thresholds at the close of edge {edge}"
+    with pytest.raises(MeasurementError, match=rf"^arc a21oi_1 A1_A21B10 Y slew 0.1 load 0.005: the output had not "
+                                               rf"passed its thresholds at the close of edge {edge}, so it has no"):
+        loose.convert(point, raw)
+
+
+@pytest.mark.parametrize("edge", ["a", "b"])
+def test_output_short_of_its_thresholds_is_run_again_and_then_fails(a21oi, edge):
+    loose = step_settings(a21oi, settle_share=0.2)
+    point = arc_point(loose, load=0.075)
+    limit = int(loose.settings["settle_extensions"])
+    pool = SettlePool({loose.describe(point): limit + 1}, lambda: short_raw(edge))
+    with pytest.raises(MeasurementError, match=rf"a21oi_1 A1_A21B10 Y slew 0.1 load 0.075 settle x{2 ** limit} never "
+                                               rf"settled after {limit} doublings of its settle time: output had not "
+                                               rf"passed its thresholds at the close of edge {edge} \(1 runs"):
+        characterise.measure(pool, {"a21oi_1": loose}, [point], {})
+    assert len(pool.labels) == limit + 1
+
+    # a run that passes after one doubling keeps its measured timing
+    pool = SettlePool({loose.describe(point): 1}, lambda: short_raw(edge))
+    store = characterise.measure(pool, {"a21oi_1": loose}, [point], {})
+    measured = store[point.key()]
+    assert measured["settle_doublings"] == 1
+    assert (measured["delay_a"], measured["delay_b"]) == pytest.approx((0.02, 0.04), rel=1e-12)
+
+
+@pytest.mark.parametrize("share", [0.001, 0.05])
+def test_passed_run_converts_as_before(a21oi, share):
+    least, greatest = spec.SIMULATION_RANGES["settle_share"]
+    assert least <= share <= greatest
+    characteriser = step_settings(a21oi, settle_share=share)
+    point = arc_point(characteriser)
+    raw = arc_raw()
+    assert characteriser.unsettled(point, raw) == ""
+    measured = characteriser.convert(point, raw)
+    assert (measured["delay_a"], measured["slew_a"]) == pytest.approx((0.02, 0.015), rel=1e-12)
+    assert (measured["delay_b"], measured["slew_b"]) == pytest.approx((0.04, 0.03), rel=1e-12)
+    assert (measured["rises_a"], measured["rises_b"]) == (False, True)
+
+
+@pytest.mark.parametrize("edge", ["a", "b"])
+@pytest.mark.parametrize("flag, message", [(None, "is missing"), (0.5, "reads 0.5"), (2.0, "reads 2.0"),
+                                           (-1.0, "reads -1.0"), (float("nan"), "reads nan")])
+def test_missing_or_garbled_passed_flag_fails(a21oi, edge, flag, message):
+    point = arc_point(a21oi)
+    raw = arc_raw()
+    if flag is None:
+        del raw[f"passed_{edge}"]
+    else:
+        raw[f"passed_{edge}"] = flag
+    expected = rf"a21oi_1 A1_A21B10 Y slew 0.1 load 0.005: passed_{edge} {message}, where the deck writes 1 or 0"
+    with pytest.raises(MeasurementError, match=expected):
+        a21oi.unsettled(point, raw)
+    with pytest.raises(MeasurementError, match=expected):
+        a21oi.convert(point, raw)
+
+
+def test_cache_entry_short_of_a_passed_flag_is_refused(a21oi, tmp_path):
+    [run] = a21oi.runs([arc_point(a21oi)])
+    assert run.keys == tuple(characterise.ARC_KEYS)
+    pool = Pool(tmp_path, workers=1, simulate=False)
+    [key] = pool.keys([run])
+    whole = {name: 1.0 for name in run.keys}
+    pool.cache.put(key, whole, run.label)
+    assert pool.run([run]) == [whole]
+    pool.cache.put(key, {name: value for name, value in whole.items() if name != "passed_a"}, run.label)
+    with pytest.raises(SimulationError, match=r"is garbled \(no passed_a\)"):
+        pool.run([run])
 
 
 def test_deck_header_holds_no_run(a21oi):

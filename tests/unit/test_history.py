@@ -141,7 +141,8 @@ def test_history_energy_is_read_as_its_partner_reads_it(a21oi):
     raw = history_raw()
     history = a21oi.convert(point, raw)
     partner_raw = {key: 0.0 for key in characterise.ARC_KEYS}
-    partner_raw.update({key: value for key, value in raw.items() if key in partner_raw}, slew_a=1e-11, slew_b=1e-11)
+    partner_raw.update({key: value for key, value in raw.items() if key in partner_raw}, slew_a=1e-11, slew_b=1e-11,
+                       passed_a=1.0, passed_b=1.0)
     partner = a21oi.convert(point.operating(), partner_raw)
     for edge in "ab":
         assert history[f"supply_{edge}"] == pytest.approx(partner[f"supply_{edge}"], rel=1e-12)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from gapel import spec
+from gapel import characterise, spec
 from gapel.spec import SpecError
 
 
@@ -70,30 +70,39 @@ def test_either_method_is_read(unit_cases, tmp_path):
     assert spec.load(variant(unit_cases, tmp_path, 'method = "gear"', 'method = "trap"')).simulation["method"] == "trap"
 
 
-TOLERANCE_LINES = {"reltol": "reltol = 1e-4", "chgtol": "chgtol = 1e-18", "trtol": "trtol = 0.5",
-                   "step_cap_share": "step_cap_share = 0.5", "step_cap_least_ps": "step_cap_least_ps = 1.0",
-                   "step_cap_greatest_ps": "step_cap_greatest_ps = 100.0"}
+RANGED_LINES = {"reltol": "reltol = 1e-4", "chgtol": "chgtol = 1e-18", "trtol": "trtol = 0.5",
+                "step_cap_share": "step_cap_share = 0.5", "step_cap_least_ps": "step_cap_least_ps = 1.0",
+                "step_cap_greatest_ps": "step_cap_greatest_ps = 100.0", "settle_share": "settle_share = 0.001"}
 
 
-@pytest.mark.parametrize("key", sorted(TOLERANCE_LINES))
+def test_every_ranged_setting_is_tested():
+    assert set(RANGED_LINES) == set(spec.SIMULATION_RANGES)
+
+
+def test_settle_share_stays_tighter_than_passed():
+    least, greatest = spec.SIMULATION_RANGES["settle_share"]
+    assert 0 < least < greatest < characterise.PASSED
+
+
+@pytest.mark.parametrize("key", sorted(RANGED_LINES))
 @pytest.mark.parametrize("value", ["", '"{least}"', "0", "-1"])
-def test_tolerance_missing_or_garbled(unit_cases, tmp_path, key, value):
+def test_ranged_setting_missing_or_garbled(unit_cases, tmp_path, key, value):
     least, _ = spec.SIMULATION_RANGES[key]
     text = f"{key} = {value.format(least=least)}\n" if value else ""
-    path = variant(unit_cases, tmp_path, TOLERANCE_LINES[key] + "\n", text)
+    path = variant(unit_cases, tmp_path, RANGED_LINES[key] + "\n", text)
     with pytest.raises(SpecError, match=rf"spec\.toml: simulation setting {key} is missing or not a positive"):
         spec.load(path)
 
 
-@pytest.mark.parametrize("key", sorted(TOLERANCE_LINES))
+@pytest.mark.parametrize("key", sorted(RANGED_LINES))
 @pytest.mark.parametrize("end", [0, 1])
-def test_tolerance_just_inside_and_just_past_its_range(unit_cases, tmp_path, key, end):
+def test_ranged_setting_just_inside_and_just_past_its_range(unit_cases, tmp_path, key, end):
     limit = spec.SIMULATION_RANGES[key][end]
     inside, past = (limit * 1.01, limit * 0.99) if end == 0 else (limit * 0.99, limit * 1.01)
-    loaded = spec.load(variant(unit_cases, tmp_path, TOLERANCE_LINES[key], f"{key} = {inside!r}"))
+    loaded = spec.load(variant(unit_cases, tmp_path, RANGED_LINES[key], f"{key} = {inside!r}"))
     assert loaded.simulation[key] == inside
     with pytest.raises(SpecError, match=rf"past\.toml: simulation setting {key} = .* lies outside"):
-        spec.load(variant(unit_cases, tmp_path, TOLERANCE_LINES[key], f"{key} = {past!r}", name="past.toml"))
+        spec.load(variant(unit_cases, tmp_path, RANGED_LINES[key], f"{key} = {past!r}", name="past.toml"))
 
 
 def test_ci_grid_keeps_the_ends_with_fewer_points(unit_cases, tmp_path):
