@@ -105,7 +105,7 @@ After each ramp the transient waits for the cell to settle. The first wait is 12
 * The energy that the edge would still gain if the wait were twice as long must be at most 0.3 % of the magnitude of the edge's energy or 0.05 fJ, whichever is larger. That is a tenth of the validation bound. The gain is foreseen from the supply energy over the last two quarters of the wait, less the charge that a rising output's load took in each quarter. A tail that shrinks by a ratio r from one quarter to the next gains at most r / (1 − r) of the last quarter from then on, and a tail that does not shrink at all gains four quarters in a doubling, so the smaller of these is taken.
 * An arc's output must lie within 0.1 % of VDD of its rail at the close of each window.
 
-A run that fails either rule is run again with every wait doubled, at most four times, and a run that still fails then stops ``gapel run`` with a message that names its point and the rule. ``gapel run`` prints how many points needed a doubling, and ``summary.json`` keeps the count by kind. The arc deck reads delay and slew only when the output has come within 10 % of VDD of its rail, so that a wait that ended before the output crossed its thresholds reads as unsettled and not as a failed measure.
+A run that fails either rule is run again with every wait doubled, at most four times, and a run that still fails then stops ``gapel run`` with a message that names its point and the rule. ``gapel run`` prints how many points needed a doubling, and ``summary.json`` keeps the count by kind. The arc deck measures delay and slew only when the output has come within 10 % of VDD of its rail, and it records for each edge whether it had (``passed_a``, ``passed_b``), with fillers in place of the timing it did not measure. A run whose output had not passed its thresholds on an edge is unsettled whatever ``settle_share`` says, so it is run again, and its fillers are never read as a delay or a slew. ``settle_share`` must lie between 1e-6 and 0.05, half of that 10 %, so an output that counts as settled has always passed its thresholds.
 
 We first judged hidden runs by the supply current left at the close and arcs by their output alone. The review of the change (design review, findings 23 and 24) showed that the first never passes on a subthreshold tail and that the second misses an internal tail, and a rule on the energy of the last half of the wait, tried at an earlier state of this change, doubled the wait of many points whose R·C tail had in fact settled, because such a tail gains far less in the next doubling than in the last half. The quarters tell the two kinds of tail apart.
 
@@ -197,6 +197,10 @@ Measurements
      - arc
      - output level at the close of each window
      - settle check
+   * - ``passed``
+     - arc
+     - 1 when the output was within 10 % of VDD of its rail at the close of the window, otherwise 0
+     - settle check, and whether delay and slew were measured
    * - ``vmax``, ``vmin``
      - hidden
      - extremes of the first output over each window
