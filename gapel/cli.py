@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import cells, characterise as characterise_module, fit, flow, liberty, ngspice, qa, reference, report
 from . import netlist, section, spec as spec_module, validate
-from .pool import Pool
+from .pool import Interrupted, Pool, stop_on_signals
 
 CI_CELLS = ["inv_8", "a21oi_1"]
 ERRORS = (spec_module.SpecError, cells.LogicError, characterise_module.MeasurementError, fit.FitError,
@@ -16,9 +16,15 @@ ERRORS = (spec_module.SpecError, cells.LogicError, characterise_module.Measureme
 
 
 def characterise(args):
+    with stop_on_signals() as watch:
+        return run_corners(args, watch)
+
+
+def run_corners(args, watch):
     spec = spec_module.load(args.spec, ci_grid=args.ci_grid)
     cells = args.cells.split(",") if args.cells else CI_CELLS
-    pool = Pool(args.build, workers=args.workers or int(spec.simulation.get("workers", 0)), fresh=args.fresh)
+    pool = watch.pool = Pool(args.build, workers=args.workers or int(spec.simulation.get("workers", 0)),
+                             fresh=args.fresh)
     corners = args.corner or [name for name in spec.corners]
     status = 0
     for corner in corners:
@@ -244,6 +250,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         return args.handler(args)
+    except Interrupted as error:
+        notes = "".join(f"; {note}" for note in getattr(error, "__notes__", []))
+        print(f"error: {error}; {error.simulated} runs of this invocation were simulated and cached, the rest "
+              f"were not{notes}", file=sys.stderr)
+        return error.exit_code
     except ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
         for note in getattr(error, "__notes__", []):

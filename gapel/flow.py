@@ -315,7 +315,12 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
     try:
         summary, models, store, problems = checked_corner(spec, corner, names, build, pool, netlists, unchecked)
     except BaseException as error:
-        if set_aside(unchecked, failed):
+        # a stop by a signal or Ctrl-C is no failed library, so nothing of this run is kept
+        if not isinstance(error, Exception):
+            for path in unchecked:
+                path.unlink(missing_ok=True)
+            error.add_note(f"no library of {corner.name} was written")
+        elif set_aside(unchecked, failed):
             error.add_note(f"the library that this run wrote is {failed[0]}")
         error.add_note(f"{final[0]} is left as it was" if final[0].is_file() else f"{final[0]} was never written")
         raise

@@ -4,9 +4,10 @@ import hashlib
 import math
 import os
 import re
-import resource
 import shutil
+import signal
 import subprocess
+import threading
 from collections import deque
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -15,6 +16,10 @@ from pathlib import Path
 
 class SimulationError(Exception):
     pass
+
+
+class Stopped(Exception):
+    """ngspice was killed by a stop of its pool, so its deck has no results."""
 
 
 RESULT = re.compile(r"^GAPEL (\d+) (.*)$")
@@ -35,6 +40,15 @@ def executable():
     if not path:
         raise SimulationError("ngspice is not on PATH")
     return path
+
+
+def parent_death():
+    """The command prefix that kills ngspice when the thread that started it dies."""
+    path = shutil.which("setpriv")
+    if not path:
+        raise SimulationError("setpriv (util-linux) is not on PATH; ngspice is started under "
+                              "setpriv --pdeathsig KILL so that it never outlives gapel")
+    return [path, "--pdeathsig", "KILL"]
 
 
 @lru_cache(maxsize=1)
@@ -243,7 +257,51 @@ def parse_log(text, expected_keys, returncode=0, stray=""):
     return outcome
 
 
-def run(deck_text, folder, expected_keys):
+class Processes:
+    """The live ngspice processes of one pool, which a stop kills together."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.live = set()
+        self.killed = set()
+        self.stopped = False
+
+    def start(self, command, **options):
+        if self.stopped:
+            raise Stopped("the pool stopped before this deck started")
+        process = subprocess.Popen(command, **options)
+        with self.lock:
+            self.live.add(process.pid)
+            if self.stopped:
+                os.kill(process.pid, signal.SIGKILL)
+                self.killed.add(process.pid)
+        return process
+
+    def wait(self, process):
+        """The exit code and resource use of the process, which is reaped here."""
+        # Wait without reaping first, so that the pid cannot be reused while stop may still kill it.
+        os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT)
+        with self.lock:
+            self.live.discard(process.pid)
+            killed = process.pid in self.killed
+            self.killed.discard(process.pid)
+        _, status, usage = os.wait4(process.pid, 0)
+        # Popen polls a pid it thinks unreaped when it is collected, which could reap a later ngspice
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if killed:
+            raise Stopped(f"ngspice {process.pid} was killed by a stop")
+        return process.returncode, usage
+
+    def stop(self):
+        """Kill every live process, and every one that starts from now on."""
+        with self.lock:
+            self.stopped = True
+            for pid in self.live - self.killed:
+                os.kill(pid, signal.SIGKILL)
+            self.killed |= self.live
+
+
+def run(deck_text, folder, expected_keys, processes=None):
     """Run one deck in its own folder with one thread; every run is judged on its own."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -252,13 +310,20 @@ def run(deck_text, folder, expected_keys):
     deck_path.write_text(deck_text)
     log.unlink(missing_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    processes = processes or Processes()
+
     # the log keeps ngspice's output and its error lines in the order they happened
     # -n: a user's .spiceinit would change results that the cache key does not see
-    result = subprocess.run([executable(), "-b", "-n", "-o", log.name, deck_path.name], cwd=folder,
-                            capture_output=True, text=True, env=environment, stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    command = parent_death() + [executable(), "-b", "-n", "-o", log.name, deck_path.name]
+    # ngspice gets a process group of its own, so a Ctrl-C reaches gapel alone and only the
+    # pool's stop ends a deck
+    with open(folder / "ngspice.out", "w") as out, open(folder / "ngspice.err", "w") as err:
+        process = processes.start(command, cwd=folder, stdout=out, stderr=err, env=environment,
+                                  stdin=subprocess.DEVNULL, process_group=0)
+    returncode, usage = processes.wait(process)
+
     text = log.read_text(errors="replace") if log.is_file() else ""
-    outcome = parse_log(text, expected_keys, result.returncode, result.stdout + "\n" + result.stderr)
-    outcome.cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    stray = "\n".join((folder / name).read_text(errors="replace") for name in ("ngspice.out", "ngspice.err"))
+    outcome = parse_log(text, expected_keys, returncode, stray)
+    outcome.cpu = usage.ru_utime + usage.ru_stime
     return outcome

@@ -1,13 +1,15 @@
-"""Deck pool: a cache entry for every run, decks sized to the workers, joblib processes."""
+"""Deck pool: a cache entry for every run, decks sized to the workers, one thread a worker."""
 
 import json
 import math
 import os
 import resource
+import signal
+import threading
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
-from joblib import Parallel, delayed
 from tqdm import tqdm
 
 from . import ngspice
@@ -116,23 +118,116 @@ class PointCache:
     def put(self, key, values, label):
         path = self.path(key)
         path.parent.mkdir(parents=True, exist_ok=True)
-        partial = path.with_name(f".{path.name}.{os.getpid()}")
+        partial = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
         partial.write_text(json.dumps({"label": label, "values": values}))
         partial.replace(path)
 
 
-def _simulate(deck, runs_folder, cache_folder):
-    start = resource.getrusage(resource.RUSAGE_SELF)
-    folder = Path(runs_folder) / f"w{os.getpid()}"
+class Interrupted(BaseException):
+    """A stop by SIGINT or SIGTERM; the process then exits with 128 plus the signal number."""
+
+    def __init__(self, number):
+        self.number = number
+        self.name = signal.Signals(number).name
+        self.simulated = 0      # runs of this invocation simulated and cached before the stop
+        super().__init__(f"interrupted by {self.name}")
+
+    @property
+    def exit_code(self):
+        return 128 + self.number
+
+
+class Watch:
+    pool = None     # the pool whose counts an interrupt reports
+
+
+@contextmanager
+def stop_on_signals(numbers=(signal.SIGINT, signal.SIGTERM)):
+    """Raise Interrupted in the main thread on the first of the signals."""
+    watch = Watch()
+
+    def stop(number, frame):
+        # later signals are ignored, so that the cleanup of the first one runs to its end
+        for each in numbers:
+            signal.signal(each, signal.SIG_IGN)
+        raise Interrupted(number)
+
+    previous = {number: signal.signal(number, stop) for number in numbers}
+    try:
+        yield watch
+    except Interrupted as error:
+        if watch.pool is not None:
+            error.simulated = watch.pool.simulated
+        raise
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
+
+
+def _simulate(deck, folder, cache, processes):
+    start = resource.getrusage(resource.RUSAGE_THREAD)
     text = ngspice.deck(deck.header, [(run.label, run.block, run.keys) for _, run in deck.runs])
-    outcome = ngspice.run(text, folder, [run.keys for _, run in deck.runs])
-    cache = PointCache(cache_folder)
+    outcome = ngspice.run(text, folder, [run.keys for _, run in deck.runs], processes)
     for (key, run), result in zip(deck.runs, outcome.results):
         if result is not None:
             cache.put(key, result, run.label)
-    end = resource.getrusage(resource.RUSAGE_SELF)
+    end = resource.getrusage(resource.RUSAGE_THREAD)
     worker_cpu = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
     return outcome, worker_cpu
+
+
+class Workers:
+    """Threads that take the decks in their order, each with a run folder of its own."""
+
+    def __init__(self, pool, decks, count):
+        self.pool = pool
+        self.decks = decks
+        self.processes = ngspice.Processes()
+        self.outcomes = [None] * len(decks)
+        self.errors = [None] * len(decks)
+        self.done = [threading.Event() for _ in decks]
+        self.taken = 0
+        self.lock = threading.Lock()
+        # the pid keeps apart the folders of processes that share a build folder
+        self.threads = [threading.Thread(target=self.work, args=(pool.runs / f"w{os.getpid()}-{slot}",),
+                                         name=f"gapel worker {slot}") for slot in range(count)]
+
+    def start(self):
+        for thread in self.threads:
+            thread.start()
+
+    def work(self, folder):
+        while True:
+            with self.lock:
+                index = self.taken
+                if self.processes.stopped or index == len(self.decks):
+                    return
+                self.taken += 1
+            deck = self.decks[index]
+            try:
+                outcome, worker_cpu = _simulate(deck, folder, self.pool.cache, self.processes)
+                # counted here, where no signal handler can break in between caching and counting
+                self.pool.count(deck, outcome, worker_cpu)
+                self.outcomes[index] = outcome
+            except BaseException as error:
+                self.errors[index] = error
+            finally:
+                self.done[index].set()
+
+    def outcome(self, index):
+        self.done[index].wait()
+        if self.errors[index] is not None:
+            raise self.errors[index]
+        return self.outcomes[index]
+
+    def close(self):
+        """Kill every live ngspice, take no further deck and wait for the threads."""
+        with self.lock:
+            self.processes.stop()
+        for thread in self.threads:
+            # a thread that is only starting takes no deck now
+            if thread.is_alive():
+                thread.join()
 
 
 class Pool:
@@ -145,9 +240,10 @@ class Pool:
         self.fresh = fresh              # simulate every run again, and store the new results
         self.simulate = simulate        # False: every run must come from the cache
         self.load_cost = load_cost
-        self.stats = []                 # every deck this pool ran
+        self.stats = []                 # every deck this pool ran, in the order they ended
         self.hits = 0
-        self.simulated = 0
+        self.simulated = 0              # runs simulated and cached
+        self.lock = threading.Lock()
 
     def keys(self, runs):
         return run_keys(runs)
@@ -156,6 +252,14 @@ class Pool:
         """Whether this run's result is already in the cache."""
         [key] = self.keys([run])
         return self.cache.get(key, run.keys) is not None
+
+    def count(self, deck, outcome, worker_cpu):
+        analysed = [time for time in outcome.analysis if time is not None]
+        stat = DeckStat(deck.name, len(deck.runs), len(outcome.errors), outcome.cpu, worker_cpu, sum(analysed),
+                        len(deck.runs) - len(analysed), deck.cost)
+        with self.lock:
+            self.stats.append(stat)
+            self.simulated += len(deck.runs) - len(outcome.errors)
 
     def run(self, runs, label="decks"):
         """Results of the runs in their order, from the cache or from new decks.
@@ -180,23 +284,23 @@ class Pool:
         failures = []
         if pending:
             decks = plan_decks(pending, self.workers, self.load_cost)
-            calls = (delayed(_simulate)(deck, str(self.runs), str(self.cache.folder)) for deck in decks)
-            parallel = Parallel(n_jobs=min(self.workers, len(decks)), backend="loky", batch_size=1,
-                                return_as="generator")
             bar = tqdm(total=len(pending), desc=label, disable=len(decks) < 4, leave=False)
-            for deck, (outcome, worker_cpu) in zip(decks, parallel(calls)):
-                for index, ((key, run), result) in enumerate(zip(deck.runs, outcome.results)):
-                    if result is None:
-                        failures.append(f"deck {deck.name}, run {index} ({run.label}): {outcome.errors[index]}")
-                    else:
-                        results[key] = result
-                analysed = [time for time in outcome.analysis if time is not None]
-                self.stats.append(DeckStat(deck.name, len(deck.runs), len(outcome.errors), outcome.cpu,
-                                           worker_cpu, sum(analysed), len(deck.runs) - len(analysed),
-                                           deck.cost))
-                self.simulated += len(deck.runs) - len(outcome.errors)
-                bar.update(len(deck.runs))
-            bar.close()
+            workers = Workers(self, decks, min(self.workers, len(decks)))
+            try:
+                workers.start()
+                for index, deck in enumerate(decks):
+                    outcome = workers.outcome(index)
+                    for place, ((key, run), result) in enumerate(zip(deck.runs, outcome.results)):
+                        if result is None:
+                            failures.append(f"deck {deck.name}, run {place} ({run.label}): "
+                                            f"{outcome.errors[place]}")
+                        else:
+                            results[key] = result
+                    bar.update(len(deck.runs))
+            finally:
+                # on a stop or an error this kills the live decks, which then cache nothing
+                workers.close()
+                bar.close()
         if failures:
             shown = "\n  ".join(failures[:5])
             more = f"\n  and {len(failures) - 5} more" if len(failures) > 5 else ""

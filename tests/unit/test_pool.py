@@ -1,10 +1,15 @@
 import json
+import os
 import shutil
+import signal
+import threading
+import time
+from pathlib import Path
 
 import pytest
 
 from gapel import ngspice
-from gapel.pool import Pool, PointCache, Run, plan_decks
+from gapel.pool import Interrupted, Pool, PointCache, Run, plan_decks, stop_on_signals
 
 from .conftest import UNIT_CASES
 from .test_ngspice import rc_block, rc_header
@@ -237,3 +242,151 @@ def test_missing_model_is_refused_before_any_run(pool, tmp_path):
         pool.run([run])
     with pytest.raises(ngspice.SimulationError, match="absent.inc"):
         pool.cached(run)
+
+
+# threads, their ngspice and a stop
+
+# about 8 s of CPU, which a stop cuts short
+SLOW = rc_block().replace("tran 10p 6n", "tran 0.01p 20n 0 0.01p")
+
+
+def children(name="ngspice"):
+    """Processes of the name whose parent is this process."""
+    found = []
+    for path in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = path.read_text()
+        except OSError:
+            continue
+        command = text[text.index("(") + 1:text.rindex(")")]
+        parent = int(text[text.rindex(")") + 2:].split()[1])
+        if command == name and parent == os.getpid():
+            found.append(int(path.parent.name))
+    return found
+
+
+def signal_when(condition, number, polls=1000):
+    """A thread that sends the signal to the main thread once condition holds."""
+    sent = threading.Event()
+
+    def watch():
+        for _ in range(polls):
+            if condition():
+                sent.set()
+                signal.pthread_kill(threading.main_thread().ident, number)
+                return
+            time.sleep(0.01)
+
+    thread = threading.Thread(target=watch)
+    thread.start()
+    return thread, sent
+
+
+def test_each_deck_has_its_own_cpu_seconds(tmp_path, model):
+    # two decks of equal work side by side; a figure that took in the other deck would be doubled
+    fine = rc_block().replace("tran 10p 6n", "tran 0.1p 6n 0 0.1p")
+    pool = Pool(tmp_path / "build", workers=2)
+    pool.run([Run("first", rc_header(model), fine, KEYS, "first"),
+              Run("second", rc_header(model), fine + "* the same work", KEYS, "second")])
+    assert sorted(stat.name for stat in pool.stats) == ["first-0", "second-0"]
+    first, second = sorted(stat.cpu for stat in pool.stats)
+    assert 0.05 < first and second < 1.5 * first
+    assert all(0 < stat.worker_cpu < stat.cpu for stat in pool.stats)
+
+
+def test_each_worker_has_its_own_run_folder(tmp_path, model):
+    pool = Pool(tmp_path / "build", workers=2)
+    pool.run([rc_run(model, 1.0, group="first"), rc_run(model, 2.0, group="second")])
+    folders = sorted(path.parent.name for path in (tmp_path / "build" / "runs").glob("*/deck.sp"))
+    assert folders == [f"w{os.getpid()}-0", f"w{os.getpid()}-1"]
+
+
+def test_missing_setpriv_fails(tmp_path, model, monkeypatch):
+    # a PATH that holds ngspice alone
+    (tmp_path / "bin").mkdir()
+    (tmp_path / "bin" / "ngspice").symlink_to(ngspice.executable())
+    monkeypatch.setenv("PATH", str(tmp_path / "bin"))
+    with pytest.raises(ngspice.SimulationError, match="setpriv"):
+        Pool(tmp_path / "build", workers=1).run([rc_run(model)])
+
+
+def test_interrupt_kills_the_live_deck_and_keeps_the_finished_one(tmp_path, model):
+    # a model load that no work pays for, so that each group gets one deck
+    pool = Pool(tmp_path / "build", workers=2, load_cost=100)
+    finished = rc_run(model, group="quick")
+    slow = Run("slow", rc_header(model), SLOW, KEYS, "slow")
+    # a run that ends before the slow one starts in the same deck, which runs in key order
+    [slow_key] = pool.keys([slow])
+    early = next(run for run in (rc_run(model, extra=f"* early {n}", group="slow") for n in range(40))
+                 if pool.keys([run])[0] < slow_key)
+    [finished_key] = pool.keys([finished])
+    before = signal.getsignal(signal.SIGINT)
+
+    def slow_run_started():
+        logs = (tmp_path / "build" / "runs").glob("*/ngspice.log")
+        return pool.cache.path(finished_key).is_file() and any("GAPEL_RUN 1" in log.read_text() for log in logs)
+
+    thread, sent = signal_when(slow_run_started, signal.SIGINT)
+    with pytest.raises(Interrupted) as caught:
+        with stop_on_signals() as watch:
+            watch.pool = pool
+            pool.run([finished, early, slow])
+    thread.join()
+    assert sent.is_set()
+    assert caught.value.number == signal.SIGINT and caught.value.exit_code == 130
+    assert caught.value.simulated == 1 == pool.simulated
+    assert [stat.name for stat in pool.stats] == ["quick-0"]
+    assert pool.cached(finished)
+    assert not pool.cached(early) and not pool.cached(slow)
+    # killed in its slow run, which never printed its result
+    logs = [log.read_text() for log in (tmp_path / "build" / "runs").glob("*/ngspice.log")]
+    assert sum("GAPEL 0 " in log and "GAPEL_RUN 1" in log for log in logs) == 1
+    assert not any("GAPEL 1 " in log for log in logs)
+    assert children() == [] and children("setpriv") == []
+    assert signal.getsignal(signal.SIGINT) is before
+
+
+def test_interrupt_before_any_deck_ends_caches_nothing(tmp_path, model):
+    pool = Pool(tmp_path / "build", workers=2)
+    runs = [Run("slow", rc_header(model), SLOW, KEYS, "slow"),
+            Run("slow", rc_header(model), SLOW.replace("tran 0.01p", "tran 0.011p"), KEYS, "slower")]
+    thread, sent = signal_when(lambda: len(children()) == 2, signal.SIGTERM)
+    with pytest.raises(Interrupted) as caught:
+        with stop_on_signals():
+            pool.run(runs)
+    thread.join()
+    assert sent.is_set()
+    assert caught.value.exit_code == 143 and caught.value.simulated == 0
+    assert pool.simulated == 0 and pool.stats == []
+    assert not any(pool.cached(run) for run in runs)
+    assert not list((tmp_path / "build" / "cache").rglob("*.json*"))
+    assert children() == []
+
+
+def test_interrupt_starts_no_further_deck(tmp_path, model):
+    pool = Pool(tmp_path / "build", workers=1)
+    runs = [Run("first", rc_header(model), SLOW, KEYS, "slow first", cost=2.0),
+            Run("second", rc_header(model), SLOW.replace("tran 0.01p", "tran 0.011p"), KEYS, "slow second")]
+    thread, sent = signal_when(lambda: len(children()) == 1, signal.SIGINT)
+    with pytest.raises(Interrupted):
+        with stop_on_signals():
+            pool.run(runs)
+    thread.join()
+    assert sent.is_set()
+    [deck] = (tmp_path / "build" / "runs").glob("*/deck.sp")
+    assert "slow first" in deck.read_text() and "slow second" not in deck.read_text()
+    assert pool.stats == [] and children() == []
+
+
+def test_a_second_signal_is_ignored_while_stopping():
+    before = {number: signal.getsignal(number) for number in (signal.SIGINT, signal.SIGTERM)}
+    with pytest.raises(Interrupted):
+        with stop_on_signals():
+            try:
+                signal.raise_signal(signal.SIGTERM)
+            except Interrupted:
+                assert signal.getsignal(signal.SIGINT) is signal.SIG_IGN
+                signal.raise_signal(signal.SIGINT)
+                signal.raise_signal(signal.SIGTERM)
+                raise
+    assert {number: signal.getsignal(number) for number in before} == before
