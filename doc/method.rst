@@ -155,7 +155,7 @@ The same test runs a21oi_1's history runs (see `History check`_) of its hidden A
      - refinement rounds at most
    * - ``workers``
      - 0
-     - worker processes, with 0 meaning one per core
+     - worker threads, each running one ngspice at a time, with 0 meaning one per core
 
 
 Measurements
@@ -439,13 +439,21 @@ The pool first forms a key for every run. The key is a SHA-256 of the deck heade
 
 Decks are built from the runs that miss. The runs of one cell at one corner share a deck header, so a deck may mix arcs, hidden events, capacitance and leakage runs, and each cell gets at most one deck per worker. A cell whose work would not pay for the model load of each deck gets fewer decks, one for each 0.3 s of expected work. Runs go to decks longest first, each to the deck with the least expected work so far, with ties broken by the run's key, so the split depends only on the set of runs and the worker count. The expected CPU time of a transient run is 0.01 s, plus for each device and each of its two transients 2.5 ms for the edge and 5 us for each step of the cap over the transient, and a leakage run costs the 0.01 s alone. In ``tests/bench/cost.py`` on the CI sample these constants put each cell's decks within 30 % of their measured CPU time (``doc/results.rst``), which is close enough to balance the decks. The longest decks start first.
 
-Decks run under joblib's ``Parallel`` with the loky backend, with one worker per core unless the spec or ``--workers`` says otherwise. Each worker process runs its decks in its own folder, ``build/runs/wPID``, where the deck and ngspice's log are left. ngspice runs with one thread (``set num_threads=1`` and ``OMP_NUM_THREADS=1``) and writes its log with ``-o``, which keeps its error lines in place among the runs.
+Decks run on worker threads of the gapel process, one per core unless the spec or ``--workers`` says otherwise. The work is done by the ngspice processes, and Python only writes the decks, reads the logs and writes the cache, so threads serve as well as worker processes. Each thread takes the next deck in the planned order and runs it in its own folder, ``build/runs/wPID-SLOT`` (the process id and the thread's number), where the deck, ngspice's log and what ngspice printed outside it (``ngspice.out`` and ``ngspice.err``) are left. The process id keeps apart the folders of processes that share a build folder, as the pytest-xdist workers do. ngspice runs with one thread (``set num_threads=1`` and ``OMP_NUM_THREADS=1``) and writes its log with ``-o``, which keeps its error lines in place among the runs. The CPU time of a deck is ngspice's own user and system time, which the thread reads when it reaps that process (``os.wait4``), because the usage of all children would mix the decks that run side by side. The thread's own time for writing the deck, reading the log and caching is read with ``RUSAGE_THREAD``.
 
-A run that fails fails alone. The worker caches the deck's other runs as soon as the deck ends, and when every deck is done the pool raises one error that names each failed run's deck, its place in the deck and its point. A failed run is never cached and never given a value, so the next ``gapel run`` simulates only the failed runs again. ``gapel run --fresh`` simulates every run again and writes the cache anew.
+Each ngspice is started as ``setpriv --pdeathsig KILL ngspice -b -n -o ngspice.log deck.sp``, so the kernel kills it when the thread that started it ends. That thread waits for it, so this only happens when gapel itself dies, for example of SIGKILL, and then no ngspice of it goes on running or writing. ``setpriv`` is part of util-linux, and a machine without it fails the first deck with an error that names it. ngspice also gets a process group of its own, so a Ctrl-C at the terminal reaches gapel alone and never ends a deck behind the pool's back.
+
+On SIGINT or SIGTERM ``gapel run`` stops. The pool kills every live ngspice with SIGKILL, starts no further deck and waits for its threads, which return as soon as their ngspice is gone. A killed deck caches nothing, not even the runs that it had finished, while every deck that ended before the signal has its runs cached. Further signals are ignored until this cleanup is done. The unchecked library and notes of the corner are removed, the last good library and its notes stay as they were, and gapel prints one line that gives the number of runs of this invocation that were simulated and cached. A Ctrl-C of ``gapel run --ci-grid --fresh`` on the CI sample printed::
+
+    error: interrupted by SIGINT; 518 runs of this invocation were simulated and cached, the rest were not; no library of tt_025C_1v80 was written; build/lib/tt_025C_1v80/gapel_tt_025C_1v80.lib is left as it was
+
+It exits with 130 after SIGINT and 143 after SIGTERM. The next ``gapel run`` simulates exactly the runs that were not cached. A signal that arrives while Python is still loading the package, before the handlers are in place, ends the process with Python's own traceback, and nothing has been written by then.
+
+A run that fails fails alone. The thread caches the deck's other runs as soon as the deck ends, and when every deck is done the pool raises one error that names each failed run's deck, its place in the deck and its point. A failed run is never cached and never given a value, so the next ``gapel run`` simulates only the failed runs again. ``gapel run --fresh`` simulates every run again and writes the cache anew.
 
 ``gapel validate`` reads the published index of every group from the written file, which refinement may have grown, and takes the direct runs at those points and between them from the cache alone. A point that is not in the cache stops it with "never simulated".
 
-``make test`` runs pytest under pytest-xdist with one worker for each core that the process may use (the Makefile reads ``os.sched_getaffinity``, which taskset narrows, because ``-n auto`` would count the machine's cores). Each test module goes to one worker whole, in the order of collection, so a module's fixture is built once and the flow modules, which hold most of the simulation, start first. Every ngspice deck runs in a folder of its own process and each cache entry is written as one whole file, so the flow tests read the CI sample's cached runs side by side and simulate only what the sample does not hold. A pool that a test starts itself gets the cores divided by the number of workers, to avoid running more ngspice processes than there are cores. If the CI sample has not been built, the first worker that needs it builds it under a lock in the build folder while the others wait.
+``make test`` runs pytest under pytest-xdist with one worker for each core that the process may use (the Makefile reads ``os.sched_getaffinity``, which taskset narrows, because ``-n auto`` would count the machine's cores). Each test module goes to one worker whole, in the order of collection, so a module's fixture is built once and the flow modules, which hold most of the simulation, start first. Every ngspice deck runs in a folder of its own process and thread, and each cache entry is written as one whole file, so the flow tests read the CI sample's cached runs side by side and simulate only what the sample does not hold. A pool that a test starts itself gets the cores divided by the number of workers, to avoid running more ngspice processes than there are cores. If the CI sample has not been built, the first worker that needs it builds it under a lock in the build folder while the others wait.
 
 
 Commands and files
