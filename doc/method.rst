@@ -451,7 +451,7 @@ On SIGINT or SIGTERM ``gapel run`` stops. The pool kills every live ngspice with
 
     error: interrupted by SIGINT; 518 runs of this invocation were simulated and cached, the rest were not; no library of tt_025C_1v80 was written; build/lib/tt_025C_1v80/gapel_tt_025C_1v80.lib is left as it was
 
-It exits with 130 after SIGINT and 143 after SIGTERM. The next ``gapel run`` simulates exactly the runs that were not cached. A signal that arrives while Python is still loading the package, before the handlers are in place, ends the process with Python's own traceback, and nothing has been written by then.
+It exits with 130 after SIGINT and 143 after SIGTERM. The next ``gapel run`` simulates exactly the runs that were not cached. A signal that comes while a checked library and its notes are being moved into place (or set aside) is held until both files have moved and ``summary.json`` is written, so a library is never left beside the notes of another run. The run then stops with the new library in place, and its message says so. A signal that arrives while Python is still loading the package, before the handlers are in place, ends the process with Python's own traceback, and nothing has been written by then.
 
 A run that fails fails alone. The thread caches the deck's other runs as soon as the deck ends, and when every deck is done the pool raises one error that names each failed run's deck, its place in the deck and its point. A failed run is never cached and never given a value, so the next ``gapel run`` simulates only the failed runs again. ``gapel run --fresh`` simulates every run again and writes the cache anew.
 

@@ -8,6 +8,7 @@ import numpy as np
 
 from . import characterise as measure_module
 from . import liberty, qa, stored, validate
+from .pool import Interrupted, signals_held
 
 
 class FlowError(Exception):
@@ -188,18 +189,25 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
         error.add_note(f"{final[0]} is left as it was" if final[0].is_file() else f"{final[0]} was never written")
         raise
 
-    if problems:
-        summary["library"] = ""
-        summary["set_aside"] = str(failed[0]) if set_aside(unchecked, failed) else ""
-        summary["last_good"] = str(final[0]) if final[0].is_file() else ""
-    else:
-        for source, target in zip(unchecked, final):
-            source.replace(target)
-        for stale in failed:
-            stale.unlink(missing_ok=True)
-        summary["library"] = str(final[0])
-    summary["problems"] = problems
-    (build / "report" / corner.name / "summary.json").write_text(json.dumps(summary, indent=2))
+    # a library and its notes move together, so a stop waits until both have moved
+    try:
+        with signals_held():
+            if problems:
+                summary["library"] = ""
+                summary["set_aside"] = str(failed[0]) if set_aside(unchecked, failed) else ""
+                summary["last_good"] = str(final[0]) if final[0].is_file() else ""
+            else:
+                for source, target in zip(unchecked, final):
+                    source.replace(target)
+                for stale in failed:
+                    stale.unlink(missing_ok=True)
+                summary["library"] = str(final[0])
+            summary["problems"] = problems
+            (build / "report" / corner.name / "summary.json").write_text(json.dumps(summary, indent=2))
+    except Interrupted as error:
+        error.add_note(f"the stop came as the checked library of {corner.name} was put in its place, which was "
+                       f"finished first: {summary['library'] or summary['set_aside'] or 'nothing was moved'}")
+        raise
     return summary, models, store
 
 

@@ -141,6 +141,31 @@ class Watch:
     pool = None     # the pool whose counts an interrupt reports
 
 
+class Hold:
+    depth = 0       # nested signals_held blocks
+    pending = None  # the signal that came while held
+
+
+HOLD = Hold()
+
+
+@contextmanager
+def signals_held():
+    """Put off a stop until the block ends, so that files it moves together stay together."""
+    HOLD.depth += 1
+    try:
+        yield
+    except BaseException:
+        if HOLD.depth == 1:
+            HOLD.pending = None
+        raise
+    finally:
+        HOLD.depth -= 1
+    if HOLD.depth == 0 and HOLD.pending is not None:
+        number, HOLD.pending = HOLD.pending, None
+        raise Interrupted(number)
+
+
 @contextmanager
 def stop_on_signals(numbers=(signal.SIGINT, signal.SIGTERM)):
     """Raise Interrupted in the main thread on the first of the signals."""
@@ -150,6 +175,9 @@ def stop_on_signals(numbers=(signal.SIGINT, signal.SIGTERM)):
         # later signals are ignored, so that the cleanup of the first one runs to its end
         for each in numbers:
             signal.signal(each, signal.SIG_IGN)
+        if HOLD.depth:
+            HOLD.pending = number
+            return
         raise Interrupted(number)
 
     previous = {number: signal.signal(number, stop) for number in numbers}

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from gapel import ngspice
-from gapel.pool import Interrupted, Pool, PointCache, Run, plan_decks, stop_on_signals
+from gapel.pool import Interrupted, Pool, PointCache, Run, plan_decks, signals_held, stop_on_signals
 
 from .conftest import UNIT_CASES
 from .test_ngspice import rc_block, rc_header
@@ -390,3 +390,34 @@ def test_a_second_signal_is_ignored_while_stopping():
                 signal.raise_signal(signal.SIGTERM)
                 raise
     assert {number: signal.getsignal(number) for number in before} == before
+
+
+def test_a_stop_while_held_comes_after_the_block():
+    moved = []
+    with pytest.raises(Interrupted) as stop:
+        with stop_on_signals():
+            with signals_held():
+                moved.append("library")
+                signal.raise_signal(signal.SIGINT)
+                moved.append("notes")
+            moved.append("after")
+    assert moved == ["library", "notes"] and stop.value.exit_code == 130
+
+
+def test_a_block_held_without_a_signal_raises_nothing():
+    with stop_on_signals():
+        with signals_held():
+            pass
+        with signals_held():
+            with signals_held():
+                pass
+
+
+def test_an_error_in_a_held_block_drops_the_put_off_stop():
+    with stop_on_signals():
+        with pytest.raises(OSError):
+            with signals_held():
+                signal.raise_signal(signal.SIGTERM)
+                raise OSError("disk full")
+        with signals_held():
+            pass
