@@ -63,7 +63,9 @@ def main(argv=None):
     print(f"  worker CPU seconds          {worker_cpu:.1f} (writing decks, reading logs, caching)")
     print(f"  ngspice analysis seconds    {analysis:.1f} (rusage time after each run, summed)")
     print(f"  ratio CPU / analysis        {ratio:.3f} (goal at most {GOAL})")
-    print(f"  main process CPU seconds    {main_end.ru_utime - main_start.ru_utime:.1f} (fits, Liberty, validation)")
+    # the worker threads belong to this process, so their own seconds are taken off its total
+    main_cpu = main_end.ru_utime - main_start.ru_utime + main_end.ru_stime - main_start.ru_stime - worker_cpu
+    print(f"  main process CPU seconds    {main_cpu:.1f} (fits, Liberty, validation, QA)")
     print(f"  wall seconds                {wall:.1f}")
     print("  decks by group:")
     groups = {}
