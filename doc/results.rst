@@ -416,6 +416,16 @@ Planted fault energy_x1000
 In that copy of commit d3fc3e0 ``gapel qa`` also failed, with 330 negative_energy errors, because the notes then disagree with the table.
 
 
+Planted fault note_edge_reversed
+--------------------------------
+
+``tests/faults/note_edge_reversed.patch`` makes the Liberty writer give each note of a negative output energy the capacitance of the other edge of its related pin. A random draw of single-site mutations in the review of commit 8d3030a (seed 20261221) found that this one passed every stage of ``make test`` and sign-off, because the library stays byte for byte the same and only the C_in column of the 303 output-arc notes moves (inv_8's A from 16.4507 fF to 16.4489 fF). The negative_energy rule now compares each note's C_in with the capacitance that the run measured for its edge. The fault's entry builds the copy with ``make write`` and runs ``make qa``, and in the sign-off runs of commits 5a4c5a3 (8 cores) and 010af10 (2 cores) below it failed on value with 303 negative_energy errors, one for each output-arc note, such as::
+
+    negative_energy: sky130_fd_sc_hd__inv_8 Y from A fall when (any): 16.45 fF, C_in 16.4489 fF in the note against 16.45067 fF measured for A rise (note of fall_power at 0.01, 0.0005)
+
+The same patch applied by hand to a copy of the CI build, then ``make write`` and ``make qa``, gave the same 303 errors and no other finding, and the notes file differed from the clean one in the C_in column alone.
+
+
 Error histograms
 ----------------
 
@@ -728,6 +738,56 @@ Commit 073e2b5 adds the second simulation, the group rule on swapped hidden tabl
      - 371
 
 The whole run on 2 cores stays far inside the 60 minutes that CI may take.
+
+Commit 5a4c5a3 (8 cores) and commit 010af10 (2 cores, which differs from it only in a benchmark that CI does not run) add the planted fault note_edge_reversed, the note check, the deck's passed flags and the pool of threads with its interrupt test, and were timed the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Stage
+     - 073e2b5, 8 cores (s)
+     - 5a4c5a3, 8 cores (s)
+     - 073e2b5, 2 cores (s)
+     - 010af10, 2 cores (s)
+   * - install
+     - 56
+     - 67
+     - 54
+     - 51
+   * - characterise the CI sample
+     - 21
+     - 24
+     - 57
+     - 47
+   * - validate, QA rules and power against the kit
+     - 12
+     - 15
+     - 14
+     - 13
+   * - pytest (651 cases and two listed misses, then 798 and two)
+     - 49
+     - 75
+     - 133
+     - 180
+   * - sign-off (four fault entries, then five)
+     - 63
+     - 67
+     - 106
+     - 96
+   * - histograms
+     - 5
+     - 5
+     - 7
+     - 5
+   * - whole run
+     - 207
+     - 253
+     - 371
+     - 392
+
+The interrupt test (``tests/flow/test_interrupt.py``) characterises inv_8 on the CI grid in a build folder of its own four times over, and takes about 56 s of one pytest worker, which is most of pytest's growth on 2 cores. The 8-core run shared the machine with a reviewer's experiments.
+
 
 
 Cost of a characterisation
