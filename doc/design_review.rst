@@ -270,3 +270,71 @@ The plan was changed again after the QA rules landed. The time step is now set b
      - minor
      - Count runs by event and output pair, and name the setting that was measured.
      - The study's table in ``doc/results.rst`` names every setting it measured, and the bench prints its runs by kind (313 arc and hidden runs over every event and output pair, and 5 captures).
+
+
+Review of the change to the pool and the read-back of a run
+-----------------------------------------------------------
+
+The pool was changed so that an interrupted ``gapel run`` stops. Decks now run on threads of the gapel process instead of joblib's loky processes, each ngspice is started under ``setpriv --pdeathsig KILL`` in a process group of its own, and SIGINT and SIGTERM stop the run with its ngspice. In the same change the reading of a run back from its report folder moved to ``gapel/stored.py`` below every stage, the arc deck records whether each output passed its thresholds, and the negative_energy rule checks each note's C_in. One reviewer who had no part in the change read only the plan, its design review, the requirements of the change and a description of it, and ran small decks and a small pool of its own on a resistor and capacitor circuit (about 500 interrupts). It read none of the project's code. It found one serious fault, and its findings are below, numbered apart from those of the plan's review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 29 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test, run or pending row
+   * - P1
+     - With two threads each waiting on an ngspice and the main thread in a plain join, a SIGINT to the process group ran no handler in 1 to 14 of every 11 to 60 tries. The kernel handed the signal to a worker thread, and Python runs the handler only when the main thread wakes, here when a deck ended. A Ctrl-C would do nothing for a whole deck.
+     - serious
+     - The main thread never sleeps in a lock. It sleeps in ``select`` on a pipe that each thread writes to as its deck ends and on Python's signal wakeup pipe (``signal.set_wakeup_fd``), so a signal on any thread wakes it at once.
+     - ``tests/unit/test_pool.py::test_a_signal_that_lands_on_a_worker_thread_stops_the_pool`` sends SIGINT to a worker thread. Before the fix the main thread slept until both decks had ended and cached their runs, and the test failed.
+   * - P2
+     - A pool that checks its stop flag, then starts ngspice and only then lists it started a new ngspice after the kill in 3 of 40 interrupts. A thread that reaps its ngspice while it is still listed lets the kill hit a pid that the kernel has handed on.
+     - moderate
+     - The stop flag, the start and the listing are under one lock with the kill, a process that starts after the kill is killed at once, and each thread waits without reaping (``waitid`` with ``WNOWAIT``), takes its ngspice off the list under the lock and only then reaps it. Every way out of the pool, an error in any thread among them, goes through the same kill and join.
+     - Built so before the review. ``tests/unit/test_pool.py::test_interrupt_starts_no_further_deck`` and the two interrupt tests beside it.
+   * - P3
+     - An ngspice in a process group of its own that writes to the terminal is stopped by SIGTTOU where the terminal has ``tostop`` set, and gapel would then wait for it forever.
+     - moderate
+     - ngspice never reads or writes the terminal. Its input is ``/dev/null``, and what it prints outside its log goes to ``ngspice.out`` and ``ngspice.err`` in its run folder. The process group stays, because the interrupt test finds ngspice by gapel's session.
+     - Built so before the review. ``tests/flow/test_interrupt.py`` runs ``gapel run`` in a session of its own.
+   * - P4
+     - Threads share the working folder and the environment, so one ``os.chdir`` or change of ``os.environ`` would move every deck, and a log could be read for another deck's points and cached under the right keys.
+     - moderate
+     - Each ngspice gets its folder and environment as arguments of its own start, and no module of the package changes either.
+     - ``tests/unit/test_imports.py::test_no_module_changes_the_working_folder_or_the_environment``, which reads every module of the package.
+   * - P5
+     - The description of the change replaced the plan's whole paragraph on the pool, and so dropped the cache store, the key, the rule that deck text holds no absolute path, one thread a ngspice run, fixed seeds and no wall-clock limit.
+     - moderate
+     - Those rules stand as they were, and only the sentences on joblib changed. The store is unchanged (one file for each run's key, written beside and renamed, with a temporary name of its own for each process and thread), and results are gathered in the order of the runs, not of the decks' ends, so the library is byte for byte the same.
+     - The Pool and cache section of ``doc/method.rst``. The CI sample's library was rebuilt with the threads from an empty cache and is byte for byte the committed sample.
+   * - P6
+     - For a non-unate arc a note takes the greater of the related pin's two capacitances, so exchanging the two edges in the measurements moves no note, while the requirements ask for a finding on every note that the exchanged edges feed.
+     - moderate
+     - The rule is stated in the method, and the non-unate case is tested by a change of one edge, which moves the greater. The CI sample has no non-unate arc, so the exchange test there covers every note. Whether a non-unate note should take the mean over states is left to mux2i_1 and fa_1, the first non-unate cells.
+     - ``tests/unit/test_qa.py::test_note_of_a_non_unate_arc_follows_a_change_of_one_edge``, and ``plan:arcs:mux2i_1`` and ``plan:arcs:fa_1`` on ``signoff/pending``.
+   * - P7
+     - Of 200,000 values that lie half a unit of the fourth decimal from their written text, 2,762 differed from it by a hair more than half a unit in binary (32.99895 against 32.9990).
+     - minor
+     - The comparison allows a relative 1e-9 over half a unit, far below the next written digit.
+     - ``tests/unit/test_qa.py::test_notes_written_at_a_half_way_value_pass``, which fails without that allowance, and the tests just inside and just past half a unit.
+   * - P8
+     - An output that never left its final rail also ends within 0.1 of VDD of it. A settle_share of 1e-6 lies at ngspice's vntol, so a run might never settle.
+     - minor
+     - The first case fails already, because the delay measure then finds no crossing and the run fails with its point named, and no value is stored. The least settle_share is now 1e-5.
+     - ``tests/unit/test_spec.py`` (just inside and just past both ends of the range).
+   * - P9
+     - An ngspice whose parent died within about 1 ms of its start, before setpriv had set the death signal, ran its whole deck as an orphan (19 of 20 at 0.5 ms, none at 2 ms). Yosys and OpenSTA have no such start.
+     - minor
+     - setpriv starts a shell that checks that its parent is still gapel, and only then becomes ngspice, and otherwise exits with 125. Yosys and OpenSTA are run by tests and sign-off today, not by ``gapel run``, so they keep their start until a stage of gapel runs them.
+     - ``tests/unit/test_ngspice.py::test_start_refuses_a_parent_that_is_gone`` and ``test_start_runs_the_command_for_its_own_parent``.
+   * - P10
+     - ``build/runs/wPID-SLOT`` folders pile up (the reviewer's own trials left 1,024), and sign-off copies them into each planted fault's copy. The worker count follows the CPU affinity and not a cgroup's CPU quota.
+     - minor
+     - Not taken. Each folder keeps the last deck and log of its thread for reading after a failure, and a new deck there truncates both. The CI build's nine folders took 624 kB. CI narrows the cores with taskset, which the affinity follows.
+     - None.
+
+The reviewer read the description of the read-back module and raised nothing on it.

@@ -105,7 +105,7 @@ After each ramp the transient waits for the cell to settle. The first wait is 12
 * The energy that the edge would still gain if the wait were twice as long must be at most 0.3 % of the magnitude of the edge's energy or 0.05 fJ, whichever is larger. That is a tenth of the validation bound. The gain is foreseen from the supply energy over the last two quarters of the wait, less the charge that a rising output's load took in each quarter. A tail that shrinks by a ratio r from one quarter to the next gains at most r / (1 − r) of the last quarter from then on, and a tail that does not shrink at all gains four quarters in a doubling, so the smaller of these is taken.
 * An arc's output must lie within 0.1 % of VDD of its rail at the close of each window.
 
-A run that fails either rule is run again with every wait doubled, at most four times, and a run that still fails then stops ``gapel run`` with a message that names its point and the rule. ``gapel run`` prints how many points needed a doubling, and ``summary.json`` keeps the count by kind. The arc deck measures delay and slew only when the output has come within 10 % of VDD of its rail, and it records for each edge whether it had (``passed_a``, ``passed_b``), with fillers in place of the timing it did not measure. A run whose output had not passed its thresholds on an edge is unsettled whatever ``settle_share`` says, so it is run again, and its fillers are never read as a delay or a slew. ``settle_share`` must lie between 1e-6 and 0.05, half of that 10 %, so an output that counts as settled has always passed its thresholds.
+A run that fails either rule is run again with every wait doubled, at most four times, and a run that still fails then stops ``gapel run`` with a message that names its point and the rule. ``gapel run`` prints how many points needed a doubling, and ``summary.json`` keeps the count by kind. The arc deck measures delay and slew only when the output has come within 10 % of VDD of its rail, and it records for each edge whether it had (``passed_a``, ``passed_b``), with fillers in place of the timing it did not measure. A run whose output had not passed its thresholds on an edge is unsettled whatever ``settle_share`` says, so it is run again, and its fillers are never read as a delay or a slew. ``settle_share`` must lie between 1e-5 and 0.05, half of that 10 %, so an output that counts as settled has always passed its thresholds.
 
 We first judged hidden runs by the supply current left at the close and arcs by their output alone. The review of the change (design review, findings 23 and 24) showed that the first never passes on a subthreshold tail and that the second misses an internal tail, and a rule on the energy of the last half of the wait, tried at an earlier state of this change, doubled the wait of many points whose R·C tail had in fact settled, because such a tail gains far less in the next doubling than in the last half. The quarters tell the two kinds of tail apart.
 
@@ -445,9 +445,9 @@ Decks are built from the runs that miss. The runs of one cell at one corner shar
 
 Decks run on worker threads of the gapel process, one per core unless the spec or ``--workers`` says otherwise. The work is done by the ngspice processes, and Python only writes the decks, reads the logs and writes the cache, so threads serve as well as worker processes. Each thread takes the next deck in the planned order and runs it in its own folder, ``build/runs/wPID-SLOT`` (the process id and the thread's number), where the deck, ngspice's log and what ngspice printed outside it (``ngspice.out`` and ``ngspice.err``) are left. The process id keeps apart the folders of processes that share a build folder, as the pytest-xdist workers do. ngspice runs with one thread (``set num_threads=1`` and ``OMP_NUM_THREADS=1``) and writes its log with ``-o``, which keeps its error lines in place among the runs. The CPU time of a deck is ngspice's own user and system time, which the thread reads when it reaps that process (``os.wait4``), because the usage of all children would mix the decks that run side by side. The thread's own time for writing the deck, reading the log and caching is read with ``RUSAGE_THREAD``.
 
-Each ngspice is started as ``setpriv --pdeathsig KILL ngspice -b -n -o ngspice.log deck.sp``, so the kernel kills it when the thread that started it ends. That thread waits for it, so this only happens when gapel itself dies, for example of SIGKILL, and then no ngspice of it goes on running or writing. ``setpriv`` is part of util-linux, and a machine without it fails the first deck with an error that names it. ngspice also gets a process group of its own, so a Ctrl-C at the terminal reaches gapel alone and never ends a deck behind the pool's back.
+Each ngspice is started under ``setpriv --pdeathsig KILL``, so the kernel kills it when the thread that started it ends. That thread waits for it, so this only happens when gapel itself dies, for example of SIGKILL, and then no ngspice of it goes on running or writing. A gapel that dies in the millisecond before setpriv has set the signal would leave no one to send it, so setpriv starts a shell that checks that its parent is still gapel and only then becomes ``ngspice -b -n -o ngspice.log deck.sp``, and otherwise exits with 125. No thread changes the working folder or the environment, which all threads share, so each ngspice gets its folder and environment as arguments of its own start (``tests/unit/test_imports.py`` fails on any change of either in the package). ``setpriv`` is part of util-linux, and a machine without it fails the first deck with an error that names it. ngspice also gets a process group of its own, so a Ctrl-C at the terminal reaches gapel alone and never ends a deck behind the pool's back.
 
-On SIGINT or SIGTERM ``gapel run`` stops. The pool kills every live ngspice with SIGKILL, starts no further deck and waits for its threads, which return as soon as their ngspice is gone. A killed deck caches nothing, not even the runs that it had finished, while every deck that ended before the signal has its runs cached. Further signals are ignored until this cleanup is done. The unchecked library and notes of the corner are removed, the last good library and its notes stay as they were, and gapel prints one line that gives the number of runs of this invocation that were simulated and cached. A Ctrl-C of ``gapel run --ci-grid --fresh`` on the CI sample printed::
+On SIGINT or SIGTERM ``gapel run`` stops. The kernel may hand the signal to any thread of the process, and Python runs its handler only in the main thread, at the next moment that thread wakes. A main thread asleep in a lock until the next deck ends would take the stop that late, so it sleeps in ``select`` on a pipe that each thread writes to when its deck ends and on the pipe that Python writes to on every signal (``signal.set_wakeup_fd``). The pool then kills every live ngspice with SIGKILL, starts no further deck and waits for its threads, which return as soon as their ngspice is gone. A killed deck caches nothing, not even the runs that it had finished, while every deck that ended before the signal has its runs cached. Further signals are ignored until this cleanup is done. The unchecked library and notes of the corner are removed, the last good library and its notes stay as they were, and gapel prints one line that gives the number of runs of this invocation that were simulated and cached. A Ctrl-C of ``gapel run --ci-grid --fresh`` on the CI sample printed::
 
     error: interrupted by SIGINT; 518 runs of this invocation were simulated and cached, the rest were not; no library of tt_025C_1v80 was written; build/lib/tt_025C_1v80/gapel_tt_025C_1v80.lib is left as it was
 

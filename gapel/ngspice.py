@@ -42,13 +42,24 @@ def executable():
     return path
 
 
-def parent_death():
-    """The command prefix that kills ngspice when the thread that started it dies."""
+# exit code of the start when the parent had already died
+ORPHAN = 125
+
+
+def parent_death(parent=None):
+    """The command prefix that kills ngspice when the thread that started it dies.
+
+    A parent that dies before setpriv has set the signal leaves no one to send it, so the
+    shell that setpriv starts checks that its parent is still the given process before it
+    becomes ngspice, and exits with ORPHAN otherwise.
+    """
     path = shutil.which("setpriv")
     if not path:
         raise SimulationError("setpriv (util-linux) is not on PATH; ngspice is started under "
                               "setpriv --pdeathsig KILL so that it never outlives gapel")
-    return [path, "--pdeathsig", "KILL"]
+    parent = os.getpid() if parent is None else parent
+    check = f'[ "$PPID" = "$1" ] || exit {ORPHAN}; shift; exec "$@"'
+    return [path, "--pdeathsig", "KILL", "/bin/sh", "-c", check, "sh", str(parent)]
 
 
 @lru_cache(maxsize=1)

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import resource
+import select
 import signal
 import threading
 from contextlib import contextmanager
@@ -149,6 +150,34 @@ class Hold:
 HOLD = Hold()
 
 
+class Wakeup:
+    fd = None       # read end of the pipe that Python writes a byte to on each signal
+
+
+WAKEUP = Wakeup()
+
+
+def drain(fd):
+    try:
+        while os.read(fd, 4096):
+            pass
+    except BlockingIOError:
+        pass
+
+
+def wait_readable(fds):
+    """Sleep until one of the pipes, or the pipe of the signal wakeup, has a byte.
+
+    The kernel may hand a signal to any thread, and then Python runs its handler only when
+    the main thread next wakes. A lock wait would sleep until the deck ends, so the main
+    thread sleeps in select on the wakeup pipe as well.
+    """
+    watched = list(fds) + ([WAKEUP.fd] if WAKEUP.fd is not None else [])
+    readable, _, _ = select.select(watched, [], [])
+    for fd in readable:
+        drain(fd)
+
+
 @contextmanager
 def signals_held():
     """Put off a stop until the block ends, so that files it moves together stay together."""
@@ -181,6 +210,11 @@ def stop_on_signals(numbers=(signal.SIGINT, signal.SIGTERM)):
         raise Interrupted(number)
 
     previous = {number: signal.signal(number, stop) for number in numbers}
+    read, write = os.pipe()
+    for fd in (read, write):
+        os.set_blocking(fd, False)
+    previous_fd = signal.set_wakeup_fd(write, warn_on_full_buffer=False)
+    WAKEUP.fd = read
     try:
         yield watch
     except Interrupted as error:
@@ -190,6 +224,10 @@ def stop_on_signals(numbers=(signal.SIGINT, signal.SIGTERM)):
     finally:
         for number, handler in previous.items():
             signal.signal(number, handler)
+        signal.set_wakeup_fd(previous_fd)
+        WAKEUP.fd = None
+        os.close(read)
+        os.close(write)
 
 
 def _simulate(deck, folder, cache, processes):
@@ -214,6 +252,9 @@ class Workers:
         self.outcomes = [None] * len(decks)
         self.errors = [None] * len(decks)
         self.done = [threading.Event() for _ in decks]
+        # a byte for each deck that ends, for the main thread's select
+        self.ended, self.ending = os.pipe()
+        os.set_blocking(self.ended, False)
         self.taken = 0
         self.lock = threading.Lock()
         # the pid keeps apart the folders of processes that share a build folder
@@ -241,9 +282,11 @@ class Workers:
                 self.errors[index] = error
             finally:
                 self.done[index].set()
+                os.write(self.ending, b".")
 
     def outcome(self, index):
-        self.done[index].wait()
+        while not self.done[index].is_set():
+            wait_readable([self.ended])
         if self.errors[index] is not None:
             raise self.errors[index]
         return self.outcomes[index]
@@ -256,6 +299,8 @@ class Workers:
             # a thread that is only starting takes no deck now
             if thread.is_alive():
                 thread.join()
+        os.close(self.ended)
+        os.close(self.ending)
 
 
 class Pool:

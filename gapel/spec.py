@@ -26,8 +26,9 @@ SIMULATION_RANGES = {
     "step_cap_least_ps": (0.01, 10.0),
     "step_cap_greatest_ps": (1.0, 1000.0),
     # At most half of characterise.PASSED, so a settled output lies well inside the band where
-    # the deck measures timing. At least about ngspice's vntol (1 uV) at these supplies.
-    "settle_share": (1e-6, 0.05),
+    # the deck measures timing. At least ten times ngspice's vntol (1 uV) at a 1 V supply, so
+    # the rule never asks for a gap that the solver cannot resolve.
+    "settle_share": (1e-5, 0.05),
 }
 # ngspice's integration method, one of these
 METHODS = ("trap", "gear")

@@ -90,7 +90,7 @@ transition_factor = 2.0
 # the energy that each edge would gain in a settle time twice as long, foreseen from the
 # last two quarters of its settle time, is at most settle_energy_share of the edge's energy
 # or settle_energy_fj, whichever is larger, and an arc's output is within settle_share of
-# VDD of its rail. settle_share lies between 1e-6 and 0.05, so a settled output is always
+# VDD of its rail. settle_share lies between 1e-5 and 0.05, so a settled output is always
 # inside the 0.1 of VDD within which the arc deck measures delay and slew.
 settle_factor = 12.0
 settle_min_ns = 0.6

@@ -67,3 +67,39 @@ def test_cycle_is_seen(tmp_path, monkeypatch):
         assert "first -> second -> first" in str(error)
     else:
         raise AssertionError("a cycle of two modules was not seen")
+
+
+def changes_of_process_state(path):
+    """Lines that change the working folder or the environment, which every thread shares."""
+    found = []
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Attribute):
+            owner = node.func.value
+            if isinstance(owner, ast.Name) and owner.id == "os" and node.func.attr in ("chdir", "putenv", "unsetenv"):
+                found.append(node.lineno)
+            if (isinstance(owner, ast.Attribute) and owner.attr == "environ"
+                    and node.func.attr in ("update", "pop", "setdefault", "clear")):
+                found.append(node.lineno)
+        if isinstance(node, (ast.Assign, ast.Delete)):
+            targets = node.targets
+        elif isinstance(node, (ast.AugAssign, ast.AnnAssign)):
+            targets = [node.target]
+        else:
+            targets = []
+        for target in targets:
+            if (isinstance(target, ast.Subscript) and isinstance(target.value, ast.Attribute)
+                    and target.value.attr == "environ"):
+                found.append(node.lineno)
+    return found
+
+
+def test_no_module_changes_the_working_folder_or_the_environment():
+    found = {path.name: lines for path in sorted(PACKAGE.glob("*.py")) if (lines := changes_of_process_state(path))}
+    assert found == {}
+
+
+def test_changes_of_process_state_are_seen(tmp_path):
+    path = tmp_path / "sample.py"
+    path.write_text("import os\nos.chdir('x')\nos.environ['A'] = '1'\nos.environ.update(B='2')\n"
+                    "del os.environ['A']\nenvironment = dict(os.environ, C='3')\n")
+    assert sorted(changes_of_process_state(path)) == [2, 3, 4, 5]

@@ -1,6 +1,7 @@
 import math
 import re
 import shutil
+import subprocess
 
 import pytest
 
@@ -317,3 +318,16 @@ def test_cache_key_follows_block_and_measures(tmp_path):
 def test_without_paths():
     text = '.lib "/somewhere/models/sky130.lib.spice" tt\n.include /else/cell.spice\nR1 a b 1k'
     assert ngspice.without_paths(text) == '.lib sky130.lib.spice tt\n.include cell.spice\nR1 a b 1k'
+
+
+def test_start_refuses_a_parent_that_is_gone(tmp_path):
+    # pid 1 stands for the process that an orphan is handed to
+    command = ngspice.parent_death(parent=1) + ["/bin/sh", "-c", "touch ran"]
+    result = subprocess.run(command, cwd=tmp_path, stdin=subprocess.DEVNULL)
+    assert result.returncode == ngspice.ORPHAN and not (tmp_path / "ran").exists()
+
+
+def test_start_runs_the_command_for_its_own_parent(tmp_path):
+    command = ngspice.parent_death() + ["/bin/sh", "-c", 'touch ran; exit "$1"', "sh", "7"]
+    result = subprocess.run(command, cwd=tmp_path, stdin=subprocess.DEVNULL)
+    assert result.returncode == 7 and (tmp_path / "ran").exists()

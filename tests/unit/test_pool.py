@@ -1,5 +1,6 @@
 import json
 import os
+import resource
 import shutil
 import signal
 import threading
@@ -283,14 +284,20 @@ def signal_when(condition, number, polls=1000):
 
 
 def test_each_deck_has_its_own_cpu_seconds(tmp_path, model):
-    # two decks of equal work side by side; a figure that took in the other deck would be doubled
+    # Two decks of equal work side by side. Together they must make up the CPU of every child
+    # that the run reaped, and a figure that took in the other deck would be nearly all of it.
+    # Two equal decks have come out up to 1.6 times apart on a busy machine.
     fine = rc_block().replace("tran 10p 6n", "tran 0.1p 6n 0 0.1p")
     pool = Pool(tmp_path / "build", workers=2)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     pool.run([Run("first", rc_header(model), fine, KEYS, "first"),
               Run("second", rc_header(model), fine + "* the same work", KEYS, "second")])
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    total = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     assert sorted(stat.name for stat in pool.stats) == ["first-0", "second-0"]
     first, second = sorted(stat.cpu for stat in pool.stats)
-    assert 0.05 < first and second < 1.5 * first
+    assert 0.05 < first and abs(first + second - total) < 0.02 * total
+    assert second < 0.8 * total
     assert all(0 < stat.worker_cpu < stat.cpu for stat in pool.stats)
 
 
@@ -376,6 +383,35 @@ def test_interrupt_starts_no_further_deck(tmp_path, model):
     [deck] = (tmp_path / "build" / "runs").glob("*/deck.sp")
     assert "slow first" in deck.read_text() and "slow second" not in deck.read_text()
     assert pool.stats == [] and children() == []
+
+
+def test_a_signal_that_lands_on_a_worker_thread_stops_the_pool(tmp_path, model):
+    # The kernel may hand a signal for the process to any thread that does not block it. The
+    # main thread must then wake at once, not when the deck that it waits for ends.
+    pool = Pool(tmp_path / "build", workers=2)
+    runs = [Run("slow", rc_header(model), SLOW, KEYS, "slow"),
+            Run("slow", rc_header(model), SLOW.replace("tran 0.01p", "tran 0.011p"), KEYS, "slower")]
+    sent = threading.Event()
+
+    def watch():
+        for _ in range(1000):
+            workers = [thread for thread in threading.enumerate() if thread.name.startswith("gapel worker")]
+            if len(children()) == 2 and workers:
+                sent.set()
+                signal.pthread_kill(workers[0].ident, signal.SIGINT)
+                return
+            time.sleep(0.01)
+
+    thread = threading.Thread(target=watch)
+    thread.start()
+    with pytest.raises(Interrupted) as caught:
+        with stop_on_signals():
+            pool.run(runs)
+    thread.join()
+    assert sent.is_set() and caught.value.exit_code == 130
+    # had the main thread slept on, the decks would have ended and been cached
+    assert pool.stats == [] and not any(pool.cached(run) for run in runs)
+    assert children() == []
 
 
 def test_a_second_signal_is_ignored_while_stopping():

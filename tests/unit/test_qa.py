@@ -383,3 +383,24 @@ def test_note_of_an_arc_that_the_run_lacks_fails(header):
 def test_note_of_a_pin_without_capacitance_fails(header):
     with pytest.raises(QAError, match="pin C, whose capacitance the run did not measure"):
         note_findings(header, capacitance_model(), "rise_power", A_FALL_FF, pin="C", related="")
+
+
+def test_note_of_a_non_unate_arc_follows_a_change_of_one_edge(header):
+    # exchanging the two edges leaves the greater in place, so only one edge is moved here
+    assert note_findings(header, capacitance_model("non_unate", rise_ff=(A_FALL_FF,), fall_ff=(A_RISE_FF,)),
+                         "rise_power", A_FALL_FF) == []
+    [finding] = note_findings(header, capacitance_model("non_unate", rise_ff=(2.05,)), "rise_power", A_FALL_FF)
+    assert "2.05000 fF measured for the greater of A's two edges" in finding.detail
+
+
+def test_notes_written_at_a_half_way_value_pass(header):
+    # values that lie half a unit of the last digit from the written one, where binary error
+    # alone could put the difference a hair past half a unit
+    misses = []
+    for step in range(0, 400000, 997):
+        value = step * 1e-4 + 0.5e-4
+        written = float(f"{value:.4f}")
+        model = capacitance_model(rise_ff=(value,), fall_ff=(value,))
+        if note_findings(header, model, "rise_power", written):
+            misses.append(value)
+    assert misses == []
