@@ -837,6 +837,39 @@ Cost of a characterisation
 
 The analysis of the CI sample fell from 152 s to 173 s before to 65 s to 76 s after, 2.2 times less, and its ngspice CPU 2.4 to 3.6 times. The goal for the ratio is at most 1.3. It is met on 2 workers (1.205 and 1.244) and missed on 8 (1.335 and 1.330), so ``plan:budget:cost_ratio`` stays on ``signoff/pending`` with these figures. What is left over the analysis is about 9 ms a run outside the transients (the ``alter`` lines, the measures and ``destroy all``) and 0.3 s a deck, and the runs themselves take longer per unit of analysis on 8 busy cores than on 2. The expected cost of a run in ``gapel/characterise.py`` (0.01 s, and per device and transient 2.5 ms plus 5 us for each capped step) put the expected CPU of each cell's decks within 30 % of the measured (a21oi_1 45.2 s against 59.5 s and 55.5 s, inv_8 26.5 s against 31.6 s and 31.2 s on 2 workers), which is close enough to balance the decks. ``tests/bench/model_load.py`` measured the model load of one ngspice process at 6.1 s to 9.8 s on the kit's library and 0.16 s to 0.31 s on the cut section, at tt_025C_1v80 and ss_100C_1v60 (commit 3e5d6fa, five runs each).
 
+Commit 53020f2 runs the decks on threads of the gapel process instead of loky worker processes, and the bench was run again on it, twice for each worker count, on an otherwise idle machine (``taskset -c 6,7`` for 2 workers). The worker's seconds are now the threads' own, and the main process's CPU is given less those seconds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (CI sample, two runs each)
+     - 2 workers
+     - 8 workers
+   * - decks, each one model load
+     - 9, 9
+     - 27, 27
+   * - ngspice CPU (s)
+     - 97.0, 90.1
+     - 98.3, 98.5
+   * - worker threads' CPU (s)
+     - 1.7, 1.4
+     - 2.5, 2.3
+   * - ngspice analysis (s)
+     - 78.5, 72.1
+     - 74.4, 74.8
+   * - ratio of CPU to analysis
+     - 1.257, 1.268
+     - 1.355, 1.347
+   * - main process CPU (s)
+     - 5.1, 5.2
+     - 5.4, 5.2
+   * - wall time (s)
+     - 55.7, 53.4
+     - 20.6, 20.3
+
+The ratios are those of the loky pool within the spread of two runs, so the goal is still met on 2 workers and missed on 8, and ``plan:budget:cost_ratio`` stays on ``signoff/pending``. The analysis time that ngspice reports is not CPU time. ``tests/bench/analysis_clock.py`` ran one deck of the CI sample (six a21oi_1 runs, from the CI build of commit 5a4c5a3) alone on core 5 and then three copies of it side by side on the same core. Alone it took 0.77 s of CPU and reported 0.49 s of analysis. Each copy took 0.67 s to 0.69 s of CPU and reported 1.22 s to 1.25 s, so the figure follows the wall clock. The ratio therefore falls when the machine is busy and rises when it is idle, and the figures above, taken on an idle machine, are the fair ones.
+
 
 Projected time of the six-cell CI sample
 ----------------------------------------

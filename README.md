@@ -45,7 +45,7 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 | `gapel/decks/` | SPICE deck templates with `${name}` fields |
 | `tests/cases/` | inputs written here: netlists, `spec.toml`, the one-cell design for OpenSTA, small Liberty files for the unit tests |
 | `tests/faults/` | the planted faults, patches that the sign-off command applies to a copy of the project (`[[fault]]` in `signoff/ci.toml`) |
-| `tests/bench/` | benchmarks and trials run manually, never in CI: the study that chose ngspice's tolerances and the step cap, the cost of a characterisation against ngspice's analysis time, the model load of the cut process section, the six-cell cost projection, candidate CI grids of one cell, the deck-order trial, the step and settle scans, a check of a21oi_1's edge energies with decks written apart from the package, and the second simulation's figures against its window |
+| `tests/bench/` | benchmarks and trials run manually, never in CI: the study that chose ngspice's tolerances and the step cap, the cost of a characterisation against ngspice's analysis time, the model load of the cut process section, the six-cell cost projection, candidate CI grids of one cell, the deck-order trial, the step and settle scans, a check of a21oi_1's edge energies with decks written apart from the package, the second simulation's figures against its window, and whether ngspice's analysis time follows CPU or wall time |
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | sign-off configuration, its limits and the pending list |
 | `lib/` | a small committed Liberty sample, the CI sample's library as `make test` writes it, compared with the rebuilt one at sign-off |
