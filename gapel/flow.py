@@ -180,7 +180,7 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
         summary, models, store, problems = checked_corner(spec, corner, names, build, pool, netlists, unchecked)
     except BaseException as error:
         # a stop by a signal or Ctrl-C is no failed library, so nothing of this run is kept
-        if not isinstance(error, Exception):
+        if isinstance(error, (Interrupted, KeyboardInterrupt)):
             for path in unchecked:
                 path.unlink(missing_ok=True)
             error.add_note(f"no library of {corner.name} was written")

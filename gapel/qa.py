@@ -212,22 +212,19 @@ def negative_findings(written, notes):
 
 
 def measured_capacitances(models, store, header, source):
-    """Each input pin's capacitance on each of its edges in fF, the greatest over its states."""
+    """Each input pin's capacitance on each of its edges in fF, as the library takes it from the runs."""
     to_ff = header.cap_unit / 1e-15
     out = {}
     for model in models:
-        for point in model.capacitance:
-            values = store.get(point.key())
-            if values is None:
-                raise QAError(f"{source}: no capacitance run of {model.cell.full_name} {point.event.label()}")
-            edges = out.setdefault((model.cell.full_name, point.event.pin), {"rise": [], "fall": []})
-            try:
-                edges["rise"].append(float(values["cap_rise"]) * to_ff)
-                edges["fall"].append(float(values["cap_fall"]) * to_ff)
-            except (KeyError, TypeError, ValueError) as error:
-                raise QAError(f"{source}: capacitance run of {model.cell.full_name} {point.event.label()} "
-                              f"is unreadable ({error})") from error
-    return {key: {edge: max(values) for edge, values in edges.items()} for key, edges in out.items()}
+        name = model.cell.full_name
+        try:
+            for pin, caps in liberty.capacitances(model, store).items():
+                out[(name, pin)] = {edge: float(caps[f"{edge}_capacitance"]) * to_ff for edge in ("rise", "fall")}
+        except KeyError as error:
+            raise QAError(f"{source}: {name} has no capacitance run or measure {error}") from error
+        except (TypeError, ValueError) as error:
+            raise QAError(f"{source}: a capacitance run of {name} is unreadable ({error})") from error
+    return out
 
 
 def input_edge(models, note):

@@ -363,7 +363,7 @@ def test_note_takes_the_greatest_state_in_either_order(header, order):
 def test_note_without_a_capacitance_run_fails(header):
     model, store = capacitance_model()
     store.clear()
-    with pytest.raises(QAError, match="no capacitance run of unit__nand2 A_B0"):
+    with pytest.raises(QAError, match=r"unit__nand2 has no capacitance run or measure \('capacitance', 'nand2', 'A_B0'\)"):
         qa.note_capacitance_findings([model], store, note("rise_power", A_FALL_FF), header, "measurements.json")
 
 
@@ -371,7 +371,7 @@ def test_garbled_capacitance_run_fails(header):
     model, store = capacitance_model()
     for values in store.values():
         values["cap_rise"] = "wide"
-    with pytest.raises(QAError, match="capacitance run of unit__nand2 A_B0 is unreadable"):
+    with pytest.raises(QAError, match="a capacitance run of unit__nand2 is unreadable"):
         qa.note_capacitance_findings([model], store, note("rise_power", A_FALL_FF), header, "measurements.json")
 
 
