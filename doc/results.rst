@@ -419,7 +419,7 @@ In that copy of commit d3fc3e0 ``gapel qa`` also failed, with 330 negative_energ
 Planted fault note_edge_reversed
 --------------------------------
 
-``tests/faults/note_edge_reversed.patch`` makes the Liberty writer give each note of a negative output energy the capacitance of the other edge of its related pin. A random draw of single-site mutations in the review of commit 8d3030a (seed 20261221) found that this one passed every stage of ``make test`` and sign-off, because the library stays byte for byte the same and only the C_in column of the 303 output-arc notes moves (inv_8's A from 16.4507 fF to 16.4489 fF). The negative_energy rule now compares each note's C_in with the capacitance that the run measured for its edge. The fault's entry builds the copy with ``make write`` and runs ``make qa``, and in the sign-off runs of commits 5a4c5a3 (8 cores) and 010af10 (2 cores) below it failed on value with 303 negative_energy errors, one for each output-arc note, such as::
+``tests/faults/note_edge_reversed.patch`` makes the Liberty writer give each note of a negative output energy the capacitance of the other edge of its related pin. A random draw of single-site mutations in the review of commit 8d3030a (seed 20261221) found that this one passed every stage of ``make test`` and sign-off, because the library stays byte for byte the same and only the C_in column of the 303 output-arc notes moves (inv_8's A from 16.4507 fF to 16.4489 fF). The negative_energy rule now compares each note's C_in with the capacitance that the run measured for its edge. The fault's entry builds the copy with ``make write`` and runs ``make qa``, and in the sign-off runs of commit abe5375 on 8 and on 2 cores (`CI time`_) it failed on value with 303 negative_energy errors, one for each output-arc note, such as::
 
     negative_energy: sky130_fd_sc_hd__inv_8 Y from A fall when (any): 16.45 fF, C_in 16.4489 fF in the note against 16.45067 fF measured for A rise (note of fall_power at 0.01, 0.0005)
 
@@ -739,7 +739,7 @@ Commit 073e2b5 adds the second simulation, the group rule on swapped hidden tabl
 
 The whole run on 2 cores stays far inside the 60 minutes that CI may take.
 
-Commit 5a4c5a3 (8 cores) and commit 010af10 (2 cores, which differs from it only in a benchmark that CI does not run) add the planted fault note_edge_reversed, the note check, the deck's passed flags and the pool of threads with its interrupt test, and were timed the same way.
+Commit abe5375 adds the planted fault note_edge_reversed, the note check, the deck's passed flags and the pool of threads with its interrupt test, and was timed the same way.
 
 .. list-table::
    :header-rows: 1
@@ -747,46 +747,46 @@ Commit 5a4c5a3 (8 cores) and commit 010af10 (2 cores, which differs from it only
 
    * - Stage
      - 073e2b5, 8 cores (s)
-     - 5a4c5a3, 8 cores (s)
+     - abe5375, 8 cores (s)
      - 073e2b5, 2 cores (s)
-     - 010af10, 2 cores (s)
+     - abe5375, 2 cores (s)
    * - install
      - 56
-     - 67
      - 54
-     - 51
+     - 54
+     - 52
    * - characterise the CI sample
      - 21
-     - 24
+     - 22
      - 57
-     - 47
+     - 58
    * - validate, QA rules and power against the kit
      - 12
-     - 15
+     - 12
      - 14
      - 13
-   * - pytest (651 cases and two listed misses, then 798 and two)
+   * - pytest (651 cases and two listed misses, then 805 and two)
      - 49
-     - 75
+     - 74
      - 133
-     - 180
+     - 181
    * - sign-off (four fault entries, then five)
      - 63
      - 67
      - 106
-     - 96
+     - 97
    * - histograms
      - 5
-     - 5
+     - 4
      - 7
-     - 5
+     - 4
    * - whole run
      - 207
-     - 253
+     - 233
      - 371
-     - 392
+     - 406
 
-The interrupt test (``tests/flow/test_interrupt.py``) characterises inv_8 on the CI grid in a build folder of its own four times over, and takes about 56 s of one pytest worker, which is most of pytest's growth on 2 cores. The 8-core run shared the machine with a reviewer's experiments.
+The interrupt test (``tests/flow/test_interrupt.py``) characterises inv_8 on the CI grid in a build folder of its own four times over, and takes about 56 s of one pytest worker, which is most of pytest's growth on 2 cores.
 
 
 
@@ -868,7 +868,7 @@ Commit 53020f2 runs the decks on threads of the gapel process instead of loky wo
      - 55.7, 53.4
      - 20.6, 20.3
 
-The ratios are those of the loky pool within the spread of two runs, so the goal is still met on 2 workers and missed on 8, and ``plan:budget:cost_ratio`` stays on ``signoff/pending``. The analysis time that ngspice reports is not CPU time. ``tests/bench/analysis_clock.py`` ran one deck of the CI sample (six a21oi_1 runs, from the CI build of commit 5a4c5a3) alone on core 5 and then three copies of it side by side on the same core. Alone it took 0.77 s of CPU and reported 0.49 s of analysis. Each copy took 0.67 s to 0.69 s of CPU and reported 1.22 s to 1.25 s, so the figure follows the wall clock. The ratio therefore falls when the machine is busy and rises when it is idle, and the figures above, taken on an idle machine, are the fair ones.
+The ratios lie 0.01 to 0.06 above those of the loky pool, which were taken in another session. The goal is still met on 2 workers and missed on 8, so ``plan:budget:cost_ratio`` stays on ``signoff/pending``. The analysis time that ngspice reports is not CPU time. ``tests/bench/analysis_clock.py`` ran one deck of the CI sample (six a21oi_1 runs, from the CI build of commit 5a4c5a3) alone on core 5 and then three copies of it side by side on the same core. Alone it took 0.77 s of CPU and reported 0.49 s of analysis. Each copy took 0.67 s to 0.69 s of CPU and reported 1.22 s to 1.25 s, so the figure follows the wall clock. The ratio therefore falls when the machine is busy and rises when it is idle, which is why the figures above were taken on an otherwise idle machine.
 
 
 Projected time of the six-cell CI sample
