@@ -17,15 +17,18 @@ ERRORS = (spec_module.SpecError, cells.LogicError, characterise_module.Measureme
 
 
 def characterise(args):
-    with stop_on_signals() as watch:
-        return run_corners(args, watch)
-
-
-def run_corners(args, watch):
     spec = spec_module.load(args.spec, ci_grid=args.ci_grid)
+    pool = Pool(args.build, workers=args.workers or int(spec.simulation.get("workers", 0)), fresh=args.fresh)
+    try:
+        with stop_on_signals():
+            return run_corners(args, spec, pool)
+    except Interrupted as error:
+        error.simulated = pool.simulated
+        raise
+
+
+def run_corners(args, spec, pool):
     cells = args.cells.split(",") if args.cells else CI_CELLS
-    pool = watch.pool = Pool(args.build, workers=args.workers or int(spec.simulation.get("workers", 0)),
-                             fresh=args.fresh)
     corners = args.corner or [name for name in spec.corners]
     status = 0
     for corner in corners:
@@ -115,9 +118,9 @@ def run_qa(args):
     notes_path = Path(args.notes) if args.notes else path.with_suffix(".notes.csv")
     spec.corner(args.corner)
     models, store = stored.written_models(spec, args.corner, args.build, args.netlists)
-    source = stored.report_folder(args.build, args.corner) / "measurements.json"
-    findings = qa.check(spec, path, notes_path, models, store, source)
-    out = stored.report_folder(args.build, args.corner) / "findings.csv"
+    report = stored.report_folder(args.build, args.corner)
+    findings = qa.check(spec, path, notes_path, models, store, report / "measurements.json")
+    out = report / "findings.csv"
     qa.write(findings, out)
     errors = [finding for finding in findings if finding.severity == "error"]
     misses = [finding for finding in findings if finding.rule in qa.MISS_RULES]

@@ -203,7 +203,7 @@ def run_corner(spec, corner_name, names, build, pool, netlists):
                     stale.unlink(missing_ok=True)
                 summary["library"] = str(final[0])
             summary["problems"] = problems
-            (build / "report" / corner.name / "summary.json").write_text(json.dumps(summary, indent=2))
+            (stored.report_folder(build, corner.name) / "summary.json").write_text(json.dumps(summary, indent=2))
     except Interrupted as error:
         error.add_note(f"the stop came as the checked library of {corner.name} was put in its place, which was "
                        f"finished first: {summary['library'] or summary['set_aside'] or 'nothing was moved'}")
@@ -216,7 +216,7 @@ def checked_corner(spec, corner, names, build, pool, netlists, unchecked):
     characterisers = {model.cell.name: model.characteriser for model in models}
     store = {}
     rounds = int(spec.simulation["refine_rounds"])
-    report = build / "report" / corner.name
+    report = stored.report_folder(build, corner.name)
     report.mkdir(parents=True, exist_ok=True)
     folder = unchecked[0].parent
     history = []

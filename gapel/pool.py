@@ -130,16 +130,13 @@ class Interrupted(BaseException):
     def __init__(self, number):
         self.number = number
         self.name = signal.Signals(number).name
-        self.simulated = 0      # runs of this invocation simulated and cached before the stop
+        self.simulated = 0      # runs of this invocation simulated and cached before the stop, which
+                                # the owner of the pool fills in
         super().__init__(f"interrupted by {self.name}")
 
     @property
     def exit_code(self):
         return 128 + self.number
-
-
-class Watch:
-    pool = None     # the pool whose counts an interrupt reports
 
 
 class Hold:
@@ -198,8 +195,6 @@ def signals_held():
 @contextmanager
 def stop_on_signals(numbers=(signal.SIGINT, signal.SIGTERM)):
     """Raise Interrupted in the main thread on the first of the signals."""
-    watch = Watch()
-
     def stop(number, frame):
         # later signals are ignored, so that the cleanup of the first one runs to its end
         for each in numbers:
@@ -216,11 +211,7 @@ def stop_on_signals(numbers=(signal.SIGINT, signal.SIGTERM)):
     previous_fd = signal.set_wakeup_fd(write, warn_on_full_buffer=False)
     WAKEUP.fd = read
     try:
-        yield watch
-    except Interrupted as error:
-        if watch.pool is not None:
-            error.simulated = watch.pool.simulated
-        raise
+        yield
     finally:
         for number, handler in previous.items():
             signal.signal(number, handler)

@@ -335,13 +335,12 @@ def test_interrupt_kills_the_live_deck_and_keeps_the_finished_one(tmp_path, mode
 
     thread, sent = signal_when(slow_run_started, signal.SIGINT)
     with pytest.raises(Interrupted) as caught:
-        with stop_on_signals() as watch:
-            watch.pool = pool
+        with stop_on_signals():
             pool.run([finished, early, slow])
     thread.join()
     assert sent.is_set()
     assert caught.value.number == signal.SIGINT and caught.value.exit_code == 130
-    assert caught.value.simulated == 1 == pool.simulated
+    assert pool.simulated == 1
     assert [stat.name for stat in pool.stats] == ["quick-0"]
     assert pool.cached(finished)
     assert not pool.cached(early) and not pool.cached(slow)
@@ -363,7 +362,7 @@ def test_interrupt_before_any_deck_ends_caches_nothing(tmp_path, model):
             pool.run(runs)
     thread.join()
     assert sent.is_set()
-    assert caught.value.exit_code == 143 and caught.value.simulated == 0
+    assert caught.value.exit_code == 143
     assert pool.simulated == 0 and pool.stats == []
     assert not any(pool.cached(run) for run in runs)
     assert not list((tmp_path / "build" / "cache").rglob("*.json*"))
