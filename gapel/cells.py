@@ -158,9 +158,24 @@ class Cell:
     functions: dict
     area: float
     combinational: bool
+    # An input edge that moves more than one output books its whole energy on the first of
+    # them in this order, and only the change with its own load on each of the others.
+    booking: tuple = ()
 
     def output_values(self, values):
         return {out: evaluate(self.functions[out], values) for out in self.outputs}
+
+    def first_moved(self, event):
+        """The output that carries an arc event's whole energy: the first that it moves in booking order."""
+        moved = {output for output, _ in event.outputs}
+        for output in self.booking or self.outputs:
+            if output in moved:
+                return output
+        raise LogicError(f"cell {self.name}: event {event.label()} moves no output")
+
+    def books_second(self, event, output):
+        """Whether an output that an event moves carries only the change of its own load."""
+        return output != self.first_moved(event)
 
 
 def cell_from_spec(spec, name):
@@ -178,8 +193,14 @@ def cell_from_spec(spec, name):
             unknown = pins_of(tree) - set(entry["inputs"])
             if unknown:
                 raise LogicError(f"cell {name}: function of {out} uses unknown pins {sorted(unknown)}")
-    return Cell(name, spec.full_name(name), list(entry["inputs"]), list(entry["outputs"]),
-                functions, float(entry["area"]), combinational)
+    outputs = list(entry["outputs"])
+    first = entry.get("first_output", outputs[0] if len(outputs) == 1 else None)
+    if first not in outputs:
+        raise LogicError(f"cell {name}: first_output must name one of its outputs {outputs}, "
+                         f"since an input edge may move more than one")
+    booking = tuple([first] + [out for out in outputs if out != first])
+    return Cell(name, spec.full_name(name), list(entry["inputs"]), outputs,
+                functions, float(entry["area"]), combinational, booking)
 
 
 def enumerate_events(cell):

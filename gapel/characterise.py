@@ -36,8 +36,8 @@ HISTORY_KEYS = [f"{name}_{edge}" for edge in "ab" for name in
                  "vmax", "vmin"]]
 CAPACITANCE_KEYS = ["qin_a", "iin_a", "qin_b", "iin_b"]
 LEAKAGE_KEYS = ["leak"]
-KEYS = {"arc": ARC_KEYS, "hidden": HIDDEN_KEYS, "history": HISTORY_KEYS, "capacitance": CAPACITANCE_KEYS,
-        "leakage": LEAKAGE_KEYS}
+KEYS = {"arc": ARC_KEYS, "sum": ARC_KEYS, "hidden": HIDDEN_KEYS, "history": HISTORY_KEYS,
+        "capacitance": CAPACITANCE_KEYS, "leakage": LEAKAGE_KEYS}
 
 
 class MeasurementError(Exception):
@@ -61,18 +61,30 @@ class Point:
     output: str
     slew: float
     load: float
+    # ((output, load), ...) of the other outputs of a sum run, which are at the smallest
+    # load of their index in every other run
+    other_loads: tuple = ()
 
     def key(self):
-        return (self.kind, self.cell, self.event.label(), self.output,
-                round(self.slew, 12), round(self.load, 12))
+        key = (self.kind, self.cell, self.event.label(), self.output, round(self.slew, 12), round(self.load, 12))
+        if self.other_loads:
+            key += (tuple((output, round(load, 12)) for output, load in self.other_loads),)
+        return key
 
     def label(self):
         return f"{self.kind} {self.cell} {self.event.label()} {self.output}"
 
     @property
     def event_kind(self):
-        """The kind of run that a history run repeats (arc or hidden); any other run's own kind."""
+        """The kind of run that a history run repeats (arc or hidden); a sum run times an arc; any
+        other run's own kind."""
+        if self.kind == "sum":
+            return "arc"
         return self.event.kind if self.kind == "history" else self.kind
+
+    def loads(self):
+        """The load of each output that has one of its own in this run."""
+        return {self.output: self.load, **dict(self.other_loads)} if self.output else {}
 
     def operating(self):
         """The run of the same state at the same point that starts from its operating point."""
@@ -162,10 +174,15 @@ class Characteriser:
         moved = {name: times[name] + shift for name in ("t1", "w0", "w1", "wh", "wq", "tstop")}
         return {**times, **moved, "t0": START}
 
+    @staticmethod
+    def window_load(point):
+        """The load that sizes a run's step cap and settle time: the largest of its outputs'."""
+        return max([point.load, *point.loads().values()])
+
     def times(self, point, extension=0):
         if point.kind == "history":
-            return self.history_schedule(point.slew, point.load, extension)
-        return self.schedule(point.slew, point.load, extension)
+            return self.history_schedule(point.slew, self.window_load(point), extension)
+        return self.schedule(point.slew, self.window_load(point), extension)
 
     def unsettled(self, point, raw, extension=0):
         """Why a run's windows closed before the cell settled, or '' when both had settled.
@@ -179,11 +196,11 @@ class Characteriser:
         settle_share of VDD of its rail, and an arc run's output must have passed its timing
         thresholds, whatever settle_share allows.
         """
-        if point.kind not in ("arc", "hidden", "history"):
+        if point.kind not in ("arc", "sum", "hidden", "history"):
             return ""
         vdd = self.corner.vdd
         settings = self.settings
-        times = self.schedule(point.slew, point.load, extension)
+        times = self.schedule(point.slew, self.window_load(point), extension)
         energies = self.energies(point, raw, extension)
         load = point.load * self.header.cap_unit if point.event_kind == "arc" else 0.0
         rails = {"a": None, "b": None}
@@ -205,7 +222,7 @@ class Characteriser:
             allowed = max(settings["settle_energy_share"] * abs(energy), settings["settle_energy_fj"] * 1e-15)
             if not foreseen <= allowed:
                 reasons.append(f"edge {edge} would gain about {foreseen * 1e15:.3g} fJ in a settle time twice as long")
-            if point.kind == "arc" and not self.passed(point, raw, edge, extension):
+            if point.kind in ("arc", "sum") and not self.passed(point, raw, edge, extension):
                 reasons.append(f"output had not passed its thresholds at the close of edge {edge}")
             if rail is not None:
                 gap = abs(raw[f"vend_{edge}"] - rail)
@@ -225,7 +242,7 @@ class Characteriser:
     def energies(self, point, raw, extension=0):
         """Supply energy of each edge in joules, less the leakage before the edge over the window."""
         vdd = self.corner.vdd
-        times = self.schedule(point.slew, point.load, extension)
+        times = self.schedule(point.slew, self.window_load(point), extension)
         out = {}
         for edge in ("a", "b"):
             leak = -vdd * (raw[f"ipwr_{edge}"] + raw[f"ipb_{edge}"])
@@ -250,11 +267,12 @@ class Characteriser:
             temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
             input_sources="\n".join(sources), ports=ports, loads="\n".join(loads))
 
-    def stimulus(self, side, pin=None, times=None, load=None, output=None, rising=True):
+    def stimulus(self, side, pin=None, times=None, loads=None, rising=True):
         """alter lines for every input waveform and output load of one transient.
 
         pin ramps at t1, up or down; the other inputs hold their side levels. Where times has a
-        t0, pin first makes the opposite edge there.
+        t0, pin first makes the opposite edge there. loads gives the outputs whose load is not
+        the smallest of the cell's index.
         """
         vdd = self.corner.vdd
         lines = []
@@ -271,8 +289,9 @@ class Characteriser:
                 wave = [0, level, times["tstop"] if times else 1e-9, level]
             lines.append(f"alter @vin_{name.lower()}[pwl] = [ " + " ".join(f"{v:.6e}" for v in wave) + " ]")
         small = self.spec.load_index(self.cell.name)[0]
+        loads = loads or {}
         for out in self.cell.outputs:
-            value = load if out == output and load is not None else small
+            value = loads.get(out, small)
             lines.append(f"alter cload_{out.lower()} = {value * self.header.cap_unit:.6e}")
         return lines
 
@@ -288,8 +307,8 @@ class Characteriser:
         times = self.times(point, extension)
         side = dict(point.event.side)
         pin = point.event.pin
-        params_a = self.stimulus(side, pin, times, point.load, point.output, rising=True)
-        params_b = [line for line in self.stimulus(side, pin, times, point.load, point.output, rising=False)
+        params_a = self.stimulus(side, pin, times, point.loads(), rising=True)
+        params_b = [line for line in self.stimulus(side, pin, times, point.loads(), rising=False)
                     if line.startswith(f"alter @vin_{pin.lower()}[")]
         first = [key for key in KEYS[point.kind] if key.endswith("_a")]
         fields = {name: f"{value:.6e}" for name, value in times.items()}
@@ -297,7 +316,7 @@ class Characteriser:
                       out=(point.output or self.cell.outputs[0]).lower(),
                       keep="\n".join(f'set keep_{key} = "$&{key}"' for key in first),
                       restore="\n".join(f"let {key} = $keep_{key}" for key in first))
-        if point.kind == "arc":
+        if point.event_kind == "arc" and point.kind != "history":
             sense = dict(point.event.outputs)[point.output]
             dir_a = "fall" if sense == "negative_unate" else "rise"
             dir_b = "rise" if dir_a == "fall" else "fall"
@@ -316,7 +335,8 @@ class Characteriser:
             # the deck's passed flag marks an edge that had not, so a window that closed too early
             # reads as unsettled and is not a failed run
             fields["passed"] = f"{PASSED * vdd:.6g}"
-        return template(f"{point.kind}_run").substitute(fields)
+        # a sum run is an arc run with more than one output loaded
+        return template(f"{'arc' if point.kind == 'sum' else point.kind}_run").substitute(fields)
 
     def leakage_block(self, point):
         vdd = self.corner.vdd
@@ -349,6 +369,7 @@ class Characteriser:
         if point.kind == "leakage":
             return point.label()
         load = f" load {point.load:g}" if point.event_kind == "arc" else ""
+        load += "".join(f", {output} {value:g}" for output, value in point.other_loads)
         longer = f" settle x{2 ** extension}" if extension else ""
         return f"{point.label()} slew {point.slew:g}{load}{longer}"
 
@@ -361,7 +382,7 @@ class Characteriser:
         cap_unit = header.cap_unit
         if point.kind == "leakage":
             return {"leakage": raw["leak"] / header.leakage_unit}
-        out = {"settle_ns": self.settle(point.load, extension) * 1e9, "settle_doublings": extension}
+        out = {"settle_ns": self.settle(self.window_load(point), extension) * 1e9, "settle_doublings": extension}
         if point.kind == "capacitance":
             # charge that the source gives the pin, over the swing
             out["cap_rise"] = -raw["qin_a"] / vdd / cap_unit
@@ -453,6 +474,25 @@ def history_points(cell, events, slews, loads):
             points.append(Point("history", cell.name, event, "", slew, float(loads[0])))
         for output, _ in event.outputs:
             points.append(Point("history", cell.name, event, output, slew, load))
+    return points
+
+
+def sum_points(cell, events, slews, loads):
+    """Runs with every output loaded, for each pin with an event that moves more than one output.
+
+    Every arc event of such a pin runs once at the middle slew, with the outputs at loads
+    above the smallest that differ from each other in booking order.
+    """
+    slew = float(slews[(len(slews) - 1) // 2])
+    middle = len(loads) // 2
+    check = {output: float(loads[min(middle + k, len(loads) - 1)]) for k, output in enumerate(cell.booking)}
+    pins = {event.pin for event in events if len(event.outputs) > 1}
+    points = []
+    for event in events:
+        if event.pin in pins and event.outputs:
+            output = cell.first_moved(event)
+            others = tuple((other, check[other]) for other in cell.outputs if other != output)
+            points.append(Point("sum", cell.name, event, output, slew, check[output], others))
     return points
 
 

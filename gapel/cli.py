@@ -9,7 +9,7 @@ from . import cells, characterise as characterise_module, fit, flow, liberty, ng
 from . import netlist, section, spec as spec_module, stored, validate
 from .pool import Interrupted, Pool, stop_on_signals
 
-CI_CELLS = ["inv_8", "a21oi_1"]
+CI_CELLS = ["inv_8", "a21oi_1", "mux2i_1", "fa_1"]
 ERRORS = (spec_module.SpecError, cells.LogicError, characterise_module.MeasurementError, fit.FitError,
           flow.FlowError, liberty.LibertyError, netlist.NetlistError, ngspice.SimulationError, qa.QAError,
           reference.ReferenceError, report.ReportError, section.SectionError, stored.StoredError,

@@ -57,6 +57,25 @@ def residual(supply, load, vdd, rises):
     return supply - (load * vdd ** 2 if rises else 0.0)
 
 
+def load_term(load, vdd, rises):
+    """What the load adds to an output's internal energy beyond the residual, under the split model."""
+    return np.asarray(load) * vdd ** 2 * ((1.0 if rises else 0.0) - 0.5)
+
+
+def booked(remainder, least_remainder, loads, least, vdd, rises, second, others):
+    """Internal energy that a group books for one state, from its supply residual over the loads.
+
+    A state that books this output first carries the whole event, less half of C*VDD^2 of its
+    own load and of each of the others outputs that it moves at the smallest load. A state that
+    books it second carries only the change from the smallest load, so its entries start at zero.
+    """
+    loads = np.asarray(loads, dtype=float)[None, :]
+    if second:
+        return (remainder - np.asarray(least_remainder)[:, None] + load_term(loads, vdd, rises)
+                - load_term(least, vdd, rises))
+    return remainder + load_term(loads, vdd, rises) - others * least * vdd ** 2 / 2
+
+
 @dataclass
 class ArcGroup:
     """Timing and internal power of one output against one related pin."""
@@ -69,11 +88,26 @@ class ArcGroup:
     loads: np.ndarray
     extra_slews: list = field(default_factory=list)
     extra_loads: list = field(default_factory=list)
+    # per state: whether it books this output second, and how many other outputs it moves
+    seconds: tuple = ()
+    others: tuple = ()
+    least: float = float("nan")
+
+    def __post_init__(self):
+        self.seconds = tuple(self.seconds) or (False,) * len(self.states)
+        self.others = tuple(self.others) or (0,) * len(self.states)
+        if np.isnan(self.least):
+            self.least = float(self.loads[0])
 
     @property
     def sense(self):
         senses = {dict(event.outputs)[self.output] for event in self.states}
         return senses.pop() if len(senses) == 1 else "non_unate"
+
+    @property
+    def second(self):
+        """Whether every state of the group books its output second."""
+        return all(self.seconds)
 
     def train_slews(self):
         return training_axis(self.slews, self.extra_slews)
@@ -95,7 +129,7 @@ class ArcGroup:
         return [self.point(e, s, l) for e in self.states for s, l in off_grid_pairs(self.slews, self.loads)]
 
     def state_values(self, store, event, slews, loads, vdd):
-        """Per output edge: arrays of delay, transition and energy residual over the points."""
+        """Per output edge: arrays of delay, transition, supply and its residual over the points."""
         out = {}
         for i, slew in enumerate(slews):
             for j, load in enumerate(loads):
@@ -113,41 +147,63 @@ class ArcGroup:
     def tables(self, store, vdd):
         """Published tables from the fits: the slowest state for timing, the mean state for energy."""
         per_state = []
-        for event in self.states:
+        loads = np.concatenate([[self.least], self.loads])
+        for event, second, others in zip(self.states, self.seconds, self.others, strict=True):
             train = self.state_values(store, event, self.train_slews(), self.train_loads(), vdd)
             fitted = {}
             for (name, direction), values in train.items():
                 if name == "supply":
                     continue
-                fitted[(name, direction)] = fit_surface(self.train_slews(), self.train_loads(), values,
-                                                        self.slews, self.loads)
+                surface = fit_surface(self.train_slews(), self.train_loads(), values, self.slews, loads)
+                if name == "residual":
+                    fitted[("internal", direction)] = booked(surface[:, 1:], surface[:, 0], self.loads, self.least,
+                                                             vdd, direction == "rise", second, others)
+                else:
+                    fitted[(name, direction)] = surface[:, 1:]
             per_state.append(fitted)
-        return combine(per_state, self.loads, vdd)
+        return combine(per_state)
 
-    def direct_tables(self, store, vdd, slews=None, loads=None):
-        """The same tables from direct runs at the given points."""
+    def direct_tables(self, store, vdd, slews=None, loads=None, energy=True):
+        """The same tables from direct runs at the given points; timing only where energy is false.
+
+        A state that books its output second takes its change from the run at the smallest
+        load and the same slew, which only the published slews have.
+        """
         slews = self.slews if slews is None else slews
         loads = self.loads if loads is None else loads
-        per_state = [self.state_values(store, event, slews, loads, vdd) for event in self.states]
-        return combine(per_state, loads, vdd)
+        per_state = []
+        for event, second, others in zip(self.states, self.seconds, self.others, strict=True):
+            values = self.state_values(store, event, slews, loads, vdd)
+            if energy:
+                least = self.state_values(store, event, slews, [self.least], vdd) if second else None
+                for direction in ("rise", "fall"):
+                    if ("residual", direction) not in values:
+                        continue
+                    rises = direction == "rise"
+                    least_residual = least[("residual", direction)][:, 0] if second else None
+                    values[("internal", direction)] = booked(values[("residual", direction)], least_residual,
+                                                             loads, self.least, vdd, rises, second, others)
+                    if second:
+                        values[("supply", direction)] = (values[("supply", direction)]
+                                                         - least[("supply", direction)][:, :1])
+            else:
+                values = {key: value for key, value in values.items() if key[0] in ("delay", "transition")}
+            per_state.append(values)
+        return combine(per_state)
 
 
-def combine(per_state, loads, vdd):
+def combine(per_state):
+    """Timing of the slowest state and energy of the mean state, for each output edge."""
     tables = {}
     for direction in ("rise", "fall"):
         if ("delay", direction) not in per_state[0]:
             raise FitError(f"no {direction} edge among the runs")
-        delay = np.stack([state[("delay", direction)] for state in per_state])
-        transition = np.stack([state[("transition", direction)] for state in per_state])
-        remainder = np.stack([state[("residual", direction)] for state in per_state])
-        tables[f"cell_{direction}"] = delay.max(axis=0)
-        tables[f"{direction}_transition"] = transition.max(axis=0)
-        load_term = np.asarray(loads)[None, :] * vdd ** 2 * (1.0 if direction == "rise" else 0.0)
-        tables[f"{direction}_power"] = (remainder.mean(axis=0) + load_term
-                                        - np.asarray(loads)[None, :] * vdd ** 2 / 2)
-        if ("supply", direction) in per_state[0]:
-            tables[f"{direction}_supply"] = np.stack(
-                [state[("supply", direction)] for state in per_state]).mean(axis=0)
+        tables[f"cell_{direction}"] = np.stack([state[("delay", direction)] for state in per_state]).max(axis=0)
+        tables[f"{direction}_transition"] = np.stack(
+            [state[("transition", direction)] for state in per_state]).max(axis=0)
+        for name, table in (("internal", f"{direction}_power"), ("supply", f"{direction}_supply")):
+            if (name, direction) in per_state[0]:
+                tables[table] = np.stack([state[(name, direction)] for state in per_state]).mean(axis=0)
     return tables
 
 
@@ -201,7 +257,9 @@ def arc_groups(cell, events, slews, loads):
     for event in events:
         for output, _ in event.outputs:
             groups.setdefault((event.pin, output), []).append(event)
-    return [ArcGroup(cell.name, pin, output, states, np.asarray(slews), np.asarray(loads))
+    return [ArcGroup(cell.name, pin, output, states, np.asarray(slews), np.asarray(loads),
+                     seconds=tuple(cell.books_second(event, output) for event in states),
+                     others=tuple(len(event.outputs) - 1 for event in states), least=float(loads[0]))
             for (pin, output), states in groups.items()]
 
 

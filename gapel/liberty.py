@@ -173,10 +173,11 @@ class CellWriter:
         self.to_fj = header.energy_unit / 1e-15
         self.to_ff = header.cap_unit / 1e-15
 
-    def note(self, cell, pin, related, name, slew, load, entry, supply, c_in, output_pin, output_rises):
+    def note(self, cell, pin, related, name, slew, load, entry, supply, c_in, output_pin, output_rises,
+             second=False):
         load_ff = 0.0 if np.isnan(load) else load * self.to_ff
         reason = notes_module.reason_for(entry * self.to_fj, supply * self.to_fj, load_ff, c_in * self.to_ff,
-                                         self.vdd, output_pin, output_rises)
+                                         self.vdd, output_pin, output_rises, second)
         if reason:
             self.notes.append(notes_module.Note(cell, pin, related, name, float(slew), float(load),
                                                 entry * self.to_fj, supply * self.to_fj, c_in * self.to_ff,
@@ -248,7 +249,7 @@ class CellWriter:
             for i, slew in enumerate(group.slews):
                 for j, load in enumerate(group.loads):
                     self.note(cell.full_name, out, group.pin, name, slew, load, tables[name][i, j],
-                              supply[i, j], c_in, True, rises)
+                              supply[i, j], c_in, True, rises, group.second)
         lines.append("        }")
         lines += ["        timing () {", f'            related_pin : "{group.pin}";',
                   f'            timing_sense : "{group.sense}";', '            timing_type : "combinational";']

@@ -6,6 +6,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 REASONS = ("split", "gate return", "second output")
+# A heavier load slows a falling output, so its pull-up conducts less while both devices are
+# on, and the supply energy of the edge can drop a little as the load grows (fa_1's COUT: up to
+# 0.17 fJ at 1.5 ns). A drop up to the energy floor of validation still leaves the booked half
+# of the added C*VDD^2 as the cause of a negative second-output entry.
+SECOND_SLACK_FJ = 0.5
 # decimals of the C_in column
 C_IN_DIGITS = 4
 COLUMNS = ["cell", "pin", "related_pin", "table", "slew", "load", "entry_fJ", "supply_fJ", "c_in_fF", "reason"]
@@ -44,12 +49,16 @@ def beyond_load(supply_fj, load_ff, vdd, output_rises):
     return supply_fj - (load_ff * vdd ** 2 if output_rises else 0.0)
 
 
-def holds(reason, supply_fj, load_ff, c_in_ff, vdd, output_pin, output_rises):
+def holds(reason, supply_fj, load_ff, c_in_ff, vdd, output_pin, output_rises, second=False):
     """Whether the measured numbers bear out a stated reason.
 
-    A second-output reason holds only for an entry of a second-output group, and no such
-    group is written while no cell has two outputs that one event switches.
+    The entry of a second-output group is a change from the smallest load, and so is its
+    supply energy. Only the second-output reason speaks of such an entry: it holds on a falling
+    output whose supply energy dropped by no more than SECOND_SLACK_FJ as the load grew.
     """
+    if second:
+        return (reason == "second output" and output_pin and not output_rises
+                and supply_fj >= -SECOND_SLACK_FJ)
     remainder = beyond_load(supply_fj, load_ff, vdd, output_pin and output_rises)
     if reason == "split":
         return output_pin and not output_rises and supply_fj >= 0
@@ -58,12 +67,12 @@ def holds(reason, supply_fj, load_ff, c_in_ff, vdd, output_pin, output_rises):
     return False
 
 
-def reason_for(entry_fj, supply_fj, load_ff, c_in_ff, vdd, output_pin, output_rises):
+def reason_for(entry_fj, supply_fj, load_ff, c_in_ff, vdd, output_pin, output_rises, second=False):
     """The reason of a negative entry, 'none' when no reason holds, '' for an entry that is not negative."""
     if entry_fj >= 0:
         return ""
     for reason in REASONS:
-        if holds(reason, supply_fj, load_ff, c_in_ff, vdd, output_pin, output_rises):
+        if holds(reason, supply_fj, load_ff, c_in_ff, vdd, output_pin, output_rises, second):
             return reason
     return "none"
 

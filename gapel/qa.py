@@ -176,7 +176,8 @@ def hidden_energies(models, written, runs):
 
 # negative_energy
 
-def negative_findings(written, notes):
+def negative_findings(written, notes, seconds=frozenset()):
+    """seconds holds (cell, output, related pin) of every group that books its output second."""
     findings = []
     for (cell, pin, related, kind, name, when), table in written.tables.items():
         if kind != "internal_power":
@@ -205,7 +206,7 @@ def negative_findings(written, notes):
             else:
                 load_ff = 0.0 if np.isnan(load) else load * written.header.cap_unit / 1e-15
                 if not notes_module.holds(note.reason, note.supply_fj, load_ff, note.c_in_ff, written.vdd,
-                                          output_pin, edge == "rise"):
+                                          output_pin, edge == "rise", (cell, pin, related) in seconds):
                     findings.append(finding(f"reason '{note.reason}' does not hold for supply {note.supply_fj:.3f} "
                                             f"fJ and C_in {note.c_in_ff:.3f} fF", note.supply_fj))
     return findings
@@ -322,12 +323,12 @@ def timing_findings(models, written, store):
                 points = [(i, j) for i in range(len(table.index_1)) for j in range(len(table.index_2))]
                 distances = {name: [], other: []}
                 try:
-                    direct = group.direct_tables(store, written.vdd, table.index_1, table.index_2)
+                    direct = group.direct_tables(store, written.vdd, table.index_1, table.index_2, energy=False)
                     for i, j in points:
                         for edge in (name, other):
                             distances[edge].append(abs(table.values[i, j] - direct[edge][i, j]))
                     for slew, load in off_grid_pairs(table.index_1, table.index_2):
-                        off = group.direct_tables(store, written.vdd, [slew], [load])
+                        off = group.direct_tables(store, written.vdd, [slew], [load], energy=False)
                         value = liberty.bilinear(table, slew, load)
                         for edge in (name, other):
                             distances[edge].append(abs(value - off[edge][0, 0]))
@@ -506,7 +507,9 @@ def check(spec, liberty_path, notes_path, models, store, source):
 
     runs = Runs(store, source, spec.header)
     threshold = float(spec.qa["hidden_energy_fj"])
-    errors = (hidden_findings(models, written, runs, threshold) + negative_findings(written, notes)
+    seconds = frozenset((model.cell.full_name, group.output, group.pin)
+                        for model in models for group in model.arc_groups if group.second)
+    errors = (hidden_findings(models, written, runs, threshold) + negative_findings(written, notes, seconds)
               + note_capacitance_findings(models, store, notes, spec.header, source)
               + slope_findings(written) + timing_findings(models, written, store)
               + uncovered_findings(models, written, runs))

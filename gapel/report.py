@@ -16,8 +16,8 @@ import numpy as np  # noqa: E402
 POWER_COLUMNS = ["cell", "pin", "related_pin", "table", "when", "slew_ns", "load_pf", "ours_fj", "kit_fj",
                  "error_pct"]
 REFERENCE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
-VALIDATION_COLUMNS = ["cell", "pin", "related_pin", "table", "point", "slew", "load", "table_value", "direct",
-                      "bound", "ratio", "ok"]
+VALIDATION_COLUMNS = ["cell", "pin", "related_pin", "table", "point", "slew", "load", "other_load", "table_value",
+                      "direct", "bound", "ratio", "ok"]
 
 LOAD_COLUMNS = ("load", "load_pf")
 
@@ -167,8 +167,8 @@ def validation_histogram(report_folder, corner):
             family = "slew"
         else:
             raise ReportError(f"{path}:{row['line']}: unknown table {table!r}")
-        if row["point"] not in ("published", "off_grid"):
-            raise ReportError(f"{path}:{row['line']}: point {row['point']!r} is neither published nor off_grid")
+        if row["point"] not in ("published", "off_grid", "sum"):
+            raise ReportError(f"{path}:{row['line']}: point {row['point']!r} is not published, off_grid or sum")
         not_negative(path, row, "ratio")
         families[family].append(row["ratio"])
     series = {f"{family} ({len(values)})": np.array(values) for family, values in families.items() if values}

@@ -244,6 +244,11 @@ def load(path, ci_grid=False):
                     raise SpecError(f"{path}: cell {name} has no {key}")
             if cell["load"] not in grids:
                 raise SpecError(f"{path}: cell {name} names an unknown grid {cell['load']!r}")
+            outputs = list(cell["outputs"])
+            if len(outputs) > 1 and cell.get("first_output") not in outputs:
+                raise SpecError(f"{path}: cell {name} has outputs {', '.join(outputs)} and its first_output, "
+                                f"the output that carries the whole energy of an edge that moves more than "
+                                f"one, is missing or not one of them")
         simulation = data["simulation"]
         for key in SIMULATION_KEYS + tuple(SIMULATION_RANGES):
             value = simulation.get(key)

@@ -1,14 +1,14 @@
 """Cell models of a corner, and a run's measurements and grids as its report folder keeps them."""
 
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import cells as logic
 from . import fit, section
-from .characterise import Characteriser, capacitance_points, history_points, leakage_points
+from .characterise import Characteriser, capacitance_points, history_points, leakage_points, sum_points
 
 
 class StoredError(Exception):
@@ -25,6 +25,7 @@ class CellModel:
     capacitance: list
     leakage: list
     history: list
+    sums: list = field(default_factory=list)
 
     def direct_points(self):
         """The points that validation compares the written tables with."""
@@ -33,7 +34,7 @@ class CellModel:
             out += group.published_points() + group.off_grid_points()
         for group in self.hidden_groups:
             out += group.published_points()
-        return out
+        return out + self.sums
 
     def points(self):
         out = []
@@ -41,7 +42,7 @@ class CellModel:
             out += group.training_points() + group.published_points() + group.off_grid_points()
         for group in self.hidden_groups:
             out += group.training_points() + group.published_points()
-        return out + self.capacitance + self.leakage
+        return out + self.sums + self.capacitance + self.leakage
 
 
 def cut_library(spec, corner, netlists, build):
@@ -66,7 +67,8 @@ def build_models(spec, corner, names, netlists, build=None):
             fit.hidden_groups(cell, events, slews, loads[0]),
             capacitance_points(cell, events, spec.simulation["capacitance_slew"], loads[0]),
             leakage_points(cell),
-            history_points(cell, events, slews, loads)))
+            history_points(cell, events, slews, loads),
+            sum_points(cell, events, slews, loads)))
 
     # the cut reads the netlist of every cell in the spec, so the named cells are checked first
     if build is not None:
@@ -99,6 +101,9 @@ def load_store(path):
             key = row["key"]
             if key[0] == "leakage":
                 key = (key[0], key[1], tuple(tuple(pair) for pair in key[2]))
+            elif key[0] == "sum":
+                key = tuple(key[:4]) + (float(key[4]), float(key[5]),
+                                        tuple((str(output), float(load)) for output, load in key[6]))
             else:
                 key = tuple(key[:4]) + (float(key[4]), float(key[5]))
             store[key] = row["values"]

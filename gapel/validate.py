@@ -43,6 +43,7 @@ class Record:
     table_value: float
     direct: float
     bound: float
+    other_load: float = float("nan")    # the second output's load of a sum record
 
     @property
     def error(self):
@@ -105,7 +106,7 @@ def validate_arc(tables, header, full_name, group, store, vdd):
             if kind == "timing":
                 for slew, load in off_grid_pairs(table.index_1, table.index_2):
                     try:
-                        direct = group.direct_tables(store, vdd, [slew], [load])[name][0, 0]
+                        direct = group.direct_tables(store, vdd, [slew], [load], energy=False)[name][0, 0]
                     except KeyError as error:
                         raise ValidationError(f"{full_name} {group.pin}->{group.output}: no direct run "
                                               f"at off-grid point {slew:g}, {load:g}") from error
@@ -132,6 +133,50 @@ def validate_hidden(tables, header, full_name, group, store):
     return records
 
 
+def entry(table, slew, load, what):
+    """The written entry at a published point, which must lie on the table's index."""
+    rows = np.flatnonzero(np.isclose(table.index_1, slew, rtol=1e-8, atol=0))
+    columns = np.flatnonzero(np.isclose(table.index_2, load, rtol=1e-8, atol=0))
+    if len(rows) != 1 or len(columns) != 1:
+        raise ValidationError(f"{what}: no written entry at {slew:g}, {load:g}")
+    return float(table.values[rows[0], columns[0]])
+
+
+def validate_sums(tables, header, model, store, vdd):
+    """Energy that the library books for one toggle of a pin against direct runs with every output loaded.
+
+    Each group of the pin weighs by its number of states, as OpenSTA weighs a group by the
+    probability of its `when` at equal input probabilities, and both sides are divided by
+    twice the number of events that move an output, so each is the mean energy of one edge.
+    """
+    records = []
+    cell = model.cell
+    full_name = cell.full_name
+    percent, floor = limits(header, "rise_power")
+    for pin in sorted({point.event.pin for point in model.sums}, key=cell.inputs.index):
+        points = [point for point in model.sums if point.event.pin == pin]
+        loads = points[0].loads()
+        slew = points[0].slew
+        booked_sum = 0.0
+        for group in (group for group in model.arc_groups if group.pin == pin):
+            what = f"{full_name} {pin}->{group.output} sum check"
+            both = sum(entry(find_table(tables, full_name, group.output, pin, "internal_power", name), slew,
+                             loads[group.output], what) for name in ("rise_power", "fall_power"))
+            booked_sum += len(group.states) * both
+        direct_sum = 0.0
+        for point in points:
+            measure = store.get(point.key())
+            if measure is None:
+                raise ValidationError(f"{full_name} {pin}: no direct run of {point.label()} with every output loaded")
+            moved = sum(loads[output] for output, _ in point.event.outputs)
+            direct_sum += measure["supply_a"] + measure["supply_b"] - moved * vdd ** 2
+        library, direct = booked_sum / (2 * len(points)), direct_sum / (2 * len(points))
+        first, second = cell.booking[0], cell.booking[1]
+        records.append(Record(full_name, "+".join(cell.booking), pin, "sum_power", "sum", slew, loads[first],
+                              library, direct, bound(direct, percent, floor), other_load=loads[second]))
+    return records
+
+
 def validate(path, header, models, store, vdd):
     """Compare every table of the written file that the models describe with direct runs."""
     library = liberty.read(path)
@@ -142,6 +187,7 @@ def validate(path, header, models, store, vdd):
             records += validate_arc(tables, header, model.cell.full_name, group, store, vdd)
         for group in model.hidden_groups:
             records += validate_hidden(tables, header, model.cell.full_name, group, store)
+        records += validate_sums(tables, header, model, store, vdd)
     if not records:
         raise ValidationError(f"{path}: nothing was validated")
     return records
@@ -152,10 +198,11 @@ def write_records(records, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cell", "pin", "related_pin", "table", "point", "slew", "load",
+        writer.writerow(["cell", "pin", "related_pin", "table", "point", "slew", "load", "other_load",
                          "table_value", "direct", "bound", "ratio", "ok"])
         for r in records:
-            writer.writerow([r.cell, r.pin, r.related, r.table, r.kind, f"{r.slew:.6g}", f"{r.load:.6g}",
+            other = "" if np.isnan(r.other_load) else f"{r.other_load:.6g}"
+            writer.writerow([r.cell, r.pin, r.related, r.table, r.kind, f"{r.slew:.6g}", f"{r.load:.6g}", other,
                              f"{r.table_value:.6g}", f"{r.direct:.6g}", f"{r.bound:.6g}",
                              f"{r.ratio:.3f}", "yes" if r.ok else "no"])
 

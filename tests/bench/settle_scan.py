@@ -24,7 +24,7 @@ def shared_block(characteriser, point, extension):
     times = characteriser.schedule(point.slew, point.load, extension)
     t1, ramp, settle = times["t1"], times["ramp"], times["settle"]
     t2 = t1 + ramp + settle
-    lines = characteriser.stimulus(dict(point.event.side), point.event.pin, times, point.load, point.output)
+    lines = characteriser.stimulus(dict(point.event.side), point.event.pin, times, point.loads())
     pin, out = point.event.pin.lower(), point.output.lower()
     wave = [0, 0, t1, 0, t1 + ramp, vdd, t2, vdd, t2 + ramp, 0]
     lines = [line for line in lines if not line.startswith(f"alter @vin_{pin}[")]

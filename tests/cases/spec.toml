@@ -148,6 +148,10 @@ drive_kohm = 5.0
 inputs = ["A", "B", "CIN"]
 outputs = ["COUT", "SUM"]
 function = { COUT = "(A&B) | (A&CIN) | (B&CIN)", SUM = "A ^ B ^ CIN" }
+# Every input edge moves SUM, and some move COUT as well. Such an edge books its whole energy
+# on SUM, with COUT at the smallest load, and COUT's groups carry only the change of the
+# energy as COUT's own load grows from there (Characterisation method, section Second output).
+first_output = "SUM"
 
 [cell.ebufn_2]
 area = 11.2608

@@ -6,16 +6,14 @@ import pytest
 from gapel import cells, fit, liberty, validate
 from gapel.characterise import Point
 
-LOADS = np.array([0.001, 0.01])
-VDD = 1.8
 
 
-def state(delay, transition, residual, supply):
+def state(delay, transition, internal, supply):
     out = {}
     for direction in ("rise", "fall"):
         out[("delay", direction)] = np.array(delay[direction], dtype=float)
         out[("transition", direction)] = np.array(transition[direction], dtype=float)
-        out[("residual", direction)] = np.array(residual[direction], dtype=float)
+        out[("internal", direction)] = np.array(internal[direction], dtype=float)
         out[("supply", direction)] = np.array(supply[direction], dtype=float)
     return out
 
@@ -23,26 +21,24 @@ def state(delay, transition, residual, supply):
 # state one is slower at some points and state two at the others
 ONE = state(delay={"rise": [[0.10, 0.30]], "fall": [[0.05, 0.21]]},
             transition={"rise": [[0.08, 0.50]], "fall": [[0.04, 0.33]]},
-            residual={"rise": [[0.002, 0.004]], "fall": [[-0.001, 0.003]]},
+            internal={"rise": [[0.002, 0.004]], "fall": [[-0.001, 0.003]]},
             supply={"rise": [[0.005, 0.030]], "fall": [[0.001, 0.002]]})
 TWO = state(delay={"rise": [[0.12, 0.25]], "fall": [[0.07, 0.20]]},
             transition={"rise": [[0.09, 0.45]], "fall": [[0.06, 0.31]]},
-            residual={"rise": [[0.006, 0.010]], "fall": [[0.003, 0.001]]},
+            internal={"rise": [[0.006, 0.010]], "fall": [[0.003, 0.001]]},
             supply={"rise": [[0.007, 0.036]], "fall": [[0.003, 0.004]]})
 
 
 @pytest.mark.parametrize("order", [(ONE, TWO), (TWO, ONE)])
 def test_combine_slowest_timing_mean_energy(order):
-    tables = fit.combine(list(order), LOADS, VDD)
+    tables = fit.combine(list(order))
     np.testing.assert_allclose(tables["cell_rise"], [[0.12, 0.30]])
     np.testing.assert_allclose(tables["cell_fall"], [[0.07, 0.21]])
     np.testing.assert_allclose(tables["rise_transition"], [[0.09, 0.50]])
     np.testing.assert_allclose(tables["fall_transition"], [[0.06, 0.33]])
 
-    # residual mean, plus C*VDD^2 for a rise, less the booked half
-    half = LOADS * VDD ** 2 / 2
-    np.testing.assert_allclose(tables["rise_power"], [[0.004 + half[0], 0.007 + half[1]]])
-    np.testing.assert_allclose(tables["fall_power"], [[0.001 - half[0], 0.002 - half[1]]])
+    np.testing.assert_allclose(tables["rise_power"], [[0.004, 0.007]])
+    np.testing.assert_allclose(tables["fall_power"], [[0.001, 0.002]])
     np.testing.assert_allclose(tables["rise_supply"], [[0.006, 0.033]])
     np.testing.assert_allclose(tables["fall_supply"], [[0.002, 0.003]])
 
@@ -50,7 +46,7 @@ def test_combine_slowest_timing_mean_energy(order):
 def test_combine_needs_both_edges():
     only_rise = {key: value for key, value in ONE.items() if key[1] == "rise"}
     with pytest.raises(fit.FitError):
-        fit.combine([only_rise], LOADS, VDD)
+        fit.combine([only_rise])
 
 
 def capacitance_model(values):
