@@ -15,7 +15,7 @@ TEST_WORKERS = $(shell $(PYTHON) -c 'import os; print(len(os.sched_getaffinity(0
 # flow modules, with few tests but most of the simulation, would start last.
 TEST_DIST = --dist loadscope --no-loadscope-reorder
 
-.PHONY: setup run test write qa reference histograms clean
+.PHONY: setup run test write validate qa reference histograms clean
 
 $(BIN)/gapel: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -34,7 +34,7 @@ test: setup
 	@echo "== characterise the CI sample ($$(date -u +%T))"
 	$(GAPEL) run $(SPEC) --corner $(CI_CORNER) --ci-grid
 	@echo "== validate the written library ($$(date -u +%T))"
-	$(GAPEL) validate $(SPEC) $(LIB) --corner $(CI_CORNER) --ci-grid
+	$(MAKE) --no-print-directory validate
 	@echo "== QA rules ($$(date -u +%T))"
 	$(MAKE) --no-print-directory qa
 	@echo "== power against the kit ($$(date -u +%T))"
@@ -50,6 +50,9 @@ test: setup
 # steps of the CI sample on its last run, with no simulation
 write:
 	$(GAPEL) write $(SPEC) --corner $(CI_CORNER) --ci-grid
+
+validate:
+	$(GAPEL) validate $(SPEC) $(LIB) --corner $(CI_CORNER) --ci-grid
 
 qa:
 	$(GAPEL) qa $(SPEC) $(LIB) --corner $(CI_CORNER) --ci-grid

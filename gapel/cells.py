@@ -174,8 +174,8 @@ class Cell:
         raise LogicError(f"cell {self.name}: event {event.label()} moves no output")
 
     def books_second(self, event, output):
-        """Whether an output that an event moves carries only the change of its own load."""
-        return output != self.first_moved(event)
+        """Whether an event moves the output and books only the change of its own load on it."""
+        return output in dict(event.outputs) and output != self.first_moved(event)
 
 
 def cell_from_spec(spec, name):

@@ -128,7 +128,7 @@ class ArcGroup:
     def off_grid_points(self):
         return [self.point(e, s, l) for e in self.states for s, l in off_grid_pairs(self.slews, self.loads)]
 
-    def state_values(self, store, event, slews, loads, vdd):
+    def state_values(self, store, event, slews, loads, vdd, energy=True):
         """Per output edge: arrays of delay, transition, supply and its residual over the points."""
         out = {}
         for i, slew in enumerate(slews):
@@ -137,10 +137,11 @@ class ArcGroup:
                 for edge in ("a", "b"):
                     direction = output_edge(measure, edge)
                     rises = direction == "rise"
-                    for name, value in (("delay", measure[f"delay_{edge}"]),
-                                        ("transition", measure[f"slew_{edge}"]),
-                                        ("residual", residual(measure[f"supply_{edge}"], load, vdd, rises)),
-                                        ("supply", measure[f"supply_{edge}"])):
+                    values = [("delay", measure[f"delay_{edge}"]), ("transition", measure[f"slew_{edge}"])]
+                    if energy:
+                        values += [("residual", residual(measure[f"supply_{edge}"], load, vdd, rises)),
+                                   ("supply", measure[f"supply_{edge}"])]
+                    for name, value in values:
                         out.setdefault((name, direction), np.zeros((len(slews), len(loads))))[i, j] = value
         return out
 
@@ -173,7 +174,7 @@ class ArcGroup:
         loads = self.loads if loads is None else loads
         per_state = []
         for event, second, others in zip(self.states, self.seconds, self.others, strict=True):
-            values = self.state_values(store, event, slews, loads, vdd)
+            values = self.state_values(store, event, slews, loads, vdd, energy)
             if energy:
                 least = self.state_values(store, event, slews, [self.least], vdd) if second else None
                 for direction in ("rise", "fall"):
@@ -186,8 +187,6 @@ class ArcGroup:
                     if second:
                         values[("supply", direction)] = (values[("supply", direction)]
                                                          - least[("supply", direction)][:, :1])
-            else:
-                values = {key: value for key, value in values.items() if key[0] in ("delay", "transition")}
             per_state.append(values)
         return combine(per_state)
 

@@ -1,4 +1,5 @@
 import itertools
+from types import SimpleNamespace
 
 import pytest
 
@@ -102,6 +103,74 @@ def test_a21oi_events(a21oi):
         low = a21oi.output_values({**side, event.pin: False})
         high = a21oi.output_values({**side, event.pin: True})
         assert low == high
+
+
+def truth_counts(name):
+    """(arcs, hidden, events that move two outputs) of each input, counted from the truth tables."""
+    outputs = [output for cell, output in TRUTH if cell == name]
+    pins = TRUTH[(name, outputs[0])][0]
+    counts = {}
+    for pin in pins:
+        arcs = hidden = double = 0
+        for side in assignments([other for other in pins if other != pin]):
+            moved = sum(TRUTH[(name, output)][1]({**side, pin: False}) != TRUTH[(name, output)][1]({**side, pin: True})
+                        for output in outputs)
+            arcs += moved > 0
+            hidden += moved == 0
+            double += moved > 1
+        counts[pin] = (arcs, hidden, double)
+    return counts
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("mux2i_1", {"A0": (2, 2, 0), "A1": (2, 2, 0), "S": (2, 2, 0)}),
+    ("fa_1", {"A": (4, 0, 2), "B": (4, 0, 2), "CIN": (4, 0, 2)}),
+])
+def test_events_of_the_later_cells(kit_spec, name, expected):
+    assert truth_counts(name) == expected
+    cell = cells.cell_from_spec(kit_spec, name)
+    events = cells.enumerate_events(cell)
+    for pin in cell.inputs:
+        mine = [event for event in events if event.pin == pin]
+        assert len(mine) == 2 ** (len(cell.inputs) - 1)
+        arcs = sum(event.kind == "arc" for event in mine)
+        hidden = sum(event.kind == "hidden" for event in mine)
+        double = sum(len(event.outputs) > 1 for event in mine)
+        assert (arcs, hidden, double) == expected[pin]
+
+
+def test_mux2i_select_is_hidden_when_both_inputs_agree(kit_spec):
+    cell = cells.cell_from_spec(kit_spec, "mux2i_1")
+    select = [event for event in cells.enumerate_events(cell) if event.pin == "S"]
+    for event in select:
+        side = dict(event.side)
+        if side["A0"] == side["A1"]:
+            assert event.kind == "hidden"
+        else:
+            # Y follows A1 once S rises, so S rising makes Y fall when A1 is high
+            sense = "negative_unate" if side["A1"] else "positive_unate"
+            assert event.outputs == (("Y", sense),)
+
+
+def test_fa_1_books_sum_first(kit_spec):
+    cell = cells.cell_from_spec(kit_spec, "fa_1")
+    assert cell.booking == ("SUM", "COUT")
+    for event in cells.enumerate_events(cell):
+        moved = [output for output, _ in event.outputs]
+        assert cell.first_moved(event) == "SUM"
+        assert not cell.books_second(event, "SUM")
+        assert cell.books_second(event, "COUT") == ("COUT" in moved)
+
+
+@pytest.mark.parametrize("first, message", [(None, "first_output"), ("Y", "first_output")])
+def test_two_outputs_need_a_first_output(kit_spec, first, message):
+    entry = dict(kit_spec.cells["fa_1"])
+    entry.pop("first_output")
+    if first:
+        entry["first_output"] = first
+    spec = SimpleNamespace(cells={"fa_1": entry}, full_name=kit_spec.full_name)
+    with pytest.raises(LogicError, match=message):
+        cells.cell_from_spec(spec, "fa_1")
 
 
 def test_sequential_cell_is_refused(kit_spec):

@@ -93,3 +93,40 @@ def test_worst_per_family():
         assert worst[("delay", "off_grid")].table == "cell_fall"
         # largest ratio, not largest error
         assert worst[("slew", "off_grid")].table == "fall_transition"
+
+
+# non-unate timing
+
+def select_group(kit_spec, reverse):
+    cell = cells.cell_from_spec(kit_spec, "mux2i_1")
+    events = cells.enumerate_events(cell)
+    (group,) = [g for g in fit.arc_groups(cell, events, [0.1], [0.005]) if g.pin == "S"]
+    if reverse:
+        group.states = group.states[::-1]
+    return group
+
+
+def select_store(group):
+    """Y rises on S's rising edge when A0 is low, and on its falling edge when A0 is high."""
+    store = {}
+    for event in group.states:
+        a0_high = dict(event.side)["A0"]
+        delays = {"rise": 0.140 if a0_high else 0.110, "fall": 0.070 if a0_high else 0.095}
+        rises_a = not a0_high
+        edges = {"a": "rise" if rises_a else "fall", "b": "fall" if rises_a else "rise"}
+        store[group.point(event, 0.1, 0.005).key()] = {
+            "rises_a": rises_a, "rises_b": not rises_a,
+            **{f"delay_{edge}": delays[direction] for edge, direction in edges.items()},
+            **{f"slew_{edge}": delays[direction] / 2 for edge, direction in edges.items()}}
+    return store
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_non_unate_select_takes_the_slowest_state(kit_spec, reverse):
+    group = select_group(kit_spec, reverse)
+    assert group.sense == "non_unate"
+    tables = group.direct_tables(select_store(group), 1.8, energy=False)
+    np.testing.assert_allclose(tables["cell_rise"], [[0.140]])
+    np.testing.assert_allclose(tables["cell_fall"], [[0.095]])
+    np.testing.assert_allclose(tables["rise_transition"], [[0.070]])
+    np.testing.assert_allclose(tables["fall_transition"], [[0.0475]])

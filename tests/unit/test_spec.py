@@ -156,6 +156,18 @@ def test_cell_without_area(unit_cases, tmp_path):
         spec.load(path)
 
 
+@pytest.mark.parametrize("first", ["", 'first_output = "Z"\n'])
+def test_two_outputs_without_a_first_output(unit_cases, tmp_path, first):
+    path = variant(unit_cases, tmp_path, 'outputs = ["Y"]\n', f'outputs = ["Y", "YB"]\n{first}')
+    with pytest.raises(SpecError, match="cell inv_1 has outputs Y, YB and its first_output"):
+        spec.load(path)
+
+
+def test_two_outputs_with_a_first_output(unit_cases, tmp_path):
+    path = variant(unit_cases, tmp_path, 'outputs = ["Y"]\n', 'outputs = ["Y", "YB"]\nfirst_output = "YB"\n')
+    assert spec.load(path).cells["inv_1"]["first_output"] == "YB"
+
+
 def test_unknown_corner(unit_cases):
     loaded = spec.load(unit_cases / "spec_small.toml")
     with pytest.raises(SpecError, match="no corner named 'ss_100C_1v60'"):
