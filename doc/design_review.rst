@@ -45,7 +45,7 @@ Findings of the design review
      - fa_1's second-output increment taken from a mid-grid reference load was about −13 fJ at 0.5 fF on a rising edge, a negative entry with no reason.
      - moderate
      - The reference is the smallest load of the second output's index, so increments start at zero, and a point with both loads raised checks the sum.
-     - ``plan:arcs:fa_1``
+     - ``tests/unit/test_second_output.py`` (on a made-up two-output edge with known energies the increments start at zero, a negative increment takes the reason second output, and the sum check passes at 2.9 % and fails at 3.1 %), and validation's sum check of fa_1 in every CI run (worst 0.032 of its bound in the CI build of commit 18ee60e, ``doc/results.rst``)
    * - 7
      - For two touching 2 um pieces of the met1 rail the exact mutual is 0.2564 pH and eq. 8 gives 2.3 % less, so the 1 % check failed a clean build and the S_km fault had no passing baseline.
      - serious

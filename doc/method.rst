@@ -3,7 +3,7 @@ Characterisation method
 
 GAPEL simulates each cell twin in ngspice one input event at a time and writes what it measures as one Liberty file per corner. An event is one input pin rising and falling while the other inputs are held. If the event switches an output it belongs to a timing arc, and if it switches none it is a hidden event. Every event is simulated at the training points of its tables, at every published point and at a few points between published points. The tables are fitted on the training points alone, and the written file is then compared with the direct runs before it is accepted.
 
-Today this covers the combinational cells inv_8 and a21oi_1 at tt_025C_1v80. What is still to come is listed under `Not built yet`_.
+Today this covers the combinational cells inv_8, a21oi_1, mux2i_1 and fa_1 at tt_025C_1v80. What is still to come is listed under `Not built yet`_.
 
 A measured figure in this document comes from the run named beside it. Where none is named, the inv_8 energies and the written conditions come from ``gapel run tests/cases/spec.toml --corner tt_025C_1v80`` at commit 8f219bb, and the CI sample of commit 8cb7bdb, after the change of the time step, gives the same entries within 0.1 fJ (inv_8's falling output at 10 ps reads −16.71 fJ at 0.5 fF and −982.4 fJ at 0.6 pF).
 
@@ -241,11 +241,24 @@ Negative entries are normal. Each has one of three reasons, which are stated in 
    * - gate return
      - the supply energy, less C·VDD² for a rising output, is negative but no lower than −C_in·VDD², where C_in is the switching pin's measured capacitance for that edge (charge returns to VPWR through the gate overlap of the pull-up)
    * - second output
-     - the entry is a second-output increment on a falling output (this comes with fa_1, and until then the re-check rejects it)
+     - the entry belongs to a second-output group (below) and is a falling output, and its supply energy, which is the change from the smallest load, dropped by no more than 0.5 fJ as the load grew
 
 Every negative entry is listed in ``gapel_CORNER.notes.csv`` beside the Liberty file, with its cell, pin, related pin, table, slew and load (in the Liberty file's units), the entry, the measured supply energy and C_in (in fJ and fF), and its reason. The reasons are decided in one place, ``gapel/notes.py``, which also defines the file's columns. The writer asks it for the reason of each negative entry, and the negative_energy rule of ``gapel qa`` asks it again whether the stated reason holds for the numbers in the notes (see `QA rules`_).
 
 For example, inv_8 with its output falling at 10 ps and 0.5 fF takes −15.9 fJ from VPWR and VPB, because the PMOS gate charge flows back into VPWR as the input rises. Its entry is −16.7 fJ and its reason is gate return, which holds because −15.9 fJ lies above −C_in·VDD² = −16.46 fF × (1.8 V)² = −53.3 fJ.
+
+Second output
+~~~~~~~~~~~~~
+
+An input edge that moves two outputs is booked once. The spec file names for such a cell the output that carries the whole edge (``first_output``), and for fa_1 that is SUM, because every input edge moves SUM and some move COUT as well. Every run of an arc holds the outputs other than the measured one at the smallest load of the cell's index (0.5 fF for fa_1). The first output's group takes the whole internal energy of the edge, less half of C·VDD² for its own load and for the smallest load of each other output that the edge moves. The second output's group takes only the change of that energy as its own load grows from the smallest load,
+
+.. math::
+
+   E_\mathrm{second}(C) = \bigl[E_\mathrm{supply}(C) - E_\mathrm{supply}(C_\mathrm{min})\bigr] - \tfrac{1}{2}\,(C - C_\mathrm{min})\,V_{DD}^2 ,
+
+with the first output at the smallest load in both runs, so its entries start at exactly zero. The fit works on the supply energy less C·VDD² of a rising output, as for any arc, and the change is formed after the fit, so the written entry at the smallest load is zero too. OpenSTA adds both groups for such an edge, together with the switching power of both loads, and so charges the supply energy of the edge once, as long as the part that each load adds does not depend on the other load. Validation checks that at one point per pin (see `Validation and refinement`_).
+
+Take fa_1 in the CI build of commit 18ee60e, with A switching while B is high and CIN is low, at 10 ps. With both outputs at 0.5 fF, A's rise (SUM falls, COUT rises) takes 10.864 fJ of supply energy, so SUM's fall entry for this state is 10.864 − 0.81 − 0.81 = 9.244 fJ. With COUT at 15.32 fF, the same edge takes 59.549 fJ, so COUT's rise entry is (59.549 − 10.864) − ½ × 14.82 fF × (1.8 V)² = 48.685 − 24.008 = 24.678 fJ. A's fall (SUM rises, COUT falls) takes 24.026 fJ and 24.553 fJ at the two COUT loads, so COUT's fall entry is 0.527 − 24.008 = −23.481 fJ, negative with the reason second output. The written tables are the means of such entries over the side states of each group.
 
 
 Liberty groups
@@ -272,7 +285,7 @@ Each output has one internal_power group per related pin, and each input pin one
    * - cell_leakage_power
      - the mean over the input states
 
-A ``when`` that covers every state is left out. The conditions written for a21oi_1 in the run named above are listed below.
+A ``when`` that covers every state is left out. The conditions written for the cells of the CI sample in the CI build of commit 18ee60e are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +305,56 @@ A ``when`` that covers every state is left out. The conditions written for a21oi
      - ``!A1 | B1``
    * - B1, hidden
      - ``A1&A2``
+
+mux2i_1 selects A1 while S is high and gives out the inverse. S is non-unate, because Y rises on S's rising edge with A0 high and A1 low and falls on it the other way round, and an S edge with A0 equal to A1 moves nothing and is hidden. Its timing group takes the slowest of the two states at every point for each output edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Group of mux2i_1
+     - ``when``
+     - timing_sense
+   * - Y from A0
+     - ``!S``
+     - negative_unate
+   * - Y from A1
+     - ``S``
+     - negative_unate
+   * - Y from S
+     - ``!A0&A1 | A0&!A1``
+     - non_unate
+   * - A0, hidden
+     - ``S``
+     -
+   * - A1, hidden
+     - ``!S``
+     -
+   * - S, hidden
+     - ``!A0&!A1 | A0&A1``
+     -
+
+Every input edge of fa_1 moves SUM, so fa_1 has no hidden group, SUM's groups have no ``when`` and every SUM arc is non-unate. An edge of one input moves COUT only while the other two inputs differ, and those edges are booked second on COUT (see `Second output`_).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Group of fa_1
+     - ``when``
+     - timing_sense
+   * - SUM from A, B or CIN
+     - none
+     - non_unate
+   * - COUT from A
+     - ``!B&CIN | B&!CIN``
+     - positive_unate
+   * - COUT from B
+     - ``!A&CIN | A&!CIN``
+     - positive_unate
+   * - COUT from CIN
+     - ``!A&B | A&!B``
+     - positive_unate
 
 
 Grids and fit
@@ -372,8 +435,14 @@ Validation reads the Liberty file that was written, through liberty-parser, and 
      - delay and transition
      - bilinear interpolation of the written table, as OpenSTA does
      - 5 % or 2 ps, whichever is larger
+   * - one point per pin whose edges move two outputs
+     - both outputs' energy groups together
+     - entries of both groups at their own loads, weighted by their number of states
+     - 3 % or 0.5 fJ, whichever is larger
 
 The percentage is taken of the direct value. An off-grid point lies a third of the way into one slew interval and one load interval. The intervals are paired along the diagonal and the anti-diagonal, and the last slew interval is paired with the last load interval, so both axes and both last intervals are covered. A 10 by 9 table has 17 off-grid points per state.
+
+The sum check runs every arc state of the pin once more with both outputs loaded above the smallest load, at the middle slew of the index and at two different published loads (for fa_1 on the CI grid, 0.1225 ns with SUM at 15.32 fF and COUT at 47.94 fF). The groups of the pin are means over their states, so they are added the way OpenSTA adds them at equal input probabilities: each group's rise plus fall entry, read from the written file at its own output's load, counts once for each of its states. Divided by twice the number of the pin's states that move an output, this is the mean energy of one edge as the library books it. The direct side is the mean over the same states and both edges of the supply energy with both loads in place, less half of C·VDD² for each output that the edge moves. A sum record misses like any other, so a cell whose loads do not add up is left out of the library.
 
 When a point misses, the groups are refined and the corner is fitted, written and validated again, for at most three rounds. A miss at a published point adds training lines a quarter step to either side of it on both axes (on the slew axis for a hidden table). The worst off-grid miss of a group adds the geometric midpoint of its interval to the published index of both axes, and the new published point is then validated like the others. No point missed in the run named above, so no round of refinement was needed there. The test ``tests/flow/test_refinement.py`` gives inv_8 a coarse 4 by 4 grid instead. In its run 19 off-grid points missed, one round grew the written index to 5 by 5, and every point of the grown index was read back and compared with a direct run (10 off-grid points still missed after that one round, which the test does not judge).
 
@@ -661,10 +730,6 @@ Event enumeration accepts combinational cells only, so ``gapel run`` stops with 
 
    * - Part
      - Pending rows
-   * - mux2i_1
-     - ``ci:liberty:sky130_fd_sc_hd__mux2i_1/tt_025C_1v80/present``, ``plan:arcs:mux2i_1``
-   * - fa_1, with the second-output increment and its sum check
-     - ``ci:liberty:sky130_fd_sc_hd__fa_1/tt_025C_1v80/present``, ``plan:arcs:fa_1``
    * - ebufn_2, with the three-state arcs, the TE_B groups and the Z capacitance with the driver off
      - ``ci:liberty:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/present``, ``plan:arcs:ebufn_2``
    * - sdfxtp_1, with its flip-flop events, setup, hold and pulse width by bisection, and the clock-energy rule

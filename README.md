@@ -1,6 +1,6 @@
 # GAPEL
 
-GAPEL characterises our sky130 cell twins (inv_8, a21oi_1, mux2i_1, fa_1, ebufn_2 and sdfxtp_1) in ngspice and writes one Liberty file per corner, with internal power on every output arc and hidden power on inputs. Every table comes from our own ngspice runs on the transistor netlists in `tests/cases/netlists/`, fitted on a staggered grid and then checked against direct runs at every published point. This first release covers inv_8 and a21oi_1 at tt_025C_1v80. Everything else in the plan stands on `signoff/pending`.
+GAPEL characterises our sky130 cell twins (inv_8, a21oi_1, mux2i_1, fa_1, ebufn_2 and sdfxtp_1) in ngspice and writes one Liberty file per corner, with internal power on every output arc and hidden power on inputs. Every table comes from our own ngspice runs on the transistor netlists in `tests/cases/netlists/`, fitted on a staggered grid and then checked against direct runs at every published point. It covers inv_8, a21oi_1, mux2i_1 and fa_1 at tt_025C_1v80 so far. Everything else in the plan stands on `signoff/pending`.
 
 ## Commands
 
@@ -22,7 +22,7 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 | `gapel reference SPEC [LIB] --corner C` | the Liberty file and the kit's Liberty of corner C | `build/report/C/power_vs_kit.csv`, `power_vs_kit_entries.csv` and `power_vs_kit_cycles.csv` |
 | `gapel histograms SPEC --corner C` | the power comparison, `validation.csv` and `build/signoff/ci/models/reference.C.csv` | three PNG histograms in `build/report/C/` |
 
-`gapel qa` exits with 1 on any finding of its four rules (missing_hidden_power, negative_energy, rise_fall_swapped, uncovered_when). Its history check runs each state once more after the opposite edge, and a state that moves past its bound is a listed miss, so `gapel qa` also exits with 1 unless `signoff/pending` gives the count of those findings and the worst one in the row `plan:model:history_dependent`, or when that row stands with no finding. `gapel reference` exits with 1 when the median error of power against the kit is above 40 % or a cell has no matched entry. A group whose own median error is above 100 % is printed as an `info:` line, and the error of each whole cycle (rise_power plus fall_power) is reported, but neither changes the exit code. `gapel run` exits with 1 when its library misses validation or a rule finds an error, and then leaves the last good library in place and its own beside it as `gapel_C.failed.lib`. Stopped by SIGINT (Ctrl-C) or SIGTERM, `gapel run` kills its ngspice processes, keeps the runs that it has cached, writes no library and no notes, leaves the last good library in place, prints how many runs it cached and exits with 130 (SIGINT) or 143 (SIGTERM). Any command exits with 2 when an input is missing or garbled, and names the file (and the line of a netlist, whose ports must come in the kit cell's order and whose devices must name the kit's models). `doc/method.rst` describes each rule and check. The make targets `write`, `qa`, `reference` and `histograms` run one step on the CI sample's last run, and run the package of the folder they are in, which is what the sign-off command's copies for the planted faults need.
+`gapel qa` exits with 1 on any finding of its four rules (missing_hidden_power, negative_energy, rise_fall_swapped, uncovered_when). Its history check runs each state once more after the opposite edge, and a state that moves past its bound is a listed miss, so `gapel qa` also exits with 1 unless `signoff/pending` gives the count of those findings and the worst one in the row `plan:model:history_dependent`, or when that row stands with no finding. `gapel reference` exits with 1 when the median error of power against the kit is above 40 % or a cell has no matched entry. A group whose own median error is above 100 % is printed as an `info:` line, and the error of each whole cycle (rise_power plus fall_power) is reported, but neither changes the exit code. `gapel run` exits with 1 when its library misses validation or a rule finds an error, and then leaves the last good library in place and its own beside it as `gapel_C.failed.lib`. Stopped by SIGINT (Ctrl-C) or SIGTERM, `gapel run` kills its ngspice processes, keeps the runs that it has cached, writes no library and no notes, leaves the last good library in place, prints how many runs it cached and exits with 130 (SIGINT) or 143 (SIGTERM). Any command exits with 2 when an input is missing or garbled, and names the file (and the line of a netlist, whose ports must come in the kit cell's order and whose devices must name the kit's models). `doc/method.rst` describes each rule and check. The make targets `write`, `validate`, `qa`, `reference` and `histograms` run one step on the CI sample's last run, and run the package of the folder they are in, which is what the sign-off command's copies for the planted faults need.
 
 ## Tools
 
