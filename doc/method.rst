@@ -424,6 +424,9 @@ The second simulation, ``tests/flow/test_second_simulation.py``, writes its own 
    * - ``when`` of the power groups
      - OpenSTA's report_power on one a21oi_1 against the sum of the measured event energies
      - ``test_report_power_matches_event_energies``
+   * - SUM and COUT groups of fa_1, an edge that moves both counted once
+     - OpenSTA's report_power on one fa_1 at 0.1225 ns, once with SUM at 15.3 fF and COUT at 0.5 fF and once the other way round, against the sum of the measured event energies
+     - ``test_report_power_counts_each_fa_1_event_once``
    * - history energy (``history_dependent``)
      - second simulation of a21oi_1's B1 with A1 and A2 high, 20 ns after the opposite edge, both edges
      - ``test_history_energy_of_a21oi_1_b1``
