@@ -491,8 +491,8 @@ The second simulation, ``tests/flow/test_second_simulation.py``, writes its own 
      - a hand calculation of inv_8's falling output at 10 ps and 0.5 fF
      - ``test_gate_return_entry_hand_value``
    * - ``when`` of the power groups
-     - OpenSTA's report_power on one a21oi_1 against the sum of the measured event energies
-     - ``test_report_power_matches_event_energies``
+     - every ``when`` of the written file against the side states worked out from the spec's functions, and OpenSTA's report_power on one a21oi_1 against the sum of the measured event energies (OpenSTA 3.1.0 reads the ``when`` of a hidden group, but takes an output group's probability from the function, so report_power sees only the hidden ones)
+     - ``test_every_when_is_exact``, ``test_report_power_matches_event_energies``
    * - SUM and COUT groups of fa_1, an edge that moves both counted once
      - OpenSTA's report_power on one fa_1 at 0.1225 ns, once with SUM at 15.3 fF and COUT at 0.5 fF and once the other way round, against the sum of the measured event energies
      - ``test_report_power_counts_each_fa_1_event_once``
