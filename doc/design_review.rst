@@ -314,8 +314,8 @@ The pool was changed so that an interrupted ``gapel run`` stops. Decks now run o
    * - P6
      - For a non-unate arc a note takes the greater of the related pin's two capacitances, so exchanging the two edges in the measurements moves no note, while the requirements ask for a finding on every note that the exchanged edges feed.
      - moderate
-     - The rule is stated in the method, and the non-unate case is tested by a change of one edge, which moves the greater. The CI sample has no non-unate arc, so the exchange test there covers every note. Whether a non-unate note should take the mean over states is left to mux2i_1 and fa_1, the first non-unate cells.
-     - ``tests/unit/test_qa.py::test_note_of_a_non_unate_arc_follows_a_change_of_one_edge``, and ``plan:arcs:mux2i_1`` and ``plan:arcs:fa_1`` on ``signoff/pending``.
+     - The rule is stated in the method, and the non-unate case is tested by a change of one edge, which moves the greater. With mux2i_1 and fa_1 the CI sample has non-unate arcs (Y from S, SUM from every input), and in the CI build of commit 18ee60e their negative entries all carry the reason split, which does not read C_in, so the greater edge stays. The question comes back with the first non-unate entry whose reason is gate return.
+     - ``tests/unit/test_qa.py::test_note_of_a_non_unate_arc_follows_a_change_of_one_edge``
    * - P7
      - Of 200,000 values that lie half a unit of the fourth decimal from their written text, 2,762 differed from it by a hair more than half a unit in binary (32.99895 against 32.9990).
      - minor

@@ -176,6 +176,12 @@ def hidden_energies(models, written, runs):
 
 # negative_energy
 
+def second_groups(models):
+    """(cell, output, related pin) of every group that books its output second."""
+    return frozenset((model.cell.full_name, group.output, group.pin)
+                     for model in models for group in model.arc_groups if group.second)
+
+
 def negative_findings(written, notes, seconds=frozenset()):
     """seconds holds (cell, output, related pin) of every group that books its output second."""
     findings = []
@@ -507,9 +513,8 @@ def check(spec, liberty_path, notes_path, models, store, source):
 
     runs = Runs(store, source, spec.header)
     threshold = float(spec.qa["hidden_energy_fj"])
-    seconds = frozenset((model.cell.full_name, group.output, group.pin)
-                        for model in models for group in model.arc_groups if group.second)
-    errors = (hidden_findings(models, written, runs, threshold) + negative_findings(written, notes, seconds)
+    errors = (hidden_findings(models, written, runs, threshold)
+              + negative_findings(written, notes, second_groups(models))
               + note_capacitance_findings(models, store, notes, spec.header, source)
               + slope_findings(written) + timing_findings(models, written, store)
               + uncovered_findings(models, written, runs))

@@ -4,9 +4,10 @@ import csv
 
 import numpy as np
 
-from gapel import notes, qa
+from gapel import notes, qa, stored
 
 CELL = "inv_8"
+CORNER = "tt_025C_1v80"
 FULL_NAME = "sky130_fd_sc_hd__inv_8"
 SLEW = 0.01
 LOAD = 0.0005
@@ -68,9 +69,10 @@ def test_gate_return_entry_hand_value(build):
 
 def test_negative_energy_recheck_passes(build):
     stated = notes.read(build.notes_path)
-    findings = qa.negative_findings(qa.read_written(build.liberty_path), stated)
+    models, _ = stored.written_models(build.spec, CORNER, build.root / "build", build.root / "tests/cases/netlists")
+    findings = qa.negative_findings(qa.read_written(build.liberty_path), stated, qa.second_groups(models))
     negative = list(stated.values())
 
     print(f"\nnegative_energy: {len(findings)} findings over {len(negative)} negative entries")
     assert negative and findings == []
-    assert {entry.reason for entry in negative} <= {"split", "gate return"}
+    assert {entry.reason for entry in negative} == {"split", "gate return", "second output"}

@@ -11,10 +11,11 @@ import numpy as np
 import pytest
 
 from gapel import flow, liberty, notes as notes_module
+from gapel.cli import CI_CELLS
 from gapel.pool import Pool
 
 CORNER = "tt_025C_1v80"
-CELLS = ["inv_8", "a21oi_1"]
+CELLS = CI_CELLS
 GOOD = f"gapel_{CORNER}"
 
 

@@ -21,4 +21,6 @@ def test_limits_are_the_table_ranges(build):
                 slews = [t.index_1[-1] for key, t in build.tables.items() if key[0] == cell_name]
                 assert np.isclose(float(pin.get("max_transition")), max(slews), rtol=1e-9)
             checked += 1
-    assert checked == 6
+    pins = sum(len(entry["inputs"]) + len(entry["outputs"]) for name, entry in build.spec.cells.items()
+               if any(key[0] == build.spec.full_name(name) for key in build.tables))
+    assert pins >= 15 and checked == pins
