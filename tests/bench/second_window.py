@@ -48,6 +48,17 @@ def figures(sample, window, folder):
     rows = {name: bench.supply_energy(copy) * 1e15 for name, copy in copies.items() if name.startswith("hidden")}
     for edge in ("rise", "fall"):
         rows[f"A1 {edge}_capacitance fF"] = second.largest_capacitance(bench, copies, edge) * 1e15
+
+    # the later cells, one row per copy and one per state of fa_1's COUT increment
+    bench, copies, _ = second.later.__wrapped__(sample, Folders(folder))
+    half = {copy.name: copy.load * bench.vdd ** 2 / 2 for copy in copies.values() if copy.name.startswith("mux_arc")}
+    for name, copy in copies.items():
+        if name.startswith("mux_"):
+            rows[name] = (bench.supply_energy(copy) - half.get(name, 0.0)) * 1e15
+    for name in copies:
+        if name.startswith("fa_") and name.endswith("_load"):
+            state = name.removesuffix("_load")
+            rows[f"{state} increment"] = second.increment(bench, copies[name], copies[f"{state}_least"]) * 1e15
     return rows
 
 

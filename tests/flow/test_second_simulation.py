@@ -4,12 +4,17 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass, field
+from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from gapel import liberty
+from gapel import cells, liberty
 from gapel import spec as spec_module
+
+SPEC = Path(__file__).resolve().parents[2] / "tests" / "cases" / "spec.toml"
 
 # The deck below shares nothing with gapel's templates, its schedule or its bookkeeping. It
 # loads the kit's combined library itself, places one copy of the cell for every state and
@@ -38,6 +43,12 @@ A1_ARC = {"A2": 1, "B1": 0}
 B1_HIDDEN = {"A1": 1, "A2": 1}
 A1_STATES = ({"A2": 0, "B1": 0}, {"A2": 0, "B1": 1}, {"A2": 1, "B1": 0}, {"A2": 1, "B1": 1})
 
+# mux2i_1's S moves Y when A0 and A1 differ and is hidden when they agree
+S_ARC = ({"A0": 1, "A1": 0}, {"A0": 0, "A1": 1})
+S_HIDDEN = ({"A0": 0, "A1": 0}, {"A0": 1, "A1": 1})
+# fa_1's A moves COUT, which rises with A, when B and CIN differ, and moves SUM on every edge
+A_COUT = ({"B": 0, "CIN": 1}, {"B": 1, "CIN": 0})
+
 
 @dataclass
 class Copy:
@@ -47,8 +58,9 @@ class Copy:
     pin: str = ""               # the switching pin; none for a leakage copy
     rises: bool = True
     slew: float = 0.0           # s, 20 % to 80 %
-    load: float = 0.0           # F on every output
+    load: float = 0.0           # F on every output not named in loads
     interval: float = 0.0       # s from the end of the opposite edge to the measured one; 0 for none
+    loads: dict = field(default_factory=dict)   # output -> F
 
     @property
     def ramp(self):
@@ -129,9 +141,11 @@ def deck(build, copies):
         lines += [f"Vvpwr_{copy.name} vpwr_{copy.name} 0 {vdd:g}", f"Vvpb_{copy.name} vpb_{copy.name} 0 {vdd:g}"]
         lines += [copy.source(pin, vdd) for pin in copy.levels]
         lines.append(f"X{copy.name} {' '.join(nodes)} {copy.cell}")
-        for port in names:
-            if port.upper() == "Y":
-                lines.append(f"C{copy.name} y_{copy.name} 0 {copy.load:.6e}")
+        for output in build.spec.cells[copy.cell.removeprefix(PREFIX)]["outputs"]:
+            if output not in [port.upper() for port in names]:
+                pytest.fail(f"the netlist of {copy.cell} has no output {output}")
+            node = f"{output.lower()}_{copy.name}"
+            lines.append(f"C{node} {node} 0 {copy.loads.get(output, copy.load):.6e}")
         lines.append("")
 
     # measures
@@ -187,6 +201,14 @@ def simulate(build, decks, folder):
     return bench
 
 
+def check_slew_thresholds(build):
+    """The ramps assume the kit's slew thresholds, which the written header copies."""
+    header = spec_module.read_header(build.liberty_path)
+    if (set(header.slew_lower.values()) != {SLEW_LOW} or set(header.slew_upper.values()) != {SLEW_HIGH}
+            or header.slew_derate != 1):
+        pytest.fail("the written Liberty file does not give slew thresholds of 20 % and 80 % and a derate of 1")
+
+
 # the chosen points
 
 def middle(index):
@@ -230,15 +252,59 @@ def second(build, tmp_path_factory):
         history[name] = Copy(name, cell, {"B1": 0 if rises else 1, **B1_HIDDEN}, "B1", rises,
                              points["hidden_slew"], smallest, interval)
 
-    # the ramps below assume the kit's slew thresholds, which the written header copies
-    header = spec_module.read_header(build.liberty_path)
-    if (set(header.slew_lower.values()) != {SLEW_LOW} or set(header.slew_upper.values()) != {SLEW_HIGH}
-            or header.slew_derate != 1):
-        pytest.fail("the written Liberty file does not give slew thresholds of 20 % and 80 % and a derate of 1")
-
+    check_slew_thresholds(build)
     folder = tmp_path_factory.mktemp("second_simulation")
     bench = simulate(build, {"second": list(copies.values()), "history": list(history.values())}, folder)
     return bench, {**copies, **history}, points
+
+
+# The later cells' copies keep the window of 1 ns. gapel's first windows close 0.84 ns after
+# the ramp starts for mux2i_1's hidden S, 1.43 ns for its Y from S at 8.76 fF, and 0.83 ns and
+# 1.10 ns for fa_1's runs with COUT at 0.5 fF and 4.9 fF, so both simulations close soon after
+# the edge, as above. Y's rising edges from S are slow at 8.76 fF: in tests/bench/second_window.py
+# their copies gained 0.66 fJ from a window of 0.7 ns to one of 1 ns and at most 0.14 fJ from
+# there to 20 ns, so the window must not be shortened.
+@pytest.fixture(scope="module")
+def later(build, tmp_path_factory):
+    arc = build.table("mux2i_1", "Y", "S", "internal_power", "rise_power")
+    hidden = build.table("mux2i_1", "S", "", "internal_power", "rise_power")
+    second_output = build.table("fa_1", "COUT", "A", "internal_power", "rise_power")
+    points = {
+        "mux_smallest": float(arc.index_2[0]) * build.cap_unit,
+        "mux_hidden_slew": middle(hidden.index_1) * build.time_unit,
+        "mux_arc_slew": middle(arc.index_1) * build.time_unit,
+        "fa_smallest": float(second_output.index_2[0]) * build.cap_unit,
+        "fa_slew": middle(second_output.index_1) * build.time_unit,
+        "fa_load": middle(second_output.index_2) * build.cap_unit,
+    }
+    # Y's fall_power from S is 0.85 fJ at the middle load, on its way through zero, where no
+    # bound of 0.5 fJ could see a factor of 2, so the arc copies take the next load up.
+    points["mux_arc_load"] = float(arc.index_2[(len(arc.index_2) - 1) // 2 + 1]) * build.cap_unit
+
+    mux, fa = PREFIX + "mux2i_1", PREFIX + "fa_1"
+    multiplexer, adder = {}, {}
+    for rises in (True, False):
+        edge = "rise" if rises else "fall"
+        for number, side in enumerate(S_ARC):
+            name = f"mux_arc_{edge}_{number}"
+            multiplexer[name] = Copy(name, mux, {"S": 0 if rises else 1, **side}, "S", rises,
+                                     points["mux_arc_slew"], points["mux_arc_load"])
+        for number, side in enumerate(S_HIDDEN):
+            name = f"mux_hidden_{edge}_{number}"
+            multiplexer[name] = Copy(name, mux, {"S": 0 if rises else 1, **side}, "S", rises,
+                                     points["mux_hidden_slew"], points["mux_smallest"])
+
+        # each state twice, COUT at the chosen load and at its smallest, SUM at its smallest in both
+        for number, side in enumerate(A_COUT):
+            for at, load in (("load", points["fa_load"]), ("least", points["fa_smallest"])):
+                name = f"fa_{edge}_{number}_{at}"
+                adder[name] = Copy(name, fa, {"A": 0 if rises else 1, **side}, "A", rises, points["fa_slew"],
+                                   loads={"COUT": load, "SUM": points["fa_smallest"]})
+
+    check_slew_thresholds(build)
+    folder = tmp_path_factory.mktemp("second_simulation_later")
+    bench = simulate(build, {"mux2i_1": list(multiplexer.values()), "fa_1": list(adder.values())}, folder)
+    return bench, {**multiplexer, **adder}, points
 
 
 # bounds
@@ -269,6 +335,20 @@ def largest_capacitance(bench, copies, edge):
     sign = 1 if edge == "rise" else -1
     return max(sign * bench.input_charge(copies[f"cap_{edge}_{number}"]) / bench.vdd
                for number in range(len(A1_STATES)))
+
+
+def y_rises(side, s_rises):
+    """Whether mux2i_1's Y rises on an edge of S; Y goes from !A0 to !A1 as S rises."""
+    return bool(side["A0"]) == s_rises
+
+
+def increment(bench, at_load, at_least):
+    """fa_1's COUT entry for one state: how far the edge's energy less half of COUT's C*VDD^2 has moved
+    from its value at COUT's smallest load."""
+    def internal(copy):
+        return bench.supply_energy(copy) - copy.loads["COUT"] * bench.vdd ** 2 / 2
+
+    return internal(at_load) - internal(at_least)
 
 
 def discriminates(bound, value, other):
@@ -404,6 +484,76 @@ def test_cell_leakage_of_inv_8_is_the_mean_of_its_states(build, second):
     compare("inv_8 cell_leakage_power", written, direct, LEAKAGE_SHARE * direct, "pW")
 
 
+@pytest.mark.parametrize("name", ["rise_power", "fall_power"])
+def test_hidden_energy_of_mux2i_1_s(build, later, name):
+    bench, copies, points = later
+    table = build.table("mux2i_1", "S", "", "internal_power", name)
+    position = list(table.index_1 * build.time_unit).index(points["mux_hidden_slew"])
+    written = table.values[position] * build.energy_unit
+
+    def mean(edge):
+        runs = [copies[f"mux_hidden_{edge}_{number}"] for number in range(len(S_HIDDEN))]
+        return sum(bench.supply_energy(run) for run in runs) / len(runs)
+
+    direct, other = (mean("rise"), mean("fall")) if name == "rise_power" else (mean("fall"), mean("rise"))
+    bound = energy_bound(direct)
+    discriminates(bound, direct, other)
+    compare(f"mux2i_1 S hidden {name} at {points['mux_hidden_slew'] * 1e9:.4g} ns", written, direct, bound, "fJ")
+
+
+@pytest.mark.parametrize("name", ["rise_power", "fall_power"])
+def test_output_energy_of_mux2i_1_y_from_s(build, later, name):
+    bench, copies, points = later
+    table = build.table("mux2i_1", "Y", "S", "internal_power", name)
+    row = list(table.index_1 * build.time_unit).index(points["mux_arc_slew"])
+    column = list(table.index_2 * build.cap_unit).index(points["mux_arc_load"])
+    written = table.values[row, column] * build.energy_unit
+
+    # The group is non-unate, so each state gives the table the edge of S that moves Y its way.
+    # Sorted by the direction of S instead, each mean would hold one rising and one falling Y,
+    # and the bound must see that too.
+    half = points["mux_arc_load"] * bench.vdd ** 2 / 2
+    arcs = [copy for key, copy in copies.items() if key.startswith("mux_arc_")]
+
+    def mean(keep):
+        runs = [copy for copy in arcs if keep(copy)]
+        assert len(runs) == len(S_ARC), f"{len(runs)} arc copies of mux2i_1 where {len(S_ARC)} were expected"
+        return sum(bench.supply_energy(run) - half for run in runs) / len(runs)
+
+    rising = name == "rise_power"
+    direct = mean(lambda copy: y_rises(copy.levels, copy.rises) == rising)
+    other = mean(lambda copy: y_rises(copy.levels, copy.rises) != rising)
+    by_input = mean(lambda copy: copy.rises == rising)
+    bound = energy_bound(direct)
+    discriminates(bound, direct, other)
+    assert bound < abs(direct - by_input) / 2, "the bound would not see the edges of S booked as those of Y"
+    compare(f"mux2i_1 Y {name} from S at {points['mux_arc_slew'] * 1e9:.4g} ns, "
+            f"{points['mux_arc_load'] * 1e15:.4g} fF", written, direct, bound, "fJ")
+
+
+@pytest.mark.parametrize("name", ["rise_power", "fall_power"])
+def test_second_output_increment_of_fa_1_cout_from_a(build, later, name):
+    bench, copies, points = later
+    table = build.table("fa_1", "COUT", "A", "internal_power", name)
+    row = list(table.index_1 * build.time_unit).index(points["fa_slew"])
+    column = list(table.index_2 * build.cap_unit).index(points["fa_load"])
+    written = table.values[row, column] * build.energy_unit
+
+    # The increment is close to the change of half of COUT's C*VDD^2, positive as COUT rises
+    # and negative as it falls. An entry that kept the whole C*VDD^2 of the added load would be
+    # about twice the rise and near zero on the fall, and both fail the bound.
+    def mean(edge):
+        entries = [increment(bench, copies[f"fa_{edge}_{number}_load"], copies[f"fa_{edge}_{number}_least"])
+                   for number in range(len(A_COUT))]
+        return sum(entries) / len(entries)
+
+    direct, other = (mean("rise"), mean("fall")) if name == "rise_power" else (mean("fall"), mean("rise"))
+    bound = energy_bound(direct)
+    discriminates(bound, direct, other)
+    compare(f"fa_1 COUT {name} from A at {points['fa_slew'] * 1e9:.4g} ns, {points['fa_load'] * 1e15:.4g} fF "
+            f"over {points['fa_smallest'] * 1e15:.4g} fF", written, direct, bound, "fJ")
+
+
 # the helpers above, on made-up numbers
 
 def test_compare_just_inside_and_just_past_the_bound():
@@ -480,3 +630,64 @@ def test_read_leakage_and_its_failures(tmp_path):
         path.write_text(text)
         with pytest.raises(pytest.fail.Exception):
             read_leakage(path, cell, "A")
+
+
+def test_chosen_states_follow_the_spec_functions():
+    functions = {(cell, output): cells.parse_function(text)
+                 for cell, entry in tomllib.loads(SPEC.read_text())["cell"].items() if cell in ("mux2i_1", "fa_1")
+                 for output, text in entry["function"].items()}
+
+    def edge(cell, output, pin, side, rises):
+        """The output's level before and after the pin's edge."""
+        return tuple(cells.evaluate(functions[(cell, output)], {**side, pin: level}) for level in (not rises, rises))
+
+    for rises in (True, False):
+        for side in S_ARC:
+            before, after = edge("mux2i_1", "Y", "S", side, rises)
+            assert before != after and y_rises(side, rises) == after
+        for side in S_HIDDEN:
+            before, after = edge("mux2i_1", "Y", "S", side, rises)
+            assert before == after
+        for side in A_COUT:
+            assert edge("fa_1", "COUT", "A", side, rises) == (not rises, rises)
+            before, after = edge("fa_1", "SUM", "A", side, rises)
+            assert before != after
+
+
+def made_up_bench(energies, vdd=1.8):
+    """A Bench whose copies drew the given supply energies (J) with no leakage."""
+    results = {}
+    for name, energy in energies.items():
+        results.update({f"q_vpwr_{name}": -energy / vdd, f"q_vpb_{name}": 0.0,
+                        f"i0_vpwr_{name}": 0.0, f"i0_vpb_{name}": 0.0})
+    return Bench(vdd, results)
+
+
+def test_increment_subtracts_the_run_at_the_smallest_load():
+    at_load = Copy("at_load", "cell", {"A": 0}, "A", True, 0.1e-9, loads={"COUT": 5e-15, "SUM": 0.5e-15})
+    at_least = Copy("at_least", "cell", {"A": 0}, "A", True, 0.1e-9, loads={"COUT": 0.5e-15, "SUM": 0.5e-15})
+    bench = made_up_bench({"at_load": 25e-15, "at_least": 11e-15}, vdd=2.0)
+    # (25 - 10) - (11 - 1) fJ
+    assert increment(bench, at_load, at_least) == pytest.approx(5e-15)
+    assert increment(bench, at_least, at_load) == pytest.approx(-5e-15)
+    with pytest.raises(pytest.fail.Exception, match="printed no"):
+        increment(made_up_bench({"at_load": 25e-15}), at_load, at_least)
+
+
+def made_up_build(root, outputs):
+    netlists = root / "tests" / "cases" / "netlists"
+    netlists.mkdir(parents=True)
+    (netlists / f"{PREFIX}cell.spice").write_text(f".subckt {PREFIX}cell A VGND VNB VPB VPWR COUT SUM\n.ends\n")
+    corner = SimpleNamespace(name=CORNER, process="tt", vdd=1.8, temp=25)
+    spec = SimpleNamespace(corners={CORNER: corner}, models="models.lib", cells={"cell": {"outputs": outputs}})
+    return SimpleNamespace(root=root, spec=spec)
+
+
+def test_deck_loads_each_output_and_fails_on_a_missing_one(tmp_path):
+    copy = Copy("x", PREFIX + "cell", {"A": 0}, "A", True, 0.1e-9, 2e-15, loads={"COUT": 4e-15})
+    text = deck(made_up_build(tmp_path / "both", ["COUT", "SUM"]), [copy])
+    assert "Ccout_x cout_x 0 4.000000e-15" in text
+    assert "Csum_x sum_x 0 2.000000e-15" in text
+
+    with pytest.raises(pytest.fail.Exception, match="no output CARRY"):
+        deck(made_up_build(tmp_path / "missing", ["COUT", "CARRY"]), [copy])
