@@ -385,7 +385,7 @@ Checks of each figure
 
 Validation compares the written file with gapel's own direct runs, which pass through the same decks and the same bookkeeping as the tables, so it cannot see an error that both share. Every kind of figure that we write is therefore also held by a check outside that loop. Sign-off's arcs check simulates delays and transitions itself, but for energy it compares only the sum of rise_power and fall_power of one group per pin at one point, within a factor of 1.35, and for capacitance and leakage it allows the same factor. Each figure kind that it does not simulate edge by edge has a second simulation of our own or a hand calculation.
 
-The second simulation, ``tests/flow/test_second_simulation.py``, writes its own deck from the netlists. It loads the kit's combined library rather than our cut section, places one copy of the cell for each state and edge in one circuit (and the two history copies in a second one), each copy with supplies of its own, and integrates with the trapezoidal rule at reltol 1e-5 and chgtol 1e-18 with a 2 ps cap, so it shares neither the templates, the schedule nor the tolerances of gapel's decks. Each energy must lie within the validation bound (3 % or 0.5 fJ), a capacitance within 0.25 % and a leakage within 1 %. Each case of one edge or one state also asserts that its bound is less than half of the value and less than half of the gap to the other edge (or, for leakage, the other state), so that a factor of 2, a flipped sign or a swap would fail it.
+The second simulation, ``tests/flow/test_second_simulation.py``, writes its own deck from the netlists. It loads the kit's combined library rather than our cut section, places one copy of the cell for each state and edge in one circuit (the two history copies, the copies of mux2i_1 and those of fa_1 each have a circuit of their own), each copy with supplies of its own, and integrates with the trapezoidal rule at reltol 1e-5 and chgtol 1e-18 with a 2 ps cap, so it shares neither the templates, the schedule nor the tolerances of gapel's decks. Each energy must lie within the validation bound (3 % or 0.5 fJ), a capacitance within 0.25 % and a leakage within 1 %. Each case of one edge or one state also asserts that its bound is less than half of the value and less than half of the gap to the other edge (or, for leakage, the other state), so that a factor of 2, a flipped sign or a swap would fail it. The case of mux2i_1's non-unate Y from S also asserts that its bound would see each state's edges sorted by the direction of S rather than that of Y.
 
 .. list-table::
    :header-rows: 1
@@ -398,11 +398,14 @@ The second simulation, ``tests/flow/test_second_simulation.py``, writes its own 
      - sign-off's direct runs at one grid point and one point between them, slowest side state, 5 % or 2 ps
      - sign-off arcs check, and its reference check against the kit's tables
    * - output rise_power and fall_power, each edge
-     - second simulation of a21oi_1's Y from A1 at 0.1225 ns and 4.28 fF, and a hand calculation of inv_8's slope against load (±VDD²/2)
-     - ``test_output_energy_of_a21oi_1_y_from_a1``, ``test_inverter_energy_slope``
+     - second simulation of a21oi_1's Y from A1 at 0.1225 ns and 4.28 fF and of mux2i_1's Y from S at 0.1225 ns and 8.76 fF (the mean of its two states), and a hand calculation of inv_8's slope against load (±VDD²/2)
+     - ``test_output_energy_of_a21oi_1_y_from_a1``, ``test_output_energy_of_mux2i_1_y_from_s``, ``test_inverter_energy_slope``
+   * - second output's rise_power and fall_power (the change with its own load)
+     - second simulation of fa_1's COUT from A at 0.1225 ns and 4.90 fF, each of its two states run with COUT at that load and at 0.5 fF and SUM at 0.5 fF, the mean of the two states
+     - ``test_second_output_increment_of_fa_1_cout_from_a``, and validation's sum check
    * - hidden rise_power and fall_power, each edge
-     - second simulation of a21oi_1's A1 at 0.1225 ns, the mean of its three hidden states
-     - ``test_hidden_energy_of_a21oi_1_a1``, and planted fault ``hidden_swapped``
+     - second simulation of a21oi_1's A1 at 0.1225 ns (the mean of its three hidden states) and of mux2i_1's S at 0.1225 ns (the mean of its two)
+     - ``test_hidden_energy_of_a21oi_1_a1``, ``test_hidden_energy_of_mux2i_1_s``, and planted fault ``hidden_swapped``
    * - rise_capacitance and fall_capacitance
      - second simulation of a21oi_1's A1 on both edges, the largest of its four states
      - ``test_capacitance_of_a21oi_1_a1``
@@ -434,6 +437,8 @@ The second simulation, ``tests/flow/test_second_simulation.py``, writes its own 
 The tests are in ``tests/flow/`` unless a path is given. A figure kind that a later cell adds gets its row, with its own check, when the cell is built. Until then it stands on ``signoff/pending`` with the cell.
 
 Each figure kind is compared at one point only, so the cases catch a fault in how a kind is formed or written, not a poor fit at other points, which validation judges. The window of the second simulation closes 1 ns after the ramp starts, about as long as gapel's window at the smallest load, because some figures keep moving on a logarithmic time scale as a floating stack node drifts. From a window of 0.7 ns to one of 20 ns (``tests/bench/second_window.py 0.7 1 5 20``), a21oi_1's hidden A1 rise with A2 and B1 low went from −3.25 fJ to −3.12 fJ, and A1's rise capacitance from 2.022 fF to 2.029 fF. gapel's settle rule bounds that drift for each doubling of the wait.
+
+The later cells' copies keep the window of 1 ns. gapel's first windows at their points close 0.84 ns after the ramp starts for mux2i_1's hidden S, 1.43 ns for its Y from S at 8.76 fF, and 0.83 ns and 1.10 ns for fa_1 with COUT at 0.5 fF and 4.90 fF. Y's fall_power from S is 0.85 fJ at the middle load of 4.28 fF, on its way through zero, where no bound of 0.5 fJ could see a factor of 2, so that case takes the next load up. Y's rising edges from S are slow at 8.76 fF. Their copies gained 0.66 fJ between a window of 0.7 ns and one of 1 ns, and at most 0.14 fJ from there to 20 ns, so the window must not be shortened. fa_1's increments moved by less than 0.001 fJ from 1 ns to 20 ns, because the drift is the same in both runs of a state.
 
 
 Pool and cache

@@ -351,8 +351,34 @@ Second simulation
      - 1.2456 fJ
      - 1.2460 fJ
      - 0.5 fJ
+   * - mux2i_1 hidden S rise_power, 0.1225 ns (mean of two states)
+     - −2.1008 fJ
+     - −2.0973 fJ
+     - 0.5 fJ
+   * - mux2i_1 hidden S fall_power, 0.1225 ns
+     - 10.5716 fJ
+     - 10.5759 fJ
+     - 0.5 fJ
+   * - mux2i_1 Y rise_power from S, 0.1225 ns and 8.76 fF (mean of two states)
+     - 25.8168 fJ
+     - 25.7784 fJ
+     - 0.7734 fJ
+   * - mux2i_1 Y fall_power from S, same point
+     - −6.3428 fJ
+     - −6.3593 fJ
+     - 0.5 fJ
+   * - fa_1 COUT rise_power from A, 0.1225 ns and 4.90 fF (mean of two states)
+     - 7.4467 fJ
+     - 7.4257 fJ
+     - 0.5 fJ
+   * - fa_1 COUT fall_power from A, same point
+     - −6.9585 fJ
+     - −7.0023 fJ
+     - 0.5 fJ
 
-The largest difference is 0.008 fJ on an energy and 0.035 % on a capacitance. The rise and fall capacitances of A1 differ by 0.69 %, so the bound of 0.25 % can tell them apart. The two simulations close their windows 1 ns or less after the edge. ``tests/bench/second_window.py 0.7 1 5 20``, run manually on the same build, shows why that matters.
+The largest difference is 0.008 fJ on an energy and 0.035 % on a capacitance in the rows of a21oi_1 and inv_8, and 0.044 fJ in those of mux2i_1 and fa_1 (fa_1's COUT fall_power). The rise and fall capacitances of A1 differ by 0.69 %, so the bound of 0.25 % can tell them apart. The second simulation closes its windows 1 ns after the ramp starts, and gapel closes its own between 0.83 ns and 1.43 ns after it at these points. ``tests/bench/second_window.py 0.7 1 5 20``, run manually on the same build, shows why that matters.
+
+The rows of mux2i_1 and fa_1 in both tables come from the same commands on the CI build of commit 78d951c, with the cases and bench rows of commit b9eaa8d, and in that run every other row gave the figure shown. Run again one at a time with ``ngspice -b`` on one core of the shared machine, the decks of mux2i_1 and fa_1 took 12.1 s and 20.9 s of CPU, and the two earlier decks 13.8 s and 10.7 s. The copies of mux2i_1 and fa_1 in a single deck took 33.3 s, no less than the two decks apart, so they stay in decks of their own.
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +409,31 @@ The largest difference is 0.008 fJ on an energy and 0.035 % on a capacitance. Th
      - 2.0364
      - 2.0364
      - 2.0364
+   * - mux2i_1 Y rise as S rises with A0 high, 8.76 fF, less C·VDD²/2 (fJ)
+     - 18.8917
+     - 19.5509
+     - 19.6579
+     - 19.6901
+   * - mux2i_1 Y rise as S falls with A1 high, same load (fJ)
+     - 31.3363
+     - 32.0060
+     - 32.1028
+     - 32.1357
+   * - mux2i_1 hidden S rise with A0 and A1 low (fJ)
+     - −2.1666
+     - −2.1625
+     - −2.1308
+     - −2.0905
+   * - fa_1 COUT rise increment with B low and CIN high, 4.90 fF over 0.5 fF (fJ)
+     - 7.4273
+     - 7.4272
+     - 7.4273
+     - 7.4273
+   * - fa_1 COUT fall increment, same state and loads (fJ)
+     - −7.0153
+     - −7.0107
+     - −7.0109
+     - −7.0109
 
 With A2 and B1 low the node between the A1 and A2 pull-downs is left floating, and after A1 rises it keeps charging from Y through the A1 device, ever more slowly, for tens of nanoseconds.
 
