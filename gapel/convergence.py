@@ -26,6 +26,22 @@ class Move:
         return abs(self.moved - self.value) / self.bound
 
 
+def booked_load(point):
+    """The load in library units whose half C*VDD^2 each edge of a run books outside its energy.
+
+    A sum run takes off the load of every output that its edge moves, as the sum check of
+    validation does. An arc run takes off its own output's load only, so on an edge that moves
+    two outputs its energy keeps the half C*VDD^2 of the other output's smallest load.
+    """
+    if point.kind == "sum":
+        loads = point.loads()
+        missing = [output for output, _ in point.event.outputs if output not in loads]
+        if missing:
+            raise ConvergenceError(f"{point.label()}: the sum run gives {', '.join(missing)} no load")
+        return sum(loads[output] for output, _ in point.event.outputs)
+    return point.load if point.event_kind == "arc" else 0.0
+
+
 def figures(point, measured, vdd, cap_unit, time_unit, energy_unit):
     """Delay, slew and internal energy of each edge in seconds and joules, with their bounds.
 
@@ -33,7 +49,7 @@ def figures(point, measured, vdd, cap_unit, time_unit, energy_unit):
     """
     out = {}
     # a history run of an arc books the load term as its arc does, and measures no timing
-    load = point.load * cap_unit if point.event_kind == "arc" else 0.0
+    load = booked_load(point) * cap_unit
     for edge in ("a", "b"):
         energy = measured[f"supply_{edge}"] * energy_unit - load * vdd ** 2 / 2
         out[f"energy_{edge}"] = (energy, bound(energy, ENERGY_PCT, ENERGY_FLOOR_J))
@@ -41,6 +57,22 @@ def figures(point, measured, vdd, cap_unit, time_unit, energy_unit):
             for name in ("delay", "slew"):
                 value = measured[f"{name}_{edge}"] * time_unit
                 out[f"{name}_{edge}"] = (value, bound(value, TIMING_PCT, TIMING_FLOOR_S))
+    return out
+
+
+def second_output(base, least):
+    """Energy figures of an output that its edge moves second, from its figures and those at the smallest load.
+
+    The library books only the change from the run at the smallest load and the same slew on
+    such an output, so that change is judged against its own bound.
+    """
+    out = {}
+    for edge in ("a", "b"):
+        name = f"energy_{edge}"
+        if name not in base or name not in least:
+            raise ConvergenceError(f"no {name} to form the second output's change from")
+        value = base[name][0] - least[name][0]
+        out[f"change_{edge}"] = (value, bound(value, ENERGY_PCT, ENERGY_FLOOR_J))
     return out
 
 
