@@ -16,18 +16,26 @@ CORNER = "tt_025C_1v80"
 # the slow and the low-voltage corner, where the drive is weaker than drive_kohm says
 SLOW_CORNERS = ["ss_100C_1v60", "tt_025C_1v20"]
 
-# every slew of the CI grid at the smallest load, every load at a middle slew, and the far
-# corners, so the grid ends are covered, and the point of design review finding 13 (a21oi_1
-# from A1 at 0.0927 ns and 75 fF, a published point)
-ARCS = {"inv_8": ["A"], "a21oi_1": ["A1", "B1"]}
-HIDDEN = {"a21oi_1": ["A1", "B1"]}
-FINDING = ("a21oi_1", "A1", 0.0927, 0.075)
+# Every slew of the cell's CI grid at the smallest load, every load at a middle slew, and the
+# far corners, so the grid ends are covered, and the point of design review finding 13 (a21oi_1
+# from A1 at 0.0927 ns and 75 fF, a published point). Events go by label, and an arc is measured
+# at every output that it moves: mux2i_1's S in both senses, and fa_1's A with B high and CIN
+# low, which moves SUM and COUT.
+ARCS = {"inv_8": ["A"], "a21oi_1": ["A1_A21B10", "B1_A10A20"], "mux2i_1": ["S_A01A10", "S_A00A11"],
+        "fa_1": ["A_B1CIN0"]}
+HIDDEN = {"a21oi_1": ["A1_A20B10", "B1_A11A21"], "mux2i_1": ["S_A00A10"]}
+FINDING = ("a21oi_1", "A1_A21B10", 0.0927, 0.075)
 # at the slow corners: these arcs at the smallest slew and the largest load, where finding 27's
 # looser setting put inv_8's falling energy 1.7 times its bound off
-SLOW_ARCS = [("a21oi_1", "A1"), ("inv_8", "A")]
+SLOW_ARCS = [("a21oi_1", "A1_A21B10", "Y"), ("inv_8", "A", "Y"), ("fa_1", "A_B1CIN0", "COUT")]
 
-# one test a group, so that a failure names its group
-GROUPS = [(CORNER, "inv_8"), (CORNER, "a21oi_1")] + [(corner, "") for corner in SLOW_CORNERS]
+# one test a group, so that a failure names its group; the sum runs of every cell with more than
+# one output make a group of their own
+GROUPS = [(CORNER, name) for name in ARCS] + [(CORNER, "sums")] + [(corner, "") for corner in SLOW_CORNERS]
+# listed miss, on signoff/pending as plan:convergence:fa_1
+MISSES = {(CORNER, "fa_1"): "plan:convergence:fa_1: doubling the wait moves fa_1's energy of A falling with B high "
+                            "and CIN low at 0.01 ns and 0.5 fF from 23.216 fJ to 23.304 fJ (0.127 of the bound); "
+                            "see signoff/pending"}
 
 
 def tightened(spec):
@@ -41,8 +49,10 @@ def tightened(spec):
     return dataclasses.replace(spec, simulation=settings)
 
 
-def first_event(cell, pin, kind):
-    return next(event for event in cells.enumerate_events(cell) if event.pin == pin and event.kind == kind)
+def named_event(cell, label):
+    events = [event for event in cells.enumerate_events(cell) if event.label() == label]
+    assert len(events) == 1, f"{cell.name} has {len(events)} events {label}"
+    return events[0]
 
 
 def load_spec():
@@ -50,27 +60,27 @@ def load_spec():
 
 
 def finding_point(spec):
-    name, pin, slew, load = FINDING
+    name, label, slew, load = FINDING
     published = spec_module.load(spec.path).slew_index()
     slew = min(published, key=lambda value: abs(math.log(value / slew)))
-    event = first_event(cells.cell_from_spec(spec, name), pin, "arc")
+    event = named_event(cells.cell_from_spec(spec, name), label)
     return Point("arc", name, event, event.outputs[0][0], float(slew), load)
 
 
 def typical_points(spec, name):
     points = []
-    slews = spec.slew_index()
+    slews = spec.slew_index(name)
     middle = slews[(len(slews) - 1) // 2]
     cell = cells.cell_from_spec(spec, name)
     loads = spec.load_index(name)
     pairs = ([(slew, loads[0]) for slew in slews] + [(middle, load) for load in loads[1:]]
              + [(slews[0], loads[-1]), (slews[-1], loads[-1])])
-    for pin in ARCS.get(name, []):
-        event = first_event(cell, pin, "arc")
-        output = event.outputs[0][0]
-        points += [Point("arc", name, event, output, float(slew), float(load)) for slew, load in pairs]
-    for pin in HIDDEN.get(name, []):
-        event = first_event(cell, pin, "hidden")
+    for label in ARCS.get(name, []):
+        event = named_event(cell, label)
+        for output, _ in event.outputs:
+            points += [Point("arc", name, event, output, float(slew), float(load)) for slew, load in pairs]
+    for label in HIDDEN.get(name, []):
+        event = named_event(cell, label)
         for slew in (slews[0], slews[-1]):
             points.append(Point("hidden", name, event, "", float(slew), float(loads[0])))
     if name == FINDING[0]:
@@ -78,30 +88,58 @@ def typical_points(spec, name):
     return points
 
 
+def sum_points(spec):
+    """The sum runs of every cell, as gapel run places them."""
+    points = []
+    for name in ARCS:
+        cell = cells.cell_from_spec(spec, name)
+        points += characterise.sum_points(cell, cells.enumerate_events(cell), spec.slew_index(name),
+                                          spec.load_index(name))
+    return points
+
+
 def history_points(spec):
     """The history runs of a21oi_1's hidden A1 and B1 states and its A1 arc, as gapel run places them."""
     cell = cells.cell_from_spec(spec, "a21oi_1")
-    events = [first_event(cell, pin, "hidden") for pin in HIDDEN["a21oi_1"]] + [first_event(cell, "A1", "arc")]
+    events = [named_event(cell, label) for label in HIDDEN["a21oi_1"] + [FINDING[1]]]
     return characterise.history_points(cell, events, spec.slew_index("a21oi_1"), spec.load_index("a21oi_1"))
 
 
 def slow_points(spec):
     """The finding's arc at its fastest point and at the finding, and each slow arc at the far load."""
-    slews = spec.slew_index()
     cell = cells.cell_from_spec(spec, FINDING[0])
-    event = first_event(cell, FINDING[1], "arc")
-    loads = spec.load_index(FINDING[0])
-    points = [Point("arc", cell.name, event, event.outputs[0][0], float(slews[0]), float(loads[0])),
-              finding_point(spec)]
-    for name, pin in SLOW_ARCS:
-        event = first_event(cells.cell_from_spec(spec, name), pin, "arc")
-        points.append(Point("arc", name, event, event.outputs[0][0], float(slews[0]),
+    event = named_event(cell, FINDING[1])
+    slew, load = spec.slew_index(cell.name)[0], spec.load_index(cell.name)[0]
+    points = [Point("arc", cell.name, event, event.outputs[0][0], float(slew), float(load)), finding_point(spec)]
+    for name, label, output in SLOW_ARCS:
+        event = named_event(cells.cell_from_spec(spec, name), label)
+        points.append(Point("arc", name, event, output, float(spec.slew_index(name)[0]),
                             float(spec.load_index(name)[-1])))
     return points
 
 
+def least_partner(spec, point):
+    """The run at the smallest load from which an output booked second takes its change."""
+    return dataclasses.replace(point, load=float(spec.load_index(point.cell)[0]))
+
+
+def books_second(spec, point):
+    return point.kind == "arc" and cells.cell_from_spec(spec, point.cell).books_second(point.event, point.output)
+
+
 def group_points(spec, corner, name):
-    return typical_points(spec, name) if corner == CORNER else slow_points(spec)
+    """A group's points, with the partner of every output booked second."""
+    if corner != CORNER:
+        points = slow_points(spec)
+    else:
+        points = sum_points(spec) if name == "sums" else typical_points(spec, name)
+    keys = {point.key() for point in points}
+    for point in list(points):
+        partner = least_partner(spec, point)
+        if books_second(spec, point) and partner.key() not in keys:
+            points.append(partner)
+            keys.add(partner.key())
+    return points
 
 
 def corner_moves(spec, corner, points, pool):
@@ -136,47 +174,84 @@ def corner_moves(spec, corner, points, pool):
 
     variants = {"tightened": rerun(tight, 0, "tightened"), "settle doubled": rerun(chosen, 1, "settle doubled")}
     units = (corner.vdd, header.cap_unit, header.time_unit, header.energy_unit)
+    base = {point.key(): convergence.figures(point, store[point.key()], *units) for point in points}
     out = {name: [] for name in variants}
-    for point in points:
-        base = convergence.figures(point, store[point.key()], *units)
-        label = f"{corner.name} {chosen[point.cell].describe(point)}"
-        for name, measured in variants.items():
-            out[name] += convergence.moves(label, base, convergence.figures(point, measured[point.key()], *units))
+    for name, measured in variants.items():
+        other = {point.key(): convergence.figures(point, measured[point.key()], *units) for point in points}
+        for point in points:
+            label = f"{corner.name} {chosen[point.cell].describe(point)}"
+            out[name] += convergence.moves(label, base[point.key()], other[point.key()])
+            # an output booked second is judged by its change from the smallest load too
+            if books_second(spec, point):
+                least = least_partner(spec, point).key()
+                out[name] += convergence.moves(label, convergence.second_output(base[point.key()], base[least]),
+                                               convergence.second_output(other[point.key()], other[least]))
     return out
 
 
 def print_moves(variant, moves):
     for move in moves:
-        scale = 1e15 if move.figure.startswith("energy") else 1e12
+        scale = 1e12 if move.figure.startswith(("delay", "slew")) else 1e15
         print(f"{variant:15s} {move.label:74s} {move.figure:9s} {move.value * scale:10.4f} "
               f"{move.moved * scale:10.4f} {move.share:6.3f}")
 
 
 def test_covers_the_grid_ends_the_finding_and_the_slow_corners():
     spec = load_spec()
-    slews = spec.slew_index()
     finding = finding_point(spec)
     assert abs(finding.slew - 0.0927) < 1e-4 and finding.load == 0.075
-    covered = {(corner, p.kind, p.cell, p.event.pin, p.slew, p.load)
-               for corner, name in GROUPS for p in group_points(spec, corner, name)}
+    groups = {(corner, name): group_points(spec, corner, name) for corner, name in GROUPS}
+    covered = {(corner, point.key()) for (corner, _), points in groups.items() for point in points}
+
+    def arc(cell, label, output, slew, load):
+        event = named_event(cells.cell_from_spec(spec, cell), label)
+        return Point("arc", cell, event, output, float(slew), float(load)).key()
+
+    # the finding and the slow arcs at every corner
     for corner in [CORNER] + SLOW_CORNERS:
-        assert (corner, "arc", finding.cell, finding.event.pin, finding.slew, finding.load) in covered
-        assert (corner, "arc", "a21oi_1", "A1", float(slews[0]), float(spec.load_index("a21oi_1")[0])) in covered
-        for name, pin in SLOW_ARCS:
-            assert (corner, "arc", name, pin, float(slews[0]), float(spec.load_index(name)[-1])) in covered
-    for name, pins in ARCS.items():
-        loads = spec.load_index(name)
-        for pin in pins:
+        assert (corner, finding.key()) in covered
+        slews, loads = spec.slew_index("a21oi_1"), spec.load_index("a21oi_1")
+        assert (corner, arc("a21oi_1", FINDING[1], "Y", slews[0], loads[0])) in covered
+        for name, label, output in SLOW_ARCS:
+            slews, loads = spec.slew_index(name), spec.load_index(name)
+            assert (corner, arc(name, label, output, slews[0], loads[-1])) in covered
+        # COUT is booked second, so its run at the smallest load comes too
+        slews, loads = spec.slew_index("fa_1"), spec.load_index("fa_1")
+        assert (corner, arc("fa_1", "A_B1CIN0", "COUT", slews[0], loads[0])) in covered
+
+    # grid ends of every arc at every output that it moves, and the hidden events
+    for name, labels in ARCS.items():
+        slews, loads = spec.slew_index(name), spec.load_index(name)
+        for label in labels:
+            event = named_event(cells.cell_from_spec(spec, name), label)
+            for output, _ in event.outputs:
+                for slew in (slews[0], slews[-1]):
+                    for load in (loads[0], loads[-1]):
+                        assert (CORNER, arc(name, label, output, slew, load)) in covered
+    for name, labels in HIDDEN.items():
+        slews, loads = spec.slew_index(name), spec.load_index(name)
+        for label in labels:
+            event = named_event(cells.cell_from_spec(spec, name), label)
             for slew in (slews[0], slews[-1]):
-                for load in (loads[0], loads[-1]):
-                    assert (CORNER, "arc", name, pin, float(slew), float(load)) in covered
-    for name, pins in HIDDEN.items():
-        for pin in pins:
-            for slew in (slews[0], slews[-1]):
-                assert (CORNER, "hidden", name, pin, float(slew), float(spec.load_index(name)[0])) in covered
-    typical = sum(1 for item in covered if item[0] == CORNER)
-    assert typical == 3 * (len(slews) + len(spec.load_index("inv_8")) - 1 + 2) + 1 + 4
-    assert all(sum(1 for item in covered if item[0] == corner) == 4 for corner in SLOW_CORNERS)
+                assert (CORNER, Point("hidden", name, event, "", float(slew), float(loads[0])).key()) in covered
+
+    # mux2i_1's S in both senses, fa_1's A moving both outputs, and fa_1's sum runs
+    senses = {sense for point in groups[(CORNER, "mux2i_1")] if point.kind == "arc" for _, sense in point.event.outputs}
+    assert senses == {"positive_unate", "negative_unate"}
+    assert {point.output for point in groups[(CORNER, "fa_1")] if point.kind == "arc"} == {"SUM", "COUT"}
+    fa_1 = cells.cell_from_spec(spec, "fa_1")
+    sums = characterise.sum_points(fa_1, cells.enumerate_events(fa_1), spec.slew_index("fa_1"),
+                                   spec.load_index("fa_1"))
+    assert len(sums) == 12
+    assert {point.key() for point in sums} == {point.key() for point in groups[(CORNER, "sums")]}
+
+    # points a cell at tt_025C_1v80: every slew, the other loads and two far corners for each
+    # arc and output (9 + 7 + 2, fa_1 7 + 5 + 2), two a hidden event, and the finding
+    counts = {"inv_8": 18, "a21oi_1": 2 * 18 + 4 + 1, "mux2i_1": 2 * 18 + 2, "fa_1": 2 * 14}
+    assert {name: len(groups[(CORNER, name)]) for name in ARCS} == counts
+    assert {name: len({point.key() for point in groups[(CORNER, name)]}) for name in ARCS} == counts
+    # a21oi_1 from A1 at its fastest point and at the finding, the slow arcs, and fa_1's COUT partner
+    assert all(len(groups[(corner, "")]) == 6 for corner in SLOW_CORNERS)
 
 
 def test_tightened_settings_move_the_settle_rule_nowhere():
@@ -197,7 +272,16 @@ def judged(spec, corner, points, pool):
     return failures
 
 
-@pytest.mark.parametrize("corner, name", GROUPS, ids=[f"{corner}-{name or 'slow'}" for corner, name in GROUPS])
+def group_cases():
+    for corner, name in GROUPS:
+        # a crash is no listed miss, so only the failed judgement is expected
+        marks = []
+        if (corner, name) in MISSES:
+            marks.append(pytest.mark.xfail(strict=True, raises=AssertionError, reason=MISSES[(corner, name)]))
+        yield pytest.param(corner, name, marks=marks, id=f"{corner}-{name or 'slow'}")
+
+
+@pytest.mark.parametrize("corner, name", list(group_cases()))
 def test_no_figure_moves_past_a_tenth_of_its_bound(corner, name, pool_workers):
     spec = load_spec()
     failures = judged(spec, corner, group_points(spec, corner, name), Pool(ROOT / "build", workers=pool_workers))
