@@ -113,11 +113,13 @@ The 0.1 % follows from the energy bound. The charge still missing from a rising 
 
 The energy window of each edge runs from 50 ps before the ramp to the end of the wait, and the transient stops 50 ps later. A hidden run is an error if the cell's first output moves by more than half of VDD in either transient.
 
-The convergence test ``tests/flow/test_convergence.py`` stays in the suite and judges the chosen settings. At tt_025C_1v80 it takes inv_8 from A and a21oi_1 from A1 and from B1 at every slew of the CI grid with the smallest load, at every load with a middle slew (0.1225 ns), and at the smallest and the largest slew with the largest load. It adds the point of finding 13 (a21oi_1 from A1 at 0.0927 ns and 75 fF, a published point) and the hidden events of a21oi_1's A1 and B1 at the smallest and largest slew. At ss_100C_1v60 and tt_025C_1v20, where the drive is weaker than drive_kohm says, it takes a21oi_1 from A1 at the smallest slew and load and at the point of finding 13, and a21oi_1 from A1 and inv_8 at the smallest slew and the largest load. Every point is run with the chosen settings, with them tightened (trtol halved, chgtol and reltol divided by ten, and the cap halved with both of its bounds) and with every wait doubled, and the delay, slew and energy of both edges are compared. Neither change may move any figure by more than 0.1 of its validation bound (5 % or 2 ps, 3 % or 0.5 fJ, of the chosen value). The judging code is ``gapel/convergence.py``, which the study bench uses too. The test is split into one case for each cell at tt_025C_1v80 and one for each slow corner, so that the cases can run side by side.
+The convergence test ``tests/flow/test_convergence.py`` stays in the suite and judges the chosen settings. At tt_025C_1v80 it takes inv_8 from A, a21oi_1 from A1 and from B1, mux2i_1 from S in both senses (Y rises with S when A0 is high and A1 low, and falls with it the other way round), and fa_1 from A with B high and CIN low, an edge that moves both SUM and COUT, once with each output measured. Each arc is run at every slew of its cell's CI grid with the smallest load, at every load with a middle slew (0.1225 ns), and at the smallest and the largest slew with the largest load. The test adds the point of finding 13 (a21oi_1 from A1 at 0.0927 ns and 75 fF, a published point), the hidden events of a21oi_1's A1 and B1 and of mux2i_1's S with A0 and A1 low at the smallest and largest slew, and fa_1's twelve sum runs as ``gapel run`` places them. At ss_100C_1v60 and tt_025C_1v20, where the drive is weaker than drive_kohm says, it takes a21oi_1 from A1 at the smallest slew and load and at the point of finding 13, and a21oi_1 from A1, inv_8 and fa_1's COUT from A (B high, CIN low) at the smallest slew and the largest load. Every point is run with the chosen settings, with them tightened (trtol halved, chgtol and reltol divided by ten, and the cap halved with both of its bounds) and with every wait doubled, and the delay, slew and energy of both edges are compared. Neither change may move any figure by more than 0.1 of its validation bound (5 % or 2 ps, 3 % or 0.5 fJ, of the chosen value). A sum run's energy is taken less half of C·VDD² for every output that its edge moves, as in the sum check of validation, and it has no timing figure. COUT carries only the change from the smallest load, so each COUT point also has that change judged against its own bound, and its run at the smallest load and the same slew is always among the points. The judging code is ``gapel/convergence.py``, which the study bench uses too. The test is split into one case for each cell at tt_025C_1v80, one for the sum runs and one for each slow corner, so that a failure names its group.
 
 In ``pytest tests/flow/test_convergence.py -s`` at commit 8cb7bdb, tightening moved no figure by more than 0.054 of its bound (inv_8's fall slew at 0.1225 ns and 10.4 fF, 37.30 ps against 37.19 ps), and doubling the wait moved none by more than 0.091 (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60, −0.421 fJ against −0.375 fJ). That energy is the drift of the stack node described above, and at tt_025C_1v80 it moves by 0.04 fJ in each doubling (0.079 of the bound).
 
 The same test runs a21oi_1's history runs (see `History check`_) of its hidden A1 and B1 states and its A1 arc. The hidden ones move by 0.002 of the bound at most, but the arc is not converged. Tightening moves its Y rise from A1 falling with A2 high and B1 low from 14.92 fJ to 14.82 fJ (0.195 of the bound), because a floating stack node drifts for 20 ns between the two edges and the error of each capped step adds up. That case is a listed miss on ``signoff/pending`` (``plan:convergence:history_runs``).
+
+fa_1's edge of A with B high and CIN low is not converged in its wait either. At the smallest load and the three fastest slews, doubling the wait adds 0.077 fJ to 0.088 fJ to the energy of A falling (SUM rises, COUT falls), which is about 23.2 fJ, so it moves by 0.111 to 0.127 of the bound, although the settle rule had passed these runs. Tightening moves no fa_1 figure by more than 0.031. The fa_1 case is a listed miss on ``signoff/pending`` (``plan:convergence:fa_1``), and its figures are in Results, section Time step and convergence.
 
 .. list-table:: Simulation settings in ``tests/cases/spec.toml``
    :header-rows: 1

@@ -627,6 +627,35 @@ The trapezoidal rule with reltol 1e-4, chgtol 1e-18 and trtol 0.5 was the first 
 
 ``pytest tests/flow/test_convergence.py -s`` at commit 8cb7bdb judged the chosen setting (``doc/method.rst``). Tightening it moved no table value by more than 0.054 of its bound (inv_8's fall slew at 0.1225 ns and 10.4 fF, 37.30 ps against 37.19 ps), and doubling every wait moved none by more than 0.091 (a21oi_1's fall energy from A1 at 0.01 ns and 0.5 fF at ss_100C_1v60, −0.421 fJ against −0.375 fJ). The limit is 0.1. At the point of finding 27, inv_8 at 0.01 ns and 0.6 pF, tightening moved nothing by more than 0.031 of its bound at ss_100C_1v60 and tt_025C_1v20. The history run of a21oi_1's A1 arc missed, at 0.195 of the bound (14.92 fJ against 14.82 fJ for the Y rise from A1 falling), and it stands on ``signoff/pending`` as ``plan:convergence:history_runs``.
 
+Commit 29e3a7a adds mux2i_1, fa_1 and fa_1's sum runs to the convergence test. The table gives the worst move of each new case in ``pytest tests/flow/test_convergence.py -s`` at that commit, on a copy of the cache of the CI sample of commit 18ee60e. The cases of inv_8, a21oi_1 and the history runs gave the figures above to the digit, and the slow corners' cases gave them for a21oi_1 and inv_8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Case
+     - tightened
+     - wait doubled
+   * - mux2i_1
+     - 0.026, Y fall slew from S rising with A0 low and A1 high at 1.5 ns and 75 fF (677.17 ps against 676.30 ps)
+     - 0.068, Y fall energy from S falling with A0 high and A1 low at 0.01 ns and 0.5 fF (14.10 fJ against 14.14 fJ)
+   * - fa_1
+     - 0.031, SUM rise slew from A falling at 1.5 ns and 0.5 fF (21.52 ps against 21.46 ps)
+     - 0.127, energy of A falling at 0.01 ns and 0.5 fF (23.216 fJ against 23.304 fJ)
+   * - fa_1, COUT's change from the smallest load
+     - 0.026, COUT rise from A rising at 0.1225 ns and 47.9 fF (77.64 fJ against 77.70 fJ)
+     - 0.053, COUT fall from A falling at 0.1225 ns and 4.9 fF (−6.950 fJ against −6.977 fJ)
+   * - sum runs
+     - 0.037, A rising with B low and CIN high (63.84 fJ against 63.91 fJ)
+     - 0.096, B falling with A and CIN low (−10.14 fJ against −10.09 fJ)
+   * - fa_1 at ss_100C_1v60
+     - 0.029, COUT rise slew from A rising at 0.01 ns and 0.5 fF (28.69 ps against 28.63 ps)
+     - 0.087, energy of A falling at 0.01 ns and 0.5 fF (17.93 fJ against 17.98 fJ)
+
+The fa_1 arcs are A with B high and CIN low, and the sum runs load SUM with 15.3 fF and COUT with 47.9 fF at 0.1225 ns. The hidden S edges of mux2i_1 moved by 0.048 of the bound at most, and fa_1 at tt_025C_1v20 by 0.054. The fa_1 case missed on the doubled wait at the three fastest slews with the smallest load, by 0.127, 0.121 (0.023 ns) and 0.111 (0.053 ns) of the bound, in the runs that measure SUM and in those that measure COUT, which are the same circuit. It stands on ``signoff/pending`` as ``plan:convergence:fa_1``.
+
+On cores 0 and 1 (``taskset -c 0,1``) with a pool of two ngspice threads, and from a fresh copy of the same cache each time, the test file took 35.7 s and 35.8 s of CPU and 41.6 s and 44.9 s of wall time in two runs of the file of commit 18ee60e, and 161.1 s and 163.4 s of CPU and 136.3 s and 110.3 s of wall time in two runs of the file of commit 29e3a7a. The new cases therefore add about 126 s of CPU. Under pytest-xdist with two workers and ``--dist loadscope``, as ``make test`` runs it, the whole file goes to one worker with one ngspice thread, and it took 43.7 s of CPU and 82.0 s of wall time before against 153.2 s and 164.4 s after. The machine was shared, so the wall times vary by 25 %.
+
 
 CI time
 -------
