@@ -637,7 +637,7 @@ Each arc state (every event and output) and each hidden state is run once more a
 
 The rule ``history_dependent`` of ``gapel qa`` compares the internal energy of each edge (the supply energy less C·VDD²/2 on an arc) with the same state's run from its operating point. A difference larger than the validation bound for energy (3 % or 0.5 fJ, whichever is larger) is a finding with both numbers. It is a listed miss of the model and not an error, so ``gapel qa`` passes only while ``signoff/pending`` holds ``plan:model:history_dependent`` with the count of findings and the worst state with its two numbers, and it fails if that row stands when there is no finding. A row that names a corner applies to that corner only.
 
-In the CI sample at tt_025C_1v80 two hidden states of a21oi_1 at 0.1225 ns and 0.5 fF move past the bound (``doc/results.rst``). For example, B1 falling with A1 and A2 high takes 2.13 fJ from its operating point and 1.25 fJ 20 ns after B1 rose, 1.77 times the bound. After the opposite edge the two edges of such a state mirror each other (A1 with A2 and B1 low rises at −3.77 fJ and falls at +3.77 fJ), while from the operating point they do not (−3.25 fJ and +3.77 fJ). The tests are ``tests/unit/test_history.py`` and ``tests/flow/test_history.py``.
+In the CI sample at tt_025C_1v80 seven states move past the bound (``doc/results.rst``), five hidden states of a21oi_1 and mux2i_1 and two arc states of fa_1's SUM from CIN. For example, B1 falling with A1 and A2 high takes 2.13 fJ from its operating point and 1.25 fJ 20 ns after B1 rose, 1.77 times the bound. After the opposite edge the two edges of such a state mirror each other (A1 with A2 and B1 low rises at −3.77 fJ and falls at +3.77 fJ), while from the operating point they do not (−3.25 fJ and +3.77 fJ). The tests are ``tests/unit/test_history.py`` and ``tests/flow/test_history.py``.
 
 
 Power against the kit

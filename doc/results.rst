@@ -1,17 +1,17 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8 and a21oi_1 at tt_025C_1v80 on the spec file's CI grid of 9 slews by 8 loads. Unless a row says otherwise, every figure comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 8cb7bdb, with an empty HOME and ``CI=true``, on the 8-core machine of this session. The flow tests' figures come from ``pytest tests/flow -s`` on the build of the same commit. The same run of commit 073e2b5, which adds the second simulation and the group and cycle reports of ``gapel reference``, gave the same figures wherever both runs report one, and the group findings, the cycle errors, the second simulation and the planted fault hidden_swapped below come from it (the second simulation's figures from ``pytest tests/flow/test_second_simulation.py -s`` on its build). After it, commit b40025e changes only how the second simulation reads the written file, and its CI run gave the same figures, and the other commits change only documents. The benchmarks name their own command and commit.
+These are the figures of the CI sample as it stands: inv_8, a21oi_1, mux2i_1 and fa_1 at tt_025C_1v80 on the spec file's CI grid (9 slews by 8 loads, and 7 by 6 for fa_1). Unless a row says otherwise, every figure in the sections from `Validation against direct runs`_ to `Power against the kit`_, in `Planted fault fa_1_carry_swapped`_ and in `Error histograms`_ comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 0625950, with an empty HOME and ``CI=true``, on six cores of the 8-core machine of this session (``taskset -c 2-7``). The commits after it up to the one that lands add tests and documents and change no written figure. Older figures name their own command and commit, and the benchmarks name theirs.
 
 
 Validation against direct runs
 ------------------------------
 
-``gapel validate`` read the written library and compared 2,126 points with direct ngspice runs. No point lay outside its bound. The table gives the worst point of each kind, as a share of its bound (energy 3 % or 0.5 fJ, delay and slew 5 % or 2 ps, whichever is larger).
+``gapel validate`` read the written library and compared 5,399 points with direct ngspice runs. No point lay outside its bound. The table gives the worst point of each kind and cell, as a share of its bound (energy 3 % or 0.5 fJ, delay and slew 5 % or 2 ps, whichever is larger).
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 12 10 25 12 12 14
+   :widths: 12 11 10 31 12 12 12
 
    * - Kind
      - Points
@@ -35,6 +35,20 @@ Validation against direct runs
      - 13.55 ps
      - 0.25
    * - delay
+     - published
+     - mux2i_1
+     - cell_fall from A0, 1.5 ns, 0.5 fF
+     - 47.55 ps
+     - 47.96 ps
+     - 0.17
+   * - delay
+     - published
+     - fa_1
+     - COUT cell_rise from CIN, 0.01 ns, 150 fF
+     - 1216.2 ps
+     - 1189.1 ps
+     - 0.46
+   * - delay
      - off grid
      - inv_8
      - cell_fall, 0.2956 ns, 125.4 fF
@@ -48,6 +62,20 @@ Validation against direct runs
      - 20.36 ps
      - 21.67 ps
      - 0.66
+   * - delay
+     - off grid
+     - mux2i_1
+     - cell_fall from A0, 1.0346 ns, 49.4 fF
+     - 613.3 ps
+     - 631.4 ps
+     - 0.57
+   * - delay
+     - off grid
+     - fa_1
+     - COUT cell_rise from CIN, 0.4051 ns, 0.855 fF
+     - 168.3 ps
+     - 173.0 ps
+     - 0.54
    * - slew
      - published
      - inv_8
@@ -63,6 +91,20 @@ Validation against direct runs
      - 53.26 ps
      - 0.33
    * - slew
+     - published
+     - mux2i_1
+     - rise_transition from A0, 0.2291 ns, 1.02 fF
+     - 107.4 ps
+     - 108.7 ps
+     - 0.24
+   * - slew
+     - published
+     - fa_1
+     - COUT rise_transition from B, 0.6507 ns, 47.9 fF
+     - 501.7 ps
+     - 515.4 ps
+     - 0.53
+   * - slew
      - off grid
      - inv_8
      - rise_transition, 0.2956 ns, 125.4 fF
@@ -76,6 +118,20 @@ Validation against direct runs
      - 408.3 ps
      - 399.8 ps
      - 0.43
+   * - slew
+     - off grid
+     - mux2i_1
+     - fall_transition from A1, 0.5530 ns, 49.4 fF
+     - 412.0 ps
+     - 403.0 ps
+     - 0.45
+   * - slew
+     - off grid
+     - fa_1
+     - COUT fall_transition from CIN, 0.4051 ns, 0.855 fF
+     - 37.47 ps
+     - 36.15 ps
+     - 0.66
    * - energy
      - published
      - inv_8
@@ -90,6 +146,20 @@ Validation against direct runs
      - 11.66 fJ
      - 11.65 fJ
      - 0.03
+   * - energy
+     - published
+     - mux2i_1
+     - fall_power from S, 1.5 ns, 8.76 fF
+     - −4.101 fJ
+     - −4.118 fJ
+     - 0.03
+   * - energy
+     - published
+     - fa_1
+     - SUM fall_power from A, 1.5 ns, 0.5 fF
+     - 12.026 fJ
+     - 11.998 fJ
+     - 0.06
    * - hidden energy
      - published
      - a21oi_1
@@ -97,20 +167,38 @@ Validation against direct runs
      - −1.2454 fJ
      - −1.2457 fJ
      - 0.00
+   * - hidden energy
+     - published
+     - mux2i_1
+     - S fall_power, 1.5 ns
+     - 12.793 fJ
+     - 12.781 fJ
+     - 0.03
+   * - sum check
+     - one per pin
+     - fa_1
+     - CIN, 0.1225 ns, SUM at 15.32 fF and COUT at 47.94 fF
+     - 12.572 fJ
+     - 12.557 fJ
+     - 0.03
 
-There were 1,224 published timing points, 236 off-grid timing points and 666 published energy points (612 of output energy and 54 of hidden energy). Two off-grid points missed in the first round, so one round of refinement added a published point to the index of each of the two groups, and then none missed. No run needed its settle time doubled. The worst shares are within 0.02 of those under the step rule before this change (commit d3fc3e0), and the worst delay is still inv_8's off-grid cell_fall at 0.96 of its bound.
+There were 1,548 published timing points of each of delay and slew, 322 off-grid points of each, 1,548 published points of output energy, 108 of hidden energy and 3 sum records. fa_1 has no hidden group, because every input edge moves SUM. Two off-grid points of inv_8 missed in the first round, as they did in the two-cell sample, so one round of refinement added a published point to inv_8's index, and then none missed. 107 arc runs of fa_1 needed their settle time doubled once, and no other run needed it.
+
+The sum check compares, for each input of fa_1, the energy that both output groups book for one edge, read from the written file at each output's own load, with direct runs that load both outputs (Characterisation method, section Validation and refinement). Its three records lie at 0.003 (A), 0.013 (B) and 0.032 (CIN) of the bound, so the energy that COUT's load adds does not depend on SUM's load at that point to within a tenth of a femtojoule.
 
 
 Sign-off
 --------
 
-``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. The open check is liberty, whose only failures are the four cells not characterised yet, each on ``signoff/pending``. The arcs check passed 48 of 48 items (delay and slew at grid points, between points and at bends, capacitance, leakage states and energy). The median error of our delays and slews against the kit's tables was 8.52 % over 1,116 entries, against a limit of 25 % for plain netlists, and inv_8 was the furthest cell at 11.3 %. The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all four entries of the two planted faults (below). The lock check had nothing to compare in the fresh clone, which has no shared folder beside it, and in the developers' tree it passed.
+``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. Two checks are open, and every item that failed stands on ``signoff/pending``. Liberty failed on the two cells not characterised yet, ebufn_2 and sdfxtp_1. The arcs check passed 139 of 140 items, every delay and slew item of the four cells among them, and failed on the energy item of fa_1's COUT, whose row starts with 'tool:'. That item compares the rise plus fall energy of COUT's group from A at 10 ps and 0.5 fF (0 fJ, since the group starts at zero there) with the whole supply energy of A's edges that move COUT, 31.42 fJ to 32.35 fJ in sign-off's own runs. The check takes each output's group to carry the whole edge, and a library written that way would make OpenSTA charge every such edge twice. The kit's own fa_1 books 2.82 fJ in that group at that point. SUM's energy item, which carries the whole edge, passed. Our sum check and the second simulation of COUT's increment (`Second simulation`_) stand in for the failed item.
+
+The median error of our delays and slews against the kit's tables was 11.75 % over 2,880 entries, against a limit of 25 % for plain netlists, and fa_1 was the furthest cell. The medians per cell, worked out from the sign-off run's ``models/reference.tt_025C_1v80.csv``, are inv_8 11.26 % (360 entries), a21oi_1 6.70 % (756), mux2i_1 8.29 % (756) and fa_1 18.11 % (1,008). The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all seven entries of the four planted faults. The lock check had nothing to compare in the fresh clone, which has no shared folder beside it, and in the developers' tree it passed.
 
 
 QA findings
 -----------
 
-``gapel qa`` found no error on the CI sample, wrote 126 info rows and listed two history findings (below).
+``gapel qa`` found no error on the CI sample, wrote 234 info rows and listed seven history findings (below).
 
 .. list-table::
    :header-rows: 1
@@ -120,88 +208,175 @@ QA findings
      - Findings
    * - missing_hidden_power
      - 0 errors
-   * - negative_energy (330 negative entries, every one with a reason that holds)
+   * - negative_energy (702 negative entries, every one with a reason that holds: 367 gate return, 230 split, 105 second output)
      - 0 errors
    * - rise_fall_swapped
      - 0 errors
    * - uncovered_when
      - 0 errors
    * - history_dependent
-     - 2 listed misses
+     - 7 listed misses
 
-The info rows give the energy of each hidden state of a21oi_1's inputs (inv_8 has none) for both edges at each of the 9 published slews. At 0.01 ns they are as follows, in fJ.
+The 105 entries with the reason second output are COUT's falling entries above the smallest load, 35 for each input. Their supply energy is the change from the smallest load, and at the two slowest slews it is slightly negative in some entries (down to −0.17 fJ from A at 1.5 ns and 4.90 fF), because a heavier COUT falls more slowly and its pull-up conducts less meanwhile. The re-check allows a drop of up to 0.5 fJ there.
+
+The info rows give the energy of each hidden state of a21oi_1's and mux2i_1's inputs for both edges at each published slew (inv_8 and fa_1 have none). At 0.01 ns they are as follows, in fJ.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 26 20 20
+   :widths: 14 14 26 20 20
 
-   * - Pin
+   * - Cell
+     - Pin
      - Side state
      - Rising edge
      - Falling edge
-   * - A1
+   * - a21oi_1
+     - A1
      - !A2&!B1
      - −3.244
      - 3.767
-   * - A1
+   * - a21oi_1
+     - A1
      - !A2&B1
      - −3.251
      - 3.249
-   * - A1
+   * - a21oi_1
+     - A1
      - A2&B1
      - −2.895
      - 3.250
-   * - A2
+   * - a21oi_1
+     - A2
      - !A1&!B1
      - −3.249
      - 3.286
-   * - A2
+   * - a21oi_1
+     - A2
      - !A1&B1
      - −3.251
      - 3.249
-   * - A2
+   * - a21oi_1
+     - A2
      - A1&B1
      - −2.895
      - 3.250
-   * - B1
+   * - a21oi_1
+     - B1
      - A1&A2
      - −1.246
      - 2.127
+   * - mux2i_1
+     - A0
+     - !A1&S
+     - −3.019
+     - 3.768
+   * - mux2i_1
+     - A0
+     - A1&S
+     - −1.246
+     - 1.784
+   * - mux2i_1
+     - A1
+     - !A0&!S
+     - −3.129
+     - 3.768
+   * - mux2i_1
+     - A1
+     - A0&!S
+     - −1.285
+     - 1.917
+   * - mux2i_1
+     - S
+     - !A0&!A1
+     - −1.548
+     - 10.958
+   * - mux2i_1
+     - S
+     - A0&A1
+     - −1.274
+     - 11.042
 
-At 0.01 ns the states of one pin lie within 0.52 fJ of each other, so the mean that each hidden group writes stands for every state to within that. ``tests/flow/test_qa_rules.py`` ran the rules on four patched copies of the same files, and each rule found its patch: a21oi_1's hidden group on A1 dropped (missing_hidden_power), inv_8's rise_power and fall_power swapped and, in a fifth copy, its cell_rise and cell_fall swapped (rise_fall_swapped), the hidden ``when`` of A1 narrowed to ``!A2`` (uncovered_when, state A2&B1), and one reason removed from the notes (negative_energy).
+At 0.01 ns the states of one pin lie within 2.0 fJ of each other (mux2i_1's A0 and A1, whose state with the other data input low leaves a stack node floating), so the mean that each hidden group writes stands for every state only to within that. ``tests/flow/test_qa_rules.py`` ran the rules on four patched copies of the same files, and each rule found its patch: a21oi_1's hidden group on A1 dropped (missing_hidden_power), inv_8's rise_power and fall_power swapped and, in a fifth copy, its cell_rise and cell_fall swapped (rise_fall_swapped), the hidden ``when`` of A1 narrowed to ``!A2`` (uncovered_when, state A2&B1), and one reason removed from the notes (negative_energy).
 
 
 History check
 -------------
 
-Every arc and hidden state of the two cells, 13 in all, was run once more at the middle of its grid (0.1225 ns, and 4.28 fF for an arc of a21oi_1 or 10.5 fF for inv_8) with the opposite edge 20 ns before the measured one. Two hidden states of a21oi_1 moved past the validation bound, and they stand on ``signoff/pending`` as ``plan:model:history_dependent``. No arc state moved past it.
+Every arc and hidden state of the four cells, 43 in all, was run once more at the middle of its grid (0.1225 ns, at the middle load for an arc and the smallest for a hidden state) with the opposite edge 20 ns before the measured one. Seven states moved past the validation bound, and they stand on ``signoff/pending`` as ``plan:model:history_dependent``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 22 22
+   :widths: 40 20 20 20
 
    * - State
      - After the opposite edge (fJ)
      - From the operating point (fJ)
      - Share of the bound
-   * - B1 falling, A1 and A2 high
+   * - a21oi_1 B1 falling, A1 and A2 high (hidden)
      - 1.246
      - 2.129
      - 1.77
-   * - A1 rising, A2 and B1 low
+   * - fa_1 SUM rising from CIN, A and B low, 4.90 fF
+     - 10.618
+     - 11.315
+     - 1.39
+   * - fa_1 SUM rising from CIN, A low and B high, 4.90 fF
+     - 5.411
+     - 6.104
+     - 1.39
+   * - mux2i_1 A1 falling, A0 high and S low (hidden)
+     - 1.285
+     - 1.919
+     - 1.27
+   * - mux2i_1 A1 rising, A0 and S low (hidden)
+     - −3.785
+     - −3.159
+     - 1.25
+   * - a21oi_1 A1 rising, A2 and B1 low (hidden)
      - −3.771
      - −3.246
      - 1.05
+   * - mux2i_1 A0 rising, A1 low and S high (hidden)
+     - −3.600
+     - −3.074
+     - 1.05
 
-Both states leave a stack node floating. After the opposite edge the two edges of A1 with A2 and B1 low mirror each other (−3.771 fJ and +3.773 fJ), while from the operating point they do not (−3.246 fJ and +3.770 fJ). Tightening the tolerances moves both findings by 0.002 of the bound or less, but the history run of a21oi_1's A1 arc is not converged (``plan:convergence:history_runs``, see `Time step and convergence`_).
+Each of these states leaves a stack node floating, and the opposite edge 20 ns before leaves it elsewhere than a long idle does. The two fa_1 states are the first arc states to move past the bound. Tightening the tolerances moves a21oi_1's two findings by 0.002 of the bound or less, but the history run of a21oi_1's A1 arc is not converged (``plan:convergence:history_runs``, see `Time step and convergence`_).
 
-``gapel run tests/cases/spec.toml --corner C --ci-grid`` and ``gapel qa`` at the other two corners, at commit 66eda7b in a build folder of their own, found one history state at ss_100C_1v60 (the same B1 fall, 1.007 fJ against 1.720 fJ, 1.42 times the bound) and none at tt_025C_1v20. Those corners are not in CI yet.
+``gapel run tests/cases/spec.toml --corner C --ci-grid`` and ``gapel qa`` at the other two corners, at commit 66eda7b in a build folder of their own, found one history state of inv_8 and a21oi_1 at ss_100C_1v60 (the same B1 fall, 1.007 fJ against 1.720 fJ, 1.42 times the bound) and none at tt_025C_1v20. Those corners are not in CI yet, and mux2i_1 and fa_1 were not run there.
 
 
 Power against the kit
 ---------------------
 
-``gapel reference`` matched every internal_power group of ours and of the kit's for both cells, 420 entries in all, and left out 14 kit points (inv_8's largest kit load, 1.035 pF, lies beyond our 0.6 pF). The median error was 13.50 %, against the limit of 40 %. The medians below come from ``build/report/tt_025C_1v80/power_vs_kit.csv``.
+``gapel reference`` matched every internal_power group of ours and of the kit's for the four cells, 1,260 entries in all, and left out the kit points beyond our grids (inv_8's largest kit load, 1.035 pF, lies beyond our 0.6 pF). The median error was 28.92 %, against the limit of 40 %. The medians per cell were as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14
+
+   * - Cell
+     - Entries
+     - Median (%)
+   * - inv_8
+     - 84
+     - 5.61
+   * - a21oi_1
+     - 336
+     - 16.51
+   * - mux2i_1
+     - 336
+     - 18.25
+   * - fa_1
+     - 504
+     - 121.82
+   * - all
+     - 1,260
+     - 28.92
+
+fa_1's energies do not agree with the kit's, and that is no artefact of the booking. At 10 ps and 0.5 fF the kit's groups of SUM and COUT from A book 2.64 fJ and 2.82 fJ per cycle, 5.46 fJ together, while sign-off's own ngspice runs of our twin give 31.42 fJ to 32.35 fJ for the edges of A that move both outputs (`Sign-off`_), and our groups book the same within the validation bound. SUM's groups, which carry whole edges, lie well above the kit's at small loads (11.68 fJ against 1.40 fJ for SUM's fall from A at 0.6507 ns and 0.5 fF). COUT's falling groups hold the booked −½·ΔC·VDD² of the added load, where the kit's stay positive up to about 23 fF, so their medians are 132.7 % to 136.6 %. Seven groups of fa_1 have a median above 100 %, and ``gapel reference`` printed them as information. mux2i_1's falling output from A1 behaves like a21oi_1's from A1 and A2 (median 126.19 %, our entries a few femtojoules below the kit's), and every other mux2i_1 group lies below 100 %. The gate is on the median of the whole corner, which holds. The medians of inv_8's and a21oi_1's groups are those of the two-cell sample below.
+
+The two-cell sample (inv_8 and a21oi_1 alone, in the CI run of commit 8cb7bdb) matched 420 entries with a median of 13.50 %, and its group medians below hold unchanged in the four-cell sample, because the two cells' tables are the same.
 
 .. list-table::
    :header-rows: 1
@@ -477,10 +652,24 @@ Planted fault note_edge_reversed
 The same patch applied by hand to a copy of the CI build, then ``make write`` and ``make qa``, gave the same 303 errors and no other finding, and the notes file differed from the clean one in the C_in column alone.
 
 
+Planted fault fa_1_carry_swapped
+--------------------------------
+
+``tests/faults/fa_1_carry_swapped.patch`` makes the Liberty writer put the fall energies of fa_1's CIN to COUT group in its rise_power table and the rise energies in its fall_power table, with the notes following the swapped tables. Sign-off's arcs check cannot see it, because it compares only the sum of the two edges. Both fault entries build the copy with ``make write``. The entry fa_1_carry_swapped runs ``make validate``, and the entry fa_1_carry_swapped_rule runs ``make qa``. In the sign-off run above both failed on value. The same patch applied to a copy of the CI build of commit 18ee60e outside sign-off, followed by the same commands, gave these figures. ``gapel validate`` found 70 of 5,399 points outside their bound, the 35 published entries above the smallest load of each of the two tables, for example::
+
+    miss: sky130_fd_sc_hd__fa_1 CIN->COUT fall_power published at 1.5 ns, 0.15 pF: table 0.24267, ngspice -0.24192, bound 0.00726
+
+``gapel qa`` found both tables with rise_fall_swapped, whose slope over the upper half of the load index lies nearer the other edge's ±VDD²/2::
+
+    rise_fall_swapped: sky130_fd_sc_hd__fa_1 COUT from CIN fall when !A&B | A&!B: 1.622 fJ/fF, slope over the upper half of the load index lies nearer +1.620 fJ/fF than its own -1.620 fJ/fF (fall_power table of gapel_tt_025C_1v80.lib)
+
+It also found 35 negative_energy errors, because the swapped rise_power entries are negative and the reason second output holds on a falling output only.
+
+
 Error histograms
 ----------------
 
-``gapel histograms`` drew its three pictures into ``build/report/tt_025C_1v80/`` after the sign-off run. Power against the kit has 420 entries with a median of 13.5 % and 70 entries at 100 % or more, all of them a21oi_1's falling output (above). Delay and slew against the kit, from the sign-off run's 1,116 entries, have a median of 8.5 %, and the 5 entries at 100 % or more are all cell_fall at our three slowest slews (0.43 ns to 1.5 ns) and our three smallest loads, where the delay is a few picoseconds or negative (a21oi_1 from B1 at 1.5 ns and 0.5 fF gives −49.4 ps against the kit's 3.2 ps). The validation errors of 2,126 points have a median of 0.012 of the bound and a greatest of 0.962.
+``gapel histograms`` drew its three pictures into ``build/report/tt_025C_1v80/`` after the sign-off run. Power against the kit has 1,260 entries with a median of 28.9 % and 436 entries at 100 % or more (305 of fa_1, 70 of a21oi_1 and 61 of mux2i_1, see `Power against the kit`_). Delay and slew against the kit, from the sign-off run's 2,880 entries, have a median of 11.8 %, and the 5 entries at 100 % or more are all cell_fall of inv_8 and a21oi_1 at our slowest slews and smallest loads, where the delay is a few picoseconds or negative (a21oi_1 from B1 at 1.5 ns and 0.5 fF gives −49.4 ps against the kit's 3.2 ps). The validation errors of 5,399 points have a median of 0.017 of the bound and a greatest of 0.962.
 
 
 Checks against a hand calculation
@@ -510,8 +699,16 @@ Checks against a hand calculation
      - −16.713 fJ
      - −15.911 − 0.810 = −16.721 fJ
      - +0.009 fJ
+   * - OpenSTA internal power of one fa_1 (0.1225 ns, SUM at 15.3 fF and COUT at 0.5 fF, same activity)
+     - 739.655 nW
+     - 739.720 nW
+     - −0.009 %
+   * - the same with COUT at 15.3 fF and SUM at 0.5 fF
+     - 724.704 nW
+     - 724.130 nW
+     - +0.079 %
 
-The hand sum for OpenSTA adds, for each input and each side state (each a quarter as likely), the toggle rate times the mean of the rising and falling event energies measured at that point, with C·VDD²/2 of every output toggle left to OpenSTA's switching power.
+The hand sum for OpenSTA adds, for each input and each side state (each a quarter as likely for a21oi_1 and fa_1), the toggle rate times the mean of the rising and falling event energies measured at that point, with C·VDD²/2 of every output toggle left to OpenSTA's switching power. An edge of fa_1 that moves both outputs enters once, with the supply energy of the run in which one output is at the point's load and the other at the smallest, which is why the test has two cases. The a21oi_1 figures come from the CI build of commit 8cb7bdb and the fa_1 figures from ``pytest tests/flow/test_report_power.py -s`` at commit 42e7188 on the CI build of commit 78d951c, which has the same tables.
 
 
 Time step and convergence
