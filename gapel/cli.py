@@ -95,7 +95,7 @@ def run_validate(args):
     misses = [r for r in records if not r.ok]
     for record in misses:
         print(f"miss: {record.cell} {record.related}->{record.pin} {record.table} {record.kind} at "
-              f"{record.slew:.4g} ns, {record.load:.4g} pF: table {record.table_value:.5g}, "
+              f"{record.where()}: table {record.table_value:.5g}, "
               f"ngspice {record.direct:.5g}, bound {record.bound:.3g}")
     print(f"{len(records)} points compared, {len(misses)} outside their bound")
     return 1 if misses else 0

@@ -134,7 +134,7 @@ def library_checks(spec, corner, path, notes_path, build, models, store, records
     """Why a written library may not take the place of the last good one: validation misses
     among its cells and the error findings of the QA rules, which also re-check every note.
     The rules get the run's models and measurements as they are held here."""
-    problems = [f"validation: {r.cell} {r.related}->{r.pin} {r.table} at {r.slew:.4g} ns, {r.load:.4g} pF "
+    problems = [f"validation: {r.cell} {r.related}->{r.pin} {r.table} at {r.where()} "
                 f"is {r.ratio:.2f} of its bound" for r in records if not r.ok]
     report = stored.report_folder(build, corner.name)
     findings = qa.check(spec, path, notes_path, models, store, "the measurements of this run")

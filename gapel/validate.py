@@ -45,6 +45,11 @@ class Record:
     bound: float
     other_load: float = float("nan")    # the second output's load of a sum record
 
+    def where(self):
+        """The point as messages give it, with the second output's load of a sum record."""
+        loads = f"{self.load:.4g} pF" if np.isnan(self.other_load) else f"{self.load:.4g} pF and {self.other_load:.4g} pF"
+        return f"{self.slew:.4g} ns, {loads}"
+
     @property
     def error(self):
         return abs(self.table_value - self.direct)

@@ -198,3 +198,10 @@ def test_point_of_a_sum_run_is_distinct():
     both = Point("sum", "two", event, "P", 0.1, 0.005, (("Q", 0.05),))
     assert arc.key() != both.key() and len(both.key()) == 7
     assert both.loads() == {"P": 0.005, "Q": 0.05}
+
+
+def test_sum_record_names_both_loads():
+    record = validate.Record("unit__two", "P+Q", "A", "sum_power", "sum", 0.1, 0.005, 1.0, 1.0, 0.03, other_load=0.05)
+    assert record.where() == "0.1 ns, 0.005 pF and 0.05 pF"
+    plain = validate.Record("unit__two", "P", "A", "rise_power", "published", 0.1, 0.005, 1.0, 1.0, 0.03)
+    assert plain.where() == "0.1 ns, 0.005 pF"
