@@ -1065,6 +1065,55 @@ Commit abe5375 adds the planted fault note_edge_reversed, the note check, the de
 
 The interrupt test (``tests/flow/test_interrupt.py``) characterises inv_8 on the CI grid in a build folder of its own four times over, and takes about 56 s of one pytest worker, which is most of pytest's growth on 2 cores.
 
+Commit 883b214 adds mux2i_1 and fa_1 to the CI sample, the sum runs, the planted fault fa_1_carry_swapped with its two entries, the report_power test of fa_1, the second simulation of the new figure kinds and the new convergence cases, and was timed the same way, on fresh clones with an empty HOME, once on all 8 cores and once under ``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Stage
+     - abe5375, 8 cores (s)
+     - 883b214, 8 cores (s)
+     - abe5375, 2 cores (s)
+     - 883b214, 2 cores (s)
+   * - install
+     - 54
+     - 58
+     - 52
+     - 62
+   * - characterise the CI sample (1,307 runs, then 4,503 in 4,610 simulations, empty cache)
+     - 22
+     - 140
+     - 58
+     - 489
+   * - validate, QA rules and power against the kit
+     - 12
+     - 19
+     - 13
+     - 17
+   * - pytest (805 cases and two listed misses, then 867 and three)
+     - 74
+     - 155
+     - 181
+     - 296
+   * - sign-off (five fault entries, then seven)
+     - 67
+     - 114
+     - 97
+     - 164
+   * - histograms
+     - 4
+     - 6
+     - 4
+     - 4
+   * - whole run
+     - 233
+     - 491
+     - 406
+     - 1,032
+
+The whole run took 17.2 minutes on 2 cores, within the 60 minutes that CI may take. Of the 4,503 stored runs, fa_1 has 1,994, mux2i_1 1,202, a21oi_1 1,045 and inv_8 262, and fa_1's runs are the dearest, with 28 devices in the netlist. Sign-off grew by its two new fault entries and by the arcs of the two new cells, and pytest by the new convergence cases (about 126 s of CPU) and the second simulation's decks of mux2i_1 and fa_1 (about 33 s).
+
 
 
 Cost of a characterisation

@@ -66,8 +66,8 @@ def booked(remainder, least_remainder, loads, least, vdd, rises, second, others)
     """Internal energy that a group books for one state, from its supply residual over the loads.
 
     A state that books this output first carries the whole event, less half of C*VDD^2 of its
-    own load and of each of the others outputs that it moves at the smallest load. A state that
-    books it second carries only the change from the smallest load, so its entries start at zero.
+    own load and of the smallest load of each other output that it moves. A state that books it
+    second carries only the change from the smallest load, so its entries start at zero.
     """
     loads = np.asarray(loads, dtype=float)[None, :]
     if second:
