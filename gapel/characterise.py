@@ -86,6 +86,14 @@ class Point:
         """The load of each output that has one of its own in this run."""
         return {self.output: self.load, **dict(self.other_loads)} if self.output else {}
 
+    def moved_load(self):
+        """The sum of the loads of the outputs that the edge moves, each of which must have one."""
+        loads = self.loads()
+        missing = [output for output, _ in self.event.outputs if output not in loads]
+        if missing:
+            raise MeasurementError(f"{self.label()}: the run gives {', '.join(missing)} no load")
+        return sum(loads[output] for output, _ in self.event.outputs)
+
     def operating(self):
         """The run of the same state at the same point that starts from its operating point."""
         return Point(self.event_kind, self.cell, self.event, self.output, self.slew, self.load)

@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass
 
+from .characterise import MeasurementError
 from .validate import ENERGY_FLOOR_J, ENERGY_PCT, TIMING_FLOOR_S, TIMING_PCT, bound
 
 # a setting has converged when no figure moves by more than this share of its validation bound
@@ -34,11 +35,10 @@ def booked_load(point):
     two outputs its energy keeps the half C*VDD^2 of the other output's smallest load.
     """
     if point.kind == "sum":
-        loads = point.loads()
-        missing = [output for output, _ in point.event.outputs if output not in loads]
-        if missing:
-            raise ConvergenceError(f"{point.label()}: the sum run gives {', '.join(missing)} no load")
-        return sum(loads[output] for output, _ in point.event.outputs)
+        try:
+            return point.moved_load()
+        except MeasurementError as error:
+            raise ConvergenceError(str(error)) from error
     return point.load if point.event_kind == "arc" else 0.0
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import liberty
-from .characterise import off_grid_pairs
+from .characterise import MeasurementError, off_grid_pairs
 
 ENERGY_PCT = 3.0
 ENERGY_FLOOR_J = 0.5e-15
@@ -173,7 +173,10 @@ def validate_sums(tables, header, model, store, vdd):
             measure = store.get(point.key())
             if measure is None:
                 raise ValidationError(f"{full_name} {pin}: no direct run of {point.label()} with every output loaded")
-            moved = sum(loads[output] for output, _ in point.event.outputs)
+            try:
+                moved = point.moved_load()
+            except MeasurementError as error:
+                raise ValidationError(f"{full_name} {pin}: {error}") from error
             direct_sum += measure["supply_a"] + measure["supply_b"] - moved * vdd ** 2
         library, direct = booked_sum / (2 * len(points)), direct_sum / (2 * len(points))
         first, second = cell.booking[0], cell.booking[1]

@@ -205,3 +205,13 @@ def test_sum_record_names_both_loads():
     assert record.where() == "0.1 ns, 0.005 pF and 0.05 pF"
     plain = validate.Record("unit__two", "P", "A", "rise_power", "published", 0.1, 0.005, 1.0, 1.0, 0.03)
     assert plain.where() == "0.1 ns, 0.005 pF"
+
+
+def test_sum_run_without_the_second_load_fails(model, header):
+    model, store = model
+    (point,) = model.sums
+    bare = Point("sum", point.cell, point.event, point.output, point.slew, point.load, (("R", 0.05),))
+    store = {**store, bare.key(): {"supply_a": 0.1, "supply_b": 0.1}}
+    model.sums = [bare]
+    with pytest.raises(validate.ValidationError, match="gives Q no load"):
+        validate.validate_sums(written(model, store), header, model, store, VDD)
