@@ -162,6 +162,10 @@ def validate_sums(tables, header, model, store, vdd):
         points = [point for point in model.sums if point.event.pin == pin]
         loads = points[0].loads()
         slew = points[0].slew
+        missing = [output for output in cell.booking if output not in loads]
+        if missing:
+            raise ValidationError(f"{full_name} {pin}: the sum run {points[0].label()} gives "
+                                  f"{', '.join(missing)} no load")
         booked_sum = 0.0
         for group in (group for group in model.arc_groups if group.pin == pin):
             what = f"{full_name} {pin}->{group.output} sum check"
