@@ -1,8 +1,8 @@
-"""Cell logic and the events of combinational cells."""
+"""Cell logic and the events of combinational and three-state cells."""
 
 import itertools
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 
 class LogicError(Exception):
@@ -139,10 +139,15 @@ class Event:
     pin: str
     side: tuple            # ((pin, value), ...) in port order
     outputs: tuple         # ((output, sense), ...) for outputs that switch
+    # ((output, level), ...) for three-state outputs that this pin turns off and on: the rising
+    # edge releases the output (disable) and the falling edge drives it to level (enable)
+    released: tuple = ()
 
     @property
     def kind(self):
-        return "arc" if self.outputs else "hidden"
+        if self.outputs:
+            return "arc"
+        return "three_state" if self.released else "hidden"
 
     def label(self):
         state = "".join(f"{pin}{int(value)}" for pin, value in self.side)
@@ -161,9 +166,16 @@ class Cell:
     # An input edge that moves more than one output books its whole energy on the first of
     # them in this order, and only the change with its own load on each of the others.
     booking: tuple = ()
+    # output -> parsed condition under which the output is off (high impedance)
+    three_state: dict = field(default_factory=dict)
 
     def output_values(self, values):
-        return {out: evaluate(self.functions[out], values) for out in self.outputs}
+        """Each output's level, or None for a three-state output that is off."""
+        out = {}
+        for output in self.outputs:
+            off = output in self.three_state and evaluate(self.three_state[output], values)
+            out[output] = None if off else evaluate(self.functions[output], values)
+        return out
 
     def first_moved(self, event):
         """The output that carries an arc event's whole energy: the first that it moves in booking order."""
@@ -187,7 +199,8 @@ def cell_from_spec(spec, name):
         if out not in entry["function"]:
             raise LogicError(f"cell {name}: output {out} has no function")
         functions[out] = parse_function(entry["function"][out])
-    combinational = "ff" not in entry and "three_state" not in entry
+    three_state = three_state_conditions(name, entry)
+    combinational = "ff" not in entry
     if combinational:
         for out, tree in functions.items():
             unknown = pins_of(tree) - set(entry["inputs"])
@@ -200,13 +213,54 @@ def cell_from_spec(spec, name):
                          f"since an input edge may move more than one")
     booking = tuple([first] + [out for out in outputs if out != first])
     return Cell(name, spec.full_name(name), list(entry["inputs"]), outputs,
-                functions, float(entry["area"]), combinational, booking)
+                functions, float(entry["area"]), combinational, booking, three_state)
+
+
+def three_state_conditions(name, entry):
+    """The parsed three_state table of a cell: output -> the condition under which it is off.
+
+    The table must name outputs of the cell, each with a condition over its inputs that holds
+    for some input values and not for others. A cell without the key has none.
+    """
+    table = entry.get("three_state")
+    if table is None:
+        return {}
+    where = f"cell {name}: three_state"
+    if not isinstance(table, dict) or not table:
+        raise LogicError(f"{where} must be a table of outputs and their conditions, such as "
+                         f"three_state = {{ Z = \"TE_B\" }}, and is {table!r}")
+    inputs = list(entry["inputs"])
+    out = {}
+    for output, text in table.items():
+        if output not in entry["outputs"]:
+            raise LogicError(f"{where} names {output}, which is not one of its outputs {list(entry['outputs'])}")
+        if not isinstance(text, str) or not text.strip():
+            raise LogicError(f"{where} of {output} is {text!r}, where a condition over its inputs was expected")
+        try:
+            tree = parse_function(text)
+        except LogicError as error:
+            raise LogicError(f"{where} of {output}: {error}") from error
+        unknown = pins_of(tree) - set(inputs)
+        if unknown:
+            raise LogicError(f"{where} of {output} uses {', '.join(sorted(unknown))}, which are not its inputs")
+        levels = {evaluate(tree, dict(zip(inputs, bits)))
+                  for bits in itertools.product((False, True), repeat=len(inputs))}
+        if levels != {False, True}:
+            state = "always" if levels == {True} else "never"
+            raise LogicError(f"{where} of {output}, {text!r}, holds {state}, so {output} is no three-state output")
+        out[output] = tree
+    return out
 
 
 def enumerate_events(cell):
-    """Every input pin under every assignment of the other inputs."""
+    """Every input pin under every assignment of the other inputs.
+
+    A three-state output that is off has a level of its own, high impedance. An edge that moves
+    an output between 0 and 1 is an arc, one that turns an output off and on is a three-state
+    event, and one that moves no output is hidden.
+    """
     if not cell.combinational:
-        raise LogicError(f"cell {cell.name}: event enumeration covers combinational cells only")
+        raise LogicError(f"cell {cell.name}: event enumeration covers combinational and three-state cells only")
     events = []
     for pin in cell.inputs:
         others = [other for other in cell.inputs if other != pin]
@@ -215,10 +269,20 @@ def enumerate_events(cell):
             low = cell.output_values({**side, pin: False})
             high = cell.output_values({**side, pin: True})
             switching = []
+            released = []
             for out in cell.outputs:
-                if low[out] != high[out]:
+                if low[out] == high[out]:
+                    continue
+                if low[out] is None or high[out] is None:
+                    if high[out] is not None:
+                        raise LogicError(f"cell {cell.name}: a rising {pin} turns {out} on, and only a rising "
+                                         f"edge that turns an output off is described")
+                    released.append((out, low[out]))
+                else:
                     switching.append((out, "positive_unate" if high[out] else "negative_unate"))
-            events.append(Event(pin, tuple(side.items()), tuple(switching)))
+            if switching and released:
+                raise LogicError(f"cell {cell.name}: one edge of {pin} both moves and releases outputs")
+            events.append(Event(pin, tuple(side.items()), tuple(switching), tuple(released)))
     return events
 
 

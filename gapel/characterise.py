@@ -36,8 +36,24 @@ HISTORY_KEYS = [f"{name}_{edge}" for edge in "ab" for name in
                  "vmax", "vmin"]]
 CAPACITANCE_KEYS = ["qin_a", "iin_a", "qin_b", "iin_b"]
 LEAKAGE_KEYS = ["leak"]
+# a three-state run: the pin's rise turns the output off (edge a) and its fall turns it on (edge b)
+THREE_STATE_KEYS = ([f"{name}_a" for name in ["qpwr", "qpb", "ipwr", "ipb", *TAIL_KEYS, "qin", "vbefore", "vend"]]
+                    + [f"{name}_b" for name in ["vbefore", "vend", "passed", "delay", "slew", "qpwr", "qpb", "ipwr",
+                                                "ipb", *TAIL_KEYS, "vhalf", "vquarter", "qin"]])
+DISABLE_KEYS = ["ihold_a", "iend_a", "passed_a", "delay_a"]
+OUTPUT_CAPACITANCE_KEYS = ["qout_a", "iout_a", "qout_b", "iout_b"]
 KEYS = {"arc": ARC_KEYS, "sum": ARC_KEYS, "hidden": HIDDEN_KEYS, "history": HISTORY_KEYS,
-        "capacitance": CAPACITANCE_KEYS, "leakage": LEAKAGE_KEYS}
+        "capacitance": CAPACITANCE_KEYS, "leakage": LEAKAGE_KEYS, "three_state": THREE_STATE_KEYS,
+        "disable": DISABLE_KEYS, "output_capacitance": OUTPUT_CAPACITANCE_KEYS}
+# A disable delay runs from the pin's threshold to the moment the current that the output stage
+# drives into the output, held at mid-rail by a source, falls to this share of its value before
+# the edge (Architecture, Decks and measurements).
+DISABLE_SHARE = 0.1
+# A source holds a three-state output through a switch, which a run opens this long before its
+# window starts where the output is to float from a chosen level.
+RELEASE_LEAD = 0.025e-9
+# the switch: about 1 ohm on; off, it passes at most 18 fA at 1.8 V
+HOLD_SWITCH = ".model gapel_hold sw vt=0.5 vh=0.1 ron=1 roff=1e14"
 
 
 class MeasurementError(Exception):
@@ -81,6 +97,11 @@ class Point:
         if self.kind == "sum":
             return "arc"
         return self.event.kind if self.kind == "history" else self.kind
+
+    @property
+    def timed(self):
+        """Whether the run has an output edge whose delay and slew are read: arc, sum, three-state."""
+        return self.kind in ("arc", "sum", "three_state")
 
     def loads(self):
         """The load of each output that has one of its own in this run."""
@@ -204,20 +225,30 @@ class Characteriser:
         settle_share of VDD of its rail, and an arc run's output must have passed its timing
         thresholds, whatever settle_share allows.
         """
-        if point.kind not in ("arc", "sum", "hidden", "history"):
+        if point.kind == "disable":
+            if self.passed(point, raw, "a", extension):
+                return ""
+            return (f"the current into the held output was {abs(raw['iend_a']):.3g} A at the close, above "
+                    f"{DISABLE_SHARE:g} of its {abs(raw['ihold_a']):.3g} A before the edge")
+        if point.kind not in ("arc", "sum", "hidden", "history", "three_state"):
             return ""
         vdd = self.corner.vdd
         settings = self.settings
         times = self.schedule(point.slew, self.window_load(point), extension)
         energies = self.energies(point, raw, extension)
-        load = point.load * self.header.cap_unit if point.event_kind == "arc" else 0.0
+        # the rail that each edge's output moves to, where it moves; the rail itself is judged
+        # on combinational arcs only, since a released three-state output stays where it was
         rails = {"a": None, "b": None}
-        if point.event_kind == "arc":
+        judged = point.event_kind == "arc"
+        if judged:
             rises_on_a = dict(point.event.outputs)[point.output] == "positive_unate"
             rails = {"a": vdd if rises_on_a else 0.0, "b": 0.0 if rises_on_a else vdd}
+        elif point.kind == "three_state":
+            rails["b"] = vdd if dict(point.event.released)[point.output] else 0.0
         quarter = times["w1"] - times["wq"]
         reasons = []
         for edge, rail in rails.items():
+            load = point.load * self.header.cap_unit if rail is not None else 0.0
             leak = energies[f"leak_{edge}"]
             gains = []
             for part, start, end in (("third", "vhalf", "vquarter"), ("last", "vquarter", "vend")):
@@ -230,9 +261,9 @@ class Characteriser:
             allowed = max(settings["settle_energy_share"] * abs(energy), settings["settle_energy_fj"] * 1e-15)
             if not foreseen <= allowed:
                 reasons.append(f"edge {edge} would gain about {foreseen * 1e15:.3g} fJ in a settle time twice as long")
-            if point.kind in ("arc", "sum") and not self.passed(point, raw, edge, extension):
+            if point.timed and rail is not None and not self.passed(point, raw, edge, extension):
                 reasons.append(f"output had not passed its thresholds at the close of edge {edge}")
-            if rail is not None:
+            if judged:
                 gap = abs(raw[f"vend_{edge}"] - rail)
                 if not gap <= settings["settle_share"] * vdd:
                     reasons.append(f"output {gap * 1e3:.3g} mV from its rail at the close of edge {edge}")
@@ -267,6 +298,13 @@ class Characteriser:
         # each run sets the waveforms and loads with alter, so the header holds placeholders
         sources = [f"Vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1n 0)" for pin in self.cell.inputs]
         loads = [f"Cload_{out.lower()} {out.lower()} 0 1f" for out in self.cell.outputs]
+        # a three-state output gets a source that a run may connect through a switch
+        for out in self.cell.three_state:
+            node = out.lower()
+            loads += [f"Vhold_{node} hold_{node} 0 pwl(0 0 1n 0)", f"Vctl_{node} ctl_{node} 0 pwl(0 0 1n 0)",
+                      f"Shold_{node} {node} hold_{node} ctl_{node} 0 gapel_hold"]
+        if self.cell.three_state:
+            loads.append(HOLD_SWITCH)
         return template("cell").substitute(
             cell=self.cell.full_name, corner=self.corner.name,
             models=self.library, process=self.corner.process, netlist=self.netlist,
@@ -275,12 +313,13 @@ class Characteriser:
             temp=f"{self.corner.temp:g}", vdd=f"{self.corner.vdd:g}",
             input_sources="\n".join(sources), ports=ports, loads="\n".join(loads))
 
-    def stimulus(self, side, pin=None, times=None, loads=None, rising=True):
-        """alter lines for every input waveform and output load of one transient.
+    def stimulus(self, side, pin=None, times=None, loads=None, rising=True, holds=None):
+        """alter lines for every input waveform, output load and output hold of one transient.
 
         pin ramps at t1, up or down; the other inputs hold their side levels. Where times has a
         t0, pin first makes the opposite edge there. loads gives the outputs whose load is not
-        the smallest of the cell's index.
+        the smallest of the cell's index. holds gives, for a three-state output that a source
+        holds, the source's waveform and the switch control's; the switch of any other is open.
         """
         vdd = self.corner.vdd
         lines = []
@@ -295,13 +334,50 @@ class Characteriser:
                 # landed inside an fa_1 output edge and failed the run with a time step too small.
                 level = vdd if side[name] else 0.0
                 wave = [0, level, times["tstop"] if times else 1e-9, level]
-            lines.append(f"alter @vin_{name.lower()}[pwl] = [ " + " ".join(f"{v:.6e}" for v in wave) + " ]")
+            lines.append(pwl_line(f"@vin_{name.lower()}[pwl]", wave))
         small = self.spec.load_index(self.cell.name)[0]
         loads = loads or {}
         for out in self.cell.outputs:
             value = loads.get(out, small)
             lines.append(f"alter cload_{out.lower()} = {value * self.header.cap_unit:.6e}")
+        holds = holds or {}
+        close = times["tstop"] if times else 1e-9
+        for out in self.cell.three_state:
+            hold, control = holds.get(out, ([0, 0.0, close, 0.0], [0, 0.0, close, 0.0]))
+            lines.append(pwl_line(f"@vhold_{out.lower()}[pwl]", hold))
+            lines.append(pwl_line(f"@vctl_{out.lower()}[pwl]", control))
         return lines
+
+    def holds(self, point, edge, times):
+        """How a source holds each three-state output in one transient (edge a or b) of a run.
+
+        A disable run holds the output at mid-rail throughout, and an output capacitance run
+        ramps it, up on edge a and down on edge b. An output that is off at both levels of the
+        pin is held at VGND throughout, as another driver on a bus would hold it. An edge that
+        turns an output on (edge b of a three-state event) starts with the output held at the
+        rail opposite to the level that it will drive, and the switch opens RELEASE_LEAD before
+        the window. Every other output floats or is driven by the cell.
+        """
+        vdd = self.corner.vdd
+        close = times["tstop"]
+        on = [0, 1.0, close, 1.0]
+        out = {}
+        side = dict(point.event.side)
+        released = dict(point.event.released)
+        for output in self.cell.three_state:
+            if point.kind == "disable":
+                out[output] = ([0, vdd / 2, close, vdd / 2], on)
+            elif point.kind == "output_capacitance":
+                start, end = (0.0, vdd) if edge == "a" else (vdd, 0.0)
+                out[output] = ([0, start, times["t1"], start, times["t1"] + times["ramp"], end, close, end], on)
+            elif all(self.cell.output_values({**side, point.event.pin: level})[output] is None
+                     for level in (False, True)):
+                out[output] = ([0, 0.0, close, 0.0], on)
+            elif edge == "b" and output in released:
+                rail = 0.0 if released[output] else vdd
+                release = times["w0"] - RELEASE_LEAD
+                out[output] = ([0, rail, close, rail], [0, 1.0, release, 1.0, release + 1e-12, 0.0, close, 0.0])
+        return out
 
     def run_block(self, point, extension=0):
         """Both edges of one point: the pin rises in one transient and falls in another.
@@ -309,40 +385,51 @@ class Characteriser:
         Each transient starts from its own operating point, so the second edge never sees a
         stack node still drifting after the first. The first transient's measures are kept
         in variables, because the second transient's plot replaces them. A history run makes
-        the opposite edge first in each transient.
+        the opposite edge first in each transient. A disable run has only the rising edge.
         """
         vdd = self.corner.vdd
         times = self.times(point, extension)
         side = dict(point.event.side)
-        pin = point.event.pin
-        params_a = self.stimulus(side, pin, times, point.loads(), rising=True)
-        params_b = [line for line in self.stimulus(side, pin, times, point.loads(), rising=False)
-                    if line.startswith(f"alter @vin_{pin.lower()}[")]
+        pin = point.event.pin if point.kind != "output_capacitance" else None
+        loads = point.loads()
+        params_a = self.stimulus(side, pin, times, loads, True, self.holds(point, "a", times))
+        # alter lines persist, so the second transient sets only what differs from the first
+        params_b = [line for line in self.stimulus(side, pin, times, loads, False, self.holds(point, "b", times))
+                    if line not in params_a]
         first = [key for key in KEYS[point.kind] if key.endswith("_a")]
+        out = point.output or (next(iter(dict(point.event.released)), None) or self.cell.outputs[0])
         fields = {name: f"{value:.6e}" for name, value in times.items()}
-        fields.update(params_a="\n".join(params_a), params_b="\n".join(params_b), pin=pin.lower(),
-                      out=(point.output or self.cell.outputs[0]).lower(),
-                      keep="\n".join(f'set keep_{key} = "$&{key}"' for key in first),
+        fields.update(params_a="\n".join(params_a), params_b="\n".join(params_b), pin=(pin or "").lower(),
+                      out=out.lower(), keep="\n".join(f'set keep_{key} = "$&{key}"' for key in first),
                       restore="\n".join(f"let {key} = $keep_{key}" for key in first))
-        if point.event_kind == "arc" and point.kind != "history":
+        threshold = self.header
+        if point.kind == "three_state":
+            # edge b turns the output on, to the level that the side state drives
+            edges = [("b", "rise" if dict(point.event.released)[point.output] else "fall", "fall")]
+        elif point.event_kind == "arc" and point.kind != "history":
             sense = dict(point.event.outputs)[point.output]
             dir_a = "fall" if sense == "negative_unate" else "rise"
-            dir_b = "rise" if dir_a == "fall" else "fall"
-            threshold = self.header
-            for edge, direction, input_edge in (("a", dir_a, "rise"), ("b", dir_b, "fall")):
-                fields[f"dir_{edge}"] = direction
-                fields[f"vin_{edge}"] = f"{threshold.input_threshold[input_edge] * vdd:.6g}"
-                fields[f"vout_{edge}"] = f"{threshold.output_threshold[direction] * vdd:.6g}"
-                low = threshold.slew_lower[direction] * vdd
-                high = threshold.slew_upper[direction] * vdd
-                start, end = (low, high) if direction == "rise" else (high, low)
-                fields[f"slew_from_{edge}"] = f"{start:.6g}"
-                fields[f"slew_to_{edge}"] = f"{end:.6g}"
-                fields[f"rail_{edge}"] = f"{vdd if direction == 'rise' else 0.0:.6g}"
+            edges = [("a", dir_a, "rise"), ("b", "rise" if dir_a == "fall" else "fall", "fall")]
+        else:
+            edges = []
+        for edge, direction, input_edge in edges:
+            fields[f"dir_{edge}"] = direction
+            fields[f"vin_{edge}"] = f"{threshold.input_threshold[input_edge] * vdd:.6g}"
+            fields[f"vout_{edge}"] = f"{threshold.output_threshold[direction] * vdd:.6g}"
+            low = threshold.slew_lower[direction] * vdd
+            high = threshold.slew_upper[direction] * vdd
+            start, end = (low, high) if direction == "rise" else (high, low)
+            fields[f"slew_from_{edge}"] = f"{start:.6g}"
+            fields[f"slew_to_{edge}"] = f"{end:.6g}"
+            fields[f"rail_{edge}"] = f"{vdd if direction == 'rise' else 0.0:.6g}"
+        if edges:
             # delay and slew are measured only once the output has passed every threshold, and
             # the deck's passed flag marks an edge that had not, so a window that closed too early
             # reads as unsettled and is not a failed run
             fields["passed"] = f"{PASSED * vdd:.6g}"
+        if point.kind == "disable":
+            fields["vin_a"] = f"{threshold.input_threshold['rise'] * vdd:.6g}"
+            fields["share"] = f"{DISABLE_SHARE:g}"
         # a sum run is an arc run with more than one output loaded
         return template(f"{'arc' if point.kind == 'sum' else point.kind}_run").substitute(fields)
 
@@ -357,7 +444,8 @@ class Characteriser:
         if point.kind == "leakage":
             return RUN_FIXED_S
         times = self.times(point, extension)
-        return RUN_FIXED_S + 2 * self.devices * (DEVICE_EDGE_S + DEVICE_STEP_S * times["tstop"] / times["tmax"])
+        transients = 1 if point.kind == "disable" else 2
+        return RUN_FIXED_S + transients * self.devices * (DEVICE_EDGE_S + DEVICE_STEP_S * times["tstop"] / times["tmax"])
 
     def runs(self, points, extensions=None):
         """One pool run for each point; every run of this cell and corner can share a deck."""
@@ -376,7 +464,7 @@ class Characteriser:
     def describe(self, point, extension=0):
         if point.kind == "leakage":
             return point.label()
-        load = f" load {point.load:g}" if point.event_kind == "arc" else ""
+        load = f" load {point.load:g}" if point.event_kind == "arc" or point.timed else ""
         load += "".join(f", {output} {value:g}" for output, value in point.other_loads)
         longer = f" settle x{2 ** extension}" if extension else ""
         return f"{point.label()} slew {point.slew:g}{load}{longer}"
@@ -396,6 +484,14 @@ class Characteriser:
             out["cap_rise"] = -raw["qin_a"] / vdd / cap_unit
             out["cap_fall"] = raw["qin_b"] / vdd / cap_unit
             return out
+        if point.kind == "output_capacitance":
+            # charge that the holding source gives the output, over the swing; the run gives the
+            # output no load capacitor, so this is the cell's own
+            out["cap_rise"] = -raw["qout_a"] / vdd / cap_unit
+            out["cap_fall"] = raw["qout_b"] / vdd / cap_unit
+            return out
+        if point.kind == "disable":
+            return self.convert_disable(point, raw, out, extension)
 
         energies = self.energies(point, raw, extension)
         for edge in ("a", "b"):
@@ -403,6 +499,8 @@ class Characteriser:
             out[f"leak_{edge}"] = energies[f"leak_{edge}"]
         if point.kind == "history":
             return self.convert_history(point, raw, out)
+        if point.kind == "three_state":
+            return self.convert_three_state(point, raw, out, extension)
         if point.kind == "hidden":
             rail_low = min(raw["vmin_a"], raw["vmin_b"])
             rail_high = max(raw["vmax_a"], raw["vmax_b"])
@@ -426,6 +524,46 @@ class Characteriser:
                 raise MeasurementError(f"{point.label()}: slew {out[f'slew_{edge}']} is not positive")
         return out
 
+    def convert_disable(self, point, raw, out, extension):
+        """The disable delay: a driven level pushes current into the mid-rail source, a low one draws it."""
+        level = dict(point.event.released)[point.output]
+        current = raw["ihold_a"]
+        if not (current > 0 if level else current < 0):
+            raise MeasurementError(f"{self.describe(point, extension)}: {current:.3g} A flowed into the source that "
+                                   f"holds {point.output} at mid-rail before the edge, where an output driven "
+                                   f"{'high' if level else 'low'} {'pushes' if level else 'draws'} current")
+        if not self.passed(point, raw, "a", extension):
+            raise MeasurementError(f"{self.describe(point, extension)}: the current had not fallen to "
+                                   f"{DISABLE_SHARE:g} of its value at the close, so the run has no delay")
+        out["delay_a"] = raw["delay_a"] / self.header.time_unit
+        out["level"] = level
+        return out
+
+    def convert_three_state(self, point, raw, out, extension):
+        """A three-state run: the disable edge's energy, and the enable edge's delay, slew and energy.
+
+        The output must start each edge where the run put it: driven to its level before the
+        disable, and at the opposite rail before the enable.
+        """
+        vdd = self.corner.vdd
+        level = dict(point.event.released)[point.output]
+        driven = vdd if level else 0.0
+        for edge, start, what in (("a", driven, "driven to its level"), ("b", vdd - driven, "at the other rail")):
+            gap = abs(raw[f"vbefore_{edge}"] - start)
+            if not gap <= self.settings["settle_share"] * vdd:
+                raise MeasurementError(f"{self.describe(point, extension)}: {point.output} was {gap * 1e3:.3g} mV "
+                                       f"from {start:g} V before edge {edge}, where it should start {what}")
+        if not self.passed(point, raw, "b", extension):
+            raise MeasurementError(f"{self.describe(point, extension)}: the output had not passed its thresholds "
+                                   f"at the close of the enable edge, so it has no delay or slew")
+        out["delay_b"] = raw["delay_b"] / self.header.time_unit
+        out["slew_b"] = raw["slew_b"] / self.header.time_unit / self.header.slew_derate
+        out["rises_b"] = level
+        out["level"] = level
+        if not out["slew_b"] > 0:
+            raise MeasurementError(f"{point.label()}: slew {out['slew_b']} is not positive")
+        return out
+
     def convert_history(self, point, raw, out):
         """A history run's energies, once its output was where the measured edge expects it."""
         vdd = self.corner.vdd
@@ -447,6 +585,10 @@ class Characteriser:
                 raise MeasurementError(f"{self.describe(point)}: the output was {gap * 1e3:.3g} mV from its "
                                        f"rail before edge {edge}, so the history interval is too short")
         return out
+
+
+def pwl_line(vector, wave):
+    return f"alter {vector} = [ " + " ".join(f"{v:.6e}" for v in wave) + " ]"
 
 
 def foreseen_gain(third, last):
@@ -506,6 +648,18 @@ def sum_points(cell, events, slews, loads):
 
 def capacitance_points(cell, events, slew, load):
     return [Point("capacitance", cell.name, event, "", float(slew), float(load)) for event in events]
+
+
+def output_capacitance_points(cell, slew):
+    """Each three-state output with its driver off, under every assignment of the inputs that turns it off."""
+    points = []
+    for output, off in cell.three_state.items():
+        for bits in itertools.product((False, True), repeat=len(cell.inputs)):
+            values = dict(zip(cell.inputs, bits))
+            if logic.evaluate(off, values):
+                event = logic.Event(output, tuple(values.items()), ())
+                points.append(Point("output_capacitance", cell.name, event, output, float(slew), 0.0))
+    return points
 
 
 def leakage_points(cell):

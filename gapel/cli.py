@@ -9,7 +9,7 @@ from . import cells, characterise as characterise_module, fit, flow, liberty, ng
 from . import netlist, section, spec as spec_module, stored, validate
 from .pool import Interrupted, Pool, stop_on_signals
 
-CI_CELLS = ["inv_8", "a21oi_1", "mux2i_1", "fa_1"]
+CI_CELLS = ["inv_8", "a21oi_1", "mux2i_1", "fa_1", "ebufn_2"]
 ERRORS = (spec_module.SpecError, cells.LogicError, characterise_module.MeasurementError, fit.FitError,
           flow.FlowError, liberty.LibertyError, netlist.NetlistError, ngspice.SimulationError, qa.QAError,
           reference.ReferenceError, report.ReportError, section.SectionError, stored.StoredError,
@@ -47,6 +47,9 @@ def run_corners(args, spec, pool):
                   f"{worst['related_pin']} {worst['table']} at {worst['slew']:.4g} ns, {worst['load']:.4g} pF)")
         for cell in summary["left_out"]:
             print(f"  left out of the library: {cell} (see left_out.csv)")
+        for arc in summary.get("left_out_arcs", []):
+            print(f"  left out of the library: {arc['cell']} {arc['arc']}, {arc['ratio']:.2f} of the bound "
+                  f"(see left_out.csv)")
         status |= check_left_out(summary, args.pending)
         status |= report_library(summary)
     return status
@@ -67,18 +70,23 @@ def report_library(summary):
 
 
 def check_left_out(summary, pending_path):
-    """A cell left out must stand on the pending list by name, with its measured error."""
-    if not summary["left_out"]:
+    """A cell or arc left out must stand on the pending list by name, with its measured error."""
+    arcs = summary.get("left_out_arcs", [])
+    if not summary["left_out"] and not arcs:
         return 0
     path = Path(pending_path)
     rows = path.read_text().splitlines() if path.is_file() else []
     status = 0
-    for cell in summary["left_out"]:
-        key = f":liberty:{cell}/{summary['corner']}/present"
-        error = f"{summary['left_out_ratio'][cell]:.2f} of the bound"
-        if not any(key in row and error in row for row in rows):
-            print(f"error: {cell} at {summary['corner']} missed validation ({error}) and has no pending "
-                  f"row NAME{key} giving that error")
+    parts = [(cell, f"NAME:liberty:{cell}/{summary['corner']}/present", summary["left_out_ratio"][cell])
+             for cell in summary["left_out"]]
+    parts += [(f"{arc['cell']} {arc['arc']}", f"plan:left_out:{arc['cell']}/{summary['corner']}/{arc['arc']}",
+               arc["ratio"]) for arc in arcs]
+    for name, key, ratio in parts:
+        error = f"{ratio:.2f} of the bound"
+        key_text = key.removeprefix("NAME")
+        if not any(row.split() and row.split()[0].endswith(key_text) and error in row for row in rows):
+            print(f"error: {name} at {summary['corner']} missed validation ({error}) and has no pending "
+                  f"row {key} giving that error")
             status = 1
     return status
 

@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline, RectBivariateSpline
 
 from . import cells as logic
-from .characterise import Point, off_grid_pairs, staggered
+from .characterise import Point, off_grid, off_grid_pairs, staggered
 
 
 class FitError(Exception):
@@ -249,6 +249,133 @@ class HiddenGroup:
         per_state = [self.state_values(store, event, slews) for event in self.states]
         return {name: np.mean([s[name] for s in per_state], axis=0) for name in ("rise_power", "fall_power")}
 
+
+
+@dataclass
+class ThreeStateGroup:
+    """The enable and disable arcs of a three-state output from the pin that turns it off and on,
+    and the energy of each side state.
+
+    Each state is one level that the output is driven to. Its enable edge (the pin falling) runs
+    with the output starting at the other rail and only the load on it, which gives the enable
+    delay, slew and energy; its disable edge (the pin rising) runs in the same run, which gives the
+    disable energy. The disable delay comes from a run of its own with the output held at
+    mid-rail, and depends on the slew only.
+    """
+
+    cell: str
+    pin: str
+    output: str
+    states: list
+    slews: np.ndarray
+    loads: np.ndarray
+    extra_slews: list = field(default_factory=list)
+    extra_loads: list = field(default_factory=list)
+    # false once the disable arc missed validation and is left out of the written library
+    disable_kept: bool = True
+
+    def level(self, event):
+        return dict(event.released)[self.output]
+
+    def disable_name(self, event):
+        """Liberty's delay table of a state's disable: cell_rise is 0 to Z, cell_fall 1 to Z."""
+        return "cell_fall" if self.level(event) else "cell_rise"
+
+    def train_slews(self):
+        return training_axis(self.slews, self.extra_slews)
+
+    def train_loads(self):
+        return training_axis(self.loads, self.extra_loads)
+
+    def point(self, event, slew, load):
+        return Point("three_state", self.cell, event, self.output, float(slew), float(load))
+
+    def disable_point(self, event, slew):
+        # the source holds the output, so the load plays no part; the smallest is on it
+        return Point("disable", self.cell, event, self.output, float(slew), float(self.loads[0]))
+
+    def training_points(self):
+        return ([self.point(e, s, l) for e in self.states for s in self.train_slews() for l in self.train_loads()]
+                + [self.disable_point(e, s) for e in self.states for s in self.train_slews()])
+
+    def published_points(self):
+        return ([self.point(e, s, l) for e in self.states for s in self.slews for l in self.loads]
+                + [self.disable_point(e, s) for e in self.states for s in self.slews])
+
+    def off_grid_points(self):
+        return ([self.point(e, s, l) for e in self.states for s, l in off_grid_pairs(self.slews, self.loads)]
+                + [self.disable_point(e, s) for e in self.states for s in off_grid(self.slews)])
+
+    def state_values(self, store, event, slews, loads, vdd):
+        """Enable delay, slew and residual, and disable supply energy, of one state over the points."""
+        rises = self.level(event)
+        out = {name: np.zeros((len(slews), len(loads))) for name in ("delay", "transition", "residual",
+                                                                      "enable_supply", "disable")}
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                measure = store[self.point(event, slew, load).key()]
+                out["delay"][i, j] = measure["delay_b"]
+                out["transition"][i, j] = measure["slew_b"]
+                out["enable_supply"][i, j] = measure["supply_b"]
+                out["residual"][i, j] = residual(measure["supply_b"], load, vdd, rises)
+                out["disable"][i, j] = measure["supply_a"]
+        return out
+
+    def disable_delays(self, store, event, slews):
+        return np.asarray([store[self.disable_point(event, slew).key()]["delay_a"] for slew in slews])
+
+    def state_tables(self, event, values, loads, vdd):
+        """Liberty's names for one state's enable and power tables: the enable edge is the direction
+        that the output moves, and the disable edge takes the other power table."""
+        rises = self.level(event)
+        on, off = ("rise", "fall") if rises else ("fall", "rise")
+        internal = values["residual"] + load_term(np.asarray(loads)[None, :], vdd, rises)
+        return {"enable": {f"cell_{on}": values["delay"], f"{on}_transition": values["transition"]},
+                "power": {f"{on}_power": internal, f"{off}_power": values["disable"]},
+                "supply": {f"{on}_power": values["enable_supply"], f"{off}_power": values["disable"]}}
+
+    def tables(self, store, vdd):
+        """Published tables from the fits, keyed as direct_tables keys them."""
+        train_s, train_l = self.train_slews(), self.train_loads()
+        out = {"enable": {}, "disable": {}, "power": {}, "supply": {}}
+        for event in self.states:
+            train = self.state_values(store, event, train_s, train_l, vdd)
+            fitted = {name: fit_surface(train_s, train_l, values, self.slews, self.loads)
+                      for name, values in train.items()}
+            named = self.state_tables(event, fitted, self.loads, vdd)
+            out["enable"].update(named["enable"])
+            out["disable"][self.disable_name(event)] = fit_curve(train_s, self.disable_delays(store, event, train_s),
+                                                              self.slews)
+            out["power"][event.side] = named["power"]
+            out["supply"][event.side] = named["supply"]
+        return out
+
+    def direct_tables(self, store, vdd, slews=None, loads=None, energy=True):
+        """The same tables from direct runs at the given points; timing only where energy is false."""
+        slews = self.slews if slews is None else slews
+        loads = self.loads if loads is None else loads
+        out = {"enable": {}, "disable": {}, "power": {}, "supply": {}}
+        for event in self.states:
+            named = self.state_tables(event, self.state_values(store, event, slews, loads, vdd), loads, vdd)
+            out["enable"].update(named["enable"])
+            out["disable"][self.disable_name(event)] = self.disable_delays(store, event, slews)
+            if energy:
+                out["power"][event.side] = named["power"]
+                out["supply"][event.side] = named["supply"]
+        return out
+
+    def disable_direct(self, store, slews):
+        """The disable delays alone at the given slews."""
+        return {self.disable_name(event): self.disable_delays(store, event, slews) for event in self.states}
+
+
+def three_state_groups(cell, events, slews, loads):
+    groups = {}
+    for event in events:
+        for output, _ in event.released:
+            groups.setdefault((event.pin, output), []).append(event)
+    return [ThreeStateGroup(cell.name, pin, output, states, np.asarray(slews), np.asarray(loads))
+            for (pin, output), states in groups.items()]
 
 
 def arc_groups(cell, events, slews, loads):

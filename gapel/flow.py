@@ -24,6 +24,10 @@ def take_written_index(models, path):
             table = validate.find_table(tables, name, group.output, group.pin, "timing", "cell_rise")
             group.slews = np.asarray(table.index_1, dtype=float)
             group.loads = np.asarray(table.index_2, dtype=float)
+        for group in model.three_state_groups:
+            table = validate.find_table(tables, name, group.output, group.pin, "three_state_enable", "cell_rise")
+            group.slews = np.asarray(table.index_1, dtype=float)
+            group.loads = np.asarray(table.index_2, dtype=float)
         for group in model.hidden_groups:
             table = validate.find_table(tables, name, group.pin, "", "internal_power", "rise_power")
             group.slews = np.asarray(table.index_1, dtype=float)
@@ -87,6 +91,21 @@ def refine(models, misses):
                 group.slews = np.sort(np.append(group.slews, slew))
                 group.loads = np.sort(np.append(group.loads, load))
                 changed = True
+        for group in model.three_state_groups:
+            mine = [r for r in misses if (r.cell, r.pin, r.related) == (model.cell.full_name, group.output, group.pin)]
+            for record in mine:
+                if record.kind == "published":
+                    changed |= add_lines(group.extra_slews, group.slews, record.slew)
+                    if not np.isnan(record.load):
+                        changed |= add_lines(group.extra_loads, group.loads, record.load)
+            off = [r for r in mine if r.kind == "off_grid"]
+            if off:
+                # a disable delay's miss has no load, and adds a published slew only
+                record = max(off, key=lambda r: r.ratio)
+                group.slews = np.sort(np.append(group.slews, midpoint(group.slews, record.slew)))
+                if not np.isnan(record.load):
+                    group.loads = np.sort(np.append(group.loads, midpoint(group.loads, record.load)))
+                changed = True
         for group in model.hidden_groups:
             for record in misses:
                 if (record.cell, record.pin, record.related) == (model.cell.full_name, group.pin, ""):
@@ -95,6 +114,20 @@ def refine(models, misses):
 
 
 # the corner
+
+def left_out_arcs(models, misses):
+    """Mark each three-state disable arc with a miss as left out; {(cell, arc): (worst ratio, records)}."""
+    out = {}
+    for model in models:
+        for group in model.three_state_groups:
+            found = [r for r in misses if r.timing_type == "three_state_disable"
+                     and (r.cell, r.pin, r.related) == (model.cell.full_name, group.output, group.pin)]
+            if found:
+                group.disable_kept = False
+                out[(model.cell.full_name, f"three_state_disable/{group.pin}->{group.output}")] = (
+                    max(r.ratio for r in found), found)
+    return out
+
 
 def write_corner(spec, corner_name, build, netlists):
     """Write the Liberty file and notes again from the stored measurements, with no simulation."""
@@ -236,9 +269,13 @@ def checked_corner(spec, corner, names, build, pool, netlists, unchecked):
     # history runs change no table, so they run once after the last round
     checked = history_runs(models, pool, store, f"{corner.name} history")
 
+    # a disable arc that misses is left out alone, since no timed path runs through it; any
+    # other miss leaves its cell out
+    arcs = left_out_arcs(models, misses)
+    misses = [r for r in misses if r.timing_type != "three_state_disable"]
     left_out = sorted({r.cell for r in misses})
     kept = [model for model in models if model.cell.full_name not in left_out]
-    if left_out and kept:
+    if (left_out or arcs) and kept:
         path, notes_path, _ = liberty.write_library(spec, corner, kept, store, folder, "unchecked")
         records = validate.validate(path, spec.header, kept, store, corner.vdd)
     elif left_out:
@@ -246,10 +283,12 @@ def checked_corner(spec, corner, names, build, pool, netlists, unchecked):
     validate.write_records(records, report / "validation.csv")
     with open(report / "left_out.csv", "w", newline="") as handle:
         out = csv.writer(handle)
-        out.writerow(["cell", "corner", "worst_ratio", "table", "slew", "load", "table_value", "direct"])
-        for cell in left_out:
-            record = max((r for r in misses if r.cell == cell), key=lambda r: r.ratio)
-            out.writerow([cell, corner.name, f"{record.ratio:.3f}", record.table, f"{record.slew:.6g}",
+        out.writerow(["cell", "arc", "corner", "worst_ratio", "table", "slew", "load", "table_value", "direct"])
+        parts = [(cell, "", [r for r in misses if r.cell == cell]) for cell in left_out]
+        parts += [(cell, arc, found) for (cell, arc), (_, found) in sorted(arcs.items())]
+        for cell, arc, found in parts:
+            record = max(found, key=lambda r: r.ratio)
+            out.writerow([cell, arc, corner.name, f"{record.ratio:.3f}", record.table, f"{record.slew:.6g}",
                           f"{record.load:.6g}", f"{record.table_value:.6g}", f"{record.direct:.6g}"])
     stored.save_store(store, report / "measurements.json")
     stored.save_grids(models, report / "grids.json")
@@ -257,6 +296,8 @@ def checked_corner(spec, corner, names, build, pool, netlists, unchecked):
     worst_miss = {cell: max(r.ratio for r in misses if r.cell == cell) for cell in left_out}
     summary = {"corner": corner.name, "cells": [m.cell.full_name for m in models], "left_out": left_out,
                "left_out_ratio": worst_miss,
+               "left_out_arcs": [{"cell": cell, "arc": arc, "ratio": ratio} for (cell, arc), (ratio, _) in
+                                 sorted(arcs.items())],
                "rounds": history, "runs": len(store), "history_points": len(checked),
                "settle_doublings": doublings,
                "worst": {f"{family}/{kind}": {"ratio": r.ratio, "table": r.table, "cell": r.cell,

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import cells as logic
 from . import fit
 from . import notes as notes_module
 
@@ -88,6 +89,12 @@ class Writer:
             lines.append(f"{pad}    values({separator.join(rows)});")
         lines.append(f"{pad}}}")
         return lines
+
+    @staticmethod
+    def scalar(group, value, indent):
+        """A table with no index, on Liberty's own scalar template."""
+        pad = " " * indent
+        return [f'{pad}{group} ("scalar") {{', f'{pad}    values("{number(value)}");', f"{pad}}}"]
 
     def add_cell(self, lines):
         self.cells.append(lines)
@@ -174,14 +181,16 @@ class CellWriter:
         self.to_ff = header.cap_unit / 1e-15
 
     def note(self, cell, pin, related, name, slew, load, entry, supply, c_in, output_pin, output_rises,
-             second=False):
-        load_ff = 0.0 if np.isnan(load) else load * self.to_ff
+             second=False, when=""):
+        """A note for a negative entry. An entry with no load term (an input pin's, or a three-state
+        output's disable) is judged with output_pin false."""
+        load_ff = 0.0 if np.isnan(load) or not output_pin else load * self.to_ff
         reason = notes_module.reason_for(entry * self.to_fj, supply * self.to_fj, load_ff, c_in * self.to_ff,
                                          self.vdd, output_pin, output_rises, second)
         if reason:
             self.notes.append(notes_module.Note(cell, pin, related, name, float(slew), float(load),
                                                 entry * self.to_fj, supply * self.to_fj, c_in * self.to_ff,
-                                                reason))
+                                                reason, when))
 
     def input_pin(self, model, store, pin, caps):
         cell = model.cell
@@ -204,7 +213,7 @@ class CellWriter:
                 lines += self.writer.table(name, "power_inputs", Table(group.slews, None, tables[name]), 12)
                 for i, slew in enumerate(group.slews):
                     self.note(cell.full_name, pin, "", name, slew, float("nan"), tables[name][i],
-                              direct[name][i], c_in, False, False)
+                              direct[name][i], c_in, False, False, when=when)
             lines.append("        }")
         return lines + ["    }"]
 
@@ -214,9 +223,17 @@ class CellWriter:
         # the characterised range is the limit
         largest = max(float(group.loads[-1]) for group in model.arc_groups if group.output == out)
         lines = [f'    pin ("{out}") {{', '        direction : "output";',
-                 f"        max_capacitance : {number(largest)};",
-                 f'        function : "{liberty_function(function)}";',
-                 '        related_ground_pin : "VGND";', '        related_power_pin : "VPWR";']
+                 f"        max_capacitance : {number(largest)};"]
+        # a three-state output's own capacitance, measured with its driver off
+        if out in caps:
+            lines += [f"        capacitance : {number(caps[out]['capacitance'])};",
+                      f"        rise_capacitance : {number(caps[out]['rise_capacitance'])};",
+                      f"        fall_capacitance : {number(caps[out]['fall_capacitance'])};"]
+        lines.append(f'        function : "{liberty_function(function)}";')
+        three_state = model.characteriser.spec.cells[cell.name].get("three_state", {})
+        if out in three_state:
+            lines.append(f'        three_state : "{liberty_function(three_state[out])}";')
+        lines += ['        related_ground_pin : "VGND";', '        related_power_pin : "VPWR";']
         for group in model.arc_groups:
             if group.output != out:
                 continue
@@ -224,7 +241,62 @@ class CellWriter:
                 lines += self.arc(model, store, group, caps)
             except (LibertyError, fit.FitError) as error:
                 raise LibertyError(f"arc from {group.pin}: {error}") from error
+        for group in model.three_state_groups:
+            if group.output != out:
+                continue
+            try:
+                lines += self.three_state(model, store, group, caps)
+            except (LibertyError, fit.FitError) as error:
+                raise LibertyError(f"three-state arcs from {group.pin}: {error}") from error
         return lines + ["    }"]
+
+    def three_state(self, model, store, group, caps):
+        """One internal_power group for each side state, then the enable and disable timing groups.
+
+        A state's enable entry books half of C*VDD^2 as an arc's does, and its disable entry, whose
+        edge moves no load, is the supply energy alone. The disable's transition is no measured
+        figure, since the output stops being driven, and is written as the kit writes it, a scalar 0.
+        A disable arc that missed validation is left out.
+        """
+        cell, out = model.cell, group.output
+        tables = group.tables(store, self.vdd)
+        direct = group.direct_tables(store, self.vdd)
+        others = [pin for pin in cell.inputs if pin != group.pin]
+        lines = []
+        for event in group.states:
+            when = logic.condition([event.side], others)
+            lines += ["        internal_power () {", f'            related_pin : "{group.pin}";']
+            if when:
+                lines.append(f'            when : "{when}";')
+            level = group.level(event)
+            for name in ("rise_power", "fall_power"):
+                rises = name == "rise_power"
+                enable = rises == level
+                values = tables["power"][event.side][name]
+                lines += self.writer.table(name, "power_outputs", Table(group.slews, group.loads, values), 12)
+                # the enable edge is the pin falling, the disable edge the pin rising
+                c_in = caps[group.pin]["fall_capacitance" if enable else "rise_capacitance"]
+                supply = direct["supply"][event.side][name]
+                for i, slew in enumerate(group.slews):
+                    for j, load in enumerate(group.loads):
+                        self.note(cell.full_name, out, group.pin, name, slew, load, values[i, j], supply[i, j], c_in,
+                                  enable, rises, when=when)
+            lines.append("        }")
+        lines += ["        timing () {", f'            related_pin : "{group.pin}";',
+                  '            timing_sense : "negative_unate";', '            timing_type : "three_state_enable";']
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            lines += self.writer.table(name, "delay", Table(group.slews, group.loads, tables["enable"][name]), 12)
+        lines.append("        }")
+        if not group.disable_kept:
+            return lines
+        lines += ["        timing () {", f'            related_pin : "{group.pin}";',
+                  '            timing_sense : "positive_unate";', '            timing_type : "three_state_disable";']
+        for name in ("cell_rise", "cell_fall"):
+            lines += self.writer.table(name, "delay", Table(group.slews, None, tables["disable"][name]), 12)
+        for name in ("rise_transition", "fall_transition"):
+            lines += self.writer.scalar(name, 0.0, 12)
+        lines.append("        }")
+        return lines
 
     def arc(self, model, store, group, caps):
         """Power and timing groups of one arc."""
@@ -249,7 +321,7 @@ class CellWriter:
             for i, slew in enumerate(group.slews):
                 for j, load in enumerate(group.loads):
                     self.note(cell.full_name, out, group.pin, name, slew, load, tables[name][i, j],
-                              supply[i, j], c_in, True, rises, group.second)
+                              supply[i, j], c_in, True, rises, group.second, when)
         lines.append("        }")
         lines += ["        timing () {", f'            related_pin : "{group.pin}";',
                   f'            timing_sense : "{group.sense}";', '            timing_type : "combinational";']
@@ -345,8 +417,13 @@ def _array(group, name):
 
 def _table(group):
     if group.get("index_1") is None:
-        raise LibertyError(f"table {group.group_name} ({_name(group)}) has no index_1; "
-                           "a scalar table is not read")
+        if _name(group) == "scalar":
+            values = _array(group, "values").ravel()
+            if values.shape != (1,):
+                raise LibertyError(f"scalar table {group.group_name} has {values.size} values")
+            return Table(np.zeros(0), None, values)
+        raise LibertyError(f"table {group.group_name} ({_name(group)}) has no index_1 and is not on the "
+                           "scalar template")
     index_1 = _array(group, "index_1").ravel()
     index_2 = _array(group, "index_2").ravel() if group.get("index_2") is not None else None
     values = _array(group, "values")
@@ -369,8 +446,18 @@ def _read_table(group, source, cell, pin, related):
         raise LibertyError(f"{where}cell {cell}, pin {pin}{arc}: {error}") from error
 
 
+def timing_kind(timing):
+    """The group kind of a timing group: timing for a combinational arc, else its timing_type."""
+    timing_type = _text(timing.get("timing_type"))
+    return "timing" if timing_type in ("", "combinational") else timing_type
+
+
 def tables(library, source=""):
-    """Every table, keyed by (cell, pin, related_pin, group kind, table name, when)."""
+    """Every table, keyed by (cell, pin, related_pin, group kind, table name, when).
+
+    The group kind is internal_power, timing for a combinational arc, or the timing_type of any
+    other timing group (three_state_enable, three_state_disable).
+    """
     out = {}
     for cell in library.get_groups("cell"):
         cell_name = _name(cell)
@@ -379,11 +466,15 @@ def tables(library, source=""):
             for timing in pin.get_groups("timing"):
                 related = _text(timing.get("related_pin"))
                 when = _text(timing.get("when"))
+                kind = timing_kind(timing)
                 for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                     group = timing.get_groups(table)
                     if group:
-                        out[(cell_name, pin_name, related, "timing", table, when)] = _read_table(
-                            group[0], source, cell_name, pin_name, related)
+                        key = (cell_name, pin_name, related, kind, table, when)
+                        if key in out:
+                            raise LibertyError(f"{source or 'library'}: cell {cell_name}, pin {pin_name} has two "
+                                               f"{kind} groups from {related or 'no pin'} with {table}")
+                        out[key] = _read_table(group[0], source, cell_name, pin_name, related)
             for power in pin.get_groups("internal_power"):
                 related = _text(power.get("related_pin"))
                 when = _text(power.get("when"))
@@ -404,8 +495,21 @@ def pin_attributes(library):
                 if pin.get(name) is not None:
                     attributes[name] = float(pin.get(name))
             attributes["direction"] = _text(pin.get("direction"))
+            for name in ("function", "three_state"):
+                attributes[name] = _text(pin.get(name))
             out[(_name(cell), _name(pin))] = attributes
     return out
+
+
+def linear(table, x):
+    """Linear interpolation of a one-axis table, extrapolating linearly past its ends."""
+    if table.index_2 is not None or len(table.index_1) < 2:
+        raise LibertyError("linear interpolation needs a one-axis table of two points or more")
+    index = table.index_1
+    position = int(np.clip(np.searchsorted(index, x) - 1, 0, len(index) - 2))
+    low, high = index[position], index[position + 1]
+    u = (x - low) / (high - low)
+    return (1 - u) * table.values[position] + u * table.values[position + 1]
 
 
 def bilinear(table, x, y):

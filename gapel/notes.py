@@ -13,7 +13,8 @@ REASONS = ("split", "gate return", "second output")
 SECOND_SLACK_FJ = 0.5
 # decimals of the C_in column
 C_IN_DIGITS = 4
-COLUMNS = ["cell", "pin", "related_pin", "table", "slew", "load", "entry_fJ", "supply_fJ", "c_in_fF", "reason"]
+COLUMNS = ["cell", "pin", "related_pin", "when", "table", "slew", "load", "entry_fJ", "supply_fJ", "c_in_fF",
+           "reason"]
 
 
 class NotesError(Exception):
@@ -34,14 +35,15 @@ class Note:
     supply_fj: float
     c_in_ff: float
     reason: str
+    when: str = ""      # the group's, which tells apart groups of one pin and related pin
 
     def key(self):
-        return note_key(self.cell, self.pin, self.related, self.table, self.slew, self.load)
+        return note_key(self.cell, self.pin, self.related, self.table, self.slew, self.load, self.when)
 
 
-def note_key(cell, pin, related, table, slew, load):
+def note_key(cell, pin, related, table, slew, load, when=""):
     load = "" if load is None or math.isnan(load) else round(load, 9)
-    return (cell, pin, related, table, round(slew, 6), load)
+    return (cell, pin, related, when, table, round(slew, 6), load)
 
 
 def beyond_load(supply_fj, load_ff, vdd, output_rises):
@@ -88,7 +90,7 @@ def write(notes, path):
         writer = csv.writer(handle)
         writer.writerow(COLUMNS)
         for note in notes:
-            writer.writerow([note.cell, note.pin, note.related, note.table, number(note.slew),
+            writer.writerow([note.cell, note.pin, note.related, note.when, note.table, number(note.slew),
                              "" if math.isnan(note.load) else number(note.load), f"{note.entry_fj:.4f}",
                              f"{note.supply_fj:.4f}", f"{note.c_in_ff:.{C_IN_DIGITS}f}", note.reason])
 
@@ -107,7 +109,7 @@ def read(path):
             try:
                 note = Note(row["cell"], row["pin"], row["related_pin"], row["table"], float(row["slew"]),
                             float(row["load"]) if row["load"] else float("nan"), float(row["entry_fJ"]),
-                            float(row["supply_fJ"]), float(row["c_in_fF"]), row["reason"])
+                            float(row["supply_fJ"]), float(row["c_in_fF"]), row["reason"], row["when"])
             except (TypeError, ValueError) as error:
                 raise NotesError(f"{path}:{line}: {error}") from error
             notes[note.key()] = note

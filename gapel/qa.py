@@ -1,6 +1,7 @@
 """QA rules on a written Liberty file, its notes and the measurements of the run that wrote it."""
 
 import csv
+import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -76,6 +77,35 @@ class Written:
         return sorted({(key[2], key[5]) for key in self.tables if key[:2] == (cell, pin) and key[3] == kind})
 
 
+def three_state_tables(written, cell, pin, related, when):
+    """(enable table, disable table) of a power group of a three-state output, or None for any other.
+
+    A group is a three-state one when its related pin is in the pin's three_state condition. Its
+    `when` must fix the level that the output is driven to: the enable edge is the one towards
+    that level, and the disable edge takes the other table (fall_power from 1, rise_power from 0).
+    """
+    attributes = written.pins.get((cell, pin), {})
+    condition = attributes.get("three_state", "")
+    if not condition:
+        return None
+    try:
+        if related not in logic.pins_of(logic.parse_function(condition)):
+            return None
+        function = logic.parse_function(attributes.get("function", ""))
+        pins = sorted(logic.pins_of(function) | (logic.pins_of(logic.parse_function(when)) if when else set()))
+        levels = set()
+        for bits in itertools.product((False, True), repeat=len(pins)):
+            values = dict(zip(pins, bits))
+            if logic.covers(when, values):
+                levels.add(logic.evaluate(function, values))
+    except logic.LogicError as error:
+        raise QAError(f"{written.path}: {cell} {pin} from {related} when \"{when}\": {error}") from error
+    if len(levels) != 1:
+        raise QAError(f"{written.path}: {cell} {pin} from {related}: the group's when \"{when}\" does not fix the "
+                      f"level that {pin} is driven to, so its enable and disable tables cannot be told apart")
+    return ("rise_power", "fall_power") if levels.pop() else ("fall_power", "rise_power")
+
+
 def read_written(path):
     path = Path(path)
     try:
@@ -113,7 +143,7 @@ class Runs:
         self.cap_ff = header.cap_unit / 1e-15
         self.runs = {}
         for key, values in store.items():
-            if key[0] in ("arc", "hidden"):
+            if key[0] in ("arc", "hidden", "three_state"):
                 self.runs.setdefault(key[:4], []).append((key[4], key[5], values))
 
     def of(self, kind, cell, event, output=""):
@@ -195,7 +225,7 @@ def negative_findings(written, notes, seconds=frozenset()):
             slew = float(table.index_1[position[0]])
             load = float(table.index_2[position[1]]) if table.index_2 is not None else float("nan")
             entry = value * written.to_fj
-            note = notes.get(notes_module.note_key(cell, pin, related, name, slew, load))
+            note = notes.get(notes_module.note_key(cell, pin, related, name, slew, load, when))
             edge = name.split("_")[0]
 
             def finding(detail, supply=float("nan")):
@@ -210,9 +240,12 @@ def negative_findings(written, notes, seconds=frozenset()):
             elif note.reason not in notes_module.REASONS:
                 findings.append(finding(f"no reason (the note says '{note.reason}')", note.supply_fj))
             else:
-                load_ff = 0.0 if np.isnan(load) else load * written.header.cap_unit / 1e-15
+                # a three-state output's disable entry moves no load, so it is judged as an input's
+                tables = three_state_tables(written, cell, pin, related, when) if output_pin else None
+                moves_load = output_pin and (tables is None or name == tables[0])
+                load_ff = 0.0 if np.isnan(load) or not moves_load else load * written.header.cap_unit / 1e-15
                 if not notes_module.holds(note.reason, note.supply_fj, load_ff, note.c_in_ff, written.vdd,
-                                          output_pin, edge == "rise", (cell, pin, related) in seconds):
+                                          moves_load, edge == "rise", (cell, pin, related) in seconds):
                     findings.append(finding(f"reason '{note.reason}' does not hold for supply {note.supply_fj:.3f} "
                                             f"fJ and C_in {note.c_in_ff:.3f} fF", note.supply_fj))
     return findings
@@ -243,6 +276,17 @@ def input_edge(models, note):
     for model in models:
         if model.cell.full_name != note.cell:
             continue
+        for group in model.three_state_groups:
+            if (group.output, group.pin) != (note.pin, note.related):
+                continue
+            others = [pin for pin in model.cell.inputs if pin != group.pin]
+            for event in group.states:
+                if logic.condition([event.side], others) == note.when:
+                    enable = "rise_power" if group.level(event) else "fall_power"
+                    # the pin falls to turn the output on and rises to turn it off
+                    return "fall" if note.table == enable else "rise"
+            raise QAError(f"a note names {note.cell} {note.pin} from {note.related} when \"{note.when}\", "
+                          f"which is no state of its three-state arcs")
         for group in model.arc_groups:
             if (group.output, group.pin) == (note.pin, note.related):
                 if group.sense == "non_unate":
@@ -303,6 +347,10 @@ def slope_findings(written):
         rises = name == "rise_power"
         slope = load_slope(table, written.header)
         own, other = (half, -half) if rises else (-half, half)
+        # a three-state group's disable edge moves no load, and its enable edge is told from it
+        tables = three_state_tables(written, cell, pin, related, when)
+        if tables is not None:
+            own, other = (own, 0.0) if name == tables[0] else (0.0, -own)
         if nearer_other(slope, own, other):
             findings.append(Finding(
                 "rise_fall_swapped", "error", cell, pin, related, "rise" if rises else "fall", when,
@@ -384,6 +432,9 @@ def uncovered_findings(models, written, runs):
                     float("nan"), energy, "fJ", run_label("hidden", cell.name, event, "", slew),
                     f"no internal_power group on {event.pin} covers this hidden state"))
                 continue
+            if event.kind == "three_state":
+                findings += uncovered_three_state(model, event, written, runs)
+                continue
             for output, _ in event.outputs:
                 for kind in ("internal_power", "timing"):
                     groups = [(related, when) for related, when in written.groups(cell.full_name, output, kind)
@@ -396,6 +447,28 @@ def uncovered_findings(models, written, runs):
                         "uncovered_when", "error", cell.full_name, output, event.pin, "rise", condition(event),
                         slew, load, energy, "fJ", run_label("arc", cell.name, event, output, slew, load),
                         f"no {kind} group of {output} related to {event.pin} covers this state"))
+    return findings
+
+
+def uncovered_three_state(model, event, written, runs):
+    """A three-state event must lie under a power group of each output that it turns off and on, and
+    under its enable and disable timing groups (the disable one unless it was left out)."""
+    cell = model.cell
+    findings = []
+    for output, _ in event.released:
+        kept = all(group.disable_kept for group in model.three_state_groups
+                   if (group.pin, group.output) == (event.pin, output))
+        kinds = ["internal_power", "three_state_enable"] + (["three_state_disable"] if kept else [])
+        for kind in kinds:
+            groups = [when for related, when in written.groups(cell.full_name, output, kind) if related == event.pin]
+            if any(covered(when, event) for when in groups):
+                continue
+            found = runs.of("three_state", cell.name, event, output)
+            slew, load, values = max(found, key=lambda run: abs(run[2]["supply_b"]))
+            findings.append(Finding(
+                "uncovered_when", "error", cell.full_name, output, event.pin, "fall", condition(event), slew, load,
+                values["supply_b"] * runs.to_fj, "fJ", run_label("three_state", cell.name, event, output, slew, load),
+                f"no {kind} group of {output} related to {event.pin} covers this state"))
     return findings
 
 

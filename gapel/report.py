@@ -16,8 +16,8 @@ import numpy as np  # noqa: E402
 POWER_COLUMNS = ["cell", "pin", "related_pin", "table", "when", "slew_ns", "load_pf", "ours_fj", "kit_fj",
                  "error_pct"]
 REFERENCE_COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
-VALIDATION_COLUMNS = ["cell", "pin", "related_pin", "table", "point", "slew", "load", "other_load", "table_value",
-                      "direct", "bound", "ratio", "ok"]
+VALIDATION_COLUMNS = ["cell", "pin", "related_pin", "timing_type", "when", "table", "point", "slew", "load",
+                      "other_load", "table_value", "direct", "bound", "ratio", "ok"]
 
 LOAD_COLUMNS = ("load", "load_pf")
 

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import cells as cells_module
+
 
 class SpecError(Exception):
     pass
@@ -249,6 +251,10 @@ def load(path, ci_grid=False):
                 raise SpecError(f"{path}: cell {name} has outputs {', '.join(outputs)} and its first_output, "
                                 f"the output that carries the whole energy of an edge that moves more than "
                                 f"one, is missing or not one of them")
+            try:
+                cells_module.three_state_conditions(name, cell)
+            except cells_module.LogicError as error:
+                raise SpecError(f"{path}: {error}") from error
         simulation = data["simulation"]
         for key in SIMULATION_KEYS + tuple(SIMULATION_RANGES):
             value = simulation.get(key)

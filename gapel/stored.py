@@ -8,7 +8,8 @@ import numpy as np
 
 from . import cells as logic
 from . import fit, section
-from .characterise import Characteriser, capacitance_points, history_points, leakage_points, sum_points
+from .characterise import (Characteriser, capacitance_points, history_points, leakage_points,
+                           output_capacitance_points, sum_points)
 
 
 class StoredError(Exception):
@@ -26,11 +27,12 @@ class CellModel:
     leakage: list
     history: list
     sums: list = field(default_factory=list)
+    three_state_groups: list = field(default_factory=list)
 
     def direct_points(self):
         """The points that validation compares the written tables with."""
         out = []
-        for group in self.arc_groups:
+        for group in self.arc_groups + self.three_state_groups:
             out += group.published_points() + group.off_grid_points()
         for group in self.hidden_groups:
             out += group.published_points()
@@ -38,7 +40,7 @@ class CellModel:
 
     def points(self):
         out = []
-        for group in self.arc_groups:
+        for group in self.arc_groups + self.three_state_groups:
             out += group.training_points() + group.published_points() + group.off_grid_points()
         for group in self.hidden_groups:
             out += group.training_points() + group.published_points()
@@ -65,10 +67,12 @@ def build_models(spec, corner, names, netlists, build=None):
             cell, characteriser, events,
             fit.arc_groups(cell, events, slews, loads),
             fit.hidden_groups(cell, events, slews, loads[0]),
-            capacitance_points(cell, events, spec.simulation["capacitance_slew"], loads[0]),
+            capacitance_points(cell, events, spec.simulation["capacitance_slew"], loads[0])
+            + output_capacitance_points(cell, spec.simulation["capacitance_slew"]),
             leakage_points(cell),
             history_points(cell, events, slews, loads),
-            sum_points(cell, events, slews, loads)))
+            sum_points(cell, events, slews, loads),
+            fit.three_state_groups(cell, events, slews, loads)))
 
     # the cut reads the netlist of every cell in the spec, so the named cells are checked first
     if build is not None:
@@ -123,6 +127,11 @@ def save_grids(models, path):
                          "slews": list(map(float, group.slews)), "loads": list(map(float, group.loads)),
                          "extra_slews": list(map(float, group.extra_slews)),
                          "extra_loads": list(map(float, group.extra_loads))})
+        for group in model.three_state_groups:
+            rows.append({"cell": model.cell.name, "kind": "three_state", "pin": group.pin, "output": group.output,
+                         "slews": list(map(float, group.slews)), "loads": list(map(float, group.loads)),
+                         "extra_slews": list(map(float, group.extra_slews)),
+                         "extra_loads": list(map(float, group.extra_loads)), "disable_kept": group.disable_kept})
         for group in model.hidden_groups:
             rows.append({"cell": model.cell.name, "kind": "hidden", "pin": group.pin, "output": "",
                          "slews": list(map(float, group.slews)), "extra_slews": list(map(float, group.extra_slews))})
@@ -139,6 +148,7 @@ def restore_grids(models, path):
         raise StoredError(f"{path}: cannot read the grids: {error}") from error
     for model in models:
         groups = [("arc", group.pin, group.output, group) for group in model.arc_groups]
+        groups += [("three_state", group.pin, group.output, group) for group in model.three_state_groups]
         groups += [("hidden", group.pin, "", group) for group in model.hidden_groups]
         for kind, pin, output, group in groups:
             row = rows.get((model.cell.name, kind, pin, output))
@@ -147,9 +157,13 @@ def restore_grids(models, path):
             try:
                 group.slews = np.asarray(row["slews"], dtype=float)
                 group.extra_slews = list(row["extra_slews"])
-                if kind == "arc":
+                if kind in ("arc", "three_state"):
                     group.loads = np.asarray(row["loads"], dtype=float)
                     group.extra_loads = list(row["extra_loads"])
+                if kind == "three_state":
+                    if not isinstance(row["disable_kept"], bool):
+                        raise TypeError(f"disable_kept is {row['disable_kept']!r}, not true or false")
+                    group.disable_kept = row["disable_kept"]
             except (ValueError, KeyError, TypeError) as error:
                 raise StoredError(f"{path}: cannot read the grid of {model.cell.name} {kind} {pin} "
                                   f"{output}: {error}".replace("  ", " ")) from error

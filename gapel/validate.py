@@ -6,8 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+from . import cells as logic
 from . import liberty
-from .characterise import MeasurementError, off_grid_pairs
+from .characterise import MeasurementError, off_grid, off_grid_pairs
 
 ENERGY_PCT = 3.0
 ENERGY_FLOOR_J = 0.5e-15
@@ -44,9 +45,13 @@ class Record:
     direct: float
     bound: float
     other_load: float = float("nan")    # the second output's load of a sum record
+    timing_type: str = ""               # of a timing table that is no combinational arc
+    when: str = ""                      # of a power table of a three-state output's state
 
     def where(self):
         """The point as messages give it, with the second output's load of a sum record."""
+        if np.isnan(self.load):
+            return f"{self.slew:.4g} ns"
         loads = f"{self.load:.4g} pF" if np.isnan(self.other_load) else f"{self.load:.4g} pF and {self.other_load:.4g} pF"
         return f"{self.slew:.4g} ns, {loads}"
 
@@ -189,6 +194,89 @@ def validate_sums(tables, header, model, store, vdd):
     return records
 
 
+def validate_three_state(tables, header, full_name, group, store, vdd):
+    """The enable, disable and power tables of a three-state output against direct runs.
+
+    The enable tables and the power tables of each state are compared at every published point
+    and the enable tables also off the grid, as an arc's are. The disable delays, which depend
+    on the slew alone, are compared at the published slews and a third of the way into each
+    interval of the slew index, unless the disable arc was left out.
+    """
+    records = []
+    arc = f"{full_name} {group.pin}->{group.output}"
+    cell_inputs = [pin for pin, _ in group.states[0].side] + [group.pin]
+
+    def read(kind, name, when=""):
+        matches = [table for key, table in tables.items()
+                   if key == (full_name, group.output, group.pin, kind, name, when)]
+        if len(matches) != 1:
+            raise ValidationError(f"{arc}: expected one {kind} {name} table"
+                                  + (f" when {when}" if when else "") + f", found {len(matches)}")
+        return matches[0]
+
+    def direct(slews, loads=None, energy=False):
+        try:
+            if loads is None:
+                return group.disable_direct(store, slews)
+            return group.direct_tables(store, vdd, slews, loads, energy)
+        except KeyError as error:
+            raise ValidationError(f"{arc}: no direct run at a validation point") from error
+
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        table = read("three_state_enable", name)
+        what = f"{arc} three_state_enable {name}"
+        table.index_1 = snap(table.index_1, group.slews, what)
+        table.index_2 = snap(table.index_2, group.loads, what)
+        percent, floor = limits(header, name)
+        values = direct(table.index_1, table.index_2)["enable"][name]
+        for i, slew in enumerate(table.index_1):
+            for j, load in enumerate(table.index_2):
+                records.append(Record(full_name, group.output, group.pin, name, "published", slew, load,
+                                      table.values[i, j], values[i, j], bound(values[i, j], percent, floor),
+                                      timing_type="three_state_enable"))
+        for slew, load in off_grid_pairs(table.index_1, table.index_2):
+            value = direct([slew], [load])["enable"][name][0, 0]
+            records.append(Record(full_name, group.output, group.pin, name, "off_grid", slew, load,
+                                  liberty.bilinear(table, slew, load), value, bound(value, percent, floor),
+                                  timing_type="three_state_enable"))
+    for name in ("cell_rise", "cell_fall") if group.disable_kept else ():
+        table = read("three_state_disable", name)
+        if table.index_2 is not None:
+            raise ValidationError(f"{arc} three_state_disable {name}: written with a load index, where the "
+                                  f"disable delay depends on the slew alone")
+        table.index_1 = snap(table.index_1, group.slews, f"{arc} three_state_disable {name}")
+        percent, floor = limits(header, name)
+        values = direct(table.index_1)[name]
+        for i, slew in enumerate(table.index_1):
+            records.append(Record(full_name, group.output, group.pin, name, "published", slew, float("nan"),
+                                  table.values[i], values[i], bound(values[i], percent, floor),
+                                  timing_type="three_state_disable"))
+        for slew in off_grid(table.index_1):
+            value = direct([slew])[name][0]
+            records.append(Record(full_name, group.output, group.pin, name, "off_grid", slew, float("nan"),
+                                  liberty.linear(table, slew), value, bound(value, percent, floor),
+                                  timing_type="three_state_disable"))
+    others = [pin for pin in cell_inputs if pin != group.pin]
+    energies = direct(group.slews, group.loads, energy=True)["power"]
+    for event in group.states:
+        when = logic.condition([event.side], others)
+        for name in ("rise_power", "fall_power"):
+            table = read("internal_power", name, when)
+            what = f"{arc} {name} when {when}"
+            table.index_1 = snap(table.index_1, group.slews, what)
+            table.index_2 = snap(table.index_2, group.loads, what)
+            if not (np.array_equal(table.index_1, group.slews) and np.array_equal(table.index_2, group.loads)):
+                raise ValidationError(f"{what}: the written index is not the group's")
+            percent, floor = limits(header, name)
+            values = energies[event.side][name]
+            for i, slew in enumerate(table.index_1):
+                for j, load in enumerate(table.index_2):
+                    records.append(Record(full_name, group.output, group.pin, name, "published", slew, load,
+                                          table.values[i, j], values[i, j], bound(values[i, j], percent, floor),
+                                          when=when))
+    return records
+
+
 def validate(path, header, models, store, vdd):
     """Compare every table of the written file that the models describe with direct runs."""
     library = liberty.read(path)
@@ -199,6 +287,8 @@ def validate(path, header, models, store, vdd):
             records += validate_arc(tables, header, model.cell.full_name, group, store, vdd)
         for group in model.hidden_groups:
             records += validate_hidden(tables, header, model.cell.full_name, group, store)
+        for group in model.three_state_groups:
+            records += validate_three_state(tables, header, model.cell.full_name, group, store, vdd)
         records += validate_sums(tables, header, model, store, vdd)
     if not records:
         raise ValidationError(f"{path}: nothing was validated")
@@ -210,22 +300,29 @@ def write_records(records, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cell", "pin", "related_pin", "table", "point", "slew", "load", "other_load",
-                         "table_value", "direct", "bound", "ratio", "ok"])
+        writer.writerow(["cell", "pin", "related_pin", "timing_type", "when", "table", "point", "slew", "load",
+                         "other_load", "table_value", "direct", "bound", "ratio", "ok"])
         for r in records:
             other = "" if np.isnan(r.other_load) else f"{r.other_load:.6g}"
-            writer.writerow([r.cell, r.pin, r.related, r.table, r.kind, f"{r.slew:.6g}", f"{r.load:.6g}", other,
+            writer.writerow([r.cell, r.pin, r.related, r.timing_type, r.when, r.table, r.kind, f"{r.slew:.6g}",
+                             f"{r.load:.6g}", other,
                              f"{r.table_value:.6g}", f"{r.direct:.6g}", f"{r.bound:.6g}",
                              f"{r.ratio:.3f}", "yes" if r.ok else "no"])
+
+
+def family(record):
+    """The kind of figure of a record: energy, delay or slew, with a timing type that is no
+    combinational arc before it (three_state_enable delay)."""
+    name = "energy" if record.table.endswith("_power") else (
+        "delay" if record.table.startswith("cell_") else "slew")
+    return f"{record.timing_type} {name}" if record.timing_type else name
 
 
 def worst(records):
     """Worst record per table kind and point set, by its share of the bound."""
     out = {}
     for record in records:
-        family = "energy" if record.table.endswith("_power") else (
-            "delay" if record.table.startswith("cell_") else "slew")
-        key = (family, record.kind)
+        key = (family(record), record.kind)
         if key not in out or record.ratio > out[key].ratio:
             out[key] = record
     return out

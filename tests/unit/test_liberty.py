@@ -144,14 +144,24 @@ def test_writer_is_repeatable(header):
     assert written_library(header)[0] == written_library(header)[0]
 
 
-def test_scalar_table_is_an_error(tmp_path, header):
+def test_table_with_no_index_off_the_scalar_template_is_an_error(tmp_path, header):
     text, _ = written_library(header)
-    text = text.replace('                cell_rise ("', '                cell_fall ("scalar") {\n                    values("0.05");\n'
-                        '                }\n                cell_rise ("', 1)
+    text = text.replace('                cell_rise ("', '                cell_fall ("gapel_delay_1") {\n'
+                        '                    values("0.05");\n                }\n                cell_rise ("', 1)
     path = tmp_path / "gapel_unit.lib"
     path.write_text(text)
-    with pytest.raises(liberty.LibertyError, match="cell_fall .* has no index_1"):
+    with pytest.raises(liberty.LibertyError, match="cell_fall .* has no index_1 and is not on the scalar template"):
         liberty.tables(liberty.read(path))
+
+
+def test_scalar_table_reads_as_its_one_value(tmp_path, header):
+    text, _ = written_library(header)
+    text = text.replace('                cell_rise ("', '                cell_fall ("scalar") {\n'
+                        '                    values("0.05");\n                }\n                cell_rise ("', 1)
+    path = tmp_path / "gapel_unit.lib"
+    path.write_text(text)
+    table = next(table for key, table in liberty.tables(liberty.read(path)).items() if key[4] == "cell_fall")
+    assert table.index_1.size == 0 and table.index_2 is None and table.values.tolist() == [0.05]
 
 
 def test_table_of_the_wrong_shape_names_cell_pin_and_file(tmp_path, header):

@@ -164,7 +164,7 @@ def negative_library(folder, header):
 def notes_file(folder, supply_fj, reason):
     """Notes with the one negative entry, -0.4 fJ at the smallest slew and load."""
     rows = [] if reason is None else [notes.Note("unit__nand2", "Y", "A", "fall_power", 0.01, 0.0005, -0.4,
-                                                 supply_fj, 2.0, reason)]
+                                                 supply_fj, 2.0, reason, "B")]
     path = folder / "gapel_unit.notes.csv"
     notes.write(rows, path)
     return notes.read(path)
@@ -201,7 +201,8 @@ def test_correct_note(tmp_path, header, supply_fj, reason):
 def test_note_with_other_entry(tmp_path, header):
     written = qa.read_written(negative_library(tmp_path, header))
     path = tmp_path / "gapel_unit.notes.csv"
-    notes.write([notes.Note("unit__nand2", "Y", "A", "fall_power", 0.01, 0.0005, -0.7, 0.5, 2.0, "split")], path)
+    notes.write([notes.Note("unit__nand2", "Y", "A", "fall_power", 0.01, 0.0005, -0.7, 0.5, 2.0, "split", "B")],
+                path)
     findings = qa.negative_findings(written, notes.read(path))
     assert len(findings) == 1 and findings[0].detail == "the note gives -0.700 fJ"
 
@@ -292,7 +293,7 @@ def capacitance_model(sense="negative_unate", rise_ff=(A_RISE_FF,), fall_ff=(A_F
         points.append(point)
         store[point.key()] = {"cap_rise": rise * to_unit, "cap_fall": fall * to_unit}
     arc = SimpleNamespace(output="Y", pin="A", sense=sense)
-    return SimpleNamespace(cell=CELL, capacitance=points, arc_groups=[arc]), store
+    return SimpleNamespace(cell=CELL, capacitance=points, arc_groups=[arc], three_state_groups=[]), store
 
 
 def note(table, c_in_ff, pin="Y", related="A"):

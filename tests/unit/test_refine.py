@@ -15,6 +15,7 @@ class Model:
         events = cells.enumerate_events(self.cell)
         self.arc_groups = fit.arc_groups(self.cell, events, SLEWS, LOADS)
         self.hidden_groups = []
+        self.three_state_groups = []
 
 
 def record(kind, slew, load, ratio):

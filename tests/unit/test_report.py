@@ -8,7 +8,8 @@ PNG_SIGNATURE = b"\x89PNG\r\n\x1a\n"
 
 POWER_HEADER = "cell,pin,related_pin,table,when,slew_ns,load_pf,ours_fj,kit_fj,error_pct"
 REFERENCE_HEADER = "cell,arc,timing_type,table,index,own_ps,kit_ps"
-VALIDATION_HEADER = "cell,pin,related_pin,table,point,slew,load,other_load,table_value,direct,bound,ratio,ok"
+VALIDATION_HEADER = ("cell,pin,related_pin,timing_type,when,table,point,slew,load,other_load,table_value,direct,bound,"
+                     "ratio,ok")
 
 # power errors 5, 60, 20 %; timing errors 10, 150, 30 %; validation ratios 0.2, 0.9, 2.5
 POWER_ROWS = [
@@ -22,9 +23,9 @@ REFERENCE_ROWS = [
     "sky130_fd_sc_hd__inv_8,A-Y,combinational,cell_rise,0 0,-13,-10",
 ]
 VALIDATION_ROWS = [
-    "sky130_fd_sc_hd__inv_8,Y,A,cell_rise,published,0.01,0.0005,,0.0132,0.0136,0.002,0.2,yes",
-    "sky130_fd_sc_hd__inv_8,Y,A,fall_transition,off_grid,0.02,0.001,,0.0200,0.0218,0.002,0.9,yes",
-    "sky130_fd_sc_hd__a21oi_1,A1,,rise_power,published,0.01,nan,,0.0010,0.0035,0.001,2.5,no",
+    "sky130_fd_sc_hd__inv_8,Y,A,,,cell_rise,published,0.01,0.0005,,0.0132,0.0136,0.002,0.2,yes",
+    "sky130_fd_sc_hd__inv_8,Y,A,,,fall_transition,off_grid,0.02,0.001,,0.0200,0.0218,0.002,0.9,yes",
+    "sky130_fd_sc_hd__a21oi_1,A1,,,,rise_power,published,0.01,nan,,0.0010,0.0035,0.001,2.5,no",
 ]
 
 
