@@ -39,7 +39,7 @@ def booked_load(point):
             return point.moved_load()
         except MeasurementError as error:
             raise ConvergenceError(str(error)) from error
-    return point.load if point.event_kind == "arc" else 0.0
+    return point.load if point.event_kind == "arc" or point.kind == "three_state" else 0.0
 
 
 def figures(point, measured, vdd, cap_unit, time_unit, energy_unit):
@@ -48,12 +48,18 @@ def figures(point, measured, vdd, cap_unit, time_unit, energy_unit):
     The bound is the validation bound of the first figure, so a move reads as a share of it.
     """
     out = {}
-    # a history run of an arc books the load term as its arc does, and measures no timing
+    if point.kind == "disable":
+        value = measured["delay_a"] * time_unit
+        return {"delay_a": (value, bound(value, TIMING_PCT, TIMING_FLOOR_S))}
+    # a history run of an arc books the load term as its arc does, and measures no timing; a
+    # three-state run's disable edge (a) moves no load, and its enable edge (b) is timed
     load = booked_load(point) * cap_unit
+    timed = {"arc": ("a", "b"), "three_state": ("b",)}.get(point.kind, ())
     for edge in ("a", "b"):
-        energy = measured[f"supply_{edge}"] * energy_unit - load * vdd ** 2 / 2
+        booked = 0.0 if point.kind == "three_state" and edge == "a" else load
+        energy = measured[f"supply_{edge}"] * energy_unit - booked * vdd ** 2 / 2
         out[f"energy_{edge}"] = (energy, bound(energy, ENERGY_PCT, ENERGY_FLOOR_J))
-        if point.kind == "arc":
+        if edge in timed:
             for name in ("delay", "slew"):
                 value = measured[f"{name}_{edge}"] * time_unit
                 out[f"{name}_{edge}"] = (value, bound(value, TIMING_PCT, TIMING_FLOOR_S))

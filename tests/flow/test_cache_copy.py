@@ -12,6 +12,9 @@ def test_copy_rebuilds_without_simulation(build, tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(build.root / "tests" / "cases", copy / "tests" / "cases")
     shutil.copytree(build.root / "build" / "cache", copy / "build" / "cache")
+    # the pending list names every part that the run leaves out
+    (copy / "signoff").mkdir()
+    shutil.copy(build.root / "signoff" / "pending", copy / "signoff" / "pending")
 
     gapel = Path(sys.executable).with_name("gapel")
     result = subprocess.run([str(gapel), "run", "tests/cases/spec.toml", "--corner", CORNER, "--ci-grid"], cwd=copy,

@@ -22,8 +22,11 @@ SLOW_CORNERS = ["ss_100C_1v60", "tt_025C_1v20"]
 # at every output that it moves: mux2i_1's S in both senses, and fa_1's A with B high and CIN
 # low, which moves SUM and COUT.
 ARCS = {"inv_8": ["A"], "a21oi_1": ["A1_A21B10", "B1_A10A20"], "mux2i_1": ["S_A01A10", "S_A00A11"],
-        "fa_1": ["A_B1CIN0"]}
-HIDDEN = {"a21oi_1": ["A1_A20B10", "B1_A11A21"], "mux2i_1": ["S_A00A10"]}
+        "fa_1": ["A_B1CIN0"], "ebufn_2": ["A_TE_B0"]}
+HIDDEN = {"a21oi_1": ["A1_A20B10", "B1_A11A21"], "mux2i_1": ["S_A00A10"], "ebufn_2": ["A_TE_B1"]}
+# ebufn_2's three-state events: the enable and disable run at the same points as an arc, and the
+# disable delay with Z held at mid-rail at every slew
+THREE_STATE = {"ebufn_2": ["TE_B_A0", "TE_B_A1"]}
 FINDING = ("a21oi_1", "A1_A21B10", 0.0927, 0.075)
 # at the slow corners: these arcs at the smallest slew and the largest load, where finding 27's
 # looser setting put inv_8's falling energy 1.7 times its bound off
@@ -32,10 +35,13 @@ SLOW_ARCS = [("a21oi_1", "A1_A21B10", "Y"), ("inv_8", "A", "Y"), ("fa_1", "A_B1C
 # one test a group, so that a failure names its group; the sum runs of every cell with more than
 # one output make a group of their own
 GROUPS = [(CORNER, name) for name in ARCS] + [(CORNER, "sums")] + [(corner, "") for corner in SLOW_CORNERS]
-# listed miss, on signoff/pending as plan:convergence:fa_1
+# listed misses, on signoff/pending as plan:convergence:fa_1 and plan:convergence:ebufn_2
 MISSES = {(CORNER, "fa_1"): "plan:convergence:fa_1: doubling the wait moves fa_1's energy of A falling with B high "
                             "and CIN low at 0.01 ns and 0.5 fF from 23.216 fJ to 23.304 fJ (0.127 of the bound); "
-                            "see signoff/pending"}
+                            "see signoff/pending",
+          (CORNER, "ebufn_2"): "plan:convergence:ebufn_2: doubling the wait moves ebufn_2's hidden energy of A rising "
+                               "with TE_B high at 0.01 ns from 2.611 fJ to 2.663 fJ (0.106 of the bound); see "
+                               "signoff/pending"}
 
 
 def tightened(spec):
@@ -83,6 +89,11 @@ def typical_points(spec, name):
         event = named_event(cell, label)
         for slew in (slews[0], slews[-1]):
             points.append(Point("hidden", name, event, "", float(slew), float(loads[0])))
+    for label in THREE_STATE.get(name, []):
+        event = named_event(cell, label)
+        for output, _ in event.released:
+            points += [Point("three_state", name, event, output, float(slew), float(load)) for slew, load in pairs]
+            points += [Point("disable", name, event, output, float(slew), float(loads[0])) for slew in slews]
     if name == FINDING[0]:
         points.append(finding_point(spec))
     return points
@@ -219,6 +230,15 @@ def test_covers_the_grid_ends_the_finding_and_the_slow_corners():
         slews, loads = spec.slew_index("fa_1"), spec.load_index("fa_1")
         assert (corner, arc("fa_1", "A_B1CIN0", "COUT", slews[0], loads[0])) in covered
 
+    # both kinds of three-state run at the grid ends
+    slews, loads = spec.slew_index("ebufn_2"), spec.load_index("ebufn_2")
+    for label in THREE_STATE["ebufn_2"]:
+        event = named_event(cells.cell_from_spec(spec, "ebufn_2"), label)
+        for slew in (slews[0], slews[-1]):
+            assert (CORNER, Point("disable", "ebufn_2", event, "Z", float(slew), float(loads[0])).key()) in covered
+            for load in (loads[0], loads[-1]):
+                assert (CORNER, Point("three_state", "ebufn_2", event, "Z", float(slew), float(load)).key()) in covered
+
     # grid ends of every arc at every output that it moves, and the hidden events
     for name, labels in ARCS.items():
         slews, loads = spec.slew_index(name), spec.load_index(name)
@@ -247,7 +267,9 @@ def test_covers_the_grid_ends_the_finding_and_the_slow_corners():
 
     # points a cell at tt_025C_1v80: every slew, the other loads and two far corners for each
     # arc and output (9 + 7 + 2, fa_1 7 + 5 + 2), two a hidden event, and the finding
-    counts = {"inv_8": 18, "a21oi_1": 2 * 18 + 4 + 1, "mux2i_1": 2 * 18 + 2, "fa_1": 2 * 14}
+    # ebufn_2: its A arc, two hidden runs, and for each TE_B state 18 three-state runs and 9 disable runs
+    counts = {"inv_8": 18, "a21oi_1": 2 * 18 + 4 + 1, "mux2i_1": 2 * 18 + 2, "fa_1": 2 * 14,
+              "ebufn_2": 18 + 2 + 2 * (18 + 9)}
     assert {name: len(groups[(CORNER, name)]) for name in ARCS} == counts
     assert {name: len({point.key() for point in groups[(CORNER, name)]}) for name in ARCS} == counts
     # a21oi_1 from A1 at its fastest point and at the finding, the slow arcs, and fa_1's COUT partner

@@ -78,7 +78,7 @@ def test_a_good_run_moves_its_library_into_place(build, rerun):
 def test_table_of_the_wrong_shape_in_the_file(build, rerun, monkeypatch):
     # cell_rise written with its values transposed, behind the index lines of the right table
     def change(self, original, group, kind, table, indent):
-        if group != "cell_rise":
+        if group != "cell_rise" or table.index_2 is None:
             return original(self, group, kind, table, indent)
         swapped = liberty.Table(table.index_2, table.index_1, np.asarray(table.values).T)
         lines = original(self, group, kind, swapped, indent)

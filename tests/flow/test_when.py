@@ -19,17 +19,32 @@ def states(pins):
         yield dict(zip(pins, bits))
 
 
+def level(entry, functions, output, values):
+    """An output's level, or None while its three-state condition holds."""
+    off = entry.get("three_state", {}).get(output)
+    if off is not None and cells.evaluate(cells.parse_function(off), values):
+        return None
+    return cells.evaluate(functions[output], values)
+
+
 def expected_states(entry, pin, output):
-    """Side states in which an edge of pin moves output, or moves no output when output is ''."""
+    """Side states in which an edge of pin moves output (between 0 and 1, or on and off), or
+    moves no output when output is ''."""
     functions = {out: cells.parse_function(text) for out, text in entry["function"].items()}
     others = [other for other in entry["inputs"] if other != pin]
     out = set()
     for side in states(others):
-        moved = {name for name, tree in functions.items()
-                 if cells.evaluate(tree, {**side, pin: False}) != cells.evaluate(tree, {**side, pin: True})}
+        moved = {name for name in functions
+                 if level(entry, functions, name, {**side, pin: False}) != level(entry, functions, name,
+                                                                                 {**side, pin: True})}
         if (output in moved) if output else not moved:
             out.add(tuple(sorted(side.items())))
     return out
+
+
+def three_state_group(entry, pin, related):
+    off = entry.get("three_state", {}).get(pin)
+    return off is not None and related in cells.pins_of(cells.parse_function(off))
 
 
 def written_states(when, others):
@@ -43,17 +58,27 @@ def power_groups(build):
 
 def test_every_when_is_exact(build):
     checked = 0
+    # a three-state output has one group of each state of the pin that turns it off and on
+    three_state = {}
     for full_name, pin, related, when in power_groups(build):
         name = full_name[len(PREFIX):]
         entry = build.spec.cells[name]
         switching = related or pin
         others = [other for other in entry["inputs"] if other != switching]
         expected = expected_states(entry, switching, pin if related else "")
-        assert written_states(when, others) == expected, f"{name} {pin} from {related or '(hidden)'}: when {when!r}"
+        written = written_states(when, others)
+        if related and three_state_group(entry, pin, related):
+            assert len(written) == 1 and written <= expected, f"{name} {pin} from {related}: when {when!r}"
+            three_state.setdefault((name, pin, related, frozenset(expected)), []).append(written)
+        else:
+            assert written == expected, f"{name} {pin} from {related or '(hidden)'}: when {when!r}"
         checked += 1
+    for (name, pin, related, expected), groups in three_state.items():
+        assert set().union(*groups) == expected and len(groups) == len(expected), f"{name} {pin} from {related}"
     cells_written = {key[0] for key in power_groups(build)}
-    assert {PREFIX + name for name in ("inv_8", "a21oi_1", "mux2i_1", "fa_1")} <= cells_written
-    assert checked >= 19
+    assert {PREFIX + name for name in ("inv_8", "a21oi_1", "mux2i_1", "fa_1", "ebufn_2")} <= cells_written
+    assert ("ebufn_2", "Z", "TE_B") in {key[:3] for key in three_state}
+    assert checked >= 23
 
 
 @pytest.mark.parametrize("when, output, exact", [("!B&CIN | B&!CIN", "COUT", True), ("B&CIN", "COUT", False),
