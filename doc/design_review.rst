@@ -176,7 +176,7 @@ The plan was changed after the first landing in its budgets, the clock pin of sd
      - A disable delay timed to a share of VDD with a resistor pulling Z to the other rail cannot work. About 78 kOhm is needed to hold Z above 90 % of VDD at tt, and its R·C at 0.125 pF then sets the delay. At ss_100C_1v60 Z starts below the threshold.
      - serious
      - Hold Z at mid-rail by a source and time the disable delay to the moment the output stage's current into Z falls to 10 % of its value before the edge. Enable and disable energies come from runs with only the load capacitor on Z.
-     - ``plan:arcs:ebufn_2``
+     - The three-state deck (``three_state_run.sp``, both energies with the load capacitor alone on Z) and the disable deck (``disable_run.sp``, Z held at VDD/2 by the switched source), and ``tests/flow/test_three_state.py``
    * - 18
      - The plan keyed a missing cell's pending row as ``gapel:liberty:...`` while the CI configuration is named ``ci``, so sign-off would not have matched those rows in CI.
      - moderate
@@ -187,7 +187,7 @@ The plan was changed after the first landing in its budgets, the clock pin of sd
 Review of the change to the step and window
 -------------------------------------------
 
-To meet the convergence rule of finding 13, each input edge of a point now runs in its own transient from its own operating point, where the plan had both edges share one transient. With one transient, a stack node of a21oi_1 left near the PMOS threshold by the first edge drifts on a logarithmic time scale, and the delay of the second edge moved by 0.15 ps to 0.33 ps for every doubling of the settle time (``tests/bench/settle_scan.py``). The change, with the step and settle rules, went to one reviewer who had no part in it and read only the plan, its design review, the issue and the change. The reviewer ran small decks of its own on the cells' netlists at tt_025C_1v80, ss_100C_1v60 and tt_025C_1v20 and accepted the change with the fixes below. Findings 19 to 22 concern decks that are not built yet.
+To meet the convergence rule of finding 13, each input edge of a point now runs in its own transient from its own operating point, where the plan had both edges share one transient. With one transient, a stack node of a21oi_1 left near the PMOS threshold by the first edge drifts on a logarithmic time scale, and the delay of the second edge moved by 0.15 ps to 0.33 ps for every doubling of the settle time (``tests/bench/settle_scan.py``). The change, with the step and settle rules, went to one reviewer who had no part in it and read only the plan, its design review, the issue and the change. The reviewer ran small decks of its own on the cells' netlists at tt_025C_1v80, ss_100C_1v60 and tt_025C_1v20 and accepted the change with the fixes below. Findings 19 to 22 concerned decks that were not built then, and finding 19 still does.
 
 .. list-table::
    :header-rows: 1
@@ -207,17 +207,17 @@ To meet the convergence rule of finding 13, each input edge of a point now runs 
      - The enable arc of ebufn_2 cannot start from an operating point, which leaves Z at its leakage balance (0.448 V with A low, 1.344 V with A high), already past 50 % in the direction it is to move.
      - serious
      - Place Z at the rail opposite to A with ``.ic`` (without ``uic``) for the operating point only.
-     - ``plan:arcs:ebufn_2``
+     - Built with the switched source of the three-state deck in place of ``.ic``. Z is held at the rail opposite to A and released 25 ps before the window, and the run fails unless Z is within 0.1 % of VDD of that rail when the window opens (``Characteriser.holds``, ``three_state_run.sp``), and ``tests/flow/test_three_state.py``
    * - 21
      - The output rule can never pass on an ebufn_2 disable run, because the TE_B edge kicks the floating Z 6.6 mV to 205 mV off its rail and Z stays there.
      - serious
      - State the settle rule per deck kind. Three-state runs are judged by the energy rule below and never by rail proximity.
-     - ``plan:arcs:ebufn_2``. The output rule is applied to combinational arcs only (``Characteriser.unsettled``).
+     - The settle rule applies the rail rule to combinational arcs only (``Characteriser.unsettled``). A three-state run is judged by the energy rule and, on its enable edge, by the output's passing its thresholds, and a disable run by the current into the held Z at the close.
    * - 22
      - The hidden A edges of a disabled ebufn_2 depend on Z's level. At 0.1 ns and 5 fF A rising took 2.39 fJ with Z at its leakage balance, 2.48 fJ with Z at 0 and 1.06 fJ with Z at VDD.
      - moderate
      - Hold Z at a stated rail by a source, as another driver on a bus would, and name the rail in ``doc/method.rst``.
-     - ``plan:arcs:ebufn_2``
+     - Z is held at VGND for every A edge with TE_B high, in the hidden, capacitance and history runs (``Characteriser.holds``), and the rail is named in ``doc/method.rst``, section Three-state output
    * - 23
      - The first hidden settle rule (the supply current left at the close, times VDD and the settle time) hardly shrinks under doubling when the tail is subthreshold conduction, so a correct cell could fail, and a share of a negative energy had no meaning.
      - moderate

@@ -1,9 +1,9 @@
 Characterisation method
 =======================
 
-GAPEL simulates each cell twin in ngspice one input event at a time and writes what it measures as one Liberty file per corner. An event is one input pin rising and falling while the other inputs are held. If the event switches an output it belongs to a timing arc, and if it switches none it is a hidden event. Every event is simulated at the training points of its tables, at every published point and at a few points between published points. The tables are fitted on the training points alone, and the written file is then compared with the direct runs before it is accepted.
+GAPEL simulates each cell twin in ngspice one input event at a time and writes what it measures as one Liberty file per corner. An event is one input pin rising and falling while the other inputs are held. If the event switches an output it belongs to a timing arc, and if it switches none it is a hidden event. A three-state output that is turned off has a level of its own, high impedance, and an event that turns an output off and on is a three-state event (see `Three-state output`_). Every event is simulated at the training points of its tables, at every published point and at a few points between published points. The tables are fitted on the training points alone, and the written file is then compared with the direct runs before it is accepted.
 
-Today this covers the combinational cells inv_8, a21oi_1, mux2i_1 and fa_1 at tt_025C_1v80. What is still to come is listed under `Not built yet`_.
+Today this covers the combinational cells inv_8, a21oi_1, mux2i_1 and fa_1 and the three-state buffer ebufn_2 at tt_025C_1v80, where ebufn_2's disable arc is left out of the library (see `Validation and refinement`_). What is still to come is listed under `Not built yet`_.
 
 A measured figure in this document comes from the run named beside it. Where none is named, the inv_8 energies and the written conditions come from ``gapel run tests/cases/spec.toml --corner tt_025C_1v80`` at commit 8f219bb, and the CI sample of commit 8cb7bdb, after the change of the time step, gives the same entries within 0.1 fJ (inv_8's falling output at 10 ps reads −16.71 fJ at 0.5 fF and −982.4 fJ at 0.6 pF).
 
@@ -19,9 +19,9 @@ A cell netlist is read when the decks of its cell are made, before the cut of th
 Decks
 -----
 
-Every deck starts with the header template ``gapel/decks/cell.sp``. It loads the corner's process section of the kit's combined ``sky130.lib.spice`` with a ``.lib`` line, includes the cell's netlist from ``tests/cases/netlists/``, sets the corner's temperature and sets ngspice's tolerances (see `Ramps, time step and windows`_). VPWR and VPB are driven at the corner's VDD, and VGND and VNB at 0 V. Each input has one PWL source and each output one load capacitor, and the header gives them placeholder values only.
+Every deck starts with the header template ``gapel/decks/cell.sp``. It loads the corner's process section of the kit's combined ``sky130.lib.spice`` with a ``.lib`` line, includes the cell's netlist from ``tests/cases/netlists/``, sets the corner's temperature and sets ngspice's tolerances (see `Ramps, time step and windows`_). VPWR and VPB are driven at the corner's VDD, and VGND and VNB at 0 V. Each input has one PWL source and each output one load capacitor, and the header gives them placeholder values only. A three-state output also has a source that can hold it through a switch (see `Three-state output`_).
 
-The runs follow one another in the deck's ``.control`` section. A run sets every input waveform and every load with ``alter`` (``alter @vin_a[pwl] = [ ... ]`` and ``alter cload_y = ...``) and then simulates, so the models are loaded once per deck and the circuit is never parsed again. We use ``alter`` and not ``alterparam`` with ``reset``, because ``reset`` parses the whole deck again, which cost 124 ms a run of a21oi_1 in ``tests/bench/deck_order.py`` at commit 1fdc592, when both edges still shared one transient, and 9 ms at commit 8f219bb. A run does not depend on the runs before it in its deck. In that trial at commit 8f219bb 40 a21oi_1 arc runs gave the same 1,120 printed measures in the pool's order, shuffled, and with a reset before each run, and ``tests/unit/test_ngspice.py`` checks the same on a small RC deck. Every input waveform and every load is set again in the first transient of every run (``tests/unit/test_characterise.py``), because an ``alter`` holds until the next one.
+The runs follow one another in the deck's ``.control`` section. A run sets every input waveform and every load with ``alter`` (``alter @vin_a[pwl] = [ ... ]`` and ``alter cload_y = ...``) and then simulates, so the models are loaded once per deck and the circuit is never parsed again. We use ``alter`` and not ``alterparam`` with ``reset``, because ``reset`` parses the whole deck again, which cost 124 ms a run of a21oi_1 in ``tests/bench/deck_order.py`` at commit 1fdc592, when both edges still shared one transient, and 9 ms at commit 8f219bb. A run does not depend on the runs before it in its deck. In that trial at commit 8f219bb 40 a21oi_1 arc runs gave the same 1,120 printed measures in the pool's order, shuffled, and with a reset before each run, and ``tests/unit/test_ngspice.py`` checks the same on a small RC deck. Every input waveform, every load and every holding source and switch control is set again in the first transient of every run (``tests/unit/test_characterise.py``), because an ``alter`` holds until the next one.
 
 ngspice reads every section of a ``.lib`` file, and everything those sections include, before it uses the one that a deck names. Each of the kit library's 19 sections includes the 2 MB file of FET models, so loading the tt section took 6 s to 10 s of CPU per process, almost none of it for the tt models themselves. The decks therefore load a copy of the corner's process section that ``gapel/section.py`` writes under ``build/models/`` at run time. The copy is the section with every include written in place, cut to the device kinds that the spec's netlists instantiate (nfet_01v8, pfet_01v8_hvt and special_nfet_01v8, each with its wrapper, its bins and what they name), and it keeps every ``.param`` and both ``.option scale`` lines. Kept lines are copied byte for byte, the copy includes no other file, and its second line holds the SHA-256 of every kit file it was cut from, so a changed kit file gives new cache keys. A netlist that names a device the copy does not define fails before any deck is built. ``tests/flow/test_section_cut.py`` runs decks of inv_8 and a21oi_1 at tt_025C_1v80 and ss_100C_1v60 on the copy and on the kit's library and requires every line that ngspice printed, other than its analysis time, to be the same string. Sign-off simulates with the kit's library, which is why that test matters. Loading the copy takes 0.2 s to 0.3 s (``tests/bench/model_load.py``), while a run of a21oi_1 now takes about 0.05 s of CPU and a run of inv_8 about 0.1 s (``doc/results.rst``).
 
@@ -43,11 +43,20 @@ The pool wraps each run in two lines of its own. A mark (``echo "GAPEL_RUN 3"``)
    * - ``capacitance_run.sp``
      - transient
      - one state of one pin at 0.1 ns and the smallest load
+   * - ``three_state_run.sp``
+     - transient
+     - one state of a three-state event at one slew and one load, the disable edge for its energy and the enable edge for its delay, slew and energy
+   * - ``disable_run.sp``
+     - transient
+     - one state of a three-state event at one slew, the disable edge alone, with the output held at mid-rail
+   * - ``output_capacitance_run.sp``
+     - transient
+     - one input state that turns a three-state output off, with the output ramped by its holding source
    * - ``leakage_run.sp``
      - ``.op``
      - one input state
 
-A run holds two transients, one for each input edge. In the first the switching input rises (edge a), and in the second it falls (edge b). Each transient starts from its own operating point, with the other inputs at 0 V or VDD as the side state says, so each edge starts from the cell's steady state. In an arc run the output of the arc carries the load of the point, and any other output carries the smallest load of its own index. The second transient changes only the switching input, and the measures of the first are kept in ngspice variables (``set keep_delay_a = "$&delay_a"``) and restored after it, because each ``tran`` opens a new plot.
+A run holds two transients, one for each input edge. In the first the switching input rises (edge a), and in the second it falls (edge b). A disable run holds only the first. Each transient starts from its own operating point, with the other inputs at 0 V or VDD as the side state says, so each edge starts from the cell's steady state. In an arc run the output of the arc carries the load of the point, and any other output carries the smallest load of its own index. The second transient changes only the switching input, and the measures of the first are kept in ngspice variables (``set keep_delay_a = "$&delay_a"``) and restored after it, because each ``tran`` opens a new plot.
 
 We give each edge its own transient because of the stack nodes. In a21oi_1 with A2 high and B1 low, the node between the A1 and A2 pull-ups and the B1 pull-up is left near the PMOS threshold after A1 rises, and it then drifts by subthreshold conduction on a logarithmic time scale. When both edges shared one transient, the delay of the falling A1 edge at 0.01 ns and 0.5 fF was 47.89 ps after 0.64 ns of settle time and 49.27 ps after 40.7 ns, 0.15 ps to 0.33 ps more for each doubling of the wait, so no affordable wait met the convergence rule below. Started from its own operating point it is 50.05 ps at every settle time from 0.64 ns to 40.7 ns. These figures come from ``tests/bench/settle_scan.py a21oi_1 A1 0.01 0.0005``.
 
@@ -160,6 +169,81 @@ fa_1's edge of A with B high and CIN low is not converged in its wait either. At
      - worker threads, each running one ngspice at a time, with 0 meaning one per core
 
 
+Three-state output
+~~~~~~~~~~~~~~~~~~
+
+ebufn_2 drives Z to A's level while TE_B is low and leaves Z at high impedance while TE_B is high, which the spec file gives as ``three_state = { Z = "TE_B" }`` beside ``function = { Z = "A" }``. Event enumeration treats high impedance as a level of its own. An A edge with TE_B low moves Z between 0 and 1 and is an arc. An A edge with TE_B high leaves Z off at both levels of A and is hidden. A TE_B edge turns Z off and on in both states of A and is a three-state event, whose rise disables Z and whose fall enables it to A's level.
+
+.. list-table:: Events of ebufn_2
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Event
+     - Kind
+     - Z as the pin rises
+     - Z as the pin falls
+   * - ``A_TE_B0``
+     - arc, positive_unate
+     - 0 to 1
+     - 1 to 0
+   * - ``A_TE_B1``
+     - hidden
+     - stays off
+     - stays off
+   * - ``TE_B_A0``
+     - three-state
+     - 0 to Z (disable)
+     - Z to 0 (enable)
+   * - ``TE_B_A1``
+     - three-state
+     - 1 to Z (disable)
+     - Z to 1 (enable)
+
+The three_state table of a cell must name outputs of the cell, each with a condition over the cell's inputs that holds for some input values and not for others, and a spec file that breaks this is refused with its name and the reason. Enumeration also stops on a cell in which a rising edge turns an output on or one edge both moves and releases outputs, because no deck describes those edges.
+
+The deck header gives a three-state output a holding source (``Vhold_z``) that reaches the output through a voltage-controlled switch (``Shold_z``), whose control is a source of its own (``Vctl_z``)::
+
+    Shold_z z hold_z ctl_z 0 gapel_hold
+    .model gapel_hold sw vt=0.5 vh=0.1 ron=1 roff=1e14
+
+The switch is closed at 1 V on its control and open at 0 V, and open it passes at most 18 fA at 1.8 V. Each run sets both sources with ``alter``, as it sets the inputs, and a run that does not hold Z leaves the switch open. We use a switch and not ``.ic`` for two reasons. One header serves every run of a deck, while the runs hold Z in different ways or not at all. The switch can also open at a chosen moment before the energy window, so that the enable edge's energy sees only the load capacitor. ``Characteriser.holds`` sets the source of each transient as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Transient
+     - Z
+   * - TE_B falling (enable) in three-state and capacitance runs
+     - held at the rail opposite to A's value, and released 25 ps (``RELEASE_LEAD``) before the window starts
+   * - TE_B rising (disable) in three-state and capacitance runs
+     - driven by the cell, with the load capacitor alone
+   * - TE_B rising in a disable run
+     - held at VDD/2 throughout
+   * - A edges with TE_B low
+     - driven by the cell, with the load capacitor alone
+   * - A edges with TE_B high, in hidden, capacitance and history runs
+     - held at VGND throughout
+   * - output capacitance runs
+     - ramped by the source, with no load capacitor
+   * - leakage runs
+     - floating
+
+An enable edge cannot start from an operating point, which leaves a disabled Z at its leakage balance (0.448 V with A low and 1.344 V with A high, design review finding 20), already past half of VDD in the direction it is to move. The source therefore holds Z at the other rail through the operating point, and the switch opens 25 ps before the window. The run is an error unless Z is still within settle_share of VDD (0.1 %) of that rail when the window opens. The disable edge of the same run must likewise find Z within 0.1 % of VDD of the level that A drives.
+
+An A edge with TE_B high moves no output, but its energy depends on where Z sits. In design review finding 22, A rising at 0.1 ns and 5 fF took 2.39 fJ with Z at its leakage balance, 2.48 fJ with Z at 0 V and 1.06 fJ with Z at VDD. We hold Z at VGND for these edges, as another driver on a bus would hold it, so A's hidden group books the energy of a disabled buffer whose bus is low.
+
+The enable delay runs from TE_B at its 50 % threshold to Z at its output threshold, with Z starting at the other rail. That is how the sign-off command's arcs check starts an enabled output, which its documentation (models, arcs) gives as "an enabled output starts at the other rail". The enable slew is Z's 20 % to 80 % time, as an arc's is. Both come from the second transient of the three-state run, whose first transient gives the disable edge's energy, and in both transients Z carries the load capacitor of the point and nothing else while the window is open.
+
+A released output makes no edge that a voltage threshold could time, so the disable delay is timed by a current. The disable run holds Z at VDD/2 through the closed switch, and the delay runs from TE_B at its 50 % threshold to the moment that the current that the output stage drives into the source falls to 10 % (``DISABLE_SHARE``) of its value at the start of the window. Z does not move, so the fixture's R·C plays no part. The switch's 1 Ω would give 0.15 ps even with the largest load of 150 fF, and the disable run carries the smallest. An output driven high pushes current into the source and one driven low draws it, and a run whose current flows the other way before the edge is an error. The run's settle rule is the same current. A run whose current at the close of the window is still above 10 % of its value at the start is run again with the wait doubled.
+
+A resistor that pulls Z towards the other rail, with the delay timed to a share of VDD, cannot serve (design review finding 17). The output stage's on-resistance is 8.7 kΩ to 9 kΩ, so the resistor must be about nine times that, some 78 kΩ at tt, to hold Z above 90 % of VDD before the edge. Its R·C with 0.125 pF then sets the measured delay, and at ss_100C_1v60 Z would start below the threshold.
+
+A held Z does not move with the load, so the disable delay depends on the slew alone. Its tables are one-axis tables over slew, and the disable transitions, which no run measures because the output stops being driven, are written as the kit writes them, a scalar 0. At slow slews the 1-to-Z delay is negative, because the current falls to 10 % before TE_B reaches 50 %. In the CI sample (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --ci-grid`` at commit 95c5113) it is 0.73 ps at 0.2956 ns, −11.5 ps at 0.4286 ns and −108.4 ps at 1.5 ns, and the kit's own 1-to-Z table turns negative at slow slews too.
+
+The capacitance of Z with its driver off is the charge that the holding source gives Z over a ramp, divided by VDD. The output capacitance run has TE_B high and A at one level, closes the switch and ramps the source from 0 V to VDD in its first transient and back in its second, over the ramp of the capacitance slew (0.1 ns) and with no load capacitor on Z. It runs for both levels of A. rise_capacitance and fall_capacitance are the greatest over A of the rising and the falling ramp, and capacitance is the greater of the two. In the same CI sample Z took 2.537 fF rising and 2.699 fF falling with A low, and 3.173 fF and 2.961 fF with A high, so the file gives 3.173 fF for capacitance and rise_capacitance and 2.961 fF for fall_capacitance (the kit gives 2.754 fF). A second simulation that measures the same capacitance with an AC source is in ``tests/flow/test_three_state.py``.
+
+
 Measurements
 ~~~~~~~~~~~~
 
@@ -172,19 +256,19 @@ Measurements
      - Taken as
      - Used for
    * - ``delay_a``, ``delay_b``
-     - arc
+     - arc, three-state (``delay_b``)
      - from the input's 50 % point to the output's 50 % point, in each transient
-     - ``cell_rise``, ``cell_fall``
+     - ``cell_rise``, ``cell_fall`` of the combinational and three_state_enable groups
    * - ``slew_a``, ``slew_b``
-     - arc
+     - arc, three-state (``slew_b``)
      - output from 20 % to 80 % (80 % to 20 % when falling), divided by the derate
      - ``rise_transition``, ``fall_transition``
    * - ``qpwr``, ``qpb``
-     - arc, hidden
+     - arc, hidden, three-state
      - charge of VPWR and of VPB integrated over the edge's window
      - supply energy
    * - ``ipwr``, ``ipb``
-     - arc, hidden
+     - arc, hidden, three-state
      - current of VPWR and of VPB at the start of the window, just before the edge
      - leakage term of the energy
    * - ``qin``
@@ -200,9 +284,25 @@ Measurements
      - output level at the close of each window
      - settle check
    * - ``passed``
-     - arc
+     - arc, three-state (``passed_b``)
      - 1 when the output was within 10 % of VDD of its rail at the close of the window, otherwise 0
      - settle check, and whether delay and slew were measured
+   * - ``vbefore_a``, ``vbefore_b``
+     - three-state
+     - output level at the start of each window
+     - start check of each edge
+   * - ``ihold_a``, ``iend_a``
+     - disable
+     - current into the holding source at the start and at the close of the window
+     - threshold of the disable delay, and settle check
+   * - ``delay_a``
+     - disable
+     - from the input's 50 % point to the moment the current into the holding source falls to 10 % of ``ihold_a``
+     - ``cell_rise``, ``cell_fall`` of the three_state_disable group
+   * - ``qout_a``, ``qout_b``
+     - output capacitance
+     - charge that the holding source gives the output over each window
+     - capacitance of a three-state output
    * - ``vmax``, ``vmin``
      - hidden
      - extremes of the first output over each window
@@ -212,7 +312,7 @@ Measurements
      - ``.op`` in the input state, the power of every source summed (VPWR, VPB and the inputs held at VDD)
      - ``leakage_power``
 
-Note that the arc and hidden runs also print the input charge, and the capacitance runs the input current at the close of each window. These values are measured but not used yet.
+Note that the arc, hidden and three-state runs also print the input charge, the capacitance runs the input current at the close of each window, and the output capacitance runs the holding source's current there. These values are measured but not used yet.
 
 Leakage is taken at ngspice's default gmin of 1e-12 S, so it holds the current of the gmin conductances as well as the devices' own. For inv_8 that gives 27.7 pW with A low and 47.7 pW with A high, where the same states at a gmin of 1e-15 S give 1.8 pW and 21.8 pW (figures printed by the sign-off run of ``doc/results.rst``). Leakage by state at a small gmin is planned for a later release and stands on ``signoff/pending`` as ``plan:leakage:gmin``.
 
@@ -245,7 +345,7 @@ Negative entries are normal. Each has one of three reasons, which are stated in 
    * - second output
      - the entry belongs to a second-output group (below) and is a falling output, and its supply energy, which is the change from the smallest load, dropped by no more than 0.5 fJ as the load grew
 
-Every negative entry is listed in ``gapel_CORNER.notes.csv`` beside the Liberty file, with its cell, pin, related pin, table, slew and load (in the Liberty file's units), the entry, the measured supply energy and C_in (in fJ and fF), and its reason. The reasons are decided in one place, ``gapel/notes.py``, which also defines the file's columns. The writer asks it for the reason of each negative entry, and the negative_energy rule of ``gapel qa`` asks it again whether the stated reason holds for the numbers in the notes (see `QA rules`_).
+Every negative entry is listed in ``gapel_CORNER.notes.csv`` beside the Liberty file, with its cell, pin, related pin, the group's ``when``, table, slew and load (in the Liberty file's units), the entry, the measured supply energy and C_in (in fJ and fF), and its reason. The reasons are decided in one place, ``gapel/notes.py``, which also defines the file's columns. The writer asks it for the reason of each negative entry, and the negative_energy rule of ``gapel qa`` asks it again whether the stated reason holds for the numbers in the notes (see `QA rules`_).
 
 For example, inv_8 with its output falling at 10 ps and 0.5 fF takes −15.9 fJ from VPWR and VPB, because the PMOS gate charge flows back into VPWR as the input rises. Its entry is −16.7 fJ and its reason is gate return, which holds because −15.9 fJ lies above −C_in·VDD² = −16.46 fF × (1.8 V)² = −53.3 fJ.
 
@@ -263,6 +363,16 @@ with the first output at the smallest load in both runs, so its entries start at
 Take fa_1 in the CI build of commit 18ee60e, with A switching while B is high and CIN is low, at 10 ps. With both outputs at 0.5 fF, A's rise (SUM falls, COUT rises) takes 10.864 fJ of supply energy, so SUM's fall entry for this state is 10.864 − 0.81 − 0.81 = 9.244 fJ. With COUT at 15.32 fF, the same edge takes 59.549 fJ, so COUT's rise entry is (59.549 − 10.864) − ½ × 14.82 fF × (1.8 V)² = 48.685 − 24.008 = 24.678 fJ. A's fall (SUM rises, COUT falls) takes 24.026 fJ and 24.553 fJ at the two COUT loads, so COUT's fall entry is 0.527 − 24.008 = −23.481 fJ, negative with the reason second output. The written tables are the means of such entries over the side states of each group.
 
 
+Enable and disable
+~~~~~~~~~~~~~~~~~~
+
+An enable edge is an output edge. Z moves from one rail to the other with its load on it, so the entry is booked as an arc's is, the supply energy less C·VDD²/2. A disable edge moves no load, because Z stops being driven and stays where it was, so its entry is the supply energy alone. Both come from the three-state run, in which Z carries the load capacitor of the point and nothing else while the window is open. No energy is taken from a run that holds Z by a source, because the source would supply or take up part of the charge. The enable table is fitted as a residual, as an arc's is, and the disable table is fitted on the supply energy as measured, over the same slews and loads.
+
+Take ebufn_2 with A high at 0.1225 ns and 13.02 fF in the CI sample (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --ci-grid`` at commit 95c5113). In ``measurements.json`` its three-state run (``TE_B_A1``) has supply_b = 0.062769 pJ (62.769 fJ) for the enable edge (Z rises) and supply_a = −0.006002 pJ (−6.002 fJ) for the disable edge (1 to Z). The enable entry, in the rise_power table of the group with ``when`` A, is 62.769 − ½ × 13.0157 fF × (1.8 V)² = 62.769 − 21.085 = 41.684 fJ, and the written table holds 41.685 fJ. The disable entry, in the fall_power table of the same group, is the supply energy itself, −6.0017 fJ, and the written table holds −6.0020 fJ.
+
+A negative disable entry is normal. As TE_B rises, charge returns to VPWR through the gate overlap of the devices that TE_B drives, and the edge has no load term to offset it. Such an entry takes the reason gate return and is judged without a load term, so its supply energy must lie between −C_in·VDD² and zero, with C_in TE_B's rise capacitance. In the example −6.002 fJ lies above −3.2101 fF × (1.8 V)² = −10.40 fJ. All 72 disable entries of the CI sample are negative, and all carry gate return. The enable entries of Z falling (``when`` !A) carry the booked −½·C·VDD² of the load, so they turn negative from about 13 fF up, and those 34 entries carry the reason split.
+
+
 Liberty groups
 --------------
 
@@ -278,10 +388,16 @@ Each output has one internal_power group per related pin, and each input pin one
      - one group per related pin with both edges, its ``when`` the OR of the side states that let the pin switch the output, with minterms merged where they differ in one pin, and its tables the mean over those states
    * - internal_power on an input
      - one hidden group per pin with both edges, its ``when`` the OR of the pin's hidden states, and its tables (in slew only) the mean over those states
+   * - internal_power on a three-state output from the pin that turns it off and on
+     - one group per state of the other inputs, with that state as its ``when``, whose tables are the state's own, the enable edge's in the table of the direction that the output moves and the disable edge's in the other
    * - timing
      - one combinational group per output and related pin, whose tables hold at each point the slowest state (largest delay) and the largest transition, with timing_sense non_unate when the states differ in sense
+   * - three_state_enable timing
+     - one group per three-state output and pin, negative_unate, its cell_rise and rise_transition from the state that drives 1 and its cell_fall and fall_transition from the state that drives 0, over slew and load
+   * - three_state_disable timing
+     - one group per three-state output and pin, positive_unate, its cell_rise from the state that drives 0 (0 to Z) and its cell_fall from the state that drives 1 (1 to Z), each a one-axis table over slew, and both transitions ``("scalar")`` tables holding 0, and no group at all when the arc is left out (see `Validation and refinement`_)
    * - pin capacitance
-     - rise_capacitance and fall_capacitance are the largest charge over swing of any state of the pin, and capacitance is the larger of the two
+     - rise_capacitance and fall_capacitance are the largest charge over swing of any state of the pin, and capacitance is the larger of the two, for an input and for a three-state output with its driver off
    * - leakage_power
      - one group per input state, with the full state as its ``when``
    * - cell_leakage_power
@@ -358,6 +474,33 @@ Every input edge of fa_1 moves SUM, so fa_1 has no hidden group, SUM's groups ha
      - ``!A&B | A&!B``
      - positive_unate
 
+ebufn_2's Z carries ``function : "A"`` and ``three_state : "TE_B"``. A's arc and hidden groups are written as any cell's, and TE_B has one power group for each level of A, as the kit's own ebufn_2 has. In each TE_B group one table is the enable edge and the other the disable edge. With ``when`` A, rise_power holds the enable (Z to 1) and fall_power the disable (1 to Z), and with ``when`` !A it is the other way round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Group of ebufn_2
+     - ``when``
+     - timing
+   * - Z from A
+     - ``!TE_B``
+     - combinational, positive_unate
+   * - A, hidden
+     - ``TE_B``
+     -
+   * - Z from TE_B, enable to 0 and disable from 0
+     - ``!A``
+     -
+   * - Z from TE_B, enable to 1 and disable from 1
+     - ``A``
+     -
+   * - Z from TE_B, timing
+     - none
+     - three_state_enable, negative_unate, and three_state_disable, positive_unate
+
+The kit's TE_B groups carry the same ``when``, A and !A, so ``gapel reference`` pairs them with ours by ``when`` (see `Power against the kit`_). The kit's groups of Z from A and of A carry none, and each is compared with our group of the same pin and related pin.
+
 
 Grids and fit
 -------------
@@ -409,13 +552,13 @@ Energy is fitted as a residual. For a rising output the residual is the supply e
 
 where r̄ is the mean of the fitted residuals over the group's states and [rise] is 1 for a rising output and 0 for a falling one.
 
-Delay, transition and residual are fitted for each state with scipy's ``RectBivariateSpline``, cubic in log slew and log load and passing through every training point. Hidden energies are fitted for each state with a cubic spline in log slew. The fitted states are then combined as described under `Liberty groups`_.
+Delay, transition and residual are fitted for each state with scipy's ``RectBivariateSpline``, cubic in log slew and log load and passing through every training point. Hidden energies and disable delays are fitted for each state with a cubic spline in log slew. The fitted states are then combined as described under `Liberty groups`_.
 
 
 Validation and refinement
 -------------------------
 
-Validation reads the Liberty file that was written, through liberty-parser, and never the arrays that produced it, so a fault in the writer is seen. The index values read back from the file are matched to the simulated ones, and a value that was never simulated is an error. Each table is compared with the same combination of direct runs that it stands for (the slowest state for timing, the mean of the states for energy).
+Validation reads the Liberty file that was written, through liberty-parser, and never the arrays that produced it, so a fault in the writer is seen. The index values read back from the file are matched to the simulated ones, and a value that was never simulated is an error. Each table is compared with the same combination of direct runs that it stands for (the slowest state for timing, the mean of the states for energy, and the state's own runs for a three-state table).
 
 .. list-table::
    :header-rows: 1
@@ -426,7 +569,7 @@ Validation reads the Liberty file that was written, through liberty-parser, and 
      - Compared value
      - Bound
    * - every published point
-     - output and hidden energy
+     - output, hidden and three-state energy
      - table entry
      - 3 % or 0.5 fJ, whichever is larger
    * - every published point
@@ -437,6 +580,10 @@ Validation reads the Liberty file that was written, through liberty-parser, and 
      - delay and transition
      - bilinear interpolation of the written table, as OpenSTA does
      - 5 % or 2 ps, whichever is larger
+   * - every published slew, and a third of the way into each slew interval
+     - disable delay
+     - table entry, and linear interpolation of the written table in slew
+     - 5 % or 2 ps, whichever is larger
    * - one point per pin whose edges move two outputs
      - both outputs' energy groups together
      - entries of both groups at their own loads, weighted by their number of states
@@ -446,9 +593,13 @@ The percentage is taken of the direct value. An off-grid point lies a third of t
 
 The sum check runs every arc state of the pin once more with both outputs loaded above the smallest load, at the middle slew of the index and at two different published loads (for fa_1 on the CI grid, 0.1225 ns with SUM at 15.32 fF and COUT at 47.94 fF). The groups of the pin are means over their states, so they are added the way OpenSTA adds them at equal input probabilities: each group's rise plus fall entry, read from the written file at its own output's load, counts once for each of its states. Divided by twice the number of the pin's states that move an output, this is the mean energy of one edge as the library books it. The direct side is the mean over the same states and both edges of the supply energy with both loads in place, less half of C·VDD² for each output that the edge moves. A sum record misses like any other, so a cell whose loads do not add up is left out of the library.
 
-When a point misses, the groups are refined and the corner is fitted, written and validated again, for at most three rounds. A miss at a published point adds training lines a quarter step to either side of it on both axes (on the slew axis for a hidden table). The worst off-grid miss of a group adds the geometric midpoint of its interval to the published index of both axes, and the new published point is then validated like the others. No point missed in the run named above, so no round of refinement was needed there. The test ``tests/flow/test_refinement.py`` gives inv_8 a coarse 4 by 4 grid instead. In its run 19 off-grid points missed, one round grew the written index to 5 by 5, and every point of the grown index was read back and compared with a direct run (10 off-grid points still missed after that one round, which the test does not judge).
+When a point misses, the groups are refined and the corner is fitted, written and validated again, for at most three rounds. A miss at a published point adds training lines a quarter step to either side of it on both axes (on the slew axis alone for a hidden table or a disable delay). The worst off-grid miss of a group adds the geometric midpoint of its interval to the published index of both axes (of the slew axis alone for a disable delay), and the new published point is then validated like the others. No point missed in the run named above, so no round of refinement was needed there. The test ``tests/flow/test_refinement.py`` gives inv_8 a coarse 4 by 4 grid instead. In its run 19 off-grid points missed, one round grew the written index to 5 by 5, and every point of the grown index was read back and compared with a direct run (10 off-grid points still missed after that one round, which the test does not judge).
 
 A cell that still misses after the last round is left out of the library, and the library is written and validated again without it. Its worst miss goes to ``build/report/CORNER/left_out.csv``. ``gapel run`` then fails unless the cell stands on ``signoff/pending`` as ``ci:liberty:CELL/CORNER/present`` with its measured error. The validation bounds themselves are accuracy gates and never stand on that list.
+
+A miss in a three_state_disable table is the one exception. The disable arc is left out alone and its cell stays in the library, because no timed path runs through a disable arc (a released output moves no following gate). Any other miss leaves its cell out. The arc goes to ``left_out.csv`` with its name in the ``arc`` column (``three_state_disable/TE_B->Z``) and to ``summary.json`` under ``left_out_arcs``, and ``gapel run`` fails unless ``signoff/pending`` holds the row ``plan:left_out:CELL/CORNER/three_state_disable/TE_B->Z`` giving its worst miss as "N.NN of the bound".
+
+ebufn_2's disable arc is left out this way at tt_025C_1v80. Its 1-to-Z delay drops by about 4.5 ps between input slews of 32 ps and 33 ps, from 35.55 ps at 32 ps to 31.09 ps at 33 ps. The end of the TE_B ramp stops the current that the edge couples into Z just as the held current reaches 10 %. On the faster ramp the coupling stops before the current gets there, and from there the current decays slowly, so it crosses 10 % some 4.5 ps later. A spline through training points cannot follow such a step. In the CI sample (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --ci-grid`` at commit 95c5113) the direct runs read 35.72 ps at a slew of 29.92 ps and 30.57 ps at 35.00 ps, and the table missed the published slew of 35.00 ps with 32.97 ps, 1.20 of the bound. The round of refinement added training slews at 29.92 ps and 40.93 ps, a quarter step to either side, and the miss stayed with nothing more to add. The 0-to-Z delay has no such step and met its bound. The arc stands on ``signoff/pending`` with that error.
 
 
 Checks of each figure
@@ -507,8 +658,20 @@ The second simulation, ``tests/flow/test_second_simulation.py``, writes its own 
    * - power against the kit (entry, group and cycle errors)
      - hand calculations on small Liberty files of our own
      - ``tests/unit/test_reference.py``
+   * - three_state_enable cell_rise, cell_fall, rise_transition, fall_transition
+     - sign-off's direct runs at one grid point and one point between them, with the enabled output starting at the other rail, 5 % or 2 ps
+     - sign-off arcs check
+   * - three_state_disable cell_rise, cell_fall
+     - none while the arc is left out of the library
+     - ``plan:left_out:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/three_state_disable/TE_B->Z``
+   * - TE_B rise_power and fall_power of ebufn_2 (enable and disable edges)
+     - QA's slope rule (±VDD²/2 on the enable table, 0 on the disable table), and no second simulation yet
+     - rule ``rise_fall_swapped`` of ``gapel qa``, and ``plan:checks:later_cells``
+   * - capacitance of Z with the driver off
+     - second simulation with an AC source
+     - ``tests/flow/test_three_state.py``
 
-The tests are in ``tests/flow/`` unless a path is given. A figure kind that a later cell adds gets its row, with its own check, when the cell is built. Until then it stands on ``signoff/pending`` with the cell.
+The tests are in ``tests/flow/`` unless a path is given. A figure kind that a later cell adds gets its row, with its own check, when the cell is built. Until then it stands on ``signoff/pending`` with the cell, and a kind whose check is not built yet, such as ebufn_2's TE_B energies, stands on ``plan:checks:later_cells``.
 
 Each figure kind is compared at one point only, so the cases catch a fault in how a kind is formed or written, not a poor fit at other points, which validation judges. The window of the second simulation closes 1 ns after the ramp starts, about as long as gapel's window at the smallest load, because some figures keep moving on a logarithmic time scale as a floating stack node drifts. From a window of 0.7 ns to one of 20 ns (``tests/bench/second_window.py 0.7 1 5 20``), a21oi_1's hidden A1 rise with A2 and B1 low went from −3.25 fJ to −3.12 fJ, and A1's rise capacitance from 2.022 fF to 2.029 fF. gapel's settle rule bounds that drift for each doubling of the wait.
 
@@ -520,7 +683,7 @@ Pool and cache
 
 The pool first forms a key for every run. The key is a SHA-256 of the deck header with each ``.lib`` and ``.include`` path cut to its file name, of the bytes of every file that those lines reach (followed recursively through the kit's library, and the netlist), of ngspice's version line, and of the run's own lines as the deck wraps them, with the names of its measures. The key holds no folder, so a copy of the project and its build in another folder (as the sign-off command makes for each planted fault) finds every run in the cache. A changed model file, netlist or ngspice version gives new keys and fresh runs. Each run's measures are kept in ``build/cache/points/`` as one small JSON file, written beside its place and renamed, so that a file is there whole or not at all. A garbled file, or one that lacks a measure of its run or holds a value that is not finite, is an error and is never read as a miss.
 
-Decks are built from the runs that miss. The runs of one cell at one corner share a deck header, so a deck may mix arcs, hidden events, capacitance and leakage runs, and each cell gets at most one deck per worker. A cell whose work would not pay for the model load of each deck gets fewer decks, one for each 0.3 s of expected work. Runs go to decks longest first, each to the deck with the least expected work so far, with ties broken by the run's key, so the split depends only on the set of runs and the worker count. The expected CPU time of a transient run is 0.01 s, plus for each device and each of its two transients 2.5 ms for the edge and 5 us for each step of the cap over the transient, and a leakage run costs the 0.01 s alone. In ``tests/bench/cost.py`` on the CI sample these constants put each cell's decks within 30 % of their measured CPU time (``doc/results.rst``), which is close enough to balance the decks. The longest decks start first.
+Decks are built from the runs that miss. The runs of one cell at one corner share a deck header, so a deck may mix arcs, hidden events, capacitance and leakage runs, and each cell gets at most one deck per worker. A cell whose work would not pay for the model load of each deck gets fewer decks, one for each 0.3 s of expected work. Runs go to decks longest first, each to the deck with the least expected work so far, with ties broken by the run's key, so the split depends only on the set of runs and the worker count. The expected CPU time of a transient run is 0.01 s, plus for each device and each of its two transients (one in a disable run) 2.5 ms for the edge and 5 us for each step of the cap over the transient, and a leakage run costs the 0.01 s alone. In ``tests/bench/cost.py`` on the CI sample these constants put each cell's decks within 30 % of their measured CPU time (``doc/results.rst``), which is close enough to balance the decks. The longest decks start first.
 
 Decks run on worker threads of the gapel process, one per core unless the spec or ``--workers`` says otherwise. The work is done by the ngspice processes, and Python only writes the decks, reads the logs and writes the cache, so threads serve as well as worker processes. Each thread takes the next deck in the planned order and runs it in its own folder, ``build/runs/wPID-SLOT`` (the process id and the thread's number), where the deck, ngspice's log and what ngspice printed outside it (``ngspice.out`` and ``ngspice.err``) are left. The process id keeps apart the folders of processes that share a build folder, as the pytest-xdist workers do. ngspice runs with one thread (``set num_threads=1`` and ``OMP_NUM_THREADS=1``) and writes its log with ``-o``, which keeps its error lines in place among the runs. The CPU time of a deck is ngspice's own user and system time, which the thread reads when it reaps that process (``os.wait4``), because the usage of all children would mix the decks that run side by side. The thread's own time for writing the deck, reading the log and caching is read with ``RUSAGE_THREAD``.
 
@@ -542,7 +705,7 @@ A run that fails fails alone. The thread caches the deck's other runs as soon as
 Commands and files
 ------------------
 
-``gapel run SPEC --corner CORNER`` characterises, fits, writes and validates a corner. The default cells are inv_8 and a21oi_1, and without ``--corner`` every corner of the spec is run.
+``gapel run SPEC --corner CORNER`` characterises, fits, writes and validates a corner. The default cells are those of the CI sample (inv_8, a21oi_1, mux2i_1, fa_1 and ebufn_2), ``--cells`` names others, and without ``--corner`` every corner of the spec is run.
 
 .. list-table::
    :header-rows: 1
@@ -555,9 +718,9 @@ Commands and files
    * - ``build/lib/CORNER/gapel_CORNER.notes.csv``
      - every negative entry with its reason
    * - ``build/report/CORNER/validation.csv``
-     - every compared point with its table value, direct value, bound and share of the bound
+     - every compared point with its table's timing_type and ``when`` where it has one, its table value, direct value, bound and share of the bound
    * - ``build/report/CORNER/left_out.csv``
-     - each cell left out, with its worst miss
+     - each cell or disable arc left out, with its worst miss
    * - ``build/report/CORNER/measurements.json``
      - every measurement in library units
    * - ``build/lib/CORNER/gapel_CORNER.failed.lib`` and ``gapel_CORNER.failed.notes.csv``
@@ -567,7 +730,7 @@ Commands and files
    * - ``build/report/CORNER/findings.csv``
      - the findings of the QA rules on the library of the run
    * - ``build/report/CORNER/grids.json``
-     - each group's published index and the training lines that refinement added
+     - each group's published index and the training lines that refinement added, and whether a disable arc was kept
 
 Each library that ``gapel run`` writes goes first to ``gapel_CORNER.unchecked.lib``, with its notes in ``gapel_CORNER.unchecked.notes.csv``. Validation reads that file in every round. After the last round and the history runs, the four QA rules of `QA rules`_ run on it as ``gapel qa`` would, and the negative-entry rule among them re-checks the reason and the C_in of every note from the measured numbers. The run hands the rules the cell models and measurements that it holds in memory, while ``gapel qa`` reads the same back from the report folder through ``gapel/stored.py``. That module keeps the cell models, and the reading and writing of ``measurements.json``, ``grids.json`` and ``summary.json``, below every stage, so that QA, validation and the reference comparison never import the flow (``gapel/flow.py``) that calls them. Only the command module imports the flow, and ``tests/unit/test_imports.py`` fails on any other import of it and on any cycle of imports in the package. Only when no cell that the library keeps misses validation and no rule finds an error are the two files renamed to ``gapel_CORNER.lib`` and ``gapel_CORNER.notes.csv``, and the failed files of an earlier run are removed. Otherwise the two files are renamed to ``gapel_CORNER.failed.lib`` and ``gapel_CORNER.failed.notes.csv``, the last good library and its notes stay as they were, and ``gapel run`` prints each problem and exits with 1. When every cell misses validation there is no library to keep, so the same happens. An error part way through the run (a failed ngspice run, a table of the wrong shape, a garbled netlist) sets aside whatever was written in the same way, exits with 2 and says which library stayed in place. Unchecked files that a stopped run left behind are removed when the next run starts. Every error of the writer names the library file, the cell, the pin, the related pin of an arc and the table, and so does every error in reading a table back.
 
@@ -619,9 +782,11 @@ QA rules
    * - rise_fall_swapped
      - the slope of an output energy table against load, the mean over its slews of a least-squares line through the upper half of the load index, lies nearer the other edge's value than its own (+VDD²/2 for rise_power, −VDD²/2 for fall_power, so the dividing line is a slope of zero), or a delay or transition table lies nearer the other edge's direct runs than its own, as the mean distance over all of its validation points
    * - uncovered_when
-     - a side state of an event is covered by no group: for a hidden event no internal_power group on the pin, and for an arc no internal_power group and no timing group of the output related to the pin (a group without ``when`` covers every state)
+     - a side state of an event is covered by no group: for a hidden event no internal_power group on the pin, for an arc no internal_power group and no timing group of the output related to the pin, and for a three-state event no internal_power group of the output related to the pin, no three_state_enable group, or no three_state_disable group unless that arc was left out (a group without ``when`` covers every state)
 
 The C_in of a note feeds the gate-return reason, so it is checked against the measurements rather than taken from the note. For an output entry it is the related pin's rise_capacitance or fall_capacitance, the edge given by the arc's sense (inv_8's fall_power takes A's rise capacitance, 16.4507 fF in the CI sample, and not its fall capacitance, 16.4489 fF), and the greater of the two for a non-unate arc. For a hidden entry it is the pin's own capacitance on the entry's edge. Each is the greatest over the pin's measured states, as the pin's attributes in the Liberty file are. The planted fault ``note_edge_reversed`` gives every output note the other edge's capacitance, which leaves the library unchanged, and ``gapel qa`` must fail on it.
+
+A power group of an output whose related pin appears in the output's ``three_state`` condition is a three-state group. Its ``when`` must fix the level that the output is driven to, and ``gapel qa`` stops with an error otherwise, because the enable table (the edge towards that level) cannot then be told from the disable table. The slope rule expects +VDD²/2 or −VDD²/2 on the enable table, as on an arc's, and 0 on the disable table, which moves no load, so a swap of the two tables of one group moves each across the line halfway between. The negative_energy rule judges a disable entry without a load term, as it judges an input's entry. The C_in of an enable note is TE_B's fall capacitance and that of a disable note TE_B's rise capacitance, because TE_B falls to turn Z on and rises to turn it off. Each note carries its group's ``when``, which tells the two TE_B groups apart. The delay and transition half of rise_fall_swapped reads combinational arcs only, so a swap of the enable tables' cell_rise and cell_fall is seen by validation alone. On the CI sample at commit 95c5113 (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --ci-grid``) the four rules found no error on ebufn_2.
 
 A ``when`` covers a state when it holds with the other inputs at their side levels and the switching pin at either level. The 0.5 fJ limit is ``hidden_energy_fj`` in the spec file's ``[qa]`` section. The info rows give the measured energy of every hidden event of every input pin, for each edge and each published slew of its pin, so that we can see what each hidden group averages. For example, a21oi_1's A1 is hidden in three side states, and at 0.01 ns its rising edge takes −3.25 fJ with A2 and B1 low.
 
@@ -637,7 +802,7 @@ Each arc state (every event and output) and each hidden state is run once more a
 
 The rule ``history_dependent`` of ``gapel qa`` compares the internal energy of each edge (the supply energy less C·VDD²/2 on an arc) with the same state's run from its operating point. A difference larger than the validation bound for energy (3 % or 0.5 fJ, whichever is larger) is a finding with both numbers. It is a listed miss of the model and not an error, so ``gapel qa`` passes only while ``signoff/pending`` holds ``plan:model:history_dependent`` with the count of findings and the worst state with its two numbers, and it fails if that row stands when there is no finding. A row that names a corner applies to that corner only.
 
-In the CI sample at tt_025C_1v80 seven states move past the bound (``doc/results.rst``), five hidden states of a21oi_1 and mux2i_1 and two arc states of fa_1's SUM from CIN. For example, B1 falling with A1 and A2 high takes 2.13 fJ from its operating point and 1.25 fJ 20 ns after B1 rose, 1.77 times the bound. After the opposite edge the two edges of such a state mirror each other (A1 with A2 and B1 low rises at −3.77 fJ and falls at +3.77 fJ), while from the operating point they do not (−3.25 fJ and +3.77 fJ). The tests are ``tests/unit/test_history.py`` and ``tests/flow/test_history.py``.
+In the CI sample at tt_025C_1v80 seven states move past the bound (``doc/results.rst``), five hidden states of a21oi_1 and mux2i_1 and two arc states of fa_1's SUM from CIN. For example, B1 falling with A1 and A2 high takes 2.13 fJ from its operating point and 1.25 fJ 20 ns after B1 rose, 1.77 times the bound. After the opposite edge the two edges of such a state mirror each other (A1 with A2 and B1 low rises at −3.77 fJ and falls at +3.77 fJ), while from the operating point they do not (−3.25 fJ and +3.77 fJ). With ebufn_2 in the sample at commit 95c5113 (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --ci-grid``) an eighth state joins them and is the worst, A rising with TE_B high, which takes 2.28 fJ from its operating point and 1.24 fJ 20 ns after A fell (2.07 of the bound), with Z held at VGND in both runs. TE_B's three-state events get no history run. The tests are ``tests/unit/test_history.py`` and ``tests/flow/test_history.py``.
 
 
 Power against the kit
@@ -732,7 +897,7 @@ The review of this change (see the design review document) found that a mean ove
 Not built yet
 -------------
 
-Event enumeration accepts combinational cells only, so ``gapel run`` stops with an error on a cell with a flip-flop or a three-state output. Every part below stands on ``signoff/pending``.
+Event enumeration accepts combinational and three-state cells, so ``gapel run`` stops with an error on a cell with a flip-flop. Every part below stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -740,8 +905,10 @@ Event enumeration accepts combinational cells only, so ``gapel run`` stops with 
 
    * - Part
      - Pending rows
-   * - ebufn_2, with the three-state arcs, the TE_B groups and the Z capacitance with the driver off
-     - ``ci:liberty:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/present``, ``plan:arcs:ebufn_2``
+   * - ebufn_2's disable arc, left out of the library at tt_025C_1v80 because its fit misses at the step of its 1-to-Z delay near a slew of 32 ps
+     - ``plan:left_out:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/three_state_disable/TE_B->Z``
+   * - a second simulation of ebufn_2's TE_B energies, and the checks of the figure kinds that sdfxtp_1 adds
+     - ``plan:checks:later_cells``
    * - sdfxtp_1, with its flip-flop events, setup, hold and pulse width by bisection, and the clock-energy rule
      - ``ci:liberty:sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/present``, ``plan:arcs:sdfxtp_1``
    * - corners ss_100C_1v60 and tt_025C_1v20, and the main job's configuration

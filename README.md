@@ -1,6 +1,6 @@
 # GAPEL
 
-GAPEL characterises our sky130 cell twins (inv_8, a21oi_1, mux2i_1, fa_1, ebufn_2 and sdfxtp_1) in ngspice and writes one Liberty file per corner, with internal power on every output arc and hidden power on inputs. Every table comes from our own ngspice runs on the transistor netlists in `tests/cases/netlists/`, fitted on a staggered grid and then checked against direct runs at every published point. It covers inv_8, a21oi_1, mux2i_1 and fa_1 at tt_025C_1v80 so far. Everything else in the plan stands on `signoff/pending`.
+GAPEL characterises our sky130 cell twins (inv_8, a21oi_1, mux2i_1, fa_1, ebufn_2 and sdfxtp_1) in ngspice and writes one Liberty file per corner, with internal power on every output arc and hidden power on inputs. Every table comes from our own ngspice runs on the transistor netlists in `tests/cases/netlists/`, fitted on a staggered grid and then checked against direct runs at every published point. It covers inv_8, a21oi_1, mux2i_1, fa_1 and ebufn_2 at tt_025C_1v80 so far, ebufn_2 without its disable arc, which missed validation and is left out. Everything else in the plan stands on `signoff/pending`.
 
 ## Commands
 
