@@ -237,7 +237,7 @@ The enable delay runs from TE_B at its 50 % threshold to Z at its output thresho
 
 A released output makes no edge that a voltage threshold could time, so the disable delay is timed by a current. The disable run holds Z at VDD/2 through the closed switch, and the delay runs from TE_B at its 50 % threshold to the moment that the current that the output stage drives into the source falls to 10 % (``DISABLE_SHARE``) of its value at the start of the window. Z does not move, so the fixture's R·C plays no part. The switch's 1 Ω would give 0.15 ps even with the largest load of 150 fF, and the disable run carries the smallest. An output driven high pushes current into the source and one driven low draws it, and a run whose current flows the other way before the edge is an error. The run's settle rule is the same current. A run whose current at the close of the window is still above 10 % of its value at the start is run again with the wait doubled.
 
-A resistor that pulls Z towards the other rail, with the delay timed to a share of VDD, cannot serve (design review finding 17). The output stage's on-resistance is 8.7 kΩ to 9 kΩ, so the resistor must be about nine times that, some 78 kΩ at tt, to hold Z above 90 % of VDD before the edge. Its R·C with 0.125 pF then sets the measured delay, and at ss_100C_1v60 Z would start below the threshold.
+A resistor that pulls Z towards the other rail, with the delay timed to a share of VDD, cannot serve (design review finding 17). The output stage's on-resistance is about 8.7 kΩ at tt, so the resistor must be about nine times that, some 78 kΩ, to hold Z above 90 % of VDD before the edge. Its R·C with 0.125 pF then sets the measured delay, and at ss_100C_1v60 Z would start below the threshold.
 
 A held Z does not move with the load, so the disable delay depends on the slew alone. Its tables are one-axis tables over slew, and the disable transitions, which no run measures because the output stops being driven, are written as the kit writes them, a scalar 0. At slow slews the 1-to-Z delay is negative, because the current falls to 10 % before TE_B reaches 50 %. In the CI sample (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --ci-grid`` at commit 95c5113) it is 0.73 ps at 0.2956 ns, −11.5 ps at 0.4286 ns and −108.4 ps at 1.5 ns, and the kit's own 1-to-Z table turns negative at slow slews too.
 
@@ -599,7 +599,7 @@ A cell that still misses after the last round is left out of the library, and th
 
 A miss in a three_state_disable table is the one exception. The disable arc is left out alone and its cell stays in the library, because no timed path runs through a disable arc (a released output moves no following gate). Any other miss leaves its cell out. The arc goes to ``left_out.csv`` with its name in the ``arc`` column (``three_state_disable/TE_B->Z``) and to ``summary.json`` under ``left_out_arcs``, and ``gapel run`` fails unless ``signoff/pending`` holds the row ``plan:left_out:CELL/CORNER/three_state_disable/TE_B->Z`` giving its worst miss as "N.NN of the bound".
 
-ebufn_2's disable arc is left out this way at tt_025C_1v80. Its 1-to-Z delay drops by about 4.5 ps between input slews of 32 ps and 33 ps, from 35.55 ps at 32 ps to 31.09 ps at 33 ps. The end of the TE_B ramp stops the current that the edge couples into Z just as the held current reaches 10 %. On the faster ramp the coupling stops before the current gets there, and from there the current decays slowly, so it crosses 10 % some 4.5 ps later. A spline through training points cannot follow such a step. In the CI sample (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --ci-grid`` at commit 95c5113) the direct runs read 35.72 ps at a slew of 29.92 ps and 30.57 ps at 35.00 ps, and the table missed the published slew of 35.00 ps with 32.97 ps, 1.20 of the bound. The round of refinement added training slews at 29.92 ps and 40.93 ps, a quarter step to either side, and the miss stayed with nothing more to add. The 0-to-Z delay has no such step and met its bound. The arc stands on ``signoff/pending`` with that error.
+ebufn_2's disable arc is left out this way at tt_025C_1v80. Its 1-to-Z delay drops from 35.36 ps to 31.08 ps between input slews of 32.5 ps and 33 ps (``tests/bench/disable_scan.py --level 1 --first 0.029 --last 0.036 --points 15`` at commit f93efb1). After the TE_B ramp ends, the held current drops steeply for a few picoseconds, as the current that the ramp couples into Z stops, and then decays slowly. From 33 ps up, 10 % of the current before the edge falls on the steep part, 3.6 ps after the ramp's end at 33 ps, and below 32.5 ps it falls on the slow part, 8 ps after it. A spline through training points cannot follow such a step. In the CI sample (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --ci-grid`` at commit 95c5113) the direct runs read 35.72 ps at a slew of 29.92 ps and 30.57 ps at 35.00 ps, and the table missed the published slew of 35.00 ps with 32.97 ps, 1.20 of the bound. The round of refinement added training slews at 29.92 ps and 40.93 ps, a quarter step to either side, and the miss stayed with nothing more to add. The 0-to-Z delay has no such step and met its bound. The arc stands on ``signoff/pending`` with that error.
 
 
 Checks of each figure
@@ -905,7 +905,7 @@ Event enumeration accepts combinational and three-state cells, so ``gapel run`` 
 
    * - Part
      - Pending rows
-   * - ebufn_2's disable arc, left out of the library at tt_025C_1v80 because its fit misses at the step of its 1-to-Z delay near a slew of 32 ps
+   * - ebufn_2's disable arc, left out of the library at tt_025C_1v80 because its fit misses at the step of its 1-to-Z delay between slews of 32.5 ps and 33 ps
      - ``plan:left_out:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/three_state_disable/TE_B->Z``
    * - a second simulation of ebufn_2's TE_B energies, and the checks of the figure kinds that sdfxtp_1 adds
      - ``plan:checks:later_cells``
