@@ -1,10 +1,12 @@
 import json
+import re
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from gapel import cells, liberty, notes, qa, spec, stored
+from gapel import cells, fit, liberty, notes, qa, spec, stored
+from gapel.characterise import capacitance_points
 from gapel.qa import QAError
 from gapel.stored import StoredError
 
@@ -405,3 +407,270 @@ def test_notes_written_at_a_half_way_value_pass(header):
         if note_findings(header, model, "rise_power", written):
             misses.append(value)
     assert misses == []
+
+
+# three-state outputs
+
+# Z follows A and is off while TE_B is high
+EBUF = cells.Cell("ebuf", "unit__ebuf", ["A", "TE_B"], ["Z"], {"Z": cells.parse_function("A")}, 1.0, True,
+                  ("Z",), {"Z": cells.parse_function("TE_B")})
+EBUF_EVENTS = [event for event in cells.enumerate_events(EBUF) if event.kind == "three_state"]
+HALF = VDD ** 2 / 2
+TE_RISE_FF, TE_FALL_FF = 3.2101, 3.3241
+
+
+def slope_table(slope):
+    return np.tile(slope * LOADS + 0.003, (2, 1))
+
+
+def state_power(level, enable_slope=None, disable_slope=0.0):
+    """The two power tables of one state: the enable edge moves Z to the level, the disable edge loads nothing."""
+    enable, disable = ("rise_power", "fall_power") if level else ("fall_power", "rise_power")
+    if enable_slope is None:
+        enable_slope = HALF if level else -HALF
+    return {enable: slope_table(enable_slope), disable: slope_table(disable_slope)}
+
+
+def three_state_library(folder, header, power=None, enable=True, disable=True, three_state="TE_B"):
+    """unit__ebuf with one TE_B power group per `when` in power, and its enable and disable timing groups."""
+    power = {"A": state_power(True), "!A": state_power(False)} if power is None else power
+    corner = spec.Corner("tt_025C_1v80", "tt", VDD, 25.0, True)
+    writer = liberty.Writer("gapel_unit", header, corner)
+    lines = ['cell ("unit__ebuf") {', "    area : 10.0100000000;"]
+    for pin in ("A", "TE_B"):
+        lines += [f'    pin ("{pin}") {{', '        direction : "input";', "        capacitance : 0.0030000000;", "    }"]
+    lines += ['    pin ("Z") {', '        direction : "output";', '        function : "A";']
+    if three_state:
+        lines.append(f'        three_state : "{three_state}";')
+    for when, tables in power.items():
+        lines += ["        internal_power () {", '            related_pin : "TE_B";']
+        if when:
+            lines.append(f'            when : "{when}";')
+        for name, values in tables.items():
+            lines += writer.table(name, "power_outputs", liberty.Table(SLEWS, LOADS, values), 12)
+        lines.append("        }")
+    if enable:
+        lines += ["        timing () {", '            related_pin : "TE_B";', '            timing_sense : "negative_unate";',
+                  '            timing_type : "three_state_enable";']
+        lines += writer.table("cell_rise", "delay", liberty.Table(SLEWS, LOADS, np.full((2, 4), 0.05)), 12)
+        lines.append("        }")
+    if disable:
+        lines += ["        timing () {", '            related_pin : "TE_B";', '            timing_sense : "positive_unate";',
+                  '            timing_type : "three_state_disable";']
+        lines += writer.table("cell_rise", "delay", liberty.Table(SLEWS, None, np.array([0.03, 0.04])), 12)
+        lines.append("        }")
+    lines += ["    }", "}"]
+    writer.add_cell(lines)
+    path = folder / "gapel_unit.lib"
+    path.write_text(writer.text())
+    return path
+
+
+# the enable and disable tables of a TE_B group
+
+@pytest.mark.parametrize("when, tables", [("A", ("rise_power", "fall_power")), ("!A", ("fall_power", "rise_power")),
+                                          ("A&!TE_B", ("rise_power", "fall_power")),
+                                          ("!A&TE_B", ("fall_power", "rise_power"))])
+def test_three_state_tables_by_level(tmp_path, header, when, tables):
+    written = qa.read_written(three_state_library(tmp_path, header))
+    assert qa.three_state_tables(written, "unit__ebuf", "Z", "TE_B", when) == tables
+
+
+@pytest.mark.parametrize("when", ["", "TE_B", "!TE_B", "A|!A"])
+def test_three_state_when_that_does_not_fix_the_level(tmp_path, header, when):
+    written = qa.read_written(three_state_library(tmp_path, header))
+    with pytest.raises(QAError, match="does not fix the level that Z is driven to"):
+        qa.three_state_tables(written, "unit__ebuf", "Z", "TE_B", when)
+
+
+@pytest.mark.parametrize("when", ["A&", "!(A", "A+"])
+def test_three_state_garbled_when(tmp_path, header, when):
+    written = qa.read_written(three_state_library(tmp_path, header))
+    with pytest.raises(QAError, match=re.escape(f'unit__ebuf Z from TE_B when "{when}"')):
+        qa.three_state_tables(written, "unit__ebuf", "Z", "TE_B", when)
+
+
+def test_three_state_garbled_condition(tmp_path, header):
+    written = qa.read_written(three_state_library(tmp_path, header, three_state="TE_B&"))
+    with pytest.raises(QAError, match="unit__ebuf Z from TE_B"):
+        qa.three_state_tables(written, "unit__ebuf", "Z", "TE_B", "A")
+
+
+@pytest.mark.parametrize("pin, related, three_state", [("Z", "A", "TE_B"), ("A", "TE_B", "TE_B"), ("Z", "TE_B", ""),
+                                                       ("Y", "TE_B", "TE_B")])
+def test_no_three_state_group(tmp_path, header, pin, related, three_state):
+    written = qa.read_written(three_state_library(tmp_path, header, three_state=three_state))
+    assert qa.three_state_tables(written, "unit__ebuf", pin, related, "A") is None
+
+
+# rise_fall_swapped on TE_B groups
+
+def test_three_state_slopes_in_place(tmp_path, header):
+    written = qa.read_written(three_state_library(tmp_path, header))
+    assert qa.slope_findings(written) == []
+
+
+@pytest.mark.parametrize("when", ["A", "!A"])
+def test_three_state_power_exchanged(tmp_path, header, when):
+    power = {"A": state_power(True), "!A": state_power(False)}
+    power[when] = {"rise_power": power[when]["fall_power"], "fall_power": power[when]["rise_power"]}
+    written = qa.read_written(three_state_library(tmp_path, header, power))
+    assert sorted((f.condition, f.edge) for f in qa.slope_findings(written)) == [(when, "fall"), (when, "rise")]
+
+
+# the limit lies half way between the expected slope and the other table's
+@pytest.mark.parametrize("when, table, slope, found", [
+    ("A", "rise_power", HALF / 2 + 0.01, False), ("A", "rise_power", HALF / 2 - 0.01, True),
+    ("A", "fall_power", HALF / 2 - 0.01, False), ("A", "fall_power", HALF / 2 + 0.01, True),
+    ("!A", "fall_power", -HALF / 2 - 0.01, False), ("!A", "fall_power", -HALF / 2 + 0.01, True),
+    ("!A", "rise_power", -HALF / 2 + 0.01, False), ("!A", "rise_power", -HALF / 2 - 0.01, True)])
+def test_three_state_slope_just_either_side_of_the_limit(tmp_path, header, when, table, slope, found):
+    power = {"A": state_power(True), "!A": state_power(False)}
+    power[when][table] = slope_table(slope)
+    written = qa.read_written(three_state_library(tmp_path, header, power))
+    findings = qa.slope_findings(written)
+    assert [(f.condition, f.edge) for f in findings] == ([(when, table.split("_")[0])] if found else [])
+
+
+# negative_energy on TE_B groups
+
+def flat_power():
+    return {when: {"rise_power": np.full((2, 4), 0.001), "fall_power": np.full((2, 4), 0.001)} for when in ("A", "!A")}
+
+
+def three_state_negative(tmp_path, header, entries, rows):
+    """entries: (when, table) -> fJ at 0.01 ns and 5 fF; rows: (when, table, entry, supply) notes with C_in 2 fF."""
+    power = flat_power()
+    for (when, table), entry in entries.items():
+        power[when][table][0, 2] = entry / 1e3
+    written = qa.read_written(three_state_library(tmp_path, header, power))
+    path = tmp_path / "gapel_unit.notes.csv"
+    notes.write([notes.Note("unit__ebuf", "Z", "TE_B", table, 0.01, 0.005, entry, supply, 2.0, "gate return", when)
+                 for when, table, entry, supply in rows], path)
+    return qa.negative_findings(written, notes.read(path))
+
+
+# C_in*VDD^2 is 6.48 fJ, and a 5 fF load draws 16.2 fJ as Z rises
+@pytest.mark.parametrize("when, supply, holds", [
+    ("!A", -6.47, True), ("!A", -6.49, False), ("!A", 16.2 - 6.47, False),
+    ("A", 16.2 - 6.47, True), ("A", 16.2 - 6.49, False), ("A", -6.47, False)])
+def test_gate_return_on_a_rising_three_state_entry(tmp_path, header, when, supply, holds):
+    # rise_power is the disable table of !A, which moves no load, and the enable table of A
+    findings = three_state_negative(tmp_path, header, {(when, "rise_power"): -0.4},
+                                    [(when, "rise_power", -0.4, supply)])
+    assert [f.detail.split(" for")[0] for f in findings] == ([] if holds else ["reason 'gate return' does not hold"])
+
+
+def test_notes_of_two_states_at_one_point(tmp_path, header):
+    entries = {("A", "rise_power"): -0.4, ("!A", "rise_power"): -0.7}
+    rows = [("A", "rise_power", -0.4, 16.2 - 3.0), ("!A", "rise_power", -0.7, -3.0)]
+    assert three_state_negative(tmp_path, header, entries, rows) == []
+
+    exchanged = [("!A", "rise_power", -0.4, 16.2 - 3.0), ("A", "rise_power", -0.7, -3.0)]
+    findings = three_state_negative(tmp_path, header, entries, exchanged)
+    assert sorted((f.condition, f.detail) for f in findings) == [("!A", "the note gives -0.400 fJ"),
+                                                                 ("A", "the note gives -0.700 fJ")]
+
+    one = three_state_negative(tmp_path, header, entries, rows[:1])
+    assert [(f.condition, f.detail) for f in one] == [("!A", "negative entry with no note")]
+
+
+def test_note_on_a_group_of_no_level_fails(tmp_path, header):
+    power = {"": {"rise_power": np.full((2, 4), 0.001), "fall_power": np.full((2, 4), 0.001)}}
+    power[""]["rise_power"][0, 2] = -0.0004
+    written = qa.read_written(three_state_library(tmp_path, header, power))
+    path = tmp_path / "gapel_unit.notes.csv"
+    notes.write([notes.Note("unit__ebuf", "Z", "TE_B", "rise_power", 0.01, 0.005, -0.4, -3.0, 2.0, "gate return")],
+                path)
+    with pytest.raises(QAError, match="does not fix the level"):
+        qa.negative_findings(written, notes.read(path))
+
+
+# C_in of a three-state note: TE_B falls to turn Z on and rises to turn it off
+
+def three_state_model(rise_ff=TE_RISE_FF, fall_ff=TE_FALL_FF, disable_kept=True):
+    events = cells.enumerate_events(EBUF)
+    [group] = fit.three_state_groups(EBUF, events, SLEWS, LOADS)
+    group.disable_kept = disable_kept
+    points = [point for point in capacitance_points(EBUF, events, 0.01, 0.0005) if point.event.pin == "TE_B"]
+    store = {point.key(): {"cap_rise": rise_ff * 1e-3, "cap_fall": fall_ff * 1e-3} for point in points}
+    model = SimpleNamespace(cell=EBUF, capacitance=points, arc_groups=[], three_state_groups=[group],
+                            events=EBUF_EVENTS)
+    return model, store
+
+
+def three_state_note(table, when, c_in_ff):
+    entry = notes.Note("unit__ebuf", "Z", "TE_B", table, 0.01, 0.005, -0.5, -3.0, c_in_ff, "gate return", when)
+    return {entry.key(): entry}
+
+
+@pytest.mark.parametrize("rise_ff, fall_ff", [(TE_RISE_FF, TE_FALL_FF), (TE_FALL_FF, TE_RISE_FF)])
+@pytest.mark.parametrize("when, table, edge", [("A", "rise_power", "fall"), ("A", "fall_power", "rise"),
+                                               ("!A", "fall_power", "fall"), ("!A", "rise_power", "rise")])
+def test_three_state_note_takes_the_edge_of_its_table(header, rise_ff, fall_ff, when, table, edge):
+    model, store = three_state_model(rise_ff, fall_ff)
+    [note_entry] = three_state_note(table, when, 0.0).values()
+    assert qa.input_edge([model], note_entry) == edge
+    own, other = (fall_ff, rise_ff) if edge == "fall" else (rise_ff, fall_ff)
+
+    def findings(c_in):
+        return qa.note_capacitance_findings([model], store, three_state_note(table, when, c_in), header,
+                                            "measurements.json")
+
+    assert findings(own) == []
+    [finding] = findings(other)
+    assert (finding.pin, finding.related) == ("Z", "TE_B") and f"TE_B {edge}" in finding.detail
+
+
+@pytest.mark.parametrize("when", ["", "TE_B", "B", "A&!A"])
+def test_three_state_note_of_no_state_fails(header, when):
+    model, store = three_state_model()
+    with pytest.raises(QAError, match=re.escape(f'when "{when}", which is no state of its three-state arcs')):
+        qa.note_capacitance_findings([model], store, three_state_note("rise_power", when, TE_FALL_FF), header,
+                                     "measurements.json")
+
+
+# uncovered_when on three-state events
+
+def three_state_runs(header, supplies_fj=((0.01, 2.0), (0.1, 3.0))):
+    to_unit = 1e-15 / header.energy_unit
+    store = {("three_state", "ebuf", event.label(), "Z", slew, 0.0005): {"supply_a": 0.0, "supply_b": supply * to_unit}
+             for event in EBUF_EVENTS for slew, supply in supplies_fj}
+    return qa.Runs(store, "measurements.json", header)
+
+
+def test_three_state_events_covered(tmp_path, header):
+    written = qa.read_written(three_state_library(tmp_path, header))
+    assert qa.uncovered_findings([three_state_model()[0]], written, three_state_runs(header)) == []
+
+
+@pytest.mark.parametrize("left, found", [
+    ({"power": {"!A": state_power(False)}}, [("A", "internal_power")]),
+    ({"power": {"A": state_power(True)}}, [("!A", "internal_power")]),
+    ({"enable": False}, [("!A", "three_state_enable"), ("A", "three_state_enable")]),
+    ({"disable": False}, [("!A", "three_state_disable"), ("A", "three_state_disable")])])
+def test_three_state_event_uncovered(tmp_path, header, left, found):
+    written = qa.read_written(three_state_library(tmp_path, header, **left))
+    findings = qa.uncovered_findings([three_state_model()[0]], written, three_state_runs(header))
+    assert sorted((f.condition, f.detail.split()[1]) for f in findings) == found
+    assert all((f.rule, f.pin, f.related, f.edge) == ("uncovered_when", "Z", "TE_B", "fall") for f in findings)
+
+
+def test_left_out_disable_arc_needs_no_group(tmp_path, header):
+    written = qa.read_written(three_state_library(tmp_path, header, disable=False))
+    model = three_state_model(disable_kept=False)[0]
+    assert qa.uncovered_findings([model], written, three_state_runs(header)) == []
+
+
+@pytest.mark.parametrize("supplies, slew, value", [(((0.01, 0.3), (0.1, -0.6)), 0.1, -0.6),
+                                                   (((0.01, -0.6), (0.1, 0.3)), 0.01, -0.6)])
+def test_uncovered_three_state_takes_the_greatest_run_in_both_orders(tmp_path, header, supplies, slew, value):
+    written = qa.read_written(three_state_library(tmp_path, header, enable=False))
+    findings = qa.uncovered_findings([three_state_model()[0]], written, three_state_runs(header, supplies))
+    assert [(f.slew, f.value) for f in findings] == [(slew, pytest.approx(value))] * 2
+
+
+def test_uncovered_three_state_without_runs_fails(tmp_path, header):
+    written = qa.read_written(three_state_library(tmp_path, header, enable=False))
+    with pytest.raises(QAError, match="measurements.json: no three_state run of ebuf TE_B_A0 Z"):
+        qa.uncovered_findings([three_state_model()[0]], written, qa.Runs({}, "measurements.json", header))
