@@ -199,3 +199,32 @@ def test_library_paths():
         Path("lib/gapel_tt_025C_1v80.lib"), Path("lib/gapel_tt_025C_1v80.notes.csv"))
     assert liberty.library_paths("lib", "tt_025C_1v80", "failed") == (
         Path("lib/gapel_tt_025C_1v80.failed.lib"), Path("lib/gapel_tt_025C_1v80.failed.notes.csv"))
+
+
+# one-axis interpolation, on a table whose points all differ and lie on no line
+
+LINE = Table(np.array([0.1, 0.4, 1.0, 2.0]), None, np.array([0.3, 0.5, 1.4, 1.1]))
+
+
+def by_hand_line(i, x):
+    x0, x1 = LINE.index_1[i], LINE.index_1[i + 1]
+    return LINE.values[i] + (LINE.values[i + 1] - LINE.values[i]) * (x - x0) / (x1 - x0)
+
+
+@pytest.mark.parametrize("x, i", [(0.2, 0), (0.6, 1), (1.7, 2), (0.05, 0), (2.6, 2)])
+def test_linear_matches_hand_formula(x, i):
+    # inside, in the last interval, and past either end along the outer interval
+    assert liberty.linear(LINE, x) == pytest.approx(by_hand_line(i, x), rel=1e-12)
+
+
+def test_linear_on_grid_points():
+    for x, value in zip(LINE.index_1, LINE.values):
+        assert liberty.linear(LINE, x) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("table", [Table(np.array([0.1]), None, np.array([0.3])),
+                                   Table(np.zeros(0), None, np.array([0.3])),
+                                   table_of(curved)])
+def test_linear_needs_one_axis_of_two_points(table):
+    with pytest.raises(LibertyError, match="one-axis table of two points or more"):
+        liberty.linear(table, 0.2)
