@@ -1,7 +1,9 @@
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from gapel import cells, characterise, flow
+from gapel import cells, characterise, fit, flow, validate
 
 
 # refinement steps
@@ -54,3 +56,39 @@ def test_settle_doublings_are_counted_by_kind():
     store[history.key()] = {"settle_doublings": 1}
     counts = flow.settle_doublings([SettleModel(points + [leakage], [history])], store)
     assert counts == {"arc x2": 1, "arc x4": 1, "hidden x2": 1, "history x2": 1}
+
+
+# a three-state disable arc that misses is left out alone
+
+EBUF = cells.Cell("ebuf", "unit__ebuf", ["A", "TE_B"], ["Z"], {"Z": cells.parse_function("A")}, 1.0, True,
+                  ("Z",), {"Z": cells.parse_function("TE_B")})
+
+
+def three_state_model(full_name):
+    [group] = fit.three_state_groups(EBUF, cells.enumerate_events(EBUF), INDEX, [0.0005, 0.005])
+    return SimpleNamespace(cell=SimpleNamespace(full_name=full_name), three_state_groups=[group])
+
+
+def miss(ratio, timing_type="three_state_disable", cell="unit__ebuf", table="cell_fall", when=""):
+    load = float("nan") if timing_type == "three_state_disable" else 0.005
+    return validate.Record(cell, "Z", "TE_B", table, "off_grid", 0.0333, load, 0.05 + 0.002 * ratio, 0.05, 0.002,
+                           timing_type=timing_type, when=when)
+
+
+@pytest.mark.parametrize("ratios", [(1.1, 1.5), (1.5, 1.1)])
+def test_left_out_arc_takes_the_worst_disable_miss(ratios):
+    models = [three_state_model("unit__ebuf"), three_state_model("unit__ebuf_other")]
+    misses = [miss(ratio) for ratio in ratios]
+    arcs = flow.left_out_arcs(models, misses)
+    assert list(arcs) == [("unit__ebuf", "three_state_disable/TE_B->Z")]
+    ratio, found = arcs[("unit__ebuf", "three_state_disable/TE_B->Z")]
+    assert ratio == pytest.approx(1.5) and found == misses
+    assert [model.three_state_groups[0].disable_kept for model in models] == [False, True]
+
+
+@pytest.mark.parametrize("other", [miss(1.3, "three_state_enable"), miss(1.3, "", table="rise_power", when="A"),
+                                   miss(1.3, "", table="cell_fall"), miss(1.3, cell="unit__ebuf_other")])
+def test_other_misses_leave_no_arc_out(other):
+    model = three_state_model("unit__ebuf")
+    assert flow.left_out_arcs([model], [other]) == {}
+    assert model.three_state_groups[0].disable_kept
