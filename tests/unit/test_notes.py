@@ -122,3 +122,22 @@ def test_bad_number(tmp_path):
     path.write_text(path.read_text().replace("-0.4000", "minus"))
     with pytest.raises(NotesError, match=f"{path}:2"):
         notes.read(path)
+
+
+def test_when_round_trips_and_tells_states_apart(tmp_path):
+    path = tmp_path / "gapel_unit.notes.csv"
+    rows = [notes.Note("unit__ebuf", "Z", "TE_B", "rise_power", 0.01, 0.005, -0.4, 12.6, 3.3, "gate return", when)
+            for when in ("A", "!A")]
+    rows[1].entry_fj = -0.7
+    notes.write(rows, path)
+    read = notes.read(path)
+    assert set(read) == {row.key() for row in rows} and len(read) == 2
+    assert [(read[row.key()].when, read[row.key()].entry_fj) for row in rows] == [("A", -0.4), ("!A", -0.7)]
+
+
+def test_notes_without_the_when_column(tmp_path):
+    path = tmp_path / "gapel_unit.notes.csv"
+    path.write_text("cell,pin,related_pin,table,slew,load,entry_fJ,supply_fJ,c_in_fF,reason\n"
+                    "unit__ebuf,Z,TE_B,rise_power,0.0100000000,0.0050000000,-0.4000,12.6000,3.3000,gate return\n")
+    with pytest.raises(NotesError, match=f"{path}: columns"):
+        notes.read(path)
