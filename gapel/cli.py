@@ -1,6 +1,7 @@
 """The gapel command."""
 
 import argparse
+import re
 import sys
 import time
 from pathlib import Path
@@ -84,7 +85,9 @@ def check_left_out(summary, pending_path):
     for name, key, ratio in parts:
         error = f"{ratio:.2f} of the bound"
         key_text = key.removeprefix("NAME")
-        if not any(row.split() and row.split()[0].endswith(key_text) and error in row for row in rows):
+        # the error as a whole number, so that 11.20 is not read as 1.20
+        stated = re.compile(rf"(?<![\d.]){re.escape(error)}")
+        if not any(row.split() and row.split()[0].endswith(key_text) and stated.search(row) for row in rows):
             print(f"error: {name} at {summary['corner']} missed validation ({error}) and has no pending "
                   f"row {key} giving that error")
             status = 1

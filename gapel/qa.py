@@ -313,7 +313,7 @@ def note_capacitance_findings(models, store, notes, header, source):
             continue
         which = f"the greater of {pin}'s two edges" if edge == "either" else f"{pin} {edge}"
         findings.append(Finding(
-            "negative_energy", "error", note.cell, note.pin, note.related, note.table.split("_")[0], "",
+            "negative_energy", "error", note.cell, note.pin, note.related, note.table.split("_")[0], note.when,
             note.slew, note.load, note.c_in_ff, "fF", f"note of {note.table} at {note.slew:g}"
             + ("" if np.isnan(note.load) else f", {note.load:g}"),
             f"C_in {note.c_in_ff:.{notes_module.C_IN_DIGITS}f} fF in the note against {expected:.5f} fF "

@@ -83,6 +83,8 @@ def find_table(tables, cell, pin, related, kind, name):
 
 def snap(values, axis, what):
     """Map index values read back from the file onto the values that were simulated."""
+    if values is None or len(values) == 0:
+        raise ValidationError(f"{what}: written with no index where one was simulated")
     out = []
     for value in values:
         close = [a for a in axis if np.isclose(a, value, rtol=1e-8, atol=0)]
@@ -239,6 +241,11 @@ def validate_three_state(tables, header, full_name, group, store, vdd):
             records.append(Record(full_name, group.output, group.pin, name, "off_grid", slew, load,
                                   liberty.bilinear(table, slew, load), value, bound(value, percent, floor),
                                   timing_type="three_state_enable"))
+    if not group.disable_kept:
+        written = [key for key in tables if key[:4] == (full_name, group.output, group.pin, "three_state_disable")]
+        if written:
+            raise ValidationError(f"{arc}: the disable arc was left out, and the file holds its "
+                                  f"{', '.join(key[4] for key in written)}")
     for name in ("cell_rise", "cell_fall") if group.disable_kept else ():
         table = read("three_state_disable", name)
         if table.index_2 is not None:

@@ -46,11 +46,6 @@ EBUF = "sky130_fd_sc_hd__ebufn_2"
 ARC_KEY = f"plan:left_out:{EBUF}/tt_025C_1v80/three_state_disable/TE_B->Z"
 
 
-# listed miss, on signoff/pending as plan:checks:left_out_error_digits
-LEADING_DIGIT = pytest.mark.xfail(strict=True, reason="an error with a digit more in front (11.20 for 1.20) "
-                                                      "passes; see signoff/pending plan:checks:left_out_error_digits")
-
-
 def arc_summary(ratio=1.2011, cells=()):
     return {"corner": "tt_025C_1v80", "left_out": list(cells), "left_out_ratio": {cell: 1.2345 for cell in cells},
             "left_out_arcs": [{"cell": EBUF, "arc": "three_state_disable/TE_B->Z", "ratio": ratio}]}
@@ -76,7 +71,7 @@ def test_arc_error_rounds_to_two_places(tmp_path, ratio, status):
     f"plan:left_out:{EBUF}/ss_100C_1v60/three_state_disable/TE_B->Z    1.20 of the bound\n",
     f"plan:left_out:{EBUF}/tt_025C_1v80/three_state_enable/TE_B->Z    1.20 of the bound\n",
     f"plan:arcs:ebufn_2    left out as {ARC_KEY}, 1.20 of the bound\n",
-    pytest.param(f"{ARC_KEY}    11.20 of the bound\n", marks=LEADING_DIGIT, id="longer_error")])
+    pytest.param(f"{ARC_KEY}    11.20 of the bound\n", id="longer_error")])
 def test_arc_without_its_row(tmp_path, capsys, rows):
     pending = tmp_path / "pending"
     pending.write_text(rows)
@@ -97,7 +92,6 @@ def test_cell_and_arc_rows(tmp_path, rows, status):
     assert check_left_out(arc_summary(cells=[CELL]), pending) == status
 
 
-@LEADING_DIGIT
 def test_cell_row_with_a_longer_error(tmp_path):
     pending = tmp_path / "pending"
     pending.write_text(f"ci:liberty:{CELL}/tt_025C_1v80/present    cell_fall 11.23 of the bound\n")

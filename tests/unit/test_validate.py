@@ -234,15 +234,12 @@ def test_disable_table_with_a_load_index_fails(header):
         validate_ebuf(header, tables, group, store)
 
 
-# listed miss, on signoff/pending as plan:checks:scalar_disable_delay
-@pytest.mark.xfail(strict=True, reason="a disable delay on the scalar template gives no record and passes; "
-                                       "see signoff/pending plan:checks:scalar_disable_delay")
 def test_disable_table_on_the_scalar_template_fails(header):
     group, store = three_state_store()
     tables = written_three_state()
     key = ("unit__ebuf", "Z", "TE_B", "three_state_disable", "cell_rise", "")
     tables[key] = liberty.Table(np.zeros(0), None, np.array([straight_disable(0, SLEWS[0])]))
-    with pytest.raises(ValidationError):
+    with pytest.raises(ValidationError, match="three_state_disable cell_rise: written with no index"):
         validate_ebuf(header, tables, group, store)
 
 
@@ -304,3 +301,19 @@ def test_worst_keeps_three_state_families_apart(ratios):
     worst = validate.worst(records)
     assert worst[("three_state_disable delay", "off_grid")].ratio == pytest.approx(1.2)
     assert worst[("delay", "off_grid")].ratio == pytest.approx(2.0)
+
+
+def test_disable_arc_left_out_but_written_fails(header):
+    group, store = three_state_store()
+    group.disable_kept = False
+    with pytest.raises(ValidationError, match="the disable arc was left out, and the file holds its cell_rise, cell_fall"):
+        validate_ebuf(header, written_three_state(), group, store)
+
+
+def test_enable_table_on_the_scalar_template_fails(header):
+    group, store = three_state_store()
+    tables = written_three_state()
+    key = ("unit__ebuf", "Z", "TE_B", "three_state_enable", "cell_rise", "")
+    tables[key] = liberty.Table(np.zeros(0), None, np.array([0.05]))
+    with pytest.raises(ValidationError, match="three_state_enable cell_rise: written with no index"):
+        validate_ebuf(header, tables, group, store)
