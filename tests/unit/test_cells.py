@@ -17,6 +17,10 @@ TRUTH = {
     ("sdfxtp_1", "Q"): (["IQ"], lambda v: v["IQ"]),
 }
 NEXT_STATE = (["D", "SCD", "SCE"], lambda v: v["SCD"] if v["SCE"] else v["D"])
+# conditions under which a three-state output is off
+OFF = {
+    ("ebufn_2", "Z"): (["TE_B"], lambda v: v["TE_B"]),
+}
 
 
 def assignments(pins):
@@ -38,7 +42,11 @@ def test_spec_functions(kit_spec):
             pins, expected = TRUTH[(name, output)]
             check_truth(text, pins, expected)
             seen.add((name, output))
-    assert seen == set(TRUTH)
+        for output, text in cell.get("three_state", {}).items():
+            pins, expected = OFF[(name, output)]
+            check_truth(text, pins, expected)
+            seen.add((name, output, "off"))
+    assert seen == set(TRUTH) | {key + ("off",) for key in OFF}
     check_truth(kit_spec.cells["sdfxtp_1"]["ff"]["next_state"], *NEXT_STATE)
 
 
@@ -177,6 +185,138 @@ def test_sequential_cell_is_refused(kit_spec):
     cell = cells.cell_from_spec(kit_spec, "sdfxtp_1")
     with pytest.raises(LogicError, match="combinational"):
         cells.enumerate_events(cell)
+
+
+# three-state events
+
+def ebufn_2_z(values):
+    """Z of ebufn_2 from its truth table: A while TE_B is low, high impedance (None) while TE_B is high."""
+    off = OFF[("ebufn_2", "Z")][1]
+    driven = TRUTH[("ebufn_2", "Z")][1]
+    return None if off(values) else bool(driven(values))
+
+
+def expected_events(pins, output, level):
+    """(pin, side) -> (kind, outputs, released), with high impedance as a level of its own."""
+    out = {}
+    for pin in pins:
+        for side in assignments([other for other in pins if other != pin]):
+            low, high = level({**side, pin: False}), level({**side, pin: True})
+            key = (pin, tuple(sorted(side.items())))
+            if low == high:
+                out[key] = ("hidden", (), ())
+            elif high is None:
+                out[key] = ("three_state", (), ((output, low),))
+            elif low is None:
+                out[key] = ("refused", (), ())
+            else:
+                out[key] = ("arc", ((output, "positive_unate" if high else "negative_unate"),), ())
+    return out
+
+
+@pytest.fixture(scope="module")
+def ebufn(kit_spec):
+    return cells.cell_from_spec(kit_spec, "ebufn_2")
+
+
+def test_ebufn_2_levels_follow_the_truth_table(ebufn):
+    assert set(ebufn.three_state) == {"Z"}
+    for values in assignments(["A", "TE_B"]):
+        assert ebufn.output_values(values) == {"Z": ebufn_2_z(values)}, values
+
+
+def test_ebufn_2_events_against_the_truth_table(ebufn):
+    expected = expected_events(["A", "TE_B"], "Z", ebufn_2_z)
+    events = cells.enumerate_events(ebufn)
+    found = {(event.pin, tuple(sorted(event.side))): (event.kind, event.outputs, event.released) for event in events}
+    assert len(found) == len(events)
+    assert found == expected
+
+    # counts per pin and kind, worked out from the truth table
+    for pin in ebufn.inputs:
+        for kind in ("arc", "three_state", "hidden"):
+            count = sum(key[0] == pin and value[0] == kind for key, value in expected.items())
+            assert sum(event.pin == pin and event.kind == kind for event in events) == count, (pin, kind)
+    assert sorted((event.label(), event.kind) for event in events) == [
+        ("A_TE_B0", "arc"), ("A_TE_B1", "hidden"), ("TE_B_A0", "three_state"), ("TE_B_A1", "three_state")]
+
+    # TE_B rising releases Z from the level that A drives, and its fall drives Z back there
+    for event in events:
+        if event.kind == "three_state":
+            assert event.released == (("Z", dict(event.side)["A"]),)
+        else:
+            assert event.released == ()
+    [arc] = [event for event in events if event.kind == "arc"]
+    assert arc.outputs == (("Z", "positive_unate"),)
+
+
+def three_state_cell(kit_spec, name="ebufn_2", **changes):
+    entry = {**kit_spec.cells[name], **changes}
+    spec = SimpleNamespace(cells={name: entry}, full_name=kit_spec.full_name)
+    return cells.cell_from_spec(spec, name)
+
+
+def test_pin_that_turns_an_output_on_as_it_rises_is_refused(kit_spec):
+    cell = three_state_cell(kit_spec, three_state={"Z": "!TE_B"})
+    with pytest.raises(LogicError, match="a rising TE_B turns Z on"):
+        cells.enumerate_events(cell)
+
+
+def test_edge_that_moves_one_output_and_releases_another_is_refused(kit_spec):
+    cell = three_state_cell(kit_spec, outputs=["Y", "Z"], function={"Y": "TE_B", "Z": "A"}, first_output="Y")
+    with pytest.raises(LogicError, match="one edge of TE_B both moves and releases outputs"):
+        cells.enumerate_events(cell)
+
+
+BAD_THREE_STATE = [
+    ({}, "must be a table of outputs"),
+    ("TE_B", "must be a table of outputs"),
+    (["Z", "TE_B"], "must be a table of outputs"),
+    ({"Z": ""}, "of Z is '', where a condition over its inputs was expected"),
+    ({"Z": "  "}, "of Z is '  ', where a condition"),
+    ({"Z": 1}, "of Z is 1, where a condition"),
+    ({"Z": True}, "of Z is True, where a condition"),
+    ({"Z": ["TE_B"]}, r"of Z is \['TE_B'\], where a condition"),
+    ({"Z": {"when": "TE_B"}}, "where a condition"),
+    ({"Z": "TE_B &"}, "of Z: unexpected"),
+    ({"Z": "(TE_B"}, "of Z: unbalanced parenthesis"),
+    ({"Z": "TE_B)"}, "of Z: trailing text"),
+    ({"Z": "TE_B # A"}, "of Z: cannot parse"),
+    ({"Z": "EN"}, "of Z uses EN, which are not its inputs"),
+    ({"Z": "TE"}, "of Z uses TE, which are not its inputs"),
+    ({"Z": "Z"}, "of Z uses Z, which are not its inputs"),
+    ({"Y": "TE_B"}, "names Y, which is not one of its outputs"),
+    ({"z": "TE_B"}, "names z, which is not one of its outputs"),
+    ({"Z": "TE_B", "Y": "TE_B"}, "names Y, which is not one of its outputs"),
+    ({"Z": "TE_B | !TE_B"}, r"'TE_B \| !TE_B', holds always, so Z is no three-state output"),
+    ({"Z": "1"}, "holds always"),
+    ({"Z": "A | !A | TE_B"}, "holds always"),
+    ({"Z": "TE_B & !TE_B"}, "holds never"),
+    ({"Z": "0"}, "holds never"),
+    ({"Z": "A & !A & TE_B"}, "holds never"),
+]
+
+
+@pytest.mark.parametrize("table, message", BAD_THREE_STATE)
+def test_missing_or_garbled_three_state_condition(kit_spec, table, message):
+    with pytest.raises(LogicError, match=f"^cell ebufn_2: three_state .*{message}"):
+        three_state_cell(kit_spec, three_state=table)
+
+
+# one input assignment of four, and all but one, are just inside the limits of always and never
+@pytest.mark.parametrize("text, off", [("TE_B & A", 1), ("TE_B | A", 3), ("!TE_B & !A", 1), ("A", 2)])
+def test_condition_just_inside_always_and_never(kit_spec, text, off):
+    cell = three_state_cell(kit_spec, three_state={"Z": text})
+    assert sum(cell.output_values(values)["Z"] is None for values in assignments(["A", "TE_B"])) == off
+
+
+def test_cell_without_three_state_has_none(kit_spec):
+    assert cells.cell_from_spec(kit_spec, "inv_8").three_state == {}
+    entry = dict(kit_spec.cells["ebufn_2"])
+    entry.pop("three_state")
+    cell = cells.cell_from_spec(SimpleNamespace(cells={"ebufn_2": entry}, full_name=kit_spec.full_name), "ebufn_2")
+    assert cell.three_state == {}
+    assert all(event.kind != "three_state" for event in cells.enumerate_events(cell))
 
 
 # when conditions

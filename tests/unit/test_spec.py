@@ -1,8 +1,12 @@
+import re
+
 import numpy as np
 import pytest
 
-from gapel import characterise, spec
+from gapel import cells, characterise, spec
 from gapel.spec import SpecError
+
+from .conftest import CASES
 
 
 def variant(unit_cases, tmp_path, old, new, name="spec.toml"):
@@ -309,3 +313,54 @@ def test_qa_and_reference_settings(unit_cases):
     loaded = spec.load(unit_cases / "spec_small.toml")
     assert loaded.qa["hidden_energy_fj"] == 0.5
     assert loaded.reference == {"power_median_pct": 40.0, "energy_floor_fj": 0.5, "group_info_pct": 100.0}
+
+
+# three-state conditions of the kit spec
+
+THREE_STATE_LINE = 'three_state = { Z = "TE_B" }\n'
+
+
+def kit_variant(tmp_path, line):
+    text = (CASES / "spec.toml").read_text()
+    assert text.count(THREE_STATE_LINE) == 1
+    path = tmp_path / "spec.toml"
+    path.write_text(text.replace(THREE_STATE_LINE, line + "\n"))
+    return path
+
+
+@pytest.mark.parametrize("line, message", [
+    ("three_state = {}", "must be a table of outputs and their conditions"),
+    ('three_state = "TE_B"', "must be a table of outputs and their conditions"),
+    ('three_state = { Z = "" }', "of Z is '', where a condition over its inputs was expected"),
+    ('three_state = { Z = " " }', "of Z is ' ', where a condition over its inputs was expected"),
+    ("three_state = { Z = 1 }", "of Z is 1, where a condition over its inputs was expected"),
+    ("three_state = { Z = false }", "of Z is False, where a condition over its inputs was expected"),
+    ('three_state = { Z = { when = "TE_B" } }', "where a condition over its inputs was expected"),
+    ('three_state = { Z = "TE_B &" }', "of Z: unexpected"),
+    ('three_state = { Z = "!(TE_B" }', "of Z: unbalanced parenthesis"),
+    ('three_state = { Z = "EN" }', "of Z uses EN, which are not its inputs"),
+    ('three_state = { Y = "TE_B" }', "names Y, which is not one of its outputs"),
+    ('three_state = { Z = "TE_B | !TE_B" }', "holds always, so Z is no three-state output"),
+    ('three_state = { Z = "TE_B & !TE_B" }', "holds never, so Z is no three-state output"),
+])
+def test_missing_or_garbled_three_state_condition(tmp_path, line, message):
+    path = kit_variant(tmp_path, line)
+    with pytest.raises(SpecError, match=rf"^{re.escape(str(path))}: cell ebufn_2: three_state .*{message}"):
+        spec.load(path)
+
+
+# one input assignment of four, and all but one, are just inside the limits of always and never
+@pytest.mark.parametrize("condition, off", [("TE_B & A", 1), ("TE_B | A", 3)])
+def test_three_state_condition_just_inside_always_and_never(tmp_path, condition, off):
+    loaded = spec.load(kit_variant(tmp_path, f'three_state = {{ Z = "{condition}" }}'))
+    cell = cells.cell_from_spec(loaded, "ebufn_2")
+    states = [{"A": a, "TE_B": b} for a in (False, True) for b in (False, True)]
+    assert sum(cell.output_values(state)["Z"] is None for state in states) == off
+
+
+def test_three_state_of_the_kit_spec(tmp_path):
+    loaded = spec.load(CASES / "spec.toml")
+    assert loaded.cells["ebufn_2"]["three_state"] == {"Z": "TE_B"}
+    assert all("three_state" not in entry for name, entry in loaded.cells.items() if name != "ebufn_2")
+    # without the key, Z is an ordinary output
+    assert "three_state" not in spec.load(kit_variant(tmp_path, "")).cells["ebufn_2"]
