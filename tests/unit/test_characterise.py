@@ -542,3 +542,190 @@ def test_every_run_sets_every_source_and_load(kit_spec, name):
         # the second transient changes only the switching pin
         again = [name for part in later for name in re.findall(r"^alter (\S+) =", part, re.M)]
         assert len(again) <= 1 and set(again) <= wanted, run.label
+
+
+# decks of a three-state cell
+
+@pytest.fixture(scope="module")
+def ebufn(kit_spec):
+    corner = kit_spec.corner("tt_025C_1v80")
+    [model] = stored.build_models(kit_spec, corner, ["ebufn_2"], CASES / "netlists")
+    return model
+
+
+@pytest.fixture(scope="module")
+def inv_8(kit_spec):
+    corner = kit_spec.corner("tt_025C_1v80")
+    [model] = stored.build_models(kit_spec, corner, ["inv_8"], CASES / "netlists")
+    return model
+
+
+HOLD_LINES = ["Vhold_z hold_z 0 pwl(0 0 1n 0)", "Vctl_z ctl_z 0 pwl(0 0 1n 0)", "Shold_z z hold_z ctl_z 0 gapel_hold",
+              ".model gapel_hold sw vt=0.5 vh=0.1 ron=1 roff=1e14"]
+
+
+def event_of(model, label):
+    [event] = [event for event in model.events if event.label() == label]
+    return event
+
+
+def transients(block):
+    """The alter lines of each transient of a run block, by the vector or element that they set."""
+    parts = re.split(r"^(?:tran .*|op)$", block, flags=re.M)
+    assert len(parts) in (2, 3), f"a run block with {len(parts) - 1} analyses"
+    out = []
+    for part in parts[:-1]:
+        # the lines after the last kept measure of edge a belong to edge b
+        own = part.split("\nset keep_")[-1] if out else part
+        lines = re.findall(r"^alter (\S+) = (.*)$", own, re.M)
+        out.append({name: [float(word) for word in value.strip("[] ").split()] for name, value in lines})
+    return out
+
+
+def held(model, point, extension=0):
+    """What each transient of a run sets, with the first transient's settings still in place in the second."""
+    parts = transients(model.characteriser.run_block(point, extension))
+    return [parts[0]] + [{**parts[0], **later} for later in parts[1:]], parts
+
+
+def test_three_state_header_holds_the_output_through_a_switch(ebufn, inv_8):
+    lines = ebufn.characteriser.deck_header().splitlines()
+    for line in HOLD_LINES:
+        assert lines.count(line) == 1, line
+
+    other = inv_8.characteriser.deck_header()
+    assert "hold" not in other.lower() and "ctl" not in other.lower()
+
+
+def test_other_cells_keep_their_run_blocks(inv_8):
+    # edge b of an inv_8 arc run changes the pin alone, as before three-state cells, so its cache keys stay
+    [group] = inv_8.arc_groups
+    point = group.published_points()[0]
+    block = inv_8.characteriser.run_block(point)
+    _, second = transients(block)
+    assert list(second) == ["@vin_a[pwl]"]
+    assert "hold" not in block and "ctl" not in block
+    for run in inv_8.characteriser.runs(inv_8.points()):
+        assert "hold" not in run.block and "ctl" not in run.block, run.label
+
+
+def test_disable_run_holds_z_at_mid_rail(ebufn):
+    [group] = ebufn.three_state_groups
+    for label, level in (("TE_B_A0", 0.0), ("TE_B_A1", 1.8)):
+        point = group.disable_point(event_of(ebufn, label), 0.1)
+        times = ebufn.characteriser.times(point)
+        block = ebufn.characteriser.run_block(point)
+        assert block.count("\ntran ") == 1
+        [setting] = transients(block)
+        close = times["tstop"]
+        assert setting["@vhold_z[pwl]"] == pytest.approx([0, 0.9, close, 0.9], rel=1e-6)
+        assert setting["@vctl_z[pwl]"] == pytest.approx([0, 1, close, 1], rel=1e-6)
+        assert setting["@vin_te_b[pwl]"] == pytest.approx([0, 0, times["t1"], 0, times["t1"] + times["ramp"], 1.8],
+                                                          rel=1e-6)
+        assert setting["@vin_a[pwl]"] == pytest.approx([0, level, close, level], rel=1e-6)
+        # the current into the source before the edge, and the threshold at a tenth of it
+        assert f"meas tran ihold_a find i(vhold_z) at={times['w0']:.6e}" in block
+        assert "let ithreshold = 0.1*ihold_a" in block
+
+
+def release_wave(times):
+    release = times["w0"] - characterise.RELEASE_LEAD
+    return [0, 1, release, 1, release + 1e-12, 0, times["tstop"], 0]
+
+
+@pytest.mark.parametrize("label, rail", [("TE_B_A0", 1.8), ("TE_B_A1", 0.0)])
+@pytest.mark.parametrize("kind", ["three_state", "capacitance"])
+def test_enable_edge_starts_z_at_the_opposite_rail(ebufn, kind, label, rail):
+    [group] = ebufn.three_state_groups
+    event = event_of(ebufn, label)
+    if kind == "three_state":
+        point = group.point(event, 0.1, 0.005)
+    else:
+        [point] = [point for point in ebufn.capacitance if point.event == event]
+    times = ebufn.characteriser.times(point)
+    (first, second), (_, changed) = held(ebufn, point)
+    close = times["tstop"]
+
+    # the disable edge leaves Z to the cell, with the switch open
+    assert first["@vctl_z[pwl]"] == pytest.approx([0, 0, close, 0], rel=1e-6)
+    assert first["@vin_te_b[pwl]"][1] == 0.0 and first["@vin_te_b[pwl]"][-1] == pytest.approx(1.8)
+
+    # the enable edge holds Z at the other rail, and opens the switch before the window
+    assert second["@vin_te_b[pwl]"][1] == pytest.approx(1.8) and second["@vin_te_b[pwl]"][-1] == 0.0
+    assert second["@vhold_z[pwl]"] == pytest.approx([0, rail, close, rail], rel=1e-6, abs=1e-12)
+    assert second["@vctl_z[pwl]"] == pytest.approx(release_wave(times), rel=1e-6)
+    assert "@vctl_z[pwl]" in changed
+    opened = second["@vctl_z[pwl]"][4]
+    assert 0 < opened < times["w0"] < times["t1"]
+    assert times["w0"] - opened == pytest.approx(characterise.RELEASE_LEAD - 1e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("kind", ["hidden", "capacitance", "history"])
+def test_a_with_te_b_high_holds_z_at_ground_on_both_edges(ebufn, kind):
+    event = event_of(ebufn, "A_TE_B1")
+    if kind == "hidden":
+        [group] = ebufn.hidden_groups
+        point = group.published_points()[0]
+    else:
+        [point] = [point for point in getattr(ebufn, kind) if point.event == event]
+    assert point.event == event
+    times = ebufn.characteriser.times(point)
+    settings, _ = held(ebufn, point)
+    assert len(settings) == 2
+    for setting in settings:
+        assert setting["@vhold_z[pwl]"] == pytest.approx([0, 0, times["tstop"], 0], rel=1e-6)
+        assert setting["@vctl_z[pwl]"] == pytest.approx([0, 1, times["tstop"], 1], rel=1e-6)
+        assert setting["@vin_te_b[pwl]"] == pytest.approx([0, 1.8, times["tstop"], 1.8], rel=1e-6)
+
+
+def test_a_with_te_b_low_leaves_z_to_the_cell(ebufn):
+    [group] = ebufn.arc_groups
+    point = group.published_points()[0]
+    assert point.event == event_of(ebufn, "A_TE_B0")
+    times = ebufn.characteriser.times(point)
+    for setting in held(ebufn, point)[0]:
+        assert setting["@vctl_z[pwl]"] == pytest.approx([0, 0, times["tstop"], 0], rel=1e-6)
+
+
+@pytest.mark.parametrize("label", ["Z_A0TE_B1", "Z_A1TE_B1"])
+def test_output_capacitance_run_ramps_the_hold_source(ebufn, label):
+    [point] = [point for point in ebufn.capacitance if point.kind == "output_capacitance"
+               and point.event.label() == label]
+    assert point.output == "Z" and point.load == 0.0
+    times = ebufn.characteriser.times(point)
+    block = ebufn.characteriser.run_block(point)
+    (first, second), (_, changed) = held(ebufn, point)
+    t1, end, close = times["t1"], times["t1"] + times["ramp"], times["tstop"]
+    assert times["ramp"] == pytest.approx(ebufn.characteriser.ramp(ebufn.characteriser.settings["capacitance_slew"]))
+
+    assert first["@vhold_z[pwl]"] == pytest.approx([0, 0, t1, 0, end, 1.8, close, 1.8], rel=1e-6)
+    assert second["@vhold_z[pwl]"] == pytest.approx([0, 1.8, t1, 1.8, end, 0, close, 0], rel=1e-6)
+    assert list(changed) == ["@vhold_z[pwl]"]
+    for setting in (first, second):
+        assert setting["@vctl_z[pwl]"] == pytest.approx([0, 1, close, 1], rel=1e-6)
+        assert setting["cload_z"] == [0.0]
+        # the inputs hold the state in which Z is off
+        a = 1.8 if label == "Z_A1TE_B1" else 0.0
+        assert setting["@vin_a[pwl]"] == pytest.approx([0, a, close, a], rel=1e-6)
+        assert setting["@vin_te_b[pwl]"] == pytest.approx([0, 1.8, close, 1.8], rel=1e-6)
+    for edge in "ab":
+        assert f"meas tran qout_{edge} integ i(vhold_z) from={times['w0']:.6e} to={times['w1']:.6e}" in block
+
+
+def test_every_ebufn_2_run_sets_every_source_load_and_hold(ebufn):
+    # alter leaves a value in place until a later run sets it again, so no run may skip one
+    wanted = {"@vin_a[pwl]", "@vin_te_b[pwl]", "cload_z", "@vhold_z[pwl]", "@vctl_z[pwl]"}
+    kinds = set()
+    points = ebufn.points() + ebufn.history
+    for point, run in zip(points, ebufn.characteriser.runs(points), strict=True):
+        kinds.add(point.kind)
+        first, *later = transients(run.block)
+        assert set(first) == wanted, run.label
+        # a later transient changes the switching pin, the hold and the switch control at most
+        for changed in later:
+            allowed = {"@vhold_z[pwl]", "@vctl_z[pwl]"}
+            if point.kind != "output_capacitance":
+                allowed.add(f"@vin_{point.event.pin.lower()}[pwl]")
+            assert set(changed) <= allowed, run.label
+    assert kinds == {"arc", "hidden", "three_state", "disable", "capacitance", "output_capacitance", "leakage",
+                     "history"}
