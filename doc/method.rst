@@ -664,14 +664,17 @@ The second simulation, ``tests/flow/test_second_simulation.py``, writes its own 
    * - three_state_disable cell_rise, cell_fall
      - none while the arc is left out of the library
      - ``plan:left_out:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/three_state_disable/TE_B->Z``
+   * - three_state_enable cell_rise, cell_fall and three_state_disable delays, against a swapped edge or threshold
+     - a hand reading of the run's own waveform, printed at two times around each crossing, for both states at 0.1225 ns
+     - ``tests/flow/test_three_state.py::test_delay_read_by_hand``
    * - TE_B rise_power and fall_power of ebufn_2 (enable and disable edges)
-     - QA's slope rule (±VDD²/2 on the enable table, 0 on the disable table), and no second simulation yet
-     - rule ``rise_fall_swapped`` of ``gapel qa``, and ``plan:checks:later_cells``
+     - second simulation of both states at 0.1225 ns and 5.76 fF, with Z started by ``.ic`` on a floating Z instead of the switch and the supply current integrated from its printed waveform, against the written entry under the energy convention, and QA's slope rule (±VDD²/2 on the enable table, 0 on the disable table)
+     - ``tests/flow/test_three_state.py::test_written_te_b_entry`` and ``test_te_b_energy``, and rule ``rise_fall_swapped`` of ``gapel qa``
    * - capacitance of Z with the driver off
-     - second simulation with an AC source
-     - ``tests/flow/test_three_state.py``
+     - second simulation with a 1 mV AC source at 1 MHz at DC levels 0.1 V apart across the swing, the trapezoidal mean of C over the swing, within 5 % of each state's figure and of the written value; a driver left on shows as the real part of the same admittance, thousands of times the capacitive part
+     - ``tests/flow/test_three_state.py::test_z_capacitance_of_each_state``, ``test_z_capacitance_is_the_greater_state``, ``test_driver_left_on_shows_as_a_conductance``; the listed miss ``plan:checks:z_capacitance_driver_on``
 
-The tests are in ``tests/flow/`` unless a path is given. A figure kind that a later cell adds gets its row, with its own check, when the cell is built. Until then it stands on ``signoff/pending`` with the cell, and a kind whose check is not built yet, such as ebufn_2's TE_B energies, stands on ``plan:checks:later_cells``.
+The tests are in ``tests/flow/`` unless a path is given. A figure kind that a later cell adds gets its row, with its own check, when the cell is built. Until then it stands on ``signoff/pending`` with the cell, and a kind whose check is not built yet stands on ``plan:checks:later_cells``.
 
 Each figure kind is compared at one point only, so the cases catch a fault in how a kind is formed or written, not a poor fit at other points, which validation judges. The window of the second simulation closes 1 ns after the ramp starts, about as long as gapel's window at the smallest load, because some figures keep moving on a logarithmic time scale as a floating stack node drifts. From a window of 0.7 ns to one of 20 ns (``tests/bench/second_window.py 0.7 1 5 20``), a21oi_1's hidden A1 rise with A2 and B1 low went from −3.25 fJ to −3.12 fJ, and A1's rise capacitance from 2.022 fF to 2.029 fF. gapel's settle rule bounds that drift for each doubling of the wait.
 
@@ -907,7 +910,7 @@ Event enumeration accepts combinational and three-state cells, so ``gapel run`` 
      - Pending rows
    * - ebufn_2's disable arc, left out of the library at tt_025C_1v80 because its fit misses at the step of its 1-to-Z delay between slews of 32.5 ps and 33 ps
      - ``plan:left_out:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/three_state_disable/TE_B->Z``
-   * - a second simulation of ebufn_2's TE_B energies, and the checks of the figure kinds that sdfxtp_1 adds
+   * - the checks of the figure kinds that sdfxtp_1 adds
      - ``plan:checks:later_cells``
    * - sdfxtp_1, with its flip-flop events, setup, hold and pulse width by bisection, and the clock-energy rule
      - ``ci:liberty:sky130_fd_sc_hd__sdfxtp_1/tt_025C_1v80/present``, ``plan:arcs:sdfxtp_1``

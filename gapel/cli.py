@@ -99,8 +99,10 @@ def run_validate(args):
     corner = spec.corner(args.corner)
     cells = args.cells.split(",") if args.cells else CI_CELLS
     models = stored.build_models(spec, corner, cells, args.netlists, args.build)
-    # the written index, which refinement may have grown, and direct runs from the cache only
+    # the written index, which refinement may have grown, the arcs that the run left out, and
+    # direct runs from the cache only
     flow.take_written_index(models, args.liberty)
+    stored.mark_left_out_arcs(models, args.build, args.corner)
     store = flow.direct_runs(models, Pool(args.build, simulate=False))
     records = validate.validate(args.liberty, spec.header, models, store, corner.vdd)
     misses = [r for r in records if not r.ok]

@@ -274,6 +274,11 @@ class ThreeStateGroup:
     # false once the disable arc missed validation and is left out of the written library
     disable_kept: bool = True
 
+    @property
+    def disable_arc(self):
+        """The disable arc's name where it is left out (summary.json, left_out.csv, signoff/pending)."""
+        return f"three_state_disable/{self.pin}->{self.output}"
+
     def level(self, event):
         return dict(event.released)[self.output]
 

@@ -124,7 +124,7 @@ def left_out_arcs(models, misses):
                      and (r.cell, r.pin, r.related) == (model.cell.full_name, group.output, group.pin)]
             if found:
                 group.disable_kept = False
-                out[(model.cell.full_name, f"three_state_disable/{group.pin}->{group.output}")] = (
+                out[(model.cell.full_name, group.disable_arc)] = (
                     max(r.ratio for r in found), found)
     return out
 

@@ -171,6 +171,21 @@ def restore_grids(models, path):
 
 # the last run of a corner
 
+def mark_left_out_arcs(models, build, corner_name):
+    """Mark the disable arcs that the last run of the corner left out, from its summary."""
+    path = report_folder(build, corner_name) / "summary.json"
+    if not path.is_file():
+        raise StoredError(f"summary {path} is missing; run gapel run first")
+    try:
+        arcs = {(row["cell"], row["arc"]) for row in json.loads(path.read_text())["left_out_arcs"]}
+    except (ValueError, KeyError, TypeError) as error:
+        raise StoredError(f"{path}: cannot read the arcs left out: {error}") from error
+    for model in models:
+        for group in model.three_state_groups:
+            if (model.cell.full_name, group.disable_arc) in arcs:
+                group.disable_kept = False
+
+
 def written_models(spec, corner_name, build, netlists):
     """The models of the cells that the last gapel run wrote, with its grids and measurements."""
     report = report_folder(build, corner_name)

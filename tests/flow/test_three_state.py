@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gapel import cells, characterise, ngspice, stored
+from gapel import cells, characterise, ngspice, stored, validate
 
 CELL = "ebufn_2"
 FULL_NAME = "sky130_fd_sc_hd__ebufn_2"
@@ -162,17 +162,18 @@ def capacitance_deck(build, te_b):
             names.append(name)
     lines += [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]
     lines += [f"let c_{name} = -imag(i(vz_{name}))/(2*pi*{FREQUENCY:g}*{AC_VOLTS:g})" for name in names]
-    lines += [f'echo "RESULT c_{name} $&c_{name}"' for name in names]
+    lines += [f"let g_{name} = -real(i(vz_{name}))/{AC_VOLTS:g}" for name in names]
+    lines += [f'echo "RESULT {kind}_{name} $&{kind}_{name}"' for kind in ("c", "g") for name in names]
     lines += [".endc", ".end", ""]
     return "\n".join(lines), steps
 
 
-def swing_means(results, steps, vdd):
-    """For each level of A: the DC levels of Z, C at each, and the trapezoidal mean over the swing."""
+def swing_means(results, steps, vdd, kind="c"):
+    """For each level of A: the DC levels of Z, C (or G) at each, and the trapezoidal mean over the swing."""
     levels = np.linspace(0.0, vdd, steps + 1)
     out = {}
     for a in (0, 1):
-        values = np.array([results[f"c_a{a}_{step}"] for step in range(steps + 1)])
+        values = np.array([results[f"{kind}_a{a}_{step}"] for step in range(steps + 1)])
         out[a] = (levels, values, float(np.trapezoid(values, levels) / vdd))
     return out
 
@@ -197,9 +198,13 @@ def small_signal(build, tmp_path_factory):
         log.write_text(output)
         if process.returncode:
             pytest.fail(f"ngspice failed on {name}.sp ({process.returncode}); see {log}")
-        names = [f"c_a{a}_{step}" for a in (0, 1) for step in range(steps + 1)]
-        out[te_b] = swing_means(parse(output, log, names), steps, vdd)
+        names = [f"{kind}_a{a}_{step}" for kind in ("c", "g") for a in (0, 1) for step in range(steps + 1)]
+        results = parse(output, log, names)
+        out[te_b] = swing_means(results, steps, vdd)
+        out[("g", te_b)] = swing_means(results, steps, vdd, "g")
     for te_b, means in out.items():
+        if isinstance(te_b, tuple):
+            continue
         for a, (levels, values, mean) in means.items():
             print(f"\nZ with TE_B {'high' if te_b else 'low'}, A {'high' if a else 'low'}: mean {mean * 1e15:.4f} fF; "
                   + " ".join(f"{level:.1f} V {value * 1e15:.3f}" for level, value in zip(levels, values)))
@@ -248,6 +253,20 @@ def test_driver_left_on_more_than_doubles_the_small_signal_capacitance(build, sm
     written = written_capacitance(build)
     print(f"\nZ with TE_B low, A {'high' if a else 'low'}: {driven * 1e15:.4f} fF against {written * 1e15:.4f} fF")
     assert driven > 2 * written
+
+
+@pytest.mark.parametrize("a", [0, 1])
+def test_driver_left_on_shows_as_a_conductance(build, small_signal, a):
+    # The imaginary current leaves out a driver left on, but its real part holds the driver's
+    # conductance, thousands of times the capacitive admittance at 1 MHz. With the driver off
+    # the conductance is that of devices that are off.
+    capacitive = 2 * math.pi * FREQUENCY * written_capacitance(build)
+    _, _, off = small_signal[("g", True)][a]
+    _, _, on = small_signal[("g", False)][a]
+    print(f"\nZ with A {'high' if a else 'low'}: G {off:.4g} S with TE_B high and {on:.4g} S with TE_B low, "
+          f"against 2*pi*f*C {capacitive:.4g} S")
+    assert abs(off) < 0.1 * capacitive
+    assert on > 100 * capacitive
 
 
 def gapel_run(characteriser, point, extension, folder, lines=(), transient=1, keys=()):
@@ -533,6 +552,30 @@ def test_te_b_energy(energies, edge, a):
     assert bound < abs(direct - ours[other]) / 2
     compare(f"ebufn_2 TE_B {edge} with A {'high' if a else 'low'} at {slew:g} ns, {load:g} pF",
             stored_values[name], direct, bound, "fJ", 1e-15)
+
+
+@pytest.mark.parametrize("a", [0, 1])
+@pytest.mark.parametrize("edge", ["enable", "disable"])
+def test_written_te_b_entry(build, energies, edge, a):
+    # The written entry against our own simulation under the energy convention: the enable edge
+    # less half of C*VDD^2, the disable edge as supplied. A load term on the disable table, or the
+    # two tables of a group exchanged, is many bounds away at this load.
+    ours, _, (slew, load) = energies
+    vdd = build.spec.corner(CORNER).vdd
+    direct = ours[f"{edge}_a{a}"]
+    if edge == "enable":
+        direct -= load * build.cap_unit * vdd ** 2 / 2
+    name = "rise_power" if (a == 1) == (edge == "enable") else "fall_power"
+    when = "A" if a else "!A"
+    found = [table for key, table in build.tables.items()
+             if key == (FULL_NAME, "Z", "TE_B", "internal_power", name, when)]
+    if len(found) != 1:
+        pytest.fail(f"the written file has {len(found)} {name} tables of Z from TE_B when {when}")
+    written = validate.entry(found[0], slew, load, f"Z from TE_B {name} when {when}") * build.energy_unit
+    bound = energy_bound(direct)
+    assert bound < load * build.cap_unit * vdd ** 2 / 2
+    compare(f"ebufn_2 written {name} when {when} ({edge}) at {slew:g} ns, {load:g} pF", written, direct, bound,
+            "fJ", 1e-15)
 
 
 # the helpers above, on made-up numbers

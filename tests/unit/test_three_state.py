@@ -58,3 +58,37 @@ def test_grids_without_the_three_state_group_fail(tmp_path):
     path.write_text("[]")
     with pytest.raises(StoredError, match=f"{path}: no grid for ebuf three_state TE_B Z"):
         stored.restore_grids([model()], path)
+
+
+# the disable arcs that a run left out, as gapel validate reads them back
+
+def write_summary(build, arcs):
+    folder = stored.report_folder(build, "tt_025C_1v80")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "summary.json").write_text(json.dumps({"left_out_arcs": arcs}))
+
+
+@pytest.mark.parametrize("arcs, kept", [
+    ([{"cell": "unit__ebuf", "arc": "three_state_disable/TE_B->Z", "ratio": 1.2}], False),
+    ([], True),
+    ([{"cell": "unit__other", "arc": "three_state_disable/TE_B->Z", "ratio": 1.2}], True),
+    ([{"cell": "unit__ebuf", "arc": "three_state_disable/OE->Z", "ratio": 1.2}], True)])
+def test_left_out_arcs_from_the_summary(tmp_path, arcs, kept):
+    write_summary(tmp_path, arcs)
+    read = model()
+    stored.mark_left_out_arcs([read], tmp_path, "tt_025C_1v80")
+    assert read.three_state_groups[0].disable_kept is kept
+
+
+def test_left_out_arcs_need_the_summary(tmp_path):
+    with pytest.raises(StoredError, match="summary .* is missing"):
+        stored.mark_left_out_arcs([model()], tmp_path, "tt_025C_1v80")
+
+
+@pytest.mark.parametrize("text", ['{"cells": []}', '{"left_out_arcs": [{"arc": "x"}]}', "{not json"])
+def test_garbled_summary_of_left_out_arcs_fails(tmp_path, text):
+    folder = stored.report_folder(tmp_path, "tt_025C_1v80")
+    folder.mkdir(parents=True)
+    (folder / "summary.json").write_text(text)
+    with pytest.raises(StoredError, match="cannot read the arcs left out"):
+        stored.mark_left_out_arcs([model()], tmp_path, "tt_025C_1v80")
