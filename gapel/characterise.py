@@ -243,7 +243,7 @@ class Characteriser:
         if judged:
             rises_on_a = dict(point.event.outputs)[point.output] == "positive_unate"
             rails = {"a": vdd if rises_on_a else 0.0, "b": 0.0 if rises_on_a else vdd}
-        elif point.kind == "three_state":
+        elif point.event_kind == "three_state":
             rails["b"] = vdd if dict(point.event.released)[point.output] else 0.0
         quarter = times["w1"] - times["wq"]
         reasons = []
@@ -373,11 +373,33 @@ class Characteriser:
             elif all(self.cell.output_values({**side, point.event.pin: level})[output] is None
                      for level in (False, True)):
                 out[output] = ([0, 0.0, close, 0.0], on)
+            elif point.kind == "history" and output in released:
+                out[output] = self.history_hold(times, edge, released[output])
             elif edge == "b" and output in released:
                 rail = 0.0 if released[output] else vdd
                 release = times["w0"] - RELEASE_LEAD
                 out[output] = ([0, rail, close, rail], [0, 1.0, release, 1.0, release + 1e-12, 0.0, close, 0.0])
         return out
+
+    def history_hold(self, times, edge, level):
+        """The hold of a three-state output in a history run: (source waveform, switch control).
+
+        Before a disable (edge a) the output is enabled at t0 from the rail opposite to level, as
+        an enable run starts it. Before an enable (edge b) it is disabled at t0 while driven to
+        level, and another driver then takes it to the other rail: the switch closes once the t0
+        ramp has ended and a quarter of the interval has passed, and opens RELEASE_LEAD before the
+        measured edge's window.
+        """
+        vdd = self.corner.vdd
+        close = times["tstop"]
+        rail = 0.0 if level else vdd
+        if edge == "a":
+            release = times["t0"] - GUARD - RELEASE_LEAD
+            return [0, rail, close, rail], [0, 1.0, release, 1.0, release + 1e-12, 0.0, close, 0.0]
+        take = times["t0"] + times["ramp"] + self.settings["history_interval_ns"] * 1e-9 / 4
+        release = times["w0"] - RELEASE_LEAD
+        return ([0, rail, close, rail],
+                [0, 0.0, take, 0.0, take + 1e-12, 1.0, release, 1.0, release + 1e-12, 0.0, close, 0.0])
 
     def run_block(self, point, extension=0):
         """Both edges of one point: the pin rises in one transient and falls in another.
@@ -464,7 +486,7 @@ class Characteriser:
     def describe(self, point, extension=0):
         if point.kind == "leakage":
             return point.label()
-        load = f" load {point.load:g}" if point.event_kind == "arc" or point.timed else ""
+        load = f" load {point.load:g}" if point.event_kind in ("arc", "three_state") or point.timed else ""
         load += "".join(f", {output} {value:g}" for output, value in point.other_loads)
         longer = f" settle x{2 ** extension}" if extension else ""
         return f"{point.label()} slew {point.slew:g}{load}{longer}"
@@ -575,6 +597,18 @@ class Characteriser:
                 raise MeasurementError(f"{self.describe(point)}: a hidden event moved the output from "
                                        f"{low:.3f} V to {high:.3f} V")
             return out
+        if point.event_kind == "three_state":
+            # driven to its level before the disable, at the other rail before the enable
+            level = dict(point.event.released)[point.output]
+            driven = vdd if level else 0.0
+            for edge, start in (("a", driven), ("b", vdd - driven)):
+                gap = abs(raw[f"vbefore_{edge}"] - start)
+                if not gap <= self.settings["settle_share"] * vdd:
+                    raise MeasurementError(f"{self.describe(point)}: {point.output} was {gap * 1e3:.3g} mV from "
+                                           f"{start:g} V before edge {edge}, where the opposite edge and the hold "
+                                           f"should have left it")
+            out["level"] = level
+            return out
         rises_on_a = dict(point.event.outputs)[point.output] == "positive_unate"
         for edge, output_rises in (("a", rises_on_a), ("b", not rises_on_a)):
             out[f"rises_{edge}"] = output_rises
@@ -615,14 +649,18 @@ def hidden_points(cell, events, slews, load):
 
 
 def history_points(cell, events, slews, loads):
-    """One history point for each state in the middle of its grid; a hidden state at the smallest load."""
+    """One history point for each state in the middle of its grid; a hidden state at the smallest load.
+
+    An arc state has one for each output that it moves, and a three-state one for each output
+    that it turns off and on.
+    """
     slew = float(slews[(len(slews) - 1) // 2])
     load = float(loads[(len(loads) - 1) // 2])
     points = []
     for event in events:
         if event.kind == "hidden":
             points.append(Point("history", cell.name, event, "", slew, float(loads[0])))
-        for output, _ in event.outputs:
+        for output, _ in event.outputs + event.released:
             points.append(Point("history", cell.name, event, output, slew, load))
     return points
 

@@ -39,7 +39,7 @@ def booked_load(point):
             return point.moved_load()
         except MeasurementError as error:
             raise ConvergenceError(str(error)) from error
-    return point.load if point.event_kind == "arc" or point.kind == "three_state" else 0.0
+    return point.load if point.event_kind in ("arc", "three_state") else 0.0
 
 
 def figures(point, measured, vdd, cap_unit, time_unit, energy_unit):
@@ -56,7 +56,7 @@ def figures(point, measured, vdd, cap_unit, time_unit, energy_unit):
     load = booked_load(point) * cap_unit
     timed = {"arc": ("a", "b"), "three_state": ("b",)}.get(point.kind, ())
     for edge in ("a", "b"):
-        booked = 0.0 if point.kind == "three_state" and edge == "a" else load
+        booked = 0.0 if point.event_kind == "three_state" and edge == "a" else load
         energy = measured[f"supply_{edge}"] * energy_unit - booked * vdd ** 2 / 2
         out[f"energy_{edge}"] = (energy, bound(energy, ENERGY_PCT, ENERGY_FLOOR_J))
         if edge in timed:

@@ -482,7 +482,8 @@ def state_text(cell, event, output, edge):
 def history_findings(models, store, path, header, vdd):
     """Each edge of each history run against the same edge from its operating point.
 
-    An arc's energy is taken less its load term, as the table entry is formed from one state.
+    An arc's energy, and a three-state enable's, is taken less its load term, as the table entry
+    is formed from one state.
     """
     to_fj = header.energy_unit / 1e-15
     cap_ff = header.cap_unit / 1e-15
@@ -496,9 +497,11 @@ def history_findings(models, store, path, header, vdd):
             if after is None or before is None:
                 missing = "history run" if after is None else "run from the operating point"
                 raise QAError(f"{path}: no {missing} of {where}")
-            arc = point.event_kind == "arc"
-            load_fj = point.load * cap_ff * vdd ** 2 / 2 if arc else 0.0
+            arc = point.event_kind in ("arc", "three_state")
             for suffix, edge, before_edge in (("a", "rise", "fell"), ("b", "fall", "rose")):
+                # a three-state event's disable edge (a) moves no load
+                moves_load = point.event_kind == "arc" or (point.event_kind == "three_state" and suffix == "b")
+                load_fj = point.load * cap_ff * vdd ** 2 / 2 if moves_load else 0.0
                 try:
                     history = float(after[f"supply_{suffix}"]) * to_fj - load_fj
                     operating = float(before[f"supply_{suffix}"]) * to_fj - load_fj

@@ -729,3 +729,48 @@ def test_every_ebufn_2_run_sets_every_source_load_and_hold(ebufn):
             assert set(changed) <= allowed, run.label
     assert kinds == {"arc", "hidden", "three_state", "disable", "capacitance", "output_capacitance", "leakage",
                      "history"}
+
+
+@pytest.mark.parametrize("label, level", [("TE_B_A0", 0.0), ("TE_B_A1", 1.8)])
+def test_history_of_a_three_state_event(ebufn, label, level):
+    # before the disable, an enable at t0 from the other rail; before the enable, a disable at t0
+    # and then another driver taking Z to the other rail until just before the window
+    event = event_of(ebufn, label)
+    [point] = [point for point in ebufn.history if point.event == event]
+    assert point.output == "Z"
+    times = ebufn.characteriser.times(point)
+    (first, second), _ = held(ebufn, point)
+    close, rail = times["tstop"], 1.8 - level
+    interval = ebufn.characteriser.settings["history_interval_ns"] * 1e-9
+
+    assert first["@vin_te_b[pwl]"][:6] == pytest.approx([0, 1.8, times["t0"], 1.8, times["t0"] + times["ramp"], 0],
+                                                        rel=1e-6)
+    assert first["@vhold_z[pwl]"] == pytest.approx([0, rail, close, rail], rel=1e-6, abs=1e-12)
+    release = times["t0"] - characterise.GUARD - characterise.RELEASE_LEAD
+    assert first["@vctl_z[pwl]"] == pytest.approx([0, 1, release, 1, release + 1e-12, 0, close, 0], rel=1e-6)
+
+    assert second["@vin_te_b[pwl]"][:6] == pytest.approx([0, 0, times["t0"], 0, times["t0"] + times["ramp"], 1.8],
+                                                         rel=1e-6)
+    take = times["t0"] + times["ramp"] + interval / 4
+    release = times["w0"] - characterise.RELEASE_LEAD
+    assert second["@vhold_z[pwl]"] == pytest.approx([0, rail, close, rail], rel=1e-6, abs=1e-12)
+    assert second["@vctl_z[pwl]"] == pytest.approx([0, 0, take, 0, take + 1e-12, 1, release, 1, release + 1e-12, 0,
+                                                    close, 0], rel=1e-6)
+    assert times["t0"] + times["ramp"] < take < release < times["w0"] < times["t1"]
+
+
+@pytest.mark.parametrize("edge", ["a", "b"])
+def test_history_of_a_three_state_event_needs_its_start(ebufn, edge):
+    event = event_of(ebufn, "TE_B_A1")
+    [point] = [point for point in ebufn.history if point.event == event]
+    raw = {key: 0.0 for key in characterise.HISTORY_KEYS}
+    raw.update(vbefore_a=1.8, vbefore_b=0.0)
+    settle_share = ebufn.characteriser.settings["settle_share"] * 1.8
+    out = ebufn.characteriser.convert(point, dict(raw))
+    assert out["level"] is True
+    # just inside the settle share, and just past it
+    raw[f"vbefore_{edge}"] += (-1 if edge == "a" else 1) * settle_share * 0.99
+    ebufn.characteriser.convert(point, dict(raw))
+    raw[f"vbefore_{edge}"] += (-1 if edge == "a" else 1) * settle_share * 0.02
+    with pytest.raises(characterise.MeasurementError, match=f"before edge {edge}"):
+        ebufn.characteriser.convert(point, dict(raw))
