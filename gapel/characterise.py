@@ -356,7 +356,8 @@ class Characteriser:
         pin is held at VGND throughout, as another driver on a bus would hold it. An edge that
         turns an output on (edge b of a three-state event) starts with the output held at the
         rail opposite to the level that it will drive, and the switch opens RELEASE_LEAD before
-        the window. Every other output floats or is driven by the cell.
+        the window. A history run of a three-state event is held as history_hold says. Every
+        other output floats or is driven by the cell.
         """
         vdd = self.corner.vdd
         close = times["tstop"]
