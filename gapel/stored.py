@@ -172,7 +172,10 @@ def restore_grids(models, path):
 # the last run of a corner
 
 def mark_left_out_arcs(models, build, corner_name):
-    """Mark the disable arcs that the last run of the corner left out, from its summary."""
+    """Mark the disable arcs that the last run of the corner left out, from its summary, which
+    only models with three-state outputs need."""
+    if not any(model.three_state_groups for model in models):
+        return
     path = report_folder(build, corner_name) / "summary.json"
     if not path.is_file():
         raise StoredError(f"summary {path} is missing; run gapel run first")

@@ -92,3 +92,8 @@ def test_garbled_summary_of_left_out_arcs_fails(tmp_path, text):
     (folder / "summary.json").write_text(text)
     with pytest.raises(StoredError, match="cannot read the arcs left out"):
         stored.mark_left_out_arcs([model()], tmp_path, "tt_025C_1v80")
+
+
+def test_left_out_arcs_need_no_summary_without_a_three_state_output(tmp_path):
+    plain = SimpleNamespace(cell=EBUF, arc_groups=[], hidden_groups=[], three_state_groups=[])
+    stored.mark_left_out_arcs([plain], tmp_path, "tt_025C_1v80")
