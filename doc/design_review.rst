@@ -181,7 +181,7 @@ The plan was changed after the first landing in its budgets, the clock pin of sd
      - The plan keyed a missing cell's pending row as ``gapel:liberty:...`` while the CI configuration is named ``ci``, so sign-off would not have matched those rows in CI.
      - moderate
      - Key the rows ``NAME:liberty:CELL/CORNER/present`` with NAME the configuration's name.
-     - The four ``ci:liberty:...`` rows of ``signoff/pending``, which ``signoff run signoff/ci.toml`` in CI matches to the four cells not built (``doc/results.rst``). Rows for the main job's configuration will be keyed ``gapel:`` when ``signoff/gapel.toml`` is written.
+     - The ``ci:liberty:...`` row of ``signoff/pending`` for sdfxtp_1, the one cell not built, which ``signoff run signoff/ci.toml`` in CI matches (``doc/results.rst``). Rows for the main job's configuration will be keyed ``gapel:`` when ``signoff/gapel.toml`` is written.
 
 
 Review of the change to the step and window
