@@ -24,18 +24,19 @@ def test_one_history_point_for_every_state(build):
         cell = cells.cell_from_spec(build.spec, name)
         slews, loads = build.spec.slew_index(), build.spec.load_index(name)
         middle = (slews[(len(slews) - 1) // 2], loads[(len(loads) - 1) // 2])
+        # each state and output, with the kind of its run from the operating point
         states = {}
         for event in cells.enumerate_events(cell):
             if event.kind == "hidden":
-                states[(event.label(), "")] = (middle[0], loads[0])
-            for output, _ in event.outputs:
-                states[(event.label(), output)] = middle
+                states[(event.label(), "")] = (middle[0], loads[0], "hidden")
+            for output, _ in event.outputs + event.released:
+                states[(event.label(), output)] = middle + (event.kind,)
         found = [key for key in build.store if key[0] == "history" and key[1] == name]
         assert sorted(key[2:4] for key in found) == sorted(states), name
         for key in found:
-            slew, load = states[key[2:4]]
+            slew, load, kind = states[key[2:4]]
             assert np.isclose(key[4], slew, rtol=1e-9, atol=0) and np.isclose(key[5], load, rtol=1e-9, atol=0)
-            partner = ("arc" if key[3] else "hidden",) + key[1:]
+            partner = (kind,) + key[1:]
             assert partner in build.store, f"{key}: no run from the operating point"
             assert build.store[key]["settle_doublings"] >= build.store[partner]["settle_doublings"]
         total += len(found)
