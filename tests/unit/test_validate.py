@@ -139,7 +139,7 @@ def by_state(function, level):
 
 
 def written_three_state(disable_delay=straight_disable):
-    """The tables as the writer names them, worked out by hand from the measures."""
+    """The tables as the writer names them, worked out in the test from the measures by the energy convention."""
     def key(kind, name, when=""):
         return ("unit__ebuf", "Z", "TE_B", kind, name, when)
 
