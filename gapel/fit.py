@@ -282,6 +282,11 @@ class ThreeStateGroup:
     def level(self, event):
         return dict(event.released)[self.output]
 
+    @staticmethod
+    def when(event):
+        """The `when` of a state's power group: the state of every other input."""
+        return logic.condition([event.side], [pin for pin, _ in event.side])
+
     def disable_name(self, event):
         """Liberty's delay table of a state's disable: cell_rise is 0 to Z, cell_fall 1 to Z."""
         return "cell_fall" if self.level(event) else "cell_rise"

@@ -6,7 +6,6 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells as logic
 from . import fit
 from . import notes as notes_module
 
@@ -261,10 +260,9 @@ class CellWriter:
         cell, out = model.cell, group.output
         tables = group.tables(store, self.vdd)
         direct = group.direct_tables(store, self.vdd)
-        others = [pin for pin in cell.inputs if pin != group.pin]
         lines = []
         for event in group.states:
-            when = logic.condition([event.side], others)
+            when = group.when(event)
             lines += ["        internal_power () {", f'            related_pin : "{group.pin}";']
             if when:
                 lines.append(f'            when : "{when}";')

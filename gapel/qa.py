@@ -279,9 +279,8 @@ def input_edge(models, note):
         for group in model.three_state_groups:
             if (group.output, group.pin) != (note.pin, note.related):
                 continue
-            others = [pin for pin in model.cell.inputs if pin != group.pin]
             for event in group.states:
-                if logic.condition([event.side], others) == note.when:
+                if group.when(event) == note.when:
                     enable = "rise_power" if group.level(event) else "fall_power"
                     # the pin falls to turn the output on and rises to turn it off
                     return "fall" if note.table == enable else "rise"

@@ -6,7 +6,6 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells as logic
 from . import liberty
 from .characterise import MeasurementError, off_grid, off_grid_pairs
 
@@ -206,7 +205,6 @@ def validate_three_state(tables, header, full_name, group, store, vdd):
     """
     records = []
     arc = f"{full_name} {group.pin}->{group.output}"
-    cell_inputs = [pin for pin, _ in group.states[0].side] + [group.pin]
 
     def read(kind, name, when=""):
         matches = [table for key, table in tables.items()
@@ -263,10 +261,9 @@ def validate_three_state(tables, header, full_name, group, store, vdd):
             records.append(Record(full_name, group.output, group.pin, name, "off_grid", slew, float("nan"),
                                   liberty.linear(table, slew), value, bound(value, percent, floor),
                                   timing_type="three_state_disable"))
-    others = [pin for pin in cell_inputs if pin != group.pin]
     energies = direct(group.slews, group.loads, energy=True)["power"]
     for event in group.states:
-        when = logic.condition([event.side], others)
+        when = group.when(event)
         for name in ("rise_power", "fall_power"):
             table = read("internal_power", name, when)
             what = f"{arc} {name} when {when}"
