@@ -1,13 +1,13 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8, a21oi_1, mux2i_1 and fa_1 at tt_025C_1v80 on the spec file's CI grid (9 slews by 8 loads, and 7 by 6 for fa_1). Unless a row says otherwise, every figure in the sections from `Validation against direct runs`_ to `Power against the kit`_, in `Planted fault fa_1_carry_swapped`_ and in `Error histograms`_ comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit 0625950, with an empty HOME and ``CI=true``, on six cores of the 8-core machine of this session (``taskset -c 2-7``). The commits after it up to the one that lands add tests and documents and change no written figure. Older figures name their own command and commit, and the benchmarks name theirs.
+These are the figures of the CI sample as it stands: inv_8, a21oi_1, mux2i_1, fa_1 and ebufn_2 at tt_025C_1v80 on the spec file's CI grid (9 slews by 8 loads, which ebufn_2 shares, and 7 by 6 for fa_1). Unless a row says otherwise, every figure in the sections from `Validation against direct runs`_ to `Power against the kit`_, in `Second simulation of ebufn_2`_, in `Planted fault fa_1_carry_swapped`_ and in `Error histograms`_ comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit a1ca3f5, with an empty HOME and ``CI=true``, on six cores of the 8-core machine of this session (``taskset -c 2-7``). A second CI run of the same commit ran on the other two cores, started three minutes later and overlapping this one for 6.9 minutes (`CI time`_). Wherever the four older cells have a figure in those sections, this run gave the same figure as the run of commit 0625950 that the text gave before. Older figures name their own command and commit, and the benchmarks name theirs.
 
 
 Validation against direct runs
 ------------------------------
 
-``gapel validate`` read the written library and compared 5,399 points with direct ngspice runs. No point lay outside its bound. The table gives the worst point of each kind and cell, as a share of its bound (energy 3 % or 0.5 fJ, delay and slew 5 % or 2 ps, whichever is larger).
+``gapel validate`` read the written library and compared 6,537 points with direct ngspice runs. No point of the written library lay outside its bound, and ebufn_2's disable arc, which missed, was left out of it (below). The table gives the worst point of each kind and cell, as a share of its bound (energy 3 % or 0.5 fJ, delay and slew 5 % or 2 ps, whichever is larger).
 
 .. list-table::
    :header-rows: 1
@@ -49,6 +49,13 @@ Validation against direct runs
      - 1189.1 ps
      - 0.46
    * - delay
+     - published
+     - ebufn_2
+     - cell_rise from A, 0.01 ns, 150 fF
+     - 1251.1 ps
+     - 1242.4 ps
+     - 0.14
+   * - delay
      - off grid
      - inv_8
      - cell_fall, 0.2956 ns, 125.4 fF
@@ -76,6 +83,13 @@ Validation against direct runs
      - 168.3 ps
      - 173.0 ps
      - 0.54
+   * - delay
+     - off grid
+     - ebufn_2
+     - cell_rise from A, 0.5530 ns, 0.710 fF
+     - 154.8 ps
+     - 157.3 ps
+     - 0.32
    * - slew
      - published
      - inv_8
@@ -105,6 +119,13 @@ Validation against direct runs
      - 515.4 ps
      - 0.53
    * - slew
+     - published
+     - ebufn_2
+     - rise_transition from A, 0.4286 ns, 150 fF
+     - 1642.9 ps
+     - 1630.7 ps
+     - 0.15
+   * - slew
      - off grid
      - inv_8
      - rise_transition, 0.2956 ns, 125.4 fF
@@ -132,6 +153,13 @@ Validation against direct runs
      - 37.47 ps
      - 36.15 ps
      - 0.66
+   * - slew
+     - off grid
+     - ebufn_2
+     - fall_transition from A, 0.5530 ns, 0.710 fF
+     - 29.25 ps
+     - 29.57 ps
+     - 0.16
    * - energy
      - published
      - inv_8
@@ -160,6 +188,13 @@ Validation against direct runs
      - 12.026 fJ
      - 11.998 fJ
      - 0.06
+   * - energy
+     - published
+     - ebufn_2
+     - rise_power from A, 1.5 ns, 0.5 fF
+     - 9.938 fJ
+     - 9.928 fJ
+     - 0.02
    * - hidden energy
      - published
      - a21oi_1
@@ -174,6 +209,13 @@ Validation against direct runs
      - 12.793 fJ
      - 12.781 fJ
      - 0.03
+   * - hidden energy
+     - published
+     - ebufn_2
+     - A rise_power, 0.1225 ns
+     - 2.2997 fJ
+     - 2.2755 fJ
+     - 0.05
    * - sum check
      - one per pin
      - fa_1
@@ -181,8 +223,66 @@ Validation against direct runs
      - 12.572 fJ
      - 12.557 fJ
      - 0.03
+   * - three_state_enable delay
+     - published
+     - ebufn_2
+     - cell_rise from TE_B, 0.01 ns, 150 fF
+     - 1216.6 ps
+     - 1207.9 ps
+     - 0.14
+   * - three_state_enable delay
+     - off grid
+     - ebufn_2
+     - cell_rise from TE_B, 0.5530 ns, 0.710 fF
+     - 158.2 ps
+     - 160.8 ps
+     - 0.33
+   * - three_state_enable slew
+     - published
+     - ebufn_2
+     - rise_transition from TE_B, 0.4286 ns, 150 fF
+     - 1643.8 ps
+     - 1631.1 ps
+     - 0.16
+   * - three_state_enable slew
+     - off grid
+     - ebufn_2
+     - rise_transition from TE_B, 1.0346 ns, 94.3 fF
+     - 1056.0 ps
+     - 1042.8 ps
+     - 0.25
+   * - TE_B energy, enable
+     - published
+     - ebufn_2
+     - fall_power when !A, 1.5 ns, 5.76 fF
+     - 12.910 fJ
+     - 12.902 fJ
+     - 0.02
+   * - TE_B energy, enable
+     - published
+     - ebufn_2
+     - rise_power when A, 1.5 ns, 0.5 fF
+     - 22.933 fJ
+     - 22.924 fJ
+     - 0.01
+   * - TE_B energy, disable
+     - published
+     - ebufn_2
+     - rise_power when !A, 1.5 ns, 1.13 fF
+     - −5.738 fJ
+     - −5.746 fJ
+     - 0.02
+   * - TE_B energy, disable
+     - published
+     - ebufn_2
+     - fall_power when A, 1.5 ns, 150 fF
+     - −4.696 fJ
+     - −4.705 fJ
+     - 0.02
 
-There were 1,548 published timing points of each of delay and slew, 322 off-grid points of each, 1,548 published points of output energy, 108 of hidden energy and 3 sum records. fa_1 has no hidden group, because every input edge moves SUM. Two off-grid points of inv_8 missed in the first round, as they did in the two-cell sample, so one round of refinement added a published point to inv_8's index, and then none missed. 107 arc runs of fa_1 needed their settle time doubled once, and no other run needed it.
+There were 1,836 published timing points of each of delay and slew (144 of them in ebufn_2's three_state_enable tables), 378 off-grid points of each (28 of them three_state_enable), 1,980 published points of output energy (288 of them in the TE_B groups), 126 of hidden energy and 3 sum records. fa_1 has no hidden group, because every input edge moves SUM. ebufn_2's TE_B groups are told apart by their ``when``, A or !A, and in each the enable table is the edge towards the level that A drives and the disable table the other one. The first round had three misses, in inv_8's off-grid points and in ebufn_2's disable delay (``summary.json`` gives 6,451 records and 3 misses, then 6,571 records and 1 miss). One round of refinement added a published point to inv_8's index, as in the two-cell sample, and training slews to the disable delay, after which only the disable delay missed. 107 arc runs of fa_1 and 5 hidden runs of ebufn_2 (A with TE_B high, at slews from 0.1675 ns to 0.5862 ns) needed their settle time doubled once, and no other run needed it.
+
+The disable arc missed at the published slew of 35.00 ps, where its 1-to-Z cell_fall gives 32.97 ps and the direct run 30.57 ps, 1.20 of the bound of 2 ps (``left_out.csv``). The round of refinement added training slews at 29.92 ps and 40.93 ps, a quarter step to either side (``grids.json``), where the direct runs read 35.72 ps and 29.93 ps, and the miss stayed with nothing more to add. The step of the delay lies between slews of 32.5 ps and 33 ps (Characterisation method, section Validation and refinement), which no spline through training points can follow. The arc was left out alone, ``summary.json`` lists it under ``left_out_arcs``, and it stands on ``signoff/pending`` as ``plan:left_out:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/three_state_disable/TE_B->Z`` with that error. The 34 disable points are not among the 6,537 above.
 
 The sum check compares, for each input of fa_1, the energy that both output groups book for one edge, read from the written file at each output's own load, with direct runs that load both outputs (Characterisation method, section Validation and refinement). Its three records lie at 0.003 (A), 0.013 (B) and 0.032 (CIN) of the bound, so the energy that COUT's load adds does not depend on SUM's load at that point to within a tenth of a femtojoule.
 
@@ -190,15 +290,88 @@ The sum check compares, for each input of fa_1, the energy that both output grou
 Sign-off
 --------
 
-``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. Two checks are open, and every item that failed stands on ``signoff/pending``. Liberty failed on the two cells not characterised yet, ebufn_2 and sdfxtp_1. The arcs check passed 139 of 140 items, every delay and slew item of the four cells among them, and failed on the energy item of fa_1's COUT, whose row starts with 'tool:'. That item compares the rise plus fall energy of COUT's group from A at 10 ps and 0.5 fF (0 fJ, since the group starts at zero there) with the whole supply energy of A's edges that move COUT, 31.42 fJ to 32.35 fJ in sign-off's own runs. The check takes each output's group to carry the whole edge, and a library written that way would make OpenSTA charge every such edge twice. The kit's own fa_1 books 2.82 fJ in that group at that point. SUM's energy item, which carries the whole edge, passed. Our sum check and the second simulation of COUT's increment (`Second simulation`_) stand in for the failed item.
+``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. Two checks are open, and every item that failed stands on ``signoff/pending``. Liberty passed 19 of its 20 items and failed on sdfxtp_1, the one cell not characterised yet. It noted the arc that the library leaves out, ebufn_2's TE_B rise to Z, which is the disable arc of `Validation against direct runs`_. The arcs check passed 162 of 163 items, every delay and slew item of the five cells among them, and failed on the energy item of fa_1's COUT, whose row starts with 'tool:'. That item compares the rise plus fall energy of COUT's group from A at 10 ps and 0.5 fF (0 fJ, since the group starts at zero there) with the whole supply energy of A's edges that move COUT, 31.42 fJ to 32.35 fJ in sign-off's own runs. The check takes each output's group to carry the whole edge, and a library written that way would make OpenSTA charge every such edge twice. The kit's own fa_1 books 2.82 fJ in that group at that point. SUM's energy item, which carries the whole edge, passed. Our sum check and the second simulation of COUT's increment (`Second simulation`_) stand in for the failed item. Logic passed 6 of 6 items, ebufn_2's Z among them.
 
-The median error of our delays and slews against the kit's tables was 11.75 % over 2,880 entries, against a limit of 25 % for plain netlists, and fa_1 was the furthest cell. The medians per cell, worked out from the sign-off run's ``models/reference.tt_025C_1v80.csv``, are inv_8 11.26 % (360 entries), a21oi_1 6.70 % (756), mux2i_1 8.29 % (756) and fa_1 18.11 % (1,008). The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all seven entries of the four planted faults. The lock check had nothing to compare in the fresh clone, which has no shared folder beside it, and in the developers' tree it passed.
+ebufn_2 brought 23 items to the arcs check, and all passed. Sign-off starts an enabled output at the other rail, as our enable runs do, and its TE_B items name that start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 22 22
+
+   * - Item of ebufn_2
+     - Point
+     - Library
+     - Sign-off's ngspice
+   * - A to Z fall, delay and slew
+     - 229.1 ps, 150 fF
+     - 602.1 ps, 550.1 ps
+     - 599.3 ps, 547.1 ps
+   * - the same, between grid points
+     - 1151 ps, 108.2 fF
+     - 752 ps, 401.6 ps
+     - 755.9 ps, 399.8 ps
+   * - A to Z rise, delay and slew
+     - 65.47 ps, 1.129 fF
+     - 85.04 ps, 30.69 ps
+     - 84.99 ps, 30.79 ps
+   * - the same, between grid points
+     - 615.2 ps, 4.157 fF
+     - 190.9 ps, 68.87 ps
+     - 193.6 ps, 68.48 ps
+   * - TE_B to Z fall (enable to 0), delay and slew
+     - 428.6 ps, 29.4 fF, Z starting at 1.8 V
+     - 283.4 ps, 118.1 ps
+     - 280.4 ps, 118.4 ps
+   * - the same, between grid points
+     - 175.8 ps, 108.2 fF
+     - 421.7 ps, 398 ps
+     - 420.4 ps, 397.3 ps
+   * - TE_B to Z rise (enable to 1), delay and slew
+     - 35 ps, 0.5 fF, Z starting at 0 V
+     - 47.34 ps, 24.3 ps
+     - 45.71 ps, 24.38 ps
+   * - the same, between grid points
+     - 175.8 ps, 4.157 fF
+     - 128.1 ps, 73.28 ps
+     - 127.4 ps, 73.81 ps
+   * - capacitance of A
+     - charge over the swing
+     - 1.331 fF
+     - 1.329 to 1.331 fF
+   * - capacitance of TE_B
+     - charge over the swing
+     - 3.324 fF
+     - 3.209 to 3.254 fF
+   * - energy of A (hidden, when TE_B), rise plus fall
+     - 10 ps, 0.5 fF
+     - 11.81 fJ
+     - 9.702 fJ
+   * - energy of Z from A (when !TE_B), rise plus fall
+     - 10 ps, 0.5 fF
+     - 20.82 fJ
+     - 20.76 fJ
+   * - leakage with A high and TE_B low
+     - 
+     - 16.11 pW
+     - 16.08 pW
+   * - leakage with A and TE_B low
+     - 
+     - 18.55 pW
+     - 18.55 pW
+   * - cell_leakage_power
+     - mean of the four states
+     - 16.39 pW
+     - 14.18 to 18.55 pW over the states
+
+The enable delays lie within 0.7 ps to 3.0 ps of sign-off's, inside the bound of 5 % or 2 ps. Two items pass only because sign-off compares capacitance and energy within a factor. TE_B's written capacitance, 3.324 fF, is its fall with A high, the edge that enables Z from the other rail (its four measured edges lie between 3.180 fF and 3.324 fF), and it lies 2.2 % above the highest of sign-off's figures. A's hidden energy lies 22 % above sign-off's. Our A edges with TE_B high hold Z at VGND (Characterisation method, section Three-state output), and we have not looked at where sign-off's own runs leave Z.
+
+The median error of our delays and slews against the kit's tables was 10.86 % over 3,168 entries, against a limit of 25 % for plain netlists, and fa_1 was the furthest cell. The medians per cell, worked out from the sign-off run's ``models/reference.tt_025C_1v80.csv`` as the error of each entry against the kit's, are inv_8 11.26 % (360 entries), a21oi_1 6.70 % (756), mux2i_1 8.29 % (756), fa_1 18.11 % (1,008) and ebufn_2 5.79 % (288). ebufn_2's 288 entries are 144 of A to Z and 144 of the three_state_enable tables, whose medians per table lie between 4.40 % and 10.03 % (TE_B to Z cell_fall). The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all seven entries of the four planted faults. The lock check had nothing to compare in the fresh clone, which has no shared folder beside it.
 
 
 QA findings
 -----------
 
-``gapel qa`` found no error on the CI sample, wrote 234 info rows and listed seven history findings (below).
+``gapel qa`` found no error on the CI sample, wrote 252 info rows and listed eight history findings (below).
 
 .. list-table::
    :header-rows: 1
@@ -208,18 +381,20 @@ QA findings
      - Findings
    * - missing_hidden_power
      - 0 errors
-   * - negative_energy (702 negative entries, every one with a reason that holds: 367 gate return, 230 split, 105 second output)
+   * - negative_energy (916 negative entries, every one with a reason that holds: 511 gate return, 300 split, 105 second output)
      - 0 errors
    * - rise_fall_swapped
      - 0 errors
    * - uncovered_when
      - 0 errors
    * - history_dependent
-     - 7 listed misses
+     - 8 listed misses
 
-The 105 entries with the reason second output are COUT's falling entries above the smallest load, 35 for each input. Their supply energy is the change from the smallest load, and at the two slowest slews it is slightly negative in some entries (down to −0.17 fJ from A at 1.5 ns and 4.90 fF), because a heavier COUT falls more slowly and its pull-up conducts less meanwhile. The re-check allows a drop of up to 0.5 fJ there.
+The 105 entries with the reason second output are COUT's falling entries above the smallest load, 35 for each input. Their supply energy is the change from the smallest load, and it is slightly negative in 19 entries, most of them at the two slowest slews (down to −0.17 fJ from A and −0.30 fJ from CIN, both at 1.5 ns and 4.90 fF), because a heavier COUT falls more slowly and its pull-up conducts less meanwhile. The re-check allows a drop of up to 0.5 fJ there.
 
-The info rows give the energy of each hidden state of a21oi_1's and mux2i_1's inputs for both edges at each published slew (inv_8 and fa_1 have none). At 0.01 ns they are as follows, in fJ.
+ebufn_2 has 214 of the negative entries. Every entry of its two disable tables (rise_power when !A and fall_power when A, 144 in all) is negative and takes the reason gate return, because the disable edge moves no load. The other 70 take the reason split, 36 in Z's fall_power from A and 34 in the enable table to 0 (fall_power when !A).
+
+The info rows give the energy of each hidden state of a21oi_1's, mux2i_1's and ebufn_2's inputs for both edges at each published slew (inv_8 and fa_1 have none). At 0.01 ns they are as follows, in fJ.
 
 .. list-table::
    :header-rows: 1
@@ -295,14 +470,19 @@ The info rows give the energy of each hidden state of a21oi_1's and mux2i_1's in
      - A0&A1
      - −1.274
      - 11.042
+   * - ebufn_2
+     - A
+     - TE_B
+     - 2.611
+     - 9.198
 
-At 0.01 ns the states of one pin lie within 2.0 fJ of each other (mux2i_1's A0 and A1, whose state with the other data input low leaves a stack node floating), so the mean that each hidden group writes stands for every state only to within that. ``tests/flow/test_qa_rules.py`` ran the rules on four patched copies of the same files, and each rule found its patch: a21oi_1's hidden group on A1 dropped (missing_hidden_power), inv_8's rise_power and fall_power swapped and, in a fifth copy, its cell_rise and cell_fall swapped (rise_fall_swapped), the hidden ``when`` of A1 narrowed to ``!A2`` (uncovered_when, state A2&B1), and one reason removed from the notes (negative_energy).
+At 0.01 ns the states of one pin lie within 2.0 fJ of each other (mux2i_1's A0 and A1, whose state with the other data input low leaves a stack node floating), so the mean that each hidden group writes stands for every state only to within that. ebufn_2's A has one hidden state, TE_B high, whose edges are run with Z held at VGND. ``tests/flow/test_qa_rules.py`` ran the rules on four patched copies of the same files, and each rule found its patch: a21oi_1's hidden group on A1 dropped (missing_hidden_power), inv_8's rise_power and fall_power swapped and, in a fifth copy, its cell_rise and cell_fall swapped (rise_fall_swapped), the hidden ``when`` of A1 narrowed to ``!A2`` (uncovered_when, state A2&B1), and one reason removed from the notes (negative_energy).
 
 
 History check
 -------------
 
-Every arc and hidden state of the four cells, 43 in all, was run once more at the middle of its grid (0.1225 ns, at the middle load for an arc and the smallest for a hidden state) with the opposite edge 20 ns before the measured one. Seven states moved past the validation bound, and they stand on ``signoff/pending`` as ``plan:model:history_dependent``.
+Every arc, hidden and three-state state of the five cells, 47 in all, was run once more at the middle of its grid (0.1225 ns, at the middle load for an arc or a three-state state and the smallest for a hidden state) with the opposite edge 20 ns before the measured one. Eight states moved past the validation bound, and they stand on ``signoff/pending`` as ``plan:model:history_dependent``.
 
 .. list-table::
    :header-rows: 1
@@ -312,6 +492,10 @@ Every arc and hidden state of the four cells, 43 in all, was run once more at th
      - After the opposite edge (fJ)
      - From the operating point (fJ)
      - Share of the bound
+   * - ebufn_2 A rising, TE_B high (hidden), Z held at VGND
+     - 1.239
+     - 2.275
+     - 2.07
    * - a21oi_1 B1 falling, A1 and A2 high (hidden)
      - 1.246
      - 2.129
@@ -343,13 +527,42 @@ Every arc and hidden state of the four cells, 43 in all, was run once more at th
 
 Each of these states leaves a stack node floating, and the opposite edge 20 ns before leaves it elsewhere than a long idle does. The two fa_1 states are the first arc states to move past the bound. Tightening the tolerances moves a21oi_1's two findings by 0.002 of the bound or less, but the history run of a21oi_1's A1 arc is not converged (``plan:convergence:history_runs``, see `Time step and convergence`_).
 
+ebufn_2's finding is the new worst. With TE_B high, the node between the two pull-up devices of the output stage floats, and a long idle leaves it near VDD, while A's falling edge 20 ns before leaves it elsewhere. Z is held at VGND in both runs.
+
+The history runs of ebufn_2's TE_B events are held as ``Characteriser.history_hold`` sets them (Characterisation method, section History check). The table gives their supply energies from ``measurements.json`` (the ``history`` runs TE_B_A0 and TE_B_A1 against the ``three_state`` runs at the same slew and load, with supply_a the disable and supply_b the enable). The rule takes C·VDD²/2 (9.335 fJ) off both enable figures, which leaves their difference as it is and puts the bound of the enable to 0 at its floor of 0.5 fJ. Neither state is a finding. The disable moves by 0.0002 fJ, and the enable after a disable and a bus handover takes about 0.3 fJ less than from the operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - TE_B edge of ebufn_2, 0.1225 ns and 5.76 fF
+     - After the opposite edge (fJ)
+     - From the operating point (fJ)
+     - Share of the bound
+   * - rising (disable), A low
+     - −7.0365
+     - −7.0363
+     - 0.00
+   * - falling (enable to 0), A low
+     - 20.438
+     - 20.745
+     - 0.61
+   * - rising (disable), A high
+     - −6.2531
+     - −6.2529
+     - 0.00
+   * - falling (enable to 1), A high
+     - 38.985
+     - 39.278
+     - 0.33
+
 ``gapel run tests/cases/spec.toml --corner C --ci-grid`` and ``gapel qa`` at the other two corners, at commit 66eda7b in a build folder of their own, found one history state of inv_8 and a21oi_1 at ss_100C_1v60 (the same B1 fall, 1.007 fJ against 1.720 fJ, 1.42 times the bound) and none at tt_025C_1v20. Those corners are not in CI yet, and mux2i_1 and fa_1 were not run there.
 
 
 Power against the kit
 ---------------------
 
-``gapel reference`` matched every internal_power group of ours and of the kit's for the four cells, 1,260 entries in all, and left out the kit points beyond our grids (inv_8's largest kit load, 1.035 pF, lies beyond our 0.6 pF). The median error was 28.92 %, against the limit of 40 %. The medians per cell were as follows.
+``gapel reference`` matched every internal_power group of ours and of the kit's for the five cells, 1,568 entries in all, and left out the kit points beyond our grids (inv_8's largest kit load, 1.035 pF, lies beyond our 0.6 pF). The median error was 23.24 %, against the limit of 40 %. The medians per cell were as follows.
 
 .. list-table::
    :header-rows: 1
@@ -370,11 +583,73 @@ Power against the kit
    * - fa_1
      - 504
      - 121.82
+   * - ebufn_2
+     - 308
+     - 12.35
    * - all
-     - 1,260
-     - 28.92
+     - 1,568
+     - 23.24
 
 fa_1's energies do not agree with the kit's, and that is no artefact of the booking. At 10 ps and 0.5 fF the kit's groups of SUM and COUT from A book 2.64 fJ and 2.82 fJ per cycle, 5.46 fJ together, while sign-off's own ngspice runs of our twin give 31.42 fJ to 32.35 fJ for the edges of A that move both outputs (`Sign-off`_), and our groups book the same within the validation bound. SUM's groups, which carry whole edges, lie well above the kit's at small loads (11.68 fJ against 1.40 fJ for SUM's fall from A at 0.6507 ns and 0.5 fF). COUT's falling groups hold the booked −½·ΔC·VDD² of the added load, where the kit's stay positive up to about 23 fF, so their medians are 132.7 % to 136.6 %. Seven groups of fa_1 have a median above 100 %, and ``gapel reference`` printed them as information. mux2i_1's falling output from A1 behaves like a21oi_1's from A1 and A2 (median 126.19 %, our entries a few femtojoules below the kit's), and every other mux2i_1 group lies below 100 %. The gate is on the median of the whole corner, which holds. The medians of inv_8's and a21oi_1's groups are those of the two-cell sample below.
+
+The kit's TE_B groups of ebufn_2 carry ``when`` A and !A, as ours do, and each was paired with ours by its ``when``. The kit's groups of A and of Z from A carry none and were paired with ours by pin and related pin. The table gives ebufn_2's groups, with the range of our entry less the kit's over each group.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 12 12 26
+
+   * - Group of ebufn_2
+     - Entries
+     - Median (%)
+     - Furthest (%)
+     - Ours less the kit's (fJ)
+   * - Z from A, rise_power (ours when !TE_B)
+     - 49
+     - 11.49
+     - 33.7
+     - +1.77 to +5.35
+   * - Z from A, fall_power (ours when !TE_B)
+     - 49
+     - 101.93
+     - 784.6
+     - +5.07 to +6.78
+   * - Z from TE_B when !A, rise_power (disable)
+     - 49
+     - 6.50
+     - 9.3
+     - +0.32 to +0.64
+   * - Z from TE_B when !A, fall_power (enable to 0)
+     - 49
+     - 27.70
+     - 253.2
+     - −7.93 to −6.91
+   * - Z from TE_B when A, rise_power (enable to 1)
+     - 49
+     - 17.51
+     - 25.5
+     - −7.42 to −4.99
+   * - Z from TE_B when A, fall_power (disable)
+     - 49
+     - 10.70
+     - 15.0
+     - +0.32 to +1.07
+   * - A hidden, rise_power (ours when TE_B)
+     - 7
+     - 58.05
+     - 61.5
+     - −3.74 to −3.34
+   * - A hidden, fall_power (ours when TE_B)
+     - 7
+     - 20.84
+     - 21.9
+     - −2.60 to −2.26
+   * - all
+     - 308
+     - 12.35
+     - 784.6
+     - 
+
+The disable tables agree with the kit's to within about 1 fJ, and our enable tables lie 5 fJ to 8 fJ below the kit's. Z's falling output from A lies 5 fJ to 7 fJ above the kit's, whose entries pass through zero between the kit's loads of 3.15 fF and 7.92 fF, so all but one of its entries at the four smallest kit loads lie at 100 % or more (7.43 fJ against 0.84 fJ at 0.6507 ns and 3.15 fF). Its median is 101.93 %, and ``gapel reference`` printed it as information. With fa_1's seven groups, mux2i_1's A1 and a21oi_1's A1 and A2, that makes eleven groups printed as information. 34 of ebufn_2's entries lie at 100 % or more, 27 of Z's fall from A and 7 of the enable to 0. The cycle errors of ebufn_2 (rise_power plus fall_power at the same kit point) have medians of 33.28 % for A's hidden groups, 60.41 % for Z from A, 35.71 % for TE_B when !A and 18.88 % for TE_B when A.
 
 The two-cell sample (inv_8 and a21oi_1 alone, in the CI run of commit 8cb7bdb) matched 420 entries with a median of 13.50 %, and its group medians below hold unchanged in the four-cell sample, because the two cells' tables are the same.
 
@@ -613,6 +888,120 @@ The rows of mux2i_1 and fa_1 in both tables come from the same commands on the C
 With A2 and B1 low the node between the A1 and A2 pull-downs is left floating, and after A1 rises it keeps charging from Y through the A1 device, ever more slowly, for tens of nanoseconds.
 
 
+Second simulation of ebufn_2
+----------------------------
+
+``tests/flow/test_three_state.py`` checks ebufn_2's Z capacitance, TE_B delays and TE_B energies against simulations of our own (Characterisation method, section Checks of each figure). The figures below come from ``taskset -c 2-7 .venv/bin/python -m pytest -q -s -p no:cacheprovider tests/flow/test_three_state.py`` in the clone of the six-core CI run of commit a1ca3f5, on its build, which gave 27 passed and the 2 listed misses in 32 s.
+
+The capacitance of Z with the driver off comes from a deck that puts a 1 mV AC source at 1 MHz on Z at DC levels 0.1 V apart across the swing, with TE_B high, and takes the trapezoidal mean of C over the swing. Each of gapel's four edges must lie within 5 % of the mean for its level of A, and the written capacitance within 5 % of the greater mean.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Z capacitance, TE_B high
+     - gapel (fF)
+     - AC second simulation (fF)
+     - Bound (fF)
+   * - rise, A low
+     - 2.5369
+     - 2.6201
+     - 0.1310
+   * - fall, A low
+     - 2.6990
+     - 2.6201
+     - 0.1310
+   * - rise, A high
+     - 3.1732
+     - 3.0967
+     - 0.1548
+   * - fall, A high
+     - 2.9608
+     - 3.0967
+     - 0.1548
+   * - capacitance as written (the greater state)
+     - 3.1732
+     - 3.0967
+     - 0.1548
+
+The furthest edge is the fall with A high, 0.136 fF or 4.4 % from the mean. The rise and fall figures of one state differ by up to 7 %, and each mean lies between them. C changes a good deal along the swing, with A high from about 1.0 fF up to 0.5 V to 5.14 fF at 1.7 V.
+
+The same deck with TE_B low cannot see the driver in its capacitance. The mean over the swing is 2.5977 fF with A low and 2.0469 fF with A high, below the written 3.1732 fF, so the test that requires more than twice the written value with the driver on fails. It stays in as a strict xfail and stands on ``signoff/pending`` as ``plan:checks:z_capacitance_driver_on``, because the imaginary part of the current leaves out a driver, which shows up as a conductance. Two other checks stand in. The real part of the same admittance is 1.542e-10 S (A low) and 1.75e-10 S (A high) with TE_B high, and 1.959e-4 S and 6.751e-5 S with TE_B low, against 2πfC of 1.994e-8 S at the written capacitance, so a driver left on shows thousands of times over. gapel's own output capacitance deck run with TE_B low gives 145.7 fF rising and −32.9 fF falling with A low, and −9.9 fF and 51.1 fF with A high, against the written 3.17 fF.
+
+The TE_B energies come from a deck of our own with Z started by ``.ic`` on a floating Z and the supply current integrated from its printed waveform, at 0.1225 ns and 5.76 fF. The written entries are compared under the energy convention, the enable edge less C·VDD²/2 and the disable edge as supplied.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 18 20 18
+
+   * - TE_B energy at 0.1225 ns and 5.76 fF
+     - gapel (fJ)
+     - Plain deck (fJ)
+     - Bound (fJ)
+   * - enable to 0, A low (supply)
+     - 20.7445
+     - 20.7488
+     - 0.6225
+   * - enable to 1, A high (supply)
+     - 39.2782
+     - 39.2953
+     - 1.1789
+   * - disable from 0, A low
+     - −7.0363
+     - −7.0355
+     - 0.5000
+   * - disable from 1, A high
+     - −6.2529
+     - −6.2514
+     - 0.5000
+   * - written fall_power when !A (enable)
+     - 11.4098
+     - 11.4139
+     - 0.5000
+   * - written rise_power when A (enable)
+     - 29.9443
+     - 29.9605
+     - 0.8988
+   * - written rise_power when !A (disable)
+     - −7.0365
+     - −7.0355
+     - 0.5000
+   * - written fall_power when A (disable)
+     - −6.2527
+     - −6.2514
+     - 0.5000
+
+The largest difference is 0.017 fJ. Each bound is less than half of the value, less than half of the gap to the other edge and, for the written entries, less than C·VDD²/2 (9.335 fJ), so a swap of the two tables of a group or a load term on a disable table would fail.
+
+The enable and disable delays at 0.1225 ns were read by hand from gapel's own run of each state, printed at two times 0.5 ps either side of each crossing and interpolated between them (the enable at 5.76 fF and the disable at the smallest load, with Z held at mid-rail). Each must match the stored figure to within 0.05 ps, and a threshold of 40 % or 60 % of VDD (of 5 % or 20 % of the current before the edge for a disable) or the other state's figure must lie more than 0.2 ps away.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Delay at 0.1225 ns
+     - By hand (ps)
+     - Stored (ps)
+     - Nearest wrong reading (ps)
+   * - enable to 0 (TE_B_A0)
+     - 121.9234
+     - 121.9230
+     - 124.022, the other state
+   * - enable to 1 (TE_B_A1)
+     - 124.0222
+     - 124.0220
+     - 121.923, the other state
+   * - disable from 0 (TE_B_A0)
+     - 56.7984
+     - 56.7780
+     - 49.940, 20 % of the current
+   * - disable from 1 (TE_B_A1)
+     - 18.5007
+     - 18.5007
+     - −1.808, 20 % of the current
+
+The disable from 0 differs by 0.020 ps, the most of the four, which is within the tolerance.
+
 Planted fault hidden_swapped
 ----------------------------
 
@@ -669,7 +1058,7 @@ It also found 35 negative_energy errors, because the swapped rise_power entries 
 Error histograms
 ----------------
 
-``gapel histograms`` drew its three pictures into ``build/report/tt_025C_1v80/`` after the sign-off run. Power against the kit has 1,260 entries with a median of 28.9 % and 436 entries at 100 % or more (305 of fa_1, 70 of a21oi_1 and 61 of mux2i_1, see `Power against the kit`_). Delay and slew against the kit, from the sign-off run's 2,880 entries, have a median of 11.8 %, and the 5 entries at 100 % or more are all cell_fall of inv_8 and a21oi_1 at our slowest slews and smallest loads, where the delay is a few picoseconds or negative (a21oi_1 from B1 at 1.5 ns and 0.5 fF gives −49.4 ps against the kit's 3.2 ps). The validation errors of 5,399 points have a median of 0.017 of the bound and a greatest of 0.962.
+``gapel histograms`` drew its three pictures into ``build/report/tt_025C_1v80/`` after the sign-off run. Power against the kit has 1,568 entries with a median of 23.2 % and 470 entries at 100 % or more (305 of fa_1, 70 of a21oi_1, 61 of mux2i_1 and 34 of ebufn_2, see `Power against the kit`_). Delay and slew against the kit, from the sign-off run's 3,168 entries, have a median of 10.9 %, and the 5 entries at 100 % or more are all cell_fall of inv_8 and a21oi_1 at our slowest slews and smallest loads, where the delay is a few picoseconds or negative (a21oi_1 from B1 at 1.5 ns and 0.5 fF gives −49.4 ps against the kit's 3.2 ps). None of ebufn_2's 288 entries is among them. The validation errors of 6,537 points have a median of 0.016 of the bound and a greatest of 0.962.
 
 
 Checks against a hand calculation
@@ -904,6 +1293,30 @@ The fa_1 arcs are A with B high and CIN low, and the sum runs load SUM with 15.3
 
 On cores 0 and 1 (``taskset -c 0,1``) with a pool of two ngspice threads, and from a fresh copy of the same cache each time, the test file took 35.7 s and 35.8 s of CPU and 41.6 s and 44.9 s of wall time in two runs of the file of commit 18ee60e, and 161.1 s and 163.4 s of CPU and 136.3 s and 110.3 s of wall time in two runs of the file of commit 29e3a7a. The new cases therefore add about 126 s of CPU. Under pytest-xdist with two workers and ``--dist loadscope``, as ``make test`` runs it, the whole file goes to one worker with one ngspice thread, and it took 43.7 s of CPU and 82.0 s of wall time before against 153.2 s and 164.4 s after. The machine was shared, so the wall times vary by 25 %.
 
+Commit 3f8fabb adds ebufn_2 to the convergence test. Its A arc and the three-state runs of each TE_B state are run at every slew with the smallest load, at every load with the middle slew and at the two far corners (18 points each), A's hidden edges at the fastest and slowest slews, and the disable delay of each state at every slew, 74 runs in all. ``taskset -c 2-7 .venv/bin/python -m pytest -q -s -p no:cacheprovider "tests/flow/test_convergence.py::test_no_figure_moves_past_a_tenth_of_its_bound[tt_025C_1v80-ebufn_2]"`` in the clone of the six-core CI run of commit a1ca3f5 ended as the expected xfail. It took 1.9 s, because the CI run's own pytest had stored the same runs in the build's cache.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Runs of ebufn_2
+     - tightened
+     - wait doubled
+   * - A arc (TE_B low)
+     - 0.026, Z rise slew from A rising at 0.8018 ns and 0.5 fF (37.96 ps against 37.91 ps)
+     - 0.045, energy of A rising at 0.01 ns and 150 fF (253.22 fJ against 253.56 fJ)
+   * - three-state (TE_B)
+     - 0.024, Z rise slew of the enable with A high at 1.5 ns and 0.5 fF (167.33 ps against 167.14 ps)
+     - 0.052, energy of the disable with A low at 0.01 ns and 150 fF (−6.579 fJ against −6.553 fJ)
+   * - disable
+     - 0.014, 1-to-Z delay at 0.8018 ns (−45.31 ps against −45.35 ps)
+     - 0.010, 0-to-Z delay at 1.5 ns (56.06 ps against 56.09 ps)
+   * - hidden A (TE_B high)
+     - 0.010, energy of A falling at 0.01 ns (9.198 fJ against 9.203 fJ)
+     - 0.106, energy of A rising at 0.01 ns (2.611 fJ against 2.663 fJ)
+
+The one move past 0.1 is the hidden A rise with the wait doubled, which stands on ``signoff/pending`` as ``plan:convergence:ebufn_2``. That edge turns on the pull-up stack's second device, and the floating node between it and the TE_B device, left near VDD, then drains slowly into Z, which is held at VGND. Each doubling of the wait adds about 0.05 fJ, although the settle rule had passed the run.
+
 
 CI time
 -------
@@ -1113,6 +1526,55 @@ Commit 883b214 adds mux2i_1 and fa_1 to the CI sample, the sum runs, the planted
      - 1,032
 
 The whole run took 17.2 minutes on 2 cores, within the 60 minutes that CI may take. Of the 4,503 stored runs, fa_1 has 1,994, mux2i_1 1,202, a21oi_1 1,045 and inv_8 262, and fa_1's runs are the dearest, with 28 devices in the netlist. Sign-off grew by its two new fault entries and by the arcs of the two new cells, and pytest by the new convergence cases (about 126 s of CPU) and the second simulation's decks of mux2i_1 and fa_1 (about 33 s).
+
+Commit a1ca3f5 adds ebufn_2 to the CI sample, with its three-state runs, the TE_B groups, the left-out disable arc, the history runs of TE_B's events, its second simulations and its convergence case. It was timed the same way, on two fresh clones with an empty HOME, one under ``taskset -c 2-7`` (six cores) and one under ``taskset -c 0,1``. The two CI runs ran at the same time on disjoint cores, the six-core run from 03:02:23 to 03:12:08 and the two-core run from 03:05:15 to 03:23:43, and the two wrote the same library, the same report files (``validation.csv``, ``summary.json``, ``left_out.csv``, ``findings.csv`` and ``power_vs_kit.csv``) and the same sign-off reference table. The two runs overlapped for 6.9 minutes, until the six-core run ended, and the machine was shared with other work throughout. The 8-core columns of commit 883b214 were taken on all eight cores, so they and the six-core column differ in cores as well as in the sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Stage
+     - 883b214, 8 cores (s)
+     - a1ca3f5, 6 cores (s)
+     - 883b214, 2 cores (s)
+     - a1ca3f5, 2 cores (s)
+   * - install
+     - 58
+     - 52
+     - 62
+     - 57
+   * - characterise the CI sample (4,503 runs in 4,610 simulations, then 5,158 in 5,270, empty cache)
+     - 140
+     - 182
+     - 489
+     - 483
+   * - validate, QA rules and power against the kit
+     - 19
+     - 15
+     - 17
+     - 19
+   * - pytest (867 cases and three listed misses, then 1,102 and six)
+     - 155
+     - 202
+     - 296
+     - 364
+   * - sign-off (seven fault entries)
+     - 114
+     - 127
+     - 164
+     - 177
+   * - histograms
+     - 6
+     - 7
+     - 4
+     - 8
+   * - whole run
+     - 491
+     - 585
+     - 1,032
+     - 1,107
+
+The whole run took 18.5 minutes on 2 cores, within the 60 minutes that CI may take. Of the 5,158 stored runs in ``measurements.json``, fa_1 has 1,994, mux2i_1 1,202, a21oi_1 1,045, ebufn_2 655 and inv_8 262. ebufn_2's 655 are 388 three-state runs, 176 arc runs, 58 disable runs, 19 hidden runs, 4 capacitance runs, 4 leakage runs, 4 history runs and 2 output capacitance runs. On 2 cores the characterisation took no longer than that of the four-cell sample, although the sample gained 655 runs. pytest grew from 867 to 1,102 cases and sign-off by ebufn_2's 23 arcs items.
 
 
 
