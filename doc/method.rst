@@ -807,7 +807,7 @@ Each arc state (every event and output) and each hidden state is run once more a
 
 The rule ``history_dependent`` of ``gapel qa`` compares the internal energy of each edge (the supply energy less C·VDD²/2 on an arc) with the same state's run from its operating point. A difference larger than the validation bound for energy (3 % or 0.5 fJ, whichever is larger) is a finding with both numbers. It is a listed miss of the model and not an error, so ``gapel qa`` passes only while ``signoff/pending`` holds ``plan:model:history_dependent`` with the count of findings and the worst state with its two numbers, and it fails if that row stands when there is no finding. A row that names a corner applies to that corner only.
 
-In the CI sample at tt_025C_1v80 seven states move past the bound (``doc/results.rst``), five hidden states of a21oi_1 and mux2i_1 and two arc states of fa_1's SUM from CIN. For example, B1 falling with A1 and A2 high takes 2.13 fJ from its operating point and 1.25 fJ 20 ns after B1 rose, 1.77 times the bound. After the opposite edge the two edges of such a state mirror each other (A1 with A2 and B1 low rises at −3.77 fJ and falls at +3.77 fJ), while from the operating point they do not (−3.25 fJ and +3.77 fJ). With ebufn_2 in the sample at commit 95c5113 (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --ci-grid``) an eighth state joins them and is the worst, A rising with TE_B high, which takes 2.28 fJ from its operating point and 1.24 fJ 20 ns after A fell (2.07 of the bound), with Z held at VGND in both runs. A three-state event's history run needs a hold of its own, because an enable must start from the other rail. Before the disable edge, TE_B makes the enable at t0 with Z started at the other rail, as in the enable run. Before the enable edge, TE_B makes the disable at t0, and the source then takes Z to the other rail, as another driver on the bus would, closing its switch a quarter of the interval after the t0 ramp ends and opening it 25 ps before the window (``Characteriser.history_hold``). HISTORY_FIGURES The tests are ``tests/unit/test_history.py`` and ``tests/flow/test_history.py``.
+In the CI sample at tt_025C_1v80 seven states move past the bound (``doc/results.rst``), five hidden states of a21oi_1 and mux2i_1 and two arc states of fa_1's SUM from CIN. For example, B1 falling with A1 and A2 high takes 2.13 fJ from its operating point and 1.25 fJ 20 ns after B1 rose, 1.77 times the bound. After the opposite edge the two edges of such a state mirror each other (A1 with A2 and B1 low rises at −3.77 fJ and falls at +3.77 fJ), while from the operating point they do not (−3.25 fJ and +3.77 fJ). With ebufn_2 in the sample at commit 95c5113 (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --ci-grid``) an eighth state joins them and is the worst, A rising with TE_B high, which takes 2.28 fJ from its operating point and 1.24 fJ 20 ns after A fell (2.07 of the bound), with Z held at VGND in both runs. A three-state event's history run needs a hold of its own, because an enable must start from the other rail. Before the disable edge, TE_B makes the enable at t0 with Z started at the other rail, as in the enable run. Before the enable edge, TE_B makes the disable at t0, and the source then takes Z to the other rail, as another driver on the bus would, closing its switch a quarter of the interval after the t0 ramp ends and opening it 25 ps before the window (``Characteriser.history_hold``). In the CI run of commit a1ca3f5 (``bash .ci/run``) TE_B's history runs at 0.1225 ns and 5.76 fF moved the disable energy by 0.0002 fJ (−7.0365 fJ against −7.0363 fJ from the operating point with A low, −6.2531 fJ against −6.2529 fJ with A high). The enable's supply energy was about 0.3 fJ lower (20.438 fJ against 20.745 fJ with A low, 0.61 of the bound, and 38.985 fJ against 39.278 fJ with A high, 0.33), so neither state is a finding. The tests are ``tests/unit/test_history.py`` and ``tests/flow/test_history.py``.
 
 
 Power against the kit
