@@ -865,7 +865,7 @@ The command writes three files to ``build/report/CORNER/``. ``power_vs_kit_entri
 Error histograms
 ----------------
 
-``gapel histograms`` runs after ``signoff run``, because it reads the sign-off command's ``models/reference.CORNER.csv`` from ``build/signoff/ci/``, and it fails when that file is missing. It draws three histograms with matplotlib: power against the kit (the error e above, by cell), delay and slew against the kit (|own − kit| / |kit|), and the validation errors against direct runs as a share of their bounds (energy, delay and slew). Each picture marks its median and its limit, and values past the plotted range go to a shaded last bin whose label gives the greatest value. All three inputs are read before any picture is drawn, so a picture is never drawn from partial data.
+``gapel histograms`` runs after ``signoff run``, because it reads the sign-off command's ``models/reference.CORNER.csv`` from ``build/signoff/ci/``, and it fails when that file is missing. It draws three histograms with matplotlib: power against the kit (the error e above, by cell), delay and slew against the kit (``|own − kit| / |kit|``), and the validation errors against direct runs as a share of their bounds (energy, delay and slew). Each picture marks its median and its limit, and values past the plotted range go to a shaded last bin whose label gives the greatest value. All three inputs are read before any picture is drawn, so a picture is never drawn from partial data.
 
 
 Clock energy of sdfxtp_1
