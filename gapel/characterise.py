@@ -562,12 +562,9 @@ class Characteriser:
         out["level"] = level
         return out
 
-    def convert_three_state(self, point, raw, out, extension):
-        """A three-state run: the disable edge's energy, and the enable edge's delay, slew and energy.
-
-        The output must start each edge where the run put it: driven to its level before the
-        disable, and at the opposite rail before the enable.
-        """
+    def three_state_starts(self, point, raw, extension=0):
+        """The level that a three-state run drives, once its output started each edge where the run
+        put it: driven to that level before the disable, and at the other rail before the enable."""
         vdd = self.corner.vdd
         level = dict(point.event.released)[point.output]
         driven = vdd if level else 0.0
@@ -576,6 +573,11 @@ class Characteriser:
             if not gap <= self.settings["settle_share"] * vdd:
                 raise MeasurementError(f"{self.describe(point, extension)}: {point.output} was {gap * 1e3:.3g} mV "
                                        f"from {start:g} V before edge {edge}, where it should start {what}")
+        return level
+
+    def convert_three_state(self, point, raw, out, extension):
+        """A three-state run: the disable edge's energy, and the enable edge's delay, slew and energy."""
+        level = self.three_state_starts(point, raw, extension)
         if not self.passed(point, raw, "b", extension):
             raise MeasurementError(f"{self.describe(point, extension)}: the output had not passed its thresholds "
                                    f"at the close of the enable edge, so it has no delay or slew")
@@ -599,16 +601,7 @@ class Characteriser:
                                        f"{low:.3f} V to {high:.3f} V")
             return out
         if point.event_kind == "three_state":
-            # driven to its level before the disable, at the other rail before the enable
-            level = dict(point.event.released)[point.output]
-            driven = vdd if level else 0.0
-            for edge, start in (("a", driven), ("b", vdd - driven)):
-                gap = abs(raw[f"vbefore_{edge}"] - start)
-                if not gap <= self.settings["settle_share"] * vdd:
-                    raise MeasurementError(f"{self.describe(point)}: {point.output} was {gap * 1e3:.3g} mV from "
-                                           f"{start:g} V before edge {edge}, where the opposite edge and the hold "
-                                           f"should have left it")
-            out["level"] = level
+            out["level"] = self.three_state_starts(point, raw)
             return out
         rises_on_a = dict(point.event.outputs)[point.output] == "positive_unate"
         for edge, output_rises in (("a", rises_on_a), ("b", not rises_on_a)):
