@@ -13,7 +13,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[2]
 CORNER = "tt_025C_1v80"
 LIBRARY = f"gapel_{CORNER}.lib"
-POLLS = 3000
+# The first deck of inv_8 on the CI grid takes about 15 s on a machine without other load, and
+# several times that while other flow tests share the cores; the count is a ceiling that only a
+# run that hangs reaches, since a run that ends before the moment to interrupt fails at once.
+POLLS = 60000
 PAUSE = 0.01        # seconds between polls
 
 
@@ -74,7 +77,10 @@ def finish(process):
 def stopped(process, number, to_group, when):
     """Send the signal once when() holds, and check that the run stopped cleanly; its stderr."""
     try:
-        poll(when, "the moment to interrupt never came")
+        poll(lambda: when() or process.poll() is not None, "the moment to interrupt never came")
+        if not when():
+            out, err = process.communicate()
+            pytest.fail(f"gapel run ended with {process.returncode} before the moment to interrupt:\n{out}{err}")
         if to_group:
             os.killpg(process.pid, number)
         else:

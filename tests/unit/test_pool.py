@@ -266,7 +266,7 @@ def children(name="ngspice"):
     return found
 
 
-def signal_when(condition, number, polls=1000):
+def signal_when(condition, number, polls=6000):
     """A thread that sends the signal to the main thread once condition holds."""
     sent = threading.Event()
 
@@ -393,7 +393,7 @@ def test_a_signal_that_lands_on_a_worker_thread_stops_the_pool(tmp_path, model):
     sent = threading.Event()
 
     def watch():
-        for _ in range(1000):
+        for _ in range(6000):
             workers = [thread for thread in threading.enumerate() if thread.name.startswith("gapel worker")]
             if len(children()) == 2 and workers:
                 sent.set()
