@@ -218,6 +218,11 @@ To meet the convergence rule of finding 13, each input edge of a point now runs 
      - moderate
      - Hold Z at a stated rail by a source, as another driver on a bus would, and name the rail in ``doc/method.rst``.
      - Z is held at VGND for every A edge with TE_B high, in the hidden, capacitance and history runs (``Characteriser.holds``), and the rail is named in ``doc/method.rst``, section Three-state output
+   * - 22a
+     - OpenSTA adds Z's own capacitance to its net, so Z's tables counted it twice (A to Z rise, 0.5 fF: 117.9 ps, ngspice 90.3 ps).
+     - serious
+     - Each index is the external load plus Z's capacitance of its edge.
+     - ``tests/flow/test_three_state_sta.py``
    * - 23
      - The first hidden settle rule (the supply current left at the close, times VDD and the settle time) hardly shrinks under doubling when the tail is subthreshold conduction, so a correct cell could fail, and a share of a negative energy had no meaning.
      - moderate

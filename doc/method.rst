@@ -245,6 +245,10 @@ A held Z does not move with the load, so the disable delay depends on the slew a
 
 The capacitance of Z with its driver off is the charge that the holding source gives Z over a ramp, divided by VDD. The output capacitance run has TE_B high and A at one level, closes the switch and ramps the source from 0 V to VDD in its first transient and back in its second, over the ramp of the capacitance slew (0.1 ns) and with no load capacitor on Z. It runs for both levels of A. rise_capacitance and fall_capacitance are the greatest over A of the rising and the falling ramp, and capacitance is the greater of the two. In the same CI sample Z took 2.537 fF rising and 2.699 fF falling with A low, and 3.173 fF and 2.961 fF with A high, so the file gives 3.173 fF for capacitance and rise_capacitance and 2.961 fF for fall_capacitance (the kit gives 2.754 fF). A second simulation that measures the same capacitance with an AC source is in ``tests/flow/test_three_state.py``.
 
+Z's own capacitance is part of every load index of Z. Liberty's index_2 is total_output_net_capacitance, and OpenSTA forms a net's capacitance from every pin on it, Z's own included, taking rise_capacitance on a rising edge and fall_capacitance on a falling one. Every run still places the external load capacitor of the grid on Z, while Z's own capacitance is already inside the transistor netlist. The writer therefore gives each point of Z's timing and internal_power tables, from A and from TE_B, the index of its external load plus Z's capacitance on the table's edge, as the file gives it. In the CI sample (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --ci-grid``, the run that writes the committed ``lib/gapel_tt_025C_1v80.lib``) the external 0.5 fF is written as 3.6732 fF in the rising tables and as 3.4608 fF in the falling ones. The kit writes its own ebufn_2's timing tables the same way, from 3.2537 fF (0.5 fF plus its 2.754 fF). max_capacitance is the largest index that the tables of both edges reach, 152.96 fF. Validation turns each index back into the external load that was simulated, by the capacitance that the file gives.
+
+``tests/flow/test_three_state_sta.py`` reads the committed library with OpenSTA for one ebufn_2 with 0.5 fF and 5 fF on Z and compares A to Z delay and slew on both edges, both enable delays and report_power per A edge with ngspice runs of its own that put the same capacitor on Z. Every figure lies within 0.14 of its bound (5 % or 2 ps, and 3 % or 0.5 fJ for the energy). OpenSTA 3.1.0 does not take a pin tied to 0 in the Verilog as constant for power, so the test gives TE_B no activity with ``set_power_activity`` (``sta/report_power_held.tcl``).
+
 
 Measurements
 ~~~~~~~~~~~~
@@ -330,7 +334,7 @@ Energies are in pJ, because the kit's header gives ``capacitive_load_unit (1, pf
 
    E_\mathrm{int} = V_{DD} \int_\mathrm{window} (i_\mathrm{VPWR} + i_\mathrm{VPB})\,dt \; - \; P_\mathrm{leak}\,T_\mathrm{window} \; - \; \tfrac{1}{2}\,C_\mathrm{load}\,V_{DD}^2
 
-and for a hidden edge the load term is left out. P_leak is VDD times the supply current just before the edge, and T_window is the length of the edge's window. We call the first two terms together the supply energy of the edge.
+and for a hidden edge the load term is left out. P_leak is VDD times the supply current just before the edge, and T_window is the length of the edge's window. We call the first two terms together the supply energy of the edge. C_load is the table's index, which for a three-state output holds its own capacitance as well as the external load (see `Three-state output`_), so that OpenSTA's internal power and the switching power of the net add up to the supply energy.
 
 Negative entries are normal. Each has one of three reasons, which are stated in the notes file and re-checked from the measured numbers.
 
@@ -368,11 +372,11 @@ Take fa_1 in the CI build of commit 18ee60e, with A switching while B is high an
 Enable and disable
 ~~~~~~~~~~~~~~~~~~
 
-An enable edge is an output edge. Z moves from one rail to the other with its load on it, so the entry is booked as an arc's is, the supply energy less C·VDD²/2. A disable edge moves no load, because Z stops being driven and stays where it was, so its entry is the supply energy alone. Both come from the three-state run, in which Z carries the load capacitor of the point and nothing else while the window is open. No energy is taken from a run that holds Z by a source, because the source would supply or take up part of the charge. The enable table is fitted as a residual, as an arc's is, and the disable table is fitted on the supply energy as measured, over the same slews and loads.
+An enable edge is an output edge. Z moves from one rail to the other with its load on it, so the entry is booked as an arc's is, the supply energy less C·VDD²/2, with C the whole index of the point. A disable edge moves no load, because Z stops being driven and stays where it was, so its entry is the supply energy alone. Both come from the three-state run, in which Z carries the load capacitor of the point and nothing else while the window is open. No energy is taken from a run that holds Z by a source, because the source would supply or take up part of the charge. The enable table is fitted as a residual, as an arc's is, and the disable table is fitted on the supply energy as measured, over the same slews and loads.
 
-Take ebufn_2 with A high at 0.1225 ns and 13.02 fF in the CI sample (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --ci-grid`` at commit 95c5113). In ``measurements.json`` its three-state run (``TE_B_A1``) has supply_b = 0.062769 pJ (62.769 fJ) for the enable edge (Z rises) and supply_a = −0.006002 pJ (−6.002 fJ) for the disable edge (1 to Z). The enable entry, in the rise_power table of the group with ``when`` A, is 62.769 − ½ × 13.0157 fF × (1.8 V)² = 62.769 − 21.085 = 41.684 fJ, and the written table holds 41.685 fJ. The disable entry, in the fall_power table of the same group, is the supply energy itself, −6.0017 fJ, and the written table holds −6.0020 fJ.
+Take ebufn_2 with A high at 0.1225 ns and 13.02 fF outside in the CI sample (the run that writes the committed library). In ``measurements.json`` its three-state run (``TE_B_A1``) has supply_b = 0.062769 pJ (62.769 fJ) for the enable edge (Z rises) and supply_a = −0.006002 pJ (−6.002 fJ) for the disable edge (1 to Z). The enable entry, in the rise_power table of the group with ``when`` A, stands at the index 13.0157 + 3.1732 = 16.1889 fF and is 62.769 − ½ × 16.1889 fF × (1.8 V)² = 62.769 − 26.226 = 36.543 fJ, and the written table holds 36.545 fJ. The disable entry, in the fall_power table of the same group, at the index 13.0157 + 2.9608 = 15.9765 fF, is the supply energy itself, −6.0017 fJ, and the written table holds −6.0020 fJ.
 
-A negative disable entry is normal. As TE_B rises, charge returns to VPWR through the gate overlap of the devices that TE_B drives, and the edge has no load term to offset it. Such an entry takes the reason gate return and is judged without a load term, so its supply energy must lie between −C_in·VDD² and zero, with C_in TE_B's rise capacitance. In the example −6.002 fJ lies above −3.2101 fF × (1.8 V)² = −10.40 fJ. All 72 disable entries of the CI sample are negative, and all carry gate return. The enable entries of Z falling (``when`` !A) carry the booked −½·C·VDD² of the load, so they turn negative from about 13 fF up, and those 34 entries carry the reason split.
+A negative disable entry is normal. As TE_B rises, charge returns to VPWR through the gate overlap of the devices that TE_B drives, and the edge has no load term to offset it. Such an entry takes the reason gate return and is judged without a load term, so its supply energy must lie between −C_in·VDD² and zero, with C_in TE_B's rise capacitance. In the example −6.002 fJ lies above −3.2101 fF × (1.8 V)² = −10.40 fJ. All 72 disable entries of the CI sample are negative, and all carry gate return. The enable entries of Z falling (``when`` !A) carry the booked −½·C·VDD² of the index, so they turn negative from the index of 15.98 fF (13.02 fF outside) up, and those 36 entries carry the reason split.
 
 
 Liberty groups
@@ -400,6 +404,8 @@ Each output has one internal_power group per related pin, and each input pin one
      - one group per three-state output and pin, positive_unate, its cell_rise from the state that drives 0 (0 to Z) and its cell_fall from the state that drives 1 (1 to Z), each a one-axis table over slew, and both transitions ``("scalar")`` tables holding 0, and no group at all when the arc is left out (see `Validation and refinement`_)
    * - pin capacitance
      - rise_capacitance and fall_capacitance are the largest charge over swing of any state of the pin, and capacitance is the larger of the two, for an input and for a three-state output with its driver off
+   * - load index of a three-state output
+     - the external load of the point plus the output's rise_capacitance in cell_rise, rise_transition and rise_power, and plus its fall_capacitance in the fall tables, in every timing and internal_power group of the output
    * - leakage_power
      - one group per input state, with the full state as its ``when``
    * - cell_leakage_power
@@ -643,7 +649,7 @@ The second simulation, ``tests/flow/test_second_simulation.py``, writes its own 
      - second simulation of both states of inv_8, their mean
      - ``test_cell_leakage_of_inv_8_is_the_mean_of_its_states``
    * - max_capacitance, max_transition
-     - the largest load and slew of the pin's tables
+     - the largest load and slew of the pin's tables (for a three-state output, the largest index that the tables of both edges reach)
      - ``test_limits_are_the_table_ranges``
    * - negative entry and its reason
      - a hand calculation of inv_8's falling output at 10 ps and 0.5 fF
@@ -660,9 +666,12 @@ The second simulation, ``tests/flow/test_second_simulation.py``, writes its own 
    * - power against the kit (entry, group and cycle errors)
      - hand calculations on small Liberty files of our own
      - ``tests/unit/test_reference.py``
-   * - three_state_enable cell_rise, cell_fall, rise_transition, fall_transition
-     - sign-off's direct runs at one grid point and one point between them, with the enabled output starting at the other rail, 5 % or 2 ps
-     - sign-off arcs check
+   * - three_state_enable cell_rise, cell_fall, rise_transition, fall_transition, and Z's tables from A
+     - OpenSTA reading the committed library for one ebufn_2 with 0.5 fF and 5 fF on Z, against ngspice runs of our own with the same capacitor on Z and the other rail at the start of an enable, 5 % or 2 ps, both edges of A (delay and slew) and both enable delays; sign-off's arcs check places each index on Z as the external capacitor, so its ebufn_2 items that miss stand on ``signoff/pending`` with a reason that starts with 'tool:'
+     - ``tests/flow/test_three_state_sta.py``
+   * - ebufn_2's Z rise_power and fall_power from A, with Z's own capacitance in the index
+     - the same OpenSTA design's report_power with A toggling, per A edge, against the supply energy of the same ngspice runs, 3 % or 0.5 fJ
+     - ``tests/flow/test_three_state_sta.py::test_report_power``
    * - three_state_disable cell_rise, cell_fall
      - none while the arc is left out of the library
      - ``plan:left_out:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/three_state_disable/TE_B->Z``
@@ -815,7 +824,7 @@ Power against the kit
 
 ``gapel reference`` compares our internal power with the kit's Liberty of the same corner, which is read with liberty-parser. Only the cells of our file are cut out of the kit's file before it is parsed, because the whole file takes 11 s to parse. Groups are matched by cell, pin, related pin and table (rise_power or fall_power). Where the kit's group has a ``when``, ours must have a ``when`` with the same Boolean function, and where it has none, our group matches whatever its own ``when`` is. The kit's groups of inv_8 and a21oi_1 carry no ``when``, and their input pins carry hidden groups that are matched like the others.
 
-Slews, loads and energies of both files are converted to ns, pF and fJ from each file's own header, so a file written in fF and fJ is compared correctly. Our table is interpolated at each of the kit's index points that lie inside our grid, bilinearly in slew and load as OpenSTA does, and linearly in slew for a hidden group. Kit points outside our grid are counted and left out (inv_8's largest kit load, 1.035 pF, lies beyond our 0.6 pF). The error of an entry is
+Slews, loads and energies of both files are converted to ns, pF and fJ from each file's own header, so a file written in fF and fJ is compared correctly. The kit indexes the power tables of its ebufn_2's Z by the external load alone (they start at 0.5 fF, where its timing tables of Z start at 3.2537 fF) and books half of C·VDD² of that load. Our power tables of a three-state output are therefore moved onto that basis before they are compared: each index less the output's own capacitance on the table's edge, and each entry whose edge moves the load raised by half of that capacitance times VDD² (5.14 fJ for Z's rise_capacitance of 3.173 fF). A disable entry books no load and keeps its value. Our table is interpolated at each of the kit's index points that lie inside our grid, bilinearly in slew and load as OpenSTA does, and linearly in slew for a hidden group. Kit points outside our grid are counted and left out (inv_8's largest kit load, 1.035 pF, lies beyond our 0.6 pF). The error of an entry is
 
 .. math::
 

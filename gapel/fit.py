@@ -62,18 +62,25 @@ def load_term(load, vdd, rises):
     return np.asarray(load) * vdd ** 2 * ((1.0 if rises else 0.0) - 0.5)
 
 
-def booked(remainder, least_remainder, loads, least, vdd, rises, second, others):
+def booked(remainder, least_remainder, loads, least, vdd, rises, second, others, own=0.0):
     """Internal energy that a group books for one state, from its supply residual over the loads.
 
     A state that books this output first carries the whole event, less half of C*VDD^2 of its
-    own load and of the smallest load of each other output that it moves. A state that books it
-    second carries only the change from the smallest load, so its entries start at zero.
+    own load, of the output's own capacitance and of the smallest load of each other output that
+    it moves. A state that books it second carries only the change from the smallest load, so its
+    entries start at zero.
     """
     loads = np.asarray(loads, dtype=float)[None, :]
     if second:
         return (remainder - np.asarray(least_remainder)[:, None] + load_term(loads, vdd, rises)
                 - load_term(least, vdd, rises))
-    return remainder + load_term(loads, vdd, rises) - others * least * vdd ** 2 / 2
+    return remainder + load_term(loads, vdd, rises) - (others * least + own) * vdd ** 2 / 2
+
+
+def own_edges(own):
+    """The output's own capacitance for each output edge, zero where it has none."""
+    own = own or {}
+    return {edge: float(own.get(edge, 0.0)) for edge in ("rise", "fall")}
 
 
 @dataclass
@@ -145,8 +152,12 @@ class ArcGroup:
                         out.setdefault((name, direction), np.zeros((len(slews), len(loads))))[i, j] = value
         return out
 
-    def tables(self, store, vdd):
-        """Published tables from the fits: the slowest state for timing, the mean state for energy."""
+    def tables(self, store, vdd, own=None):
+        """Published tables from the fits: the slowest state for timing, the mean state for energy.
+
+        own gives the output's own capacitance by output edge, which the energy books with the load.
+        """
+        own = own_edges(own)
         per_state = []
         loads = np.concatenate([[self.least], self.loads])
         for event, second, others in zip(self.states, self.seconds, self.others, strict=True):
@@ -158,18 +169,20 @@ class ArcGroup:
                 surface = fit_surface(self.train_slews(), self.train_loads(), values, self.slews, loads)
                 if name == "residual":
                     fitted[("internal", direction)] = booked(surface[:, 1:], surface[:, 0], self.loads, self.least,
-                                                             vdd, direction == "rise", second, others)
+                                                             vdd, direction == "rise", second, others,
+                                                             own[direction])
                 else:
                     fitted[(name, direction)] = surface[:, 1:]
             per_state.append(fitted)
         return combine(per_state)
 
-    def direct_tables(self, store, vdd, slews=None, loads=None, energy=True):
+    def direct_tables(self, store, vdd, slews=None, loads=None, energy=True, own=None):
         """The same tables from direct runs at the given points; timing only where energy is false.
 
         A state that books its output second takes its change from the run at the smallest
         load and the same slew, which only the published slews have.
         """
+        own = own_edges(own)
         slews = self.slews if slews is None else slews
         loads = self.loads if loads is None else loads
         per_state = []
@@ -183,7 +196,8 @@ class ArcGroup:
                     rises = direction == "rise"
                     least_residual = least[("residual", direction)][:, 0] if second else None
                     values[("internal", direction)] = booked(values[("residual", direction)], least_residual,
-                                                             loads, self.least, vdd, rises, second, others)
+                                                             loads, self.least, vdd, rises, second, others,
+                                                             own[direction])
                     if second:
                         values[("supply", direction)] = (values[("supply", direction)]
                                                          - least[("supply", direction)][:, :1])
@@ -334,17 +348,18 @@ class ThreeStateGroup:
     def disable_delays(self, store, event, slews):
         return np.asarray([store[self.disable_point(event, slew).key()]["delay_a"] for slew in slews])
 
-    def state_tables(self, event, values, loads, vdd):
+    def state_tables(self, event, values, loads, vdd, own=None):
         """Liberty's names for one state's enable and power tables: the enable edge is the direction
         that the output moves, and the disable edge takes the other power table."""
         rises = self.level(event)
         on, off = ("rise", "fall") if rises else ("fall", "rise")
-        internal = values["residual"] + load_term(np.asarray(loads)[None, :], vdd, rises)
+        internal = (values["residual"] + load_term(np.asarray(loads)[None, :], vdd, rises)
+                    - own_edges(own)[on] * vdd ** 2 / 2)
         return {"enable": {f"cell_{on}": values["delay"], f"{on}_transition": values["transition"]},
                 "power": {f"{on}_power": internal, f"{off}_power": values["disable"]},
                 "supply": {f"{on}_power": values["enable_supply"], f"{off}_power": values["disable"]}}
 
-    def tables(self, store, vdd):
+    def tables(self, store, vdd, own=None):
         """Published tables from the fits, keyed as direct_tables keys them."""
         train_s, train_l = self.train_slews(), self.train_loads()
         out = {"enable": {}, "disable": {}, "power": {}, "supply": {}}
@@ -352,7 +367,7 @@ class ThreeStateGroup:
             train = self.state_values(store, event, train_s, train_l, vdd)
             fitted = {name: fit_surface(train_s, train_l, values, self.slews, self.loads)
                       for name, values in train.items()}
-            named = self.state_tables(event, fitted, self.loads, vdd)
+            named = self.state_tables(event, fitted, self.loads, vdd, own)
             out["enable"].update(named["enable"])
             out["disable"][self.disable_name(event)] = fit_curve(train_s, self.disable_delays(store, event, train_s),
                                                               self.slews)
@@ -360,13 +375,13 @@ class ThreeStateGroup:
             out["supply"][event.side] = named["supply"]
         return out
 
-    def direct_tables(self, store, vdd, slews=None, loads=None, energy=True):
+    def direct_tables(self, store, vdd, slews=None, loads=None, energy=True, own=None):
         """The same tables from direct runs at the given points; timing only where energy is false."""
         slews = self.slews if slews is None else slews
         loads = self.loads if loads is None else loads
         out = {"enable": {}, "disable": {}, "power": {}, "supply": {}}
         for event in self.states:
-            named = self.state_tables(event, self.state_values(store, event, slews, loads, vdd), loads, vdd)
+            named = self.state_tables(event, self.state_values(store, event, slews, loads, vdd), loads, vdd, own)
             out["enable"].update(named["enable"])
             out["disable"][self.disable_name(event)] = self.disable_delays(store, event, slews)
             if energy:

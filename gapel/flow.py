@@ -16,18 +16,21 @@ class FlowError(Exception):
 
 
 def take_written_index(models, path):
-    """Give each group the index written in the file, which refinement may have grown."""
-    tables = liberty.tables(liberty.read(path), path)
+    """Give each group the index written in the file, which refinement may have grown, with each
+    load index taken back to the external loads that were simulated."""
+    library = liberty.read(path)
+    tables = liberty.tables(library, path)
+    pins = liberty.pin_attributes(library)
     for model in models:
         name = model.cell.full_name
-        for group in model.arc_groups:
-            table = validate.find_table(tables, name, group.output, group.pin, "timing", "cell_rise")
-            group.slews = np.asarray(table.index_1, dtype=float)
-            group.loads = np.asarray(table.index_2, dtype=float)
-        for group in model.three_state_groups:
-            table = validate.find_table(tables, name, group.output, group.pin, "three_state_enable", "cell_rise")
-            group.slews = np.asarray(table.index_1, dtype=float)
-            group.loads = np.asarray(table.index_2, dtype=float)
+        for kind, groups in (("timing", model.arc_groups), ("three_state_enable", model.three_state_groups)):
+            for group in groups:
+                what = f"{name} {group.pin}->{group.output} cell_rise"
+                own = liberty.own_capacitance(pins.get((name, group.output), {}))
+                table = validate.external(validate.find_table(tables, name, group.output, group.pin, kind, "cell_rise"),
+                                          own, "cell_rise", what)
+                group.slews = np.asarray(table.index_1, dtype=float)
+                group.loads = np.asarray(table.index_2, dtype=float)
         for group in model.hidden_groups:
             table = validate.find_table(tables, name, group.pin, "", "internal_power", "rise_power")
             group.slews = np.asarray(table.index_1, dtype=float)

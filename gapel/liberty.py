@@ -1,11 +1,13 @@
 """Liberty writer, and a reader for the tables that validation and QA compare."""
 
+import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from . import cells as logic
 from . import fit
 from . import notes as notes_module
 
@@ -152,6 +154,46 @@ def liberty_function(text):
     return text.replace(" ", "")
 
 
+# an output's own capacitance
+
+EDGES = {"cell_rise": "rise", "rise_transition": "rise", "rise_power": "rise",
+         "cell_fall": "fall", "fall_transition": "fall", "fall_power": "fall"}
+
+
+def table_edge(name):
+    """The output edge of a timing or power table of an output pin."""
+    if name not in EDGES:
+        raise LibertyError(f"table {name} has no output edge")
+    return EDGES[name]
+
+
+def own_capacitance(attributes):
+    """An output pin's own capacitance by output edge, as OpenSTA adds it to the pin's net.
+
+    A rising edge takes rise_capacitance and a falling one fall_capacitance, either falling back
+    on capacitance. An output written with none of them gives zero on both edges.
+    """
+    plain = attributes.get("capacitance")
+    own = {}
+    for edge in ("rise", "fall"):
+        value = attributes.get(f"{edge}_capacitance", plain)
+        own[edge] = 0.0 if value is None else float(value)
+        if not (np.isfinite(own[edge]) and own[edge] >= 0):
+            raise LibertyError(f"an output's {edge} capacitance of {value} cannot be added to its load")
+    return own
+
+
+def external(table, own, name):
+    """A written output table with its load index turned into the external load of each point.
+
+    The index of an output's table is the whole capacitance of its net, which OpenSTA forms from
+    the external load and the output's own capacitance of the table's edge.
+    """
+    if table.index_2 is None:
+        raise LibertyError(f"table {name} has no load index")
+    return Table(table.index_1, np.asarray(table.index_2, dtype=float) - own[table_edge(name)], table.values)
+
+
 # the cells of one corner
 
 def capacitances(model, store):
@@ -219,11 +261,12 @@ class CellWriter:
     def output_pin(self, model, store, out, caps):
         cell = model.cell
         function = model.characteriser.spec.cells[cell.name]["function"][out]
-        # the characterised range is the limit
-        largest = max(float(group.loads[-1]) for group in model.arc_groups if group.output == out)
+        # a three-state output's own capacitance, measured with its driver off, as it is written
+        own = own_capacitance({name: float(number(value)) for name, value in caps.get(out, {}).items()})
+        # the characterised range is the limit, which both edges' tables must reach
+        largest = max(float(group.loads[-1]) for group in model.arc_groups if group.output == out) + min(own.values())
         lines = [f'    pin ("{out}") {{', '        direction : "output";',
                  f"        max_capacitance : {number(largest)};"]
-        # a three-state output's own capacitance, measured with its driver off
         if out in caps:
             lines += [f"        capacitance : {number(caps[out]['capacitance'])};",
                       f"        rise_capacitance : {number(caps[out]['rise_capacitance'])};",
@@ -237,29 +280,29 @@ class CellWriter:
             if group.output != out:
                 continue
             try:
-                lines += self.arc(model, store, group, caps)
+                lines += self.arc(model, store, group, caps, own)
             except (LibertyError, fit.FitError) as error:
                 raise LibertyError(f"arc from {group.pin}: {error}") from error
         for group in model.three_state_groups:
             if group.output != out:
                 continue
             try:
-                lines += self.three_state(model, store, group, caps)
+                lines += self.three_state(model, store, group, caps, own)
             except (LibertyError, fit.FitError) as error:
                 raise LibertyError(f"three-state arcs from {group.pin}: {error}") from error
         return lines + ["    }"]
 
-    def three_state(self, model, store, group, caps):
+    def three_state(self, model, store, group, caps, own):
         """One internal_power group for each side state, then the enable and disable timing groups.
 
-        A state's enable entry books half of C*VDD^2 as an arc's does, and its disable entry, whose
-        edge moves no load, is the supply energy alone. The disable's transition is no measured
-        figure, since the output stops being driven, and is written as the kit writes it, a scalar 0.
-        A disable arc that missed validation is left out.
+        A state's enable entry books half of C*VDD^2 of its index as an arc's does, and its disable
+        entry, whose edge moves no load, is the supply energy alone. The disable's transition is no
+        measured figure, since the output stops being driven, and is written as the kit writes it, a
+        scalar 0. A disable arc that missed validation is left out.
         """
         cell, out = model.cell, group.output
-        tables = group.tables(store, self.vdd)
-        direct = group.direct_tables(store, self.vdd)
+        tables = group.tables(store, self.vdd, own)
+        direct = group.direct_tables(store, self.vdd, own=own)
         lines = []
         for event in group.states:
             when = group.when(event)
@@ -271,19 +314,21 @@ class CellWriter:
                 rises = name == "rise_power"
                 enable = rises == level
                 values = tables["power"][event.side][name]
-                lines += self.writer.table(name, "power_outputs", Table(group.slews, group.loads, values), 12)
+                index = group.loads + own[table_edge(name)]
+                lines += self.writer.table(name, "power_outputs", Table(group.slews, index, values), 12)
                 # the enable edge is the pin falling, the disable edge the pin rising
                 c_in = caps[group.pin]["fall_capacitance" if enable else "rise_capacitance"]
                 supply = direct["supply"][event.side][name]
                 for i, slew in enumerate(group.slews):
-                    for j, load in enumerate(group.loads):
+                    for j, load in enumerate(index):
                         self.note(cell.full_name, out, group.pin, name, slew, load, values[i, j], supply[i, j], c_in,
                                   enable, rises, when=when)
             lines.append("        }")
         lines += ["        timing () {", f'            related_pin : "{group.pin}";',
                   '            timing_sense : "negative_unate";', '            timing_type : "three_state_enable";']
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            lines += self.writer.table(name, "delay", Table(group.slews, group.loads, tables["enable"][name]), 12)
+            index = group.loads + own[table_edge(name)]
+            lines += self.writer.table(name, "delay", Table(group.slews, index, tables["enable"][name]), 12)
         lines.append("        }")
         if not group.disable_kept:
             return lines
@@ -296,19 +341,21 @@ class CellWriter:
         lines.append("        }")
         return lines
 
-    def arc(self, model, store, group, caps):
-        """Power and timing groups of one arc."""
+    def arc(self, model, store, group, caps, own):
+        """Power and timing groups of one arc; each load index is the external load plus the output's
+        own capacitance of the table's edge, as OpenSTA forms the net's capacitance."""
         cell, out = model.cell, group.output
         lines = []
-        tables = group.tables(store, self.vdd)
-        direct = group.direct_tables(store, self.vdd)
+        tables = group.tables(store, self.vdd, own)
+        direct = group.direct_tables(store, self.vdd, own=own)
         lines += ["        internal_power () {", f'            related_pin : "{group.pin}";']
         when = fit.when(cell, group)
         if when:
             lines.append(f'            when : "{when}";')
         for name in ("rise_power", "fall_power"):
             rises = name == "rise_power"
-            lines += self.writer.table(name, "power_outputs", Table(group.slews, group.loads, tables[name]), 12)
+            index = group.loads + own[table_edge(name)]
+            lines += self.writer.table(name, "power_outputs", Table(group.slews, index, tables[name]), 12)
             # the input edge that makes this output edge; either edge for a non-unate arc
             if group.sense == "non_unate":
                 c_in = caps[group.pin]["capacitance"]
@@ -317,14 +364,15 @@ class CellWriter:
                 c_in = caps[group.pin]["rise_capacitance" if input_rises else "fall_capacitance"]
             supply = direct[f"{'rise' if rises else 'fall'}_supply"]
             for i, slew in enumerate(group.slews):
-                for j, load in enumerate(group.loads):
+                for j, load in enumerate(index):
                     self.note(cell.full_name, out, group.pin, name, slew, load, tables[name][i, j],
                               supply[i, j], c_in, True, rises, group.second, when)
         lines.append("        }")
         lines += ["        timing () {", f'            related_pin : "{group.pin}";',
                   f'            timing_sense : "{group.sense}";', '            timing_type : "combinational";']
         for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            lines += self.writer.table(name, "delay", Table(group.slews, group.loads, tables[name]), 12)
+            index = group.loads + own[table_edge(name)]
+            lines += self.writer.table(name, "delay", Table(group.slews, index, tables[name]), 12)
         lines.append("        }")
         return lines
 
@@ -497,6 +545,36 @@ def pin_attributes(library):
                 attributes[name] = _text(pin.get(name))
             out[(_name(cell), _name(pin))] = attributes
     return out
+
+
+def three_state_tables(pins, cell, pin, related, when):
+    """(enable table, disable table) of a power group of a three-state output, or None for any other.
+
+    pins is pin_attributes of the file. A group is a three-state one when its related pin is in the
+    pin's three_state condition. Its `when` must fix the level that the output is driven to: the
+    enable edge is the one towards that level, and the disable edge takes the other table
+    (fall_power from 1, rise_power from 0).
+    """
+    attributes = pins.get((cell, pin), {})
+    condition = attributes.get("three_state", "")
+    if not condition:
+        return None
+    try:
+        if related not in logic.pins_of(logic.parse_function(condition)):
+            return None
+        function = logic.parse_function(attributes.get("function", ""))
+        names = sorted(logic.pins_of(function) | (logic.pins_of(logic.parse_function(when)) if when else set()))
+        levels = set()
+        for bits in itertools.product((False, True), repeat=len(names)):
+            values = dict(zip(names, bits))
+            if logic.covers(when, values):
+                levels.add(logic.evaluate(function, values))
+    except logic.LogicError as error:
+        raise LibertyError(f"{cell} {pin} from {related} when \"{when}\": {error}") from error
+    if len(levels) != 1:
+        raise LibertyError(f"{cell} {pin} from {related}: the group's when \"{when}\" does not fix the "
+                           f"level that {pin} is driven to, so its enable and disable tables cannot be told apart")
+    return ("rise_power", "fall_power") if levels.pop() else ("fall_power", "rise_power")
 
 
 def linear(table, x):

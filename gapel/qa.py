@@ -1,7 +1,6 @@
 """QA rules on a written Liberty file, its notes and the measurements of the run that wrote it."""
 
 import csv
-import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -78,32 +77,11 @@ class Written:
 
 
 def three_state_tables(written, cell, pin, related, when):
-    """(enable table, disable table) of a power group of a three-state output, or None for any other.
-
-    A group is a three-state one when its related pin is in the pin's three_state condition. Its
-    `when` must fix the level that the output is driven to: the enable edge is the one towards
-    that level, and the disable edge takes the other table (fall_power from 1, rise_power from 0).
-    """
-    attributes = written.pins.get((cell, pin), {})
-    condition = attributes.get("three_state", "")
-    if not condition:
-        return None
+    """(enable table, disable table) of a power group of a three-state output, or None for any other."""
     try:
-        if related not in logic.pins_of(logic.parse_function(condition)):
-            return None
-        function = logic.parse_function(attributes.get("function", ""))
-        pins = sorted(logic.pins_of(function) | (logic.pins_of(logic.parse_function(when)) if when else set()))
-        levels = set()
-        for bits in itertools.product((False, True), repeat=len(pins)):
-            values = dict(zip(pins, bits))
-            if logic.covers(when, values):
-                levels.add(logic.evaluate(function, values))
-    except logic.LogicError as error:
-        raise QAError(f"{written.path}: {cell} {pin} from {related} when \"{when}\": {error}") from error
-    if len(levels) != 1:
-        raise QAError(f"{written.path}: {cell} {pin} from {related}: the group's when \"{when}\" does not fix the "
-                      f"level that {pin} is driven to, so its enable and disable tables cannot be told apart")
-    return ("rise_power", "fall_power") if levels.pop() else ("fall_power", "rise_power")
+        return liberty.three_state_tables(written.pins, cell, pin, related, when)
+    except liberty.LibertyError as error:
+        raise QAError(f"{written.path}: {error}") from error
 
 
 def read_written(path):
@@ -367,11 +345,13 @@ def timing_findings(models, written, store):
         for group in model.arc_groups:
             for name, other in OTHER_EDGE.items():
                 try:
-                    table = validate.find_table(written.tables, full_name, group.output, group.pin, "timing", name)
                     what = f"{full_name} {group.pin}->{group.output} {name}"
+                    own = liberty.own_capacitance(written.pins.get((full_name, group.output), {}))
+                    table = validate.external(validate.find_table(written.tables, full_name, group.output, group.pin,
+                                                                  "timing", name), own, name, what)
                     table.index_1 = validate.snap(table.index_1, group.slews, what)
                     table.index_2 = validate.snap(table.index_2, group.loads, what)
-                except validate.ValidationError as error:
+                except (validate.ValidationError, liberty.LibertyError) as error:
                     raise QAError(f"{written.path}: {error}") from error
                 points = [(i, j) for i in range(len(table.index_1)) for j in range(len(table.index_2))]
                 distances = {name: [], other: []}

@@ -312,14 +312,66 @@ def power_tables(library, path, units):
     return out
 
 
-def _load(path, names=None):
-    """Cell names and power tables of one file; with names, only those cells are read."""
+def supply_of(library, path):
+    """The file's supply in volts, from nom_voltage and its voltage unit."""
+    try:
+        return float(library.get("nom_voltage")) * spec.read_header(path).voltage_unit
+    except (TypeError, ValueError, spec.SpecError, KeyError) as error:
+        raise ReferenceError(_named(f"no readable nom_voltage: {error}", path)) from error
+
+
+def on_external_load(library, tables, units, path):
+    """Our tables of an output with a capacitance of its own, moved onto the kit's basis.
+
+    Our load index of such an output is the whole net, the external load plus the output's own
+    capacitance on the table's edge, and an entry whose edge moves the load books half of C*VDD^2
+    of the whole index. The kit indexes the power tables of its three-state output by the external
+    load alone and books half of that (its ebufn_2 starts them at 0.5 fF, and its timing tables
+    of the same pin at 3.25 fF). Each of our entries is therefore compared at its index less the
+    own capacitance, and an entry that moves the load is raised by half of own*VDD^2.
+    """
+    pins = liberty.pin_attributes(library)
+    slew, load, energy = units
+    vdd = None
+    out = {}
+    for key, table in tables.items():
+        cell, pin, related, name, when = key
+        attributes = pins.get((cell, pin), {})
+        if attributes.get("direction") != "output" or table.index_2 is None:
+            out[key] = table
+            continue
+        where = f"{path}: {cell} {group_label(*key[1:])}"
+        try:
+            own = liberty.own_capacitance(attributes)[liberty.table_edge(name)] * load
+            three_state = liberty.three_state_tables(pins, cell, pin, related, when)
+        except liberty.LibertyError as error:
+            raise ReferenceError(f"{where}: {error}") from error
+        if own == 0:
+            out[key] = table
+            continue
+        vdd = supply_of(library, path) if vdd is None else vdd
+        moves_load = three_state is None or name == three_state[0]
+        # pF times V^2 is pJ, so 1e3 gives fJ
+        shift = own * 1e3 * vdd ** 2 / 2 if moves_load else 0.0
+        index_2 = table.index_2 - own
+        if not index_2[0] > 0:
+            raise ReferenceError(f"{where}: its index starts at or below its own capacitance of {own:g} pF")
+        out[key] = liberty.Table(table.index_1, index_2, table.values + shift)
+    return out
+
+
+def _load(path, names=None, external=False):
+    """Cell names and power tables of one file; with names, only those cells are read. With
+    external, an output's tables are moved onto the external load (on_external_load)."""
     path = Path(path)
     text = _read_text(path) if names is None else cut_cells(path, names)
     library = _parse(text, path)
     units = units_of(path)
     _check_templates(library, path)
-    return [_name(cell) for cell in library.get_groups("cell")], power_tables(library, path, units)
+    tables = power_tables(library, path, units)
+    if external:
+        tables = on_external_load(library, tables, units, path)
+    return [_name(cell) for cell in library.get_groups("cell")], tables
 
 
 # comparing
@@ -399,7 +451,7 @@ def compare(ours_path, kit_path, floor_fj=0.5):
     if not floor_fj > 0:
         raise ValueError(f"floor_fj must be positive, not {floor_fj}")
     ours_path, kit_path = Path(ours_path), Path(kit_path)
-    names, ours = _load(ours_path)
+    names, ours = _load(ours_path, external=True)
     _, kit = _load(kit_path, names)
     order = {name: position for position, name in enumerate(names)}
 

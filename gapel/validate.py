@@ -93,19 +93,29 @@ def snap(values, axis, what):
     return np.asarray(out)
 
 
-def validate_arc(tables, header, full_name, group, store, vdd):
+def external(table, own, name, what):
+    """The table with its load index turned into the external load that each point simulated."""
+    if table.index_2 is None or len(table.index_2) == 0:
+        raise ValidationError(f"{what}: written with no index where one was simulated")
+    return liberty.external(table, own, name)
+
+
+def validate_arc(tables, header, full_name, group, store, vdd, own=None):
+    """An arc's tables at the published points and off the grid. own is the output's capacitance
+    by edge as the file gives it, which each load index holds on top of the external load."""
+    own = own or {"rise": 0.0, "fall": 0.0}
     records = []
     for kind in ("timing", "internal_power"):
         names = (("cell_rise", "cell_fall", "rise_transition", "fall_transition") if kind == "timing"
                  else ("rise_power", "fall_power"))
         for name in names:
-            table = find_table(tables, full_name, group.output, group.pin, kind, name)
             what = f"{full_name} {group.pin}->{group.output} {name}"
+            table = external(find_table(tables, full_name, group.output, group.pin, kind, name), own, name, what)
             table.index_1 = snap(table.index_1, group.slews, what)
             table.index_2 = snap(table.index_2, group.loads, what)
             percent, floor = limits(header, name)
             try:
-                direct = group.direct_tables(store, vdd, table.index_1, table.index_2)[name]
+                direct = group.direct_tables(store, vdd, table.index_1, table.index_2, own=own)[name]
             except KeyError as error:
                 raise ValidationError(f"{full_name} {group.pin}->{group.output} {name}: no direct run "
                                       f"at a point of the written index") from error
@@ -153,16 +163,23 @@ def entry(table, slew, load, what):
     return float(table.values[rows[0], columns[0]])
 
 
-def validate_sums(tables, header, model, store, vdd):
+def validate_sums(tables, header, model, store, vdd, own=None):
     """Energy that the library books for one toggle of a pin against direct runs with every output loaded.
 
     Each group of the pin weighs by its number of states, as OpenSTA weighs a group by the
     probability of its `when` at equal input probabilities, and both sides are divided by
     twice the number of events that move an output, so each is the mean energy of one edge.
+    The check reads each entry at the output's load alone, so an output with a capacitance of its
+    own (own gives it by output) is refused.
     """
     records = []
     cell = model.cell
     full_name = cell.full_name
+    if model.sums and own is not None:
+        for output in cell.booking:
+            if any(own(output).values()):
+                raise ValidationError(f"{full_name} {output}: the sum check has no place for an output's own "
+                                      f"capacitance, which this output has")
     percent, floor = limits(header, "rise_power")
     for pin in sorted({point.event.pin for point in model.sums}, key=cell.inputs.index):
         points = [point for point in model.sums if point.event.pin == pin]
@@ -195,14 +212,16 @@ def validate_sums(tables, header, model, store, vdd):
     return records
 
 
-def validate_three_state(tables, header, full_name, group, store, vdd):
+def validate_three_state(tables, header, full_name, group, store, vdd, own=None):
     """The enable, disable and power tables of a three-state output against direct runs.
 
     The enable tables and the power tables of each state are compared at every published point
-    and the enable tables also off the grid, as an arc's are. The disable delays, which depend
+    and the enable tables also off the grid, as an arc's are, each at the external load that its
+    index gives less the output's own capacitance (own, by edge). The disable delays, which depend
     on the slew alone, are compared at the published slews and a third of the way into each
     interval of the slew index, unless the disable arc was left out.
     """
+    own = own or {"rise": 0.0, "fall": 0.0}
     records = []
     arc = f"{full_name} {group.pin}->{group.output}"
 
@@ -218,13 +237,13 @@ def validate_three_state(tables, header, full_name, group, store, vdd):
         try:
             if loads is None:
                 return group.disable_direct(store, slews)
-            return group.direct_tables(store, vdd, slews, loads, energy)
+            return group.direct_tables(store, vdd, slews, loads, energy, own)
         except KeyError as error:
             raise ValidationError(f"{arc}: no direct run at a validation point") from error
 
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        table = read("three_state_enable", name)
         what = f"{arc} three_state_enable {name}"
+        table = external(read("three_state_enable", name), own, name, what)
         table.index_1 = snap(table.index_1, group.slews, what)
         table.index_2 = snap(table.index_2, group.loads, what)
         percent, floor = limits(header, name)
@@ -265,8 +284,8 @@ def validate_three_state(tables, header, full_name, group, store, vdd):
     for event in group.states:
         when = group.when(event)
         for name in ("rise_power", "fall_power"):
-            table = read("internal_power", name, when)
             what = f"{arc} {name} when {when}"
+            table = external(read("internal_power", name, when), own, name, what)
             table.index_1 = snap(table.index_1, group.slews, what)
             table.index_2 = snap(table.index_2, group.loads, what)
             if not (np.array_equal(table.index_1, group.slews) and np.array_equal(table.index_2, group.loads)):
@@ -285,15 +304,26 @@ def validate(path, header, models, store, vdd):
     """Compare every table of the written file that the models describe with direct runs."""
     library = liberty.read(path)
     tables = liberty.tables(library, path)
+    pins = liberty.pin_attributes(library)
     records = []
     for model in models:
+        full_name = model.cell.full_name
+
+        def own(output):
+            if (full_name, output) not in pins:
+                raise ValidationError(f"{path}: cell {full_name} has no pin {output}")
+            try:
+                return liberty.own_capacitance(pins[(full_name, output)])
+            except liberty.LibertyError as error:
+                raise ValidationError(f"{path}: cell {full_name}, pin {output}: {error}") from error
+
         for group in model.arc_groups:
-            records += validate_arc(tables, header, model.cell.full_name, group, store, vdd)
+            records += validate_arc(tables, header, full_name, group, store, vdd, own(group.output))
         for group in model.hidden_groups:
-            records += validate_hidden(tables, header, model.cell.full_name, group, store)
+            records += validate_hidden(tables, header, full_name, group, store)
         for group in model.three_state_groups:
-            records += validate_three_state(tables, header, model.cell.full_name, group, store, vdd)
-        records += validate_sums(tables, header, model, store, vdd)
+            records += validate_three_state(tables, header, full_name, group, store, vdd, own(group.output))
+        records += validate_sums(tables, header, model, store, vdd, own)
     if not records:
         raise ValidationError(f"{path}: nothing was validated")
     return records

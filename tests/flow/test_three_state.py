@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from gapel import cells, characterise, ngspice, stored, validate
+from gapel import cells, characterise, liberty, ngspice, stored, validate
 
 CELL = "ebufn_2"
 FULL_NAME = "sky130_fd_sc_hd__ebufn_2"
@@ -558,22 +558,26 @@ def test_te_b_energy(energies, edge, a):
 @pytest.mark.parametrize("edge", ["enable", "disable"])
 def test_written_te_b_entry(build, energies, edge, a):
     # The written entry against our own simulation under the energy convention: the enable edge
-    # less half of C*VDD^2, the disable edge as supplied. A load term on the disable table, or the
-    # two tables of a group exchanged, is many bounds away at this load.
+    # less half of C*VDD^2 of the whole index, which holds Z's own capacitance of the table's edge
+    # on top of the load, and the disable edge as supplied. A load term on the disable table, its
+    # own capacitance left out, or the two tables of a group exchanged, is many bounds away here.
     ours, _, (slew, load) = energies
     vdd = build.spec.corner(CORNER).vdd
     direct = ours[f"{edge}_a{a}"]
-    if edge == "enable":
-        direct -= load * build.cap_unit * vdd ** 2 / 2
     name = "rise_power" if (a == 1) == (edge == "enable") else "fall_power"
+    own = liberty.own_capacitance(build.pins[(FULL_NAME, "Z")])[liberty.table_edge(name)]
+    assert own > 0
+    index = load + own
+    if edge == "enable":
+        direct -= index * build.cap_unit * vdd ** 2 / 2
     when = "A" if a else "!A"
     found = [table for key, table in build.tables.items()
              if key == (FULL_NAME, "Z", "TE_B", "internal_power", name, when)]
     if len(found) != 1:
         pytest.fail(f"the written file has {len(found)} {name} tables of Z from TE_B when {when}")
-    written = validate.entry(found[0], slew, load, f"Z from TE_B {name} when {when}") * build.energy_unit
+    written = validate.entry(found[0], slew, index, f"Z from TE_B {name} when {when}") * build.energy_unit
     bound = energy_bound(direct)
-    assert bound < load * build.cap_unit * vdd ** 2 / 2
+    assert bound < min(load, own) * build.cap_unit * vdd ** 2 / 2
     compare(f"ebufn_2 written {name} when {when} ({edge}) at {slew:g} ns, {load:g} pF", written, direct, bound,
             "fJ", 1e-15)
 
