@@ -35,7 +35,7 @@ On a fresh machine these two commands do all the set-up (a virtual environment i
 | `setpriv` (util-linux) | starts each ngspice so that it dies with gapel |
 | Python 3.11 | numpy, scipy, matplotlib, tqdm, liberty-parser, pytest and pytest-xdist, pinned in `pyproject.toml` |
 
-`PDK_ROOT` must point at a tree holding `sky130A`. The sign-off command is a tool the project needs, and its last line is its verdict: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which also lists every part of the specification not built yet, so no release is cut while it holds a row.
+`PDK_ROOT` must point at a tree holding `sky130A`. The sign-off command is a tool the project needs, and its last line is its verdict: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, which also lists every part of the specification not built yet, so no release is cut while it holds a row. `.ci/pending_gates` fails CI when a built accuracy gate stands there. Sign-off's delays, slews and kit median are such gates, except a single arcs item whose reason starts with `tool:`, where the command cannot serve the design and a check of our own stands in and fails CI when it misses.
 
 ## Layout
 
