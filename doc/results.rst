@@ -1,13 +1,13 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8, a21oi_1, mux2i_1, fa_1 and ebufn_2 at tt_025C_1v80 on the spec file's CI grid (9 slews by 8 loads, which ebufn_2 shares, and 7 by 6 for fa_1). Unless a row says otherwise, every figure in the sections from `Validation against direct runs`_ to `Power against the kit`_, in `Second simulation of ebufn_2`_, in `Planted fault fa_1_carry_swapped`_ and in `Error histograms`_ comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit a1ca3f5, with an empty HOME and ``CI=true``, on six cores of the 8-core machine of this session (``taskset -c 2-7``). A second CI run of the same commit ran on the other two cores, started three minutes later and overlapping this one for 6.9 minutes (`CI time`_). Wherever the four older cells have a figure in those sections, this run gave the same figure as the run of commit 0625950 that the text gave before. The commits after a1ca3f5 up to the one that lands change tests, documents and the form of the code, and no written figure. Older figures name their own command and commit, and the benchmarks name theirs.
+These are the figures of the CI sample as it stands: inv_8, a21oi_1, mux2i_1, fa_1 and ebufn_2 at tt_025C_1v80 on the spec file's CI grid (9 slews by 8 loads, which ebufn_2 shares, and 7 by 6 for fa_1). Unless a row says otherwise, every figure in the sections from `Validation against direct runs`_ to `Power against the kit`_, in `Second simulation of ebufn_2`_, in `Planted fault fa_1_carry_swapped`_ and in `Error histograms`_ comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit a1ca3f5, with an empty HOME and ``CI=true``, on six cores of the 8-core machine of this session (``taskset -c 2-7``). A second CI run of the same commit ran on the other two cores, started three minutes later and overlapping this one for 6.9 minutes (`CI time`_). Wherever the four older cells have a figure in those sections, this run gave the same figure as the run of commit 0625950 that the text gave before. Commit 07a55e7 changed the load index of ebufn_2's Z (`OpenSTA on one ebufn_2`_). Its library differs from that of a1ca3f5 only in Z's tables, their templates and Z's max_capacitance, and the figures that this moved come from the same command on a fresh clone of commit 07a55e7 on all eight cores, which says so where it gives them: ebufn_2's energy rows of validation, `Sign-off`_, the negative entries of `QA findings`_, the written enable entries of `Second simulation of ebufn_2`_ and the delays against the kit in `Error histograms`_. The other commits after a1ca3f5 up to the one that lands change tests, documents and the form of the code, and no written figure. Older figures name their own command and commit, and the benchmarks name theirs.
 
 
 Validation against direct runs
 ------------------------------
 
-``gapel validate`` read the written library and compared 6,537 points with direct ngspice runs. No point of the written library lay outside its bound, and ebufn_2's disable arc, which missed, was left out of it (below). The table gives the worst point of each kind and cell, as a share of its bound (energy 3 % or 0.5 fJ, delay and slew 5 % or 2 ps, whichever is larger).
+``gapel validate`` read the written library and compared 6,537 points with direct ngspice runs. No point of the written library lay outside its bound, and ebufn_2's disable arc, which missed, was left out of it (below). The table gives the worst point of each kind and cell, as a share of its bound (energy 3 % or 0.5 fJ, delay and slew 5 % or 2 ps, whichever is larger). ebufn_2's loads are the external loads that were simulated, which its written index holds together with Z's own capacitance, and its energy rows come from the run of commit 07a55e7.
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +192,8 @@ Validation against direct runs
      - published
      - ebufn_2
      - rise_power from A, 1.5 ns, 0.5 fF
-     - 9.938 fJ
-     - 9.928 fJ
+     - 4.798 fJ
+     - 4.788 fJ
      - 0.02
    * - hidden energy
      - published
@@ -254,17 +254,17 @@ Validation against direct runs
    * - TE_B energy, enable
      - published
      - ebufn_2
-     - fall_power when !A, 1.5 ns, 5.76 fF
-     - 12.910 fJ
-     - 12.902 fJ
+     - fall_power when !A, 1.5 ns, 1.13 fF
+     - 15.617 fJ
+     - 15.608 fJ
      - 0.02
    * - TE_B energy, enable
      - published
      - ebufn_2
      - rise_power when A, 1.5 ns, 0.5 fF
-     - 22.933 fJ
-     - 22.924 fJ
-     - 0.01
+     - 17.793 fJ
+     - 17.784 fJ
+     - 0.02
    * - TE_B energy, disable
      - published
      - ebufn_2
@@ -290,82 +290,98 @@ The sum check compares, for each input of fa_1, the energy that both output grou
 Sign-off
 --------
 
-``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. Two checks are open, and every item that failed stands on ``signoff/pending``. Liberty passed 19 of its 20 items and failed on sdfxtp_1, the one cell not characterised yet. It noted the arc that the library leaves out, ebufn_2's TE_B rise to Z, which is the disable arc of `Validation against direct runs`_. The arcs check passed 162 of 163 items, every delay and slew item of the five cells among them, and failed on the energy item of fa_1's COUT, whose row starts with 'tool:'. That item compares the rise plus fall energy of COUT's group from A at 10 ps and 0.5 fF (0 fJ, since the group starts at zero there) with the whole supply energy of A's edges that move COUT, 31.42 fJ to 32.35 fJ in sign-off's own runs. The check takes each output's group to carry the whole edge, and a library written that way would make OpenSTA charge every such edge twice. The kit's own fa_1 books 2.82 fJ in that group at that point. SUM's energy item, which carries the whole edge, passed. Our sum check and the second simulation of COUT's increment (`Second simulation`_) stand in for the failed item. Logic passed 6 of 6 items, ebufn_2's Z among them.
+``signoff run signoff/ci.toml`` ended ``SIGNOFF OPEN``, so the library is not signed off. Two checks are open, and every item that failed stands on ``signoff/pending``. The figures of this section come from the CI run of commit 07a55e7 (`OpenSTA on one ebufn_2`_). Liberty passed 19 of its 20 items and failed on sdfxtp_1, the one cell not characterised yet. It noted the arc that the library leaves out, ebufn_2's TE_B rise to Z, which is the disable arc of `Validation against direct runs`_. The arcs check passed 152 of 163 items, every delay and slew item of the four older cells among them. It failed on the energy item of fa_1's COUT and on ten items of ebufn_2, each of which stands on a row that starts with 'tool:'. fa_1's item compares the rise plus fall energy of COUT's group from A at 10 ps and 0.5 fF (0 fJ, since the group starts at zero there) with the whole supply energy of A's edges that move COUT, 31.42 fJ to 32.35 fJ in sign-off's own runs. The check takes each output's group to carry the whole edge, and a library written that way would make OpenSTA charge every such edge twice. The kit's own fa_1 books 2.82 fJ in that group at that point. SUM's energy item, which carries the whole edge, passed. Our sum check and the second simulation of COUT's increment (`Second simulation`_) stand in for the failed item. Logic passed 6 of 6 items, ebufn_2's Z among them.
 
-ebufn_2 brought 23 items to the arcs check, and all passed. Sign-off starts an enabled output at the other rail, as our enable runs do, and its TE_B items name that start.
+ebufn_2 brought 23 items to the arcs check. Sign-off starts an enabled output at the other rail, as our enable runs do, and its TE_B items name that start. It also puts the load index of each of Z's tables on Z as the external capacitor, while our index holds Z's own capacitance on top of the external load, as OpenSTA reads it (Characterisation method, section Three-state output). Its runs therefore carry about 3 fF more than the table point stands for. The falling items passed but one, and every rising item of A to Z and of the enable missed, along with Z's energy item, which counts the charge of Z's own capacitance as internal energy where OpenSTA books it as switching power of Z's net. ``tests/flow/test_three_state_sta.py`` stands in for these ten (`OpenSTA on one ebufn_2`_).
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 30 22 22
+   :widths: 26 30 18 18 8
 
    * - Item of ebufn_2
-     - Point
+     - Point (slew, index as sign-off gives it)
      - Library
      - Sign-off's ngspice
+     - Result
    * - A to Z fall, delay and slew
-     - 229.1 ps, 150 fF
+     - 229.1 ps, 153 fF
      - 602.1 ps, 550.1 ps
-     - 599.3 ps, 547.1 ps
+     - 607.2 ps, 557.6 ps
+     - pass
    * - the same, between grid points
-     - 1151 ps, 108.2 fF
+     - 1151 ps, 111.2 fF
      - 752 ps, 401.6 ps
-     - 755.9 ps, 399.8 ps
+     - 763.8 ps, 410.4 ps
+     - pass
    * - A to Z rise, delay and slew
-     - 65.47 ps, 1.129 fF
+     - 65.47 ps, 4.303 fF
      - 85.04 ps, 30.69 ps
-     - 84.99 ps, 30.79 ps
+     - 113.1 ps, 65.14 ps
+     - tool row
    * - the same, between grid points
-     - 615.2 ps, 4.157 fF
+     - 615.2 ps, 7.33 fF
      - 190.9 ps, 68.87 ps
-     - 193.6 ps, 68.48 ps
+     - 219.3 ps, 100.4 ps
+     - tool row
    * - TE_B to Z fall (enable to 0), delay and slew
-     - 428.6 ps, 29.4 fF, Z starting at 1.8 V
+     - 428.6 ps, 32.36 fF, Z starting at 1.8 V
      - 283.4 ps, 118.1 ps
-     - 280.4 ps, 118.4 ps
+     - 288.6 ps, 128.4 ps
+     - delay pass, slew tool row
    * - the same, between grid points
-     - 175.8 ps, 108.2 fF
+     - 175.8 ps, 111.2 fF
      - 421.7 ps, 398 ps
-     - 420.4 ps, 397.3 ps
+     - 428.4 ps, 407.7 ps
+     - pass
    * - TE_B to Z rise (enable to 1), delay and slew
-     - 35 ps, 0.5 fF, Z starting at 0 V
+     - 35 ps, 3.673 fF, Z starting at 0 V
      - 47.34 ps, 24.3 ps
-     - 45.71 ps, 24.38 ps
+     - 71.37 ps, 58.25 ps
+     - tool row
    * - the same, between grid points
-     - 175.8 ps, 4.157 fF
+     - 175.8 ps, 7.33 fF
      - 128.1 ps, 73.28 ps
-     - 127.4 ps, 73.81 ps
+     - 154.9 ps, 104.1 ps
+     - tool row
    * - capacitance of A
      - charge over the swing
      - 1.331 fF
-     - 1.329 to 1.331 fF
+     - 1.330 to 1.331 fF
+     - pass
    * - capacitance of TE_B
      - charge over the swing
      - 3.324 fF
-     - 3.209 to 3.254 fF
+     - 3.213 to 3.254 fF
+     - pass
    * - energy of A (hidden, when TE_B), rise plus fall
-     - 10 ps, 0.5 fF
+     - 10 ps, 3.673 fF
      - 11.81 fJ
-     - 9.702 fJ
+     - 10.47 fJ
+     - pass
    * - energy of Z from A (when !TE_B), rise plus fall
-     - 10 ps, 0.5 fF
-     - 20.82 fJ
-     - 20.76 fJ
+     - 10 ps, 3.673 fF
+     - 10.6 fJ
+     - 22.35 fJ
+     - tool row
    * - leakage with A high and TE_B low
-     - 
+     -
      - 16.11 pW
      - 16.08 pW
+     - pass
    * - leakage with A and TE_B low
-     - 
+     -
      - 18.55 pW
      - 18.55 pW
+     - pass
    * - cell_leakage_power
      - mean of the four states
      - 16.39 pW
      - 14.18 to 18.55 pW over the states
+     - pass
 
-The enable delays lie within 0.7 ps to 3.0 ps of sign-off's, inside the bound of 5 % or 2 ps. Two items pass only because sign-off compares capacitance and energy within a factor. TE_B's written capacitance, 3.324 fF, is its fall with A high, the edge that enables Z from the other rail (its four measured edges lie between 3.180 fF and 3.324 fF), and it lies 2.2 % above the highest of sign-off's figures. A's hidden energy lies 22 % above sign-off's. Our A edges with TE_B high hold Z at VGND (Characterisation method, section Three-state output), and we have not looked at where sign-off's own runs leave Z.
+The passing delay and slew items lie within 0.8 % to 2.4 % of sign-off's figures, where the extra 3 fF moves a large load or a slow edge little. Two items pass only because sign-off compares capacitance and energy within a factor. TE_B's written capacitance, 3.324 fF, is its fall with A high, the edge that enables Z from the other rail (its four measured edges lie between 3.180 fF and 3.324 fF), and it lies 2.2 % above the highest of sign-off's figures. A's hidden energy lies 13 % above sign-off's, whose run now puts 3.673 fF on the floating Z. Our A edges with TE_B high hold Z at VGND (Characterisation method, section Three-state output), and we have not looked at where sign-off's own runs leave Z.
 
-The median error of our delays and slews against the kit's tables was 10.86 % over 3,168 entries, against a limit of 25 % for plain netlists, and fa_1 was the furthest cell. The medians per cell, worked out from the sign-off run's ``models/reference.tt_025C_1v80.csv`` as the error of each entry against the kit's, are inv_8 11.26 % (360 entries), a21oi_1 6.70 % (756), mux2i_1 8.29 % (756), fa_1 18.11 % (1,008) and ebufn_2 5.79 % (288). ebufn_2's 288 entries are 144 of A to Z and 144 of the three_state_enable tables, whose medians per table lie between 4.40 % and 10.03 % (TE_B to Z cell_fall). The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all seven entries of the four planted faults. The lock check had nothing to compare in the fresh clone, which has no shared folder beside it.
+The median error of our delays and slews against the kit's tables was 12.50 % over 3,384 entries, against a limit of 25 % for plain netlists, and fa_1 was the furthest cell. The medians per cell, worked out from the sign-off run's ``models/reference.tt_025C_1v80.csv`` as the error of each entry against the kit's, are inv_8 11.26 % (360 entries), a21oi_1 6.70 % (756), mux2i_1 8.29 % (756), fa_1 18.11 % (1,008) and ebufn_2 17.03 % (504). ebufn_2's 504 entries are 63 in each of the four tables of A to Z and of the three_state_enable group, whose medians per table lie between 10.01 % (A to Z cell_fall) and 24.37 % (A to Z cell_rise). Both files now index Z's timing tables by the whole net, and at the same index the kit's ebufn_2 is the slower (A to Z cell_rise at 0.01 ns and 3.67 fF: ours 58.7 ps, the kit's 92.0 ps). Before commit 07a55e7 our tables counted Z's capacitance twice, which made them slower and nearer the kit's (5.79 % over 288 entries at commit a1ca3f5). The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all seven entries of the four planted faults. The lock check had nothing to compare in the fresh clone, which has no shared folder beside it.
 
 
 QA findings
@@ -381,7 +397,7 @@ QA findings
      - Findings
    * - missing_hidden_power
      - 0 errors
-   * - negative_energy (916 negative entries, every one with a reason that holds: 511 gate return, 300 split, 105 second output)
+   * - negative_energy (927 negative entries, every one with a reason that holds: 511 gate return, 311 split, 105 second output)
      - 0 errors
    * - rise_fall_swapped
      - 0 errors
@@ -392,7 +408,7 @@ QA findings
 
 The 105 entries with the reason second output are COUT's falling entries above the smallest load, 35 for each input. Their supply energy is the change from the smallest load, and it is slightly negative in 19 entries, most of them at the two slowest slews (down to −0.17 fJ from A and −0.30 fJ from CIN, both at 1.5 ns and 4.90 fF), because a heavier COUT falls more slowly and its pull-up conducts less meanwhile. The re-check allows a drop of up to 0.5 fJ there.
 
-ebufn_2 has 214 of the negative entries. Every entry of its two disable tables (rise_power when !A and fall_power when A, 144 in all) is negative and takes the reason gate return, because the disable edge moves no load. The other 70 take the reason split, 36 in Z's fall_power from A and 34 in the enable table to 0 (fall_power when !A).
+ebufn_2 has 225 of the negative entries. Every entry of its two disable tables (rise_power when !A and fall_power when A, 144 in all) is negative and takes the reason gate return, because the disable edge moves no load. The other 81 take the reason split, 45 in Z's fall_power from A and 36 in the enable table to 0 (fall_power when !A). Both tables book half of C·VDD² of an index that holds Z's own capacitance as well as the load.
 
 The info rows give the energy of each hidden state of a21oi_1's, mux2i_1's and ebufn_2's inputs for both edges at each published slew (inv_8 and fa_1 have none). At 0.01 ns they are as follows, in fJ.
 
@@ -592,7 +608,7 @@ Power against the kit
 
 fa_1's energies do not agree with the kit's, and that is no artefact of the booking. At 10 ps and 0.5 fF the kit's groups of SUM and COUT from A book 2.64 fJ and 2.82 fJ per cycle, 5.46 fJ together, while sign-off's own ngspice runs of our twin give 31.42 fJ to 32.35 fJ for the edges of A that move both outputs (`Sign-off`_), and our groups book the same within the validation bound. SUM's groups, which carry whole edges, lie well above the kit's at small loads (11.68 fJ against 1.40 fJ for SUM's fall from A at 0.6507 ns and 0.5 fF). COUT's falling groups hold the booked −½·ΔC·VDD² of the added load, where the kit's stay positive up to about 23 fF, so their medians are 132.7 % to 136.6 %. Seven groups of fa_1 have a median above 100 %, and ``gapel reference`` printed them as information. mux2i_1's falling output from A1 behaves like a21oi_1's from A1 and A2 (median 126.19 %, our entries a few femtojoules below the kit's), and every other mux2i_1 group lies below 100 %. The gate is on the median of the whole corner, which holds. The medians of inv_8's and a21oi_1's groups are those of the two-cell sample below.
 
-The kit's TE_B groups of ebufn_2 carry ``when`` A and !A, as ours do, and each was paired with ours by its ``when``. The kit's groups of A and of Z from A carry none and were paired with ours by pin and related pin. The table gives ebufn_2's groups, with the range of our entry less the kit's over each group.
+Our power tables of Z are moved onto the kit's basis before they are compared, the external load and half of C·VDD² of that load (Characterisation method, section Power against the kit), so the CI run of commit 07a55e7, whose Z tables hold Z's own capacitance in their index, gave every figure of this section to the digits given here. The kit's TE_B groups of ebufn_2 carry ``when`` A and !A, as ours do, and each was paired with ours by its ``when``. The kit's groups of A and of Z from A carry none and were paired with ours by pin and related pin. The table gives ebufn_2's groups, with the range of our entry less the kit's over each group.
 
 .. list-table::
    :header-rows: 1
@@ -891,7 +907,7 @@ With A2 and B1 low the node between the A1 and A2 pull-downs is left floating, a
 Second simulation of ebufn_2
 ----------------------------
 
-``tests/flow/test_three_state.py`` checks ebufn_2's Z capacitance, TE_B delays and TE_B energies against simulations of our own (Characterisation method, section Checks of each figure). The figures below come from ``taskset -c 2-7 .venv/bin/python -m pytest -q -s -p no:cacheprovider tests/flow/test_three_state.py`` in the clone of the six-core CI run of commit a1ca3f5, on its build, which gave 27 passed and the 2 listed misses in 32 s.
+``tests/flow/test_three_state.py`` checks ebufn_2's Z capacitance, TE_B delays and TE_B energies against simulations of our own (Characterisation method, section Checks of each figure). The figures below come from ``.venv/bin/python -m pytest -q -s -p no:cacheprovider tests/flow/test_three_state.py`` in the clone of the eight-core CI run of commit 07a55e7, on its build, which gave 27 passed and the 2 listed misses in 31 s. Every figure that the same command gave at commit a1ca3f5 is unchanged apart from the two written enable entries, whose index now holds Z's own capacitance.
 
 The capacitance of Z with the driver off comes from a deck that puts a 1 mV AC source at 1 MHz on Z at DC levels 0.1 V apart across the swing, with TE_B high, and takes the trapezoidal mean of C over the swing. Each of gapel's four edges must lie within 5 % of the mean for its level of A, and the written capacitance within 5 % of the greater mean.
 
@@ -928,7 +944,7 @@ The furthest edge is the fall with A high, 0.136 fF or 4.4 % from the mean. The 
 
 The same deck with TE_B low cannot see the driver in its capacitance. The mean over the swing is 2.5977 fF with A low and 2.0469 fF with A high, below the written 3.1732 fF, so the test that requires more than twice the written value with the driver on fails. It stays in as a strict xfail and stands on ``signoff/pending`` as ``plan:checks:z_capacitance_driver_on``, because the imaginary part of the current leaves out a driver, which shows up as a conductance. Two other checks stand in. The real part of the same admittance is 1.542e-10 S (A low) and 1.75e-10 S (A high) with TE_B high, and 1.959e-4 S and 6.751e-5 S with TE_B low, against 2πfC of 1.994e-8 S at the written capacitance, so a driver left on shows thousands of times over. gapel's own output capacitance deck run with TE_B low gives 145.7 fF rising and −32.9 fF falling with A low, and −9.9 fF and 51.1 fF with A high, against the written 3.17 fF.
 
-The TE_B energies come from a deck of our own with Z started by ``.ic`` on a floating Z and the supply current integrated from its printed waveform, at 0.1225 ns and 5.76 fF. The written entries are compared under the energy convention, the enable edge less C·VDD²/2 and the disable edge as supplied.
+The TE_B energies come from a deck of our own with Z started by ``.ic`` on a floating Z and the supply current integrated from its printed waveform, at 0.1225 ns and 5.76 fF. The written entries are compared under the energy convention, the enable edge less half of C·VDD² of its index (5.76 fF outside plus Z's capacitance of the edge, 3.173 fF rising and 2.961 fF falling) and the disable edge as supplied.
 
 .. list-table::
    :header-rows: 1
@@ -955,13 +971,13 @@ The TE_B energies come from a deck of our own with Z started by ``.ic`` on a flo
      - −6.2514
      - 0.5000
    * - written fall_power when !A (enable)
-     - 11.4098
-     - 11.4139
+     - 6.6133
+     - 6.6174
      - 0.5000
    * - written rise_power when A (enable)
-     - 29.9443
-     - 29.9605
-     - 0.8988
+     - 24.8038
+     - 24.8199
+     - 0.7446
    * - written rise_power when !A (disable)
      - −7.0365
      - −7.0355
@@ -971,7 +987,7 @@ The TE_B energies come from a deck of our own with Z started by ``.ic`` on a flo
      - −6.2514
      - 0.5000
 
-The largest difference is 0.017 fJ. Each bound is less than half of the value, less than half of the gap to the other edge and, for the written entries, less than C·VDD²/2 (9.335 fJ), so a swap of the two tables of a group or a load term on a disable table would fail.
+The largest difference is 0.017 fJ. Each bound is less than half of the value, less than half of the gap to the other edge and, for the written entries, less than half of VDD² times the smaller of the load and Z's capacitance (4.80 fJ or more), so a swap of the two tables of a group, a load term on a disable table or an index without Z's capacitance would fail.
 
 The enable and disable delays at 0.1225 ns were read by hand from gapel's own run of each state, printed at two times 0.5 ps either side of each crossing and interpolated between them (the enable at 5.76 fF and the disable at the smallest load, with Z held at mid-rail). Each must match the stored figure to within 0.05 ps, and a threshold of 40 % or 60 % of VDD (of 5 % or 20 % of the current before the edge for a disable) or the other state's figure must lie more than 0.2 ps away.
 
@@ -1001,6 +1017,109 @@ The enable and disable delays at 0.1225 ns were read by hand from gapel's own ru
      - −1.808, 20 % of the current
 
 The disable from 0 differs by 0.020 ps, the most of the four, which is within the tolerance.
+
+OpenSTA on one ebufn_2
+----------------------
+
+OpenSTA forms a net's capacitance from every pin on it, Z's own included, and so looks up Z's tables at the external load plus Z's rise_capacitance (3.173 fF) or fall_capacitance (2.961 fF). Up to commit 89f5625 every point of Z's tables had been characterised with the index value as the external capacitor alone, so Z's capacitance was counted twice. Since commit 07a55e7 each index is the external load plus Z's capacitance on the table's edge, and each entry that moves the load books half of C·VDD² of the whole index (Characterisation method, section Three-state output). ``tests/flow/test_three_state_sta.py`` runs OpenSTA 3.1.0 on one ebufn_2 with the committed library, with a 0.1 ns straight ramp and 0.5 fF or 5 fF on Z, against ngspice runs of its own with the same ramp and capacitor. The figures of the mended library come from ``.venv/bin/python -m pytest -q -s -p no:cacheprovider tests/flow/test_three_state_sta.py`` in the clone of the CI run of commit 07a55e7 (42 passed in 9.4 s), and those of the library before the change from the same test at commit 89f5625, the commit that added it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 16 16 16 16
+
+   * - Figure
+     - Load (fF)
+     - ngspice
+     - OpenSTA, 07a55e7
+     - Share of bound
+     - OpenSTA, 89f5625 (share)
+   * - A to Z rise delay
+     - 0.5
+     - 90.317 ps
+     - 89.680 ps
+     - 0.14
+     - 117.884 ps (6.10)
+   * - A to Z rise slew
+     - 0.5
+     - 24.410 ps
+     - 24.547 ps
+     - 0.07
+     - 58.433 ps (17.01)
+   * - A to Z fall delay
+     - 0.5
+     - 122.477 ps
+     - 122.646 ps
+     - 0.03
+     - 137.932 ps (2.52)
+   * - A to Z fall slew
+     - 0.5
+     - 16.636 ps
+     - 16.594 ps
+     - 0.02
+     - 27.407 ps (5.39)
+   * - A to Z rise delay
+     - 5
+     - 129.861 ps
+     - 129.224 ps
+     - 0.10
+     - 155.468 ps (3.94)
+   * - A to Z rise slew
+     - 5
+     - 72.669 ps
+     - 72.783 ps
+     - 0.03
+     - 106.913 ps (9.42)
+   * - A to Z fall delay
+     - 5
+     - 144.430 ps
+     - 144.243 ps
+     - 0.03
+     - 154.478 ps (1.39)
+   * - A to Z fall slew
+     - 5
+     - 32.748 ps
+     - 32.685 ps
+     - 0.03
+     - 42.651 ps (4.95)
+   * - TE_B to Z enable, Z rising
+     - 0.5
+     - 70.403 ps
+     - 69.994 ps
+     - 0.12
+     - 98.228 ps (7.90)
+   * - TE_B to Z enable, Z falling
+     - 0.5
+     - 92.087 ps
+     - 91.469 ps
+     - 0.13
+     - 103.848 ps (2.55)
+   * - TE_B to Z enable, Z rising
+     - 5
+     - 109.333 ps
+     - 109.061 ps
+     - 0.05
+     - 134.162 ps (4.54)
+   * - TE_B to Z enable, Z falling
+     - 5
+     - 110.054 ps
+     - 109.413 ps
+     - 0.12
+     - 118.935 ps (1.61)
+   * - report_power per A edge
+     - 0.5
+     - 10.841 fJ
+     - 10.874 fJ
+     - 0.07
+     - 16.567 fJ (11.45)
+   * - report_power per A edge
+     - 5
+     - 18.912 fJ
+     - 18.924 fJ
+     - 0.02
+     - 24.342 fJ (9.57)
+
+The bound is 5 % or 2 ps for delay and slew and 3 % or 0.5 fJ for the energy, whichever is larger. The energy per edge is report_power's internal plus switching power of the instance, with A toggling, turned into energy per A edge, against the mean supply energy of the two edges of the ngspice runs less leakage. OpenSTA 3.1.0 does not take TE_B, tied to 0 in the Verilog, as a constant for power, so the test gives it no activity with ``set_power_activity`` (``sta/report_power_held.tcl``). With the old library every figure was outside its bound, and most outside by several times.
+
 
 Planted fault hidden_swapped
 ----------------------------
@@ -1058,7 +1177,7 @@ It also found 35 negative_energy errors, because the swapped rise_power entries 
 Error histograms
 ----------------
 
-``gapel histograms`` drew its three pictures into ``build/report/tt_025C_1v80/`` after the sign-off run. Power against the kit has 1,568 entries with a median of 23.2 % and 470 entries at 100 % or more (305 of fa_1, 70 of a21oi_1, 61 of mux2i_1 and 34 of ebufn_2, see `Power against the kit`_). Delay and slew against the kit, from the sign-off run's 3,168 entries, have a median of 10.9 %, and the 5 entries at 100 % or more are all cell_fall of inv_8 and a21oi_1 at our slowest slews and smallest loads, where the delay is a few picoseconds or negative (a21oi_1 from B1 at 1.5 ns and 0.5 fF gives −49.4 ps against the kit's 3.2 ps). None of ebufn_2's 288 entries is among them. The validation errors of 6,537 points have a median of 0.016 of the bound and a greatest of 0.962.
+``gapel histograms`` drew its three pictures into ``build/report/tt_025C_1v80/`` after the sign-off run. Power against the kit has 1,568 entries with a median of 23.2 % and 470 entries at 100 % or more (305 of fa_1, 70 of a21oi_1, 61 of mux2i_1 and 34 of ebufn_2, see `Power against the kit`_). Delay and slew against the kit, from the sign-off run's 3,384 entries in the CI run of commit 07a55e7, have a median of 12.5 %, and the 5 entries at 100 % or more are all cell_fall of inv_8 and a21oi_1 at our slowest slews and smallest loads, where the delay is a few picoseconds or negative (a21oi_1 from B1 at 1.5 ns and 0.5 fF gives −49.4 ps against the kit's 3.2 ps). None of ebufn_2's 504 entries is among them, and its furthest is 45.2 % (TE_B to Z rise_transition). The validation errors of 6,537 points have a median of 0.016 of the bound and a greatest of 0.962.
 
 
 Checks against a hand calculation
