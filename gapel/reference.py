@@ -331,7 +331,7 @@ def on_external_load(library, tables, units, path):
     own capacitance, and an entry that moves the load is raised by half of own*VDD^2.
     """
     pins = liberty.pin_attributes(library)
-    slew, load, energy = units
+    load = units[1]
     vdd = None
     out = {}
     for key, table in tables.items():

@@ -300,6 +300,16 @@ def validate_three_state(tables, header, full_name, group, store, vdd, own=None)
     return records
 
 
+def output_capacitance(pins, path, full_name, output):
+    """An output's own capacitance by edge, as the written file gives it."""
+    if (full_name, output) not in pins:
+        raise ValidationError(f"{path}: cell {full_name} has no pin {output}")
+    try:
+        return liberty.own_capacitance(pins[(full_name, output)])
+    except liberty.LibertyError as error:
+        raise ValidationError(f"{path}: cell {full_name}, pin {output}: {error}") from error
+
+
 def validate(path, header, models, store, vdd):
     """Compare every table of the written file that the models describe with direct runs."""
     library = liberty.read(path)
@@ -308,15 +318,7 @@ def validate(path, header, models, store, vdd):
     records = []
     for model in models:
         full_name = model.cell.full_name
-
-        def own(output):
-            if (full_name, output) not in pins:
-                raise ValidationError(f"{path}: cell {full_name} has no pin {output}")
-            try:
-                return liberty.own_capacitance(pins[(full_name, output)])
-            except liberty.LibertyError as error:
-                raise ValidationError(f"{path}: cell {full_name}, pin {output}: {error}") from error
-
+        own = {output: output_capacitance(pins, path, full_name, output) for output in model.cell.outputs}.get
         for group in model.arc_groups:
             records += validate_arc(tables, header, full_name, group, store, vdd, own(group.output))
         for group in model.hidden_groups:
