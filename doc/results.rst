@@ -1,7 +1,7 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8, a21oi_1, mux2i_1, fa_1 and ebufn_2 at tt_025C_1v80 on the spec file's CI grid (9 slews by 8 loads, which ebufn_2 shares, and 7 by 6 for fa_1). Unless a row says otherwise, every figure in the sections from `Validation against direct runs`_ to `Power against the kit`_, in `Second simulation of ebufn_2`_, in `Planted fault fa_1_carry_swapped`_ and in `Error histograms`_ comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit a1ca3f5, with an empty HOME and ``CI=true``, on six cores of the 8-core machine of this session (``taskset -c 2-7``). A second CI run of the same commit ran on the other two cores, started three minutes later and overlapping this one for 6.9 minutes (`CI time`_). Wherever the four older cells have a figure in those sections, this run gave the same figure as the run of commit 0625950 that the text gave before. Commit 07a55e7 changed the load index of ebufn_2's Z (`OpenSTA on one ebufn_2`_). Its library differs from that of a1ca3f5 only in Z's tables, their templates and Z's max_capacitance, and the figures that this moved come from the same command on a fresh clone of commit 07a55e7 on all eight cores, which says so where it gives them: ebufn_2's energy rows of validation, `Sign-off`_, the negative entries of `QA findings`_, the written enable entries of `Second simulation of ebufn_2`_ and the delays against the kit in `Error histograms`_. The other commits after a1ca3f5 up to the one that lands change tests, documents and the form of the code, and no written figure. Older figures name their own command and commit, and the benchmarks name theirs.
+These are the figures of the CI sample as it stands: inv_8, a21oi_1, mux2i_1, fa_1 and ebufn_2 at tt_025C_1v80 on the spec file's CI grid (9 slews by 8 loads, which ebufn_2 shares, and 7 by 6 for fa_1). Unless a row says otherwise, every figure in the sections from `Validation against direct runs`_ to `Power against the kit`_, in `Second simulation of ebufn_2`_, in `Planted fault fa_1_carry_swapped`_ and in `Error histograms`_ comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit a1ca3f5, with an empty HOME and ``CI=true``, on six cores of the 8-core machine of this session (``taskset -c 2-7``). A second CI run of the same commit ran on the other two cores, started three minutes later and overlapping this one for 6.9 minutes (`CI time`_). Wherever the four older cells have a figure in those sections, this run gave the same figure as the run of commit 0625950 that the text gave before. The library of commit 07a55e7, which indexes ebufn_2's Z tables by Z's whole net (`OpenSTA on one ebufn_2`_), differs from that of a1ca3f5 only in Z's tables, their templates and Z's max_capacitance. The figures that depend on them come from the same command on a fresh clone of commit 07a55e7 on all eight cores, and say so where they are given: ebufn_2's energy rows of validation, `Sign-off`_, the negative entries of `QA findings`_, `Second simulation of ebufn_2`_, `OpenSTA on one ebufn_2`_ and the delays against the kit in `Error histograms`_. The other commits after a1ca3f5 up to the one that lands change tests, documents and the form of the code, and no written figure. Older figures name their own command and commit, and the benchmarks name theirs.
 
 
 Validation against direct runs
@@ -381,7 +381,7 @@ ebufn_2 brought 23 items to the arcs check. Sign-off starts an enabled output at
 
 The passing delay and slew items lie within 0.8 % to 2.4 % of sign-off's figures, where the extra 3 fF moves a large load or a slow edge little. Two items pass only because sign-off compares capacitance and energy within a factor. TE_B's written capacitance, 3.324 fF, is its fall with A high, the edge that enables Z from the other rail (its four measured edges lie between 3.180 fF and 3.324 fF), and it lies 2.2 % above the highest of sign-off's figures. A's hidden energy lies 13 % above sign-off's, whose run now puts 3.673 fF on the floating Z. Our A edges with TE_B high hold Z at VGND (Characterisation method, section Three-state output), and we have not looked at where sign-off's own runs leave Z.
 
-The median error of our delays and slews against the kit's tables was 12.50 % over 3,384 entries, against a limit of 25 % for plain netlists, and fa_1 was the furthest cell. The medians per cell, worked out from the sign-off run's ``models/reference.tt_025C_1v80.csv`` as the error of each entry against the kit's, are inv_8 11.26 % (360 entries), a21oi_1 6.70 % (756), mux2i_1 8.29 % (756), fa_1 18.11 % (1,008) and ebufn_2 17.03 % (504). ebufn_2's 504 entries are 63 in each of the four tables of A to Z and of the three_state_enable group, whose medians per table lie between 10.01 % (A to Z cell_fall) and 24.37 % (A to Z cell_rise). Both files now index Z's timing tables by the whole net, and at the same index the kit's ebufn_2 is the slower (A to Z cell_rise at 0.01 ns and 3.67 fF: ours 58.7 ps, the kit's 92.0 ps). Before commit 07a55e7 our tables counted Z's capacitance twice, which made them slower and nearer the kit's (5.79 % over 288 entries at commit a1ca3f5). The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all seven entries of the four planted faults. The lock check had nothing to compare in the fresh clone, which has no shared folder beside it.
+The median error of our delays and slews against the kit's tables was 12.50 % over 3,384 entries, against a limit of 25 % for plain netlists, and fa_1 was the furthest cell. The medians per cell, worked out from the sign-off run's ``models/reference.tt_025C_1v80.csv`` as the error of each entry against the kit's, are inv_8 11.26 % (360 entries), a21oi_1 6.70 % (756), mux2i_1 8.29 % (756), fa_1 18.11 % (1,008) and ebufn_2 17.03 % (504). ebufn_2's 504 entries are 63 in each of the four tables of A to Z and of the three_state_enable group, whose medians per table lie between 10.01 % (A to Z cell_fall) and 24.37 % (A to Z cell_rise). Both files now index Z's timing tables by the whole net, and at the same index the kit's ebufn_2 is the slower (A to Z cell_rise at 0.01 ns and 3.67 fF: ours 58.7 ps, the kit's 92.0 ps). The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all seven entries of the four planted faults. The lock check had nothing to compare in the fresh clone, which has no shared folder beside it.
 
 
 QA findings
@@ -907,7 +907,7 @@ With A2 and B1 low the node between the A1 and A2 pull-downs is left floating, a
 Second simulation of ebufn_2
 ----------------------------
 
-``tests/flow/test_three_state.py`` checks ebufn_2's Z capacitance, TE_B delays and TE_B energies against simulations of our own (Characterisation method, section Checks of each figure). The figures below come from ``.venv/bin/python -m pytest -q -s -p no:cacheprovider tests/flow/test_three_state.py`` in the clone of the eight-core CI run of commit 07a55e7, on its build, which gave 27 passed and the 2 listed misses in 31 s. Every figure that the same command gave at commit a1ca3f5 is unchanged apart from the two written enable entries, whose index now holds Z's own capacitance.
+``tests/flow/test_three_state.py`` checks ebufn_2's Z capacitance, TE_B delays and TE_B energies against simulations of our own (Characterisation method, section Checks of each figure). The figures below come from ``.venv/bin/python -m pytest -q -s -p no:cacheprovider tests/flow/test_three_state.py`` in the clone of the eight-core CI run of commit 07a55e7, on its build, which gave 27 passed and the 2 listed misses in 31 s.
 
 The capacitance of Z with the driver off comes from a deck that puts a 1 mV AC source at 1 MHz on Z at DC levels 0.1 V apart across the swing, with TE_B high, and takes the trapezoidal mean of C over the swing. Each of gapel's four edges must lie within 5 % of the mean for its level of A, and the written capacitance within 5 % of the greater mean.
 
@@ -1021,104 +1021,89 @@ The disable from 0 differs by 0.020 ps, the most of the four, which is within th
 OpenSTA on one ebufn_2
 ----------------------
 
-OpenSTA forms a net's capacitance from every pin on it, Z's own included, and so looks up Z's tables at the external load plus Z's rise_capacitance (3.173 fF) or fall_capacitance (2.961 fF). Up to commit 89f5625 every point of Z's tables had been characterised with the index value as the external capacitor alone, so Z's capacitance was counted twice. Since commit 07a55e7 each index is the external load plus Z's capacitance on the table's edge, and each entry that moves the load books half of C·VDD² of the whole index (Characterisation method, section Three-state output). ``tests/flow/test_three_state_sta.py`` runs OpenSTA 3.1.0 on one ebufn_2 with the committed library, with a 0.1 ns straight ramp and 0.5 fF or 5 fF on Z, against ngspice runs of its own with the same ramp and capacitor. The figures of the mended library come from ``.venv/bin/python -m pytest -q -s -p no:cacheprovider tests/flow/test_three_state_sta.py`` in the clone of the CI run of commit 07a55e7 (42 passed in 9.4 s), and those of the library before the change from the same test at commit 89f5625, the commit that added it.
+OpenSTA forms a net's capacitance from every pin on it, Z's own included, and so looks up Z's tables at the external load plus Z's rise_capacitance (3.173 fF) or fall_capacitance (2.961 fF). Each index of Z's tables is the external load plus Z's capacitance on the table's edge, and each entry that moves the load books half of C·VDD² of the whole index (Characterisation method, section Three-state output). ``tests/flow/test_three_state_sta.py`` runs OpenSTA 3.1.0 on one ebufn_2 with the committed library, with a 0.1 ns straight ramp and 0.5 fF or 5 fF on Z, against ngspice runs of its own with the same ramp and capacitor. The figures come from ``.venv/bin/python -m pytest -q -s -p no:cacheprovider tests/flow/test_three_state_sta.py`` in the clone of the CI run of commit 07a55e7 (42 passed in 9.4 s).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 8 16 16 16 16
+   :widths: 34 10 18 18 20
 
    * - Figure
      - Load (fF)
      - ngspice
-     - OpenSTA, 07a55e7
+     - OpenSTA
      - Share of bound
-     - OpenSTA, 89f5625 (share)
    * - A to Z rise delay
      - 0.5
      - 90.317 ps
      - 89.680 ps
      - 0.14
-     - 117.884 ps (6.10)
    * - A to Z rise slew
      - 0.5
      - 24.410 ps
      - 24.547 ps
      - 0.07
-     - 58.433 ps (17.01)
    * - A to Z fall delay
      - 0.5
      - 122.477 ps
      - 122.646 ps
      - 0.03
-     - 137.932 ps (2.52)
    * - A to Z fall slew
      - 0.5
      - 16.636 ps
      - 16.594 ps
      - 0.02
-     - 27.407 ps (5.39)
    * - A to Z rise delay
      - 5
      - 129.861 ps
      - 129.224 ps
      - 0.10
-     - 155.468 ps (3.94)
    * - A to Z rise slew
      - 5
      - 72.669 ps
      - 72.783 ps
      - 0.03
-     - 106.913 ps (9.42)
    * - A to Z fall delay
      - 5
      - 144.430 ps
      - 144.243 ps
      - 0.03
-     - 154.478 ps (1.39)
    * - A to Z fall slew
      - 5
      - 32.748 ps
      - 32.685 ps
      - 0.03
-     - 42.651 ps (4.95)
    * - TE_B to Z enable, Z rising
      - 0.5
      - 70.403 ps
      - 69.994 ps
      - 0.12
-     - 98.228 ps (7.90)
    * - TE_B to Z enable, Z falling
      - 0.5
      - 92.087 ps
      - 91.469 ps
      - 0.13
-     - 103.848 ps (2.55)
    * - TE_B to Z enable, Z rising
      - 5
      - 109.333 ps
      - 109.061 ps
      - 0.05
-     - 134.162 ps (4.54)
    * - TE_B to Z enable, Z falling
      - 5
      - 110.054 ps
      - 109.413 ps
      - 0.12
-     - 118.935 ps (1.61)
    * - report_power per A edge
      - 0.5
      - 10.841 fJ
      - 10.874 fJ
      - 0.07
-     - 16.567 fJ (11.45)
    * - report_power per A edge
      - 5
      - 18.912 fJ
      - 18.924 fJ
      - 0.02
-     - 24.342 fJ (9.57)
 
-The bound is 5 % or 2 ps for delay and slew and 3 % or 0.5 fJ for the energy, whichever is larger. The energy per edge is report_power's internal plus switching power of the instance, with A toggling, turned into energy per A edge, against the mean supply energy of the two edges of the ngspice runs less leakage. OpenSTA 3.1.0 does not take TE_B, tied to 0 in the Verilog, as a constant for power, so the test gives it no activity with ``set_power_activity`` (``sta/report_power_held.tcl``). With the old library every figure was outside its bound, and most outside by several times.
+The bound is 5 % or 2 ps for delay and slew and 3 % or 0.5 fJ for the energy, whichever is larger. The energy per edge is report_power's internal plus switching power of the instance, with A toggling, turned into energy per A edge, against the mean supply energy of the two edges of the ngspice runs less leakage. OpenSTA 3.1.0 does not take TE_B, tied to 0 in the Verilog, as a constant for power, so the test gives it no activity with ``set_power_activity`` (``sta/report_power_held.tcl``).
 
 
 Planted fault hidden_swapped
