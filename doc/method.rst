@@ -824,7 +824,7 @@ Power against the kit
 
 ``gapel reference`` compares our internal power with the kit's Liberty of the same corner, which is read with liberty-parser. Only the cells of our file are cut out of the kit's file before it is parsed, because the whole file takes 11 s to parse. Groups are matched by cell, pin, related pin and table (rise_power or fall_power). Where the kit's group has a ``when``, ours must have a ``when`` with the same Boolean function, and where it has none, our group matches whatever its own ``when`` is. The kit's groups of inv_8 and a21oi_1 carry no ``when``, and their input pins carry hidden groups that are matched like the others.
 
-Slews, loads and energies of both files are converted to ns, pF and fJ from each file's own header, so a file written in fF and fJ is compared correctly. The kit indexes the power tables of its ebufn_2's Z by the external load alone (they start at 0.5 fF, where its timing tables of Z start at 3.2537 fF) and books half of C·VDD² of that load. Our power tables of a three-state output are therefore moved onto that basis before they are compared: each index less the output's own capacitance on the table's edge, and each entry whose edge moves the load raised by half of that capacitance times VDD² (5.14 fJ for Z's rise_capacitance of 3.173 fF). A disable entry books no load and keeps its value. Our table is interpolated at each of the kit's index points that lie inside our grid, bilinearly in slew and load as OpenSTA does, and linearly in slew for a hidden group. Kit points outside our grid are counted and left out (inv_8's largest kit load, 1.035 pF, lies beyond our 0.6 pF). The error of an entry is
+Slews, loads and energies of both files are converted to ns, pF and fJ from each file's own header, so a file written in fF and fJ is compared correctly. The kit indexes the power tables of its ebufn_2's Z by the external load alone (they start at 0.5 fF, where its timing tables of Z start at 3.2537 fF). Our power tables of a three-state output are therefore moved onto that index before they are compared: each index less the output's own capacitance on the table's edge, and each entry whose edge moves the load raised by half of that capacitance times VDD², so that it books half of C·VDD² of the external load alone (5.14 fJ for Z's rise_capacitance of 3.173 fF). A disable entry books no load and keeps its value. Our table is interpolated at each of the kit's index points that lie inside our grid, bilinearly in slew and load as OpenSTA does, and linearly in slew for a hidden group. Kit points outside our grid are counted and left out (inv_8's largest kit load, 1.035 pF, lies beyond our 0.6 pF). The error of an entry is
 
 .. math::
 

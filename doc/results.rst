@@ -608,7 +608,7 @@ Power against the kit
 
 fa_1's energies do not agree with the kit's, and that is no artefact of the booking. At 10 ps and 0.5 fF the kit's groups of SUM and COUT from A book 2.64 fJ and 2.82 fJ per cycle, 5.46 fJ together, while sign-off's own ngspice runs of our twin give 31.42 fJ to 32.35 fJ for the edges of A that move both outputs (`Sign-off`_), and our groups book the same within the validation bound. SUM's groups, which carry whole edges, lie well above the kit's at small loads (11.68 fJ against 1.40 fJ for SUM's fall from A at 0.6507 ns and 0.5 fF). COUT's falling groups hold the booked −½·ΔC·VDD² of the added load, where the kit's stay positive up to about 23 fF, so their medians are 132.7 % to 136.6 %. Seven groups of fa_1 have a median above 100 %, and ``gapel reference`` printed them as information. mux2i_1's falling output from A1 behaves like a21oi_1's from A1 and A2 (median 126.19 %, our entries a few femtojoules below the kit's), and every other mux2i_1 group lies below 100 %. The gate is on the median of the whole corner, which holds. The medians of inv_8's and a21oi_1's groups are those of the two-cell sample below.
 
-Our power tables of Z are moved onto the kit's basis before they are compared, the external load and half of C·VDD² of that load (Characterisation method, section Power against the kit), so the CI run of commit 07a55e7, whose Z tables hold Z's own capacitance in their index, gave every figure of this section to the digits given here. The kit's TE_B groups of ebufn_2 carry ``when`` A and !A, as ours do, and each was paired with ours by its ``when``. The kit's groups of A and of Z from A carry none and were paired with ours by pin and related pin. The table gives ebufn_2's groups, with the range of our entry less the kit's over each group.
+Our power tables of Z are moved onto the kit's index, the external load, before they are compared, with each entry that moves the load booking half of C·VDD² of that load alone (Characterisation method, section Power against the kit), so the CI run of commit 07a55e7, whose Z tables hold Z's own capacitance in their index, gave every figure of this section to the digits given here. The kit's TE_B groups of ebufn_2 carry ``when`` A and !A, as ours do, and each was paired with ours by its ``when``. The kit's groups of A and of Z from A carry none and were paired with ours by pin and related pin. The table gives ebufn_2's groups, with the range of our entry less the kit's over each group.
 
 .. list-table::
    :header-rows: 1

@@ -321,14 +321,14 @@ def supply_of(library, path):
 
 
 def on_external_load(library, tables, units, path):
-    """Our tables of an output with a capacitance of its own, moved onto the kit's basis.
+    """Our tables of an output with a capacitance of its own, moved onto the kit's index.
 
     Our load index of such an output is the whole net, the external load plus the output's own
     capacitance on the table's edge, and an entry whose edge moves the load books half of C*VDD^2
     of the whole index. The kit indexes the power tables of its three-state output by the external
-    load alone and books half of that (its ebufn_2 starts them at 0.5 fF, and its timing tables
-    of the same pin at 3.25 fF). Each of our entries is therefore compared at its index less the
-    own capacitance, and an entry that moves the load is raised by half of own*VDD^2.
+    load alone (its ebufn_2 starts them at 0.5 fF, and its timing tables of the same pin at 3.25 fF).
+    Each of our entries is therefore compared at its index less the own capacitance, and an entry
+    that moves the load is raised by half of own*VDD^2, so that it books the external load alone.
     """
     pins = liberty.pin_attributes(library)
     load = units[1]
