@@ -744,6 +744,12 @@ def measure(pool, characterisers, points, store, label="decks", extensions=None)
     return store
 
 
+# Liberty's index is written to 10 decimals. A midpoint that refinement publishes is rounded to
+# them, as the spec's grids are, so the written index reads back as the simulated value, and the
+# staggered points are rounded alike, so that a run made for training serves the point.
+INDEX_DECIMALS = 10
+
+
 def staggered(index):
     """Geometric midpoints of an index plus half a step beyond each end."""
     index = np.asarray(index, dtype=float)
@@ -751,7 +757,7 @@ def staggered(index):
     middle = (logs[:-1] + logs[1:]) / 2
     first = logs[0] - (logs[1] - logs[0]) / 2
     last = logs[-1] + (logs[-1] - logs[-2]) / 2
-    return np.exp(np.concatenate([[first], middle, [last]]))
+    return np.round(np.exp(np.concatenate([[first], middle, [last]])), INDEX_DECIMALS)
 
 
 def off_grid(index):
@@ -761,13 +767,5 @@ def off_grid(index):
 
 
 def off_grid_pairs(slews, loads):
-    """Diagonal and anti-diagonal intervals, so both axes and both last intervals are covered."""
-    slew_points, load_points = off_grid(slews), off_grid(loads)
-    count = min(len(slew_points), len(load_points))
-    pairs = set()
-    for k in range(count):
-        pairs.add((k, k))
-        pairs.add((k, count - 1 - k))
-    pairs.add((len(slew_points) - 1, len(load_points) - 1))
-    return sorted((float(slew_points[i]), float(load_points[j])) for i, j in pairs)
-
+    """A point a third of the way into every interval cell of a table, by slew then load."""
+    return [(float(slew), float(load)) for slew in off_grid(slews) for load in off_grid(loads)]

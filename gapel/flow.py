@@ -62,7 +62,7 @@ def midpoint(index, value):
     index = np.asarray(index)
     position = int(np.clip(np.searchsorted(index, value) - 1, 0, len(index) - 2))
     logs = np.log(index[position:position + 2])
-    return float(np.exp((logs[0] + logs[1]) / 2))
+    return float(np.round(np.exp((logs[0] + logs[1]) / 2), measure_module.INDEX_DECIMALS))
 
 
 def add_lines(extra, index, value):
@@ -75,8 +75,15 @@ def add_lines(extra, index, value):
     return added
 
 
+def grown(index, values):
+    """The index with the midpoint of every interval that holds one of the values, each once."""
+    added = {midpoint(index, value) for value in values}
+    return np.sort(np.concatenate([np.asarray(index, dtype=float), sorted(added)]))
+
+
 def refine(models, misses):
-    """Training points at quarter steps around a published miss; a published point for an off-grid one."""
+    """Training points at quarter steps around a published miss, and a published point in the
+    middle of every interval, in slew and in load, that holds an off-grid miss."""
     changed = False
     for model in models:
         for group in model.arc_groups:
@@ -86,13 +93,10 @@ def refine(models, misses):
                     changed |= add_lines(group.extra_slews, group.slews, record.slew)
                     changed |= add_lines(group.extra_loads, group.loads, record.load)
 
-            # one published point a round, in the interval of the worst off-grid miss
             off = [r for r in mine if r.kind == "off_grid"]
             if off:
-                record = max(off, key=lambda r: r.ratio)
-                slew, load = midpoint(group.slews, record.slew), midpoint(group.loads, record.load)
-                group.slews = np.sort(np.append(group.slews, slew))
-                group.loads = np.sort(np.append(group.loads, load))
+                group.slews = grown(group.slews, [r.slew for r in off])
+                group.loads = grown(group.loads, [r.load for r in off])
                 changed = True
         for group in model.three_state_groups:
             mine = [r for r in misses if (r.cell, r.pin, r.related) == (model.cell.full_name, group.output, group.pin)]
@@ -104,10 +108,8 @@ def refine(models, misses):
             off = [r for r in mine if r.kind == "off_grid"]
             if off:
                 # a disable delay's miss has no load, and adds a published slew only
-                record = max(off, key=lambda r: r.ratio)
-                group.slews = np.sort(np.append(group.slews, midpoint(group.slews, record.slew)))
-                if not np.isnan(record.load):
-                    group.loads = np.sort(np.append(group.loads, midpoint(group.loads, record.load)))
+                group.slews = grown(group.slews, [r.slew for r in off])
+                group.loads = grown(group.loads, [r.load for r in off if not np.isnan(r.load)])
                 changed = True
         for group in model.hidden_groups:
             for record in misses:

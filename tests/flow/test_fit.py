@@ -1,6 +1,7 @@
 """inv_8's falling-output tables: the staggered fit, and a sparse fit that misses."""
 
 import numpy as np
+import pytest
 
 from gapel import fit, validate
 
@@ -51,10 +52,18 @@ def misses(build, name, values, direct, points):
     return [(i, j) for i, j in points if not validate.within(values[i, j], direct[i, j], percent, floor)]
 
 
-def sparse_split(slews, loads):
-    """Every other published point on each axis for training, the rest left out."""
-    train = (np.arange(0, len(slews), 2), np.arange(0, len(loads), 2))
-    left_out = [(i, j) for i in range(len(slews)) for j in range(len(loads)) if i % 2 or j % 2]
+def every_other(index, grid=None):
+    """Positions in the written index of every other point of the grid, by default the index itself."""
+    grid = index if grid is None else grid
+    return np.array([int(np.flatnonzero(np.isclose(index, value, rtol=1e-9, atol=0))[0]) for value in grid[::2]])
+
+
+def sparse_split(slews, loads, grids=(None, None)):
+    """Every other point on each axis of the written index, or of the given grids, for training,
+    and the rest of the written index left out."""
+    train = (every_other(slews, grids[0]), every_other(loads, grids[1]))
+    left_out = [(i, j) for i in range(len(slews)) for j in range(len(loads))
+                if i not in train[0] or j not in train[1]]
     # points past the last training slew or load would be extrapolated, not fitted
     inside = [(i, j) for i, j in left_out if i <= train[0][-1] and j <= train[1][-1]]
     return train, left_out, inside
@@ -74,9 +83,17 @@ def test_fit_at_mid_point_against_direct_run(build):
     assert validate.within(value, direct, percent, floor)
 
 
-def test_sparse_training_misses(build):
+# listed miss: signoff/pending row plan:fit:sparse_written_index
+WRITTEN_DENSE = ("inv_8's written index grew to 12 slews by 13 loads in refinement, and a fit through every other "
+                 "point of it meets every left-out point")
+
+
+@pytest.mark.parametrize("grid", [pytest.param("written", marks=pytest.mark.xfail(strict=True, reason=WRITTEN_DENSE)),
+                                  "spec_grid"])
+def test_sparse_training_misses(build, grid):
     slews, loads, runs, load_term, direct = published(build)
-    (train_slews, train_loads), left_out, inside = sparse_split(slews, loads)
+    grids = (None, None) if grid == "written" else (build.spec.slew_index(CELL), build.spec.load_index(CELL))
+    (train_slews, train_loads), left_out, inside = sparse_split(slews, loads, grids)
     sparse_train = np.ix_(train_slews, train_loads)
 
     counts = {}

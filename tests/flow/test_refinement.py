@@ -66,14 +66,15 @@ def test_off_grid_miss_grows_the_written_index(tmp_path, pool_workers):
     grown = validate.validate(path, spec.header, models, store, corner.vdd)
     table = liberty.tables(liberty.read(path))[
         ("sky130_fd_sc_hd__inv_8", "Y", "A", "timing", "cell_fall", "")]
-    assert len(table.index_1) == 5 and len(table.index_2) == 5
-    worst = max(off_grid, key=lambda r: r.ratio)
-    assert np.isclose(table.index_1, flow.midpoint(spec.slew_index(), worst.slew), rtol=1e-9).any()
-    assert np.isclose(table.index_2, flow.midpoint(spec.load_index("inv_8"), worst.load), rtol=1e-9).any()
+    # the middle of every interval that held an off-grid miss, in slew and in load, each once
+    slews = {flow.midpoint(spec.slew_index(), r.slew) for r in off_grid}
+    loads = {flow.midpoint(spec.load_index("inv_8"), r.load) for r in off_grid}
+    np.testing.assert_allclose(table.index_1, sorted([*spec.slew_index(), *slews]), rtol=1e-9)
+    np.testing.assert_allclose(table.index_2, sorted([*spec.load_index("inv_8"), *loads]), rtol=1e-9)
 
     # every point of the grown index was compared with a direct run
     published = {(r.slew, r.load) for r in grown if r.kind == "published" and r.table == "cell_fall"}
-    assert len(published) == 25
+    assert len(published) == len(table.index_1) * len(table.index_2)
     misses = sum(not r.ok for r in grown)
     print(f"\ncoarse inv_8: {len(off_grid)} off-grid misses before, "
           f"{sum(not r.ok for r in grown if r.kind == 'off_grid')} after one round; "

@@ -21,13 +21,19 @@ def test_staggered_points():
     half = np.sqrt(2)
     expected = [0.01 / half, np.sqrt(0.01 * 0.02), np.sqrt(0.02 * 0.04), np.sqrt(0.04 * 0.08),
                 np.sqrt(0.08 * 0.16), 0.16 * half]
-    np.testing.assert_allclose(points, expected, rtol=1e-12)
+    np.testing.assert_allclose(points, expected, rtol=0, atol=0.5e-10)
+
+
+def test_staggered_points_read_back_from_the_written_index():
+    points = characterise.staggered(np.geomspace(0.0005, 0.075, 8))
+    written = [float(f"{value:.10f}") for value in points]
+    assert list(points) == written and points[1] != np.sqrt(0.0005 * 0.0005 * 150 ** (1 / 7))
 
 
 def test_staggered_on_uneven_index():
     index = np.array([0.5, 1.0, 4.0])
     np.testing.assert_allclose(characterise.staggered(index),
-                               [0.5 / np.sqrt(2), np.sqrt(0.5), 2.0, 8.0], rtol=1e-12)
+                               [0.5 / np.sqrt(2), np.sqrt(0.5), 2.0, 8.0], rtol=0, atol=0.5e-10)
 
 
 def test_published_points_sit_between_training_points(kit_spec):
@@ -51,7 +57,7 @@ def third(index, value):
 
 
 @pytest.mark.parametrize("lengths", [(10, 9), (4, 4), (3, 6), (7, 3)])
-def test_off_grid_pairs_reach_last_intervals(lengths):
+def test_off_grid_pairs_cover_every_interval_cell_once(lengths):
     slews = np.geomspace(0.01, 1.5, lengths[0])
     loads = np.geomspace(0.0005, 0.075, lengths[1])
     pairs = characterise.off_grid_pairs(slews, loads)
@@ -61,9 +67,7 @@ def test_off_grid_pairs_reach_last_intervals(lengths):
         load_interval, load_share = third(loads, load)
         assert slew_share == pytest.approx(1 / 3) and load_share == pytest.approx(1 / 3)
         located.append((slew_interval, load_interval))
-    assert (len(slews) - 2, len(loads) - 2) in located
-    assert (0, 0) in located
-    assert len(set(located)) == len(located)
+    assert sorted(located) == [(i, j) for i in range(len(slews) - 1) for j in range(len(loads) - 1)]
 
 
 def test_off_grid_pairs_cover_spec_grids(kit_spec):

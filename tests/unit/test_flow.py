@@ -27,7 +27,14 @@ def test_quarter_steps_on_uneven_index():
 
 @pytest.mark.parametrize("value, low, high", [(0.013, 0.01, 0.02), (0.05, 0.04, 0.08), (0.12, 0.08, 0.16)])
 def test_midpoint(value, low, high):
-    assert flow.midpoint(INDEX, value) == pytest.approx(np.sqrt(low * high), rel=1e-12)
+    assert flow.midpoint(INDEX, value) == pytest.approx(np.sqrt(low * high), rel=0, abs=0.5e-10)
+
+
+def test_midpoint_of_a_small_load_reads_back_from_the_written_index():
+    # 1.46310422 fF has more digits than the file's 10 decimals of a pF
+    index = np.array([0.0010229165, 0.0020927163])
+    value = flow.midpoint(index, 0.0014)
+    assert value == float(f"{value:.10f}") == 0.0014631042
 
 
 def test_midpoint_of_off_grid_points():

@@ -1,6 +1,9 @@
 """Refinement: training lines around a published miss, a published point for an off-grid miss."""
 
+import dataclasses
+
 import numpy as np
+import pytest
 
 from gapel import cells, characterise, fit, flow, validate
 
@@ -42,17 +45,42 @@ def test_training_never_on_a_published_point():
         assert np.all(np.diff(train) > 0)
 
 
-def test_worst_off_grid_miss_adds_one_published_point():
-    model = Model()
-    low = record("off_grid", SLEWS[0] + (SLEWS[1] - SLEWS[0]) / 3, LOADS[0] + (LOADS[1] - LOADS[0]) / 3, 1.1)
-    high = record("off_grid", SLEWS[3] + (SLEWS[4] - SLEWS[3]) / 3, LOADS[2] + (LOADS[3] - LOADS[2]) / 3, 1.5)
+def third(index, position):
+    return index[position] + (index[position + 1] - index[position]) / 3
+
+
+def middle(index, position):
+    return round(float(np.sqrt(index[position] * index[position + 1])), 10)
+
+
+def test_every_off_grid_miss_adds_a_published_point_in_its_intervals():
+    low = record("off_grid", third(SLEWS, 0), third(LOADS, 0), 1.1)
+    high = record("off_grid", third(SLEWS, 3), third(LOADS, 2), 1.5)
     for misses in ([low, high], [high, low]):
         model = Model()
         assert flow.refine([model], misses)
         group = model.arc_groups[0]
-        assert len(group.slews) == len(SLEWS) + 1 and len(group.loads) == len(LOADS) + 1
-        assert np.isclose(group.slews, np.sqrt(SLEWS[3] * SLEWS[4]), rtol=1e-9).any()
-        assert np.isclose(group.loads, np.sqrt(LOADS[2] * LOADS[3]), rtol=1e-9).any()
+        np.testing.assert_allclose(group.slews, sorted([*SLEWS, middle(SLEWS, 0), middle(SLEWS, 3)]), rtol=0, atol=1e-15)
+        np.testing.assert_allclose(group.loads, sorted([*LOADS, middle(LOADS, 0), middle(LOADS, 2)]), rtol=0, atol=1e-15)
+
+
+def test_misses_in_one_interval_add_its_point_once():
+    # two loads of one slew interval, and a rise and a fall table at the same point
+    misses = [record("off_grid", third(SLEWS, 1), third(LOADS, 0), 1.2),
+              record("off_grid", third(SLEWS, 1), third(LOADS, 2), 1.3),
+              dataclasses.replace(record("off_grid", third(SLEWS, 1), third(LOADS, 2), 1.4), table="cell_rise")]
+    model = Model()
+    assert flow.refine([model], misses)
+    group = model.arc_groups[0]
+    np.testing.assert_allclose(group.slews, sorted([*SLEWS, middle(SLEWS, 1)]), rtol=0, atol=1e-15)
+    np.testing.assert_allclose(group.loads, sorted([*LOADS, middle(LOADS, 0), middle(LOADS, 2)]), rtol=0, atol=1e-15)
+
+
+def test_off_grid_miss_in_the_last_intervals():
+    model = Model()
+    assert flow.refine([model], [record("off_grid", third(SLEWS, 3), third(LOADS, 2), 1.01)])
+    group = model.arc_groups[0]
+    assert group.slews[-2] == pytest.approx(middle(SLEWS, 3)) and group.loads[-2] == pytest.approx(middle(LOADS, 2))
 
 
 def test_misses_of_another_group_change_nothing():
