@@ -30,12 +30,17 @@ Findings of the design review
      - A fit trained on every other point of a 7 by 7 grid missed the kit's own inv_8 cell_fall by up to 21 ps (31.1 ps true at 1.5 ns and 22.8 fF).
      - serious
      - Train on the staggered grid, compare every published point with a direct run, and add training lines around a point that misses.
-     - ``tests/flow/test_fit.py`` (the fit at a published point against a direct run, and a sparse training set on inv_8's tables that misses), and the validation of every published point in ``gapel run``
+     - ``tests/flow/test_fit.py`` (the fit at a published point against a direct run, and a fit through every other point of inv_8's CI grid that misses), and the validation of every published point in ``gapel run``
+   * - 3a
+     - Validation read 17 of a table's 72 interval cells, so inv_8's cell_fall missed unseen (1.2826 ns, 17.32 fF: 15.13 ps, ngspice 19.27 ps).
+     - serious
+     - Every interval cell is validated, and every missed interval gains a published midpoint.
+     - ``tests/flow/test_between_points.py``
    * - 4
      - Fitted directly in load, the kit's inv_8 fall energy at 1.5 ns (7.43 fJ down to −1688 fJ across the table) was missed by 81 fJ at 22.8 fF against a 1.1 fJ bound.
      - serious
      - Fit the residual (supply energy less C·VDD² for a rising output, supply energy as measured for a falling one) and add the exact load term back to the fitted table.
-     - ``tests/flow/test_fit.py``: on a sparse training set (every other published point of inv_8's tables) the falling energy fitted with the load term left in missed 37 left-out points against 2 with it taken off. On the full staggered 10 by 9 grid both ways met all 90 points, so the finding shows here only on the sparse set.
+     - ``tests/flow/test_fit.py``: on a sparse training set (every other point of inv_8's written index, in the CI run of commit 69a0ded) the falling energy fitted with the load term left in missed 11 of 101 left-out points, and none with it taken off.
    * - 5
      - inv_8's falling output at 10 ps and 0.5 fF takes −15.9 fJ from VPWR and VPB as the PMOS gate charge returns, which the first plan's rule for negative entries rejected, so QA failed a clean library.
      - serious

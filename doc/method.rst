@@ -548,7 +548,7 @@ Published grids are geometric. The slew index has 10 points from 0.01 ns to 1.5 
      - 75 fF
      - 6.0
 
-The CI sample (``make test``, ``gapel run --ci-grid``) uses the spec file's CI grids instead, with 9 slews and 8 loads between the same ends, because the six cells on the published grids do not fit the CI time (``doc/results.rst``). A cell can have a CI grid of its own under ``[ci_grid.CELL]``, and fa_1 and sdfxtp_1, which take most of the CI time, have 7 slews by 6 loads. ``tests/bench/ci_grid.py`` characterised fa_1 on six candidate grids, and 7 by 6 was the cheapest that needed no round of refinement. Every point of a CI grid is validated like a published one, and ``make run`` keeps the published grids. On the CI grid a21oi_1 needed one round of refinement in the run of ``doc/results.rst``, and on an 8 by 7 grid it needed three, which took back what the smaller grid saved.
+The CI sample (``make test``, ``gapel run --ci-grid``) uses the spec file's CI grids instead, with 9 slews and 8 loads between the same ends, because the six cells on the published grids do not fit the CI time (``doc/results.rst``). A cell can have a CI grid of its own under ``[ci_grid.CELL]``, and fa_1 and sdfxtp_1, which take most of the CI time, have 7 slews by 6 loads. ``tests/bench/ci_grid.py`` characterised fa_1 on six candidate grids at commit 66eda7b, when validation read fewer off-grid points, and 7 by 6 was the cheapest that needed no round of refinement. With every interval cell validated, fa_1 still needed none in the run of ``doc/results.rst``, where inv_8 and a21oi_1 needed one (see `Validation and refinement`_). Every point of a CI grid is validated like a published one, and ``make run`` keeps the published grids.
 
 The fit is trained on a staggered grid. Along each axis it holds the geometric midpoints of neighbouring published points and one point half a step beyond each end, so every published point lies half a step from data on each side and is not itself a training point. A 10 by 9 published table is trained on 11 by 10 points per state.
 
@@ -597,11 +597,13 @@ Validation reads the Liberty file that was written, through liberty-parser, and 
      - entries of both groups at their own loads, weighted by their number of states
      - 3 % or 0.5 fJ, whichever is larger
 
-The percentage is taken of the direct value. An off-grid point lies a third of the way into one slew interval and one load interval. The intervals are paired along the diagonal and the anti-diagonal, and the last slew interval is paired with the last load interval, so both axes and both last intervals are covered. A 10 by 9 table has 17 off-grid points per state.
+The percentage is taken of the direct value. An off-grid point lies a third of the way into a slew interval and a load interval, and every pair of intervals has one, so a 10 by 9 table has 72 off-grid points per state and a 9 by 8 table 56.
 
 The sum check runs every arc state of the pin once more with both outputs loaded above the smallest load, at the middle slew of the index and at two different published loads (for fa_1 on the CI grid, 0.1225 ns with SUM at 15.32 fF and COUT at 47.94 fF). The groups of the pin are means over their states, so they are added the way OpenSTA adds them at equal input probabilities: each group's rise plus fall entry, read from the written file at its own output's load, counts once for each of its states. Divided by twice the number of the pin's states that move an output, this is the mean energy of one edge as the library books it. The direct side is the mean over the same states and both edges of the supply energy with both loads in place, less half of C·VDD² for each output that the edge moves. A sum record misses like any other, so a cell whose loads do not add up is left out of the library.
 
-When a point misses, the groups are refined and the corner is fitted, written and validated again, for at most three rounds. A miss at a published point adds training lines a quarter step to either side of it on both axes (on the slew axis alone for a hidden table or a disable delay). The worst off-grid miss of a group adds the geometric midpoint of its interval to the published index of both axes (of the slew axis alone for a disable delay), and the new published point is then validated like the others. No point missed in the run named above, so no round of refinement was needed there. The test ``tests/flow/test_refinement.py`` gives inv_8 a coarse 4 by 4 grid instead. In its run 19 off-grid points missed, one round grew the written index to 5 by 5, and every point of the grown index was read back and compared with a direct run (10 off-grid points still missed after that one round, which the test does not judge).
+When a point misses, the groups are refined and the corner is fitted, written and validated again, for at most three rounds. A miss at a published point adds training lines a quarter step to either side of it on both axes (on the slew axis alone for a hidden table or a disable delay). Every off-grid miss of a group adds the geometric midpoint of its slew interval and of its load interval to the published index (of the slew axis alone for a disable delay), each midpoint once, and the new published points are then validated like the others. The file writes an index to 10 decimals of a nanosecond or a picofarad, so a midpoint is rounded to them, as the spec's grids are, and the written index reads back as the simulated value. The staggered training points are rounded alike, so a published midpoint takes the run that was made for training there.
+
+In the CI sample of ``doc/results.rst`` the first round missed off the grid in inv_8's tables and in those of a21oi_1's B1 group, and one round grew inv_8's index from 9 by 8 to 12 by 13 and that of a21oi_1's B1 group to 10 by 11, after which only ebufn_2's disable delay missed (below). The test ``tests/flow/test_refinement.py`` gives inv_8 a coarse 4 by 4 grid instead. In its run with ``-s`` in the clone of the CI run of commit 69a0ded, 33 off-grid points missed, one round grew the written index to 7 by 7, and every point of the grown index was read back and compared with a direct run (17 off-grid points still missed after that one round, which the test does not judge).
 
 A cell that still misses after the last round is left out of the library, and the library is written and validated again without it. Its worst miss goes to ``build/report/CORNER/left_out.csv``. ``gapel run`` then fails unless the cell stands on ``signoff/pending`` as ``ci:liberty:CELL/CORNER/present`` with its measured error. The validation bounds themselves are accuracy gates and never stand on that list.
 

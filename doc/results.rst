@@ -1,13 +1,13 @@
 Results
 =======
 
-These are the figures of the CI sample as it stands: inv_8, a21oi_1, mux2i_1, fa_1 and ebufn_2 at tt_025C_1v80 on the spec file's CI grid (9 slews by 8 loads, which ebufn_2 shares, and 7 by 6 for fa_1). Unless a row says otherwise, every figure in the sections from `Validation against direct runs`_ to `Power against the kit`_, in `Second simulation of ebufn_2`_, in `Planted fault fa_1_carry_swapped`_ and in `Error histograms`_ comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit a1ca3f5, with an empty HOME and ``CI=true``, on six cores of the 8-core machine of this session (``taskset -c 2-7``). A second CI run of the same commit ran on the other two cores, started three minutes later and overlapping this one for 6.9 minutes (`CI time`_). Wherever the four older cells have a figure in those sections, this run gave the same figure as the run of commit 0625950 that the text gave before. The library of commit 07a55e7, which indexes ebufn_2's Z tables by Z's whole net (`OpenSTA on one ebufn_2`_), differs from that of a1ca3f5 only in Z's tables, their templates and Z's max_capacitance. The figures that depend on them come from the same command on a fresh clone of commit 07a55e7 on all eight cores, and say so where they are given: ebufn_2's energy rows of validation, `Sign-off`_, the negative entries of `QA findings`_, `Second simulation of ebufn_2`_, `OpenSTA on one ebufn_2`_ and the delays against the kit in `Error histograms`_. The other commits after a1ca3f5 up to the one that lands change tests, documents and the form of the code, and no written figure. Older figures name their own command and commit, and the benchmarks name theirs.
+These are the figures of the CI sample as it stands: inv_8, a21oi_1, mux2i_1, fa_1 and ebufn_2 at tt_025C_1v80 on the spec file's CI grid (9 slews by 8 loads, which ebufn_2 shares, and 7 by 6 for fa_1). Unless a row says otherwise, every figure in the sections from `Validation against direct runs`_ to `Power against the kit`_, in `Second simulation of ebufn_2`_, in `Planted fault fa_1_carry_swapped`_ and in `Error histograms`_ comes from ``bash .ci/run`` (which calls ``make test``) on a fresh clone of commit a1ca3f5, with an empty HOME and ``CI=true``, on six cores of the 8-core machine of this session (``taskset -c 2-7``). A second CI run of the same commit ran on the other two cores, started three minutes later and overlapping this one for 6.9 minutes (`CI time`_). Wherever the four older cells have a figure in those sections, this run gave the same figure as the run of commit 0625950 that the text gave before. The library of commit 07a55e7, which indexes ebufn_2's Z tables by Z's whole net (`OpenSTA on one ebufn_2`_), differs from that of a1ca3f5 only in Z's tables, their templates and Z's max_capacitance. The figures that depend on them come from the same command on a fresh clone of commit 07a55e7 on all eight cores, and say so where they are given: `Sign-off`_, `Second simulation of ebufn_2`_ and `OpenSTA on one ebufn_2`_. Commit 69a0ded puts an off-grid point in every interval cell of a delay and slew table and publishes a point in every interval that misses (Characterisation method, section Validation and refinement). That grew the index of inv_8 and of a21oi_1's B1 group, and every other table moved by at most 0.0022 ps or 0.0003 fJ. The figures that this moved come from the same command on a fresh clone of commit 69a0ded on all eight cores, and say so where they are given: the whole of `Validation against direct runs`_, the delays and slews against the kit in `Sign-off`_ and `Error histograms`_, the negative entries of `QA findings`_, the entries of inv_8 and a21oi_1 in `Power against the kit`_, and the hand calculations of inv_8 and a21oi_1. The other commits after a1ca3f5 up to the one that lands change tests, documents and the form of the code, and no written figure. Older figures name their own command and commit, and the benchmarks name theirs.
 
 
 Validation against direct runs
 ------------------------------
 
-``gapel validate`` read the written library and compared 6,537 points with direct ngspice runs. No point of the written library lay outside its bound, and ebufn_2's disable arc, which missed, was left out of it (below). The table gives the worst point of each kind and cell, as a share of its bound (energy 3 % or 0.5 fJ, delay and slew 5 % or 2 ps, whichever is larger). ebufn_2's loads are the external loads that were simulated, which its written index holds together with Z's own capacitance, and its energy rows come from the run of commit 07a55e7.
+In the CI run of commit 69a0ded, ``gapel validate`` read the written library and compared 9,581 points with direct ngspice runs. No point of the written library lay outside its bound, and ebufn_2's disable arc, which missed, was left out of it (below). The table gives the worst point of each kind and cell, as a share of its bound (energy 3 % or 0.5 fJ, delay and slew 5 % or 2 ps, whichever is larger). ebufn_2's loads are the external loads that were simulated, which its written index holds together with Z's own capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -23,17 +23,17 @@ Validation against direct runs
    * - delay
      - published
      - inv_8
-     - cell_rise, 0.2291 ns, 79.1 fF
-     - 188.6 ps
-     - 189.7 ps
-     - 0.11
+     - cell_rise, 0.0350 ns, 3.79 fF
+     - 27.96 ps
+     - 28.16 ps
+     - 0.10
    * - delay
      - published
      - a21oi_1
-     - cell_fall from B1, 1.5 ns, 2.09 fF
-     - 13.06 ps
-     - 13.55 ps
-     - 0.25
+     - cell_fall from A1, 1.5 ns, 0.5 fF
+     - 42.79 ps
+     - 43.17 ps
+     - 0.18
    * - delay
      - published
      - mux2i_1
@@ -58,52 +58,52 @@ Validation against direct runs
    * - delay
      - off grid
      - inv_8
-     - cell_fall, 0.2956 ns, 125.4 fF
-     - 144.1 ps
-     - 151.4 ps
-     - 0.96
+     - cell_fall, 1.2311 ns, 21.1 fF
+     - 34.26 ps
+     - 35.81 ps
+     - 0.78
    * - delay
      - off grid
      - a21oi_1
-     - cell_fall from B1, 0.5530 ns, 0.674 fF
-     - 20.36 ps
-     - 21.67 ps
-     - 0.66
+     - cell_fall from A1, 1.0346 ns, 0.674 fF
+     - 65.75 ps
+     - 68.27 ps
+     - 0.74
    * - delay
      - off grid
      - mux2i_1
-     - cell_fall from A0, 1.0346 ns, 49.4 fF
-     - 613.3 ps
-     - 631.4 ps
-     - 0.57
+     - cell_fall from A0, 1.0346 ns, 0.674 fF
+     - 70.20 ps
+     - 72.79 ps
+     - 0.71
    * - delay
      - off grid
      - fa_1
-     - COUT cell_rise from CIN, 0.4051 ns, 0.855 fF
-     - 168.3 ps
-     - 173.0 ps
-     - 0.54
+     - COUT cell_rise from CIN, 0.9338 ns, 2.67 fF
+     - 227.4 ps
+     - 236.4 ps
+     - 0.76
    * - delay
      - off grid
      - ebufn_2
-     - cell_rise from A, 0.5530 ns, 0.710 fF
-     - 154.8 ps
-     - 157.3 ps
-     - 0.32
+     - cell_rise from A, 1.0346 ns, 1.60 fF
+     - 185.9 ps
+     - 189.8 ps
+     - 0.41
    * - slew
      - published
      - inv_8
      - rise_transition, 0.0350 ns, 0.5 fF
-     - 10.43 ps
+     - 10.46 ps
      - 10.98 ps
-     - 0.27
+     - 0.26
    * - slew
      - published
      - a21oi_1
      - rise_transition from B1, 0.1225 ns, 0.5 fF
-     - 54.13 ps
+     - 54.10 ps
      - 53.26 ps
-     - 0.33
+     - 0.32
    * - slew
      - published
      - mux2i_1
@@ -128,17 +128,17 @@ Validation against direct runs
    * - slew
      - off grid
      - inv_8
-     - rise_transition, 0.2956 ns, 125.4 fF
-     - 190.7 ps
-     - 184.5 ps
-     - 0.66
+     - fall_transition, 0.0845 ns, 96.5 fF
+     - 58.50 ps
+     - 57.42 ps
+     - 0.38
    * - slew
      - off grid
      - a21oi_1
-     - fall_transition from A1, 0.5530 ns, 49.4 fF
-     - 408.3 ps
-     - 399.8 ps
-     - 0.43
+     - fall_transition from B1, 0.2956 ns, 49.4 fF
+     - 234.9 ps
+     - 229.4 ps
+     - 0.48
    * - slew
      - off grid
      - mux2i_1
@@ -149,23 +149,23 @@ Validation against direct runs
    * - slew
      - off grid
      - fa_1
-     - COUT fall_transition from CIN, 0.4051 ns, 0.855 fF
-     - 37.47 ps
-     - 36.15 ps
+     - COUT fall_transition from CIN, 0.9338 ns, 8.37 fF
+     - 98.41 ps
+     - 101.8 ps
      - 0.66
    * - slew
      - off grid
      - ebufn_2
-     - fall_transition from A, 0.5530 ns, 0.710 fF
-     - 29.25 ps
-     - 29.57 ps
-     - 0.16
+     - fall_transition from A, 1.0346 ns, 3.62 fF
+     - 51.82 ps
+     - 52.77 ps
+     - 0.36
    * - energy
      - published
      - inv_8
-     - fall_power, 0.01 ns, 3.79 fF
-     - −20.65 fJ
-     - −20.66 fJ
+     - fall_power, 1.5 ns, 1.38 fF
+     - 2.692 fJ
+     - 2.682 fJ
      - 0.02
    * - energy
      - published
@@ -233,10 +233,10 @@ Validation against direct runs
    * - three_state_enable delay
      - off grid
      - ebufn_2
-     - cell_rise from TE_B, 0.5530 ns, 0.710 fF
-     - 158.2 ps
-     - 160.8 ps
-     - 0.33
+     - cell_rise from TE_B, 1.0346 ns, 8.18 fF
+     - 377.0 ps
+     - 387.1 ps
+     - 0.52
    * - three_state_enable slew
      - published
      - ebufn_2
@@ -247,10 +247,10 @@ Validation against direct runs
    * - three_state_enable slew
      - off grid
      - ebufn_2
-     - rise_transition from TE_B, 1.0346 ns, 94.3 fF
-     - 1056.0 ps
-     - 1042.8 ps
-     - 0.25
+     - rise_transition from TE_B, 1.0346 ns, 41.7 fF
+     - 531.3 ps
+     - 524.3 ps
+     - 0.27
    * - TE_B energy, enable
      - published
      - ebufn_2
@@ -280,9 +280,11 @@ Validation against direct runs
      - −4.705 fJ
      - 0.02
 
-There were 1,836 published timing points of each of delay and slew (144 of them in ebufn_2's three_state_enable tables), 378 off-grid points of each (28 of them three_state_enable), 1,980 published points of output energy (288 of them in the TE_B groups), 126 of hidden energy and 3 sum records. fa_1 has no hidden group, because every input edge moves SUM. ebufn_2's TE_B groups are told apart by their ``when``, A or !A, and in each the enable table is the edge towards the level that A drives and the disable table the other one. The first round had three misses, in inv_8's off-grid points and in ebufn_2's disable delay (``summary.json`` gives 6,451 records and 3 misses, then 6,571 records and 1 miss). One round of refinement added a published point to inv_8's index, as in the two-cell sample, and training slews to the disable delay, after which only the disable delay missed. 107 arc runs of fa_1 and 5 hidden runs of ebufn_2 (A with TE_B high, at slews from 0.1675 ns to 0.5862 ns) needed their settle time doubled once, and no other run needed it.
+There were 2,044 published timing points of each of delay and slew (144 of them in ebufn_2's three_state_enable tables), 1,588 off-grid points of each (112 of them three_state_enable), 2,188 published points of output energy (288 of them in the TE_B groups), 126 of hidden energy and 3 sum records. fa_1 has no hidden group, because every input edge moves SUM. ebufn_2's TE_B groups are told apart by their ``when``, A or !A, and in each the enable table is the edge towards the level that A drives and the disable table the other one. The first round had 15 misses, among them ebufn_2's disable delay (``summary.json`` gives 8,443 records and 15 misses, then 9,615 records and 1 miss). One round of refinement added three published slews and five published loads to inv_8's index (12 by 13 in ``grids.json``), one slew and three loads to that of a21oi_1's B1 group (10 by 11) and training slews to the disable delay, after which only the disable delay missed. 123 arc runs of fa_1 and 5 hidden runs of ebufn_2 (A with TE_B high, at slews from 0.1675 ns to 0.5862 ns) needed their settle time doubled once, and no other run needed it.
 
-The disable arc missed at the published slew of 35.00 ps, where its 1-to-Z cell_fall gives 32.97 ps and the direct run 30.57 ps, 1.20 of the bound of 2 ps (``left_out.csv``). The round of refinement added training slews at 29.92 ps and 40.93 ps, a quarter step to either side (``grids.json``), where the direct runs read 35.72 ps and 29.93 ps, and the miss stayed with nothing more to add. The step of the delay lies between slews of 32.5 ps and 33 ps (Characterisation method, section Validation and refinement), which no spline through training points can follow. The arc was left out alone, ``summary.json`` lists it under ``left_out_arcs``, and it stands on ``signoff/pending`` as ``plan:left_out:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/three_state_disable/TE_B->Z`` with that error. The 34 disable points are not among the 6,537 above.
+The disable arc missed at the published slew of 35.00 ps, where its 1-to-Z cell_fall gives 32.97 ps and the direct run 30.57 ps, 1.20 of the bound of 2 ps (``left_out.csv``). The round of refinement added training slews at 29.92 ps and 40.93 ps, a quarter step to either side (``grids.json``), where the direct runs read 35.72 ps and 29.93 ps, and the miss stayed with nothing more to add. The step of the delay lies between slews of 32.5 ps and 33 ps (Characterisation method, section Validation and refinement), which no spline through training points can follow. The arc was left out alone, ``summary.json`` lists it under ``left_out_arcs``, and it stands on ``signoff/pending`` as ``plan:left_out:sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/three_state_disable/TE_B->Z`` with that error. The 34 disable points are not among the 9,581 above.
+
+The main job on the published grids of 10 slews by 9 loads (``gapel run tests/cases/spec.toml --corner tt_025C_1v80 --workers 4`` on the code of commit 69a0ded, under ``taskset -c 4-7``, 10.0 minutes) validated the same way. Its first round had 7 misses, and one round grew inv_8's index to 12 by 12 and that of a21oi_1's B1 group to 11 by 10. Then 13,455 points were compared, 4,588 of them off the grid, and none of the written library lay outside its bound (worst 0.80, inv_8's cell_fall at 0.3524 ns and 150.4 fF). The disable arc of ebufn_2 was left out again, at 1.24 of the bound, and its row on ``signoff/pending`` gives that figure beside the CI sample's.
 
 The sum check compares, for each input of fa_1, the energy that both output groups book for one edge, read from the written file at each output's own load, with direct runs that load both outputs (Characterisation method, section Validation and refinement). Its three records lie at 0.003 (A), 0.013 (B) and 0.032 (CIN) of the bound, so the energy that COUT's load adds does not depend on SUM's load at that point to within a tenth of a femtojoule.
 
@@ -381,7 +383,7 @@ ebufn_2 brought 23 items to the arcs check. Sign-off starts an enabled output at
 
 The passing delay and slew items lie within 0.8 % to 2.4 % of sign-off's figures, where the extra 3 fF moves a large load or a slow edge little. Two items pass only because sign-off compares capacitance and energy within a factor. TE_B's written capacitance, 3.324 fF, is its fall with A high, the edge that enables Z from the other rail (its four measured edges lie between 3.180 fF and 3.324 fF), and it lies 2.2 % above the highest of sign-off's figures. A's hidden energy lies 13 % above sign-off's, whose run now puts 3.673 fF on the floating Z. Our A edges with TE_B high hold Z at VGND (Characterisation method, section Three-state output), and we have not looked at where sign-off's own runs leave Z.
 
-The median error of our delays and slews against the kit's tables was 12.50 % over 3,384 entries, against a limit of 25 % for plain netlists, and fa_1 was the furthest cell. The medians per cell, worked out from the sign-off run's ``models/reference.tt_025C_1v80.csv`` as the error of each entry against the kit's, are inv_8 11.26 % (360 entries), a21oi_1 6.70 % (756), mux2i_1 8.29 % (756), fa_1 18.11 % (1,008) and ebufn_2 17.03 % (504). ebufn_2's 504 entries are 63 in each of the four tables of A to Z and of the three_state_enable group, whose medians per table lie between 10.01 % (A to Z cell_fall) and 24.37 % (A to Z cell_rise). Both files now index Z's timing tables by the whole net, and at the same index the kit's ebufn_2 is the slower (A to Z cell_rise at 0.01 ns and 3.67 fF: ours 58.7 ps, the kit's 92.0 ps). The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all seven entries of the four planted faults. The lock check had nothing to compare in the fresh clone, which has no shared folder beside it.
+The median error of our delays and slews against the kit's tables was 12.12 % over 3,796 entries in the CI run of commit 69a0ded, against a limit of 25 % for plain netlists, and fa_1 was the furthest cell. Sign-off compares at our own index, so inv_8's and a21oi_1's grown indexes brought more entries than before (12.50 % over 3,384 entries at commit 07a55e7). The medians per cell, worked out from the sign-off run's ``models/reference.tt_025C_1v80.csv`` as the error of each entry against the kit's, are inv_8 10.56 % (624 entries), a21oi_1 6.80 % (904), mux2i_1 8.29 % (756), fa_1 18.11 % (1,008) and ebufn_2 17.03 % (504). ebufn_2's 504 entries are 63 in each of the four tables of A to Z and of the three_state_enable group, whose medians per table lie between 10.01 % (A to Z cell_fall) and 24.37 % (A to Z cell_rise). Both files now index Z's timing tables by the whole net, and at the same index the kit's ebufn_2 is the slower (A to Z cell_rise at 0.01 ns and 3.67 fF: ours 58.7 ps, the kit's 92.0 ps). The committed ``lib/gapel_tt_025C_1v80.lib`` equalled the rebuilt one. The faults check caught all seven entries of the four planted faults. The lock check had nothing to compare in the fresh clone, which has no shared folder beside it.
 
 
 QA findings
@@ -397,7 +399,7 @@ QA findings
      - Findings
    * - missing_hidden_power
      - 0 errors
-   * - negative_energy (927 negative entries, every one with a reason that holds: 511 gate return, 311 split, 105 second output)
+   * - negative_energy (1,031 negative entries in the CI run of commit 69a0ded, every one with a reason that holds: 614 gate return, 312 split, 105 second output)
      - 0 errors
    * - rise_fall_swapped
      - 0 errors
@@ -578,7 +580,7 @@ The history runs of ebufn_2's TE_B events are held as ``Characteriser.history_ho
 Power against the kit
 ---------------------
 
-``gapel reference`` matched every internal_power group of ours and of the kit's for the five cells, 1,568 entries in all, and left out the kit points beyond our grids (inv_8's largest kit load, 1.035 pF, lies beyond our 0.6 pF). The median error was 23.24 %, against the limit of 40 %. The medians per cell were as follows.
+``gapel reference`` matched every internal_power group of ours and of the kit's for the five cells, 1,568 entries in all, and left out the kit points beyond our grids (inv_8's largest kit load, 1.035 pF, lies beyond our 0.6 pF). The median error was 23.24 %, against the limit of 40 %. The medians per cell were as follows, inv_8's and a21oi_1's from the CI run of commit 69a0ded.
 
 .. list-table::
    :header-rows: 1
@@ -589,7 +591,7 @@ Power against the kit
      - Median (%)
    * - inv_8
      - 84
-     - 5.61
+     - 5.65
    * - a21oi_1
      - 336
      - 16.51
@@ -667,7 +669,7 @@ Our power tables of Z are moved onto the kit's index, the external load, before 
 
 The disable tables agree with the kit's to within about 1 fJ, and our enable tables lie 5 fJ to 8 fJ below the kit's. Z's falling output from A lies 5 fJ to 7 fJ above the kit's, whose entries pass through zero between the kit's loads of 3.15 fF and 7.92 fF, so all but one of its entries at the four smallest kit loads lie at 100 % or more (7.43 fJ against 0.84 fJ at 0.6507 ns and 3.15 fF). Its median is 101.93 %, and ``gapel reference`` printed it as information. With fa_1's seven groups, mux2i_1's A1 and a21oi_1's A1 and A2, that makes eleven groups printed as information. 34 of ebufn_2's entries lie at 100 % or more, 27 of Z's fall from A and 7 of the enable to 0. The cycle errors of ebufn_2 (rise_power plus fall_power at the same kit point) have medians of 33.28 % for A's hidden groups, 60.41 % for Z from A, 35.71 % for TE_B when !A and 18.88 % for TE_B when A.
 
-The two-cell sample (inv_8 and a21oi_1 alone, in the CI run of commit 8cb7bdb) matched 420 entries with a median of 13.50 %, and its group medians below hold unchanged in the four-cell sample, because the two cells' tables are the same.
+The two-cell sample (inv_8 and a21oi_1 alone, in the CI run of commit 8cb7bdb) matched 420 entries with a median of 13.50 %. The table gives the same entries in the CI run of commit 69a0ded, whose tables of inv_8 and of a21oi_1's B1 group hold the published points that refinement added.
 
 .. list-table::
    :header-rows: 1
@@ -679,7 +681,7 @@ The two-cell sample (inv_8 and a21oi_1 alone, in the CI run of commit 8cb7bdb) m
      - Furthest (%)
    * - inv_8
      - 84
-     - 5.61
+     - 5.65
      - 57.9
    * - inv_8 Y from A, rise_power
      - 42
@@ -687,7 +689,7 @@ The two-cell sample (inv_8 and a21oi_1 alone, in the CI run of commit 8cb7bdb) m
      - 25.4
    * - inv_8 Y from A, fall_power
      - 42
-     - 1.6
+     - 1.5
      - 57.9
    * - a21oi_1
      - 336
@@ -699,8 +701,8 @@ The two-cell sample (inv_8 and a21oi_1 alone, in the CI run of commit 8cb7bdb) m
      - 41.5, 15.3, 25.0
    * - a21oi_1 Y from A1, A2 and B1, fall_power
      - 49 each
-     - 119.3, 121.0, 28.6
-     - 770.4, 530.8, 527.1
+     - 119.3, 121.0, 28.4
+     - 770.4, 530.8, 526.7
    * - a21oi_1 hidden A1, A2 and B1, rise_power
      - 7 each
      - 12.8, 20.7, 28.1
@@ -711,14 +713,14 @@ The two-cell sample (inv_8 and a21oi_1 alone, in the CI run of commit 8cb7bdb) m
      - 26.1, 19.8, 12.6
    * - all
      - 420
-     - 13.50
+     - 13.49
      - 770.4
 
 The rising outputs, inv_8's falling output and the hidden groups agree with the kit. a21oi_1's falling output does not. From A1 and from A2 our entries lie about 5.5 fJ below the kit's at every slew and load (at 0.01 ns and 0.5 fF, −0.74 fJ against +4.76 fJ from A1), and from B1 about 2.5 fJ below. Where the kit's entry is near zero that gives errors of several hundred percent, and the furthest entry is A1 at 0.2823 ns and 2.65 fF (−4.73 fJ against 0.71 fJ). A deck written apart from GAPEL's own (``tests/bench/fall_energy_check.py``, run on the build of commit d3fc3e0) gave −0.63 fJ for the A1 point, 0.11 fJ from our table, and found no window length, earlier input event or supply that gives the kit's +4.8 fJ. The drain and source areas of the kit's layout, which our twin netlist does not carry, raise that entry by 1.9 fJ in the same bench, so part of the difference lies in the netlist and part is not explained. Since sign-off simulates the same twin netlist, we keep our figures.
 
 Two groups have a median above 100 %, a21oi_1's falling output from A1 (119.27 %) and from A2 (120.96 %), and ``gapel reference`` printed both as information. No hidden group comes near the limit (28.1 % at most).
 
-The error of a whole cycle (rise_power plus fall_power at the same kit point) shows what the per-entry medians hide. Our cycle energy lies below the kit's in every output group, by about 30 % at the median.
+The error of a whole cycle (rise_power plus fall_power at the same kit point) shows what the per-entry medians hide. The figures of inv_8 and a21oi_1's B1 group below come from the CI run of commit 69a0ded. Our cycle energy lies below the kit's in every output group, by about 30 % at the median.
 
 .. list-table::
    :header-rows: 1
@@ -730,7 +732,7 @@ The error of a whole cycle (rise_power plus fall_power at the same kit point) sh
      - Furthest point (ours and kit, fJ)
    * - inv_8 Y from A
      - 42
-     - 31.79
+     - 31.41
      - 0.0231 ns, 0.5 fF: 18.803 and 31.617 (40.53 %)
    * - a21oi_1 Y from A1
      - 49
@@ -742,7 +744,7 @@ The error of a whole cycle (rise_power plus fall_power at the same kit point) sh
      - 0.2823 ns, 0.5 fF: 9.717 and 14.362 (32.34 %)
    * - a21oi_1 Y from B1
      - 49
-     - 46.92
+     - 46.78
      - 0.1225 ns, 0.5 fF: 4.121 and 8.809 (53.22 %)
    * - a21oi_1 hidden A1
      - 7
@@ -757,7 +759,7 @@ The error of a whole cycle (rise_power plus fall_power at the same kit point) sh
      - 142.73
      - 0.0531 ns: 0.882 and 0.158 (144.84 %)
 
-The hidden cycles are a fraction of a femtojoule on both sides, so their percentages are taken against the floor of 0.5 fJ and say little. The output cycles are a different matter. At the kit's point of 0.0531 ns and 22.75 fF, inv_8's rise_power is 74.77 fJ against the kit's 86.57 fJ (13.6 % low) and its fall_power −51.87 fJ against −51.37 fJ (1.0 %), so its cycle energy is 22.90 fJ against 35.21 fJ, 35.0 % below the kit's. The two edges of an output group have opposite signs, so an error that is small against one edge's entry is large against their sum. Our twins carry no drain and source areas, and in ``tests/bench/fall_energy_check.py`` (above) the kit layout's areas raised a21oi_1's falling entry from A1 by 1.9 fJ, about half of that pair's cycle gap at the smallest load (7.27 fJ against 10.57 fJ at 0.1225 ns). The cycle error has no limit in the specification, so it is reported and not gated, and the 40 % median gate is unchanged.
+The hidden cycles are a fraction of a femtojoule on both sides, so their percentages are taken against the floor of 0.5 fJ and say little. The output cycles are a different matter. At the kit's point of 0.0531 ns and 22.75 fF, inv_8's rise_power is 74.79 fJ against the kit's 86.57 fJ (13.6 % low) and its fall_power −51.78 fJ against −51.37 fJ (0.8 %), so its cycle energy is 23.01 fJ against 35.21 fJ, 34.7 % below the kit's. The two edges of an output group have opposite signs, so an error that is small against one edge's entry is large against their sum. Our twins carry no drain and source areas, and in ``tests/bench/fall_energy_check.py`` (above) the kit layout's areas raised a21oi_1's falling entry from A1 by 1.9 fJ, about half of that pair's cycle gap at the smallest load (7.27 fJ against 10.57 fJ at 0.1225 ns). The cycle error has no limit in the specification, so it is reported and not gated, and the 40 % median gate is unchanged.
 
 
 Second simulation
@@ -1162,7 +1164,7 @@ It also found 35 negative_energy errors, because the swapped rise_power entries 
 Error histograms
 ----------------
 
-``gapel histograms`` drew its three pictures into ``build/report/tt_025C_1v80/`` after the sign-off run. Power against the kit has 1,568 entries with a median of 23.2 % and 470 entries at 100 % or more (305 of fa_1, 70 of a21oi_1, 61 of mux2i_1 and 34 of ebufn_2, see `Power against the kit`_). Delay and slew against the kit, from the sign-off run's 3,384 entries in the CI run of commit 07a55e7, have a median of 12.5 %, and the 5 entries at 100 % or more are all cell_fall of inv_8 and a21oi_1 at our slowest slews and smallest loads, where the delay is a few picoseconds or negative (a21oi_1 from B1 at 1.5 ns and 0.5 fF gives −49.4 ps against the kit's 3.2 ps). None of ebufn_2's 504 entries is among them, and its furthest is 45.2 % (TE_B to Z rise_transition). The validation errors of 6,537 points have a median of 0.016 of the bound and a greatest of 0.962.
+``gapel histograms`` drew its three pictures into ``build/report/tt_025C_1v80/`` after the sign-off run. Power against the kit has 1,568 entries with a median of 23.2 % and 470 entries at 100 % or more (305 of fa_1, 70 of a21oi_1, 61 of mux2i_1 and 34 of ebufn_2, see `Power against the kit`_). Delay and slew against the kit, from the sign-off run's 3,796 entries in the CI run of commit 69a0ded, have a median of 12.1 %, and the 9 entries at 100 % or more are all cell_fall of inv_8 and a21oi_1 at slews from 0.4286 ns up and our three smallest loads, where the delay is a few picoseconds or negative (a21oi_1 from B1 at 1.5 ns and 0.5 fF gives −48.9 ps against the kit's 3.2 ps). None of ebufn_2's 504 entries is among them, and its furthest is 45.2 % (TE_B to Z rise_transition). The validation errors of 9,581 points have a median of 0.020 of the bound and a greatest of 0.775.
 
 
 Checks against a hand calculation
@@ -1177,21 +1179,21 @@ Checks against a hand calculation
      - Hand calculation
      - Difference
    * - OpenSTA internal power of one a21oi_1 (0.1225 ns, 8.76 fF, activity 0.2 per 10 ns on every input, duty 0.5)
-     - 87.205 nW
+     - 87.203 nW
      - 87.204 nW
-     - +0.001 %
+     - −0.001 %
    * - inv_8 rise_power slope against load (0.1225 ns, 362 fF to 600 fF)
      - 1.6235 V²
      - +1.62 V² (VDD²/2)
-     - +0.22 %
+     - +0.21 %
    * - inv_8 fall_power slope against load (same points)
      - −1.6183 V²
      - −1.62 V²
      - +0.10 %
    * - inv_8 falling output at 10 ps and 0.5 fF (gate return)
-     - −16.713 fJ
+     - −16.715 fJ
      - −15.911 − 0.810 = −16.721 fJ
-     - +0.009 fJ
+     - +0.006 fJ
    * - OpenSTA internal power of one fa_1 (0.1225 ns, SUM at 15.3 fF and COUT at 0.5 fF, same activity)
      - 739.655 nW
      - 739.720 nW
@@ -1201,7 +1203,7 @@ Checks against a hand calculation
      - 724.130 nW
      - +0.079 %
 
-The hand sum for OpenSTA adds, for each input and each side state (each a quarter as likely for a21oi_1 and fa_1), the toggle rate times the mean of the rising and falling event energies measured at that point, with C·VDD²/2 of every output toggle left to OpenSTA's switching power. An edge of fa_1 that moves both outputs enters once, with the supply energy of the run in which one output is at the point's load and the other at the smallest, which is why the test has two cases. The a21oi_1 figures come from the CI build of commit 8cb7bdb and the fa_1 figures from ``pytest tests/flow/test_report_power.py -s`` at commit 42e7188 on the CI build of commit 78d951c, which has the same tables.
+The hand sum for OpenSTA adds, for each input and each side state (each a quarter as likely for a21oi_1 and fa_1), the toggle rate times the mean of the rising and falling event energies measured at that point, with C·VDD²/2 of every output toggle left to OpenSTA's switching power. An edge of fa_1 that moves both outputs enters once, with the supply energy of the run in which one output is at the point's load and the other at the smallest, which is why the test has two cases. The a21oi_1 and inv_8 figures come from ``pytest tests/flow/test_report_power.py tests/flow/test_energy_slope.py tests/flow/test_gate_return.py -s`` in the clone of the CI run of commit 69a0ded, and the fa_1 figures from ``pytest tests/flow/test_report_power.py -s`` at commit 42e7188 on the CI build of commit 78d951c, which has the same tables.
 
 
 Time step and convergence
@@ -1682,6 +1684,55 @@ The whole run took 18.5 minutes on 2 cores, within the 60 minutes that CI may ta
 
 
 
+Commit 69a0ded validates every interval cell of a delay and slew table (`Validation against direct runs`_). It was timed on fresh clones with an empty HOME, once on all eight cores and once under ``taskset -c 0,1``, against commit f39fa06 on eight cores and commit 1d0b62f on two, which characterise alike. The two-core run of 69a0ded shared the machine with the main job on four other cores and with benchmarks on the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Stage
+     - f39fa06, 8 cores (s)
+     - 69a0ded, 8 cores (s)
+     - 1d0b62f, 2 cores (s)
+     - 69a0ded, 2 cores (s)
+   * - install
+     - 60
+     - 61
+     - 55
+     - 56
+   * - characterise the CI sample (5,158 runs, then 6,964 in 7,092 simulations, empty cache)
+     - 164
+     - 186
+     - 520
+     - 646
+   * - validate, QA rules and power against the kit
+     - 20
+     - 21
+     - 19
+     - 18
+   * - pytest (1,187 cases and six listed misses, then 1,219 and seven)
+     - 224
+     - 213
+     - 386
+     - 473
+   * - sign-off (seven fault entries)
+     - 146
+     - 117
+     - 177
+     - 232
+   * - histograms
+     - 7
+     - 5
+     - 7
+     - 8
+   * - whole run
+     - 621
+     - 604
+     - 1,164
+     - 1,433
+
+The whole run took 23.9 minutes on 2 cores, within the 60 minutes that CI may take. Of the 6,964 stored runs, fa_1 has 2,354, a21oi_1 1,798, mux2i_1 1,454, ebufn_2 781 and inv_8 577. The 1,806 runs more than at commit f39fa06 are the off-grid points of every interval cell and the published points and training lines of the grown indexes of inv_8 and a21oi_1's B1 group.
+
 Cost of a characterisation
 --------------------------
 
@@ -1855,5 +1906,7 @@ Every combinational run is 1.3 to 3 times cheaper and the model load is 50 times
      - 0.91
 
 The same bench under the trapezoidal rule at commit 2b791cc could not characterise fa_1 on any grid of 9 × 8, 9 × 6, 9 × 5 or 6 × 5, because a run never settled (the ringing of `Time step and convergence`_). sdfxtp_1 has no decks yet, so its grid of 7 by 6 copies fa_1's and its refinement rounds are not measured.
+
+Commit 69a0ded validates every interval cell of a delay and slew table, 56 off-grid points a state on a 9 by 8 grid and 30 on a 7 by 6 grid where there were 14 and 10, and the bench counts them. One run of ``tests/bench/six_cell.py`` at that commit on core 2, while other runs shared the machine, projected the characterisation of the six-cell sample at 31.8 minutes on 2 cores on the CI grids and 50.6 minutes on the published grids. With the rest of the run estimated as below, the whole six-cell CI run comes to 42 to 47 minutes on 2 cores, against the plan's 45. The other figures below are those of commit 8cb7bdb.
 
 The rest of a six-cell CI run is not measured, because its parts are not built. It is estimated as before from the 2-core stages of commit 8cb7bdb above (install 54 s, validation, QA and reference 13 s, pytest 108 s, sign-off without its fault entries 8 s, histograms 6 s): validation, QA and reference three times as long, pytest half as long again with the four new cells' tests, sign-off five times as long with four more cells and the flip-flop's constraint probes, and each of five planted faults about one minute for a copy that rebuilds its library from the cache. That comes to about 10 minutes. With the characterisation as projected, or with 17 % added for refinement and the main process (the share that the two built cells took before), the whole six-cell CI run on 2 cores is projected at 38 to 44 minutes, against the plan's 45 and the 60-minute CI budget (58 to 72 minutes at commit 8f219bb). The margin is small and rests on three figures that cannot be measured yet: sdfxtp_1's own decks, whose runs are costed at the capture, its refinement rounds on the 7 by 6 grid, and the supply path, bounce, Yosys and timed-path stages, which are not counted. So ``plan:budget:six_cell_ci`` stays on ``signoff/pending`` with these figures until the six cells are measured in CI.
