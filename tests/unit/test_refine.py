@@ -105,3 +105,44 @@ def test_added_published_point_is_the_training_point_it_replaces():
     for position in range(len(index) - 1):
         value = index[position] * 1.3
         assert flow.midpoint(index, value) == training[position + 1]
+
+
+# three-state groups
+
+EBUF = cells.Cell("ebuf", "unit__ebuf", ["A", "TE_B"], ["Z"], {"Z": cells.parse_function("A")}, 1.0, True,
+                  ("Z",), {"Z": cells.parse_function("TE_B")})
+
+
+class ThreeStateModel:
+    def __init__(self):
+        self.cell = EBUF
+        self.arc_groups = []
+        self.hidden_groups = []
+        [group] = fit.three_state_groups(EBUF, cells.enumerate_events(EBUF), SLEWS, LOADS)
+        self.three_state_groups = [group]
+
+
+def three_state_record(timing_type, table, slew, load):
+    return validate.Record("unit__ebuf", "Z", "TE_B", table, "off_grid", slew, load, 1.3, 0.0, 1.0,
+                           timing_type=timing_type)
+
+
+def test_disable_miss_adds_a_slew_and_enable_misses_add_both_axes():
+    misses = [three_state_record("three_state_disable", "cell_fall", third(SLEWS, 0), float("nan")),
+              three_state_record("three_state_enable", "cell_rise", third(SLEWS, 2), third(LOADS, 1)),
+              three_state_record("three_state_enable", "rise_transition", third(SLEWS, 3), third(LOADS, 1))]
+    for order in (misses, misses[::-1]):
+        model = ThreeStateModel()
+        assert flow.refine([model], order)
+        group = model.three_state_groups[0]
+        np.testing.assert_allclose(group.slews, sorted([*SLEWS, middle(SLEWS, 0), middle(SLEWS, 2), middle(SLEWS, 3)]),
+                                   rtol=0, atol=1e-15)
+        np.testing.assert_allclose(group.loads, sorted([*LOADS, middle(LOADS, 1)]), rtol=0, atol=1e-15)
+
+
+def test_disable_miss_alone_leaves_the_loads():
+    model = ThreeStateModel()
+    assert flow.refine([model], [three_state_record("three_state_disable", "cell_rise", third(SLEWS, 1), float("nan"))])
+    group = model.three_state_groups[0]
+    np.testing.assert_allclose(group.slews, sorted([*SLEWS, middle(SLEWS, 1)]), rtol=0, atol=1e-15)
+    assert np.array_equal(group.loads, LOADS)
