@@ -10,7 +10,7 @@ import numpy as np
 from . import cells as logic
 from . import netlist as netlist_module
 from .pool import Run
-from .spec import TOLERANCES
+from .spec import INDEX_DECIMALS, TOLERANCES
 
 DECKS = Path(__file__).parent / "decks"
 GUARD = 0.05e-9
@@ -744,14 +744,9 @@ def measure(pool, characterisers, points, store, label="decks", extensions=None)
     return store
 
 
-# Liberty's index is written to 10 decimals. A midpoint that refinement publishes is rounded to
-# them, as the spec's grids are, so the written index reads back as the simulated value, and the
-# staggered points are rounded alike, so that a run made for training serves the point.
-INDEX_DECIMALS = 10
-
-
 def staggered(index):
-    """Geometric midpoints of an index plus half a step beyond each end."""
+    """Geometric midpoints of an index plus half a step beyond each end, rounded as a published
+    index is, so that a run made for training serves a midpoint that refinement publishes."""
     index = np.asarray(index, dtype=float)
     logs = np.log(index)
     middle = (logs[:-1] + logs[1:]) / 2

@@ -9,6 +9,7 @@ import numpy as np
 from . import characterise as measure_module
 from . import liberty, qa, stored, validate
 from .pool import Interrupted, signals_held
+from .spec import INDEX_DECIMALS
 
 
 class FlowError(Exception):
@@ -62,7 +63,7 @@ def midpoint(index, value):
     index = np.asarray(index)
     position = int(np.clip(np.searchsorted(index, value) - 1, 0, len(index) - 2))
     logs = np.log(index[position:position + 2])
-    return float(np.round(np.exp((logs[0] + logs[1]) / 2), measure_module.INDEX_DECIMALS))
+    return float(np.round(np.exp((logs[0] + logs[1]) / 2), INDEX_DECIMALS))
 
 
 def add_lines(extra, index, value):

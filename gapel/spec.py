@@ -133,9 +133,14 @@ def grid_points(path, name, points):
     return points
 
 
+# Liberty's index is written to 10 decimals. Every index value that can be published (a grid
+# point here, a midpoint that refinement adds, a staggered training point that such a midpoint
+# replaces) is rounded to them, so the written index reads back as the simulated value.
+INDEX_DECIMALS = 10
+
+
 def geometric(first, last, points):
-    # rounded so that the written index reads back as the simulated value
-    return np.round(np.geomspace(first, last, points), 10)
+    return np.round(np.geomspace(first, last, points), INDEX_DECIMALS)
 
 
 UNIT_SCALE = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12,
