@@ -219,7 +219,7 @@ To meet the convergence rule of finding 13, each input edge of a point now runs 
      - State the settle rule per deck kind. Three-state runs are judged by the energy rule below and never by rail proximity.
      - The settle rule applies the rail rule to combinational arcs only (``Characteriser.unsettled``). A three-state run is judged by the energy rule and, on its enable edge, by the output's passing its thresholds, and a disable run by the current into the held Z at the close.
    * - 22
-     - The hidden A edges of a disabled ebufn_2 depend on Z's level. At 0.1 ns and 5 fF A rising took 2.39 fJ with Z at its leakage balance, 2.48 fJ with Z at 0 and 1.06 fJ with Z at VDD.
+     - The hidden A edges of a disabled ebufn_2 depend on Z's level. At 0.1 ns and 5 fF A rising took 2.39 fJ with Z at its leakage balance, 2.48 fJ with Z at 0 and 1.06 fJ with Z started at VDD and left floating.
      - moderate
      - Hold Z at a stated rail by a source, as another driver on a bus would, and name the rail in ``doc/method.rst``.
      - Z is held at VGND for every A edge with TE_B high, in the hidden, capacitance and history runs (``Characteriser.holds``), and the rail is named in ``doc/method.rst``, section Three-state output

@@ -233,7 +233,7 @@ The switch is closed at 1 V on its control and open at 0 V, and open it passes a
 
 An enable edge cannot start from an operating point, which leaves a disabled Z at its leakage balance (0.448 V with A low and 1.344 V with A high, design review finding 20), already past half of VDD in the direction it is to move. The source therefore holds Z at the other rail through the operating point, and the switch opens 25 ps before the window. The run is an error unless Z is still within settle_share of VDD (0.1 %) of that rail when the window opens. The disable edge of the same run must likewise find Z within 0.1 % of VDD of the level that A drives.
 
-An A edge with TE_B high moves no output, but its energy depends on where Z sits. In design review finding 22, A rising at 0.1 ns and 5 fF took 2.39 fJ with Z at its leakage balance, 2.48 fJ with Z at 0 V and 1.06 fJ with Z at VDD. We hold Z at VGND for these edges, as another driver on a bus would hold it, so A's hidden group books the energy of a disabled buffer whose bus is low.
+An A edge with TE_B high moves no output, but its energy depends on where Z sits. In design review finding 22, A rising at 0.1 ns and 5 fF took 2.39 fJ with Z at its leakage balance, 2.48 fJ with Z at 0 V and 1.06 fJ with Z started at VDD and left floating. We hold Z at VGND for these edges, as another driver on a bus would hold it, so A's hidden group books the energy of a disabled buffer whose bus is low.
 
 The enable delay runs from TE_B at its 50 % threshold to Z at its output threshold, with Z starting at the other rail. That is how the sign-off command's arcs check starts an enabled output, which its documentation (models, arcs) gives as "an enabled output starts at the other rail". The enable slew is Z's 20 % to 80 % time, as an arc's is. Both come from the second transient of the three-state run, whose first transient gives the disable edge's energy, and in both transients Z carries the load capacitor of the point and nothing else while the window is open.
 
